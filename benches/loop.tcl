@@ -109,7 +109,7 @@ set supply [dict get $wave i(vsupply)]
 set power_mw [expr {-$vdd * [measure::average $time $supply $window_start $stop] * 1e3}]
 
 # transistor check over the first ten reference cycles: divider count, and the pump's correction sign
-set check_errors [loopdeck::check_cycles $time $wave $ref_edges $fb_edges $clk_edges $ndiv 10]
+set check_errors [loopdeck::check_cycles $time [dict get $wave v(xpll.cp)] $ref_edges $fb_edges $clk_edges $ndiv 10]
 
 puts [format "lock_ppm = %.3f" $lock_ppm]
 puts [format "spe_ps = %.3f" $spe_ps]

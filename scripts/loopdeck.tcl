@@ -153,14 +153,13 @@ proc loopdeck::run {dir name} {
 # Over the first cycles of the run: each feedback period must hold exactly ndiv oscillator edges, and the pump
 # must move the filter node in the direction of the phase error (feedback late: up). Cycles with less than 20 ps
 # of error are not judged for sign, because the filter's own relaxation is of that size.
-proc loopdeck::check_cycles {times wave ref_edges fb_edges clk_edges ndiv cycles} {
+proc loopdeck::check_cycles {times cp ref_edges fb_edges clk_edges ndiv cycles} {
     set errors 0
     set counts [measure::counts_between $clk_edges [lrange $fb_edges 1 [expr {$cycles + 1}]]]
     if {[llength $counts] < $cycles} { error "only [llength $counts] feedback periods to check" }
     foreach count $counts {
         if {$count != $ndiv} { incr errors }
     }
-    set cp [dict get $wave v(xpll.cp)]
     set tref [expr {[lindex $ref_edges end] - [lindex $ref_edges end-1]}]
     set judged 0
     foreach ref [lrange $ref_edges 1 end] {
@@ -169,7 +168,7 @@ proc loopdeck::check_cycles {times wave ref_edges fb_edges clk_edges ndiv cycles
         foreach edge $fb_edges {
             if {abs($edge - $ref) < $tref / 2} { set fb $edge }
         }
-        if {$fb eq {}} { incr errors; incr judged; continue }
+        if {$fb eq {}} { error "no feedback edge within half a period of the reference edge at $ref" }
         set error [expr {$fb - $ref}]
         incr judged
         if {abs($error) < 20e-12} { continue }

@@ -33,5 +33,5 @@ foreach file $files {
     }
 }
 
-puts "measure: $passed passed, $failed failed"
+puts "tests: $passed passed, $failed failed"
 exit [expr {$failed > 0}]
