@@ -57,8 +57,8 @@ set code [loopdeck::pump_code $kvco]
 
 # open-loop run with the pump off: where the feedback edges fall, and the reference path's latency
 set probe_delay 0.5e-9
-loopdeck::write $dir probe [dict create standin $standin band $band vctrl $vctrl0 \
-    code 0 pcount $pcount scount $scount tref $tref ref_delay $probe_delay ref_on 1 stop 14e-9]
+loopdeck::write $dir probe [dict create standin $standin band $band vctrl $vctrl0 code 0 \
+    pcount $pcount scount $scount tref $tref ref_edges [list $probe_delay] en_time 0 stop 14e-9]
 if {[catch {loopdeck::run $dir probe} message]} { fail $message }
 set wave [measure::read_wrdata [file join $dir probe.dat]]
 set half [expr {$vdd / 2}]
@@ -67,16 +67,30 @@ set ref_edges [measure::crossings [dict get $wave time] [dict get $wave v(xpll.r
 if {[llength $fb_edges] < 3} { fail "the open-loop divider gave [llength $fb_edges] feedback edges in 14 ns" }
 set latency [expr {[lindex $ref_edges 0] - $probe_delay - $loopdeck::ref_edge / 2}]
 
-# The reference at the PFD leads the second feedback edge by the initial error, so the loop starts with fb
-# lagging. Earlier reference edges fall whole periods before; the first feedback edge may not match them.
-set ref_first [expr {[lindex $fb_edges 1] - $initial_error - $latency}]
-while {$ref_first - $tref > 0.2e-9} { set ref_first [expr {$ref_first - $tref}] }
-if {$ref_first < 0.1e-9} { set ref_first [expr {$ref_first + $tref}] }
+# The reference at the PFD leads the third feedback edge by the initial error, so the loop starts with fb
+# lagging, and earlier reference edges fall whole periods before. The divider's first edge comes at any
+# phase, so the pump is enabled only after the second feedback edge, and a first feedback edge that no
+# reference edge can precede gets a reference edge of its own 100 ps later, so the PFD pairs the edges that
+# follow correctly.
+set source_edges {}
+set edge [expr {[lindex $fb_edges 2] - $initial_error - $latency}]
+while {$edge > 0.1e-9} {
+    set source_edges [linsert $source_edges 0 $edge]
+    set edge [expr {$edge - $tref}]
+}
+if {[lindex $fb_edges 0] < [lindex $source_edges 0] + $latency} {
+    set source_edges [linsert $source_edges 0 [expr {[lindex $fb_edges 0] + 0.1e-9 - $latency}]]
+}
+set edge [lindex $source_edges end]
+while {$edge < $stop_ns * 1e-9} {
+    set edge [expr {$edge + $tref}]
+    lappend source_edges $edge
+}
+set en_time [expr {[lindex $fb_edges 1] + 0.2e-9}]
 
 # closed run
-set stop [expr {$stop_ns * 1e-9}]
-loopdeck::write $dir loop [dict create standin $standin band $band vctrl $vctrl0 \
-    code $code pcount $pcount scount $scount tref $tref ref_delay $ref_first ref_on 1 stop $stop]
+loopdeck::write $dir loop [dict create standin $standin band $band vctrl $vctrl0 code $code \
+    pcount $pcount scount $scount tref $tref ref_edges $source_edges en_time $en_time stop [expr {$stop_ns * 1e-9}]]
 set cpu_start [clock milliseconds]
 if {[catch {loopdeck::run $dir loop} message]} { fail $message }
 set cpu_s [expr {([clock milliseconds] - $cpu_start) / 1000.0}]
@@ -99,10 +113,10 @@ set lock_ppm [expr {abs([measure::ppm_error $ffb $fref])}]
 set offsets [measure::phase_offsets $ref_edges $fb_edges $window_start $stop]
 set spe_ps [expr {abs([measure::mean $offsets]) * 1e12}]
 
-# settling of the initial error to within 5 ps
-set all_offsets [measure::phase_offsets $ref_edges $fb_edges 0 $stop]
-set ref_in_window [lrange [measure::inside $ref_edges 0 $stop] 0 [expr {[llength $all_offsets] - 1}]]
-set settle_ns [expr {[measure::settling_time $ref_in_window $all_offsets 5e-12] * 1e9}]
+# settling of the initial error to within 5 ps, from the first compare with the pump enabled
+set active_refs [measure::inside $ref_edges $en_time $stop]
+set active_offsets [measure::phase_offsets $ref_edges $fb_edges $en_time $stop]
+set settle_ns [expr {([measure::settling_time $active_refs $active_offsets 5e-12] - [lindex $active_refs 0]) * 1e9}]
 
 # power in lock
 set supply [dict get $wave i(vsupply)]
@@ -116,7 +130,7 @@ puts [format "spe_ps = %.3f" $spe_ps]
 puts [format "power_mw = %.4f" $power_mw]
 puts [format "transistor_check_errors = %d" $check_errors]
 puts [format "settle_ns = %.2f" $settle_ns]
-puts [format "initial_error_ps = %.1f" [expr {[lindex $all_offsets 0] * 1e12}]]
+puts [format "initial_error_ps = %.1f" [expr {[lindex $active_offsets 0] * 1e12}]]
 puts [format "preset_band = %d" $band]
 puts [format "preset_vctrl = %.4f" $vctrl0]
 puts [format "pump_code = %d" $code]

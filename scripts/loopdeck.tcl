@@ -85,17 +85,22 @@ proc loopdeck::write {dir name settings} {
     foreach bit [bits [dict get $settings scount] 2] index {1 0} {
         lappend lines "Vs$index s$index 0 [expr {$bit ? $high : 0}]"
     }
-    lappend lines "Vpreset preset 0 0" "Ven en 0 {vdd}"
+    # The bias and so the pump are enabled at en_time, once the PFD has seen a reference and a feedback edge,
+    # because the divider's first edge after power-up falls at any phase.
+    set en_time [dict get $settings en_time]
+    lappend lines "Vpreset preset 0 0" \
+        [format "Ven en 0 PWL(0 0 %g 0 %g {vdd})" $en_time [expr {$en_time + 20e-12}]]
 
-    # Reference: a 250 MHz pulse with 20 ps edges through 100 ohm into two inverters, so the PLL sees a real
-    # driver. With ref_on = 0 the source stays low.
-    set delay [dict get $settings ref_delay]
-    if {[dict get $settings ref_on]} {
-        lappend lines [format "Vref ref_src 0 PULSE(0 {vdd} %g %g %g %g %g)" \
-            $delay $ref_edge $ref_edge [expr {$tref / 2 - $ref_edge}] $tref]
-    } else {
-        lappend lines "Vref ref_src 0 0"
+    # Reference: edges of 20 ps at the listed times, each high for half a period or until shortly before the next
+    # edge, through 100 ohm into two inverters, so the PLL sees a real driver.
+    set points {0 0}
+    set rises [dict get $settings ref_edges]
+    foreach rise $rises next [concat [lrange $rises 1 end] [expr {[lindex $rises end] + $tref}]] {
+        set high [expr {min($tref / 2, ($next - $rise) / 2)}]
+        lappend points [format %.6e $rise] 0 [format %.6e [expr {$rise + $ref_edge}]] {{vdd}} \
+            [format %.6e [expr {$rise + $high}]] {{vdd}} [format %.6e [expr {$rise + $high + $ref_edge}]] 0
     }
+    lappend lines "Vref ref_src 0 PWL([join $points])"
     lappend lines "Rref ref_src ref_a 100" \
         "Nref1p ref_b ref_a vdrive vdrive pmos_rvt l=20n nfin=4" \
         "Nref1n ref_b ref_a 0 0 nmos_rvt l=20n nfin=4" \
