@@ -1,8 +1,4 @@
-# osc: every band of the ring at five control voltages, with the buffer loaded as in the loop
-#
-# The range and overlap figures are taken over the lock window, vctrl from 0.25 to 0.75 vdd, at the
-# window comparators' nominal thresholds (their offset is not known yet). vctrl = vdd is run as well,
-# for the prescaler's highest input frequency.
+# osc: every band of the ring over the lock window, the buffer loaded as in the loop
 
 set root [pwd]
 source [file join $root scripts oscsim.tcl]
@@ -20,7 +16,8 @@ set vdd $::env(SIGNOFF_VDD)
 set started [clock milliseconds]
 set ftarget 8.0
 
-# sweep
+# The window is taken at the comparators' nominal thresholds, 0.25 and 0.75 vdd, because their
+# offset is not known yet. vctrl = vdd is run too, for the prescaler's highest input frequency.
 set fractions [concat $oscsim::window 1.0]
 set bands {}
 for {set band 0} {$band < 32} {incr band} { lappend bands $band }
@@ -28,35 +25,24 @@ if {[catch {oscsim::sweep [file join $dir osc] $bands $fractions} table]} { fail
 set count [llength $oscsim::window]
 set volts [lmap fraction $oscsim::window {expr {$fraction * $vdd}}]
 
-# band edges over the window
-set low [dict create]
-set high [dict create]
-dict for {band frequencies} $table {
-    set inside [lrange $frequencies 0 [expr {$count - 1}]]
-    dict set low $band [tcl::mathfunc::min {*}$inside]
-    dict set high $band [tcl::mathfunc::max {*}$inside]
-}
-set f_min [tcl::mathfunc::min {*}[dict values $low]]
-set f_max [tcl::mathfunc::max {*}[dict values $high]]
-
-# Overlap of each pair as a share of the narrower band's range, so that neither band's own share is
-# overstated. A gap comes out negative.
-set overlap_min ""
+# range and overlap
+set spans [dict map {band frequencies} $table {oscsim::span $frequencies}]
+set f_min [tcl::mathfunc::min {*}[lmap span [dict values $spans] {lindex $span 0}]]
+set f_max [tcl::mathfunc::max {*}[lmap span [dict values $spans] {lindex $span 1}]]
 set overlaps [dict create]
 for {set band 0} {$band < 31} {incr band} {
-    set next [expr {$band + 1}]
-    set common [expr {min([dict get $high $band], [dict get $high $next]) - max([dict get $low $band], [dict get $low $next])}]
-    set range [expr {min([dict get $high $band] - [dict get $low $band], [dict get $high $next] - [dict get $low $next])}]
-    if {$range <= 0} { fail "band $band or $next does not tune over the window" }
-    set share [expr {100.0 * $common / $range}]
+    if {[catch {oscsim::overlap [dict get $spans $band] [dict get $spans [expr {$band + 1}]]} share]} {
+        fail "bands $band and [expr {$band + 1}]: $share"
+    }
     dict set overlaps $band $share
-    if {$overlap_min eq "" || $share < $overlap_min} { set overlap_min $share }
 }
+set overlap_min [tcl::mathfunc::min {*}[dict values $overlaps]]
 
 # highest frequency at vctrl = vdd of the bands whose window holds the target
 set f_rail ""
 dict for {band frequencies} $table {
-    if {[dict get $low $band] <= $ftarget && [dict get $high $band] >= $ftarget} {
+    lassign [dict get $spans $band] low high
+    if {$low <= $ftarget && $high >= $ftarget} {
         set rail [lindex $frequencies end]
         if {$f_rail eq "" || $rail > $f_rail} { set f_rail $rail }
     }

@@ -16,6 +16,7 @@ namespace eval oscsim {
     variable settle_first 6e-9
     variable settle_step 0.8e-9
     variable ramp 20e-12
+    variable step_max 1e-12
 
     # last results: band -> supply power in mW at each point, and the preset's operating point
     variable power [dict create]
@@ -45,6 +46,7 @@ proc oscsim::deck {path band volts period} {
     variable settle_first
     variable settle_step
     variable ramp
+    variable step_max
     set vdd [vdd]
     set half [expr {$vdd / 2.0}]
 
@@ -62,7 +64,7 @@ proc oscsim::deck {path band volts period} {
         lappend plateaus [list [expr {$time + $settle}] $end]
         set time $end
     }
-    set step [expr {min(1e-12, $period / 1.6 / 50.0)}]
+    set step [expr {min($step_max, $period / 1.6 / 50.0)}]
 
     # band code
     set code {}
@@ -71,8 +73,8 @@ proc oscsim::deck {path band volts period} {
     }
 
     set lines [list "* oscsim: ring band $band" \
-        ".include $::env(SIGNOFF_HEADER)" \
-        ".include $::env(SIGNOFF_NETLIST)" \
+        ".include [setting SIGNOFF_HEADER]" \
+        ".include [setting SIGNOFF_NETLIST]" \
         ".include [file join $root circuits ring.sp]" \
         "" \
         "* supply and control" \
@@ -292,6 +294,37 @@ proc oscsim::sweep {dir bands vfractions} {
     return $table
 }
 
+# The band of a table whose vctrl at ftarget lies nearest vdd/2, and that vctrl; empty if none reaches it
+proc oscsim::nearest {table volts ftarget vdd} {
+    set best [list "" ""]
+    dict for {band frequencies} $table {
+        set volt [crossing $volts [lrange $frequencies 0 [expr {[llength $volts] - 1}]] $ftarget]
+        if {$volt eq ""} { continue }
+        if {[lindex $best 0] eq "" || abs($volt - $vdd / 2.0) < abs([lindex $best 1] - $vdd / 2.0)} {
+            set best [list $band $volt]
+        }
+    }
+    return $best
+}
+
+# Lowest and highest frequency of a band over the window points, which lead its list
+proc oscsim::span {frequencies} {
+    variable window
+    set inside [lrange $frequencies 0 [expr {[llength $window] - 1}]]
+    if {[llength $inside] < [llength $window]} { error "a band has [llength $inside] window points, not [llength $window]" }
+    return [list [tcl::mathfunc::min {*}$inside] [tcl::mathfunc::max {*}$inside]]
+}
+
+# Overlap of two bands' spans in percent of the narrower range, so that neither band's own share is
+# overstated. A gap comes out negative.
+proc oscsim::overlap {span other} {
+    lassign $span low high
+    lassign $other other_low other_high
+    set range [expr {min($high - $low, $other_high - $other_low)}]
+    if {$range <= 0} { error "a band does not tune over the window" }
+    return [expr {100.0 * (min($high, $other_high) - max($low, $other_low)) / $range}]
+}
+
 # Control voltage at which a band's curve passes ftarget, by linear interpolation between the points
 # that bracket it; empty when the curve does not reach it.
 proc oscsim::crossing {volts frequencies ftarget} {
@@ -312,30 +345,33 @@ proc oscsim::preset {dir ftarget {table {}}} {
     set vdd [vdd]
     set volts [lmap fraction $window {expr {$fraction * $vdd}}]
 
-    if {![dict size $table]} {
+    # Without a table, the bands around a guess from the period model are swept, and more on the side
+    # where the best band sits at the edge of those swept.
+    set swept [dict size $table]
+    if {!$swept} {
         set estimate [probe $dir]
-        set target_period [expr {1e-9 / $ftarget}]
         set slow [dict get $estimate 0]
         set fast [dict get $estimate 31]
-        set guess [expr {int(round(31 - 31.0 * ($target_period - $fast) / ($slow - $fast)))}]
-        set bands {}
-        for {set band [expr {$guess - 2}]} {$band <= $guess + 2} {incr band} {
-            if {$band >= 0 && $band <= 31} { lappend bands $band }
-        }
-        set table [sweep $dir $bands $window]
+        set guess [expr {int(round(31 - 31.0 * (1e-9 / $ftarget - $fast) / ($slow - $fast)))}]
+        set guess [expr {max(2, min(29, $guess))}]
+        set bands [list [expr {$guess - 2}] [expr {$guess - 1}] $guess [expr {$guess + 1}] [expr {$guess + 2}]]
     }
-
-    # band choice
-    set best ""
-    dict for {band frequencies} $table {
-        set frequencies [lrange $frequencies 0 [expr {[llength $volts] - 1}]]
-        set volt [crossing $volts $frequencies $ftarget]
-        if {$volt eq ""} { continue }
-        if {$best eq "" || abs($volt - $vdd / 2.0) < abs([lindex $best 1] - $vdd / 2.0)} {
-            set best [list $band $volt]
+    for {set round 1} {$round <= 4} {incr round} {
+        if {!$swept} { set table [dict merge $table [sweep $dir $bands $window]] }
+        set best [nearest $table $volts $ftarget $vdd]
+        if {$swept} { break }
+        set band [lindex $best 0]
+        set known [lsort -integer [dict keys $table]]
+        if {$band ne "" && $band != [lindex $known 0] && $band != [lindex $known end]} { break }
+        if {$band eq "" || $band == [lindex $known end]} {
+            set bands [list [expr {[lindex $known end] + 1}] [expr {[lindex $known end] + 2}]]
+        } else {
+            set bands [list [expr {[lindex $known 0] - 2}] [expr {[lindex $known 0] - 1}]]
         }
+        set bands [lmap band $bands {if {$band < 0 || $band > 31} continue; set band}]
+        if {![llength $bands]} { break }
     }
-    if {$best eq ""} { error "no band reaches $ftarget GHz inside the window" }
+    if {[lindex $best 0] eq ""} { error "no band reaches $ftarget GHz inside the window" }
     lassign $best band volt
 
     # secant refinement with Kvco from a 20 mV pair
