@@ -296,6 +296,7 @@ proc oscsim::sweep {dir bands vfractions} {
 
 # The band of a table whose vctrl at ftarget lies nearest vdd/2, and that vctrl; empty if none reaches it
 proc oscsim::nearest {table volts ftarget vdd} {
+    if {![dict size $table]} { error "nearest: the table holds no bands" }
     set best [list "" ""]
     dict for {band frequencies} $table {
         set volt [crossing $volts [lrange $frequencies 0 [expr {[llength $volts] - 1}]] $ftarget]
@@ -328,6 +329,14 @@ proc oscsim::overlap {span other} {
 # Control voltage at which a band's curve passes ftarget, by linear interpolation between the points
 # that bracket it; empty when the curve does not reach it.
 proc oscsim::crossing {volts frequencies ftarget} {
+    if {[llength $volts] < 2} { error "crossing: [llength $volts] control voltages, need two or more" }
+    if {[llength $frequencies] != [llength $volts]} {
+        error "crossing: [llength $frequencies] frequencies for [llength $volts] control voltages"
+    }
+    foreach value [concat $volts $frequencies [list $ftarget]] {
+        if {![string is double -strict $value] || [regexp {[^-+.0-9eE]} $value]} { error "crossing: \"$value\" is not a number" }
+    }
+
     foreach v0 [lrange $volts 0 end-1] v1 [lrange $volts 1 end] \
             f0 [lrange $frequencies 0 end-1] f1 [lrange $frequencies 1 end] {
         if {($f0 - $ftarget) * ($f1 - $ftarget) <= 0 && $f0 != $f1} {
