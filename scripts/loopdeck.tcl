@@ -76,8 +76,15 @@ proc loopdeck::write {dir name settings} {
     foreach bit [bits [dict get $settings band] 5] index {4 3 2 1 0} {
         lappend lines "Vb$index b$index 0 [expr {$bit ? $high : 0}]"
     }
+    # The pump code is written at code_time, as the control logic does when it opens the loop; before that the
+    # pump is off while the bias, the pump's buffer and the PFD settle.
+    set code_time [dict get $settings code_time]
     foreach bit [bits [dict get $settings code] 4] index {3 2 1 0} {
-        lappend lines "Vicp$index icp$index 0 [expr {$bit ? $high : 0}]"
+        if {$bit && $code_time > 0} {
+            lappend lines [format "Vicp$index icp$index 0 PWL(0 0 %g 0 %g {vdd})" $code_time [expr {$code_time + 20e-12}]]
+        } else {
+            lappend lines "Vicp$index icp$index 0 [expr {$bit ? $high : 0}]"
+        }
     }
     foreach bit [bits [dict get $settings pcount] 4] index {3 2 1 0} {
         lappend lines "Vp$index p$index 0 [expr {$bit ? $high : 0}]"
@@ -85,11 +92,7 @@ proc loopdeck::write {dir name settings} {
     foreach bit [bits [dict get $settings scount] 2] index {1 0} {
         lappend lines "Vs$index s$index 0 [expr {$bit ? $high : 0}]"
     }
-    # The bias and so the pump are enabled at en_time, once the PFD has seen a reference and a feedback edge,
-    # because the divider's first edge after power-up falls at any phase.
-    set en_time [dict get $settings en_time]
-    lappend lines "Vpreset preset 0 0" \
-        [format "Ven en 0 PWL(0 0 %g 0 %g {vdd})" $en_time [expr {$en_time + 20e-12}]]
+    lappend lines "Vpreset preset 0 0" "Ven en 0 {vdd}"
 
     # Reference: edges of 20 ps at the listed times, each high for half a period or until shortly before the next
     # edge, through 100 ohm into two inverters, so the PLL sees a real driver.
@@ -113,14 +116,17 @@ proc loopdeck::write {dir name settings} {
         "Cload clk_out 0 10f" \
         "Cw_ref_in ref_in 0 {cwire}" "Cw_clk_out clk_out 0 {cwire}" "Cw_fb_out fb_out 0 {cwire}" "Cw_vctrl vctrl 0 {cwire}"
     set vctrl [dict get $settings vctrl]
-    set ics [list "v(vctrl)=$vctrl" "v(xpll.cp)=$vctrl"]
+    # The run starts from these node voltages (uic), because the dynamic flops give the operating point no
+    # unique solution. The reference path and the preset switches start in their idle state, so no false
+    # edge or preset reaches the filter.
+    set ics [list "v(vctrl)=$vctrl" "v(xpll.cp)=$vctrl" "v(xpll.ring_out)=0" "v(ref_b)=$vdd" \
+        "v(xpll.xrefbuf.mid)=$vdd" "v(xpll.xlpf.presetb)=$vdd"]
     foreach node [filter_nodes $standin] { lappend ics "v(xpll.xlpf.$node)=$vctrl" }
     lappend lines ".ic [join $ics]"
 
+    set vectors "v(xpll.ref_pfd) v(fb_out) v(clk_out) v(vctrl) v(xpll.cp) v(xpll.up) v(xpll.dn) i(vsupply)"
     lappend lines ".options method=trap" ".control" "set wr_singlescale" "set wr_vecnames" \
-        "save v(xpll.ref_pfd) v(fb_out) v(clk_out) v(vctrl) v(xpll.cp) i(vsupply)" \
-        [format "tran 0.5p %g 0 2.5p uic" $stop] \
-        "wrdata [file join $dir $name.dat] v(xpll.ref_pfd) v(fb_out) v(clk_out) v(vctrl) v(xpll.cp) i(vsupply)" \
+        "save $vectors" [format "tran 0.5p %g 0 2.5p uic" $stop] "wrdata [file join $dir $name.dat] $vectors" \
         "quit" ".endc" ".end"
     set deck [file join $dir $name.sp]
     set handle [open $deck w]
@@ -155,19 +161,19 @@ proc loopdeck::run {dir name} {
     if {![file exists [file join $dir $name.dat]]} { error "ngspice wrote no waveform for $name (see $log)" }
 }
 
-# Over the first cycles of the run: each feedback period must hold exactly ndiv oscillator edges, and the pump
-# must move the filter node in the direction of the phase error (feedback late: up). Cycles with less than 20 ps
-# of error are not judged for sign, because the filter's own relaxation is of that size.
+# Over the first cycles from the given edges on: each feedback period must hold exactly ndiv oscillator edges,
+# and the pump must move the filter node in the direction of the phase error (feedback late: up). Cycles with
+# less than 20 ps of error are not judged for sign, because the filter's own relaxation is of that size.
 proc loopdeck::check_cycles {times cp ref_edges fb_edges clk_edges ndiv cycles} {
     set errors 0
-    set counts [measure::counts_between $clk_edges [lrange $fb_edges 1 [expr {$cycles + 1}]]]
+    set counts [measure::counts_between $clk_edges [lrange $fb_edges 0 $cycles]]
     if {[llength $counts] < $cycles} { error "only [llength $counts] feedback periods to check" }
     foreach count $counts {
         if {$count != $ndiv} { incr errors }
     }
     set tref [expr {[lindex $ref_edges end] - [lindex $ref_edges end-1]}]
     set judged 0
-    foreach ref [lrange $ref_edges 1 end] {
+    foreach ref $ref_edges {
         if {$judged == $cycles} { break }
         set fb {}
         foreach edge $fb_edges {

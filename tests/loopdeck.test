@@ -18,7 +18,7 @@ proc cycles {lag step {extra -1}} {
         lappend fb [expr {1e-9 + $k * 4e-9 + $lag}]
     }
     for {set k 0} {$k < 12} {incr k} {
-        set count [expr {$k == $extra + 1 ? 33 : 32}]
+        set count [expr {$k == $extra ? 33 : 32}]
         for {set i 0} {$i < $count} {incr i} {
             lappend clk [expr {[lindex $fb $k] + 1e-12 + $i * 4e-9 / $count}]
         }
