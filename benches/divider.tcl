@@ -1,7 +1,6 @@
 # divider: every channel N = 20 to 32 at N x 250 MHz, power and feedback delay at 8 GHz
 
 set root [pwd]
-source [file join $root scripts measure.tcl]
 
 proc fail {message} {
     puts stderr "divider: $message"
@@ -21,6 +20,9 @@ set power_channel 32
 set skipped 2
 set counted 8
 
+# The clk-to-out delay is taken on edges after this time, when N = 32 runs steadily.
+set delay_from 20e-9
+
 proc channel {n} {
     list [expr {$n / 4}] [expr {$n % 4}]
 }
@@ -36,7 +38,7 @@ proc deck {n step} {
     global root vdd fref skipped counted
     lassign [channel $n] p s
     set period [expr {1000.0 / ($n * $fref)}]
-    set stop [expr {($skipped + $counted + 2.5) * $n * $period}]
+    set stop [expr {($skipped + $counted + 1.8) * $n * $period}]
     set lines [list "* divider, N = $n (P = $p, S = $s)" \
         ".include $::env(SIGNOFF_HEADER)" \
         ".include $::env(SIGNOFF_NETLIST)"]
@@ -65,14 +67,15 @@ proc deck {n step} {
         ".options method=trap" \
         [format ".tran %.4fp %.4fp 0 %.4fp uic" $step $stop $step] \
         [format ".meas tran i_dut avg i(Vdut) from=%.4fp to=%.4fp" \
-            [expr {($skipped + 1) * $n * $period}] $stop] \
-        ".control" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "run" \
-        "wrdata [file join $::dir wave_n$n.txt] v(clk) v(out) v(xdut.xp.o23) v(xdut.pclk)" \
-        ".endc" \
-        ".end"
+            [expr {($skipped + 1) * $n * $period}] $stop]
+    set level [expr {0.5 * $vdd}]
+    for {set edge [expr {$skipped + 1}]} {$edge <= $skipped + $counted + 1} {incr edge} {
+        lappend lines ".meas tran out_$edge when v(out)=$level rise=$edge"
+    }
+    foreach name {clk xdut.xp.o23 xdut.pclk out} label {clk o23 pclk out} {
+        lappend lines ".meas tran after_$label when v($name)=$level rise=1 td=$::delay_from"
+    }
+    lappend lines ".end"
     join $lines \n
 }
 
@@ -82,26 +85,29 @@ proc start {n step} {
     set handle [open $path.sp w]
     puts $handle [deck $n $step]
     close $handle
-    file delete -force $path.rc [file join $dir wave_n$n.txt]
+    file delete -force $path.rc
     exec sh -c "ngspice -b '$path.sp' > '$path.log' 2>&1; echo \$? > '$path.rc'" &
     return $path
 }
 
-proc broken {path} {
+proc read_log {path} {
     set handle [open $path.log]
     set log [read $handle]
     close $handle
-    regexp -line -nocase {^\s*error|timestep too small|aborted|fatal} $log
+    return $log
 }
 
-proc last_before {edges time} {
-    set found {}
-    foreach edge $edges {
-        if {$edge >= $time} break
-        set found $edge
+# A measure that finds no edge is a divider that stopped, not a broken run.
+proc broken {log} {
+    regsub -all -line -nocase {^\s*error: measure .*$} $log {} checked
+    regexp -line -nocase {^\s*error|timestep too small|aborted|fatal} $checked
+}
+
+proc measured {log name} {
+    if {[regexp -line "^$name\\s*=\\s*(\\S+)" $log -> value] && [string is double -strict $value]} {
+        return $value
     }
-    if {$found eq {}} { error "no edge before $time" }
-    return $found
+    return {}
 }
 
 # Channels run two at a time. A run that breaks is tried once more with a shorter time step.
@@ -124,50 +130,58 @@ while {[llength $pending]} {
         while {![file exists $path.rc]} { after 200 }
     }
     foreach {n path} $running {
-        if {[broken $path]} {
+        set log [read_log $path]
+        if {[broken $log]} {
             if {$n in $retried} { fail "simulation of N = $n failed twice, see $path.log" }
             lappend retried $n
             lappend pending $n
             continue
         }
 
-        # input edges in each counted output period
-        set wave [measure::read_wrdata [file join $dir wave_n$n.txt]]
-        set times [dict get $wave time]
-        set level [expr {0.5 * $vdd}]
-        set clk_edges [measure::crossings $times [dict get $wave v(clk)] $level rise]
-        set out_edges [measure::crossings $times [dict get $wave v(out)] $level rise]
-        set window [lrange $out_edges $skipped [expr {$skipped + $counted}]]
-        set counts {}
-        if {[llength $window] == $counted + 1} {
-            set counts [measure::counts_between $clk_edges $window]
+        # each counted output period must be N input periods; one cycle more or less is 1/N of it
+        set period [expr {1e-9 / ($n * $fref)}]
+        set edges {}
+        for {set edge [expr {$skipped + 1}]} {$edge <= $skipped + $counted + 1} {incr edge} {
+            lappend edges [measured $log out_$edge]
         }
-        set wrong [expr {[llength $counts] != $counted}]
-        foreach count $counts {
-            if {$count != $n} { set wrong 1 }
+        set periods {}
+        set wrong 0
+        foreach earlier [lrange $edges 0 end-1] later [lrange $edges 1 end] {
+            if {$earlier eq {} || $later eq {}} {
+                set wrong 1
+                break
+            }
+            set cycles [expr {($later - $earlier) / $period}]
+            lappend periods [format %.2f $cycles]
+            if {abs($cycles - $n) > 0.25} { set wrong 1 }
         }
         if {$wrong} {
             incr errors
-            puts stderr "divider: N = $n counts {$counts} over [llength $out_edges] output edges"
+            puts stderr "divider: N = $n gives output periods of {$periods} input periods"
         }
 
         # power and clk-to-out delay at 8 GHz
+        # At N = 32 the prescaler divides by 4 throughout, so o23 and pclk have periods of
+        # exactly 2 and 4 input periods. Each step of the chain is shorter than its own period,
+        # so it is the edge time difference modulo that period.
         if {$n == $power_channel && !$wrong} {
-            set handle [open $path.log]
-            set log [read $handle]
-            close $handle
-            if {![regexp -line {^i_dut\s*=\s*(\S+)} $log -> current] || ![string is double -strict $current]} {
-                fail "no supply current in $path.log"
-            }
+            set current [measured $log i_dut]
+            if {$current eq {}} { fail "no supply current in $path.log" }
             set power_mw [expr {-$current * $vdd * 1e3}]
-            set pclk_edges [measure::crossings $times [dict get $wave v(xdut.pclk)] $level rise]
-            set o23_edges [measure::crossings $times [dict get $wave v(xdut.xp.o23)] $level rise]
-            set delays {}
-            foreach edge [lrange $window 1 end] {
-                set source [last_before $clk_edges [last_before $o23_edges [last_before $pclk_edges $edge]]]
-                lappend delays [expr {($edge - $source) * 1e12}]
+            set times {}
+            foreach label {clk o23 pclk out} {
+                set time [measured $log after_$label]
+                if {$time eq {}} { fail "no $label edge after [expr {$delay_from * 1e9}] ns in $path.log" }
+                lappend times $time
             }
-            set delay_ps [measure::mean $delays]
+            set delay 0.0
+            foreach from [lrange $times 0 end-1] to [lrange $times 1 end] span {1 2 4} {
+                set wrap [expr {$span * $period}]
+                set step [expr {fmod($to - $from, $wrap)}]
+                if {$step < 0} { set step [expr {$step + $wrap}] }
+                set delay [expr {$delay + $step}]
+            }
+            set delay_ps [expr {$delay * 1e12}]
         }
     }
 }

@@ -160,6 +160,11 @@ while {[dict size $active]} {
     }
 }
 
+foreach modulus {4 5} {
+    if {[dict get $fmax $modulus] >= $f_stop} {
+        puts stderr "prescaler: divide-by-$modulus still works at the sweep's ceiling of $f_stop GHz"
+    }
+}
 puts [format "fmax_div4_ghz = %.2f" [dict get $fmax 4]]
 puts [format "fmax_div5_ghz = %.2f" [dict get $fmax 5]]
 foreach modulus {4 5} {
