@@ -58,31 +58,33 @@ set code [loopdeck::pump_code $kvco]
 # open-loop run with the pump off: where the feedback edges fall, and the reference path's latency
 set probe_delay 0.5e-9
 set probe [dict create standin $standin band $band vctrl $vctrl0 code 0 pcount $pcount scount $scount \
-    tref $tref ref_edges [list $probe_delay] code_time 0 stop 14e-9]
+    tref $tref ref_edges [list $probe_delay] code_time 0 stop 18e-9]
 loopdeck::write $dir probe $probe
 if {[catch {loopdeck::run $dir probe} message]} { fail $message }
 set wave [measure::read_wrdata [file join $dir probe.dat]]
 set half [expr {$vdd / 2}]
 set fb_edges [measure::crossings [dict get $wave time] [dict get $wave v(fb_out)] $half rise]
 set ref_edges [measure::crossings [dict get $wave time] [dict get $wave v(xpll.ref_pfd)] $half rise]
-if {[llength $fb_edges] < 3} { fail "the open-loop divider gave [llength $fb_edges] feedback edges in 14 ns" }
+if {[llength $fb_edges] < 4} { fail "the open-loop divider gave [llength $fb_edges] feedback edges in 18 ns" }
 set latency [expr {[lindex $ref_edges 0] - $probe_delay - $loopdeck::ref_edge / 2}]
 
-# The reference at the PFD leads the third feedback edge by the initial error, so the loop starts with fb
-# lagging, and earlier reference edges fall whole periods before. The pump code is written after the second
-# feedback edge.
+# The reference at the PFD leads the fourth feedback edge by the initial error, so the loop starts with fb
+# lagging, and earlier reference edges fall whole periods before. The pump code is written just after the
+# first feedback edge, which leaves the pump's sources about 10 ns to settle before the first compare.
 set source_edges {}
-set edge [expr {[lindex $fb_edges 2] - $initial_error - $latency}]
+set fb_aligned [lindex $fb_edges 3]
+set edge [expr {$fb_aligned - $initial_error - $latency}]
 while {$edge > 0.1e-9} {
     set source_edges [linsert $source_edges 0 $edge]
     set edge [expr {$edge - $tref}]
 }
-set code_time [expr {[lindex $fb_edges 1] + 0.3e-9}]
+set fb_first [lindex $fb_edges 0]
+set code_time [expr {$fb_first + 0.4e-9}]
 
 # The divider's first edge and the PFD's power-up state come at any phase, so the PFD may hold an unpaired
 # edge when the pump is turned on. The start is rerun with the pump off until the PFD is idle then: a stored
-# feedback edge gets a reference edge of its own 100 ps after the second feedback edge, and a stored
-# reference edge loses the reference edge before it.
+# feedback edge gets a reference edge of its own 100 ps after the first feedback edge, and a stored reference
+# edge loses the reference edge before it.
 set settled 0
 for {set attempt 1} {$attempt <= 3 && !$settled} {incr attempt} {
     dict set probe ref_edges $source_edges
@@ -93,12 +95,11 @@ for {set attempt 1} {$attempt <= 3 && !$settled} {incr attempt} {
     set time [dict get $wave time]
     set up [expr {[measure::value_at $time [dict get $wave v(xpll.up)] $code_time] > $half}]
     set dn [expr {[measure::value_at $time [dict get $wave v(xpll.dn)] $code_time] > $half}]
-    set fb2 [lindex $fb_edges 1]
     if {$dn && !$up} {
-        set extra [expr {$fb2 + 0.1e-9 - $latency}]
+        set extra [expr {$fb_first + 0.1e-9 - $latency}]
         set source_edges [lsort -real [concat $source_edges $extra]]
     } elseif {$up && !$dn} {
-        set before [lindex [measure::inside $source_edges 0 [expr {$fb2 - $latency}]] end]
+        set before [lindex [measure::inside $source_edges 0 [expr {$fb_first - $latency}]] end]
         set source_edges [lsearch -all -inline -not -exact $source_edges $before]
     } else {
         set settled 1
@@ -136,10 +137,13 @@ set lock_ppm [expr {abs([measure::ppm_error $ffb $fref])}]
 set offsets [measure::phase_offsets $ref_edges $fb_edges $window_start $stop]
 set spe_ps [expr {abs([measure::mean $offsets]) * 1e12}]
 
-# settling of the initial error to within 5 ps, from the first compare with the pump enabled
-set active_refs [measure::inside $ref_edges $code_time $stop]
-set active_offsets [measure::phase_offsets $ref_edges $fb_edges $code_time $stop]
-set settle_ns [expr {([measure::settling_time $active_refs $active_offsets 5e-12] - [lindex $active_refs 0]) * 1e9}]
+# settling of the initial error to within 5 ps of its final value, from the first aligned compare
+set first_compare [expr {$fb_aligned - $initial_error - 0.5e-9}]
+set active_refs [measure::inside $ref_edges $first_compare $stop]
+set active_offsets [measure::phase_offsets $ref_edges $fb_edges $first_compare $stop]
+set final [measure::mean $offsets]
+set deviations [lmap offset $active_offsets {expr {$offset - $final}}]
+set settle_ns [expr {([measure::settling_time $active_refs $deviations 5e-12] - [lindex $active_refs 0]) * 1e9}]
 
 # power in lock
 set supply [dict get $wave i(vsupply)]
@@ -147,7 +151,7 @@ set power_mw [expr {-$vdd * [measure::average $time $supply $window_start $stop]
 
 # transistor check over the first ten cycles with the pump on: divider count, and the correction's sign
 set check_errors [loopdeck::check_cycles $time [dict get $wave v(xpll.cp)] $active_refs \
-    [measure::inside $fb_edges $code_time $stop] $clk_edges $ndiv 10]
+    [measure::inside $fb_edges $first_compare $stop] $clk_edges $ndiv 10]
 
 puts [format "lock_ppm = %.3f" $lock_ppm]
 puts [format "spe_ps = %.3f" $spe_ps]

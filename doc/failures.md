@@ -1,0 +1,38 @@
+# Design failures
+
+Each entry is a failure met while designing, its cause and the fix. Figures are from schematic simulation.
+
+## Oscillator
+
+- **Tuning stopped near 0.4 V.** A narrow gated switch sits in weak inversion at the top of the window, so Cg
+  stopped following the ring node and Kvco fell to nothing. The gated load now uses a wide slvt switch (126 fins).
+  A resistively switched load was tried as well and tuned too steeply.
+- **Operating point failed after `alterparam`.** The sweep reset the ring from `.ic` between control steps and
+  ngspice reported a singular matrix. The osc bench starts the ring with a current kick instead.
+- **Small bank bits gave a third of their step.** With one switch fin per 0.9 fF the switch RC (about 6 ps) was
+  close to the edge time in fast bands. The switches are now 2.7 fins per fF.
+- **Fast bands drifted 0.4 % over 10 ns.** The floating plates of open bank switches settle slowly. The bench
+  holds the first control step for 6 ns and takes one transient per band.
+- **Tuning ratio 7.9:1 with 8 GHz at band 25.** Too wide a ratio wastes bands. A fixed load per stage (Cfix)
+  and a smaller bank unit brought it to about 6:1.
+- **R2 reach missed by 0.01 points at ss, 0 °C, band 3.** The gated load was raised from 3.4 to 3.9 fF.
+- **Kvco slope ratio above 1.4 at the cold corners (1.54 to 1.78).** Not fixed: a 190-fin switch only reached
+  1.49 at ss, 0 °C and cost 7 % of the highest frequency at ss, 105 °C. The ratio is not a row of the
+  specification. The model's phase margin will carry the spread.
+
+## Loop bench
+
+- **Out-of-step PFD at start.** The divider's first edge after power-up and the PFD's power-up state fall at any
+  phase, so the PFD paired each feedback edge with the next reference edge, saw a 3.7 ns lead and pulled the
+  ring down. The bench now writes the pump code only once the PFD is idle, and adds or drops one reference
+  edge before that moment where a start run shows an unpaired edge.
+- **Operating point did not converge.** With the dynamic TSPC flops and the PFD keeper the DC solution failed
+  (NaN, then "timestep too small" at the first point). The loop starts from initial conditions (`uic`) with the
+  reference path and the preset switch in their idle states.
+- **Bias start-up counted as a wrong correction.** With `en` raised inside the run, the pump sank charge for about
+  12 ns while the bias started, and four cycles were counted as corrections of the wrong sign. The bias is now on
+  from the start and the pump code is written when the loop is closed, as the control logic does.
+- **Wrong-signed corrections in the first two cycles.** The pump code was written 4 ns before the first compare,
+  and the unit sources' gates, charged from the bias lines through one-fin pass devices, took about 10 ns to
+  settle. Meanwhile the up branch delivered almost nothing and the reset overlap drained the filter node. The
+  bench now writes the code after the first feedback edge and compares from the fourth.
