@@ -8,7 +8,8 @@ namespace eval pump {
     variable tref 4e-9
     variable edge 20e-12
     variable first_edge 1e-9
-    variable cycles 6
+    variable cycles 12
+    variable settled_charge 0.05e-15
     variable offset 200e-12
     variable code 8
     variable sigma_min 0.015
@@ -137,16 +138,20 @@ proc pump::write_deck {dir name netlist fraction offset feedback_buffer} {
     foreach node {up upb dn dnb nbias pbias vmid vlo vhi vctrl} { lappend lines "Cw_$node $node 0 {cwire}" }
     lappend lines [format "Vout out 0 %g" [expr {$fraction * $vdd}]]
 
-    # Last cycle, from half a nanosecond before its reference edge. rshunt (1 Tohm on every node, under
-    # a picoampere) lets source stepping find the operating point of the idle PFD, which gmin stepping
-    # misses on some mismatch draws.
-    lappend lines ".options method=trap rshunt=1e12" \
+    # The run starts from zero (uic), as the loop bench does, so every run also shows that the bias
+    # starts by itself. The idle PFD has no reliable operating point under mismatch. The filter and the
+    # pump's two large capacitors (replica and dump nodes) start at out, so the rest settles within ten
+    # cycles. The last cycle is measured from half a nanosecond before its reference edge.
+    set start [expr {$fraction * $vdd}]
+    lappend lines [format ".ic v(xlpf.n1)=%g v(vctrl)=%g v(xcpump.rep)=%g v(xcpump.dump)=%g" \
+            $start $start $start $start] \
+        ".options method=trap" \
         [format ".meas tran qnet integ i(vout) from=%g to=%g" $last [expr {$last + $tref}]] \
         [format ".meas tran qprev integ i(vout) from=%g to=%g" [expr {$last - $tref}] $last] \
         [format ".meas tran isupply avg i(vsupply) from=%g to=%g" $last [expr {$last + $tref}]] \
         [format ".meas tran pulse_up trig v(up) val={vdd/2} rise=1 td=%g targ v(up) val={vdd/2} fall=1 td=%g" $last $last] \
         [format ".meas tran pulse_dn trig v(dn) val={vdd/2} rise=1 td=%g targ v(dn) val={vdd/2} fall=1 td=%g" $last $last] \
-        ".control" [format "tran 0.5p %g" $stop] "quit" ".endc" ".end"
+        ".control" [format "tran 0.5p %g 0 0.5p uic" $stop] "quit" ".endc" ".end"
     set deck [file join $dir $name.sp]
     set handle [open $deck w]
     puts $handle [join $lines \n]
@@ -197,6 +202,10 @@ proc pump::results {dir name} {
             error "measure $measure missing or failed in $log"
         }
         dict set values $measure $value
+    }
+    variable settled_charge
+    if {abs([dict get $values qnet] - [dict get $values qprev]) > $settled_charge} {
+        error "$name has not settled: net charge [dict get $values qprev] then [dict get $values qnet] C (see $log)"
     }
     return $values
 }

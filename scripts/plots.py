@@ -72,8 +72,12 @@ def lock(loop_run, out):
     upper.axhline(0, color="0.5", linewidth=0.6)
     upper.set_ylabel("fb - ref at PFD (ps)")
     upper.grid(alpha=0.3)
-    lower.plot(time * 1e9, column["v(vctrl)"], linewidth=0.8)
-    lower.set_ylabel("vctrl (V)")
+    # vctrl carries the ring's own ripple, so each reference period is averaged
+    vctrl = column["v(vctrl)"]
+    means = [np.trapezoid(vctrl[(time >= a) & (time <= b)], time[(time >= a) & (time <= b)]) / (b - a)
+             for a, b in zip(ref[:-1], ref[1:])]
+    lower.plot(ref[:-1] * 1e9, means, ".-", markersize=3)
+    lower.set_ylabel("vctrl, period mean (V)")
     lower.set_xlabel("time (ns)")
     lower.grid(alpha=0.3)
     figure.suptitle("Lock at 8 GHz (N = 32), tt, schematic (loop bench)", fontsize=10)

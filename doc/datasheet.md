@@ -1,0 +1,95 @@
+# Pucrel datasheet (first loop)
+
+Pucrel makes a 5.0 to 8.0 GHz core clock from a 250 MHz reference with an integer-N charge-pump loop. This sheet
+covers the analog loop as it stands after the first closed loop: every block is a first-cut transistor design on
+the ASAP7 models, simulated as a schematic with ideal resistors and capacitors and 0.15 fF of wire load on every
+local net. The control logic, the window comparators, the loop model and the layout are not built yet, so the
+rows that depend on them are open (see `signoff/pending`).
+
+Every figure below names the bench and corner that produced it. "Schematic" means ngspice on the schematic
+netlists; nothing here comes from a model or an extracted layout yet.
+
+## Operating conditions
+
+| item | value |
+|---|---|
+| supply | 0.70 V ± 5 % |
+| temperature | 0 to 105 °C |
+| reference | 250 MHz, CMOS levels |
+| output | 5.00 to 8.00 GHz in 250 MHz steps, N = 4P + S = 20 to 32 |
+| corners simulated | tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, R and C +20 %), ff (0.735 V, 0 °C, R and C −20 %) |
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| ref_in | in | 250 MHz reference |
+| clk_out | out | core clock, rail to rail, drives 10 fF |
+| fb_out | out | divided feedback clock, 250 MHz in lock |
+| vctrl | analog | oscillator control voltage (filter output) |
+| b4..b0 | in | oscillator band, 0 slowest, 31 fastest |
+| icp3..icp0 | in | pump current code, 6.25 µA a step |
+| p3..p0, s1, s0 | in | divider counts, N = 4P + S, P = 5 to 8, S = 0 to 3 |
+| preset | in | high: vctrl and the R1–C1 node are held at vmid |
+| en | in | bias enable |
+| vdd, vss | supply | 0.70 V and ground |
+
+## Oscillator
+
+The ring is three 40 nm inverters (36 and 32 fins), each loaded by a 3.2 fF fixed capacitor, a 3.9 fF capacitor
+gated by a 126-fin slvt PMOS whose gate is vctrl, and a 5-bit bank of 2.2 to 35.2 fF capacitors switched to vdd
+by PMOS devices driven directly by the band bits. Raising vctrl turns the gated switch off, so Kvco is positive.
+The figures are from `signoff sim signoff/pucrel.toml osc --corner C` on the schematic, with vctrl between 0.25
+and 0.75 vdd.
+
+| corner, °C | lowest (GHz) | highest (GHz) | least band overlap | band for 8 GHz | Kvco at 8 GHz (GHz/V) | highest at vctrl = vdd, bands usable for 8 GHz (GHz) |
+|---|---|---|---|---|---|---|
+| tt 0 | 2.47 | 14.94 | 54 % | 26 | 4.91 | 9.55 |
+| tt 105 | 2.21 | 13.23 | 58 % | 27 | 5.34 | 10.65 |
+| ss 0 | 1.47 | 10.72 | 45 % | 30 | 7.54 | 10.64 |
+| ss 105 | 1.33 | 9.63 | 50 % | 31 | 8.82 | 9.74 |
+| ff 0 | 4.19 | 20.00 | 64 % | 18 | 2.98 | 9.24 |
+| ff 105 | 3.69 | 17.51 | 68 % | 21 | 3.92 | 9.72 |
+
+The ring and its buffer draw about 0.35 mW at 8 GHz (tt, 25 °C). The tightest range margin is 8 GHz at ss,
+105 °C, where band 31 reaches 9.63 GHz; with doubled wire loads it reaches 9.06 GHz, so an extracted ring
+running much below 0.85 of the schematic would lose 8 GHz there.
+
+## Divider
+
+The 4/5 prescaler is the E-TSPC 2/3 cell (mc = 1 divides by 2; its added transistors freeze the first flop in
+divide-by-2) followed by a TSPC divide-by-2; mod = 1 divides by 5. The P counter loads P − 4 into a 3-bit down
+counter, so p2 is not used. The divider has 158 devices.
+
+| figure | ss 0 °C | ss 105 °C | tt 25 °C | ff 0 °C | run |
+|---|---|---|---|---|---|
+| divide-by-4 up to (GHz), 0.30 fF wire loads | 17.4 | 18.6 | 24.4 | ≥ 30 | prescaler bench; tt and ff by hand with the same script |
+| divide-by-5 up to (GHz), 0.30 fF wire loads | 14.6 | 13.8 | 19.6 | 26.4 | as above |
+| channels with a wrong count, N = 20 to 32 | 0 | 0 | 0 | 0 | divider bench |
+| clk to fb delay (ps) | 91 | 98 | 72 | 56 | divider bench |
+
+The divider draws 16 µW at 8 GHz (tt), far under the 1 mW stretch row.
+
+## Loop
+
+The filter is R1 = 16 kΩ with C1 = 4.1 pF, C2 = 260 fF, then R3 = 53 kΩ and C3 = 12 fF (plus about 9 fF of the
+ring's gated switches on vctrl). It is sized for Icp × Kvco = 50 µA × 2.6 GHz/V at N = 32, a 10 MHz crossover, the
+zero at 2.5 MHz and the C2 pole at 40 MHz. The loop bench sets the pump code to hold that product with the Kvco it
+measures, which gives code 5 (31 µA) at tt. The pump's unit current is made from a resistor of the filter's kind,
+so Icp × R1 does not move with the resistor spread.
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| frequency error at lock (ppm) | 0.43 | 34.2 | 0.22 | loop bench, `signoff sim ... loop --corner C` |
+| static phase error (ps) | 0.12 | 14.1 | 1.38 | same |
+| settling of the 300 ps error to 5 ps (ns) | 136 | 208 | 120 | same |
+| supply power in lock (mW) | 0.60 | 0.39 | 0.93 | same |
+| wrong counts or correction signs in ten cycles | 1 | 3 | 0 | same |
+| bench CPU time (s) | 830 | 783 | 647 | same |
+
+The wrong correction signs come from the pump: when one branch turns on after a long pulse of the other, its
+source node shares charge with the filter node, and for phase errors of 150 to 200 ps the net charge of the cycle
+has the wrong sign. The loop still locks, because larger and smaller errors are corrected the right way. This is
+an open item of the pump.
+
+Random jitter, phase margin, cold lock and relock come from the phase-domain model, which is not built yet.
