@@ -78,15 +78,18 @@ either review.
      - moderate
      - A 300-device loop at 2.5 ps steps over 0.4 µs needs about 30 minutes a corner.
      - Lean loop deck, the bench prints its CPU time, two-run form at any corner over 30 minutes.
-     - loop bench (``loop_cpu_s``) at every corner.
+     - loop bench (``loop_cpu_s``, the wall time of the closed-loop run) at every corner: about 550 s at tt on an
+       idle machine and 845 to 1322 s in the CI run with every bench sharing eight cores, so the whole transistor
+       loop runs at every corner and the two-run form is not needed yet.
    * - S1
      - serious
      - At ss with band 31 at 8 GHz and vmid, a phase step drives vctrl to vdd and the ring to about 8.9 to
        9.3 GHz, past the prescaler's 8.8 GHz. Dropped pulses make fb look slow and hold vctrl at the rail.
      - The osc bench reports the highest frequency that a band usable at 8 GHz reaches at vctrl = vdd
        (``f_n32_rail_ghz``), and the prescaler must divide correctly up to it at every corner.
-     - osc bench figure f_n32_rail_ghz against prescaler fmax at the same corner; the comparison is an open item
-       until the prescaler bench runs at every corner.
+     - osc bench figure f_n32_rail_ghz (9.2 to 10.65 GHz over the corners) against the prescaler's highest
+       frequency, 13.8 GHz or more with doubled wire loads at ss and higher at tt and ff (hand runs of the
+       prescaler bench). No row compares the two at every corner yet; that item is listed in signoff/pending.
    * - S2
      - serious
      - The range rows are judged at 0.2 and 0.8 vdd, but lock is declared only between 0.25 and 0.75 vdd, so a

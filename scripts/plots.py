@@ -27,7 +27,7 @@ def read_bands(path):
 
 
 def tuning(osc_runs, out):
-    runs = sorted(Path(osc_runs).glob("*/osc_bands.csv"))
+    runs = sorted(Path(osc_runs).glob("tt*/osc_bands.csv"))
     if not runs:
         raise SystemExit(f"plots: no osc_bands.csv under {osc_runs}")
     figure, axes = plt.subplots(1, len(runs), figsize=(4.2 * len(runs), 3.6), sharey=True, squeeze=False)

@@ -78,14 +78,18 @@ zero at 2.5 MHz and the C2 pole at 40 MHz. The loop bench sets the pump code to 
 measures, which gives code 5 (31 µA) at tt. The pump's unit current is made from a resistor of the filter's kind,
 so Icp × R1 does not move with the resistor spread.
 
-| figure | tt | ss | ff | run |
-|---|---|---|---|---|
-| frequency error at lock (ppm) | 0.43 | 34.2 | 0.22 | loop bench, `signoff sim ... loop --corner C` |
-| static phase error (ps) | 0.12 | 14.1 | 1.38 | same |
-| settling of the 300 ps error to 5 ps (ns) | 136 | 208 | 120 | same |
-| supply power in lock (mW) | 0.60 | 0.39 | 0.93 | same |
-| wrong counts or correction signs in ten cycles | 1 | 3 | 0 | same |
-| bench CPU time (s) | 830 | 783 | 647 | same |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| preset band, pump code | 26, 5 | 31, 2 | 18, 7 |
+| frequency error at lock (ppm) | 0.43 | 34.2 | 0.04 |
+| static phase error (ps) | 0.12 | 14.1 | 1.37 |
+| settling of the 300 ps error to within 5 ps of its final value (ns) | 136 | 208 | 116 |
+| supply power in lock (mW) | 0.60 | 0.39 | 0.93 |
+| wrong counts or correction signs in ten cycles | 1 | 3 | 0 |
+| wall time of the closed-loop ngspice run (s) | 1322 | 1241 | 845 |
+
+These are the loop bench's figures in the CI run that the README's table comes from (`signoff run`, all benches
+sharing eight cores, so the wall times are longer than on an idle machine, where the tt run took about 550 s).
 
 The wrong correction signs come from the pump: when one branch turns on after a long pulse of the other, its
 source node shares charge with the filter node, and for phase errors of 150 to 200 ps the net charge of the cycle

@@ -36,3 +36,27 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
   and the unit sources' gates, charged from the bias lines through one-fin pass devices, took about 10 ns to
   settle. Meanwhile the up branch delivered almost nothing and the reset overlap drained the filter node. The
   bench now writes the code after the first feedback edge and compares from the fourth.
+
+## Divider
+
+- **Divide-by-2 ran at the input rate below 8 GHz at ss, 105 °C.** In the first E-TSPC 2/3 cell, stack nodes
+  carrying 0.3 fF of wire load dumped charge into the dynamic nodes. The clocked transistor now sits next to the
+  output node in stages 1 and 3 of every flop.
+- **Divide-by-5 gave 4 between 6 and 8 GHz at ss, 105 °C.** A supply-gating PMOS froze all of the first flop, and
+  on release its frozen internal node moved out of step with the clock. Only the first stage is frozen now,
+  through the NOR with mc built into it.
+- **"Timestep too small" at the pulse corners** with a 1 ps step. The benches use a 1.3 ps pulse delay and a
+  0.97 ps maximum step, and retry once at a slightly smaller step.
+- **No operating point for presc45** at tt and at ss, 0 °C. The dynamic nodes have no unique DC solution, so the
+  benches start from initial conditions.
+- **Second output period N + 1 at ss, 105 °C.** The counters start from an arbitrary state. The divider bench skips
+  two output periods before counting.
+- **The prescaler bench read ngspice's "Error: measure" lines as a crash** and stopped at ss, 0 °C. A missing output
+  edge now counts as "not dividing" at that frequency.
+
+## Pump
+
+- **Wrong-signed net charge at 150 to 200 ps of error (open).** When one pump branch turns on after a long pulse of
+  the other, its source node, still at the dump node's voltage, shares charge with the filter node, and in a few
+  cycles this outweighs the pulse itself (for example at −185 ps of error the filter node rose 8.6 mV). The loop
+  still locks at every corner, but the loop bench counts these cycles as wrong corrections (1 at tt, 3 at ss).
