@@ -26,6 +26,10 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
   phase, so the PFD paired each feedback edge with the next reference edge, saw a 3.7 ns lead and pulled the
   ring down. The bench now writes the pump code only once the PFD is idle, and adds or drops one reference
   edge before that moment where a start run shows an unpaired edge.
+- **Repeated time points from the XSPICE stand-ins.** The behavioural divider and PFD are event-driven, and
+  ngspice writes several rows at one time for their event iterations, which the waveform reader rejects (a
+  crossing between equal times has no slope). Those two stand-ins served only in the first all-behavioural runs;
+  later bring-up runs kept the transistor divider.
 - **Operating point did not converge.** With the dynamic TSPC flops and the PFD keeper the DC solution failed
   (NaN, then "timestep too small" at the first point). The loop starts from initial conditions (`uic`) with the
   reference path and the preset switch in their idle states.
