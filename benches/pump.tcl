@@ -25,7 +25,8 @@ proc pump::fail {message} {
 
 # phase error in ps from the net charge of one cycle and the pump current
 proc pump::phase_ps {charge icp} {
-    if {![string is double -strict $charge] || ![string is double -strict $icp]} {
+    if {![string is double -strict $charge] || ![string is double -strict $icp]
+            || [regexp -nocase {nan|inf} "$charge $icp"]} {
         error "phase_ps needs numbers, got '$charge' and '$icp'"
     }
     if {$icp <= 0} { error "phase_ps needs a positive pump current, got $icp" }
