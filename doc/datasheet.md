@@ -91,9 +91,25 @@ so Icp × R1 does not move with the resistor spread.
 These are the loop bench's figures in the CI run that the README's table comes from (`signoff run`, all benches
 sharing eight cores, so the wall times are longer than on an idle machine, where the tt run took about 550 s).
 
-The wrong correction signs come from the pump: when one branch turns on after a long pulse of the other, its
-source node shares charge with the filter node, and for phase errors of 150 to 200 ps the net charge of the cycle
-has the wrong sign. The loop still locks, because larger and smaller errors are corrected the right way. This is
-an open item of the pump.
+The wrong correction signs fall in the first 40 ns, while the pump's replica and dump nodes, which the
+loop bench starts from zero, are still settling (about 36 ns from zero in the pump bench). The loop still locks.
+Starting those nodes at vctrl is the next step; until then the row is open.
+
+## Pump and bias
+
+The pump steers a 4-bit current (6.25 µA a step, 16 fins at 40 nm a unit) between the filter and a dump node
+held at the output by a 150 µA rail-to-rail buffer; a full-size replica held at the output trims the up
+current. Figures from `signoff sim signoff/pucrel.toml pump --corner C` (schematic) and plain ngspice runs of
+the pump with its real bias.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| static phase error, ten mismatch seeds, worst (ps) | 8.9 | 10.2 | 7.5 |
+| net charge as phase at 0.2 / 0.5 / 0.8 vdd (ps) | 6.2 / 1.4 / −0.5 | 10.3 / 2.1 / −0.5 | 4.6 / 0.4 / −0.8 |
+| up/down current mismatch, codes 1 to 15, 0.2 to 0.8 vdd | ≤ 0.43 % | ≤ 0.93 % | ≤ 0.36 % |
+| pump current at code 8, 0.5 vdd (µA) | 50.7 | 39.8 | 67.6 |
+| PFD, pump and bias power (µW) | 264 | 201 | 371 |
+| vmid (V) | 0.3485 | 0.3294 | 0.3669 |
+| preset time constant, C1 + C2 (ns) | about 2 | about 3.6 | about 1.2 |
 
 Random jitter, phase margin, cold lock and relock come from the phase-domain model, which is not built yet.

@@ -60,7 +60,26 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 
 ## Pump
 
-- **Wrong-signed net charge at 150 to 200 ps of error (open).** When one pump branch turns on after a long pulse of
-  the other, its source node, still at the dump node's voltage, shares charge with the filter node, and in a few
-  cycles this outweighs the pulse itself (for example at −185 ps of error the filter node rose 8.6 mV). The loop
-  still locks at every corner, but the loop bench counts these cycles as wrong corrections (1 at tt, 3 at ss).
+- **Wrong-signed net charge in the loop's first cycles (open).** In the loop bench a few cycles in the first 40 ns
+  get a net charge of the wrong sign (1 at tt, 3 at ss); at tt, −185 ps of error moved the filter node
+  up by 8.6 mV. The pump's replica and dump nodes start from zero in the loop bench, and the pump bench found
+  that they take about 36 ns to settle from zero and push up to 16 fC a cycle into the filter meanwhile. That
+  is the likely cause. Charge sharing from the turning-on branch's source node was seen too. The next step is to
+  start both nodes at vctrl in the loop bench and see whether the cycles clear.
+- **PFD without an operating point.** The dynamic TSPC nodes float at DC. Weak keepers on the flop outputs helped
+  nominal runs but not mismatched ones (5 of 10 seeds failed at ff), so the pump bench starts from initial
+  conditions, with the filter, replica and dump nodes at the held output voltage.
+- **Break-before-make steering.** With symmetric up and upb the P source node floated to 0.64 V and the pump
+  gave 0.57 fC (11 ps) net a cycle at tt. Ratioed PFD output inverters and slvt switches brought it to 0.05 fC.
+- **Replica amplifier could not reach the window edges.** A five-transistor amplifier stalled at 0.507 V against
+  0.56 V. A symmetric current-mirror amplifier replaced it.
+- **Bias start-up over 100 ns.** 1 pF on the divider tap and a 2 µA amplifier slewing a large pbias node. Smaller
+  capacitors, a 10 kΩ divider and separate output diodes brought it to 12 to 26 ns.
+- **pctl as a high-impedance node** would take about 1 µs to start and left the up sources on while disabled.
+  It is now a diode node that the amplifier pulls on.
+- **Mismatch at 39 ps on the first attempt.** The dump buffer's offset reached 47 mV and a half-size replica added
+  a 10 % ratio error. A second attempt with larger buffer devices gave −20 to 15 ps; a third, which merged the
+  dump node into the matching loop, let the up current wind up by 9 % on 0.5 ns pulses and was dropped. The
+  final design (full-size replica, 16-fin units, 150 µA dump buffer, shorter reset) gives 8.9 ps at tt.
+- **Replica loop overshot 50 % at code 15.** A half-unit pctl diode and 2 pF on the replica node brought it to
+  26 % or less.
