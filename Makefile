@@ -18,6 +18,7 @@ plots:
 
 test:
 	tclsh tests/all.tcl
+	$(PYTHON) -m pytest -q tests
 
 # CI's command: own measurement tests, then the whole sign-off, then what is still open
 check: test
