@@ -4,13 +4,14 @@
 Nen_p enb en vdd vdd pmos_rvt l=20n nfin=2
 Nen_n enb en vss vss nmos_rvt l=20n nfin=2
 
-* divider for vlo, vref and vhi, switched at both ends so that the drops cancel at mid-rail
-Ndv_p dtop enb vdd vdd pmos_slvt l=20n nfin=8
+* Divider for vlo, vref and vhi, switched at both ends so that the drops cancel at mid-rail. The
+* switches are wide enough to hold vlo and vhi within 2 mV of 0.25 and 0.75 vdd.
+Ndv_p dtop enb vdd vdd pmos_slvt l=20n nfin=32
 Rdv3 dtop vhi {10k*rscale}
 Rdv2 vhi vref {10k*rscale}
 Rdv1 vref vlo {10k*rscale}
 Rdv0 vlo dbot {10k*rscale}
-Ndv_n dbot en vss vss nmos_slvt l=20n nfin=8
+Ndv_n dbot en vss vss nmos_slvt l=20n nfin=24
 Ndv_off vhi enb vss vss nmos_rvt l=20n nfin=1
 Cvref vref vss {200f*cscale}
 Cvlo vlo vss {100f*cscale}
@@ -55,13 +56,14 @@ Nvs_p nh pbias vdd vdd pmos_rvt l=40n nfin=8
 Nvr_n nh nh vref vss nmos_slvt l=20n nfin=8
 Nvr_p pl pl vref vdd pmos_slvt l=20n nfin=8
 Nvs_n pl nbias vss vss nmos_rvt l=40n nfin=16
-Nvf_n vdd nh vmid vss nmos_slvt l=20n nfin=40
-Nvf_p vss pl vmid vdd pmos_slvt l=20n nfin=40
+* Followers ten times the replicas, wide enough to preset C1 + C2 (8.7 pF) within 4 ns at ss
+Nvf_n vdd nh vmid vss nmos_slvt l=20n nfin=80
+Nvf_p vss pl vmid vdd pmos_slvt l=20n nfin=80
 Nnh_off nh enb vss vss nmos_rvt l=20n nfin=1
 Npl_off pl en vdd vdd pmos_rvt l=20n nfin=1
 
 * While preset is high the replica current triples, which halves the buffer's output resistance
-* for the filter preset. Idle it draws about 31 uA, preset about 94 uA.
+* for the filter preset. Idle it draws about 62 uA, preset about 190 uA.
 Npr_p presetb preset vdd vdd pmos_rvt l=20n nfin=1
 Npr_n presetb preset vss vss nmos_rvt l=20n nfin=1
 Nvb_p vbp pbias vdd vdd pmos_rvt l=40n nfin=16

@@ -1,7 +1,11 @@
-* cpump: current-steering charge pump, 4-bit current, replica-matched up current
-.subckt cpump up upb dn dnb icp3 icp2 icp1 icp0 nbias pbias out vdd vss
+* cpump: current-steering charge pump, 6-bit current, replica-matched up current
+.subckt cpump up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 nbias pbias out vdd vss
 
 * code inverters
+Nci5_p icpb5 icp5 vdd vdd pmos_rvt l=20n nfin=1
+Nci5_n icpb5 icp5 vss vss nmos_rvt l=20n nfin=1
+Nci4_p icpb4 icp4 vdd vdd pmos_rvt l=20n nfin=1
+Nci4_n icpb4 icp4 vss vss nmos_rvt l=20n nfin=1
 Nci3_p icpb3 icp3 vdd vdd pmos_rvt l=20n nfin=1
 Nci3_n icpb3 icp3 vss vss nmos_rvt l=20n nfin=1
 Nci2_p icpb2 icp2 vdd vdd pmos_rvt l=20n nfin=1
@@ -13,6 +17,14 @@ Nci0_n icpb0 icp0 vss vss nmos_rvt l=20n nfin=1
 
 * Source gates: a set bit passes the bias to its sources, a clear bit holds them off. Gating the gates
 * rather than the drains leaves no switch in the current path, which has no headroom to spare.
+Ngn5_s ng5 icp5 nbias vss nmos_slvt l=20n nfin=1
+Ngn5_k ng5 icpb5 vss vss nmos_rvt l=20n nfin=1
+Ngp5_s pg5 icpb5 pctl vdd pmos_slvt l=20n nfin=1
+Ngp5_k pg5 icp5 vdd vdd pmos_rvt l=20n nfin=1
+Ngn4_s ng4 icp4 nbias vss nmos_slvt l=20n nfin=1
+Ngn4_k ng4 icpb4 vss vss nmos_rvt l=20n nfin=1
+Ngp4_s pg4 icpb4 pctl vdd pmos_slvt l=20n nfin=1
+Ngp4_k pg4 icp4 vdd vdd pmos_rvt l=20n nfin=1
 Ngn3_s ng3 icp3 nbias vss nmos_slvt l=20n nfin=1
 Ngn3_k ng3 icpb3 vss vss nmos_rvt l=20n nfin=1
 Ngp3_s pg3 icpb3 pctl vdd pmos_slvt l=20n nfin=1
@@ -30,18 +42,23 @@ Ngn0_k ng0 icpb0 vss vss nmos_rvt l=20n nfin=1
 Ngp0_s pg0 icpb0 pctl vdd pmos_slvt l=20n nfin=1
 Ngp0_k pg0 icp0 vdd vdd pmos_rvt l=20n nfin=1
 
-* Unit source: 16 fins at 40 nm for 6.25 uA, in weak inversion, saturated from about 0.12 V at ss.
-* The area is for matching (main against replica), not for current. Code 8 gives 50 uA.
-Nsn3 nx ng3 vss vss nmos_rvt l=40n nfin=128
-Nsn2 nx ng2 vss vss nmos_rvt l=40n nfin=64
-Nsn1 nx ng1 vss vss nmos_rvt l=40n nfin=32
-Nsn0 nx ng0 vss vss nmos_rvt l=40n nfin=16
-Nsp3 px pg3 vdd vdd pmos_rvt l=40n nfin=128
-Nsp2 px pg2 vdd vdd pmos_rvt l=40n nfin=64
-Nsp1 px pg1 vdd vdd pmos_rvt l=40n nfin=32
-Nsp0 px pg0 vdd vdd pmos_rvt l=40n nfin=16
+* Unit source: 8 fins at 40 nm for 3.125 uA, the bias diode's density, in weak inversion. With this
+* unit the codes that hold the loop gain run from 10 (ss, 8 GHz) to 43 (ff, 5 GHz), inside 8 to 63.
+Nsn5 nx ng5 vss vss nmos_rvt l=40n nfin=256
+Nsn4 nx ng4 vss vss nmos_rvt l=40n nfin=128
+Nsn3 nx ng3 vss vss nmos_rvt l=40n nfin=64
+Nsn2 nx ng2 vss vss nmos_rvt l=40n nfin=32
+Nsn1 nx ng1 vss vss nmos_rvt l=40n nfin=16
+Nsn0 nx ng0 vss vss nmos_rvt l=40n nfin=8
+Nsp5 px pg5 vdd vdd pmos_rvt l=40n nfin=256
+Nsp4 px pg4 vdd vdd pmos_rvt l=40n nfin=128
+Nsp3 px pg3 vdd vdd pmos_rvt l=40n nfin=64
+Nsp2 px pg2 vdd vdd pmos_rvt l=40n nfin=32
+Nsp1 px pg1 vdd vdd pmos_rvt l=40n nfin=16
+Nsp0 px pg0 vdd vdd pmos_rvt l=40n nfin=8
 
-* steering switches, sized for about 20 mV at code 8 on the window edges
+* Steering switches kept at the first loop's size: up and down still match within 1 % over 0.2 to
+* 0.8 vdd at every code in use, and wider ones would add switching charge at the smallest code.
 Nswdn out dn nx vss nmos_slvt l=20n nfin=16
 Nswdd dump dnb nx vss nmos_slvt l=20n nfin=16
 Nswup out upb px vdd pmos_slvt l=20n nfin=20
@@ -50,14 +67,18 @@ Nswud dump up px vdd pmos_slvt l=20n nfin=20
 * Replica of both arrays and their switches, same code. The matching amplifier holds rep at out by
 * trimming the up sources, so up and down currents agree at the present vctrl. A plain mirror misses
 * by up to 17 % on the window edges at ss. Crep is the loop's dominant pole.
-Nrn3 rnx ng3 vss vss nmos_rvt l=40n nfin=128
-Nrn2 rnx ng2 vss vss nmos_rvt l=40n nfin=64
-Nrn1 rnx ng1 vss vss nmos_rvt l=40n nfin=32
-Nrn0 rnx ng0 vss vss nmos_rvt l=40n nfin=16
-Nrp3 rpx pg3 vdd vdd pmos_rvt l=40n nfin=128
-Nrp2 rpx pg2 vdd vdd pmos_rvt l=40n nfin=64
-Nrp1 rpx pg1 vdd vdd pmos_rvt l=40n nfin=32
-Nrp0 rpx pg0 vdd vdd pmos_rvt l=40n nfin=16
+Nrn5 rnx ng5 vss vss nmos_rvt l=40n nfin=256
+Nrn4 rnx ng4 vss vss nmos_rvt l=40n nfin=128
+Nrn3 rnx ng3 vss vss nmos_rvt l=40n nfin=64
+Nrn2 rnx ng2 vss vss nmos_rvt l=40n nfin=32
+Nrn1 rnx ng1 vss vss nmos_rvt l=40n nfin=16
+Nrn0 rnx ng0 vss vss nmos_rvt l=40n nfin=8
+Nrp5 rpx pg5 vdd vdd pmos_rvt l=40n nfin=256
+Nrp4 rpx pg4 vdd vdd pmos_rvt l=40n nfin=128
+Nrp3 rpx pg3 vdd vdd pmos_rvt l=40n nfin=64
+Nrp2 rpx pg2 vdd vdd pmos_rvt l=40n nfin=32
+Nrp1 rpx pg1 vdd vdd pmos_rvt l=40n nfin=16
+Nrp0 rpx pg0 vdd vdd pmos_rvt l=40n nfin=8
 Nrs_n rep vdd rnx vss nmos_slvt l=20n nfin=16
 Nrs_p rep vss rpx vdd pmos_slvt l=20n nfin=20
 Crep rep vss {2p*cscale}
@@ -88,8 +109,9 @@ Nmap_md mapm mapm vdd vdd pmos_slvt l=40n nfin=8
 Nmap_mo pctl mapm vdd vdd pmos_slvt l=40n nfin=8
 
 * Dump buffer, the same amplifier as a unity-gain follower of out. Its 37.5 uA tails are set by
-* transconductance: the idle difference of up and down current flows through it, and every mV
-* between dump and out costs about 0.6 ps of static phase error at code 8.
+* transconductance: the idle difference of up and down current flows through it. Dump stays within
+* 6 mV of out on the window edges and 10 mV at 0.2 vdd (ss), and that offset is about two thirds of
+* the net charge per cycle there (tt, code 15: 410 aC at 0.2 vdd, 140 aC with an ideal follower).
 Ndbn_t dbnt nbias vss vss nmos_rvt l=40n nfin=96
 Ndbn_a dbna out dbnt vss nmos_slvt l=40n nfin=32
 Ndbn_b dbnb dump dbnt vss nmos_slvt l=40n nfin=32
@@ -110,14 +132,20 @@ Ndbp_md dbpm dbpm vdd vdd pmos_slvt l=40n nfin=32
 Ndbp_mo dump dbpm vdd vdd pmos_slvt l=40n nfin=32
 Cdump dump vss {0.5p*cscale}
 
+Cw_icpb5 icpb5 vss {cwire}
+Cw_icpb4 icpb4 vss {cwire}
 Cw_icpb3 icpb3 vss {cwire}
 Cw_icpb2 icpb2 vss {cwire}
 Cw_icpb1 icpb1 vss {cwire}
 Cw_icpb0 icpb0 vss {cwire}
+Cw_ng5 ng5 vss {cwire}
+Cw_ng4 ng4 vss {cwire}
 Cw_ng3 ng3 vss {cwire}
 Cw_ng2 ng2 vss {cwire}
 Cw_ng1 ng1 vss {cwire}
 Cw_ng0 ng0 vss {cwire}
+Cw_pg5 pg5 vss {cwire}
+Cw_pg4 pg4 vss {cwire}
 Cw_pg3 pg3 vss {cwire}
 Cw_pg2 pg2 vss {cwire}
 Cw_pg1 pg1 vss {cwire}
