@@ -2,7 +2,9 @@
 
 namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable name bench
+    variable name
+    # Sourced again by a shared script, the file must not rename a bench that has started.
+    if {![info exists name]} { set name bench }
 }
 
 proc bench::fail {message} {
@@ -27,6 +29,7 @@ proc bench::start {bench_name {names {HEADER NETLIST DIR VDD}}} {
 
 # A run deck from a plain deck of benches/: its `.include header.sp` and `.include cells.sp` lines point at
 # signoff's model header and cell netlist, and each given parameter replaces the default on its `.param` line.
+# Other relative includes (the parents in circuits/) are made absolute, because the run deck lives elsewhere.
 # A parameter the deck does not declare is an error, so a misspelt name cannot pass unseen.
 proc bench::deck {source path {parameters {}}} {
     set handle [open $source]
@@ -34,16 +37,30 @@ proc bench::deck {source path {parameters {}}} {
     close $handle
 
     foreach {file variable} {header.sp SIGNOFF_HEADER cells.sp SIGNOFF_NETLIST} {
-        set pattern "(?n)^\\.include\\s+$file\\s*$"
+        set pattern "(?n)^\\.include\\s+[string map {. \\.} $file]\\s*$"
         if {![regexp $pattern $text]} { error "$source has no '.include $file' line" }
-        if {![info exists ::env($variable)]} { error "$variable is not set" }
-        regsub $pattern $text ".include $::env($variable)" text
+        if {![info exists ::env($variable)] || $::env($variable) eq ""} { error "$variable is not set" }
+        regsub $pattern $text [literal ".include [file normalize $::env($variable)]"] text
     }
 
+    set folder [file dirname [file normalize $source]]
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.include\s+(\S+)\s*$} $line -> file] && [file pathtype $file] eq "relative"} {
+            set line ".include [file join $folder $file]"
+        }
+        lappend lines $line
+    }
+    set text [join $lines \n]
+
     dict for {key value} $parameters {
+        if {![regexp {^\w+$} $key]} { error "'$key' is not a parameter name" }
         set pattern "(?n)^(\\.param\\s+$key\\s*=\\s*)\\S+"
-        if {![regexp $pattern $text]} { error "$source declares no parameter '$key'" }
-        regsub $pattern $text "\\1$value" text
+        set count [regexp -all $pattern $text]
+        if {$count == 0} { error "$source declares no parameter '$key'" }
+        if {$count > 1} { error "$source declares parameter '$key' $count times" }
+        if {$value eq "" || [regexp {\s} $value]} { error "parameter '$key' gets '$value', not one word" }
+        regsub $pattern $text "\\1[literal $value]" text
     }
 
     file mkdir [file dirname $path]
@@ -51,6 +68,11 @@ proc bench::deck {source path {parameters {}}} {
     puts -nonewline $handle $text
     close $handle
     return $path
+}
+
+# Text that regsub puts in as it stands
+proc bench::literal {text} {
+    string map {\\ \\\\ & \\&} $text
 }
 
 # Runs ngspice on one deck, one thread, and returns its log. ngspice can abort with exit code 0, so the log
@@ -68,8 +90,12 @@ proc bench::ngspice {deck {allowed {}}} {
     foreach pattern $allowed {
         regsub -all -line -nocase $pattern $checked {} checked
     }
-    foreach pattern {{(?i)^\s*error} {(?i)aborted} {(?i)timestep too small} {(?i)singular matrix} {(?i)fatal}} {
-        if {[regexp -line $pattern $checked line]} { error "ngspice reported '[string trim $line]' in $log" }
+    # A singular matrix at the operating point is only a warning: ngspice goes on to gmin stepping,
+    # and if that fails too it says so in one of these lines.
+    foreach line [split $checked \n] {
+        if {[regexp -nocase {^\s*error|aborted|timestep too small|fatal} $line]} {
+            error "ngspice reported '[string trim $line]' in $log"
+        }
     }
     return $text
 }
@@ -93,4 +119,15 @@ proc bench::required {log name} {
 # One figure line as signoff reads it
 proc bench::figure {name format value} {
     puts "$name = [format $format $value]"
+}
+
+# CPU seconds of every child process this bench has waited for (ngspice runs), from /proc/self/stat
+proc bench::cpu {} {
+    variable ticks
+    if {![info exists ticks]} { set ticks [exec getconf CLK_TCK] }
+    set handle [open /proc/self/stat]
+    set stat [read $handle]
+    close $handle
+    set fields [split [string trim [string range $stat [string last ")" $stat]+2 end]]]
+    expr {([lindex $fields 13] + [lindex $fields 14]) / double($ticks)}
 }

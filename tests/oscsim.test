@@ -8,7 +8,9 @@ source [file join $here .. scripts oscsim.tcl]
 set cases [file join $here cases]
 
 set ::env(SIGNOFF_VDD) 0.7
-set volts [lmap fraction $oscsim::window {expr {$fraction * 0.7}}]
+
+# Control voltages for the curve tests, apart from the vwin window so that its allowance may move
+set volts {0.2 0.3 0.4 0.5 0.6}
 
 # Helpers
 
@@ -28,7 +30,7 @@ proc near {actual expected tolerance} {
     return $actual
 }
 
-# Frequencies in GHz of a band that rises by slope GHz/V from offset at vctrl = 0, at the window points
+# Frequencies in GHz of a band that rises by slope GHz/V from offset at vctrl = 0, at the points
 proc band {offset {slope 2.0}} {
     lmap volt $::volts {expr {$offset + $slope * $volt}}
 }
@@ -43,30 +45,6 @@ proc points {actual expected tolerance} {
     }
 }
 
-# Sends a case log to oscsim::collect through a pipe in two pieces, set up as simulate does, and
-# ends the writer with code. Returns the run count once collect is done, or timeout.
-proc pipe_log {case log code} {
-    set handle [open $case]
-    set text [read $handle]
-    close $handle
-    set script [list apply {{text code} {
-        puts -nonewline [string range $text 0 199]
-        flush stdout
-        after 100
-        puts -nonewline [string range $text 200 end]
-        exit $code
-    }} $text $code]
-    set channel [open |[list [info nameofexecutable] << $script 2>@1] r]
-    fconfigure $channel -blocking 0 -translation binary
-    set oscsim::outputs($channel) [list $log ""]
-    set oscsim::running 1
-    fileevent $channel readable [list oscsim::collect $channel]
-    set guard [after 5000 {set oscsim::running timeout}]
-    vwait oscsim::running
-    after cancel $guard
-    return $oscsim::running
-}
-
 proc slurp {path} {
     set handle [open $path]
     set text [read $handle]
@@ -74,7 +52,30 @@ proc slurp {path} {
     return $text
 }
 
-set plateaus {{6e-9 9e-9} {9.8e-9 13e-9}}
+# window
+
+test window-1.1 {five points evenly from the lower to the upper vwin edge, then the rail} -body {
+    lassign [window::edges 0.7] low high
+    set points [oscsim::window 0.7]
+    set steps [lmap a [lrange $points 0 end-1] b [lrange $points 1 end] {expr {$b - $a}}]
+    list [llength $points] [near [list [lindex $points 0] [lindex $points end]] [list $low $high] 1e-12] \
+        [near $steps [lrepeat 4 [expr {($high - $low) / 4}]] 1e-12] [lindex [oscsim::controls 0.7] end]
+} -result {5 ok ok 0.7}
+
+test window-1.2 {the offset allowance moves both edges inward} -body {
+    lassign [window::edges 0.7] low high
+    list [expr {$low > 0.25 * 0.7 || $window::offset_allowance == 0}] [expr {$high < 0.75 * 0.7 || $window::offset_allowance == 0}] \
+        [near [expr {$low + $high}] 0.7 1e-12]
+} -result {1 1 ok}
+
+test window-2.1 {a window closed by its allowance fails} -setup {
+    set saved $window::offset_allowance
+    set window::offset_allowance 0.2
+} -body {
+    oscsim::window 0.7
+} -cleanup {
+    set window::offset_allowance $saved
+} -returnCodes error -result {the window 0.3750 to 0.3250 V is empty}
 
 # crossing
 
@@ -91,7 +92,7 @@ test crossing-1.3 {target on a window point} -body {
 } -result ok
 
 test crossing-1.4 {target above and below the band} -body {
-    list [oscsim::crossing $volts [band 7.0] 8.1] [oscsim::crossing $volts [band 7.0] 7.3]
+    list [oscsim::crossing $volts [band 7.0] 8.3] [oscsim::crossing $volts [band 7.0] 7.3]
 } -result {{} {}}
 
 test crossing-2.1 {empty lists} -body {
@@ -138,16 +139,17 @@ test span-2.3 {word in the window} -body {
 
 # overlap
 
-test overlap-1.1 {25 % of the narrower band, in both orders} -body {
+# Bands of 2 and 1 GHz range sharing 0.25 GHz: 12.5 % of the wider, not 25 % of the narrower
+test overlap-1.1 {share of the wider band, in both orders} -body {
     list [oscsim::overlap {6.0 8.0} {7.75 8.75}] [oscsim::overlap {7.75 8.75} {6.0 8.0}]
-} -result {25.0 25.0}
+} -result {12.5 12.5}
 
 test overlap-1.2 {a gap is negative, in both orders} -body {
     list [oscsim::overlap {6.0 7.0} {7.125 7.625}] [oscsim::overlap {7.125 7.625} {6.0 7.0}]
-} -result {-25.0 -25.0}
+} -result {-12.5 -12.5}
 
 test overlap-1.3 {spans from bands} -body {
-    near [oscsim::overlap [oscsim::span [band 7.0 4.0]] [oscsim::span [band 8.4]]] 50.0 1e-9
+    near [oscsim::overlap [oscsim::span [band 7.0 4.0]] [oscsim::span [band 8.4]]] [expr {100.0 * 0.6 / 1.6}] 1e-9
 } -result ok
 
 test overlap-2.1 {band that does not tune} -body {
@@ -197,56 +199,92 @@ test nearest-2.3 {word in a band} -body {
     oscsim::nearest [dict create 9 [band 6.5] 10 [lreplace [band 6.76] 3 3 short]] $volts 7.5 0.7
 } -returnCodes error -result {crossing: "short" is not a number}
 
+# local
+
+# f = 6 + 4 v + 3 v^2 passes 8 GHz at v = (sqrt(40) - 4) / 6 with slope sqrt(40)
+set curve [lmap volt $volts {expr {6 + 4 * $volt + 3 * $volt * $volt}}]
+set root [expr {(sqrt(40) - 4) / 6.0}]
+
+test local-1.1 {a parabola is followed exactly, vctrl and slope} -body {
+    near [oscsim::local $volts $curve 8.0] [list $root [expr {sqrt(40)}]] 1e-9
+} -result ok
+
+test local-1.2 {a falling band gives a negative slope at the mirrored vctrl} -body {
+    set falling [lmap volt $volts {expr {6 + 4 * (0.8 - $volt) + 3 * (0.8 - $volt) ** 2}}]
+    near [oscsim::local $volts $falling 8.0] [list [expr {0.8 - $root}] [expr {-sqrt(40)}]] 1e-9
+} -result ok
+
+test local-1.3 {target on a point and in the last segment} -body {
+    list [near [oscsim::local $volts $curve 8.08] {0.4 6.4} 1e-9] \
+        [near [oscsim::local $volts $curve 9.0] [list [expr {(sqrt(52) - 4) / 6.0}] [expr {sqrt(52)}]] 1e-9]
+} -result {ok ok}
+
+test local-2.1 {target outside the curve} -body {
+    oscsim::local $volts $curve 9.6
+} -returnCodes error -result {local: the curve does not reach 9.6 GHz}
+
+test local-2.2 {word in the curve} -body {
+    oscsim::local $volts [lreplace $curve 2 2 short] 8.0
+} -returnCodes error -result {local: "short" is not a number}
+
+test local-2.3 {two points only} -body {
+    oscsim::local {0.2 0.3} {7.9 8.1} 8.0
+} -returnCodes error -result {local: 2 control voltages, need three or more}
+
+# expected
+
+# Periods and step as ok when within 1e-21 s of the expected ones
+proc timing {expected periods step} {
+    list [near [dict get $expected periods] $periods 1e-21] [near [dict get $expected step] $step 1e-21]
+}
+
+test expected-1.1 {the band below bounds the next, with its margin, and sets the step} -body {
+    timing [oscsim::expected 5 [dict create 4 {8.0 4.0}] 2] [list [expr {1.05 / 8e9}] [expr {1.05 / 4e9}]] \
+        [expr {1.0 / 8e9 / 50}]
+} -result {ok ok}
+
+test expected-1.2 {without it, linear in the band between 0 and 31, with the wider margin} -body {
+    set slow [expr {(0.1 + 0.4 * 21 / 31.0) * 1e-9}]
+    timing [oscsim::expected 10 [dict create 0 {2.0 1.0} 31 {10.0 5.0}] 2] \
+        [list [expr {1.4 * $slow}] [expr {1.4 * (0.2 + 0.8 * 21 / 31.0) * 1e-9}]] [expr {$slow / 50}]
+} -result {ok ok}
+
+test expected-1.3 {a lower band bounds a higher one, the step from the band number} -body {
+    timing [oscsim::expected 31 [dict create 0 {2.0 1.0} 4 {8.0 4.0}] 2] {1.25e-10 2.5e-10} 1e-12
+} -result {ok ok}
+
+test expected-1.4 {nothing known below: the guess, and the slow step at band 0} -body {
+    timing [oscsim::expected 0 [dict create 4 {8.0 4.0}] 2] {0.8e-9 0.8e-9} 3e-12
+} -result {ok ok}
+
 # results
 
 test results-1.1 {frequency and power of each plateau in order} -body {
-    points [oscsim::results [file join $cases oscsim_good.txt] $plateaus] {{8.0 0.875} {4.0 0.35}} 1e-9
+    points [oscsim::results [slurp [file join $cases osc_good.log]] 2 0.7] {{8.0 0.875} {4.0 0.35}} 1e-9
 } -result {ok ok}
 
 test results-1.2 {last edge past its plateau is short} -body {
-    points [oscsim::results [file join $cases oscsim_good.txt] {{6e-9 6.8e-9} {9.8e-9 13e-9}}] \
-        {short {4.0 0.35}} 1e-9
+    points [oscsim::results [slurp [file join $cases osc_late.log]] 2 0.7] {short {4.0 0.35}} 1e-9
 } -result {short ok}
 
-test results-2.1 {failed measure is short, its Error line no ngspice failure} -body {
-    points [oscsim::results [file join $cases oscsim_failed.txt] $plateaus] {{8.0 0.875} short} 1e-9
+test results-2.1 {failed measures make the plateau short} -body {
+    points [oscsim::results [slurp [file join $cases osc_failed.log]] 2 0.7] {{8.0 0.875} short} 1e-9
 } -result {ok short}
 
-test results-2.2 {missing measure is short} -body {
-    points [oscsim::results [file join $cases oscsim_missing.txt] $plateaus] {short {4.0 0.35}} 1e-9
+test results-2.2 {nan edge makes the plateau short} -body {
+    points [oscsim::results [slurp [file join $cases osc_nan.log]] 2 0.7] {short {4.0 0.35}} 1e-9
 } -result {short ok}
 
-test results-2.3 {timestep too small} -body {
-    oscsim::results [file join $cases oscsim_timestep.txt] $plateaus
-} -returnCodes error -match glob -result {ngspice failed in *oscsim_timestep.txt: doAnalyses: TRAN:  Timestep too small*}
+test results-2.3 {a log without a plateau end is garbled} -body {
+    oscsim::results [slurp [file join $cases osc_noend.log]] 2 0.7
+} -returnCodes error -result {the log has no end of plateau 2}
 
-test results-2.4 {no transient run} -body {
-    oscsim::results [file join $cases oscsim_notran.txt] $plateaus
-} -returnCodes error -match glob -result {ngspice ran no transient in *oscsim_notran.txt}
+test results-2.4 {charge that falls is no power} -body {
+    oscsim::results [slurp [file join $cases osc_negative.log]] 2 0.7
+} -returnCodes error -match glob -result {plateau 2 draws no supply power (-*}
 
-test results-2.5 {missing log} -body {
-    oscsim::results [file join $cases oscsim_none.txt] $plateaus
-} -returnCodes error -match glob -result {couldn't open "*oscsim_none.txt": no such file*}
-
-# collect
-
-test collect-1.1 {output arriving in pieces lands whole in the log} -setup {
-    close [file tempfile log oscsim.log]
-} -body {
-    set count [pipe_log [file join $cases oscsim_good.txt] $log 0]
-    list $count [expr {[slurp $log] eq [slurp [file join $cases oscsim_good.txt]]}] \
-        [array size oscsim::outputs] [points [oscsim::results $log $plateaus] {{8.0 0.875} {4.0 0.35}} 1e-9]
-} -cleanup {
-    file delete $log
-} -result {0 1 0 {ok ok}}
-
-test collect-2.1 {abnormal end is marked in the log and results refuses it} -setup {
-    close [file tempfile log oscsim.log]
-} -body {
-    set count [pipe_log [file join $cases oscsim_good.txt] $log 1]
-    list $count [catch {oscsim::results $log $plateaus} message] $message
-} -cleanup {
-    file delete $log
-} -match glob -result {0 1 {ngspice failed in *: oscsim: ngspice ended abnormally: child process exited abnormally}}
+test results-2.5 {more plateaus than the log holds} -body {
+    oscsim::results [slurp [file join $cases osc_good.log]] 3 0.7
+} -returnCodes error -result {the log has no end of plateau 3}
 
 cleanupTests
