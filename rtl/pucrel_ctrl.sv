@@ -1,0 +1,214 @@
+// Pucrel control logic
+//
+// Everything runs on the reference except the Gray counter on fb. The
+// sequencer starts the loop, runs the band search or relocks from the band
+// table, and hands the locked loop to the lock detector and band tracking.
+// The register block sets N, the mode and the manual codes.
+module pucrel_ctrl #(
+    parameter int SETTLE_CYCLES   = 11,
+    parameter int PRESET_CYCLES   = 5,
+    parameter int LOCK_CYCLES     = 256,
+    parameter int OUTSIDE_CYCLES  = 64,
+    parameter int TRACK_SPACING   = 250,
+    parameter int LOCK_TIMEOUT    = 512,
+    parameter int WATCHDOG_CYCLES = 1024
+) (
+    input  logic       ref_clk,
+    input  logic       rst_n,
+    input  logic       fb,
+    input  logic       vlow,
+    input  logic       vhigh,
+    input  logic       reg_we,
+    input  logic [2:0] reg_addr,
+    input  logic [7:0] reg_wdata,
+    output logic [7:0] reg_rdata,
+    output logic       bias_en,
+    output logic       preset,
+    output logic [4:0] band,
+    output logic [5:0] icp,
+    output logic [3:0] p,
+    output logic [1:0] s,
+    output logic       locked,
+    output logic       cal_fail
+);
+    logic       rst_sync_n;
+    logic       vlow_q, vhigh_q;
+    logic [3:0] gray, edges;
+
+    logic       run, manual, research, n_change;
+    logic [5:0] n, icp_manual;
+    logic [4:0] band_manual;
+    logic       searching, tracked_set, lost_set, watchdog_set;
+
+    logic       search_start, search_abort, search_done;
+    logic [4:0] search_band_next, search_result;
+
+    logic       detect_clear, lock_ok, moved, drifted, behind;
+    logic       outside_long, outside_many, outside_high;
+
+    logic       track_clear, track_request, track_step, track_up, track_too_soon;
+
+    logic       table_valid, table_write;
+    logic [4:0] table_band, code_band;
+    logic [5:0] table_icp, code_icp, active_code;
+    logic [3:0] table_index;
+
+    reset_sync reset_release (.clk(ref_clk), .rst_n(rst_n), .rst_sync_n(rst_sync_n));
+
+    // vwin decides on the reference edge and holds for the cycle
+    always_ff @(posedge ref_clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            vlow_q  <= 1'b0;
+            vhigh_q <= 1'b0;
+        end else begin
+            vlow_q  <= vlow;
+            vhigh_q <= vhigh;
+        end
+    end
+
+    // fb edges
+    fb_counter fb_count (.fb(fb), .rst_n(rst_sync_n), .gray(gray));
+    edge_sampler fb_edges (.clk(ref_clk), .rst_n(rst_sync_n), .gray(gray), .edges(edges));
+
+    ctrl_regs registers (
+        .clk         (ref_clk),
+        .rst_n       (rst_sync_n),
+        .reg_we      (reg_we),
+        .reg_addr    (reg_addr),
+        .reg_wdata   (reg_wdata),
+        .reg_rdata   (reg_rdata),
+        .run         (run),
+        .manual      (manual),
+        .research    (research),
+        .n           (n),
+        .n_change    (n_change),
+        .band_manual (band_manual),
+        .icp_manual  (icp_manual),
+        .band_active (band),
+        .icp_active  (icp),
+        .locked      (locked),
+        .cal_fail    (cal_fail),
+        .searching   (searching),
+        .tracked_set (tracked_set),
+        .lost_set    (lost_set),
+        .watchdog_set(watchdog_set)
+    );
+
+    // N = 4P + S
+    assign p = n[5:2];
+    assign s = n[1:0];
+
+    band_search search (
+        .clk      (ref_clk),
+        .rst_n    (rst_sync_n),
+        .start    (search_start),
+        .abort    (search_abort),
+        .edges    (edges),
+        .band_next(search_band_next),
+        .done     (search_done),
+        .result   (search_result)
+    );
+
+    lock_detect #(
+        .LOCK_CYCLES   (LOCK_CYCLES),
+        .OUTSIDE_CYCLES(OUTSIDE_CYCLES)
+    ) detect (
+        .clk         (ref_clk),
+        .rst_n       (rst_sync_n),
+        .clear       (detect_clear),
+        .edges       (edges),
+        .vlow        (vlow_q),
+        .vhigh       (vhigh_q),
+        .lock_ok     (lock_ok),
+        .moved       (moved),
+        .drifted     (drifted),
+        .behind      (behind),
+        .outside_long(outside_long),
+        .outside_many(outside_many),
+        .outside_high(outside_high)
+    );
+
+    band_track #(.SPACING(TRACK_SPACING)) track (
+        .clk     (ref_clk),
+        .rst_n   (rst_sync_n),
+        .clear   (track_clear),
+        .request (track_request),
+        .high    (outside_high),
+        .band    (band),
+        .step    (track_step),
+        .step_up (track_up),
+        .too_soon(track_too_soon)
+    );
+
+    assign table_index = 4'(n - 6'd20);
+
+    band_table entries (
+        .clk        (ref_clk),
+        .rst_n      (rst_sync_n),
+        .read_index (table_index),
+        .read_valid (table_valid),
+        .read_band  (table_band),
+        .read_icp   (table_icp),
+        .write      (table_write),
+        .write_index(table_index),
+        .write_band (band),
+        .write_icp  (active_code),
+        .step       (track_step),
+        .step_up    (track_up)
+    );
+
+    pump_table codes (.band(code_band), .n(n), .icp(code_icp));
+
+    sequencer #(
+        .SETTLE_CYCLES  (SETTLE_CYCLES),
+        .PRESET_CYCLES  (PRESET_CYCLES),
+        .LOCK_TIMEOUT   (LOCK_TIMEOUT),
+        .WATCHDOG_CYCLES(WATCHDOG_CYCLES)
+    ) control (
+        .clk             (ref_clk),
+        .rst_n           (rst_sync_n),
+        .run             (run),
+        .manual          (manual),
+        .research        (research),
+        .n               (n),
+        .n_change        (n_change),
+        .band_manual     (band_manual),
+        .icp_manual      (icp_manual),
+        .vlow            (vlow_q),
+        .vhigh           (vhigh_q),
+        .search_start    (search_start),
+        .search_abort    (search_abort),
+        .search_band_next(search_band_next),
+        .search_done     (search_done),
+        .search_result   (search_result),
+        .detect_clear    (detect_clear),
+        .lock_ok         (lock_ok),
+        .moved           (moved),
+        .drifted         (drifted),
+        .behind          (behind),
+        .outside_long    (outside_long),
+        .outside_many    (outside_many),
+        .track_clear     (track_clear),
+        .track_request   (track_request),
+        .track_step      (track_step),
+        .track_up        (track_up),
+        .track_too_soon  (track_too_soon),
+        .table_valid     (table_valid),
+        .table_band      (table_band),
+        .table_icp       (table_icp),
+        .table_write     (table_write),
+        .code_band       (code_band),
+        .code_icp        (code_icp),
+        .bias_en         (bias_en),
+        .preset          (preset),
+        .band            (band),
+        .icp             (icp),
+        .code            (active_code),
+        .locked          (locked),
+        .cal_fail        (cal_fail),
+        .searching       (searching),
+        .tracked_set     (tracked_set),
+        .lost_set        (lost_set),
+        .watchdog_set    (watchdog_set)
+    );
+endmodule

@@ -1,0 +1,48 @@
+# Logic testbench
+
+The control logic (`rtl/pucrel_ctrl.sv`) runs in Icarus under cocotb, and the testbench closes its loops through
+the phase-domain plant of `model/plant.py`. On every reference edge the testbench reads `bias_en`, `preset`,
+`band`, `icp`, `p` and `s`, steps the plant one 4 ns period with them, drives `fb` high at the fb edge times
+that the plant returns (each pulse lasts 2 ns, or half the gap to the next edge when fb runs faster), and
+presents the plant's window decision on `vlow` and `vhigh` for the next period. The register bus sits on STATUS
+unless a case writes or reads, so every cycle records the status bits as well.
+
+Lock is judged on the plant, not on the `locked` flag. A case locks at the first reference period after which
+the oscillator's frequency stays within 100 ppm of N × 250 MHz to the end of the case. Cold lock counts from
+the release of `rst_n`, relock from the edge that takes the NDIV write.
+
+## Running
+
+`tb/run_cases.py` compiles the RTL once and runs a list of cases one after another in one simulation:
+
+```
+python3 tb/run_cases.py --suite logic --fit tt --fit ss --fit ff --out build/logic/cases.json
+python3 tb/run_cases.py --suite model --fit tt --out build/logic/model_tt.json
+```
+
+A fit is `tt`, `ss` or `ff` (the copies in `tests/cases/`) or the path of a fit JSON. `--case NAME` runs single
+cases, and `--trace DIR` writes a CSV of every cycle of each case. The script prints a line per case, the worst
+cold lock and relock with the case behind each, and `failed_checks`; the JSON holds every check with its detail.
+The logic bench (`benches/logic.tcl`) runs the logic suite after `make lint-rtl` and before `make reset-test`.
+
+## Cases
+
+Every case also fails on an unknown output. The bounds come from the plan's budgets.
+
+| case | fits | stimulus | passes when |
+|---|---|---|---|
+| cold_n20 to cold_n32 | all | power-up, NDIV = N, run | lock within 3 µs, `locked` set, no `cal_fail`, vctrl inside the window over the last 16 cycles, search at most 430 cycles |
+| channel_hits | all | cold 32, then 20 and 26 (searches), then 32, 20 and 26 again | each table hit relocks within 1 µs with no search, on the stored band |
+| band_step_1, _5, _9 | all | every band scaled so that N = 26 sits 0.1, 0.5 or 0.9 of a band step above a band | cold lock as above, on that band or the next |
+| no_band_reaches | tt | every band scaled 20 % short at the rail | `cal_fail` within 2.82 µs, never locked, search ended, stops on run = 0 |
+| fb_stopped_from_reset, fb_stops_in_search, fb_stops_in_lock_trial | tt | fb held low from reset, 60 cycles into the search, or in the trial after the search | as no_band_reaches |
+| band_short_0p25, band_short_1p0 | tt | bands below the target top out 0.25 % or 1 % short at the rail, bands above start as far over | never locked, `cal_fail`, and a restart searches (no table entry written) |
+| first_band_fails_n32 | all | the band that the plain search picks cannot be tuned | cold lock within 3 µs, that band dropped within 112 cycles, one retry on a neighbour |
+| n_out_of_range | tt | NDIV = 19, 33, 0 and 63, idle and in lock | refused, n_err set and cleared, lock kept |
+| overrange_bands_n32 | ff | bands two above the target's and higher pushed past the prescaler's limit | the search meets an over-range band and still locks cold |
+| search_one_off_n20 | ff | N = 20 placed 2.9 % below a band | cold lock, vctrl inside the window |
+| drift_relock | ff | cold 32, then 20 while the plant heats from 0 to 105 °C over 8 µs, then 32 | 20 locks hot, 32 relocks within 1 µs |
+
+The model suite runs every channel cold, first_band_fails_n32, a channel sweep (all 13 channels searched, then
+13 table-hit changes with the longest jumps first) and drift_relock at one fit, and reports the worst cold lock
+and relock for the model bench.
