@@ -1,0 +1,170 @@
+"""python3 -m model fit | margins | check | settle"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import fit as fitting
+from .fit import FitError
+
+
+def parse_list(text, count, what):
+    values = text.split(",")
+    if len(values) != count:
+        raise FitError(f"--{what} needs {count} comma-separated numbers, not '{text}'")
+    return [fitting._float(value, what) for value in values]
+
+
+def command_fit(args):
+    from .loop import Filter, design_gain
+
+    filter_values = {}
+    for item in args.filter.split(","):
+        key, _, value = item.partition("=")
+        filter_values[key.strip()] = fitting._float(value, f"filter {key}")
+    for key in ("r1", "c1", "c2", "r3", "c3"):
+        if key not in filter_values:
+            raise FitError(f"--filter lacks {key}")
+    filter_values["c_load"] = args.c_load
+
+    vlo, vhi, vmid = parse_list(args.window, 3, "window")
+    start, preset_vmid, time_c1, time_vctrl = parse_list(args.preset, 4, "preset")
+    oscillator = fitting.oscillator_fit(args.vdd, args.temperature,
+                                        fitting.read_csv(args.osc, ("temperature", "band", "vctrl", "hz", "use")))
+    pump = fitting.pump_fit(args.vdd, fitting.read_csv(args.pump, ("code", "vfraction", "up", "down")))
+
+    # design gain from the nominal filter, with the ring's load
+    nominal = Filter(filter_values["r1"] / args.rscale, filter_values["c1"] / args.cscale,
+                     filter_values["c2"] / args.cscale, filter_values["r3"] / args.rscale,
+                     filter_values["c3"] / args.cscale + args.c_load)
+    filter_values["design_gain"] = design_gain(nominal)
+
+    data = {
+        "generated": f"by scripts/fitsims.tcl (python3 -m model fit) from the block runs in {args.run}; do not edit",
+        "corner": args.corner, "process": args.process, "vdd": args.vdd, "temperature": args.temperature,
+        "rscale": args.rscale, "cscale": args.cscale,
+        "oscillator": oscillator,
+        "pump": pump,
+        # The PFD's reset delay outlasts the pump's switch turn-on, so no dead zone is modelled.
+        "pfd": {"reset_s": args.pfd_reset, "dead_zone_s": 0.0},
+        "filter": filter_values,
+        "preset": fitting.preset_fit(filter_values, args.vdd, start, preset_vmid, time_c1, time_vctrl),
+        "divider": {"feedback_delay_s": args.feedback_delay, "prescaler_limit_hz": args.prescaler_limit},
+        "window": {"vlo": vlo, "vhi": vhi, "vmid": vmid},
+    }
+    fitting.Fit(data)
+    fitting.write_fit(args.out, data)
+    check = oscillator["check"]
+    for temperature, entry in check.items():
+        error = entry["check_error"]
+        print(f"oscillator at {temperature} degC: fit error {100 * entry['fit_error']:.3f} %, "
+              f"worst on {entry['check_points']} points left out "
+              + ("none" if error is None else f"{100 * error:.3f} %"))
+    print(f"pump: single bits' sum against code 63 {100 * pump['check']['bit_sum_error']:.2f} %, "
+          f"worst up/down error {100 * pump['check']['up_down_error']:.2f} %")
+    return 0
+
+
+def command_margins(args):
+    from .loop import MARGIN_POINTS, margin_table, gain_errors, read_pump_table, worst_margin
+
+    fit = fitting.load_fit(args.fit)
+    table = read_pump_table(args.table)
+    rows = margin_table(fit, table)
+    if not rows:
+        raise FitError("no band holds any channel inside the window")
+    worst = worst_margin(rows)
+    if worst.crossover_hz is None:
+        raise FitError(f"the loop of band {worst.band}, N = {worst.n}, code {worst.code} at {worst.vctrl:.4f} V "
+                       "has no gain crossover below half the reference rate")
+    error = max(gain_errors(fit, table), key=lambda row: abs(row[0]))
+    show([("pm_min_deg", "%.2f", worst.margin_deg), ("pm_min_band", "%d", worst.band), ("pm_min_n", "%d", worst.n),
+          ("pm_min_code", "%d", worst.code), ("pm_min_vctrl", "%.4f", worst.vctrl),
+          ("pm_min_rscale", "%g", worst.rscale), ("pm_min_cscale", "%g", worst.cscale),
+          ("pm_min_crossover_mhz", "%.3f", worst.crossover_hz / 1e6),
+          ("gain_error_max_pct", "%.2f", error[0]), ("gain_error_band", "%d", error[1]),
+          ("gain_error_n", "%d", error[2]), ("gain_error_code", "%d", error[3]),
+          ("margin_vctrl_points", "%d", MARGIN_POINTS + 1), ("margin_cases", "%d", len(rows))])
+    return 0
+
+
+def show(figures):
+    for name, form, value in figures:
+        print(f"{name} = {form % value}")
+
+
+def command_check(args):
+    """Figures of the fit's own quality, for the bench log"""
+    fit = fitting.load_fit(args.fit)
+    oscillator = fit.data["oscillator"]
+    pump = fit.data["pump"]["check"]
+    figures = [("osc_check_error_pct", "%.3f", 100 * oscillator["worst_check_error"])]
+    for temperature, entry in sorted(oscillator["check"].items(), key=lambda item: float(item[0])):
+        label = f"{float(temperature):g}".replace("-", "m")
+        figures.append((f"osc_fit_error_{label}c_pct", "%.3f", 100 * entry["fit_error"]))
+    show(figures + [("pump_bit_sum_error_pct", "%.2f", 100 * pump["bit_sum_error"]),
+                    ("pump_up_down_error_pct", "%.2f", 100 * pump["up_down_error"]),
+                    ("feedback_delay_ps", "%.1f", fit.feedback_delay * 1e12),
+                    ("prescaler_limit_ghz", "%.2f", fit.prescaler_limit / 1e9),
+                    ("ring_load_ff", "%.2f", fit.c_load * 1e15),
+                    ("preset_r_c1_ohm", "%.0f", fit.preset_r_c1), ("preset_r_vctrl_ohm", "%.0f", fit.preset_r_vctrl),
+                    ("window_vlo", "%.4f", fit.vlo), ("window_vhi", "%.4f", fit.vhi)])
+    return 0
+
+
+def command_settle(args):
+    from .settle import settle
+
+    fit = fitting.load_fit(args.fit)
+    result = settle(fit, args.band, args.code, args.n, args.initial_error)
+    print(f"settle_ns = {result['settle_s'] * 1e9:.2f}")
+    print(f"overshoot_ps = {result['overshoot_s'] * 1e12:.2f}")
+    print(f"final_offset_ps = {result['final_s'] * 1e12:.2f}")
+    print(f"start_vctrl = {result['vctrl']:.4f}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    fit = commands.add_parser("fit", help="fit the block runs of one corner into a fit file")
+    fit.add_argument("--out", required=True)
+    fit.add_argument("--run", required=True, help="folder of the block runs")
+    fit.add_argument("--corner", required=True)
+    fit.add_argument("--process", required=True)
+    for name in ("vdd", "temperature", "rscale", "cscale", "c-load", "pfd-reset", "feedback-delay", "prescaler-limit"):
+        fit.add_argument(f"--{name}", type=float, required=True)
+    for name in ("osc", "pump", "filter", "window", "preset"):
+        fit.add_argument(f"--{name}", required=True)
+    fit.set_defaults(handler=command_fit)
+
+    margins = commands.add_parser("margins", help="least phase margin and worst gain error of a fit with the "
+                                  "pump table's codes")
+    margins.add_argument("--fit", required=True)
+    margins.add_argument("--table", default=str(Path(__file__).resolve().parent.parent / "rtl" / "pump_table.sv"),
+                         help="the generated pump table (default: the project's rtl/pump_table.sv)")
+    margins.set_defaults(handler=command_margins)
+
+    check = commands.add_parser("check", help="figures of a fit's own quality")
+    check.add_argument("--fit", required=True)
+    check.set_defaults(handler=command_check)
+
+    settle = commands.add_parser("settle", help="settling of a phase error from preset, no logic")
+    settle.add_argument("--fit", required=True)
+    settle.add_argument("--band", type=int, required=True)
+    settle.add_argument("--code", type=int, required=True)
+    settle.add_argument("--n", type=int, default=32)
+    settle.add_argument("--initial-error", type=float, default=300e-12)
+    settle.set_defaults(handler=command_settle)
+
+    args = parser.parse_args(argv)
+    try:
+        return args.handler(args)
+    except FitError as problem:
+        print(f"model: {problem}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,330 @@
+# fitsims: block simulations at the bench's corner and the model fit made from them
+
+source [file join [file dirname [info script]] bench.tcl]
+source [file join [file dirname [info script]] window.tcl]
+
+namespace eval fitsims {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # Bands and control points of the oscillator law, at the corner's temperature and at both ends of the
+    # range. The check band is left out of the fit and only judged.
+    variable fit_bands {0 10 21 31}
+    variable check_bands {26}
+    variable fractions {0.25 0.375 0.5 0.625 0.75}
+    variable drift_temperatures {0 105}
+    variable periods 4
+    variable attempts 3
+
+    # Log lines that a run may hold: a measure that found too few edges (the plateau is retried longer), and
+    # the operating point's singular-matrix warning on a ring node, which gmin stepping resolves.
+    variable allowed {{^\s*error:? +measure.*} {.*measure.*failed.*} {^\s*Warning: singular matrix: +check node .*}}
+
+    # pump codes measured on their own; every other code is the sum of its bits
+    variable pump_codes {1 2 4 8 16 32 63}
+
+    # prescaler bisection bracket (GHz) and steps
+    variable presc_low 4.0
+    variable presc_high 32.0
+    variable presc_steps 5
+    variable presc_counted 6
+
+    # ring load on vctrl from each oscillator run, farads
+    variable loads {}
+
+    # the corner's settings, from bench::start
+    variable settings [dict create]
+}
+
+# A setting of the corner, read by bench::start in run; the numeric ones must be numbers
+proc fitsims::setting {name} {
+    variable settings
+    return [dict get $settings $name]
+}
+
+proc fitsims::number {name} {
+    set value [setting $name]
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} { error "SIGNOFF_[string toupper $name] '$value' is not a number" }
+    return $value
+}
+
+proc fitsims::bits {value width} {
+    set bits [dict create]
+    for {set index 0} {$index < $width} {incr index} {
+        dict set bits $index [expr {($value >> $index) & 1}]
+    }
+    return $bits
+}
+
+# One band at one temperature: frequency (Hz) at each control fraction, or "short" where a plateau held too
+# few edges. The plateaus are sized from an estimate of the longest period, the time step from the shortest.
+proc fitsims::osc_run {dir band temperature period} {
+    variable root
+    variable allowed
+    variable loads
+    variable fractions
+    variable periods
+    set name [format "osc_b%02d_t%s" $band $temperature]
+    set parameters [dict create temperature $temperature]
+    dict for {index bit} [bits $band 5] { dict set parameters b$index $bit }
+    set index 0
+    foreach fraction $fractions { dict set parameters x[incr index] $fraction }
+    dict set parameters tplateau [format %.4e [expr {($periods + 1.5) * $period * 1.1}]]
+    set step [expr {min(2.5e-12, $period / 70.0)}]
+    dict set parameters tmax [format %.3e $step]
+    set deck [bench::deck [file join $root benches fitosc.sp] [file join $dir $name.sp] $parameters]
+    set log [bench::ngspice $deck $allowed]
+    # The charge on the step from the third plateau to the fourth, less the bench's own capacitor, is the ring's.
+    set step [expr {([lindex $fractions 3] - [lindex $fractions 2]) * [number vdd]}]
+    lappend loads [ring_load [bench::required $log qstep] $step [expr {20e-15 * [number cscale]}]]
+
+    set frequencies {}
+    for {set index 1} {$index <= [llength $fractions]} {incr index} {
+        lappend frequencies [frequency [bench::value $log ta$index] [bench::value $log tb$index] $periods]
+    }
+    return $frequencies
+}
+
+# Frequency from the first and last rising edge of a count of periods; "short" when either edge is missing
+# or they are out of order
+proc fitsims::frequency {first last periods} {
+    if {$first eq {} || $last eq {}} { return short }
+    if {![string is double -strict $first] || ![string is double -strict $last]} { error "edge times '$first' '$last' are not numbers" }
+    if {$last <= $first} { return short }
+    return [expr {$periods / ($last - $first)}]
+}
+
+# Capacitance behind the control input from the charge that a voltage step drew through its source (which
+# ngspice gives as negative), less the bench's own capacitor
+proc fitsims::ring_load {charge step bench} {
+    if {$step == 0} { error "ring_load: no voltage step" }
+    set load [expr {-$charge / $step - $bench}]
+    if {$load < 0} { error "ring_load: the step drew less charge than the bench capacitor alone ($charge C)" }
+    return $load
+}
+
+# A band with retries: the period estimate grows while any point came out short
+proc fitsims::osc_band {dir band temperature period} {
+    variable attempts
+    for {set attempt 1} {$attempt <= $attempts} {incr attempt} {
+        set frequencies [osc_run $dir $band $temperature $period]
+        if {"short" ni $frequencies} { return $frequencies }
+        set period [expr {$period * 2.5}]
+    }
+    error "band $band at $temperature degC gave too few edges in $attempts attempts"
+}
+
+# Oscillator points as rows {temperature band vctrl hz use}, use being fit or check. Every temperature gets
+# the same bands, the fastest first.
+proc fitsims::osc_points {dir} {
+    variable fit_bands
+    variable check_bands
+    variable fractions
+    variable drift_temperatures
+    set vdd [number vdd]
+    set corner_temperature [number temp]
+    set temperatures [list $corner_temperature]
+    foreach temperature $drift_temperatures {
+        if {$temperature != $corner_temperature} { lappend temperatures $temperature }
+    }
+
+    # Period estimates: the same band at the corner's temperature with a fifth to spare, else the fastest
+    # band at this temperature scaled by six for the slowest.
+    set rows {}
+    set slowest [dict create]
+    foreach temperature $temperatures {
+        foreach band [lsort -integer -decreasing [concat $fit_bands $check_bands]] {
+            if {[dict exists $slowest $corner_temperature $band]} {
+                set period [expr {1.2 * [dict get $slowest $corner_temperature $band]}]
+            } elseif {[dict exists $slowest $temperature 31]} {
+                set period [expr {[dict get $slowest $temperature 31] * (1.0 + 5.0 * (31 - $band) / 31.0)}]
+            } else {
+                set period [expr {150e-12 * (1.0 + 5.0 * (31 - $band) / 31.0)}]
+            }
+            set frequencies [osc_band $dir $band $temperature $period]
+            dict set slowest $temperature $band [expr {1.0 / [tcl::mathfunc::min {*}$frequencies]}]
+            set use [expr {$band in $fit_bands ? "fit" : "check"}]
+            foreach fraction $fractions frequency $frequencies {
+                lappend rows [list $temperature $band [format %.6f [expr {$fraction * $vdd}]] [format %.6e $frequency] $use]
+            }
+        }
+    }
+    return $rows
+}
+
+proc fitsims::write_csv {path header rows} {
+    set handle [open $path w]
+    puts $handle [join $header ,]
+    foreach row $rows { puts $handle [join $row ,] }
+    close $handle
+    return $path
+}
+
+# Pump: output current of each code bit and of code 63 against the output voltage, up and down, at tenths of vdd
+# and next to each rail
+proc fitsims::pump_points {dir} {
+    variable root
+    variable allowed
+    variable pump_codes
+    set rows {}
+    foreach code $pump_codes {
+        set parameters [dict create]
+        dict for {index bit} [bits $code 6] { dict set parameters icp$index $bit }
+        set deck [bench::deck [file join $root benches fitpump.sp] [file join $dir pump_$code.sp] $parameters]
+        set log [bench::ngspice $deck $allowed]
+        for {set tenth 0} {$tenth <= 10} {incr tenth} {
+            # the up pump's current flows into Vout, the down pump's out of Eout
+            set up [bench::required $log iup$tenth]
+            set down [expr {-[bench::required $log idn$tenth]}]
+            set fraction [expr {$tenth == 0 ? 0.01 : $tenth == 10 ? 0.99 : $tenth / 10.0}]
+            lappend rows [list $code [format %.2f $fraction] [format %.6e $up] [format %.6e $down]]
+        }
+        set window [dict create vlo [bench::required $log vlo] vhi [bench::required $log vhi] vmid [bench::required $log vmid]]
+    }
+    return [list $rows $window]
+}
+
+# Divider clock edge to fb, modulo the clock period
+proc fitsims::feedback_delay {dir} {
+    variable root
+    variable allowed
+    set deck [bench::deck [file join $root benches fitfb.sp] [file join $dir fb.sp]]
+    set log [bench::ngspice $deck $allowed]
+    return [delay [bench::required $log tfb2] [bench::required $log tclk] [expr {1.0 / 8e9}]]
+}
+
+# Delay of an output edge after the clock edge before it, the clock running with the given period from its
+# first edge at the divider
+proc fitsims::delay {edge clock period} {
+    if {$period <= 0} { error "delay: period $period" }
+    if {$edge < $clock} { error "delay: the output edge at $edge s comes before the first clock edge at $clock s" }
+    return [expr {fmod($edge - $clock, $period)}]
+}
+
+# Whether presc45 divides exactly at fin (Hz) by the modulus
+proc fitsims::presc_divides {dir fin modulus} {
+    variable root
+    variable presc_counted
+    set period [expr {1.0 / $fin}]
+    set name [format "presc_div%d_%.2fghz" $modulus [expr {$fin / 1e9}]]
+    set parameters [dict create fin [format %.6e $fin] modulus $modulus counted $presc_counted tmax [format %.3e [expr {min(2.5e-12, $period / 30.0)}]]]
+    set deck [bench::deck [file join $root benches fitpresc.sp] [file join $dir $name.sp] $parameters]
+    # A measure that finds no edge is a prescaler that stopped.
+    set log [bench::ngspice $deck {{^\s*error:? +measure.*} {.*measure.*failed.*}}]
+    return [divides [bench::value $log t_first] [bench::value $log t_last] $presc_counted $modulus $period]
+}
+
+# Whether counted output periods between two edges take exactly counted * modulus input periods, to a quarter
+# period; a missing edge is a divider that stopped
+proc fitsims::divides {first last counted modulus period} {
+    if {$first eq {} || $last eq {}} { return 0 }
+    set error [expr {($last - $first) - $counted * $modulus * $period}]
+    return [expr {abs($error) < 0.25 * $period}]
+}
+
+# Highest input frequency at which both moduli divide exactly. Divide-by-5 is bisected in log frequency from
+# the bracket; divide-by-4, normally the faster, is then tried there and bisected below it if it fails.
+proc fitsims::prescaler_limit {dir} {
+    variable presc_low
+    variable presc_high
+    variable presc_steps
+    set low [expr {$presc_low * 1e9}]
+    set high [expr {$presc_high * 1e9}]
+    foreach modulus {5 4} {
+        if {![presc_divides $dir $low $modulus]} { error "the prescaler does not divide by $modulus at [expr {$low / 1e9}] GHz" }
+    }
+    set limit [bisect $dir 5 $low $high]
+    if {![presc_divides $dir $limit 4]} { set limit [bisect $dir 4 $low $limit] }
+    return $limit
+}
+
+proc fitsims::bisect {dir modulus low high} {
+    variable presc_steps
+    for {set step 0} {$step < $presc_steps} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[presc_divides $dir $middle $modulus]} { set low $middle } else { set high $middle }
+    }
+    return $low
+}
+
+# The filter's elements from the text of circuits/lpf.sp, each as {value*rscale} or {value*cscale}, at the
+# given scales
+proc fitsims::filter_values {text rscale cscale} {
+    set units {{} 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 k 1e3 meg 1e6}
+    set values [dict create]
+    foreach name {R1 C1 C2 R3 C3} {
+        if {![regexp -line -nocase "^$name\\s+\\S+\\s+\\S+\\s+\\{(\[0-9.eE+-\]+)(\[a-z\]*)\\*(\[rc\])scale\\}" $text -> value unit scale]} {
+            error "the filter has no $name with a {value*rscale} or {value*cscale}"
+        }
+        set unit [string tolower $unit]
+        if {![dict exists $units $unit]} { error "the filter's $name has the unit '$unit'" }
+        if {[string index $name 0] ne [string toupper $scale]} { error "the filter's $name is scaled by ${scale}scale" }
+        dict set values [string tolower $name] [expr {$value * [dict get $units $unit] * ($scale eq "r" ? $rscale : $cscale)}]
+    }
+    return $values
+}
+
+# Preset from the low window edge: times to 1 - 1/e of the way on the C1 node and on vctrl, and vmid
+proc fitsims::preset_times {dir} {
+    variable root
+    variable allowed
+    set start 0.2
+    set deck [bench::deck [file join $root benches fitpreset.sp] [file join $dir preset.sp] [dict create start $start]]
+    set log [bench::ngspice $deck $allowed]
+    # the preset edge is at 1 ns
+    return [dict create start [expr {$start * [number vdd]}] vmid [bench::required $log vmid_end] \
+        c1 [expr {[bench::required $log t_c1] - 1.01e-9}] vctrl [expr {[bench::required $log t_vctrl] - 1.01e-9}]]
+}
+
+# Time both pump currents are on when the reference and fb edges arrive together: from the later rising edge
+# of up and dn to the earlier falling one
+proc fitsims::pfd_reset {dir} {
+    variable root
+    variable allowed
+    set deck [bench::deck [file join $root benches fitpfd.sp] [file join $dir pfd.sp]]
+    set log [bench::ngspice $deck $allowed]
+    return [overlap [bench::required $log up_rise] [bench::required $log up_fall] \
+        [bench::required $log dn_rise] [bench::required $log dn_fall]]
+}
+
+proc fitsims::overlap {first_on first_off second_on second_off} {
+    if {$first_off <= $first_on || $second_off <= $second_on} { error "overlap: a pulse ends before it starts" }
+    set overlap [expr {min($first_off, $second_off) - max($first_on, $second_on)}]
+    if {$overlap <= 0} { error "overlap: the two pulses do not overlap" }
+    return $overlap
+}
+
+# Every block simulation at the corner, one ngspice at a time, then the fit. Returns the fit file's path.
+proc fitsims::run {dir} {
+    variable root
+    variable loads
+    variable settings
+    set settings [bench::start $bench::name {HEADER NETLIST VDD TEMP CORNER PROCESS RSCALE CSCALE}]
+    file mkdir $dir
+    set loads {}
+
+    set osc [write_csv [file join $dir osc.csv] {temperature band vctrl hz use} [osc_points $dir]]
+    lassign [pump_points $dir] pump_rows window
+    set pump [write_csv [file join $dir pump.csv] {code vfraction up down} $pump_rows]
+    set preset [preset_times $dir]
+    set reset [pfd_reset $dir]
+    set delay [feedback_delay $dir]
+    set limit [prescaler_limit $dir]
+    set handle [open [file join $root circuits lpf.sp]]
+    set filter [filter_values [read $handle] [number rscale] [number cscale]]
+    close $handle
+    if {![llength $loads]} { error "no oscillator run gave the ring's load on vctrl" }
+    set load [expr {[::tcl::mathop::+ {*}$loads] / [llength $loads]}]
+
+    set path [file join $dir fit.json]
+    set source [file normalize $dir]
+    if {[string first $root/ $source] == 0} { set source [string range $source [string length $root/] end] }
+    set command [list python3 -m model fit --out $path --corner [setting corner] \
+        --process [setting process] --vdd [number vdd] --temperature [number temp] \
+        --rscale [number rscale] --cscale [number cscale] --osc $osc --pump $pump \
+        --filter [join [lmap {key value} $filter {format %s=%.6e $key $value}] ,] --c-load [format %.4e $load] \
+        --window [format %.6f,%.6f,%.6f [dict get $window vlo] [dict get $window vhi] [dict get $window vmid]] \
+        --preset [format %.6f,%.6f,%.4e,%.4e [dict get $preset start] [dict get $preset vmid] [dict get $preset c1] [dict get $preset vctrl]] \
+        --pfd-reset [format %.4e $reset] --feedback-delay [format %.4e $delay] --prescaler-limit [format %.4e $limit] --run $source]
+    if {[catch {exec {*}$command 2>@1} message]} { error "the model fit failed: $message" }
+    return $path
+}
