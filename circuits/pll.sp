@@ -1,5 +1,6 @@
 * pll: the whole analog loop
-.subckt pll ref_in clk_out fb_out vctrl b4 b3 b2 b1 b0 icp3 icp2 icp1 icp0 p3 p2 p1 p0 s1 s0 preset en vdd vss
+.subckt pll ref_in clk_out fb_out vctrl b4 b3 b2 b1 b0 icp5 icp4 icp3 icp2 icp1 icp0 p3 p2 p1 p0 s1 s0
++ preset en vlow vhigh vdd vss
 
 * reference path
 Xrefbuf ref_in ref_pfd vdd vss refbuf
@@ -7,7 +8,7 @@ Cw_ref_pfd ref_pfd vss {cwire}
 
 * phase detector and pump
 Xpfd ref_pfd fb_out up upb dn dnb vdd vss pfd
-Xcpump up upb dn dnb icp3 icp2 icp1 icp0 nbias pbias cp vdd vss cpump
+Xcpump up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 nbias pbias cp vdd vss cpump
 Cw_up up vss {cwire}
 Cw_upb upb vss {cwire}
 Cw_dn dn vss {cwire}
@@ -22,6 +23,12 @@ Cw_pbias pbias vss {cwire}
 Cw_vmid vmid vss {cwire}
 Cw_vlo vlo vss {cwire}
 Cw_vhi vhi vss {cwire}
+
+* Window comparators, clocked by the reference at the PFD so that each decision is taken just as
+* the pump fires and held for the cycle.
+Xvwin ref_pfd vctrl vlo vhi vlow vhigh vdd vss vwin
+Cw_vlow vlow vss {cwire}
+Cw_vhigh vhigh vss {cwire}
 
 * oscillator and buffer
 Xring vctrl b4 b3 b2 b1 b0 ring_out vdd vss ring

@@ -1,26 +1,34 @@
-# loopdeck: the closed-loop deck of the loop bench, its run and its cycle checks
+# loopdeck: pump code, fitted oscillator, carried state and the settling and cycle checks of the loop bench
+
+package require json
 
 namespace eval loopdeck {
-    variable root [file normalize [file join [file dirname [info script]] ..]]
+    # Loop gain that the filter is sized for: Icp * Kvco = 269 uA * GHz/V at N = 32, which is code 18 of the
+    # 3.19 uA unit at 4.683 GHz/V.
+    variable kvco_design 4.683
+    variable code_design 18
+    variable code_bits 6
 
-    # Loop gain Icp * Kvco that the filter is sized for: code 8 (50 uA) at this Kvco.
-    variable kvco_design 2.6
-    variable code_design 8
+    # The blocks whose state the settling run hands to the transistor cycles, by instance
+    variable carried {xrefbuf refbuf xpfd pfd xcpump cpump xlpf lpf xbias bias xvwin vwin}
 
-    # Parents that the deck includes after the cells, in order
-    variable parents {ring presc45 pcounter scounter divider pll}
+    # nets of the pll between those blocks
+    variable nets {ref_pfd up upb dn dnb cp nbias pbias vmid vlo vhi}
 
-    # Bench-side reference edge
-    variable ref_edge 20e-12
+    # settling rule
+    variable window 16
+    variable tolerance 5e-12
+    variable drift_limit 1e-12
 }
 
-# Pump code that holds Icp * Kvco at the filter's design value
-proc loopdeck::pump_code {kvco} {
+# Pump code that holds Icp * Kvco at the design value for a Kvco in GHz/V, at N = 32
+proc loopdeck::pump_code {kvco {ndiv 32}} {
     variable kvco_design
     variable code_design
+    variable code_bits
     if {![string is double -strict $kvco] || $kvco <= 0} { error "Kvco '$kvco' is not a positive number" }
-    set code [expr {int(round($code_design * $kvco_design / $kvco))}]
-    return [expr {max(1, min(15, $code))}]
+    set code [expr {int(round($code_design * $kvco_design * $ndiv / (32.0 * $kvco)))}]
+    return [expr {max(1, min((1 << $code_bits) - 1, $code))}]
 }
 
 proc loopdeck::bits {value width} {
@@ -31,139 +39,252 @@ proc loopdeck::bits {value width} {
     return $bits
 }
 
-# The cells that signoff supplies, less the subcircuits that a stand-in replaces
-proc loopdeck::cells_text {standin} {
-    set handle [open $::env(SIGNOFF_NETLIST)]
-    set text [read $handle]
-    close $handle
-    foreach name $standin {
-        regsub -all -line -nocase "^\\.subckt\\s+$name\\s.*?^\\.ends\[^\\n\]*" $text "" text
+# The code as the decks' bit parameters c5 .. c0
+proc loopdeck::code_parameters {code} {
+    variable code_bits
+    set parameters [dict create]
+    set index [expr {$code_bits - 1}]
+    foreach bit [bits $code $code_bits] {
+        dict set parameters c$index $bit
+        incr index -1
     }
-    return $text
+    return $parameters
 }
 
-proc loopdeck::write {dir name settings} {
-    variable root
-    variable parents
-    variable ref_edge
-    file mkdir $dir
-    set vdd $::env(SIGNOFF_VDD)
-    set standin [dict get $settings standin]
-    set tref [dict get $settings tref]
-    set stop [dict get $settings stop]
+# Fitted oscillator
 
-    set cells [file join $dir $name.cells.sp]
-    set handle [open $cells w]
-    puts $handle [cells_text $standin]
-    close $handle
+# The fit's oscillator law at its corner: the period's parameters for one band, in the decks' names
+proc loopdeck::law {fit band} {
+    set corner [dict get $fit oscillator corner]
+    set ones 0
+    for {set value $band} {$value} {set value [expr {$value >> 1}]} { incr ones [expr {$value & 1}] }
+    set base [expr {[dict get $corner tau0] + [dict get $corner tau_unit] * (31 - $band) + [dict get $corner tau_wire] * $ones}]
+    lassign [dict get $corner gate] g1 g2 g3
+    lassign [dict get $corner shield] s0 s1 s2
+    dict create tbase $base g1 $g1 g2 $g2 g3 $g3 s0 $s0 s1 $s1 s2 $s2
+}
 
-    set lines [list "* Pucrel loop bench: $name" \
-        ".include $::env(SIGNOFF_HEADER)" \
-        ".include $cells"]
-    foreach parent $parents {
-        if {"divider" in $standin && $parent in {presc45 pcounter scounter}} { continue }
-        set path [file join $root circuits $parent.sp]
-        if {$parent in $standin} { set path [file join $root benches standin $parent.sp] }
-        lappend lines ".include $path"
+# Frequency in Hz at a control voltage, the law continued straight beyond a quarter of vdd from mid-rail
+proc loopdeck::frequency {law vctrl vdd} {
+    set u [expr {$vctrl / $vdd - 0.5}]
+    set inside [expr {max(-0.25, min(0.25, $u))}]
+    set period [period $law $inside]
+    if {$u != $inside} {
+        set slope [expr {([period $law $inside] - [period $law [expr {$inside - 1e-4 * ($u > 0 ? 1 : -1)}]]) / 1e-4}]
+        set period [expr {$period + $slope * abs($u - $inside)}]
     }
-    foreach leaf $standin {
-        if {$leaf ni $parents} { lappend lines ".include [file join $root benches standin $leaf.sp]" }
-    }
+    if {!($period > 0)} { error "the oscillator law gives a period of $period s at $vctrl V" }
+    return [expr {1.0 / $period}]
+}
 
-    # supplies and static codes
-    lappend lines "Vsupply vdd 0 {vdd}" "Vdrive vdrive 0 {vdd}"
-    set high [format %g $vdd]
-    foreach bit [bits [dict get $settings band] 5] index {4 3 2 1 0} {
-        lappend lines "Vb$index b$index 0 [expr {$bit ? $high : 0}]"
-    }
-    # The pump code is written at code_time, as the control logic does when it opens the loop; before that the
-    # pump is off while the bias, the pump's buffer and the PFD settle.
-    set code_time [dict get $settings code_time]
-    foreach bit [bits [dict get $settings code] 4] index {3 2 1 0} {
-        if {$bit && $code_time > 0} {
-            lappend lines [format "Vicp$index icp$index 0 PWL(0 0 %g 0 %g {vdd})" $code_time [expr {$code_time + 20e-12}]]
+proc loopdeck::period {law u} {
+    dict with law {}
+    expr {$tbase + $g1 * $u + $g2 * $u * $u + $g3 * $u * $u * $u + ($s0 + $s1 * $u + $s2 * $u * $u) / $tbase}
+}
+
+# Control voltage inside the window where the band gives ftarget, by bisection; empty when it does not
+proc loopdeck::lock_vctrl {law ftarget vdd} {
+    set low [expr {0.25 * $vdd}]
+    set high [expr {0.75 * $vdd}]
+    set flow [frequency $law $low $vdd]
+    set fhigh [frequency $law $high $vdd]
+    if {($flow - $ftarget) * ($fhigh - $ftarget) > 0} { return {} }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        set fmiddle [frequency $law $middle $vdd]
+        if {($flow - $ftarget) * ($fmiddle - $ftarget) <= 0} {
+            set high $middle
         } else {
-            lappend lines "Vicp$index icp$index 0 [expr {$bit ? $high : 0}]"
+            set low $middle
+            set flow $fmiddle
         }
     }
-    foreach bit [bits [dict get $settings pcount] 4] index {3 2 1 0} {
-        lappend lines "Vp$index p$index 0 [expr {$bit ? $high : 0}]"
-    }
-    foreach bit [bits [dict get $settings scount] 2] index {1 0} {
-        lappend lines "Vs$index s$index 0 [expr {$bit ? $high : 0}]"
-    }
-    lappend lines "Vpreset preset 0 0" "Ven en 0 {vdd}"
-
-    # Reference: edges of 20 ps at the listed times, each high for half a period or until shortly before the next
-    # edge, through 100 ohm into two inverters, so the PLL sees a real driver.
-    set points {0 0}
-    set rises [dict get $settings ref_edges]
-    foreach rise $rises next [concat [lrange $rises 1 end] [expr {[lindex $rises end] + $tref}]] {
-        set high [expr {min($tref / 2, ($next - $rise) / 2)}]
-        lappend points [format %.6e $rise] 0 [format %.6e [expr {$rise + $ref_edge}]] {{vdd}} \
-            [format %.6e [expr {$rise + $high}]] {{vdd}} [format %.6e [expr {$rise + $high + $ref_edge}]] 0
-    }
-    lappend lines "Vref ref_src 0 PWL([join $points])"
-    lappend lines "Rref ref_src ref_a 100" \
-        "Nref1p ref_b ref_a vdrive vdrive pmos_rvt l=20n nfin=4" \
-        "Nref1n ref_b ref_a 0 0 nmos_rvt l=20n nfin=4" \
-        "Nref2p ref_in ref_b vdrive vdrive pmos_rvt l=20n nfin=4" \
-        "Nref2n ref_in ref_b 0 0 nmos_rvt l=20n nfin=4" \
-        "Cw_ref_b ref_b 0 {cwire}"
-
-    # the loop and its loads
-    lappend lines "Xpll ref_in clk_out fb_out vctrl b4 b3 b2 b1 b0 icp3 icp2 icp1 icp0 p3 p2 p1 p0 s1 s0 preset en vdd 0 pll" \
-        "Cload clk_out 0 10f" \
-        "Cw_ref_in ref_in 0 {cwire}" "Cw_clk_out clk_out 0 {cwire}" "Cw_fb_out fb_out 0 {cwire}" "Cw_vctrl vctrl 0 {cwire}"
-    set vctrl [dict get $settings vctrl]
-    # The run starts from these node voltages (uic), because the dynamic flops give the operating point no
-    # unique solution. The reference path and the preset switches start in their idle state, so no false
-    # edge or preset reaches the filter.
-    set ics [list "v(vctrl)=$vctrl" "v(xpll.cp)=$vctrl" "v(xpll.ring_out)=0" "v(ref_b)=$vdd" \
-        "v(xpll.xrefbuf.mid)=$vdd" "v(xpll.xlpf.presetb)=$vdd"]
-    foreach node [filter_nodes $standin] { lappend ics "v(xpll.xlpf.$node)=$vctrl" }
-    lappend lines ".ic [join $ics]"
-
-    set vectors "v(xpll.ref_pfd) v(fb_out) v(clk_out) v(vctrl) v(xpll.cp) v(xpll.up) v(xpll.dn) i(vsupply)"
-    lappend lines ".options method=trap" ".control" "set wr_singlescale" "set wr_vecnames" \
-        "save $vectors" [format "tran 0.5p %g 0 2.5p uic" $stop] "wrdata [file join $dir $name.dat] $vectors" \
-        "quit" ".endc" ".end"
-    set deck [file join $dir $name.sp]
-    set handle [open $deck w]
-    puts $handle [join $lines \n]
-    close $handle
-    return $deck
+    return [expr {($low + $high) / 2.0}]
 }
 
-# Internal filter nodes that the preset sets: the R1-C1 node of the transistor filter
-proc loopdeck::filter_nodes {standin} {
-    variable root
-    if {"lpf" in $standin} { return {n1} }
-    set handle [open [file join $root circuits lpf.sp]]
-    set text [read $handle]
-    close $handle
-    if {![regexp -line -nocase {^R1\s+\S+\s+(\S+)} $text -> node]} { error "circuits/lpf.sp has no R1 to find the C1 node by" }
-    return [list $node]
+# The band whose lock point lies nearest mid-rail, its vctrl and Kvco (Hz/V) there
+proc loopdeck::preset {fit ftarget vdd} {
+    set best {}
+    for {set band 0} {$band < 32} {incr band} {
+        set law [law $fit $band]
+        set vctrl [lock_vctrl $law $ftarget $vdd]
+        if {$vctrl eq {}} { continue }
+        if {$best eq {} || abs($vctrl - $vdd / 2.0) < abs([lindex $best 1] - $vdd / 2.0)} {
+            set best [list $band $vctrl]
+        }
+    }
+    if {$best eq {}} { error "no band of the fit reaches [expr {$ftarget / 1e9}] GHz inside the window" }
+    lassign $best band vctrl
+    set law [law $fit $band]
+    set kvco [expr {([frequency $law [expr {$vctrl + 0.005}] $vdd] - [frequency $law [expr {$vctrl - 0.005}] $vdd]) / 0.01}]
+    dict create band $band vctrl $vctrl kvco $kvco law $law
 }
 
-proc loopdeck::run {dir name} {
-    set deck [file join $dir $name.sp]
-    set log [file join $dir $name.log]
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        error "ngspice failed on $deck: [string range $message 0 200]"
-    }
-    set handle [open $log]
+proc loopdeck::read_fit {path} {
+    if {![file isfile $path]} { error "no fit file at $path" }
+    set handle [open $path]
     set text [read $handle]
     close $handle
-    foreach pattern {{(?i)^\s*error} {aborted} {Timestep too small} {(?i)singular matrix}} {
-        if {[regexp -line $pattern $text line]} { error "ngspice reported '$line' in $log" }
+    if {![::json::validate $text] || [catch {::json::json2dict $text} fit]} { error "$path is no JSON fit" }
+    foreach key {{oscillator corner} {divider feedback_delay_s} {window vmid}} {
+        if {![dict exists $fit {*}$key]} { error "$path has no [join $key .]" }
     }
-    if {![file exists [file join $dir $name.dat]]} { error "ngspice wrote no waveform for $name (see $log)" }
+    return $fit
+}
+
+# Carried state
+
+# Nets inside one subcircuit of a netlist, ports and rails left out
+proc loopdeck::internal_nodes {text cell} {
+    set body {}
+    set inside 0
+    foreach line [split [string map {"\n+" " "} $text] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words] || [string index [lindex $words 0] 0] eq "*"} { continue }
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [string tolower [lindex $words 1]] eq $cell} {
+            set inside 1
+            set ports [lrange $words 2 end]
+            continue
+        }
+        if {$inside && $first eq ".ends"} { break }
+        if {$inside} { lappend body $words }
+    }
+    if {!$inside} { error "the netlist has no subcircuit $cell" }
+
+    set nodes {}
+    foreach words $body {
+        set words [lmap word $words {if {[string match *=* $word]} continue; set word}]
+        switch -- [string tolower [string index [lindex $words 0] 0]] {
+            n { set terminals [lrange $words 1 4] }
+            r - c - v - e - b - l { set terminals [lrange $words 1 2] }
+            x { set terminals [lrange $words 1 end-1] }
+            default { error "$cell: cannot read the line '[join $words]'" }
+        }
+        foreach node $terminals {
+            set node [string tolower $node]
+            if {$node in $ports || $node in {0 vdd vss gnd} || $node in $nodes} { continue }
+            lappend nodes $node
+        }
+    }
+    return $nodes
+}
+
+# Every net of the carried blocks, named as in the settling deck (the pll's nets at the top)
+proc loopdeck::state_nodes {text} {
+    variable carried
+    variable nets
+    set nodes [concat $nets {vctrl vlow vhigh}]
+    foreach {instance cell} $carried {
+        foreach node [internal_nodes $text $cell] { lappend nodes $instance.$node }
+    }
+    return $nodes
+}
+
+# Measure lines that read those nets at one time
+proc loopdeck::state_measures {nodes time} {
+    set lines {}
+    set index 0
+    foreach node $nodes {
+        lappend lines [format ".meas tran state%d find v(%s) at=%.6e" $index $node $time]
+        incr index
+    }
+    return $lines
+}
+
+# The values those lines gave, as node -> volts
+proc loopdeck::state_values {log nodes} {
+    set state [dict create]
+    set index 0
+    foreach node $nodes {
+        dict set state $node [bench::required $log state$index]
+        incr index
+    }
+    return $state
+}
+
+# An .ic line from a carried state: the pll's own nets under the prefix (xpll. in the transistor loop), its
+# ports at the top. Nets that the deck sets itself are left to it.
+proc loopdeck::state_ics {state skip {prefix xpll.}} {
+    set pairs {}
+    dict for {node value} $state {
+        if {$node in {vctrl vlow vhigh}} {
+            set name $node
+        } else {
+            set name $prefix$node
+        }
+        if {$name in $skip} { continue }
+        lappend pairs [format "v(%s)=%.6f" $name $value]
+    }
+    return ".ic [join $pairs]"
+}
+
+# Settling and cycle checks
+
+# Settling time, overshoot and the final window's figures from one offset per reference cycle (fb minus
+# reference at the PFD, seconds) and the times of those reference edges. The first offset is the first
+# compare. `settled` is 0 while the drift over the final window is over its limit or the offsets settle
+# within one window of the end.
+proc loopdeck::settling {times offsets} {
+    variable window
+    variable tolerance
+    variable drift_limit
+    measure::check_increasing settling times $times
+    measure::check_numbers settling offsets $offsets
+    if {[llength $times] != [llength $offsets]} {
+        error "settling: [llength $times] times but [llength $offsets] offsets"
+    }
+    set count [llength $offsets]
+    if {$count < 2 * $window} { error "settling: $count cycles, need at least [expr {2 * $window}]" }
+
+    set tail [lrange $offsets end-[expr {$window - 1}] end]
+    set final [measure::mean $tail]
+    set spread [expr {[tcl::mathfunc::max {*}$tail] - [tcl::mathfunc::min {*}$tail]}]
+    set drift [drift $tail]
+
+    set last -1
+    set index 0
+    foreach offset $offsets {
+        if {abs($offset - $final) > $tolerance} { set last $index }
+        incr index
+    }
+    set settled_index [expr {$last + 1}]
+    set settle [expr {[lindex $times [expr {min($settled_index, $count - 1)}]] - [lindex $times 0]}]
+
+    set initial [expr {[lindex $offsets 0] - $final}]
+    set overshoot 0.0
+    foreach offset $offsets {
+        set excursion [expr {$offset - $final}]
+        if {$excursion * $initial < 0 && abs($excursion) > $overshoot} { set overshoot [expr {abs($excursion)}] }
+    }
+
+    set settled [expr {abs($drift) <= $drift_limit && $settled_index <= $count - $window}]
+    dict create settle $settle overshoot $overshoot final $final spread $spread drift $drift \
+        settled $settled settled_index $settled_index
+}
+
+# Change of a straight line fitted through equally spaced offsets, from the first to the last
+proc loopdeck::drift {offsets} {
+    measure::check_numbers drift offsets $offsets
+    set count [llength $offsets]
+    if {$count < 2} { error "drift: $count offset(s), need two" }
+    set middle [expr {($count - 1) / 2.0}]
+    set mean [measure::mean $offsets]
+    set numerator 0.0
+    set denominator 0.0
+    set index 0
+    foreach offset $offsets {
+        set numerator [expr {$numerator + ($index - $middle) * ($offset - $mean)}]
+        set denominator [expr {$denominator + ($index - $middle) ** 2}]
+        incr index
+    }
+    expr {$numerator / $denominator * ($count - 1)}
 }
 
 # Over the first cycles from the given edges on: each feedback period must hold exactly ndiv oscillator edges,
 # and the pump must move the filter node in the direction of the phase error (feedback late: up). Cycles with
 # less than 20 ps of error are not judged for sign, because the filter's own relaxation is of that size.
+# Returns the errors and the number of cycles judged for sign.
 proc loopdeck::check_cycles {times cp ref_edges fb_edges clk_edges ndiv cycles} {
     set errors 0
     set counts [measure::counts_between $clk_edges [lrange $fb_edges 0 $cycles]]
@@ -172,20 +293,31 @@ proc loopdeck::check_cycles {times cp ref_edges fb_edges clk_edges ndiv cycles} 
         if {$count != $ndiv} { incr errors }
     }
     set tref [expr {[lindex $ref_edges end] - [lindex $ref_edges end-1]}]
+    set compared 0
     set judged 0
     foreach ref $ref_edges {
-        if {$judged == $cycles} { break }
+        if {$compared == $cycles} { break }
         set fb {}
         foreach edge $fb_edges {
             if {abs($edge - $ref) < $tref / 2} { set fb $edge }
         }
         if {$fb eq {}} { error "no feedback edge within half a period of the reference edge at $ref" }
         set error [expr {$fb - $ref}]
-        incr judged
+        incr compared
         if {abs($error) < 20e-12} { continue }
+        incr judged
         set before [measure::value_at $times $cp [expr {min($ref, $fb) - 20e-12}]]
         set after [measure::value_at $times $cp [expr {max($ref, $fb) + 150e-12}]]
         if {($after - $before) * $error <= 0} { incr errors }
     }
-    return $errors
+    if {$compared < $cycles} { error "only $compared reference edges to compare" }
+    return [list $errors $judged]
+}
+
+# Reference source edges for the transistor cycles: one on each of the first two feedback edges of the
+# probe, then a train at the reference period from the third, each placed so that it reaches the PFD
+# `offset` before its feedback edge. The first two may be irregular while the counters find their step.
+proc loopdeck::reference_edges {fb_edges offset latency} {
+    if {[llength $fb_edges] < 3} { error "reference_edges: [llength $fb_edges] feedback edges, need three" }
+    lmap edge [lrange $fb_edges 0 2] {expr {$edge - $offset - $latency}}
 }

@@ -1,4 +1,0 @@
-* refbuf: behavioural stand-in for the loop bench, never part of the IP
-.subckt refbuf in out vdd vss
-Ebuf out vss in vss 1
-.ends refbuf
