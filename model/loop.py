@@ -152,7 +152,29 @@ def pump_code(fit, band, n):
         gains = window_gains(fit, band, n, code, volts)
         return math.log(math.sqrt(gains.max() * gains.min()) / fit.design_gain)
 
-    # the error rises with the code, so the code is found by bisection
+    return nearest_code(log_error)
+
+
+def shared_code(fits, band, n):
+    """The code for a band and N in the one table that serves every corner. The window gains of every corner
+    that can lock the band at N are pooled, each against its own design gain, and the code puts the geometric
+    mean of the highest and lowest nearest one. A pair that no corner can lock keeps the first fit's code."""
+    if not fits:
+        raise ValueError("the shared pump code needs at least one fit")
+    users = [fit for fit in fits if fit.usable(band, n)]
+    if not users:
+        return pump_code(fits[0], band, n)
+
+    def log_error(code):
+        ratios = np.concatenate([window_gains(fit, band, n, code) / fit.design_gain for fit in users])
+        return math.log(math.sqrt(ratios.max() * ratios.min()))
+
+    return nearest_code(log_error)
+
+
+def nearest_code(log_error):
+    """The code whose log gain error is nearest zero. The error rises with the code, so it is found by
+    bisection."""
     codes = range(1, 2**CODE_BITS)
     above = bisect.bisect_left(codes, 0.0, key=log_error)
     nearest = [codes[index] for index in (above - 1, above) if 0 <= index < len(codes)]

@@ -5,7 +5,7 @@ import pytest
 
 from model.fit import FREF, Fit
 from model.loop import (Filter, alias_gain, continuous_gain, design_gain, margin_table, phase_margin,
-                        pump_code, sampled_gain, gain_errors, worst_margin)
+                        pump_code, sampled_gain, gain_errors, shared_code, worst_margin)
 from test_model_cases import fit_data
 
 # Zero at a quarter and pole at four times the crossover: a margin of atan(4) - atan(1/4) = 61.93 deg.
@@ -117,6 +117,32 @@ def test_band_outside_its_window_takes_the_gain_relative_to_its_frequency():
     ideal = fit.design_gain * math.sqrt(T_LOW * T_HIGH) / (FREF * SLOPE) / 10e-6
     assert ideal == pytest.approx(35.15, abs=0.01)
     assert pump_code(fit, 31, 20) == 35
+
+
+def test_shared_code_centres_the_gain_over_every_corner():
+    # A second corner with 1.21 times the design gain asks for 38.76 codes on its own. Pooled, the highest gain
+    # is the first corner's and the lowest the second's, so the code is 32.03*1.1 = 35.2, the geometric mean of
+    # the two corners' own codes.
+    first = sloped_fit()
+    second = sloped_fit(filter__design_gain=40000.0 * 1.21)
+    assert pump_code(second, 31, 32) == 39
+    assert shared_code([first, second], 31, 32) == 35
+    assert shared_code([second, first], 31, 32) == 35
+
+
+def test_shared_code_ignores_a_corner_that_cannot_lock():
+    # At tau0 = 200 ps band 31 runs from 190 to 210 ps and misses N = 32 (125 ps), so only the first fit counts.
+    slow = sloped_fit(oscillator__corner__tau0=200e-12, filter__design_gain=80000.0)
+    assert not slow.usable(31, 32)
+    assert shared_code([slow, sloped_fit()], 31, 32) == 32
+
+
+def test_shared_code_falls_back_to_the_first_fit():
+    # no corner reaches 5 GHz with band 31, so the first fit's fref*Kvco/f rule gives the code
+    first = sloped_fit(filter__design_gain=42000.0)
+    assert shared_code([first, sloped_fit()], 31, 20) == pump_code(first, 31, 20) == 35
+    with pytest.raises(ValueError):
+        shared_code([], 31, 32)
 
 
 def test_margin_table_covers_spreads_and_finds_the_worst():

@@ -34,7 +34,7 @@ def unequal_table():
 
 
 def write_table(path, table):
-    path.write_text(pump_table.render(table, "test", "test", "0"))
+    path.write_text(pump_table.render(table, [("test", "test", "0")]))
     return path
 
 
