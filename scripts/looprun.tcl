@@ -19,7 +19,7 @@ namespace eval looprun {
 
     # transistor cycles and the probe that finds the feedback edges
     variable cycles 10
-    variable probe_stop 18e-9
+    variable probe_stop 22e-9
     variable probes 3
     variable probe_ppm 200
 
@@ -178,11 +178,12 @@ proc looprun::probe {parameters extra} {
     set fbs [edges $wave v(fb_out)]
     set clks [edges $wave v(clk_out)]
     if {[llength $fbs] < 5} { error "the probe gave [llength $fbs] feedback edges in [expr {$probe_stop * 1e9}] ns" }
-    # The counters start anywhere, so the first two periods may be off; the reference train starts at the
-    # third edge, and from there every period must be whole.
-    set counts [measure::counts_between $clks [lrange $fbs 2 end]]
+    # The counters start anywhere and the ring's start from rest moves vctrl, so the first three periods may
+    # be off (33 counts in the third at ss); the reference train starts at the fourth edge, and from there
+    # every period must be whole.
+    set counts [measure::counts_between $clks [lrange $fbs 3 end]]
     foreach count $counts {
-        if {$count != $ndiv} { error "the probe's divider counted $counts from its third edge" }
+        if {$count != $ndiv} { error "the probe's divider counted $counts from its fourth edge" }
     }
     set fosc [expr {$ndiv * 2 / ([lindex $fbs end] - [lindex $fbs end-2])}]
     dict create fb $fbs fosc $fosc cpu $cpu
@@ -253,13 +254,13 @@ proc looprun::cycles {settle} {
     set start [start_in_lock $settle]
     set fbs [dict get $start probe fb]
     variable edge
-    lassign [loopdeck::reference_edges $fbs [dict get $settle final] [expr {[dict get $settle latency] + $edge / 2}]] ta tb tc
-    set first [lindex $fbs 2]
+    lassign [loopdeck::reference_edges [lrange $fbs 1 end] [dict get $settle final] [expr {[dict get $settle latency] + $edge / 2}]] ta tb tc
+    set first [lindex $fbs 3]
     set stop [expr {$first + $cycles * $tref + 1e-9}]
     # The ring's start from rest kicks vctrl by some 0.1 V for about 2 ns and the divider's first edges come
-    # at any phase, so the pump code is written just after the second feedback edge and the cycles are
-    # judged from the third.
-    set tcode [expr {[lindex $fbs 1] + 0.4e-9}]
+    # at any phase, so the pump code is written just after the third feedback edge and the cycles are
+    # judged from the fourth.
+    set tcode [expr {[lindex $fbs 2] + 0.4e-9}]
     set parameters [dict merge [dict get $start parameters] [loopdeck::code_parameters [setting code]] \
         [dict create ta [format %.6e $ta] tb [format %.6e $tb] tc [format %.6e $tc] tstop [format %.6e $stop] \
         tcode [format %.6e $tcode]]]
