@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the osc and loop bench runs: tuning curves and the lock transient."""
+"""Datasheet plots from the osc and loop bench runs: tuning curves and the settling transient."""
 
 import csv
 import sys
@@ -52,17 +52,30 @@ def crossings(time, values, level):
     return time[index] + (level - values[index]) * (time[index + 1] - time[index]) / (values[index + 1] - values[index])
 
 
+def settling_segments(loop_run):
+    """The settling run's segments end to end: each restarts at t = 0 from the state the last one ended in."""
+    paths = sorted(Path(loop_run).glob("settle*.dat"), key=lambda path: int(path.stem[len("settle"):]))
+    if not paths:
+        raise SystemExit(f"plots: no settle*.dat under {loop_run}")
+    pieces, start = [], 0.0
+    for path in paths:
+        with open(path) as handle:
+            names = handle.readline().split()
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+        if data.shape[0] < 2 or data.shape[1] != len(names):
+            raise SystemExit(f"plots: {path} is garbled")
+        data[:, 0] += start
+        start = data[-1, 0]
+        pieces.append(data)
+    data = np.vstack(pieces)
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
 def lock(loop_run, out):
-    path = Path(loop_run) / "loop.dat"
-    if not path.is_file():
-        raise SystemExit(f"plots: no {path}")
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1)
-    column = {name: data[:, index] for index, name in enumerate(names)}
+    column = settling_segments(loop_run)
     time = column["time"]
     level = 0.5 * column["v(fb_out)"].max()
-    ref = crossings(time, column["v(xpll.ref_pfd)"], level)
+    ref = crossings(time, column["v(ref_pfd)"], level)
     fb = crossings(time, column["v(fb_out)"], level)
     pairs = [(r, fb[np.argmin(abs(fb - r))] - r) for r in ref]
     pairs = [(r, offset) for r, offset in pairs if abs(offset) < 2e-9]
@@ -72,7 +85,6 @@ def lock(loop_run, out):
     upper.axhline(0, color="0.5", linewidth=0.6)
     upper.set_ylabel("fb - ref at PFD (ps)")
     upper.grid(alpha=0.3)
-    # vctrl carries the ring's own ripple, so each reference period is averaged
     vctrl = column["v(vctrl)"]
     means = [np.trapezoid(vctrl[(time >= a) & (time <= b)], time[(time >= a) & (time <= b)]) / (b - a)
              for a, b in zip(ref[:-1], ref[1:])]
@@ -80,7 +92,8 @@ def lock(loop_run, out):
     lower.set_ylabel("vctrl, period mean (V)")
     lower.set_xlabel("time (ns)")
     lower.grid(alpha=0.3)
-    figure.suptitle("Lock at 8 GHz (N = 32), tt, schematic (loop bench)", fontsize=10)
+    figure.suptitle("Settling of a 300 ps error at 8 GHz (N = 32), tt: fitted oscillator and divider,\n"
+                    "transistor PFD, pump, filter and bias (loop bench settling run)", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 

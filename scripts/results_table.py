@@ -20,6 +20,21 @@ def limit_text(spec):
     return " and ".join(parts) + f" {spec.get('unit', '')}".rstrip()
 
 
+# Where each bench's figures come from; the loop bench's rows name the run of the two-run form behind them
+SOURCES = {
+    "model": "model fitted to schematic block runs",
+    "logic": "RTL in Icarus around the model",
+    "flow": "routed logic",
+    "loop.lock_ppm": "schematic, settling run (fitted oscillator and divider)",
+    "loop.settle_agree_pct": "model against the settling run",
+}
+
+
+def source(figure, netlist):
+    bench = figure.split(".")[0]
+    return SOURCES.get(figure) or SOURCES.get(bench) or netlist
+
+
 def worst(spec, values):
     """The value nearest its limit, with where it was taken."""
     if "max" in spec:
@@ -51,10 +66,12 @@ def table(values_csv, limits_toml, pending, run):
             status += " (stretch)"
         elif name in open_rows:
             status += ", pending"
-        lines.append(f"| {name} | {spec['figure']} | {limit_text(spec)} | {shown} | {where} | {netlist} | {status} |")
+        origin = source(spec["figure"], netlist) if netlist else ""
+        lines.append(f"| {name} | {spec['figure']} | {limit_text(spec)} | {shown} | {where} | {origin} | {status} |")
     lines.append("")
-    lines.append(f"Figures from {run}. 'schematic' means ngspice on the schematic netlists; no row is from a model or an "
-                 "extracted layout yet.")
+    lines.append(f"Figures from {run}. 'schematic' means ngspice on the schematic netlists; the loop's transistor "
+                 "rows come from its ten cycles on the whole transistor loop started in lock. No row is from an extracted "
+                 "layout yet.")
     return "\n".join(lines)
 
 
