@@ -29,46 +29,50 @@ either review.
        and vctrl rails.
      - Bit 0 by measuring b and b+1 at W = 128 and keeping the nearer; the gated load is at least two band units,
        so each band reaches half a step plus 1/128 on either side of its mid-rail frequency.
-     - osc bench (reach per band in ``osc_bands.csv``); the logic bench and the model's cold lock (later parts).
+     - osc bench (reach per band in ``osc_bands.csv``); logic bench cases with targets at 0.1, 0.5 and 0.9 of a
+       band step at every fit; model bench ``cold_lock_us`` over every channel.
    * - R3
      - serious
      - A band 0.25 % short gives 63 or 64 counts in every window, so lock is declared on a railed loop.
      - Lock on the accumulated fb-minus-reference edge difference and vctrl inside the vwin window.
-     - logic bench (later part).
+     - logic bench cases ``band_short_0p25`` and ``band_short_1p0``: no lock, no table write.
    * - R4
      - serious
      - Locked cold at high supply, then heated to 105 °C or the supply sags: the band runs out of reach and
        nothing reacts.
      - vwin stays active in lock and steps the band toward the centre; re-search on loss of lock.
-     - model run from 0 to 105 °C with both osc curves (later part); osc bench prints each band at both ends.
+     - model bench ``relock_us`` case ``drift_relock`` (the plant ramps from the 0 °C fit to the 105 °C fit);
+       osc bench prints each band at both ends. The supply step within ±5 % is not run yet.
    * - R5
      - serious
      - The filter's Kvco contradicts the band plan, and the pump cannot hold the gain at N = 20.
      - Filter sized from the measured Kvco of the band holding 8 GHz; pump code proportional to C(b).
      - osc bench prints kvco_8g_ghz_per_v; the loop bench sets its pump code from it; model phase margin
-       (later part).
+       model bench ``pm_min_deg`` with the chip's pump table across the window.
    * - R6
      - serious
      - Band search windows and a full retry take cold lock to 3.6 to 4.2 µs.
      - 2-cycle waits, bit 0 by comparison, one neighbour retry: 430 cycles.
-     - model cold_lock_us and the logic bench (later parts).
+     - model bench ``cold_lock_us`` (search exactly 430 cycles) and the logic bench case where the first band
+       cannot lock.
    * - R7
      - serious
      - A handshake edge counter hangs on a stopped fb; a fixed wait reads a stale count.
      - Free-running Gray counter on fb sampled every reference cycle; watchdog sets cal_fail.
-     - logic bench (later part).
+     - logic bench cases with fb stopped from reset, in the search and in the lock trial.
    * - R8
      - moderate
      - R and C at 1.2 with +30 % gain, C3 = C2/10 and 0.25 to 0.5 ns of fb delay give 48.7 to 49.7°.
      - C3 at most C2/20 including vctrl's input capacitance, fb path delay at most 0.25 ns, gain held within −25 %
        and +15 %.
-     - model pm_min_deg over rscale and cscale (later part).
+     - model bench ``pm_min_deg`` over R and C ±20 % each way, with the fitted feedback delay.
    * - R9
      - moderate
      - A 20 ns preset on vctrl alone moves C1 a quarter of the way, and vctrl springs back 0.15 V.
      - Preset switches on vctrl and on the R1–C1 node, sized so (switch + vmid source) × (C1 + C2) is at most
        4 ns.
-     - lpf and bias preset bench and model relock (later parts).
+     - the model's fit measures the preset (``benches/fitpreset.sp``: 3.3 ns at ss) and the plant uses it in
+       ``relock_us``.
    * - R10
      - moderate
      - A single follower on the pump's dump node puts the idle branch in triode at the window edges.
@@ -78,9 +82,8 @@ either review.
      - moderate
      - A 300-device loop at 2.5 ps steps over 0.4 µs needs about 30 minutes a corner.
      - Lean loop deck, the bench prints its CPU time, two-run form at any corner over 30 minutes.
-     - loop bench (``loop_cpu_s``, the wall time of the closed-loop run) at every corner: about 550 s at tt on an
-       idle machine and 845 to 1322 s in the CI run with every bench sharing eight cores, so the whole transistor
-       loop runs at every corner and the two-run form is not needed yet.
+     - loop bench at every corner, in the two-run form since the whole transistor loop passed 30 minutes a
+       corner on a loaded machine; it prints the CPU time of each run (``loop_cpu_s_settle``, ``loop_cpu_s``).
    * - S1
      - serious
      - At ss with band 31 at 8 GHz and vmid, a phase step drives vctrl to vdd and the ring to about 8.9 to
@@ -97,3 +100,66 @@ either review.
      - The osc bench takes f_min_ghz, f_max_ghz and overlap_min_pct between 0.25 and 0.75 vdd, the comparators'
        nominal thresholds. Their offset moves the window inward once vwin is built.
      - osc bench, rows range_low, range_high and band_overlap.
+
+Second review: the plan against the first loop
+==============================================
+
+T1 to T6 come from a reading of the changed plan against the first loop's measured figures. Cases were worked with
+small linear phase-domain scripts and the as-built filter; nothing was simulated in ngspice for the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 26 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - serious
+     - Cold lock with the neighbour retry: lock needs 256 cycles inside the window, so a retry's time-out is at
+       least 1.1 µs and cold lock reaches 3.47 µs.
+     - A trial band is dropped early when vctrl stays outside the window for 64 cycles or the edge difference
+       moves by two; the 256-cycle rule still declares lock.
+     - model bench ``cold_lock_us`` includes the case ``first_band_fails_n32`` (the band the search picks cannot
+       tune); logic bench case with the first band unable to reach.
+   * - T2
+     - serious
+     - Static phase error at the smallest pump current: the fixed switching charge scales as 1/Icp, 29 ps at
+       0.25 vdd at ss before mismatch, 37 to 55 ps with the worst seed.
+     - Pump current doubled for the same crossover (filter impedance halved), six code bits with the smallest
+       code in use at least 8.
+     - pump bench; the worst case at the smallest code and both window edges at every corner is listed in
+       ``signoff/pending`` until the bench measures it there.
+   * - T3
+     - serious
+     - Rounding at code 4 with a 1.4:1 Kvco slope gives a 1.8:1 gain spread, and C3 with the ring's load is C2/12:
+       48 to 51° at R and C +20 %.
+     - Six-bit pump, smallest code in use at least 8 (10 as built), C3 with the vctrl load at most C2/20, R3C3
+       pole at least 25 times crossover. Each pump-table code puts the geometric mean of the highest and lowest
+       loop gain across the window, over every corner that can lock that band and N, at the design gain.
+     - model bench ``pm_min_deg`` over every usable band and N, the lock vctrl and 17 points across the window,
+       R and C ±20 % each way, with the codes of the chip's pump table.
+   * - T4
+     - serious
+     - An entry written at ff, 0 °C (band 18) is reused at 105 °C, where band 21 is needed: the relock fails and
+       takes 3.3 to 4.4 µs.
+     - A band-tracking step moves every valid table entry by the same step, and tracking acts right after a table
+       relock.
+     - model bench ``relock_us`` includes ``drift_relock`` (N = 32 cold, N = 20 while heating to 105 °C, back to
+       N = 32); the logic bench runs the same case at every fit.
+   * - T5
+     - moderate
+     - A band up to 3.1 % fast still reads W = 32, so at ff, N = 20 the search keeps a band 2.9 % fast and locks
+       near 0.31 vdd.
+     - Reach at least max(half a step + 1/128, 1/32 + 1/128) each side of vmid, or b − 1 compared as well.
+     - osc bench reach per band (``osc_bands.csv``); logic bench case at the ff fit, N = 20, target 2.9 % below a
+       band.
+   * - T6
+     - moderate
+     - The lock detector cannot act in the transistor loop, whose run is shorter than its 256-cycle rule.
+     - The sequencer's start sequence runs in the transistor loop through d_cosim; the lock detector is judged in
+       the cocotb bench and in a long transistor run outside CI.
+     - logic bench (lock detector). The co-simulated start sequence and the long run are not built yet and are
+       listed in ``signoff/pending``.

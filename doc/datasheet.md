@@ -1,13 +1,14 @@
-# Pucrel datasheet (first loop)
+# Pucrel datasheet
 
-Pucrel makes a 5.0 to 8.0 GHz core clock from a 250 MHz reference with an integer-N charge-pump loop. This sheet
-covers the analog loop as it stands after the first closed loop: every block is a first-cut transistor design on
-the ASAP7 models, simulated as a schematic with ideal resistors and capacitors and 0.15 fF of wire load on every
-local net. The control logic, the window comparators, the loop model and the layout are not built yet, so the
-rows that depend on them are open (see `signoff/pending`).
+Pucrel makes a 5.0 to 8.0 GHz core clock from a 250 MHz reference with an integer-N charge-pump loop. Every
+analog block is a transistor design on the ASAP7 models, simulated as a schematic with ideal resistors and
+capacitors and 0.15 fF of wire load on every local net. The control logic is SystemVerilog, and the lock times and
+phase margin come from a phase-domain model fitted at each corner to block simulations. The logic's layout, the
+noise estimate and the doubled-wire-load loop are not built yet (see `signoff/pending`).
 
-Every figure below names the bench and corner that produced it. "Schematic" means ngspice on the schematic
-netlists; nothing here comes from a model or an extracted layout yet.
+Every figure below names the run that produced it and whether it comes from the schematic or the model. Runs
+named `signoff sim ... BENCH --corner C` were made on the commits of 2026-12-21 that carry the circuits as they
+stand; the README's results table comes from the CI run named there.
 
 ## Operating conditions
 
@@ -21,6 +22,8 @@ netlists; nothing here comes from a model or an extracted layout yet.
 
 ## Pins
 
+Analog loop (`circuits/pll.sp`):
+
 | pin | direction | function |
 |---|---|---|
 | ref_in | in | 250 MHz reference |
@@ -28,49 +31,164 @@ netlists; nothing here comes from a model or an extracted layout yet.
 | fb_out | out | divided feedback clock, 250 MHz in lock |
 | vctrl | analog | oscillator control voltage (filter output) |
 | b4..b0 | in | oscillator band, 0 slowest, 31 fastest |
-| icp3..icp0 | in | pump current code, 6.25 µA a step |
+| icp5..icp0 | in | pump current code, 3.125 µA a step |
 | p3..p0, s1, s0 | in | divider counts, N = 4P + S, P = 5 to 8, S = 0 to 3 |
 | preset | in | high: vctrl and the R1–C1 node are held at vmid |
 | en | in | bias enable |
+| vlow, vhigh | out | window comparators: vctrl below 0.25 vdd or above 0.75 vdd, decided on the reference edge |
 | vdd, vss | supply | 0.70 V and ground |
+
+Control logic (`rtl/pucrel_ctrl.sv`, clock ref_clk):
+
+| pin | direction | function |
+|---|---|---|
+| ref_clk | in | the 250 MHz reference |
+| rst_n | in | asynchronous reset, active low, released synchronously |
+| fb | in | divider output; clocks only the Gray edge counter |
+| vlow, vhigh | in | from the window comparators |
+| reg_we, reg_addr[2:0], reg_wdata[7:0], reg_rdata[7:0] | in, out | register port (map in the README) |
+| bias_en, preset, band[4:0], icp[5:0], p[3:0], s[1:0] | out | to the pll pins en, preset, b, icp, p and s |
+| locked, cal_fail | out | status |
 
 ## Oscillator
 
-The ring is three 40 nm inverters (36 and 32 fins), each loaded by a 3.2 fF fixed capacitor, a 3.9 fF capacitor
-gated by a 126-fin slvt PMOS whose gate is vctrl, and a 5-bit bank of 2.2 to 35.2 fF capacitors switched to vdd
-by PMOS devices driven directly by the band bits. Raising vctrl turns the gated switch off, so Kvco is positive.
-The figures are from `signoff sim signoff/pucrel.toml osc --corner C` on the schematic, with vctrl between 0.25
-and 0.75 vdd.
+The ring is three 40 nm inverters, each loaded by a fixed capacitor, a capacitor gated by a wide slvt PMOS whose
+gate is vctrl, and a 5-bit bank of switched capacitors. Raising vctrl turns the gated switch off, so Kvco is
+positive. The window is the comparators' 0.25 to 0.75 vdd moved inward by their 20 mV offset allowance. Figures
+from `signoff sim signoff/pucrel.toml osc --corner C` (schematic).
 
-| corner, °C | lowest (GHz) | highest (GHz) | least band overlap | band for 8 GHz | Kvco at 8 GHz (GHz/V) | highest at vctrl = vdd, bands usable for 8 GHz (GHz) |
+| corner, °C | lowest (GHz) | highest (GHz) | least band overlap | Kvco at 8 GHz (GHz/V) | highest at vctrl = vdd, bands usable for 8 GHz (GHz) | ring and buffer (mW) |
 |---|---|---|---|---|---|---|
-| tt 0 | 2.47 | 14.94 | 54 % | 26 | 4.91 | 9.55 |
-| tt 105 | 2.21 | 13.23 | 58 % | 27 | 5.34 | 10.65 |
-| ss 0 | 1.47 | 10.72 | 45 % | 30 | 7.54 | 10.64 |
-| ss 105 | 1.33 | 9.63 | 50 % | 31 | 8.82 | 9.74 |
-| ff 0 | 4.19 | 20.00 | 64 % | 18 | 2.98 | 9.24 |
-| ff 105 | 3.69 | 17.51 | 68 % | 21 | 3.92 | 9.72 |
+| tt 0 | 2.481 | 14.863 | 43.1 % | 4.969 | 9.537 | 0.363 |
+| tt 105 | 2.215 | 13.052 | 47.3 % | 5.272 | 9.636 | 0.335 |
+| ss 0 | 1.471 | 10.678 | 33.8 % | 7.685 | 9.160 | 0.246 |
+| ss 105 | 1.332 | 9.480 | 38.4 % | 8.899 | 9.728 | 0.228 |
+| ff 0 | 4.208 | 19.885 | 54.2 % | 2.969 | 9.234 | 0.540 |
+| ff 105 | 3.711 | 17.309 | 57.3 % | 3.863 | 9.707 | 0.491 |
 
-The ring and its buffer draw about 0.35 mW at 8 GHz (tt, 25 °C). The tightest range margin is 8 GHz at ss,
-105 °C, where band 31 reaches 9.63 GHz; with doubled wire loads it reaches 9.06 GHz, so an extracted ring
-running much below 0.85 of the schematic would lose 8 GHz there.
+The overlap is the common range of two adjacent bands over the wider band's range. The Kvco slope across the
+window runs 1.7:1 at tt and 2.1 to 2.2:1 at ff, against the plan's 1.4:1; the pump table carries it (see Loop
+dynamics).
 
 ## Divider
 
-The 4/5 prescaler is the E-TSPC 2/3 cell (mc = 1 divides by 2; its added transistors freeze the first flop in
-divide-by-2) followed by a TSPC divide-by-2; mod = 1 divides by 5. The P counter loads P − 4 into a 3-bit down
-counter, so p2 is not used. The divider has 158 devices.
+The 4/5 prescaler is the E-TSPC 2/3 cell followed by a TSPC divide-by-2; mod = 1 divides by 5. Figures from
+`signoff sim signoff/pucrel.toml prescaler --corner ss` with 0.30 fF wire loads (bisection to 0.05 GHz, every one
+of eight output periods exact) and `signoff sim signoff/pucrel.toml divider --corner C` (schematic).
 
-| figure | ss 0 °C | ss 105 °C | tt 25 °C | ff 0 °C | run |
-|---|---|---|---|---|---|
-| divide-by-4 up to (GHz), 0.30 fF wire loads | 17.4 | 18.6 | 24.4 | ≥ 30 | prescaler bench; tt and ff by hand with the same script |
-| divide-by-5 up to (GHz), 0.30 fF wire loads | 14.6 | 13.8 | 19.6 | 26.4 | as above |
-| channels with a wrong count, N = 20 to 32 | 0 | 0 | 0 | 0 | divider bench |
-| clk to fb delay (ps) | 91 | 98 | 72 | 56 | divider bench |
+| figure | ss 0 °C | ss 105 °C | tt 25 °C | ff 0 °C |
+|---|---|---|---|---|
+| divide-by-4 up to (GHz), 0.30 fF wire loads | 16.75 | 17.10 | | |
+| divide-by-5 up to (GHz), 0.30 fF wire loads | 14.35 | 13.75 | | |
+| channels with a wrong count, N = 20 to 32 | | 0 | 0 | 0 |
+| clk to fb delay (ps) | | 99.3 | 72.6 | 56.8 |
+| divider power at 8 GHz (µW) | | 12.6 | 15.9 | 20.9 |
 
-The divider draws 16 µW at 8 GHz (tt), far under the 1 mW stretch row.
+## Pump, filter and bias
 
-## Loop
+The pump steers a 6-bit current (3.125 µA a step, 8 fins at 40 nm a unit) between the filter and a dump node
+held at the output by a rail-to-rail buffer. The unit current is a reference voltage over a resistor of the
+filter's kind, so Icp × R1 does not move with the resistor spread. The filter is R1 = 8 kΩ with C1 = 8.2 pF and
+C2 = 520 fF, then R3 = 24 kΩ and C3 = 9 fF: the zero sits at 2.43 MHz and the C2 pole at 40.7 MHz, and the loop is
+sized for Icp × Kvco = 269 µA·GHz/V at N = 32 for a 10 MHz crossover. The vctrl load (ring switches and vwin
+inputs, 6 to 15 fF) with C3 stays within C2/20, and the R3C3 pole is at least 26 times crossover. The preset
+brings C1 and C2 63 % of the way to vmid in 3.3 ns at ss, 1.8 ns at tt and 1.05 ns at ff.
+
+Figures from `signoff sim signoff/pucrel.toml pump --corner C` (schematic), at each corner's smallest code in use:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| smallest code in use, its current (µA) | 15, 47.7 | 10, 25.1 | 21, 88.8 |
+| net charge as phase at 0.2 / 0.5 / 0.8 vdd (ps) | 9.5 / 3.8 / 0.2 | 20.1 / 3.0 / −7.3 | 5.9 / 3.3 / 1.7 |
+| static phase error at the window edges, nominal (ps) | 5.8 | 10.5 | 3.8 |
+| static phase error, ten mismatch seeds at both window edges, worst (ps) | 16.7 | 22.5 | 12.5 |
+| up/down current mismatch, smallest and largest code, 0.2 to 0.8 vdd | 0.41 % | 0.63 % | 0.47 % |
+| dump node offset from the output (mV) | 7.5 | 9.7 | 7.2 |
+
+Mismatch is delvtrand on every device of refbuf, pfd, cpump and bias, 15 mV sigma on a minimum device scaled by
+1/sqrt(fins × fingers × L/20 nm), seeds 1101 to 1110. The dump buffer's offset is most of the net charge at the
+window edges; a buffer with more gain would halve it.
+
+## Window comparators
+
+Each comparator is a continuous preamplifier ahead of a StrongARM latch and a set-reset latch, decided on the
+rising reference edge and held for the cycle. Figures from `signoff sim signoff/pucrel.toml vwin --corner C`
+(schematic; trip points by bisection, nominal and seeds 2101 to 2110 on every device of vwin and bias):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| worst trip-point error, threshold error included (mV) | 17.1 | 17.6 | 17.9 |
+| vlo / vhi (V) | 0.1769 / 0.5234 | 0.1680 / 0.4966 | 0.1862 / 0.5500 |
+| decision delay at 10 mV overdrive (ps) | 107 | 151 | 81 |
+| kickback on vctrl, peak (mV) | 1.04 | 0.71 | 1.60 |
+| vctrl input capacitance (fF) | 0.29 | 0.23 | 0.34 |
+| power at 250 MHz (µW) | 5.7 | 4.4 | 7.9 |
+
+The osc window's 20 mV allowance covers the worst trip-point error, and the bench fails if any draw exceeds it.
+
+## Loop at 8 GHz
+
+The loop bench runs the specification's two-run form at N = 32. The settling run puts the fitted oscillator and
+divider around the transistor refbuf, PFD, pump, filter, bias and vwin, from the preset state with the feedback
+300 ps late, and runs until the offsets have settled. Ten reference cycles on the whole transistor loop then start
+from the settled state. Figures from `signoff sim signoff/pucrel.toml loop --corner C` (schematic; the settling
+rows on the fitted oscillator and divider, the transistor rows on the whole loop):
+
+| figure | run | tt | ss | ff |
+|---|---|---|---|---|
+| band, pump code | fit | 26, 19 | 31, 9 | 18, 28 |
+| frequency error over the last 16 cycles (ppm) | settling | 8.76 | 7.83 | 4.00 |
+| settling of the 300 ps error to within 5 ps (ns) | settling | 176 | 228 | 128 |
+| overshoot (ps) | settling | 52.2 | 44.6 | 65.7 |
+| final offset, spread over the last 16 cycles (ps) | settling | −4.83, 0.49 | −3.00, 0.46 | −3.74, 0.31 |
+| model's settling and overshoot, same fit and start (ns, ps) | model | 172, 53.0 | 228, 48.6 | 124, 64.5 |
+| model against transistors on settling | both | 2.3 % | 0 % | 3.1 % |
+| static phase error, mean over ten cycles (ps) | transistor cycles | 4.96 | 8.03 | 1.85 |
+| supply power (mW) | transistor cycles | 0.619 | 0.366 | 1.025 |
+| wrong counts or correction signs | transistor cycles | 0 | 0 | 0 |
+| cycles judged for sign (error over 20 ps) | transistor cycles | 0 | 0 | 0 |
+| CPU of the bench (s) | all | 1229 | 1408 | 1215 |
+
+The ten transistor cycles start within 20 ps of the settled offset, so none is judged for the correction's sign;
+only the counts are checked there. The tt and ff runs were made before the reference train moved from the third
+to the fourth feedback edge (the ss probe counted 33 in its third period); CI reruns all three. The pump code here follows the design rule for the measured Kvco at the lock
+point, not the chip's table (which holds 10 to 12 for band 31 at ss).
+
+## Loop dynamics (model)
+
+The model is fitted at each corner by `scripts/fitsims.tcl` from block simulations: four bands at five control
+voltages at the corner's temperature and at 0 and 105 °C, with band 26 held back as a check (worst error on the
+check points 0.48 % at tt, 0.65 % at ss, 0.25 % at ff). Figures from `signoff sim signoff/pucrel.toml model
+--corner C`, model fitted to the schematic.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| least phase margin (°), the chip's pump table, 18 vctrl points, R and C ±20 % | 54.39 | 55.01 | 52.99 |
+| cold lock to 100 ppm, worst channel and the first band forced to fail (µs) | 2.216 | 2.484 | 2.308 |
+| relock after a channel change with a valid entry, and after 0 to 105 °C (µs) | 0.220 | 0.344 | 0.144 |
+| feedback delay (ps) | 64.8 | 72.9 | 50.9 |
+| prescaler limit in the fit (GHz) | 23.1 | 16.7 | ≥ 30.0 |
+
+Cold lock and relock are the RTL's own, run in Icarus through cocotb around the fitted plant (`tb/run_cases.py
+--suite model`). The search takes exactly 430 reference cycles (1.72 µs); the worst cold lock at every corner is
+the case where the band the search picks cannot tune, so the early drop and one neighbour retry are in it.
+
+## Control logic
+
+`signoff sim signoff/pucrel.toml logic` runs `make lint-rtl` (Yosys with read_slang: no latch, multiple driver
+or undriven output), 62 cocotb cases at the tt, ss and ff fits, and the Icarus reset test: failures 0 and
+reset_unknowns 0 in the last runs of the logic (the README's table carries the CI figure). The cases cover every
+channel from cold at each fit, channel changes with table hits, a search that cannot succeed, fb stopped from
+reset and during a trial, bands beyond the prescaler at ff, bands 0.25 % and 1 % short, targets at 0.1, 0.5 and
+0.9 of a band step, the ff fit at N = 20 with the target 2.9 % below a band, a first band that cannot reach, a
+drift from 0 to 105 °C with relock, and an out-of-range N.
+
+## First loop: the whole transistor loop
+
+The first loop ran the whole transistor loop for 420 ns from preset codes and a 300 ps error, before the pump,
+filter and vwin were changed. Its figures, from the CI run of commit d88ea3a, are the first record of
+`make full-loop`; the target has not been run on the present circuits.
+
 
 The filter is R1 = 16 kΩ with C1 = 4.1 pF, C2 = 260 fF, then R3 = 53 kΩ and C3 = 12 fF (plus about 9 fF of the
 ring's gated switches on vctrl). It is sized for Icp × Kvco = 50 µA × 2.6 GHz/V at N = 32, a 10 MHz crossover, the
@@ -88,28 +206,7 @@ so Icp × R1 does not move with the resistor spread.
 | wrong counts or correction signs in ten cycles | 1 | 3 | 0 |
 | wall time of the closed-loop ngspice run (s) | 1322 | 1241 | 845 |
 
-These are the loop bench's figures in the CI run that the README's table comes from (`signoff run`, all benches
-sharing eight cores, so the wall times are longer than on an idle machine, where the tt run took about 550 s).
+The wall times are from that CI run, with all benches sharing eight cores. The wrong correction signs fell in
+the first 40 ns, while the pump's replica and dump nodes, which that bench started from zero, were still
+settling. The two-run form starts them settled.
 
-The wrong correction signs fall in the first 40 ns, while the pump's replica and dump nodes, which the
-loop bench starts from zero, are still settling (about 36 ns from zero in the pump bench). The loop still locks.
-Starting those nodes at vctrl is the next step; until then the row is open.
-
-## Pump and bias
-
-The pump steers a 4-bit current (6.25 µA a step, 16 fins at 40 nm a unit) between the filter and a dump node
-held at the output by a 150 µA rail-to-rail buffer; a full-size replica held at the output trims the up
-current. Figures from `signoff sim signoff/pucrel.toml pump --corner C` (schematic) and plain ngspice runs of
-the pump with its real bias.
-
-| figure | tt | ss | ff |
-|---|---|---|---|
-| static phase error, ten mismatch seeds, worst (ps) | 8.9 | 10.2 | 7.5 |
-| net charge as phase at 0.2 / 0.5 / 0.8 vdd (ps) | 6.2 / 1.4 / −0.5 | 10.3 / 2.1 / −0.5 | 4.6 / 0.4 / −0.8 |
-| up/down current mismatch, codes 1 to 15, 0.2 to 0.8 vdd | ≤ 0.43 % | ≤ 0.93 % | ≤ 0.36 % |
-| pump current at code 8, 0.5 vdd (µA) | 50.7 | 39.8 | 67.6 |
-| PFD, pump and bias power (µW) | 264 | 201 | 371 |
-| vmid (V) | 0.3485 | 0.3294 | 0.3669 |
-| preset time constant, C1 + C2 (ns) | about 2 | about 3.6 | about 1.2 |
-
-Random jitter, phase margin, cold lock and relock come from the phase-domain model, which is not built yet.

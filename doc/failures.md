@@ -83,3 +83,112 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
   final design (full-size replica, 16-fin units, 150 µA dump buffer, shorter reset) gives 8.9 ps at tt.
 - **Replica loop overshot 50 % at code 15.** A half-unit pctl diode and 2 pF on the replica node brought it to
   26 % or less.
+
+## Control logic and its bench
+
+- **Icarus hung at time zero when a search began.** The sequencer's always_comb drove the search's start and
+  read the search's next band, which depends on that start, so the block re-ran for ever. The next band is now
+  merged in a continuous assignment outside the block.
+- **Yosys found a combinational loop from the search's start through done back to the sequencer.** done and the
+  result were computed under the start branch. They now depend only on registers.
+- **vctrl sat far from vmid while the search counted.** The pump code was driven while preset was held, and the
+  pump overpowered the 29 kΩ preset path: vctrl read 0.27 to 0.89 V instead of 0.35 V at tt, and sprang to
+  0.14 V when the preset opened. The pump code is now 0 whenever preset is held and goes out as the preset opens.
+- **A failing first band was held 117 cycles at the ff fit.** vctrl swung below the window, crossed it, and the
+  count of consecutive cycles outside restarted. Search and retry trials now also drop on the total of their
+  cycles outside the window (83 cycles in that case); band tracking still needs 64 cycles in a row.
+- **Lint gaps with read_slang.** An incomplete always_comb becomes a logic loop rather than a latch cell, and an
+  undriven output is tied to x, which `check` alone does not flag. The lint runs `check -assert` and scans the
+  netlist for outputs driven by x.
+- **The logic never declared lock though the plant was locked.** The testbench rounded an fb rise onto the next
+  reference edge and took it as a fall, so the edge count drifted by two. Each rise is now kept 2 ps inside its
+  period.
+- **The plant's vctrl climbed past vdd.** The pump's up current held its last fitted value beyond the rail, so a
+  band that tops out short still reached its target in the model. No up current flows at or above vdd, and no
+  down current at or below 0 V.
+- **Every simulator run spent some 6 s before the first cycle.** cocotb's assertion rewriting recompiled every
+  imported module (numpy and scipy among them) without a bytecode cache. Only the test module is rewritten now.
+- **Register writes in the first cycles after reset were lost.** The reset synchroniser holds the logic for two
+  cycles after release. The testbench waits four cycles before its first write.
+
+## Window comparators
+
+- **Kickback moved vctrl by ±14 mV a cycle.** With the StrongARM inputs on vctrl, the latch's tail and drains
+  swung under the input gates, and vctrl has a few fF against the 100 fF of the thresholds, so decisions were not
+  monotonic in vctrl. A continuous preamplifier now sits ahead of each latch, and the kickback is about 1 mV.
+- **Timestep too small 0.14 ns into the run.** The operating point put the symmetric set-reset latches on their
+  metastable point. One side of each latch is a fin stronger, so both outputs come up low.
+- **Timestep too small at latch decisions with steps over 5 ps.** ngspice's default chgtol (1e-14 C) exceeds
+  every node charge of the latch, so error control stepped across the regeneration. Decks holding vwin set
+  `.options chgtol=1e-18`.
+- **The trip point moved by up to 3 mV between bisections.** The set-reset latch loaded the StrongARM outputs by
+  its own state, which gave 4 to 5 mV of hysteresis. Equal isolating inverters took it under 0.5 mV, and the bench
+  toggles vctrl ±2 mV about each trip point to show that the outputs follow.
+
+## Phase-domain model
+
+- **The ring's period was not linear in the band (band 31 2.5 ps slow).** Each open bank switch leaves its
+  plate's wire load on the ring node. The oscillator law has a term proportional to the number of set band bits.
+- **The temperature law missed by 1.7 % at ss, 0 °C (band 31).** Carrying the corner's fit to other temperatures
+  by a scale and a shift misses a gate-load shape that changes with temperature. A whole law is fitted at each
+  temperature, each with its own check band.
+- **The PFD reset deck found no operating point at ff.** The dynamic flops have no unique DC solution. The deck
+  starts from zero with `uic` and clears the flops with a first pair of edges.
+- **Gate-only load devices gave a singular matrix.** A BSIM-CMG device with drain, source and bulk on one node has
+  no DC path. Each load's drain goes through a resistor.
+- **The margin table cost 56 CPU-s for a 20 s run.** NumPy's BLAS threads ran beside the bench's own. Importing
+  `model` holds NumPy to one thread.
+
+## Pump and bias
+
+- **The pump deck aborted at the first edge with steps over 5 ps.** trtol has no effect with the kit's OSDI
+  devices, so only the largest step bounded the step size. The deck sets `chgtol=1e-17`, so the wire capacitors'
+  charge error limits steps around the edges, and runs at a 10 ps largest step for two cycles: 5 to 10 s a run in
+  place of about 100 s, within 5 aC of a run at 0.5 ps steps.
+- **The operating point failed at ff under some seeds.** The PFD's floating dynamic nodes and latches, and a bad
+  start for the up source's gate (pctl), defeated gmin and source stepping. The deck sets the PFD flops with
+  `.ic`, puts 1 TΩ shunts on floating nodes and `.nodeset` on the replica, dump and pctl nodes, and the bench
+  retries from other pctl starts, at most three times.
+- **The smallest pump code in use is at ss, not at ff.** At 8 GHz Kvco is 7.6 to 8.8 GHz/V at ss and only 2.9 to
+  3.9 GHz/V at ff, so Kvco does not follow C(b) alone. The unit current was sized from all three corners' osc
+  data: codes 10 to 18 at ss, 15 to 28 at tt and 21 to 43 at ff.
+- **vhi sat up to 9 mV low at ss.** The 8-fin divider switches dropped that much. 32-fin PMOS and 24-fin NMOS
+  switches bring both thresholds within 2 mV.
+
+## Divider and prescaler benches
+
+- **Divider runs stopped at steps over about 2.5 ps.** ngspice fails to converge on the clock driver's first
+  node, which sits near 0 V, with the BSIM-CMG models, whatever the integration method or tolerances. The step is
+  held at 2.5 ps with trap, and a run that breaks is tried once more at 1.25 ps. This keeps the divider bench at 8
+  to 11 CPU-minutes a corner.
+- **A step that divides the clock period exactly aborted at a pulse corner.** The step is the period over 50.37
+  points, so no time point lands on a corner.
+- **A slow prescaler check.** Twenty periods at every 0.2 GHz step from 4 to 30 GHz cost more than the bench's
+  share of CI. The highest frequency is now found by bisection to 0.05 GHz, with every one of eight output
+  periods checked after four settling ones.
+
+## Loop bench in the two-run form
+
+- **The settling deck stalled at the start.** ngspice's lossless delay line, used for the feedback path delay,
+  drove the step to 1e-14 s. The fitted divider applies the delay as a phase lag instead.
+- **Timestep too small at the first reference or feedback edge with steps of 5 ps or more.** The default chgtol
+  (1e-14 C) exceeds a wire capacitor's whole charge, so one step spanned a switching edge and the next could not
+  converge. `chgtol=1e-18 trtol=3` allows 20 ps steps between edges.
+- **A step in the offsets at every segment boundary of the settling run.** The state was read 10 ps early, which
+  moved the reference by 10 ps, and the pump's replica and dump nodes restarted at vctrl. The state is read 3 ns
+  after a reference edge, both nodes are carried, and extensions are longer than the final window. At ss the
+  first version never settled (drift 1.69 ps after 125 cycles).
+- **The transistor cycles started out of lock (−103 to −164 ps).** The ring's start from rest kicks vctrl by
+  0.1 V for about 2 ns, and a pump on from the start answered those edges. The pump code is written after the
+  third feedback edge.
+- **The ss probe counted 33 in its third feedback period.** The divider's first periods come at any phase while
+  the ring starts. The reference train and the check start at the fourth feedback edge.
+- **Phase margin 46° at ff with the first table.** The pump code was set for the Kvco at the lock point, and the
+  ring's Kvco halves toward the top of the window at ff (slope ratio 2.1 to 2.2 against the plan's 1.4), so at
+  vhi with R and C at 0.8 the loop crossed over at 4.8 MHz. Resizing the filter alone gave 46.03°. The code now
+  balances the highest and lowest gain across the window, and the pump current is referred to nominal R, since
+  Icp × R1 is fixed.
+- **Phase margin 48.6° at ss with the chip's one table.** Codes computed per corner met the row, but the chip
+  holds one table, generated from the tt fit, and no band and N used at ss or ff can lock at tt, so every code
+  there came from a fallback rule that does not carry across corners (gain up to 94 % high at ss). The table is
+  now generated from the tt, ss and ff fits together: 54.39°, 55.01° and 52.99°.
