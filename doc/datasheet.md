@@ -131,8 +131,8 @@ The osc window's 20 mV allowance covers the worst trip-point error, and the benc
 The loop bench runs the specification's two-run form at N = 32. The settling run puts the fitted oscillator and
 divider around the transistor refbuf, PFD, pump, filter, bias and vwin, from the preset state with the feedback
 300 ps late, and runs until the offsets have settled. Ten reference cycles on the whole transistor loop then start
-from the settled state. Figures from `signoff sim signoff/pucrel.toml loop --corner C` (schematic; the settling
-rows on the fitted oscillator and divider, the transistor rows on the whole loop):
+from the settled state. Figures from the CI run of commit 71c9724 (`signoff run`, two cores; schematic, the
+settling rows on the fitted oscillator and divider, the transistor rows on the whole loop):
 
 | figure | run | tt | ss | ff |
 |---|---|---|---|---|
@@ -143,15 +143,14 @@ rows on the fitted oscillator and divider, the transistor rows on the whole loop
 | final offset, spread over the last 16 cycles (ps) | settling | −4.83, 0.49 | −3.00, 0.46 | −3.74, 0.31 |
 | model's settling and overshoot, same fit and start (ns, ps) | model | 172, 53.0 | 228, 48.6 | 124, 64.5 |
 | model against transistors on settling | both | 2.3 % | 0 % | 3.1 % |
-| static phase error, mean over ten cycles (ps) | transistor cycles | 4.96 | 8.03 | 1.85 |
-| supply power (mW) | transistor cycles | 0.619 | 0.366 | 1.025 |
+| static phase error, mean over ten cycles (ps) | transistor cycles | 4.60 | 8.03 | 2.37 |
+| supply power (mW) | transistor cycles | 0.643 | 0.366 | 1.042 |
 | wrong counts or correction signs | transistor cycles | 0 | 0 | 0 |
 | cycles judged for sign (error over 20 ps) | transistor cycles | 0 | 0 | 0 |
-| CPU of the bench (s) | all | 1229 | 1408 | 1215 |
+| CPU of the bench (s) | all | 1332 | 1579 | 1203 |
 
 The ten transistor cycles start within 20 ps of the settled offset, so none is judged for the correction's sign;
-only the counts are checked there. The tt and ff runs were made before the reference train moved from the third
-to the fourth feedback edge (the ss probe counted 33 in its third period); CI reruns all three. The pump code here follows the design rule for the measured Kvco at the lock
+only the counts are checked there. The pump code here follows the design rule for the measured Kvco at the lock
 point, not the chip's table (which holds 10 to 12 for band 31 at ss).
 
 ## Loop dynamics (model)
