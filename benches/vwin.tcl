@@ -100,23 +100,6 @@ proc vwin::worst {values} {
     return $largest
 }
 
-# CPU seconds (user and system) of every child this process has waited for, from /proc
-proc vwin::children_cpu {} {
-    set handle [open /proc/self/stat]
-    set text [read $handle]
-    close $handle
-    # The command name in parentheses may hold spaces; the fields after it are fixed.
-    if {![regexp {\)\s+(.*)$} $text -> rest]} { error "/proc/self/stat is unreadable" }
-    set fields [split [string trim $rest]]
-    set user [lindex $fields 13]
-    set system [lindex $fields 14]
-    if {![string is integer -strict $user] || ![string is integer -strict $system]} {
-        error "/proc/self/stat holds no child times"
-    }
-    set ticks [string trim [exec getconf CLK_TCK]]
-    return [expr {double($user + $system) / $ticks}]
-}
-
 # A run deck whose cells are the given netlist instead of signoff's, for the seeds' copies
 proc vwin::deck_with {source path netlist {parameters {}}} {
     set saved $::env(SIGNOFF_NETLIST)
@@ -139,7 +122,7 @@ proc vwin::main {} {
     set settings [bench::start vwin {HEADER NETLIST DIR VDD CSCALE}]
     set dir [dict get $settings dir]
     set vdd [dict get $settings vdd]
-    set cpu_start [children_cpu]
+    set cpu_start [bench::cpu]
 
     set handle [open [dict get $settings netlist]]
     set cells [read $handle]
@@ -215,7 +198,7 @@ proc vwin::main {} {
         foreach name {lo_isupply hi_isupply} { lappend currents [expr {-[bench::required $log $name]}] }
     } message]} { bench::fail "edge run: $message" }
 
-    set cpu [expr {[children_cpu] - $cpu_start}]
+    set cpu [expr {[bench::cpu] - $cpu_start}]
     set handle [open [file join $dir seeds.txt] w]
     puts $handle [join $report \n]
     close $handle

@@ -128,6 +128,12 @@ proc bench::cpu {} {
     set handle [open /proc/self/stat]
     set stat [read $handle]
     close $handle
+    # The command name in parentheses may hold spaces; the fields after it are fixed.
     set fields [split [string trim [string range $stat [string last ")" $stat]+2 end]]]
-    expr {([lindex $fields 13] + [lindex $fields 14]) / double($ticks)}
+    set user [lindex $fields 13]
+    set system [lindex $fields 14]
+    if {![string is integer -strict $user] || ![string is integer -strict $system]} {
+        error "/proc/self/stat holds no child times"
+    }
+    expr {($user + $system) / double($ticks)}
 }

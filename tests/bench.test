@@ -221,5 +221,12 @@ test cpu-1.1 {child CPU time is a number that does not fall} -body {
     list [string is double -strict $before] [expr {$after >= $before && $before >= 0}]
 } -result {1 1}
 
+test cpu-1.2 {a busy child adds its CPU time} -body {
+    set before [bench::cpu]
+    exec [info nameofexecutable] << {set x 0; for {set i 0} {$i < 3000000} {incr i} {incr x}}
+    set after [bench::cpu]
+    list [expr {$before >= 0}] [expr {$after - $before > 0.05}]
+} -result {1 1}
+
 file delete -force $scratch
 cleanupTests

@@ -145,13 +145,6 @@ test worst-2.2 {a garbled offset} -body {
     vwin::worst {0.001 nan}
 } -returnCodes error -result {offset 'nan' is not a number}
 
-test children_cpu-1.1 {a busy child adds its CPU time} -body {
-    set before [vwin::children_cpu]
-    exec [info nameofexecutable] << {set x 0; for {set i 0} {$i < 3000000} {incr i} {incr x}}
-    set after [vwin::children_cpu]
-    list [expr {$before >= 0}] [expr {$after - $before > 0.05}]
-} -result {1 1}
-
 test deck_with-1.1 {the seed's netlist goes into the deck and signoff's is kept} -setup {
     set saved [array get ::env SIGNOFF_*]
     set ::env(SIGNOFF_HEADER) /models/header.sp
