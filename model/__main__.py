@@ -1,4 +1,4 @@
-"""python3 -m model fit | margins | check | settle"""
+"""python3 -m model fit | margins | check | settle | jitter"""
 
 import argparse
 import sys
@@ -6,6 +6,8 @@ from pathlib import Path
 
 from . import fit as fitting
 from .fit import FitError
+
+TABLE = str(Path(__file__).resolve().parent.parent / "rtl" / "pump_table.sv")
 
 
 def parse_list(text, count, what):
@@ -124,6 +126,31 @@ def command_settle(args):
     return 0
 
 
+def command_jitter(args):
+    from .loop import read_pump_table
+    from .noise import estimate, load_noise, plot
+
+    fit = fitting.load_fit(args.fit)
+    table = read_pump_table(args.table)
+    noise = load_noise(args.noise)
+    loop, result = estimate(fit, table, noise)
+    spur = noise.spur
+    figures = [("jitter_rms_ps", "%.3f", result.rms_s * 1e12)]
+    figures += [(f"jitter_{name}_pct", "%.2f", share) for name, share in result.shares_pct.items()]
+    figures += [("pn_1mhz_dbc", "%.2f", result.pn_1mhz_dbc), ("pn_10mhz_dbc", "%.2f", result.pn_10mhz_dbc),
+                ("spur_dbc", "%.2f", spur.dbc(loop.kvco)),
+                ("spur_ripple_uv", "%.3f", spur.amplitude() * 1e6),
+                ("spur_net_charge_ps", "%.4f", spur.net_charge / noise.pump.icp * 1e12),
+                ("noise_band", "%d", loop.band), ("noise_n", "%d", loop.n), ("noise_code", "%d", loop.code),
+                ("noise_vctrl", "%.4f", loop.vctrl), ("noise_kvco_ghz_per_v", "%.4f", loop.kvco / 1e9),
+                ("noise_icp_ua", "%.3f", loop.icp * 1e6)]
+    show(figures)
+    print("# jitter_rms_ps is an estimate from simulated sensitivities and device noise, not from a noisy transient")
+    if args.plot:
+        plot(noise, loop, result, args.plot)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -142,7 +169,7 @@ def main(argv=None):
     margins = commands.add_parser("margins", help="least phase margin and worst gain error of a fit with the "
                                   "pump table's codes")
     margins.add_argument("--fit", required=True)
-    margins.add_argument("--table", default=str(Path(__file__).resolve().parent.parent / "rtl" / "pump_table.sv"),
+    margins.add_argument("--table", default=TABLE,
                          help="the generated pump table (default: the project's rtl/pump_table.sv)")
     margins.set_defaults(handler=command_margins)
 
@@ -157,6 +184,15 @@ def main(argv=None):
     settle.add_argument("--n", type=int, default=32)
     settle.add_argument("--initial-error", type=float, default=300e-12)
     settle.set_defaults(handler=command_settle)
+
+    jitter = commands.add_parser("jitter", help="integrated jitter, phase noise and reference spur from the noise "
+                                 "runs")
+    jitter.add_argument("--fit", required=True)
+    jitter.add_argument("--noise", required=True, help="noise.json written by scripts/noisesims.tcl")
+    jitter.add_argument("--table", default=TABLE,
+                        help="the generated pump table (default: the project's rtl/pump_table.sv)")
+    jitter.add_argument("--plot", help="PNG of the phase noise by source")
+    jitter.set_defaults(handler=command_jitter)
 
     args = parser.parse_args(argv)
     try:
