@@ -10,12 +10,12 @@
 .param icp4=0
 .param icp3=1
 .param icp2=0
-.param icp1=0
+.param icp1=1
 .param icp0=0
 
 * timing
-* The run starts from its operating point with the PFD idle, so two cycles are enough. Both are
-* measured, and the bench checks that they agree.
+* The run starts from its operating point with the PFD idle. The last two cycles are measured, and
+* the bench runs more cycles when they do not agree.
 .param tref=4n
 .param edge=20p
 .param first=1n
@@ -94,13 +94,19 @@ Cw_vctrl vctrl 0 {cwire}
 .nodeset v(xcpump.pctl)={pctl_start*vdd} v(xcpump.rep)={fraction*vdd} v(xcpump.dump)={fraction*vdd}
 
 * With the kit's OSDI devices trtol does not move the steps, so the wire capacitors' charge error
-* (chgtol) is what keeps them short around the edges. Steps may then grow to 10 ps where nothing
-* switches, and the net charge stays within 5 aC of a run at 0.5 ps steps; without chgtol a 10 ps
-* step across an edge fails to converge. The operating point
-* at ff needs the 1 Tohm shunts (under 1 pA a node) on the PFD's floating dynamic nodes and more
-* Newton iterations than the default before ngspice turns to gmin stepping, which fails there.
-.options method=trap chgtol=1e-17 rshunt=1e12 itl1=1000
-.tran 1p {tstop} 0 10p
+* (chgtol) is what keeps them short around the edges, and the steps grow to 200 ps where nothing
+* switches. The net charge of a cycle stays within 4 aC of a run at 0.5 ps steps (code 10 at tt, ss
+* and ff); without chgtol a long step across an edge fails to converge. The 100 Gohm shunts hold the
+* PFD's floating dynamic nodes: with 1 Tohm the operating point at ff needs gmin stepping even from
+* the nominal solution as a nodeset, and the charge moves by under 0.2 aC between the two.
+.options method=trap chgtol=1e-17 rshunt=1e11
+.tran 1p {tstop} 0 200p
+
+* Time points on the measurement bounds. Trapezoidal steps can leave the current into the source
+* ringing from step to step (2 uA at tt with 200 ps steps), and a bound inside a step would read part
+* of a ring; over whole steps the rings cancel.
+Vmark mark 0 PWL(0 0 {mprev} 0 {mstart} {vdd} {mstop} 0)
+Rmark mark 0 1meg
 
 * current into the source is the pump's current into the filter
 .meas tran qnet integ i(vout) from={mstart} to={mstop}

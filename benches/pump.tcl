@@ -1,9 +1,11 @@
-# pump: static phase error of the PFD and pump at the smallest code in use, and up/down current match
+# pump: static phase error of the PFD and pump at the pump table's smallest code, and up/down current match
 #
-# The static phase error is the net charge of one cycle at zero phase offset over the pump current,
-# positive when the loop would push vctrl up. Mismatch is delvtrand on every device of refbuf,
-# pfd, cpump and bias, Gaussian with sigma 15 mV on a minimum device (one fin, 20 nm), scaled by
-# 1/sqrt(nfin x L/20 nm), over ten fixed seeds; the feedback side's refbuf gets draws of its own.
+# The static phase error is the feedback delay at which a cycle's net charge is zero, signed positive
+# when the loop must lead with the feedback (net charge into the filter at zero offset). It is first
+# estimated as that charge over the current of the pulse that cancels it, and the rows with the largest
+# estimates are then searched. Mismatch is delvtrand on every device of refbuf, pfd, cpump and bias,
+# Gaussian with sigma 15 mV on a minimum device (one fin, 20 nm), scaled by 1/sqrt(nfin x L/20 nm), over
+# ten fixed seeds; the feedback side's refbuf gets draws of its own.
 
 foreach script {bench window mismatch} {
     source [file join [file dirname [file normalize [info script]]] .. scripts $script.tcl]
@@ -12,24 +14,35 @@ foreach script {bench window mismatch} {
 namespace eval pump {
     variable benches [file dirname [file normalize [info script]]]
 
-    # Smallest and largest pump code in use at each process: code = round(84.3 N / (32 Kvco)) at the
-    # lock points of N = 20 to 32, at 0 and 105 degC, with Kvco from the osc bench.
-    variable codes {tt {15 28} ss {10 18} ff {21 43}}
+    # The chip holds this one table at every corner. The bench cannot tell which bands a corner locks
+    # in, so it takes the table's smallest code (the smallest any corner can select) for the phase
+    # error and its largest for the up/down match.
+    variable table [file join $benches .. rtl pump_table.sv]
 
-    # output voltages of the charge runs, fractions of vdd; lo and hi are the window edges
-    variable fractions {20 0.2 50 0.5 80 0.8}
-
-    # points of the current runs (tenths of vdd) over which up and down must match
+    # points of the current runs (hundredths of vdd) over which up and down must match
     variable match_points {20 30 40 50 60 70 80}
 
     variable seeds {1101 1102 1103 1104 1105 1106 1107 1108 1109 1110}
     variable mismatch_cells {refbuf pfd cpump bias}
 
-    # charge of the two measured cycles may differ by this much before a run counts as unsettled
-    variable settled_charge 0.05e-15
+    # The last two cycles of a run may differ by this much phase before it counts as unsettled. The
+    # time steps alone move a cycle's charge by up to 4 aC, 0.16 ps at the smallest current.
+    variable settled_ps 0.5
+
+    # Cycles a charge run is tried with, in turn, until its last two agree. The first cycle after the
+    # operating point can differ from the rest by 0.6 ps (ss), the second and third agree.
+    variable cycle_counts {2 3 4}
 
     # starts of the up-source gate (fractions of vdd) tried in turn when an operating point fails
     variable pctl_starts {0.55 0.45 0.65}
+
+    # The charge is not linear in the offset at every draw (at ff one draw's charge jumps by 0.5 fC
+    # between 2 ps of feedback lead and zero offset), so the rows with the largest first estimates are
+    # searched for the offset of zero charge: secant steps until a step is under search_ps, at most
+    # search_steps runs a row.
+    variable search_rows 3
+    variable search_ps 0.5
+    variable search_steps 4
 }
 
 # code bits as deck parameters, icp5 the MSB
@@ -40,14 +53,68 @@ proc pump::bits {code} {
     return $parameters
 }
 
-# phase error in ps from the net charge of one cycle and the pump current
-proc pump::phase_ps {charge icp} {
-    if {![string is double -strict $charge] || ![string is double -strict $icp]
-            || [regexp -nocase {nan|inf} "$charge $icp"]} {
-        error "phase_ps needs numbers, got '$charge' and '$icp'"
+# Every code of the pump table's text: one row of 32 bands for each N from 20 to 32, nothing else
+proc pump::table_codes {text} {
+    if {![regexp -line {^\s*module\s+pump_table\M} $text]} { error "no module pump_table in the table" }
+    set rows [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {:\s*row\s*=} $line] || [regexp {^\s*default\s*:} $line]} { continue }
+        if {![regexp {^\s*6'd(\d+)\s*:\s*row\s*=\s*\{([^\}]*)\}\s*;\s*$} $line -> n entries]} {
+            error "table line not read: [string trim $line]"
+        }
+        set n [scan $n %d]
+        if {$n < 20 || $n > 32} { error "table row for N = $n, outside 20 to 32" }
+        if {[dict exists $rows $n]} { error "table has two rows for N = $n" }
+        set codes {}
+        foreach entry [split $entries ,] {
+            if {![regexp {^\s*6'd(\d+)\s*$} $entry -> code]} { error "table entry '[string trim $entry]' for N = $n not read" }
+            set code [scan $code %d]
+            if {$code < 1 || $code > 63} { error "table code $code for N = $n is not 1 to 63" }
+            lappend codes $code
+        }
+        if {[llength $codes] != 32} { error "table row for N = $n holds [llength $codes] codes, not 32" }
+        dict set rows $n $codes
     }
-    if {$icp <= 0} { error "phase_ps needs a positive pump current, got $icp" }
-    return [expr {$charge / $icp * 1e12}]
+    for {set n 20} {$n <= 32} {incr n} {
+        if {![dict exists $rows $n]} { error "table has no row for N = $n" }
+    }
+    return [concat {*}[dict values $rows]]
+}
+
+# Smallest and largest code of the table file
+proc pump::table_range {path} {
+    if {![file readable $path]} { error "pump table $path cannot be read" }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set codes [table_codes $text]
+    list [tcl::mathfunc::min {*}$codes] [tcl::mathfunc::max {*}$codes]
+}
+
+# The four window points as fractions of vdd. Each threshold moved inward by the comparator offset
+# allowance is where the bands are judged; moved outward by it is where the loop may still sit before
+# a comparator with that offset acts.
+proc pump::points {vdd} {
+    set allowance $window::offset_allowance
+    set low [expr {$window::low_fraction * $vdd}]
+    set high [expr {$window::high_fraction * $vdd}]
+    dict create \
+        lo_in [expr {($low + $allowance) / $vdd}] lo_out [expr {($low - $allowance) / $vdd}] \
+        hi_in [expr {($high - $allowance) / $vdd}] hi_out [expr {($high + $allowance) / $vdd}]
+}
+
+# First estimate of the static phase error in ps from a cycle's net charge at zero offset. The loop
+# cancels charge into the filter with a longer down pulse and charge out of it with a longer up pulse,
+# so the current of that direction converts it.
+proc pump::phase_ps {charge up down} {
+    foreach value [list $charge $up $down] {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "phase_ps needs numbers, got '$charge', '$up' and '$down'"
+        }
+    }
+    if {$up <= 0 || $down <= 0} { error "phase_ps needs positive pump currents, got $up and $down" }
+    set current [expr {$charge > 0 ? $down : $up}]
+    return [expr {$charge / $current * 1e12}]
 }
 
 # up minus down current in % of their mean
@@ -70,15 +137,91 @@ proc pump::worst_abs {values} {
     return $worst
 }
 
-# net charge of the last cycle from a charge run's log, after checking that it repeats the cycle before
-proc pump::charge {log name} {
-    variable settled_charge
+# The row whose last element is largest in magnitude; of equal ones the first is kept
+proc pump::worst {rows} {
+    if {[llength $rows] == 0} { error "worst of no rows" }
+    set found {}
+    foreach row $rows {
+        set value [lindex $row end]
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "worst: row '$row' ends in no number"
+        }
+        if {$found eq {} || abs($value) > abs([lindex $found end])} { set found $row }
+    }
+    return $found
+}
+
+# The count rows whose last element is largest in magnitude, largest first; of equal ones the first
+proc pump::largest {rows count} {
+    set keyed {}
+    foreach row $rows {
+        set value [lindex $row end]
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "largest: row '$row' ends in no number"
+        }
+        lappend keyed [list [expr {abs($value)}] $row]
+    }
+    lrange [lmap pair [lsort -real -decreasing -index 0 $keyed] { lindex $pair 1 }] 0 [expr {$count - 1}]
+}
+
+# Phase error of a charge run's last cycle and its change from the cycle before, both in ps.
+# A run whose cycles differ by more than settled_ps has not settled and fails.
+proc pump::cycle {log name up down} {
+    variable settled_ps
     set last [bench::required $log qnet]
     set before [bench::required $log qprev]
-    if {abs($last - $before) > $settled_charge} {
-        error "$name has not settled: net charge $before then $last C"
+    set phase [phase_ps $last $up $down]
+    set change [expr {abs($phase - [phase_ps $before $up $down])}]
+    if {$change > $settled_ps} {
+        return -code error -errorcode {PUMP UNSETTLED} \
+            "$name has not settled: [format %.3f [phase_ps $before $up $down]] ps, then [format %.3f $phase] ps"
     }
-    return $last
+    list $phase $change
+}
+
+# A charge run with as many cycles as it takes, in turn, for its last two to agree. Returns the phase
+# error, its change over the last cycle, the cycles run and the log.
+proc pump::settle {source path parameters cells lines up down} {
+    variable cycle_counts
+    foreach cycles $cycle_counts {
+        set run $path
+        if {$cycles != [lindex $cycle_counts 0]} { set run [file rootname $path]_$cycles[file extension $path] }
+        set name [file rootname [file tail $run]]
+        set log [simulate $source $run [dict merge $parameters [dict create cycles $cycles]] $cells $lines]
+        if {![catch {cycle $log $name $up $down} result options]} { return [list {*}$result $cycles $log] }
+        if {[dict get $options -errorcode] ne {PUMP UNSETTLED}} { return -options $options $result }
+    }
+    error $result
+}
+
+# Offset at which the line through two (offset, charge) points crosses zero charge
+proc pump::zero_crossing {offset_a charge_a offset_b charge_b} {
+    if {$charge_a == $charge_b} { error "charges $charge_a and $charge_b C at two offsets give no slope" }
+    expr {$offset_b - $charge_b * ($offset_b - $offset_a) / ($charge_b - $charge_a)}
+}
+
+# Static offset search on one row: secant steps from the charge at zero offset and the first estimate
+# (ps) until a step is under search_ps. Returns the static phase error in ps (the sign of the estimate,
+# so minus the feedback delay) and the runs it took; a search that does not converge fails.
+proc pump::search {source path parameters cells lines up down charge estimate} {
+    variable search_ps
+    variable search_steps
+    set previous 0.0
+    set previous_charge $charge
+    set offset [expr {-$estimate * 1e-12}]
+    for {set step 1} {$step <= $search_steps} {incr step} {
+        set run [file rootname $path]_search$step[file extension $path]
+        set log [lindex [settle $source $run [dict merge $parameters [dict create offset [format %.5g $offset]]] \
+            $cells $lines $up $down] 3]
+        set charge [bench::required $log qnet]
+        set next [zero_crossing $previous $previous_charge $offset $charge]
+        if {abs($next - $offset) * 1e12 <= $search_ps} { return [list [expr {-$next * 1e12}] $step] }
+        set previous $offset
+        set previous_charge $charge
+        set offset $next
+    }
+    error "static offset search of [file tail [file rootname $path]] did not converge in $search_steps runs:\
+        last step [format %.3f [expr {abs($next - $previous) * 1e12}]] ps"
 }
 
 # up and down current at each point of a current run's log, as a dict point -> {up down}
@@ -90,27 +233,116 @@ proc pump::currents {log points} {
     return $result
 }
 
-# Writes a run deck from a plain deck (on seeded cells when cells is given), runs it and returns its log.
-# An operating point that fails is tried again from the next start of the up-source gate; any other
-# failure ends the run. Singular-matrix warnings are accepted only inside a gmin or source stepping
-# that completes: the operating point meets them on the PFD's dynamic nodes on its way and then converges.
-proc pump::simulate {source path parameters {cells {}}} {
+# Node voltages of a charge run's initial transient solution, as a dict. Internal device nodes (#) and
+# the nodes that .meas adds for its expressions (pa_N) are left out.
+proc pump::solution {log} {
+    set start [string first "Initial Transient Solution" $log]
+    if {$start < 0} { error "the log has no initial transient solution" }
+    set nodes [dict create]
+    set inside 0
+    foreach line [lrange [split [string range $log $start end] \n] 1 end] {
+        set line [string trim $line]
+        if {!$inside} {
+            if {[regexp {^Node\s+Voltage$} $line]} { set inside 1 }
+            continue
+        }
+        if {[regexp {^-+(\s+-+)?$} $line]} { continue }
+        if {$line eq ""} { break }
+        if {![regexp {^(\S+)\s+(\S+)$} $line -> name value]
+                || ![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "initial solution line not read: $line"
+        }
+        if {[string first # $name] < 0 && ![regexp {^pa_\d+$} $name]} { dict set nodes $name $value }
+    }
+    if {![dict size $nodes]} { error "the log's initial solution holds no node" }
+    return $nodes
+}
+
+# The charge run's nodes that the current deck shares: the bias, and the pump on out for both of its
+# pumps (Xcpump holds up on, Xdn down)
+proc pump::dc_nodes {nodes} {
+    set result [dict create]
+    dict for {name value} $nodes {
+        if {[regexp {^(xbias\.\w+|nbias|pbias|vmid|vlo|vhi|out)$} $name]} { dict set result $name $value }
+        if {[regexp {^xcpump\.(\w+)$} $name -> inner]} {
+            dict set result $name $value
+            dict set result xdn.$inner $value
+        }
+    }
+    if {![dict exists $result out]} { error "no out node among the nodes" }
+    dict set result out_dn [dict get $result out]
+    return $result
+}
+
+# .nodeset lines, ten nodes a line
+proc pump::nodeset {nodes} {
+    set lines {}
+    set line {}
+    dict for {name value} $nodes {
+        lappend line "v($name)=$value"
+        if {[llength $line] == 10} {
+            lappend lines ".nodeset [join $line]"
+            set line {}
+        }
+    }
+    if {[llength $line]} { lappend lines ".nodeset [join $line]" }
+    return $lines
+}
+
+# Lines put into a run deck just before its .end
+proc pump::insert {path lines} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set deck [split [string trimright $text \n] \n]
+    set end [lsearch -regexp -nocase $deck {^\s*\.end\s*$}]
+    if {$end < 0} { error "$path has no .end line" }
+    set handle [open $path w]
+    puts $handle [join [linsert $deck $end {*}$lines] \n]
+    close $handle
+    return $path
+}
+
+# A run deck from a plain deck (on seeded cells when cells is given, with extra lines before .end),
+# run, with its log returned. Singular-matrix warnings are accepted only inside a gmin or source
+# stepping that completes: the operating point meets them on the PFD's dynamic nodes on its way and
+# then converges.
+proc pump::run {source path parameters cells lines} {
+    if {$cells eq {}} {
+        set deck [bench::deck $source $path $parameters]
+    } else {
+        set deck [seeded_deck $source $path $parameters $cells]
+    }
+    if {[llength $lines]} { insert $deck $lines }
+    set log [bench::ngspice $deck {{^Warning: singular matrix:.*$}}]
+    op_warnings $log
+    return $log
+}
+
+# A charge run. The nodeset (a nominal run's solution, at the same point or the one before) is tried
+# first, because from it the operating point converges in a few iterations where gmin stepping takes
+# hundreds. An operating point that fails is tried again without it, from each start of the up-source
+# gate in turn; any other failure ends the run.
+proc pump::simulate {source path parameters {cells {}} {lines {}}} {
     variable pctl_starts
-    foreach start $pctl_starts {
+    set attempts {}
+    if {[llength $lines]} { lappend attempts [list [lindex $pctl_starts 0] $lines] }
+    foreach start $pctl_starts { lappend attempts [list $start {}] }
+    foreach attempt $attempts {
+        lassign $attempt start extra
         set settings [dict merge $parameters [dict create pctl_start $start]]
-        if {$cells eq {}} {
-            set deck [bench::deck $source $path $settings]
-        } else {
-            set deck [seeded_deck $source $path $settings $cells]
-        }
-        if {![catch {bench::ngspice $deck {{^Warning: singular matrix:.*$}}} log]} {
-            op_warnings $log
-            return $log
-        }
+        if {![catch {run $source $path $settings $cells $extra} log]} { return $log }
         set failure $log
-        if {![op_failed [file rootname $deck].log]} { break }
+        if {![op_failed [file rootname $path].log]} { break }
     }
     error $failure
+}
+
+# A current run, first from the nodeset and, if its operating point fails, without it
+proc pump::sweep {source path parameters cells lines} {
+    if {[llength $lines] && ![catch {run $source $path $parameters $cells $lines} log]} { return $log }
+    if {[llength $lines] && ![op_failed [file rootname $path].log]} { error $log }
+    run $source $path $parameters $cells {}
 }
 
 # whether a run's log shows that its operating point failed
@@ -134,8 +366,8 @@ proc pump::op_warnings {log} {
     if {$inside} { error "the log ends inside a stepping that did not complete" }
 }
 
-# A run deck from a plain deck on a copy of the cells with threshold draws. The feedback buffer is
-# switched to refbuf_fb, the copy of refbuf with draws of its own.
+# A run deck from a plain deck on a copy of the cells with threshold draws. In a deck with a reference
+# buffer the feedback buffer is switched to refbuf_fb, the copy of refbuf with draws of its own.
 proc pump::seeded_deck {source path parameters cells} {
     bench::deck $source $path $parameters
     set handle [open $path]
@@ -154,7 +386,7 @@ proc pump::seeded_deck {source path parameters cells} {
         lappend lines $line
     }
     if {!$included} { error "$path does not include $::env(SIGNOFF_NETLIST)" }
-    if {!$switched} { error "$source has no Xfbbuf line on refbuf" }
+    if {!$switched && [regexp -line {^Xrefbuf\s} $text]} { error "$source has no Xfbbuf line on refbuf" }
     set handle [open $path w]
     puts -nonewline $handle [join $lines \n]
     close $handle
@@ -163,48 +395,57 @@ proc pump::seeded_deck {source path parameters cells} {
 
 proc pump::main {} {
     variable benches
-    variable codes
-    variable fractions
+    variable table
     variable seeds
     variable mismatch_cells
     variable match_points
-    set settings [bench::start pump {HEADER NETLIST DIR VDD PROCESS}]
+    variable search_rows
+    set settings [bench::start pump {HEADER NETLIST DIR VDD}]
     set dir [dict get $settings dir]
     set vdd [dict get $settings vdd]
-    set process [dict get $settings process]
-    if {![dict exists $codes $process]} { bench::fail "no codes in use known for process '$process'" }
-    lassign [dict get $codes $process] smallest largest
-    lassign [window::edges $vdd] low high
-    set edges [list lo [expr {$low / $vdd}] hi [expr {$high / $vdd}]]
-    set points [concat $match_points [dict keys $edges]]
     set charge_deck [file join $benches pump.sp]
+    set current_deck [file join $benches pump_dc.sp]
 
     if {[catch {
+        lassign [table_range $table] smallest largest
+        set points [points $vdd]
+        set edges [dict keys $points]
+        set point_parameters [dict map {point fraction} $points { format %.4f $fraction }]
+
         # up and down currents at the smallest and largest code
-        set edge_parameters [dict create edge_lo [format %.4f [dict get $edges lo]] \
-            edge_hi [format %.4f [dict get $edges hi]]]
         foreach code [list $smallest $largest] {
-            set log [bench::ngspice [bench::deck [file join $benches pump_dc.sp] [file join $dir dc_$code.sp] \
-                [dict merge [bits $code] $edge_parameters]]]
-            set current($code) [currents $log $points]
+            set log [sweep $current_deck [file join $dir dc_$code.sp] [dict merge [bits $code] $point_parameters] {} {}]
+            set current($code) [currents $log [concat $match_points $edges]]
         }
 
-        # net charge at zero offset and the dump node's offset from out, smallest code, at each point
+        # Nominal charge at each window point and the middle, low to high. Each run starts from the
+        # solution of the one before, and the window points' solutions start the seeded runs.
         set offsets {}
-        foreach {point fraction} [concat $fractions $edges] {
-            set log [simulate $charge_deck [file join $dir charge_$point.sp] \
-                [dict merge [bits $smallest] [dict create fraction [format %.4f $fraction]]]]
-            lassign [dict get $current($smallest) $point] up down
-            set phase($point) [phase_ps [charge $log $point] [expr {($up + $down) / 2.0}]]
+        set changes {}
+        set runs {}
+        set cycles_run {}
+        set previous {}
+        foreach point {lo_out lo_in 50 hi_in hi_out} {
+            set fraction [expr {$point eq "50" ? 0.5 : [dict get $points $point]}]
+            lassign [settle $charge_deck [file join $dir charge_$point.sp] \
+                [dict merge [bits $smallest] [dict create fraction [format %.4f $fraction]]] {} $previous \
+                {*}[dict get $current($smallest) $point]] phase($point) change cycles log
+            lappend changes $change
+            lappend cycles_run $cycles
+            lappend runs [list nominal $point $fraction $smallest $phase($point) $change $cycles]
             lappend offsets [bench::required $log dump_offset]
+            set solution($point) [solution $log]
+            set previous [nodeset $solution($point)]
             if {$point eq "50"} { set middle $log }
         }
+        set dc_start [nodeset [dc_nodes $solution(lo_out)]]
 
-        # threshold draws at both window edges
+        # threshold draws at the four window points, each converted with its own draw's currents
         set handle [open $::env(SIGNOFF_NETLIST)]
         set cells [read $handle]
         close $handle
-        set spe {}
+        set estimates {}
+        set seed_matches {}
         foreach seed $seeds {
             set text [mismatch::draw $cells $seed $mismatch_cells]
             append text \n [mismatch::apply [mismatch::copy $cells refbuf refbuf_fb] refbuf_fb]
@@ -212,14 +453,39 @@ proc pump::main {} {
             set handle [open $copy w]
             puts $handle $text
             close $handle
-            foreach point [dict keys $edges] {
-                set name seed${seed}_$point
-                set log [simulate $charge_deck [file join $dir $name.sp] \
-                    [dict merge [bits $smallest] [dict create fraction [format %.4f [dict get $edges $point]]]] $copy]
-                lassign [dict get $current($smallest) $point] up down
-                lappend spe [list $seed $point [phase_ps [charge $log $name] [expr {($up + $down) / 2.0}]]]
+            set seeded [currents [sweep $current_deck [file join $dir dc_seed$seed.sp] \
+                [dict merge [bits $smallest] $point_parameters] $copy $dc_start] $edges]
+            foreach point $edges {
+                lassign [dict get $seeded $point] up down
+                set parameters [dict merge [bits $smallest] [dict create fraction [dict get $point_parameters $point]]]
+                lassign [settle $charge_deck [file join $dir seed${seed}_$point.sp] $parameters \
+                    $copy [nodeset $solution($point)] $up $down] phase_seed change cycles log
+                lappend changes $change
+                lappend cycles_run $cycles
+                lappend runs [list $seed $point [dict get $points $point] $smallest $phase_seed $change $cycles]
+                lappend estimates [list $seed $point $smallest $phase_seed]
+                set screen($seed,$point) [list $parameters $copy $up $down [bench::required $log qnet]]
+                lappend seed_matches [mismatch_pct $up $down]
             }
         }
+
+        # offset search on the rows with the largest estimates; the others keep their estimate
+        set spe {}
+        set searched {}
+        set candidates [largest $estimates $search_rows]
+        foreach estimate $estimates {
+            lassign $estimate seed point code value
+            if {$estimate in $candidates} {
+                lassign $screen($seed,$point) parameters copy up down charge
+                lassign [search $charge_deck [file join $dir seed${seed}_$point.sp] $parameters $copy \
+                    [nodeset $solution($point)] $up $down $charge $value] found steps
+                lappend searched [list $seed $point $code $value $found $steps]
+                lappend spe [list $seed $point $code $found]
+            } else {
+                lappend spe $estimate
+            }
+        }
+        set worst_row [worst $spe]
 
         # up/down match over 0.2 to 0.8 vdd at both codes
         set matches {}
@@ -230,13 +496,27 @@ proc pump::main {} {
         }
     } message]} { bench::fail $message }
 
+    lassign $worst_row worst_seed worst_point worst_code worst_phase
     bench::figure code_min %d $smallest
-    bench::figure qnet_ps_lo %.3f $phase(20)
+    bench::figure code_max %d $largest
     bench::figure qnet_ps_mid %.3f $phase(50)
-    bench::figure qnet_ps_hi %.3f $phase(80)
-    bench::figure spe_edge_ps %.3f [expr {abs([worst_abs [list $phase(lo) $phase(hi)]])}]
-    bench::figure spe_mismatch_ps %.3f [expr {abs([worst_abs [lmap row $spe {lindex $row 2}]])}]
+    foreach point $edges { bench::figure qnet_ps_$point %.3f $phase($point) }
+    bench::figure spe_edge_ps %.3f [expr {abs([worst_abs [lmap point $edges { set phase($point) }]])}]
+    bench::figure spe_mismatch_ps %.3f [expr {abs($worst_phase)}]
+    bench::figure spe_mismatch_signed_ps %.3f $worst_phase
+    bench::figure spe_mismatch_seed %d $worst_seed
+    bench::figure spe_mismatch_vctrl_v %.4f [expr {[dict get $points $worst_point] * $vdd}]
+    bench::figure spe_mismatch_outer %d [string match *_out $worst_point]
+    bench::figure spe_mismatch_code %d $worst_code
+    bench::figure spe_estimate_max_ps %.3f [expr {abs([lindex [worst $estimates] end])}]
+    bench::figure spe_searched_rows %d [llength $searched]
+    set others [lmap estimate $estimates { if {$estimate in $candidates} continue; set estimate }]
+    bench::figure spe_unsearched_max_ps %.3f [expr {[llength $others] ? abs([lindex [worst $others] end]) : 0.0}]
+    bench::figure search_runs_max %d [tcl::mathfunc::max {*}[lmap row $searched { lindex $row end }]]
+    bench::figure settle_max_ps %.3f [tcl::mathfunc::max {*}$changes]
+    bench::figure cycles_max %d [tcl::mathfunc::max {*}$cycles_run]
     bench::figure updn_mismatch_pct %.3f [expr {abs([worst_abs $matches])}]
+    bench::figure updn_seed_max_pct %.3f [expr {abs([worst_abs $seed_matches])}]
     bench::figure dump_offset_mv %.2f [expr {1e3 * [worst_abs $offsets]}]
     lassign [dict get $current($smallest) 50] up down
     bench::figure icp_ua %.3f [expr {($up + $down) / 2.0 * 1e6}]
@@ -246,10 +526,15 @@ proc pump::main {} {
     bench::figure power_uw %.2f [expr {-$vdd * [bench::required $middle isupply] * 1e6}]
     bench::figure bench_cpu_s %.1f [bench::cpu]
 
-    # each figure behind the worst goes to the run folder
+    # every run behind the figures goes to the run folder
     set handle [open [file join $dir points.txt] w]
-    foreach point [array names phase] { puts $handle [format "%s %.4f" $point $phase($point)] }
-    foreach row $spe { puts $handle [format "seed %d %s %.4f" {*}$row] }
+    puts $handle "# seed point vctrl_v code phase_ps change_ps cycles"
+    foreach row $runs {
+        lassign $row seed point fraction code value change cycles
+        puts $handle [format "%s %s %.4f %d %.4f %.4f %d" $seed $point [expr {$fraction * $vdd}] $code $value $change $cycles]
+    }
+    puts $handle "# searched: seed point code estimate_ps phase_ps runs"
+    foreach row $searched { puts $handle [format "%s %s %d %.4f %.4f %d" {*}$row] }
     close $handle
 }
 

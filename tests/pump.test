@@ -41,21 +41,21 @@ test bits-2.2 {code zero leaves the pump off} -body {
     pump::bits 0
 } -returnCodes error -result {pump code '0' is not 1 to 63}
 
-test phase_ps-1.1 {0.5 fC at 50 uA is +10 ps} -body {
-    expr {abs([pump::phase_ps 0.5e-15 50e-6] - 10.0) < 1e-9}
-} -result 1
+test phase_ps-1.1 {charge into the filter is converted with the down current} -body {
+    format %.6f [pump::phase_ps 0.5e-15 50e-6 25e-6]
+} -result 20.000000
 
-test phase_ps-1.2 {net charge out of the filter is a negative error} -body {
-    expr {[pump::phase_ps -0.5e-15 50e-6] < 0}
-} -result 1
+test phase_ps-1.2 {charge out of the filter is converted with the up current, sign kept} -body {
+    format %.6f [pump::phase_ps -0.5e-15 50e-6 25e-6]
+} -result -10.000000
 
 test phase_ps-2.1 {garbled charge} -body {
-    pump::phase_ps nan 50e-6
+    pump::phase_ps nan 50e-6 50e-6
 } -returnCodes error -match glob -result {phase_ps needs numbers*}
 
-test phase_ps-2.2 {no pump current} -body {
-    pump::phase_ps 1e-15 0
-} -returnCodes error -match glob -result {phase_ps needs a positive pump current*}
+test phase_ps-2.2 {no down current} -body {
+    pump::phase_ps 1e-15 50e-6 0
+} -returnCodes error -match glob -result {phase_ps needs positive pump currents*}
 
 test mismatch_pct-1.1 {51 against 49 uA is +4 %, and swapped -4 %} -body {
     list [format %.3f [pump::mismatch_pct 51e-6 49e-6]] [format %.3f [pump::mismatch_pct 49e-6 51e-6]]
@@ -81,25 +81,157 @@ test worst_abs-2.2 {word in the list} -body {
     pump::worst_abs {1 x}
 } -returnCodes error -match glob -result {worst_abs: 'x' is not a number}
 
-test charge-1.1 {net charge of the last cycle} -body {
-    pump::charge [slurp [file join $cases pump_charge.log]] lo
-} -result 2.46899e-16
+test worst-1.1 {the largest magnitude over seeds and points, in both orders} -body {
+    set rows {{1101 lo_in 10 12.5} {1107 hi_out 10 -26.9} {1102 lo_out 10 20.1}}
+    list [pump::worst $rows] [pump::worst [lreverse $rows]]
+} -result {{1107 hi_out 10 -26.9} {1107 hi_out 10 -26.9}}
 
-test charge-2.1 {cycles 100 aC apart have not settled} -body {
-    pump::charge [slurp [file join $cases pump_unsettled.log]] lo
-} -returnCodes error -match glob -result {lo has not settled*}
+test worst-1.2 {a positive worst after a negative one} -body {
+    list [pump::worst {{1101 hi_in 10 -3.0} {1101 lo_out 10 4.0}}] [pump::worst {{1101 lo_out 10 4.0} {1101 hi_in 10 -3.0}}]
+} -result {{1101 lo_out 10 4.0} {1101 lo_out 10 4.0}}
 
-test charge-2.2 {failed measure} -body {
-    pump::charge [slurp [file join $cases pump_nocharge.log]] lo
+test worst-1.3 {of equal magnitudes the first is kept} -body {
+    pump::worst {{1103 lo_in 10 -7.0} {1104 hi_in 10 7.0}}
+} -result {1103 lo_in 10 -7.0}
+
+test worst-2.1 {no rows} -body {
+    pump::worst {}
+} -returnCodes error -result {worst of no rows}
+
+test worst-2.2 {a row without a number} -body {
+    pump::worst {{1101 lo_in 10 4.0} {1102 lo_in 10 nan}}
+} -returnCodes error -match glob -result {worst: row '1102 lo_in 10 nan' ends in no number}
+
+test points-1.1 {thresholds moved 20 mV in and out at 0.7 V} -body {
+    lmap {point fraction} [pump::points 0.7] { list $point [format %.4f $fraction] }
+} -result {{lo_in 0.2786} {lo_out 0.2214} {hi_in 0.7214} {hi_out 0.7786}}
+
+test table-1.1 {smallest and largest code of a known table} -body {
+    pump::table_range [file join $cases pump_table_good.sv]
+} -result {7 58}
+
+test table-1.2 {every code, N = 20 first and band 31 first in each row} -body {
+    set codes [pump::table_codes [slurp [file join $cases pump_table_good.sv]]]
+    list [llength $codes] [lindex $codes 0] [lindex $codes [expr {6 * 32 + 5}]] [lindex $codes end]
+} -result {416 58 33 7}
+
+test table-1.3 {the committed table reads} -body {
+    llength [pump::table_codes [slurp $pump::table]]
+} -result 416
+
+test table-2.1 {a row of 31 codes} -body {
+    pump::table_codes [regsub -line {^(\s*6'd24: row = \{)6'd20, } [slurp [file join $cases pump_table_good.sv]] {\1}]
+} -returnCodes error -result {table row for N = 24 holds 31 codes, not 32}
+
+test table-2.2 {an entry that is not a number} -body {
+    pump::table_codes [regsub -line {^(\s*6'd28: .*)6'd20\};$} [slurp [file join $cases pump_table_good.sv]] "\\16'd2o\};"]
+} -returnCodes error -result {table entry '6'd2o' for N = 28 not read}
+
+test table-2.8 {a row line cut short} -body {
+    pump::table_codes [regsub -line {(^\s*6'd22:.*)\};$} [slurp [file join $cases pump_table_good.sv]] {\1}]
+} -returnCodes error -match glob -result {table line not read: 6'd22: row = *}
+
+test table-2.3 {no table file} -body {
+    pump::table_range [file join $cases pump_table_none.sv]
+} -returnCodes error -match glob -result {pump table * cannot be read}
+
+test table-2.4 {a missing row} -body {
+    pump::table_codes [regsub -line {^\s*6'd26:.*$} [slurp [file join $cases pump_table_good.sv]] {}]
+} -returnCodes error -result {table has no row for N = 26}
+
+test table-2.5 {a row twice} -body {
+    pump::table_codes [regsub -line {6'd26:} [slurp [file join $cases pump_table_good.sv]] {6'd25:}]
+} -returnCodes error -result {table has two rows for N = 25}
+
+test table-2.6 {code zero} -body {
+    pump::table_codes [regsub {6'd7\}} [slurp [file join $cases pump_table_good.sv]] "6'd0\}"]
+} -returnCodes error -result {table code 0 for N = 32 is not 1 to 63}
+
+test table-2.7 {no module} -body {
+    pump::table_codes [slurp [file join $cases pump_charge.log]]
+} -returnCodes error -result {no module pump_table in the table}
+
+test zero_crossing-1.1 {charge 0.4 fC at zero offset and -0.1 fC at 10 ps cross at 8 ps, in both orders} -body {
+    list [format %.4f [expr {[pump::zero_crossing 0 0.4e-15 10e-12 -0.1e-15] * 1e12}]] \
+        [format %.4f [expr {[pump::zero_crossing 10e-12 -0.1e-15 0 0.4e-15] * 1e12}]]
+} -result {8.0000 8.0000}
+
+test zero_crossing-2.1 {equal charges give no slope} -body {
+    pump::zero_crossing 0 1e-16 5e-12 1e-16
+} -returnCodes error -result {charges 1e-16 and 1e-16 C at two offsets give no slope}
+
+test largest-1.1 {the two largest magnitudes, largest first, in both orders} -body {
+    set rows {{1101 lo_in 10 12.5} {1107 hi_out 10 -26.9} {1102 lo_out 10 20.1} {1103 hi_in 10 -3.0}}
+    list [pump::largest $rows 2] [pump::largest [lreverse $rows] 2]
+} -result {{{1107 hi_out 10 -26.9} {1102 lo_out 10 20.1}} {{1107 hi_out 10 -26.9} {1102 lo_out 10 20.1}}}
+
+test largest-1.2 {fewer rows than asked for} -body {
+    pump::largest {{1101 lo_in 10 -1.0}} 3
+} -result {{1101 lo_in 10 -1.0}}
+
+test largest-2.1 {a row without a number} -body {
+    pump::largest {{1101 lo_in 10 x}} 1
+} -returnCodes error -result {largest: row '1101 lo_in 10 x' ends in no number}
+
+test cycle-1.1 {phase of the last cycle and its change from the one before} -body {
+    lmap value [pump::cycle [slurp [file join $cases pump_charge.log]] lo 50e-6 40e-6] { format %.4f $value }
+} -result {6.1725 0.0212}
+
+test cycle-2.1 {cycles 2.5 ps apart have not settled} -body {
+    pump::cycle [slurp [file join $cases pump_unsettled.log]] lo 50e-6 40e-6
+} -returnCodes error -match glob -result {lo has not settled: 8.672 ps, then 6.172 ps}
+
+test cycle-2.2 {failed measure} -body {
+    pump::cycle [slurp [file join $cases pump_nocharge.log]] lo 50e-6 50e-6
 } -returnCodes error -result {the log has no number for 'qnet'}
 
 test currents-1.1 {up and down at each point, in that order} -body {
-    pump::currents [slurp [file join $cases pump_dc.log]] {20 lo}
-} -result {20 {4.735000e-05 4.700000e-05} lo {4.555000e-05 4.555000e-05}}
+    pump::currents [slurp [file join $cases pump_dc.log]] {20 lo_out}
+} -result {20 {4.735000e-05 4.700000e-05} lo_out {4.612000e-05 4.498000e-05}}
 
 test currents-2.1 {a point the log does not hold} -body {
-    pump::currents [slurp [file join $cases pump_dc.log]] {20 hi}
-} -returnCodes error -result {the log has no number for 'iup_hi'}
+    pump::currents [slurp [file join $cases pump_dc.log]] {20 hi_out}
+} -returnCodes error -result {the log has no number for 'iup_hi_out'}
+
+test solution-1.1 {node voltages of the initial solution, without device nodes and branches} -body {
+    set nodes [pump::solution [slurp [file join $cases pump_solution.log]]]
+    list [dict size $nodes] [dict get $nodes xcpump.nx] [dict get $nodes out] [dict get $nodes vdd] \
+        [dict exists $nodes pa_00] [dict exists $nodes vout#branch]
+} -result {113 0.151285 0.15498 0.7 0 0}
+
+test solution-2.1 {a value that is no number} -body {
+    pump::solution [slurp [file join $cases pump_solution_garbled.log]]
+} -returnCodes error -result {initial solution line not read: xcpump.nx                             -nan}
+
+test solution-2.2 {a log without the solution} -body {
+    pump::solution [slurp [file join $cases pump_charge.log]]
+} -returnCodes error -result {the log has no initial transient solution}
+
+test dc_nodes-1.1 {bias and pump nodes kept, the pump's copied to the down pump, the rest dropped} -body {
+    set nodes [pump::dc_nodes {ref 0.7 up 0 xbias.pg 0.31 nbias 0.29 xcpump.nx 0.15 xpfd.rq 0.7 out 0.16}]
+    lsort -stride 2 $nodes
+} -result {nbias 0.29 out 0.16 out_dn 0.16 xbias.pg 0.31 xcpump.nx 0.15 xdn.nx 0.15}
+
+test dc_nodes-2.1 {no output node} -body {
+    pump::dc_nodes {xcpump.nx 0.15}
+} -returnCodes error -result {no out node among the nodes}
+
+test nodeset-1.1 {ten nodes a line} -body {
+    set nodes {}
+    for {set index 1} {$index <= 12} {incr index} { lappend nodes n$index 0.$index }
+    set lines [pump::nodeset $nodes]
+    list [llength $lines] [lindex $lines 1]
+} -result {2 {.nodeset v(n11)=0.11 v(n12)=0.12}}
+
+test insert-1.1 {lines go in just before .end} -body {
+    set deck [spill [file join $scratch insert.sp] "* deck\nV1 a 0 1\n.end\n"]
+    pump::insert $deck {{.nodeset v(a)=1}}
+    slurp $deck
+} -result "* deck\nV1 a 0 1\n.nodeset v(a)=1\n.end\n"
+
+test insert-2.1 {a deck without .end} -body {
+    pump::insert [spill [file join $scratch noend.sp] "* deck\nV1 a 0 1\n"] {{.nodeset v(a)=1}}
+} -returnCodes error -match glob -result {*noend.sp has no .end line}
 
 test op_warnings-1.1 {singular matrix inside a completed gmin stepping passes} -body {
     pump::op_warnings [slurp [file join $cases pump_gmin.log]]
@@ -125,22 +257,38 @@ test seeded_deck-1.1 {seeded cells replace signoff's, the feedback side takes re
         [regexp -line {^\.param fraction=0\.3$} $text]
 } -result {1 0 1 1 1}
 
-test seeded_deck-2.1 {a deck without the feedback buffer} -body {
-    set source [spill [file join $scratch nofb.sp] "* no feedback buffer\n.include header.sp\n.include cells.sp\n"]
+test seeded_deck-1.2 {the current deck, which has no reference buffer, takes the seeded cells} -body {
+    set copy [spill [file join $scratch seeded.sp] "* seeded cells\n"]
+    set deck [pump::seeded_deck [file join $here .. benches pump_dc.sp] [file join $scratch run3.sp] \
+        [dict create icp0 1] $copy]
+    regexp -line "^\\.include [file normalize $copy]$" [slurp $deck]
+} -result 1
+
+test seeded_deck-2.1 {a deck with a reference buffer but no feedback buffer} -body {
+    set source [spill [file join $scratch nofb.sp] \
+        "* no feedback buffer\n.include header.sp\n.include cells.sp\nXrefbuf ref_c ref vdd 0 refbuf\n"]
     pump::seeded_deck $source [file join $scratch run2.sp] {} [file join $scratch seeded.sp]
 } -returnCodes error -match glob -result {*has no Xfbbuf line on refbuf}
 
-# A stand-in ngspice on PATH. It prints the charge log when the deck starts the up-source gate at the
-# given fraction, else the log of a failed operating point (or of a parse error), and counts its runs.
-proc fake_ngspice {converges failure} {
+# A stand-in ngspice on PATH that counts its runs. It prints the charge log when the deck passes every
+# grep test (a pattern, or ! and a pattern that must not match), else the given log with the status.
+proc fake_ngspice {tests failure {status 1}} {
     set folder [file join $::scratch fake]
     file mkdir $folder
     set count [file join $::scratch runs]
     spill $count ""
+    set conditions {true}
+    foreach test $tests {
+        if {[string index $test 0] eq "!"} {
+            lappend conditions "! grep -q '[string range $test 1 end]' \"\$2\""
+        } else {
+            lappend conditions "grep -q '$test' \"\$2\""
+        }
+    }
     spill [file join $folder ngspice] [join [list "#!/bin/sh" \
         "echo run >> '$count'" \
-        "if grep -q '^.param pctl_start=$converges\$' \"\$2\"; then cat '[file join $::cases pump_charge.log]'; exit 0; fi" \
-        "cat '[file join $::cases $failure]'" "exit 1"] \n]
+        "if [join $conditions { && }]; then cat '[file join $::cases pump_charge.log]'; exit 0; fi" \
+        "cat '[file join $::cases $failure]'" "exit $status"] \n]
     file attributes [file join $folder ngspice] -permissions 0755
     return $folder
 }
@@ -157,26 +305,96 @@ proc with_path {folder script} {
     return -options $options $result
 }
 
+set charge_deck [file join $here .. benches pump.sp]
+set current_deck [file join $here .. benches pump_dc.sp]
+set probe {{.nodeset v(probe)=1}}
+
 test simulate-1.1 {an operating point that fails from the first start converges from the second} -body {
-    with_path [fake_ngspice 0.45 pump_opfail.log] {
-        set log [pump::simulate [file join $here .. benches pump.sp] [file join $scratch sim.sp] {fraction 0.3}]
+    with_path [fake_ngspice {{^.param pctl_start=0.45$}} pump_opfail.log] {
+        set log [pump::simulate $charge_deck [file join $scratch sim.sp] {fraction 0.3}]
     }
-    list [pump::charge $log lo] [runs]
+    list [bench::required $log qnet] [runs]
+} -result {2.46899e-16 2}
+
+test simulate-1.2 {the nodeset's operating point converges, one run} -body {
+    with_path [fake_ngspice {{^.nodeset v(probe)=1$}} pump_opfail.log] {
+        set log [pump::simulate $charge_deck [file join $scratch sim.sp] {fraction 0.3} {} $probe]
+    }
+    list [bench::required $log qnet] [runs]
+} -result {2.46899e-16 1}
+
+test simulate-1.3 {the nodeset's operating point fails, the plain deck converges} -body {
+    with_path [fake_ngspice {{^.param pctl_start=0.55$} {!^.nodeset v(probe)}} pump_opfail.log] {
+        set log [pump::simulate $charge_deck [file join $scratch sim.sp] {fraction 0.3} {} $probe]
+    }
+    list [bench::required $log qnet] [runs]
 } -result {2.46899e-16 2}
 
 test simulate-2.1 {every start fails} -body {
-    with_path [fake_ngspice 0.99 pump_opfail.log] {
-        catch {pump::simulate [file join $here .. benches pump.sp] [file join $scratch sim.sp] {fraction 0.3}} message
+    with_path [fake_ngspice {{^.param pctl_start=0.99$}} pump_opfail.log] {
+        catch {pump::simulate $charge_deck [file join $scratch sim.sp] {fraction 0.3} {} $probe} message
     }
     list [string match {ngspice failed on *} $message] [runs]
-} -result {1 3}
+} -result {1 4}
 
 test simulate-2.2 {a failure that is not the operating point is not tried again} -body {
-    with_path [fake_ngspice 0.99 pump_singular.log] {
-        catch {pump::simulate [file join $here .. benches pump.sp] [file join $scratch sim.sp] {fraction 0.3}} message
+    with_path [fake_ngspice {{^.param pctl_start=0.99$}} pump_singular.log] {
+        catch {pump::simulate $charge_deck [file join $scratch sim.sp] {fraction 0.3} {} $probe} message
     }
     list [string match {ngspice failed on *} $message] [runs]
 } -result {1 1}
+
+test sweep-1.1 {the nodeset's operating point fails, the plain deck converges} -body {
+    with_path [fake_ngspice {{!^.nodeset v(probe)}} pump_opfail.log] {
+        set log [pump::sweep $current_deck [file join $scratch dc.sp] {icp0 1} {} $probe]
+    }
+    list [bench::required $log qnet] [runs]
+} -result {2.46899e-16 2}
+
+test sweep-2.1 {a failure that is not the operating point is not tried again} -body {
+    with_path [fake_ngspice {{!^.nodeset v(probe)}} pump_singular.log] {
+        catch {pump::sweep $current_deck [file join $scratch dc.sp] {icp0 1} {} $probe} message
+    }
+    list [string match {ngspice failed on *} $message] [runs]
+} -result {1 1}
+
+test settle-1.1 {two cycles apart, the run is repeated with three} -body {
+    with_path [fake_ngspice {{^.param cycles=3$}} pump_unsettled.log 0] {
+        set result [pump::settle $charge_deck [file join $scratch settle.sp] {fraction 0.3} {} {} 50e-6 40e-6]
+    }
+    list [format %.4f [lindex $result 0]] [lindex $result 2] [runs] [file exists [file join $scratch settle_3.sp]]
+} -result {6.1725 3 2 1}
+
+test settle-2.1 {a run that never settles fails after the last count} -body {
+    with_path [fake_ngspice {{^.param cycles=9$}} pump_unsettled.log 0] {
+        catch {pump::settle $charge_deck [file join $scratch settle.sp] {fraction 0.3} {} {} 50e-6 40e-6} message
+    }
+    list $message [runs]
+} -result {{settle_4 has not settled: 8.672 ps, then 6.172 ps} 3}
+
+test settle-2.2 {a missing measure is not tried with more cycles} -body {
+    with_path [fake_ngspice {{^.param cycles=9$}} pump_nocharge.log 0] {
+        catch {pump::settle $charge_deck [file join $scratch settle.sp] {fraction 0.3} {} {} 50e-6 40e-6} message
+    }
+    list $message [runs]
+} -result {{the log has no number for 'qnet'} 1}
+
+test search-1.1 {zero charge at the first estimate ends the search after one run} -body {
+    with_path [fake_ngspice {{^.param offset=0$}} pump_zero.log 0] {
+        set result [pump::search $charge_deck [file join $scratch row.sp] {fraction 0.3} {} {} 50e-6 40e-6 \
+            2.46899e-16 6.1725]
+    }
+    list [format %.3f [lindex $result 0]] [lindex $result 1] [runs] \
+        [regexp -line {^\.param offset=-6\.1725e-12$} [slurp [file join $scratch row_search1.sp]]]
+} -result {6.176 1 1 1}
+
+test search-2.1 {a charge that does not move with the offset fails the search} -body {
+    with_path [fake_ngspice {} pump_zero.log 0] {
+        catch {pump::search $charge_deck [file join $scratch row.sp] {fraction 0.3} {} {} 50e-6 40e-6 \
+            2.46899e-16 6.1725} message
+    }
+    set message
+} -result {charges 2.46899e-16 and 2.46899e-16 C at two offsets give no slope}
 
 test op_failed-1.1 {failed and good operating points} -body {
     list [pump::op_failed [file join $cases pump_opfail.log]] [pump::op_failed [file join $cases pump_charge.log]] \
