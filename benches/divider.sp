@@ -1,4 +1,4 @@
-* divider: the whole feedback divider on one channel N = 4P + S, clocked at N x 250 MHz
+* divider: the whole feedback divider on one channel N = 4P + S, its clock, mod, prescaler and output written out
 .include header.sp
 .include cells.sp
 .include ../circuits/presc45.sp
@@ -6,24 +6,20 @@
 .include ../circuits/scounter.sp
 .include ../circuits/divider.sp
 
-* channel and timing
-* The run lasts, in output periods, the first edge and the start-up period, the two counted periods
-* and a little more. With longer steps ngspice often stops with a time step too small at the clock
-* driver's first node (gear and trap alike, from 4 ps on, whatever the tolerances), so the step is held
-* at 2.5 ps even where 50 points a cycle would allow more. It still happens now and then (ff, N = 25),
-* and the bench then runs that channel again at half the step.
+* channel, input frequency and run length
+* fin defaults to the channel's own frequency. The first output edge comes within `lead` input periods
+* of the start, and the run then holds `periods` whole output periods.
 .param n=32
 .param fref=250meg
+.param fin={n*fref}
+.param periods=2
+.param lead=10
 .param points_per_cycle=50
-.param periods=3.85
-.param max_step=2.5p
 .param pcount={floor(n/4)}
 .param scount={n-4*pcount}
-.param period={1/(n*fref)}
-.param step={min(period/(points_per_cycle+0.37),max_step)}
-.param stop={periods*n*period}
-.param level={vdd/2}
-.param tap={(periods-1.5)*n*period}
+.param period={1/fin}
+.param step={period/points_per_cycle}
+.param stop={(lead+periods*n)*period}
 
 * supplies and channel code
 * The driver and the load sit on their own supply, so Vdut carries the divider's current alone.
@@ -38,14 +34,17 @@ Vs1 s1 0 {vdd*(floor(scount/2)-2*floor(scount/4))}
 Vs0 s0 0 {vdd*(scount-2*floor(scount/2))}
 
 * clock
-* A pulse with 15 % edges through two inverters sized like obuf, with the 10 fF of clk_out on the
-* same node.
-Vin in 0 pulse(0 {vdd} 1.3p {0.15*period} {0.15*period} {0.35*period} {period})
+* A sine through two inverters sized like obuf, with the 10 fF of clk_out on the same node. The
+* inverters give clk its edges, and a sine sets no breakpoints, which would cut the step four times
+* a cycle.
+Vin in 0 sin({vdd/2} {vdd/2} {fin} 0 0 -90)
 Nd1p mid in vbench vbench pmos_rvt l=20n nfin=4
 Nd1n mid in 0 0 nmos_rvt l=20n nfin=4
 Nd2p clk mid vbench vbench pmos_rvt l=20n nfin=14
 Nd2n clk mid 0 0 nmos_rvt l=20n nfin=12
 Cclkout clk 0 10f
+Cw_mid mid 0 {cwire}
+Cw_clk clk 0 {cwire}
 
 xdut clk p3 p2 p1 p0 s1 s0 out vdd 0 divider
 
@@ -61,21 +60,33 @@ Bcharge 0 charge i={-1e12}*i(Vdut)*(time > 0 ? 1 : 0)
 Ccharge charge 0 1
 Rcharge charge 0 1e15
 
-.options method=trap klu
+* start state
+* The P counter starts in state 6, one before the end of its count, with bit 2 just toggled, and the
+* S counter in state 0 with its clock gated off, where it waits for every load. The end of count
+* then reloads the P counter after the first prescaler edge, and mod stays low until the first output
+* edge loads the S counter, so the first output period is already a whole one. The prescaler output,
+* end of count and retiming flop start low, because at ss and 105 degC a start-up pulse on pclk
+* raised out before the first input edge.
+.ic v(xdut.xc.c2)={vdd} v(xdut.xc.c1)={vdd} v(xdut.xc.c0)=0 v(xdut.xc.c2b)=0 v(xdut.xc.c1b)=0
++ v(xdut.xc.c0b)={vdd} v(xdut.xc.x0.a)={vdd} v(xdut.xc.x0.b)={vdd} v(xdut.xc.x1.a)=0 v(xdut.xc.x1.b)={vdd}
++ v(xdut.xc.x2.a)=0 v(xdut.xc.x2.b)=0
++ v(xdut.xs.c0)=0 v(xdut.xs.c1)=0 v(xdut.xs.c0b)={vdd} v(xdut.xs.c1b)={vdd}
++ v(xdut.xs.x0.a)={vdd} v(xdut.xs.x0.b)={vdd} v(xdut.xs.x1.a)={vdd} v(xdut.xs.x1.b)={vdd}
++ v(xdut.xs.stop)={vdd} v(xdut.xs.g)={vdd} v(xdut.mod)=0
++ v(xdut.pclk)=0 v(xdut.xp.xd2.b)={vdd} v(xdut.eoc)=0 v(xdut.xc.eb)={vdd}
++ v(xdut.xr.qn)={vdd} v(xdut.xr.b)={vdd} v(out)=0
+
+* xmu = 0.45 damps trap a little. At 0.5 ngspice stopped with a time step too small at mid now and
+* then (ff, N = 21, 29 and 30), and N = 21 did so at 50 and at 61 points a cycle.
+.options method=trap klu xmu=0.45
 .tran {step} {stop} 0 {step} uic
 
-* rising output edges, and the charge over the counted periods
-.meas tran edge1 when v(out)={level} rise=1
-.meas tran edge2 when v(out)={level} rise=2
-.meas tran edge3 when v(out)={level} rise=3
-.meas tran edge4 when v(out)={level} rise=4
-.meas tran charge2 find v(charge) when v(out)={level} rise=2
-.meas tran charge4 find v(charge) when v(out)={level} rise=4
-
-* the feedback path: the first edge of each stage after the tap time, late in the run
-.meas tran tap_clk when v(clk)={level} rise=1 td={tap}
-.meas tran tap_o23 when v(xdut.xp.o23)={level} rise=1 td={tap}
-.meas tran tap_pclk when v(xdut.pclk)={level} rise=1 td={tap}
-.meas tran tap_out when v(out)={level} rise=1 td={tap}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata divider.dat v(clk) v(xdut.xp.o23) v(xdut.pclk) v(xdut.mod) v(out) v(charge)
+quit
+.endc
 
 .end

@@ -1,62 +1,60 @@
-# divider: every channel N = 20 to 32 at N x 250 MHz, power and feedback delay at 8 GHz
+# divider: every channel N = 20 to 32 at N x 250 MHz, every period counted, power and feedback delay at 8 GHz
 
 source [file join [pwd] scripts bench.tcl]
-source [file join [pwd] scripts measure.tcl]
+source [file join [pwd] scripts periods.tcl]
 
 set settings [bench::start divider]
 set dir [dict get $settings dir]
 set vdd [dict get $settings vdd]
-set deck [file join [pwd] benches divider.sp]
-set fref 250e6
 set power_channel 32
 
-# A run that breaks is run once more at half the time step.
-set retry {points_per_cycle 100 max_step 1.25p}
-
-# The first edge comes within 0.7 of an output period of the start and the next period is a
-# start-up one, so the two periods after it are the ones counted.
-proc channel {n} {
-    global dir deck retry
-    foreach name [list divider_n$n divider_n${n}_retry] parameters [list [dict create n $n] [dict merge [dict create n $n] $retry]] {
-        set path [bench::deck $deck [file join $dir $name.sp] $parameters]
-        if {![catch {bench::ngspice $path {{^Error: measure .*}}} log]} { return $log }
-        # The message stays off the output, which signoff reads for ngspice's complaints.
-        puts stderr "divider: N = $n broke, see [file join $dir $name.log]"
-    }
-    bench::fail "the runs of N = $n broke twice"
-}
+# two whole output periods a channel
+# The S counter starts idle and the P counter's first end of count reloads it, so the first output
+# period is already a whole one and is counted. Every prescaler period is judged as well.
+set counted 2
 
 set errors 0
 set power_mw {}
 set delay_ps {}
 for {set n 20} {$n <= 32} {incr n} {
-    set log [channel $n]
-    set input_period [expr {1.0 / ($n * $fref)}]
-
-    # each counted output period must be N input periods
-    set edges [lmap index {2 3 4} {bench::value $log edge$index}]
-    if {{} in $edges} {
-        incr errors
-        puts stderr "divider: N = $n gives fewer than four output edges"
-        continue
+    if {[catch {periods::simulate $dir divider_n$n [dict create n $n periods $counted]} wave]} {
+        bench::fail "N = $n: $wave"
     }
-    set wrong [measure::wrong_periods $edges $input_period $n]
-    if {[llength $wrong]} {
+    if {[catch {
+        set trains [periods::trains $wave $vdd]
+        set verdict [periods::judge $trains $n $counted $vdd]
+    } message]} {
+        bench::fail "N = $n: $message"
+    }
+
+    set output [dict get $verdict divider]
+    set prescaler [dict get $verdict prescaler]
+    set wrong_prescaler [expr {[dict get $prescaler wrong4] + [dict get $prescaler wrong5]}]
+    if {[dict get $output wrong] || $wrong_prescaler} {
         incr errors
-        set cycles [lmap earlier [lrange $edges 0 end-1] later [lrange $edges 1 end] {
-            format %.2f [expr {($later - $earlier) / $input_period}]
-        }]
-        puts stderr "divider: N = $n gives output periods of {$cycles} input periods"
+        puts stderr "divider: N = $n counts {[dict get $output counts]} input periods an output period,\
+            [dict get $output missing] missing, $wrong_prescaler wrong prescaler periods of\
+            {[dict get $prescaler periods]}"
         continue
     }
 
     # power and clk-to-out delay at 8 GHz
     # At N = 32 the prescaler divides by 4 throughout, so o23 and pclk have periods of exactly 2 and 4
-    # input periods.
+    # input periods. The tap sits half an output period before the last output edge.
     if {$n == $power_channel && [catch {
-        set charge [expr {[bench::required $log charge4] - [bench::required $log charge2]}]
-        set power_mw [expr {$charge * 1e-12 / ([lindex $edges end] - [lindex $edges 0]) * $vdd * 1e3}]
-        set taps [lmap label {clk o23 pclk out} {bench::required $log tap_$label}]
+        set times [dict get $wave time]
+        set out [dict get $trains out]
+        set first [lindex $out end-$counted]
+        set last [lindex $out end]
+        set charge [expr {[measure::value_at $times [dict get $wave v(charge)] $last]
+            - [measure::value_at $times [dict get $wave v(charge)] $first]}]
+        set power_mw [expr {$charge * 1e-12 / ($last - $first) * $vdd * 1e3}]
+        set input_period [expr {1.0 / ($n * 250e6)}]
+        set tap [expr {$last - $n * $input_period / 2.0}]
+        set o23 [measure::crossings $times [dict get $wave v(xdut.xp.o23)] [expr {$vdd / 2.0}] rise]
+        set taps [lmap train [list [dict get $trains clk] $o23 [dict get $trains pclk] $out] {
+            lindex [measure::inside $train $tap $last] 0
+        }]
         set delay_ps [expr {[measure::chain_delay $taps {1 2 4} $input_period] * 1e12}]
     } message]} {
         bench::fail "N = $n: $message"

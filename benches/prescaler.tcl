@@ -1,68 +1,98 @@
-# prescaler: highest input frequency at which presc45 divides exactly by 4 and by 5
+# prescaler: highest input frequency at which the whole divider divides exactly, with presc45 in each modulus
 
 source [file join [pwd] scripts bench.tcl]
-source [file join [pwd] scripts measure.tcl]
+source [file join [pwd] scripts periods.tcl]
 
 set settings [bench::start prescaler]
 set dir [dict get $settings dir]
-set deck [file join [pwd] benches prescaler.sp]
+set vdd [dict get $settings vdd]
 
-# bracket and resolution in GHz
-# Bisection keeps the highest frequency seen to pass and the lowest seen to fail; it stops when they
-# are one resolution apart. The bracket's top is run only if every frequency below it passed.
-set lowest 4.0
-set highest 30.0
+# search in GHz
+# N = 32 keeps the prescaler at 4, N = 31 (P = 7, S = 3) asks for 5 three times an output period. From
+# the row's own limit the search climbs by a quarter until a run fails, then halves the bracket twice.
+set start 8.8
+set ratio 1.25
+set climbs 3
+set halvings 2
 set resolution 0.05
-set points_per_cycle 50
-set retry_points_per_cycle 100
 
-# One run: pass when each of the eight counted output periods is the modulus, fail when one is not or
-# the output stopped, broken when ngspice did not finish cleanly twice.
-proc run {ghz modulus} {
-    global dir deck points_per_cycle retry_points_per_cycle
-    set name [format "div%d_%05.2fghz" $modulus $ghz]
-    foreach points [list $points_per_cycle $retry_points_per_cycle] {
-        set parameters [dict create fin [format %.3fg $ghz] modulus $modulus points_per_cycle $points]
-        set path [bench::deck $deck [file join $dir $name.sp] $parameters]
-        if {![catch {bench::ngspice $path {{^Error: measure .*}}} log]} { break }
-        # The message stays off the output, which signoff reads for ngspice's complaints.
-        puts stderr "prescaler: $name broke at $points points a cycle, see [file rootname $path].log"
-        set log {}
+# one whole output period a run
+# The first output edge comes later in input periods as the frequency rises (8.3 at 13.75 GHz, 7.3 at
+# most at the channels' own frequencies), so the lead is longer than the divider bench's.
+set counted 1
+set lead 12
+
+# One run of the whole divider, kept for both searches
+set runs [dict create]
+proc run {n ghz} {
+    global dir vdd runs counted lead
+    if {[dict exists $runs $n,$ghz]} { return [dict get $runs $n,$ghz] }
+    set name [format "n%d_%06.3fghz" $n $ghz]
+    if {[catch {
+        set wave [periods::simulate $dir $name [dict create n $n fin ${ghz}g periods $counted lead $lead]]
+        set verdict [periods::judge [periods::trains $wave $vdd] $n $counted $vdd]
+    } message]} {
+        bench::fail "N = $n at $ghz GHz: $message"
     }
-    if {$log eq {}} { return broken }
-    set edges [lmap index {0 1 2 3 4 5 6 7 8} {bench::value $log edge$index}]
-    if {{} in $edges} { return fail }
-    if {[llength [measure::wrong_periods $edges [expr {1e-9 / $ghz}] $modulus]]} { return fail }
+    set prescaler [dict get $verdict prescaler]
+    set output [dict get $verdict divider]
+    puts stderr [format "prescaler: N = %d at %s GHz: output {%s}, %d missing; by 4 %d of %d wrong, by 5 %d of %d wrong" \
+        $n $ghz [dict get $output counts] [dict get $output missing] [dict get $prescaler wrong4] \
+        [dict get $prescaler judged4] [dict get $prescaler wrong5] [dict get $prescaler judged5]]
+    dict set runs $n,$ghz $verdict
+    return $verdict
+}
+
+# divide-by-4: every period by 4 at N = 32 and every output period 32, and the periods by 4 at N = 31
+# where that run exists
+proc by4 {ghz} {
+    global runs
+    if {[dict exists $runs 31,$ghz] && [dict get $runs 31,$ghz prescaler wrong4]} { return fail }
+    set verdict [run 32 $ghz]
+    if {[dict get $verdict prescaler wrong4] || [dict get $verdict prescaler wrong5]
+            || [dict get $verdict divider wrong]} {
+        return fail
+    }
     return pass
 }
 
-proc fmax {modulus} {
-    global lowest highest resolution
-    set verdict [run $lowest $modulus]
-    if {$verdict eq "broken"} { bench::fail "divide-by-$modulus: the run at $lowest GHz broke twice" }
-    if {$verdict eq "fail"} { bench::fail "divide-by-$modulus fails already at $lowest GHz, the bracket's bottom" }
-    set pass $lowest
-    set failing $highest
-    set top_run 0
-    for {set count 0} {$count < 40 && $failing - $pass > $resolution + 1e-9} {incr count} {
-        set ghz [expr {round(($pass + $failing) / 2.0 / $resolution) * $resolution}]
-        set verdict [run $ghz $modulus]
-        if {$verdict eq "broken"} { bench::fail "divide-by-$modulus: the run at $ghz GHz broke twice" }
-        if {$verdict eq "pass"} { set pass $ghz } else { set failing $ghz }
+# divide-by-5: every period by 5 at N = 31 and every output period 31
+# A wrong output period fails this modulus even when a period by 4 caused it, since the swallow path
+# is what N = 31 adds.
+proc by5 {ghz} {
+    set verdict [run 31 $ghz]
+    if {![dict get $verdict prescaler judged5] || [dict get $verdict prescaler wrong5]
+            || [dict get $verdict divider wrong]} {
+        return fail
     }
-    if {$failing == $highest} {
-        set verdict [run $highest $modulus]
-        if {$verdict eq "broken"} { bench::fail "divide-by-$modulus: the run at $highest GHz broke twice" }
-        if {$verdict eq "pass"} {
-            puts stderr "prescaler: divide-by-$modulus still divides at the bracket's top, $highest GHz"
-            set pass $highest
-        }
-    }
-    return $pass
+    return pass
 }
 
-set div4 [fmax 4]
-set div5 [fmax 5]
-bench::figure fmax_div4_ghz %.2f $div4
-bench::figure fmax_div5_ghz %.2f $div5
+set div5 [periods::search by5 $start $ratio $climbs $halvings $resolution]
+set div4 [periods::search by4 $start $ratio $climbs $halvings $resolution]
+
+# Periods by 4 that failed at N = 31 at a frequency the divide-by-4 search never ran also bound it.
+set verdicts4 [dict get $div4 verdicts]
+dict for {key verdict} $runs {
+    lassign [split $key ,] n ghz
+    if {$n == 31 && [dict get $verdict prescaler wrong4]} { dict set verdicts4 $ghz fail }
+}
+lassign [periods::bracket $verdicts4] pass4 fail4
+lassign [periods::bracket [dict get $div5 verdicts]] pass5 fail5
+
+# A modulus that fails at every frequency tried gets 0, below any limit, with the lowest failure.
+foreach modulus {4 5} {
+    set pass [set pass$modulus]
+    set fail [set fail$modulus]
+    if {$fail eq {}} {
+        puts stderr "prescaler: divide-by-$modulus still divides at the search's top, $pass GHz"
+    }
+    if {$pass eq {}} {
+        puts stderr "prescaler: divide-by-$modulus fails at every frequency tried, down to $fail GHz"
+        set pass 0
+    }
+    bench::figure fmax_div${modulus}_ghz %.2f $pass
+    if {$fail ne {}} { bench::figure fail_div${modulus}_ghz %.2f $fail }
+}
+bench::figure runs %d [dict size $runs]
 bench::figure bench_cpu_s %.1f [bench::cpu]

@@ -6,8 +6,9 @@
 * With ld low the flop toggles on each rising clk edge. With ld high it takes q = pi at once,
 * whatever clk does, and after ld falls it holds pi until the next rising edge. For pi = 0 the
 * load relies on b being high when ld rises. b is low only while clk is high after an edge that
-* toggled q high, and the counters load only in states where no bit is in that condition.
-* One fin throughout, since the counters run at most at 2.2 GHz.
+* toggled q high. The P counter's bit 0 is in that condition in state 5, and its load starts at
+* the falling clk edge that also starts b's precharge (see the precharge pair below).
+* One fin elsewhere, since the counters run at most at 2.2 GHz.
 
 * stage 1: p-latch, data is q
 * ld pulls a low so that no clk edge can discharge b during the load
@@ -17,8 +18,10 @@ N1c a q vss vss nmos_rvt l=20n nfin=1
 N1d a ld vss vss nmos_rvt l=20n nfin=1
 
 * stage 2: precharge, cut during the load
-N2a b clk xb vdd pmos_rvt l=20n nfin=1
-N2b xb ld vdd vdd pmos_rvt l=20n nfin=1
+* Two fins: b must be most of the way up before ld cuts the precharge. With one fin b only shared
+* charge with xb (0.33 V), and at ss with doubled wire loads bit 0 could not load 0 (N = 32 stuck).
+N2a b clk xb vdd pmos_rvt l=20n nfin=2
+N2b xb ld vdd vdd pmos_rvt l=20n nfin=2
 N2c b a yb vss nmos_rvt l=20n nfin=1
 N2d yb clk vss vss nmos_rvt l=20n nfin=1
 
