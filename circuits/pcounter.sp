@@ -9,8 +9,9 @@
 * flop on the falling clk edge, and eoc reloads the counter at once, in the middle of the state
 * 5 cycle. The counter is back to P - 4 for the next rising edge, which it skips, and counts on
 * from the one after: P cycles per period.
-* We load on the falling edge because then bit 0's clock is low and, in state 5, no bit has
-* just toggled high, which the flop's load needs. eoc stays high for one clk period.
+* We load on the falling edge because then bit 0's clock is low. Bit 0 has just toggled high in
+* state 5, so its load of 0 races the precharge of its b node (tspc_rdff's precharge pair is
+* sized for that). eoc stays high for one clk period.
 
 x0 clk eoc p0 c0 c0b vdd vss tspc_rdff
 x1 c0 eoc p1 c1 c1b vdd vss tspc_rdff
