@@ -360,30 +360,6 @@ proc measure::counts_between {fast_edges slow_edges} {
     return $counts
 }
 
-# Indices of the output periods of a divider that are not `modulus` input periods to within a quarter of
-# one, from consecutive output edges; empty when every period is exact. Edges out of order give a
-# negative period, which is never exact.
-proc measure::wrong_periods {edges input_period modulus} {
-    check_numbers wrong_periods edges $edges
-    check_numbers wrong_periods input_period [list $input_period]
-    check_numbers wrong_periods modulus [list $modulus]
-    if {[llength $edges] < 2} {
-        error "wrong_periods: [llength $edges] edge(s), need two"
-    }
-    if {!($input_period > 0) || !($modulus > 0)} {
-        error "wrong_periods: input period $input_period and modulus $modulus must be positive"
-    }
-    set wrong {}
-    set index 0
-    foreach earlier [lrange $edges 0 end-1] later [lrange $edges 1 end] {
-        if {abs(($later - $earlier) / $input_period - $modulus) > 0.25} {
-            lappend wrong $index
-        }
-        incr index
-    }
-    return $wrong
-}
-
 # Delay through a chain of divider stages from the first edge of each stage after one common time.
 # Each stage's step is shorter than the period of its own output (spans, in input periods), so it is
 # the edge time difference modulo that period.

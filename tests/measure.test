@@ -430,63 +430,6 @@ test average-2.3 {unequal lengths} -body {
     measure::average {0 1e-9 2e-9} {1 1} 0 1e-9
 } -returnCodes error -match glob -result {average: 3 times but 2 values}
 
-# wrong_periods
-
-# Output edges of a divide-by-modulus train, input period 1/8.8 GHz, from 1 ns on
-proc train {modulus count} {
-    set period [expr {1.0 / 8.8e9}]
-    series 1e-9 [expr {$modulus * $period}] $count
-}
-set fast [expr {1.0 / 8.8e9}]
-
-test wrong_periods-1.1 {an exact train passes, both moduli} -body {
-    list [measure::wrong_periods [train 4 9] $fast 4] [measure::wrong_periods [train 5 9] $fast 5]
-} -result {{} {}}
-
-test wrong_periods-1.2 {a period one input period long fails, the rest stand} -body {
-    set edges [train 4 9]
-    set edges [linsert $edges 3 [expr {[lindex $edges 2] + $fast}]]
-    measure::wrong_periods $edges $fast 4
-} -result {2 3}
-
-test wrong_periods-1.3 {one input cycle swallowed or added fails} -body {
-    set short [lreplace [train 5 5] 4 4 [expr {[lindex [train 5 5] 4] - $fast}]]
-    set long [lreplace [train 4 5] 2 end {*}[lmap edge [lrange [train 4 5] 2 end] {expr {$edge + $fast}}]]
-    list [measure::wrong_periods $short $fast 5] [measure::wrong_periods $long $fast 4]
-} -result {3 1}
-
-test wrong_periods-1.4 {the other modulus and twice the period fail everywhere} -body {
-    list [measure::wrong_periods [train 5 4] $fast 4] [measure::wrong_periods [train 8 4] $fast 4]
-} -result {{0 1 2} {0 1 2}}
-
-test wrong_periods-1.5 {a fifth of an input period of timing error passes, three tenths fail} -body {
-    set edges [train 4 4]
-    list [measure::wrong_periods [lreplace $edges 1 1 [expr {[lindex $edges 1] + 0.2 * $fast}]] $fast 4] \
-        [measure::wrong_periods [lreplace $edges 1 1 [expr {[lindex $edges 1] + 0.3 * $fast}]] $fast 4]
-} -result {{} {0 1}}
-
-test wrong_periods-2.1 {a swapped edge fails} -body {
-    set edges [train 4 5]
-    measure::wrong_periods [list {*}[lrange $edges 0 1] [lindex $edges 3] [lindex $edges 2] [lindex $edges 4]] $fast 4
-} -result {1 2 3}
-
-test wrong_periods-2.2 {a missing measure is an error} -body {
-    measure::wrong_periods [lreplace [train 4 9] 5 5 {}] $fast 4
-} -returnCodes error -result {wrong_periods: edges: "" is not a finite number}
-
-test wrong_periods-2.3 {a garbled or nan edge is an error} -body {
-    list [catch {measure::wrong_periods [lreplace [train 4 9] 5 5 1.2.3e-9] $fast 4} message] $message \
-        [catch {measure::wrong_periods [lreplace [train 4 9] 5 5 nan] $fast 4}]
-} -result {1 {wrong_periods: edges: "1.2.3e-9" is not a finite number} 1}
-
-test wrong_periods-2.4 {one edge gives no period} -body {
-    measure::wrong_periods {1e-9} $fast 4
-} -returnCodes error -result {wrong_periods: 1 edge(s), need two}
-
-test wrong_periods-2.5 {a zero input period} -body {
-    measure::wrong_periods [train 4 3] 0 4
-} -returnCodes error -result {wrong_periods: input period 0 and modulus 4 must be positive}
-
 # chain_delay
 
 # 8 GHz input; the stages take 20, 19 and 34 ps, and their first edges after the tap time fall one
