@@ -48,3 +48,26 @@ reset-test:
 
 pump-table:
 	$(PYTHON) scripts/pump_table.py
+
+# Each block's shortest bench at the specification's crossings, one case after another (about an hour of one
+# core, outside CI); the tables go to doc/crossings.md
+.PHONY: crossings
+crossings:
+	tclsh scripts/crossings.tcl run
+
+# Control logic for ngspice's d_cosim (simulation="ivlng"); the decks load build/cosim/pucrel_cosim.vvp
+.PHONY: cosim
+cosim:
+	mkdir -p build/cosim
+	iverilog -g2012 -o build/cosim/pucrel_cosim.vvp -s pucrel_cosim tb/cosim/pucrel_cosim.sv $(RTL)
+
+# The whole transistor loop at tt with the control logic co-simulated, from reset until the lock detector
+# declares lock (some three hours of one core, outside CI). It resumes after the last finished segment in
+# build/long-loop; remove that folder to start again. The netlists and ngspice's init come from a loop
+# bench run at tt (make loop), or from the signoff folder given as LONG_FROM.
+LONG_FROM ?= $(SIM).loop
+.PHONY: long-loop
+long-loop: cosim
+	mkdir -p build/long-loop
+	SIGNOFF_HEADER=$(LONG_FROM)/spec/loop/tt/header.spice SIGNOFF_NETLIST=$(LONG_FROM)/spec/loop/tt/cells.spice \
+	SPICE_USERINIT_DIR=$(abspath $(LONG_FROM))/spice SIGNOFF_DIR=build/long-loop tclsh scripts/longloop.tcl
