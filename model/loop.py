@@ -104,14 +104,22 @@ def phase_margin(filt, icp, kvco, n, delay, tref=1 / FREF):
     half the reference rate is judged and the least margin kept; without one the margin is -inf."""
     gain = lambda w: sampled_gain(filt, icp, kvco, n, delay, w, tref)[0]
     grid = np.geomspace(2 * math.pi * 1e4, math.pi / tref * 0.999, 300)
-    values = np.abs(sampled_gain(filt, icp, kvco, n, delay, grid, tref)) - 1.0
+    gains = sampled_gain(filt, icp, kvco, n, delay, grid, tref)
+    values = np.abs(gains) - 1.0
     crossings = np.nonzero((values[:-1] > 0) & (values[1:] <= 0))[0]
     if not len(crossings):
         return -math.inf, None
+
+    # Phase unwrapped from 10 kHz, where two integrators put it just above -180 deg (the zero leads, the
+    # poles lag less); a bare angle() would read a phase past -180 deg at crossover as a margin near 360.
+    phase = np.unwrap(np.angle(gains))
+    phase += 2 * math.pi * math.ceil((-1.5 * math.pi - phase[0]) / (2 * math.pi))
     margins = []
     for index in crossings:
         w = brentq(lambda w: abs(gain(w)) - 1.0, grid[index], grid[index + 1], xtol=1.0)
-        margins.append((180.0 + math.degrees(np.angle(gain(w))), w / (2 * math.pi)))
+        angle = np.angle(gain(w))
+        angle += 2 * math.pi * round((phase[index] - angle) / (2 * math.pi))
+        margins.append((180.0 + math.degrees(angle), w / (2 * math.pi)))
     return min(margins)
 
 

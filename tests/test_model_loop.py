@@ -154,3 +154,15 @@ def test_margin_table_covers_spreads_and_finds_the_worst():
     worst = worst_margin(rows)
     assert worst[0] == min(row[0] for row in rows)
     assert {(row[6], row[7]) for row in rows} == {(r, c) for r in (0.8, 1.0, 1.2) for c in (0.8, 1.0, 1.2)}
+
+
+def test_phase_past_minus_180_at_crossover_reads_as_a_negative_margin():
+    # R3 C3 pole at a tenth of the zero: the phase at crossover is some 25 deg past -180, which angle() alone
+    # would fold to a margin near 335 deg
+    filt = Filter(R1, C1, C2, 40 * R1, C2)
+    margin, crossover = phase_margin(filt, design_gain(second_order_filter(), FC), 1.0, 1.0, 0.0, tref=4e-9)
+    phase = math.degrees(np.angle(continuous_gain(filt, design_gain(second_order_filter(), FC), 1.0, 1.0, 0.0,
+                                                  2 * math.pi * crossover)[0]))
+    assert -40 < margin < -10
+    # the folded angle of the continuous loop is the true phase plus 360
+    assert phase == pytest.approx(margin + 180, abs=6)
