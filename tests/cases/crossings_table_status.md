@@ -1,0 +1,3 @@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| lowest frequency reached, slowest band, transistors | at most 5 | 1.4714 | GHz | ss temp=0.0 | 1.4714 | 1.4714 | passed |
