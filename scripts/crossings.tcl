@@ -19,7 +19,7 @@ namespace eval crossings {
         ff-rc-high {corner ff conditions {vdd 0.735 temp 0 rscale 1.2 cscale 1.2}}
         ss-rc-low  {corner ss conditions {vdd 0.665 temp 105 rscale 0.8 cscale 0.8}}
     }
-    variable wire {osc 0.15e-15 vwin 0.15e-15 pump 0.15e-15 prescaler 0.3e-15 divider 0.15e-15}
+    variable wire {osc 0.15e-15 vwin 0.15e-15 pump 0.15e-15 prescaler 0.3e-15 divider 0.15e-15 rail 0.15e-15}
 
     # blocks in the order of the doc, the figures shown for each and the files its bench reads
     variable blocks {
@@ -34,6 +34,12 @@ namespace eval crossings {
                    uses {benches/divider.* scripts/bench.tcl scripts/periods.tcl
                          circuits/etspc23.sp circuits/tspc_div2.sp circuits/presc45.sp circuits/tspc_rdff.sp
                          circuits/retime.sp circuits/pcounter.sp circuits/scounter.sp circuits/divider.sp}}
+        rail      {title "Divider at the ring's rail frequency" figures {errors f_rail_ghz band}
+                   uses {benches/rail* benches/divider.sp scripts/bench.tcl scripts/window.tcl scripts/oscsim.tcl
+                         scripts/periods.tcl circuits/ring_stage.sp circuits/band_bank.sp circuits/obuf.sp
+                         circuits/ring.sp circuits/etspc23.sp circuits/tspc_div2.sp circuits/presc45.sp
+                         circuits/tspc_rdff.sp circuits/retime.sp circuits/pcounter.sp circuits/scounter.sp
+                         circuits/divider.sp}}
         pump      {title "PFD, pump, filter and bias" figures {code_min code_max qnet_ps_mid spe_edge_ps spe_mismatch_ps
                    spe_mismatch_code updn_mismatch_pct dump_offset_mv icp_ua}
                    uses {benches/pump* rtl/pump_table.sv scripts/bench.tcl scripts/window.tcl scripts/mismatch.tcl

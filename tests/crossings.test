@@ -189,7 +189,7 @@ test markdown-1.1 {every case has a line, missed rows and cases not run included
     file delete -force [crossings::folder osc ff-rc-high] [crossings::folder osc ff-rc-high].run
     file delete -force [crossings::folder osc ss-rc-low] [crossings::folder osc ss-rc-low].run
     set results [dict create]
-    foreach bench {osc prescaler divider pump vwin} {
+    foreach bench [dict keys $crossings::blocks] {
         foreach case [dict keys $crossings::cases] {
             dict set results $bench $case [crossings::collect $bench $case $rows]
         }
@@ -198,7 +198,7 @@ test markdown-1.1 {every case has a line, missed rows and cases not run included
     list [regexp {(?n)^\| ss-cold \| 5\.2133 \| 10\.6781 \| 33\.76 \| 9\.1603 \| 7\.6848 \| missed \| met \| not measured \| 140\.9 \| 150\.2 \|$} $text] \
         [regexp -all {(?n)^\| ff-hot-low \| not run} $text] \
         [regexp {Limits: range_low at most 5 GHz, range_high at least 8 GHz, band_overlap at least 20 %\.} $text]
-} -result {1 5 1}
+} -result {1 6 1}
 
 test uses-1.1 {a bench's own deck and script, not another's} -body {
     set globs {benches/osc.* scripts/bench.tcl circuits/ring.sp}

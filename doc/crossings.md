@@ -20,6 +20,7 @@ Every local net carries 0.15 fF of wire load, except in the prescaler bench. Its
 | ring and output buffer | osc | range_low, range_high, band_overlap |
 | prescaler (with the counters behind it) | prescaler | prescaler_div4, prescaler_div5 |
 | whole divider | divider | divider_counts, divider_power (stretch) |
+| ring and divider at vctrl = vdd | rail | prescaler_rail (the project's own) |
 | refbuf, PFD, pump, filter and bias | pump | spe_mismatch, spe_mismatch_corners (the project's own) |
 | window comparators | vwin | none |
 
@@ -106,6 +107,19 @@ Limits: divider_counts at most 0 channels, divider_power at most 1 mW.
 Started 2026-12-21 04:23 to 2026-12-21 04:30 UTC, commit a39c8e0 with these working-tree files (blob hashes): benches/divider.sp 92047bf, benches/divider.tcl 9065585, circuits/tspc_rdff.sp bf7c76a, scripts/periods.tcl 6a0ac65.
 Started 2026-12-21 04:35 UTC, commit c5d0e2d.
 
+### Divider at the ring's rail frequency (rail bench)
+
+| case | errors | f_rail_ghz | band | prescaler_rail | bench CPU s | run CPU s |
+| --- | --- | --- | --- | --- | --- | --- |
+| ss-cold | 0 | 9.1701 | 30 | met | 64.9 | 68.5 |
+| ff-hot-low | 0 | 9.3829 | 25 | met | 69.1 | 72.4 |
+| ff-rc-high | 0 | 9.1649 | 24 | met | 68.3 | 71.8 |
+| ss-rc-low | 0 | 10.7733 | 31 | met | 30.4 | 33.8 |
+
+Limits: prescaler_rail at most 0 periods.
+
+Started 2026-12-21 05:08 to 2026-12-21 05:12 UTC, commit 1159217.
+
 ### PFD, pump, filter and bias (pump bench)
 
 | case | code_min | code_max | qnet_ps_mid | spe_edge_ps | spe_mismatch_ps | spe_mismatch_code | updn_mismatch_pct | dump_offset_mv | icp_ua | spe_mismatch | spe_mismatch_corners | bench CPU s | run CPU s |
@@ -191,4 +205,5 @@ of 04:16 searched with one halving where the committed one uses two, and gave th
 ## Open items
 
 Nothing is open. Every row is met at every crossing, and the vwin offset is within its allowance, so no pending
-row is needed. The rail bench (prescaler_rail) came in with the divider rework and is not part of this set.
+row is needed. The rail bench ran last, on commit 1159217: the highest rail frequency, 10.77 GHz with band 31 at
+ss-rc-low (capacitors 20 % low), is counted correctly there.
