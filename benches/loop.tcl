@@ -25,7 +25,7 @@ set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) :
 
 # fit: the model's block runs at this corner
 set cpu [bench::cpu]
-if {[catch {fitsims::run [file join $dir fit]} fit_path]} { bench::fail "the model fit failed: $fit_path" }
+if {[catch {fitsims::run [file join $dir fit] loop} fit_path]} { bench::fail "the model fit failed: $fit_path" }
 set fit_cpu [expr {[bench::cpu] - $cpu}]
 if {[catch {loopdeck::read_fit $fit_path} fit]} { bench::fail $fit }
 
@@ -36,7 +36,10 @@ set vlock [dict get $preset vctrl]
 set kvco [dict get $preset kvco]
 set code [loopdeck::pump_code [expr {$kvco / 1e9}]]
 set tpath [dict get $fit divider feedback_delay_s]
-looprun::configure $dir $vdd $band $code [dict get $preset law] $tpath $kvco
+set filter [dict get $fit filter]
+set capacitors [dict create c1 [dict get $filter c1] c2 [dict get $filter c2] \
+    c3 [expr {[dict get $filter c3] + [dict get $filter c_load]}]]
+looprun::configure $dir $vdd $band $code [dict get $preset law] $tpath $kvco $capacitors
 
 if {$full} {
     if {[catch {looprun::full $vlock} result]} { bench::fail $result }
@@ -44,13 +47,19 @@ if {$full} {
     exit 0
 }
 
+# The model's settling of the nominal error sizes the settling run's first segment, so that it seldom needs
+# an extension.
+if {[catch {looprun::first_segment [looprun::model_offsets $fit_path $looprun::initial_error]} first]} {
+    bench::fail $first
+}
+
 # settling run: fitted oscillator and divider, transistor pump and filter
-if {[catch {looprun::settle $vlock} settle]} { bench::fail $settle }
+if {[catch {looprun::settle $vlock $first} settle]} { bench::fail $settle }
 
 # ten cycles on transistors, started in lock from the settled state
 if {[catch {looprun::cycles $settle} cycles]} { bench::fail $cycles }
 
 # the model's settling from the same start
-if {[catch {looprun::model_settle $fit_path $settle} model]} { bench::fail $model }
+if {[catch {looprun::model_settle $fit_path [dict get $settle initial]} model]} { bench::fail $model }
 
 looprun::report $settle $cycles $model $corner $fit_cpu

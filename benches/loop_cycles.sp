@@ -1,4 +1,4 @@
-* Pucrel loop on transistors: the whole pll at N = 32 from a set filter state
+* Pucrel loop on transistors: the whole pll at N = 32 from a set filter state, the reference set by the feedback
 .include header.sp
 .include cells.sp
 .include ../circuits/ring.sp
@@ -23,22 +23,26 @@
 .param p=8
 .param s=0
 
-* The pump code is written at tcode, once the ring's start has passed; until then the pump is off.
-.param tcode=2n
+* Until tarm the reference input follows the feedback, so the PFD sees every feedback edge cleared one path
+* delay later and the pump and its replica run at their code from the start. The control block then finds
+* the last feedback edge and starts the reference so that it reaches the PFD tlead before the next one.
+* After nfirst cycles the reference steps by tstep (positive: later), so the error changes sign.
+.param tarm=6.4n
+.param tlead=80p
+.param nfirst=5
+.param tstep=90p
 
-* filter state
+* filter state, and the pump's replica and dump nodes
 .param vinit=0.35
 .param cpinit=0.35
 .param n1init=0.35
+.param repinit={vinit}
+.param dumpinit={vinit}
 
-* Reference: one edge at ta, one at tb, then a train from tc. A run without reference puts all three
-* beyond the stop.
+* reference and stop
 .param tref=4n
 .param edge=20p
-.param ta=1n
-.param tb=5n
-.param tc=9n
-.param tstop=20n
+.param tstop=51n
 
 * supplies and static codes
 Vsupply vdd 0 {vdd}
@@ -48,12 +52,12 @@ Vb3 b3 0 {b3*vdd}
 Vb2 b2 0 {b2*vdd}
 Vb1 b1 0 {b1*vdd}
 Vb0 b0 0 {b0*vdd}
-Vicp5 icp5 0 PWL(0 0 {tcode} 0 {tcode+20p} {c5*vdd})
-Vicp4 icp4 0 PWL(0 0 {tcode} 0 {tcode+20p} {c4*vdd})
-Vicp3 icp3 0 PWL(0 0 {tcode} 0 {tcode+20p} {c3*vdd})
-Vicp2 icp2 0 PWL(0 0 {tcode} 0 {tcode+20p} {c2*vdd})
-Vicp1 icp1 0 PWL(0 0 {tcode} 0 {tcode+20p} {c1*vdd})
-Vicp0 icp0 0 PWL(0 0 {tcode} 0 {tcode+20p} {c0*vdd})
+Vicp5 icp5 0 {c5*vdd}
+Vicp4 icp4 0 {c4*vdd}
+Vicp3 icp3 0 {c3*vdd}
+Vicp2 icp2 0 {c2*vdd}
+Vicp1 icp1 0 {c1*vdd}
+Vicp0 icp0 0 {c0*vdd}
 Vp3 p3 0 {floor(p/8)*vdd}
 Vp2 p2 0 {(floor(p/4)-2*floor(p/8))*vdd}
 Vp1 p1 0 {(floor(p/2)-2*floor(p/4))*vdd}
@@ -63,16 +67,28 @@ Vs0 s0 0 {(s-2*floor(s/2))*vdd}
 Vpreset preset 0 0
 Ven en 0 {vdd}
 
-* reference through 100 ohm and two inverters; the three sources in series add their pulses
-Vref_a ref_src ref_sb PULSE(0 {vdd} {ta} {edge} {edge} {min(tref/2, (tb-ta)/2)} {1})
-Vref_b ref_sb ref_sc PULSE(0 {vdd} {tb} {edge} {edge} {min(tref/2, (tc-tb)/2)} {1})
-Vref_c ref_sc 0 PULSE(0 {vdd} {tc} {edge} {edge} {tref/2-edge} {tref})
+* Reference through 100 ohm and two inverters. The three sources in series add their pulses: the feedback
+* while follow is high, the first train and the stepped one. The control block sets their times.
+Bfollow ref_src ref_sb V = v(fb_out) * v(follow)
+Vref_b ref_sb ref_sc PULSE(0 {vdd} 1 {edge} {edge} {tref/2-edge} {tref} {nfirst})
+Vref_c ref_sc 0 PULSE(0 {vdd} 1 {edge} {edge} {tref/2-edge} {tref})
+
 Rref ref_src ref_a 100
 Nref1p ref_b ref_a vdrive vdrive pmos_rvt l=20n nfin=4
 Nref1n ref_b ref_a 0 0 nmos_rvt l=20n nfin=4
 Nref2p ref_in ref_b vdrive vdrive pmos_rvt l=20n nfin=4
 Nref2n ref_in ref_b 0 0 nmos_rvt l=20n nfin=4
 Cw_ref_b ref_b 0 {cwire}
+
+* the control block's settings, as node voltages
+Varm arm 0 PULSE(0 1 {tarm} 1p 1p 1 2)
+Vfollow follow 0 PULSE(1 0 1 {edge} {edge} 1 2)
+Vhalf half 0 {vdd/2}
+Vlead lead 0 {tlead}
+Vperiod period 0 {tref}
+Vstep step 0 {tstep}
+Vfirst first 0 {nfirst}
+Vedge slope 0 {edge}
 
 * the loop and its loads
 Xpll ref_in clk_out fb_out vctrl b4 b3 b2 b1 b0 icp5 icp4 icp3 icp2 icp1 icp0 p3 p2 p1 p0 s1 s0
@@ -86,10 +102,10 @@ Cw_vlow vlow 0 {cwire}
 Cw_vhigh vhigh 0 {cwire}
 
 * The dynamic flops give the operating point no unique solution, so the run starts from these node
-* voltages (uic): the filter as set, the pump's replica and dump nodes at vctrl, the PFD reset and the
-* reference path idle. The bench adds the rest of the settled state.
+* voltages (uic): the filter, the pump's replica and dump nodes as set, the PFD reset and the reference
+* path idle. The bench adds the rest of the settled state.
 .ic v(vctrl)={vinit} v(xpll.cp)={cpinit} v(xpll.xlpf.n1)={n1init} v(xpll.ring_out)=0
-+ v(xpll.xcpump.rep)={vinit} v(xpll.xcpump.dump)={vinit} v(xpll.xlpf.presetb)={vdd}
++ v(xpll.xcpump.rep)={repinit} v(xpll.xcpump.dump)={dumpinit} v(xpll.xlpf.presetb)={vdd}
 + v(ref_a)=0 v(ref_b)={vdd} v(ref_in)=0 v(xpll.xrefbuf.mid)={vdd} v(xpll.ref_pfd)=0
 + v(xpll.up)=0 v(xpll.upb)={vdd} v(xpll.dn)=0 v(xpll.dnb)={vdd}
 + v(xpll.xpfd.rs)={vdd} v(xpll.xpfd.rq)={vdd} v(xpll.xpfd.fs)={vdd} v(xpll.xpfd.fq)={vdd}
@@ -101,8 +117,32 @@ Cw_vhigh vhigh 0 {cwire}
 .control
 set wr_singlescale
 set wr_vecnames
+stop when v(arm) > 0.5
 run
-wrdata loop_cycles.dat v(xpll.ref_pfd) v(fb_out) v(clk_out) v(vctrl) v(xpll.cp) i(vsupply)
+delete all
+
+* reference from the last feedback edge before the stop
+let half = v(half)[0]
+let vref = 2 * half
+meas tran fb_last when v(fb_out)=$&half rise=last
+let period = v(period)[0]
+let stop_time = time[length(time) - 1]
+let release_time = stop_time + 0.2e-9
+let train_time = fb_last + period - v(lead)[0]
+let step_time = train_time + v(first)[0] * period + v(step)[0]
+let edge = v(slope)[0]
+let width = period / 2 - edge
+let count = v(first)[0]
+if train_time < release_time + 0.5e-9
+  let train_time = train_time + period
+  let step_time = step_time + period
+end
+print stop_time train_time step_time
+alter @vref_b[pulse] = [ 0 $&vref $&train_time $&edge $&edge $&width $&period $&count ]
+alter @vref_c[pulse] = [ 0 $&vref $&step_time $&edge $&edge $&width $&period ]
+alter @vfollow[pulse] = [ 1 0 $&release_time $&edge $&edge 1 2 ]
+resume
+wrdata loop_cycles.dat v(xpll.ref_pfd) v(fb_out) v(clk_out) v(vctrl) v(xpll.cp) v(xpll.xlpf.n1) i(vsupply)
 quit
 .endc
 .end

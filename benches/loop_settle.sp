@@ -109,8 +109,10 @@ Cw_fb_out fb_out 0 {cwire}
 .meas tran dn_start find v(dn) at={tfirst-0.2n}
 
 * With the default chgtol, which is above a wire capacitor's whole charge, a step spans a switching edge
-* and the next one cannot converge. Set under it, the wire loads hold the step down on every edge.
-.options method=trap chgtol=1e-18 trtol=3
+* and the next one cannot converge. Set to a tenth of it, the wire loads hold the step down on every edge
+* (1e-16 failed at the first compare). 1e-18 gives the same offsets to 0.4 ps at twice the time, and the
+* bench runs a segment again at it if one fails.
+.options method=trap chgtol=1e-17 trtol=3
 .tran 1p {tstop} 0 {tmax}
 .control
 set wr_singlescale

@@ -22,10 +22,12 @@ namespace eval fitsims {
     # pump codes measured on their own; every other code is the sum of its bits
     variable pump_codes {1 2 4 8 16 32 63}
 
-    # prescaler bisection bracket (GHz) and steps
+    # prescaler bisection bracket (GHz) and steps, and the steps for the loop bench, whose model runs far
+    # below the limit
     variable presc_low 4.0
     variable presc_high 32.0
     variable presc_steps 5
+    variable presc_steps_loop 2
     variable presc_counted 6
 
     # ring load on vctrl from each oscillator run, farads
@@ -223,23 +225,23 @@ proc fitsims::divides {first last counted modulus period} {
 
 # Highest input frequency at which both moduli divide exactly. Divide-by-5 is bisected in log frequency from
 # the bracket; divide-by-4, normally the faster, is then tried there and bisected below it if it fails.
-proc fitsims::prescaler_limit {dir} {
+proc fitsims::prescaler_limit {dir {steps {}}} {
     variable presc_low
     variable presc_high
-    variable presc_steps
     set low [expr {$presc_low * 1e9}]
     set high [expr {$presc_high * 1e9}]
     foreach modulus {5 4} {
         if {![presc_divides $dir $low $modulus]} { error "the prescaler does not divide by $modulus at [expr {$low / 1e9}] GHz" }
     }
-    set limit [bisect $dir 5 $low $high]
-    if {![presc_divides $dir $limit 4]} { set limit [bisect $dir 4 $low $limit] }
+    set limit [bisect $dir 5 $low $high $steps]
+    if {![presc_divides $dir $limit 4]} { set limit [bisect $dir 4 $low $limit $steps] }
     return $limit
 }
 
-proc fitsims::bisect {dir modulus low high} {
+proc fitsims::bisect {dir modulus low high {steps {}}} {
     variable presc_steps
-    for {set step 0} {$step < $presc_steps} {incr step} {
+    if {$steps eq {}} { set steps $presc_steps }
+    for {set step 0} {$step < $steps} {incr step} {
         set middle [expr {sqrt($low * $high)}]
         if {[presc_divides $dir $middle $modulus]} { set low $middle } else { set high $middle }
     }
@@ -294,10 +296,17 @@ proc fitsims::overlap {first_on first_off second_on second_off} {
 }
 
 # Every block simulation at the corner, one ngspice at a time, then the fit. Returns the fit file's path.
-proc fitsims::run {dir} {
+# For the loop bench (purpose loop) the prescaler's limit is bisected more coarsely.
+proc fitsims::run {dir {purpose model}} {
     variable root
     variable loads
     variable settings
+    variable presc_steps_loop
+    switch -- $purpose {
+        model { set steps {} }
+        loop { set steps $presc_steps_loop }
+        default { error "fitsims::run: purpose '$purpose' is neither model nor loop" }
+    }
     set settings [bench::start $bench::name {HEADER NETLIST VDD TEMP CORNER PROCESS RSCALE CSCALE}]
     file mkdir $dir
     set loads {}
@@ -308,7 +317,7 @@ proc fitsims::run {dir} {
     set preset [preset_times $dir]
     set reset [pfd_reset $dir]
     set delay [feedback_delay $dir]
-    set limit [prescaler_limit $dir]
+    set limit [prescaler_limit $dir $steps]
     set handle [open [file join $root circuits lpf.sp]]
     set filter [filter_values [read $handle] [number rscale] [number cscale]]
     close $handle

@@ -281,43 +281,93 @@ proc loopdeck::drift {offsets} {
     expr {$numerator / $denominator * ($count - 1)}
 }
 
-# Over the first cycles from the given edges on: each feedback period must hold exactly ndiv oscillator edges,
-# and the pump must move the filter node in the direction of the phase error (feedback late: up). Cycles with
-# less than 20 ps of error are not judged for sign, because the filter's own relaxation is of that size.
-# Returns the errors and the number of cycles judged for sign.
-proc loopdeck::check_cycles {times cp ref_edges fb_edges clk_edges ndiv cycles} {
-    set errors 0
-    set counts [measure::counts_between $clk_edges [lrange $fb_edges 0 $cycles]]
-    if {[llength $counts] < $cycles} { error "only [llength $counts] feedback periods to check" }
-    foreach count $counts {
-        if {$count != $ndiv} { incr errors }
+# Net charge into the filter in each cycle, from the charge on its capacitors (C1 on the R1-C1 node, C2 on
+# cp, C3 with the ring's load on vctrl) before and after each reference edge. The sum is untouched by the
+# charge that R1 and R3 move between the capacitors, so it holds the pump's charge alone. Each voltage is
+# averaged over span, two oscillator periods, because the ring puts some 20 mV of ripple on vctrl.
+proc loopdeck::cycle_charges {times n1 cp vctrl capacitors ref_edges {before 1e-9} {after 3e-9} {span 0.25e-9}} {
+    foreach name {c1 c2 c3} {
+        if {![dict exists $capacitors $name]} { error "cycle_charges: no $name" }
     }
-    set tref [expr {[lindex $ref_edges end] - [lindex $ref_edges end-1]}]
-    set compared 0
-    set judged 0
+    dict with capacitors {}
+    set charges {}
     foreach ref $ref_edges {
-        if {$compared == $cycles} { break }
-        set fb {}
-        foreach edge $fb_edges {
-            if {abs($edge - $ref) < $tref / 2} { set fb $edge }
+        set total {}
+        foreach at [list [expr {$ref - $before}] [expr {$ref + $after}]] {
+            set from [expr {$at - $span / 2}]
+            set to [expr {$at + $span / 2}]
+            lappend total [expr {$c1 * [measure::average $times $n1 $from $to] + $c2 * [measure::average $times $cp $from $to] \
+                + $c3 * [measure::average $times $vctrl $from $to]}]
         }
-        if {$fb eq {}} { error "no feedback edge within half a period of the reference edge at $ref" }
-        set error [expr {$fb - $ref}]
-        incr compared
-        if {abs($error) < 20e-12} { continue }
-        incr judged
-        set before [measure::value_at $times $cp [expr {min($ref, $fb) - 20e-12}]]
-        set after [measure::value_at $times $cp [expr {max($ref, $fb) + 150e-12}]]
-        if {($after - $before) * $error <= 0} { incr errors }
+        lappend charges [expr {[lindex $total 1] - [lindex $total 0]}]
     }
-    if {$compared < $cycles} { error "only $compared reference edges to compare" }
+    return $charges
+}
+
+# The checks of the transistor cycles: each feedback period must hold exactly ndiv oscillator edges, and each
+# cycle's net charge must move the offset toward the settled one (feedback late: charge in, so the ring
+# speeds up). A cycle within the threshold of the settled offset is not judged for sign, because the settling
+# run's equilibrium and the transistor loop's may differ by a few ps. Returns the errors and the number of
+# cycles judged for sign.
+proc loopdeck::check_cycles {offsets charges counts ndiv settled {threshold 10e-12}} {
+    measure::check_numbers check_cycles offsets $offsets
+    measure::check_numbers check_cycles charges $charges
+    measure::check_numbers check_cycles settled [list $settled]
+    if {![llength $offsets] || [llength $offsets] != [llength $charges] || [llength $offsets] != [llength $counts]} {
+        error "check_cycles: [llength $offsets] offsets, [llength $charges] charges and [llength $counts] counts"
+    }
+    set errors 0
+    set judged 0
+    foreach offset $offsets charge $charges count $counts {
+        if {$count != $ndiv} { incr errors }
+        set error [expr {$offset - $settled}]
+        if {abs($error) < $threshold} { continue }
+        incr judged
+        if {$charge * $error <= 0} { incr errors }
+    }
     return [list $errors $judged]
 }
 
-# Reference source edges for the transistor cycles: one on each of the first two feedback edges of the
-# probe, then a train at the reference period from the third, each placed so that it reaches the PFD
-# `offset` before its feedback edge. The first two may be irregular while the counters find their step.
-proc loopdeck::reference_edges {fb_edges offset latency} {
-    if {[llength $fb_edges] < 3} { error "reference_edges: [llength $fb_edges] feedback edges, need three" }
-    lmap edge [lrange $fb_edges 0 2] {expr {$edge - $offset - $latency}}
+# Straight line through points by least squares: the means of x and y and the slope, empty when every x is
+# the same
+proc loopdeck::line {xs ys} {
+    set mean_x [measure::mean $xs]
+    set mean_y [measure::mean $ys]
+    set numerator 0.0
+    set denominator 0.0
+    foreach x $xs y $ys {
+        set numerator [expr {$numerator + ($x - $mean_x) * ($y - $mean_y)}]
+        set denominator [expr {$denominator + ($x - $mean_x) ** 2}]
+    }
+    if {$denominator == 0} { return [list $mean_x $mean_y {}] }
+    list $mean_x $mean_y [expr {$numerator / $denominator}]
+}
+
+# Offset at which the net charge per cycle is zero, from a straight line through the cycles' (offset, charge)
+# pairs, and the line's slope (the pump current). This is the offset that the loop holds in lock.
+proc loopdeck::zero_charge {offsets charges} {
+    measure::check_numbers zero_charge offsets $offsets
+    measure::check_numbers zero_charge charges $charges
+    set count [llength $offsets]
+    if {$count != [llength $charges]} { error "zero_charge: $count offsets but [llength $charges] charges" }
+    if {$count < 3} { error "zero_charge: $count cycles, need three" }
+    if {[tcl::mathfunc::max {*}$offsets] - [tcl::mathfunc::min {*}$offsets] < 10e-12} {
+        error "zero_charge: the offsets span less than 10 ps"
+    }
+    lassign [line $offsets $charges] mean_offset mean_charge slope
+    if {$slope <= 0} { error [format "zero_charge: the net charge falls as the feedback lags (%.3g A)" $slope] }
+    dict create offset [expr {$mean_offset - $mean_charge / $slope}] slope $slope
+}
+
+# Control voltage at which a ring gives the target frequency, from a straight line through points near it
+proc loopdeck::ring_vctrl {volts frequencies target} {
+    measure::check_numbers ring_vctrl volts $volts
+    measure::check_numbers ring_vctrl frequencies $frequencies
+    if {[llength $volts] != [llength $frequencies] || [llength $volts] < 2} {
+        error "ring_vctrl: [llength $volts] voltages and [llength $frequencies] frequencies"
+    }
+    lassign [line $volts $frequencies] mean_volts mean_frequency slope
+    if {$slope eq {}} { error "ring_vctrl: every point at one voltage" }
+    if {$slope <= 0} { error "ring_vctrl: the ring does not speed up with vctrl" }
+    expr {$mean_volts + ($target - $mean_frequency) / $slope}
 }

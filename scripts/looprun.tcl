@@ -10,18 +10,29 @@ namespace eval looprun {
     variable initial_error 300e-12
     variable edge 20e-12
 
-    # The settling run first lasts this many cycles from the first compare, then goes on by the extension
-    # while it has not settled, a bounded number of times. An extension is longer than the final window, so
-    # that any step left at a segment boundary falls before the window.
-    variable settle_cycles 56
-    variable extension_cycles 24
+    # The settling run's first segment lasts as long as the model takes to pass the settling rule with the
+    # same error, plus a margin. While it has not settled it goes on by the extension, a bounded number of
+    # times. An extension is longer than the final window, so that any step left at a segment boundary
+    # falls before the window.
+    variable settle_margin 4
+    variable extension_cycles 20
     variable extensions 4
 
-    # transistor cycles and the probe that finds the feedback edges
+    # The transistor cycles start with the feedback lead ps early against the settled offset; after
+    # first_cycles the reference steps earlier by step, so the rest start late. The loop's own correction
+    # shrinks the error by some 60 % over four cycles. The pump gives less charge than its current would
+    # in the first two cycles (some 1 fC less at ss), so they start early, where that only adds to the
+    # correction.
     variable cycles 10
-    variable probe_stop 22e-9
-    variable probes 3
-    variable probe_ppm 200
+    variable lead 60e-12
+    variable first_cycles 4
+    variable step 100e-12
+    variable arm 6.4e-9
+
+    # ring tuning: points either side of the guess, and the error allowed at the chosen vctrl
+    variable tune_step 0.01
+    variable tunes 3
+    variable ring_ppm 200
 
     # whole transistor loop
     variable full_cycles 72
@@ -29,9 +40,10 @@ namespace eval looprun {
     variable settings [dict create]
 }
 
-proc looprun::configure {dir vdd band code law tpath kvco} {
+proc looprun::configure {dir vdd band code law tpath kvco capacitors} {
     variable settings
-    set settings [dict create dir $dir vdd $vdd band $band code $code law $law tpath $tpath kvco $kvco]
+    set settings [dict create dir $dir vdd $vdd band $band code $code law $law tpath $tpath kvco $kvco \
+        capacitors $capacitors]
 }
 
 proc looprun::setting {name} {
@@ -83,16 +95,15 @@ proc looprun::state_nodes {} {
 }
 
 # Settling run from the lock vctrl, every filter node there, fb late by the initial error. It runs in
-# segments: the first, then one more at a time while it has not settled, each started from the state the
-# last one left (filter, oscillator phase and every net of the transistor blocks, 3 ns after a reference
-# edge where the reference, fb and the PFD are idle). Returns a dict of its figures, the settled state and
-# the run's CPU.
-proc looprun::settle {vlock} {
+# segments: the first of the given length, then one more at a time while it has not settled, each started
+# from the state the last one left (filter, oscillator phase and every net of the transistor blocks, 3 ns
+# after a reference edge where the reference, fb and the PFD are idle). Returns a dict of its figures, the
+# settled state and the run's CPU.
+proc looprun::settle {vlock settle_cycles} {
     variable ndiv
     variable tref
     variable edge
     variable initial_error
-    variable settle_cycles
     variable extension_cycles
     variable extensions
     set vdd [setting vdd]
@@ -113,7 +124,8 @@ proc looprun::settle {vlock} {
     set skip [deck_ics [file join $looprun::root benches loop_settle.sp]]
     set extra {}
 
-    set cpu 0.0
+    set cpu_start [bench::cpu]
+    set retries 0
     set shift 0.0
     set refs {}
     set fbs {}
@@ -123,9 +135,15 @@ proc looprun::settle {vlock} {
         set end [expr {$tfirst + $cycles * $tref + $tref - $tfirst}]
         set stop [expr {$end + 10e-12}]
         set parameters [dict merge $fixed $start [dict create tstop [format %.6e $stop]]]
-        lassign [simulate loop_settle.sp settle$segment $parameters \
-            [concat $extra [loopdeck::state_measures $nodes $end]]] log run_cpu
-        set cpu [expr {$cpu + $run_cpu}]
+        set lines [concat $extra [loopdeck::state_measures $nodes $end]]
+        # A step can still span a switching edge at the deck's charge tolerance on some corner; the segment is
+        # then run again at a tenth of it, which costs twice the time.
+        if {[catch {simulate loop_settle.sp settle$segment $parameters $lines} result]} {
+            if {![string match "*imestep too small*" $result]} { error $result }
+            set result [simulate loop_settle.sp settle$segment $parameters [concat $lines [list ".options chgtol=1e-18"]]]
+            incr retries
+        }
+        set log [lindex $result 0]
         if {$segment == 0} {
             foreach name {up_start dn_start} {
                 if {[bench::required $log $name] > $vdd / 2} { error "the PFD was not idle before the first compare ($name high)" }
@@ -162,74 +180,78 @@ proc looprun::settle {vlock} {
     set lock_ppm [expr {abs([measure::ppm_error $ffb [expr {1.0 / $tref}]])}]
 
     dict merge $figures [dict create lock_ppm $lock_ppm initial [lindex $offsets 0] cycles [llength $offsets] \
-        state [dict remove $state phase] latency $latency vctrl_end [dict get $state vctrl] cpu $cpu \
-        segments [expr {min($segment, $extensions) + 1}]]
+        state [dict remove $state phase] latency $latency vctrl_end [dict get $state vctrl] cpu [expr {[bench::cpu] - $cpu_start}] \
+        segments [expr {min($segment, $extensions) + 1}] retries $retries first_cycles $settle_cycles]
 }
 
-# Transistor loop with no reference and the pump off: the feedback edges and oscillator edges from the
-# given start, and the oscillator frequency over the last whole feedback periods
-proc looprun::probe {parameters extra} {
-    variable probe_stop
-    variable ndiv
-    set parameters [dict merge $parameters [dict create ta 1 tb 2 tc 3 tstop [format %.6e $probe_stop]] \
-        [loopdeck::code_parameters 0]]
-    lassign [simulate loop_cycles.sp probe $parameters $extra] log cpu
-    set wave [measure::read_wrdata [file join [setting dir] probe.dat]]
-    set fbs [edges $wave v(fb_out)]
+# The ring of the lock band alone, at vctrl and a step either side, after its start has settled: the
+# frequency at each point
+proc looprun::ring_points {vctrl name} {
+    variable tune_step
+    set volts [list [expr {$vctrl - $tune_step}] $vctrl [expr {$vctrl + $tune_step}]]
+    set first 12e-9
+    set plateau 2e-9
+    set settle 0.5e-9
+    set parameters [dict merge [channel_parameters] [dict create tfirst $first tplateau $plateau tsettle $settle]]
+    foreach key {v1 v2 v3} volt $volts { dict set parameters $key [format %.6f $volt] }
+    lassign [simulate fitring.sp $name $parameters] log cpu
+    set wave [measure::read_wrdata [file join [setting dir] $name.dat]]
     set clks [edges $wave v(clk_out)]
-    if {[llength $fbs] < 5} { error "the probe gave [llength $fbs] feedback edges in [expr {$probe_stop * 1e9}] ns" }
-    # The counters start anywhere and the ring's start from rest moves vctrl, so the first three periods may
-    # be off (33 counts in the third at ss); the reference train starts at the fourth edge, and from there
-    # every period must be whole.
-    set counts [measure::counts_between $clks [lrange $fbs 3 end]]
-    foreach count $counts {
-        if {$count != $ndiv} { error "the probe's divider counted $counts from its fourth edge" }
+
+    # each plateau measured after its control source has settled
+    set frequencies {}
+    foreach index {0 1 2} {
+        set from [expr {$first + $index * ($plateau + $settle)}]
+        set to [expr {$first + ($index + 1) * $plateau + $index * $settle}]
+        lappend frequencies [measure::frequency $clks $from $to]
     }
-    set fosc [expr {$ndiv * 2 / ([lindex $fbs end] - [lindex $fbs end-2])}]
-    dict create fb $fbs fosc $fosc cpu $cpu
+    dict create volts $volts frequencies $frequencies cpu $cpu
 }
 
-# Band and channel parameters of the transistor deck
+# Control voltage that gives 8 GHz on the transistor ring: three points around the guess, a straight line
+# through them, then again around its answer until the middle point is within ring_ppm
+proc looprun::tune_ring {guess} {
+    variable tunes
+    variable ring_ppm
+    variable ftarget
+    set vctrl $guess
+    set cpu 0.0
+    for {set attempt 1} {$attempt <= $tunes} {incr attempt} {
+        set points [ring_points $vctrl ring$attempt]
+        set cpu [expr {$cpu + [dict get $points cpu]}]
+        set error_ppm [measure::ppm_error [lindex [dict get $points frequencies] 1] $ftarget]
+        if {abs($error_ppm) <= $ring_ppm} { break }
+        set vctrl [loopdeck::ring_vctrl [dict get $points volts] [dict get $points frequencies] $ftarget]
+    }
+    if {abs($error_ppm) > $ring_ppm} {
+        error [format "the transistor ring was %.0f ppm off 8 GHz after %d tunings" $error_ppm $tunes]
+    }
+    dict create vctrl $vctrl error_ppm $error_ppm cpu $cpu tunes $attempt
+}
+
+# Band and channel parameters of the transistor decks
 proc looprun::channel_parameters {} {
     set parameters [dict create]
     foreach bit [loopdeck::bits [setting band] 5] index {4 3 2 1 0} { dict set parameters b$index $bit }
     return $parameters
 }
 
-# Filter state moved to vctrl, with the settled differences of cp and the R1-C1 node kept; the probe moves
-# vctrl until the transistor ring gives 8 GHz there.
-proc looprun::start_in_lock {settle} {
-    variable probes
-    variable probe_ppm
-    variable ftarget
-    set state [dict get $settle state]
+# Filter state moved to the vctrl that gives 8 GHz on the transistor ring, with the settled differences of
+# cp, the R1-C1 node and the pump's replica and dump nodes kept, and every other carried net as it settled
+proc looprun::start_in_lock {state} {
     set settled [dict get $state vctrl]
-    set cp_step [expr {[dict get $state cp] - $settled}]
-    set n1_step [expr {[dict get $state xlpf.n1] - $settled}]
-    set kvco [setting kvco]
-
-    set deck [file join $looprun::root benches loop_cycles.sp]
-    set skip [deck_ics $deck]
-    set vctrl $settled
-    set cpu 0.0
-    for {set attempt 1} {$attempt <= $probes} {incr attempt} {
-        set parameters [dict merge [channel_parameters] [dict create vinit [format %.6f $vctrl] \
-            cpinit [format %.6f [expr {$vctrl + $cp_step}]] n1init [format %.6f [expr {$vctrl + $n1_step}]]]]
-        set shifted [dict map {node value} $state {
-            if {$node in {vctrl cp xlpf.n1}} { expr {$value - $settled + $vctrl} } else { set value }
-        }]
-        set extra [list [loopdeck::state_ics $shifted $skip]]
-        set probe [probe $parameters $extra]
-        set cpu [expr {$cpu + [dict get $probe cpu]}]
-        set error_ppm [expr {([dict get $probe fosc] - $ftarget) / $ftarget * 1e6}]
-        if {abs($error_ppm) <= $probe_ppm} { break }
-        set vctrl [expr {$vctrl - ([dict get $probe fosc] - $ftarget) / $kvco}]
+    set tune [tune_ring $settled]
+    set vctrl [dict get $tune vctrl]
+    set parameters [channel_parameters]
+    set moved {vctrl cp xlpf.n1 xcpump.rep xcpump.dump}
+    foreach name {vinit cpinit n1init repinit dumpinit} node $moved {
+        dict set parameters $name [format %.6f [expr {[dict get $state $node] - $settled + $vctrl}]]
     }
-    if {abs($error_ppm) > $probe_ppm} {
-        error [format "the transistor ring was %.0f ppm off 8 GHz after %d probes" $error_ppm $probes]
-    }
-    dict create parameters $parameters extra $extra probe $probe cpu $cpu probes $attempt \
-        vctrl $vctrl error_ppm $error_ppm
+    set shifted [dict map {node value} $state {
+        if {$node in $moved} { expr {$value - $settled + $vctrl} } else { set value }
+    }]
+    set extra [list [loopdeck::state_ics $shifted [deck_ics [file join $looprun::root benches loop_cycles.sp]]]]
+    dict merge $tune [dict create parameters $parameters extra $extra]
 }
 
 # Nets that the transistor deck's own .ic line sets
@@ -246,48 +268,80 @@ proc looprun::deck_ics {deck} {
     return $names
 }
 
-# Ten reference cycles on transistors from the settled state, the reference at the settled offset
+# One run of the whole transistor loop from a start: open until the deck's stop, then the reference placed
+# by the deck from the last feedback edge, reaching the PFD lead before the next one. Returns the wave,
+# the reference edges at the PFD from the first of the train on, and the run's CPU.
+proc looprun::transistor_run {name start lead first_cycles step stop} {
+    variable arm
+    variable edge
+    set parameters [dict merge [dict get $start parameters] [loopdeck::code_parameters [setting code]] \
+        [dict create tarm [format %.6e $arm] tlead [format %.6e $lead] nfirst $first_cycles \
+        tstep [format %.6e $step] tstop [format %.6e $stop]]]
+    lassign [simulate loop_cycles.sp $name $parameters [dict get $start extra]] log cpu
+    set train [bench::required $log train_time]
+    set wave [measure::read_wrdata [file join [setting dir] $name.dat]]
+    set refs [measure::inside [edges $wave v(xpll.ref_pfd)] $train $stop]
+    dict create wave $wave refs $refs cpu $cpu train $train
+}
+
+# Offsets, net charges and feedback counts of the given number of cycles from the first reference edge
+proc looprun::judge {run count} {
+    variable ndiv
+    variable tref
+    set wave [dict get $run wave]
+    set refs [lrange [dict get $run refs] 0 $count-1]
+    if {[llength $refs] < $count} { error "the transistor run holds [llength $refs] reference edges of the train, not $count" }
+    set time [dict get $wave time]
+    set fbs [edges $wave v(fb_out)]
+    set offsets [measure::phase_offsets [dict get $run refs] $fbs [lindex $refs 0] [lindex $refs end]]
+    set judged_fbs [measure::inside $fbs [expr {[lindex $refs 0] - $tref / 2}] [lindex $time end]]
+    set counts [lrange [measure::counts_between [edges $wave v(clk_out)] [lrange $judged_fbs 0 $count]] 0 $count-1]
+    if {[llength $counts] < $count} { error "only [llength $counts] feedback periods to count" }
+    set charges [loopdeck::cycle_charges $time [dict get $wave v(xpll.xlpf.n1)] [dict get $wave v(xpll.cp)] \
+        [dict get $wave v(vctrl)] [setting capacitors] $refs]
+    dict create offsets $offsets charges $charges counts $counts fbs $judged_fbs
+}
+
+# Ten reference cycles on transistors, started in lock from the settled state, with the feedback set lead
+# early against the settled offset and then, after the reference's step, late. Every cycle is judged for
+# the sign of its net charge. The offset at which a line through the cycles' net charges crosses zero is
+# kept as a cross-check of the settled offset.
 proc looprun::cycles {settle} {
     variable cycles
     variable tref
     variable ndiv
-    set start [start_in_lock $settle]
-    set fbs [dict get $start probe fb]
     variable edge
-    lassign [loopdeck::reference_edges [lrange $fbs 1 end] [dict get $settle final] [expr {[dict get $settle latency] + $edge / 2}]] ta tb tc
-    set first [lindex $fbs 3]
-    set stop [expr {$first + $cycles * $tref + 1e-9}]
-    # The ring's start from rest kicks vctrl by some 0.1 V for about 2 ns and the divider's first edges come
-    # at any phase, so the pump code is written just after the third feedback edge and the cycles are
-    # judged from the fourth.
-    set tcode [expr {[lindex $fbs 2] + 0.4e-9}]
-    set parameters [dict merge [dict get $start parameters] [loopdeck::code_parameters [setting code]] \
-        [dict create ta [format %.6e $ta] tb [format %.6e $tb] tc [format %.6e $tc] tstop [format %.6e $stop] \
-        tcode [format %.6e $tcode]]]
-    lassign [simulate loop_cycles.sp cycles $parameters [dict get $start extra]] log cpu
+    variable lead
+    variable first_cycles
+    variable step
+    variable arm
+    set start [start_in_lock [dict get $settle state]]
+    set final [dict get $settle final]
+    # The last feedback edge before the stop comes some 0.6 ns before it at every corner, so the tenth
+    # period ends 0.3 ns before this stop.
+    set stop [expr {$arm + ($cycles + 1) * $tref - 0.3e-9}]
+    set run [transistor_run cycles $start [expr {$final - $lead + [dict get $settle latency] + $edge / 2}] \
+        $first_cycles [expr {-$step}] $stop]
+    set judged [judge $run $cycles]
+    dict with judged {}
+    lassign [loopdeck::check_cycles $offsets $charges $counts $ndiv $final] errors sign_judged
+    set zero [loopdeck::zero_charge $offsets $charges]
 
-    set wave [measure::read_wrdata [file join [setting dir] cycles.dat]]
-    set time [dict get $wave time]
-    set refs [measure::inside [edges $wave v(xpll.ref_pfd)] [expr {$first - $tref / 2}] $stop]
-    set fbs [measure::inside [edges $wave v(fb_out)] [expr {$first - $tref / 2}] $stop]
-    set clks [edges $wave v(clk_out)]
-    lassign [loopdeck::check_cycles $time [dict get $wave v(xpll.cp)] $refs $fbs $clks $ndiv $cycles] errors judged
-
-    set offsets [lrange [measure::phase_offsets $refs $fbs [lindex $refs 0] $stop] 0 [expr {$cycles - 1}]]
-    set spe [expr {abs([measure::mean $offsets])}]
-    set until [lindex $fbs $cycles]
-    set power [expr {-[setting vdd] * [measure::average $time [dict get $wave i(vsupply)] [lindex $fbs 0] $until]}]
-    dict create errors $errors judged $judged spe $spe power $power offsets $offsets cpu $cpu \
-        probe_cpu [dict get $start cpu] probes [dict get $start probes] vctrl [dict get $start vctrl] \
-        error_ppm [dict get $start error_ppm]
+    set wave [dict get $run wave]
+    set power [expr {-[setting vdd] * [measure::average [dict get $wave time] [dict get $wave i(vsupply)] \
+        [lindex $fbs 0] [lindex $fbs $cycles]]}]
+    dict create errors $errors judged $sign_judged \
+        zero_offset [dict get $zero offset] icp [dict get $zero slope] power $power offsets $offsets \
+        charges $charges cpu [dict get $run cpu] tune_cpu [dict get $start cpu] tunes [dict get $start tunes] \
+        vctrl [dict get $start vctrl] error_ppm [dict get $start error_ppm]
 }
 
-# The model's settling of the same error from the same band, code and fit
-proc looprun::model_settle {fit_path settle} {
+# The model's settling of an error from the same band, code and fit
+proc looprun::model_settle {fit_path initial} {
     variable ndiv
     set cpu [bench::cpu]
     set command [list python3 -m model settle --fit $fit_path --band [setting band] --code [setting code] \
-        --n $ndiv --initial-error [format %.4e [dict get $settle initial]]]
+        --n $ndiv --initial-error [format %.4e $initial]]
     set here [pwd]
     cd $looprun::root
     set failed [catch {exec {*}$command 2>@1} output]
@@ -300,8 +354,41 @@ proc looprun::model_settle {fit_path settle} {
     return $figures
 }
 
+# The model's offsets, one a cycle from the first compare, for the same band, code, fit and error
+proc looprun::model_offsets {fit_path initial} {
+    variable ndiv
+    set script {import sys
+from model.fit import load_fit
+from model.settle import settle
+result = settle(load_fit(sys.argv[1]), int(sys.argv[2]), int(sys.argv[3]), int(sys.argv[4]), float(sys.argv[5]))
+print(" ".join("%.6e" % offset for offset in result["offsets"]))}
+    set here [pwd]
+    cd $looprun::root
+    set failed [catch {exec python3 -c $script $fit_path [setting band] [setting code] $ndiv [format %.4e $initial] 2>@1} output]
+    cd $here
+    if {$failed} { error "the model's offsets could not be had: $output" }
+    return $output
+}
+
+# Cycles of the settling run's first segment: the fewest after which the model's offsets pass the settling
+# rule (settled, and the drift over the final window within its limit), plus a margin
+proc looprun::first_segment {offsets} {
+    variable tref
+    variable settle_margin
+    measure::check_numbers first_segment offsets $offsets
+    set times {}
+    for {set index 0} {$index < [llength $offsets]} {incr index} { lappend times [expr {$index * $tref}] }
+    for {set count [expr {2 * $loopdeck::window}]} {$count <= [llength $offsets]} {incr count} {
+        if {[dict get [loopdeck::settling [lrange $times 0 $count-1] [lrange $offsets 0 $count-1]] settled]} {
+            return [expr {$count + $settle_margin}]
+        }
+    }
+    error "the model's offsets do not settle in [llength $offsets] cycles"
+}
+
 # Whole transistor loop from the preset: the state of the carried blocks comes from a short settling-deck
-# run with no edges (its operating point holds the bias settled), then the probe, then the run itself.
+# run with no edges (its operating point holds the bias settled), then the ring's tuning, then the run
+# itself, lengthened while it has not settled.
 proc looprun::full {vlock} {
     variable full_cycles
     variable extension_cycles
@@ -309,32 +396,28 @@ proc looprun::full {vlock} {
     variable initial_error
     variable tref
     variable ndiv
+    variable arm
+    variable edge
     set nodes [state_nodes]
     set parameters [dict merge [dict create vinit $vlock cpinit $vlock n1init $vlock phase0 -0.95 \
         tfirst 3.1e-9 tstop 3e-9 tpath [setting tpath]] [dict map {key value} [setting law] {format %.6e $value}] \
         [loopdeck::code_parameters [setting code]]]
     lassign [simulate loop_settle.sp start $parameters [loopdeck::state_measures $nodes 2.99e-9]] log cpu
-    set state [loopdeck::state_values $log $nodes]
-    set start [start_in_lock [dict create state $state]]
+    set start [start_in_lock [loopdeck::state_values $log $nodes]]
     set cpu [expr {$cpu + [dict get $start cpu]}]
-    set fbs [dict get $start probe fb]
+
     # The reference path's latency is not known before this run, so the first offset falls short of the
     # initial error by it; the run prints the offset it measured.
-    lassign [loopdeck::reference_edges $fbs $initial_error $looprun::edge] ta tb tc
-
     set cycles $full_cycles
     for {set attempt 0} {$attempt <= $extensions} {incr attempt} {
-        set stop [expr {[lindex $fbs 2] + $cycles * $tref + 1e-9}]
-        set parameters [dict merge [dict get $start parameters] [loopdeck::code_parameters [setting code]] \
-            [dict create ta [format %.6e $ta] tb [format %.6e $tb] tc [format %.6e $tc] tstop [format %.6e $stop] \
-            tcode [format %.6e [expr {[lindex $fbs 1] + 0.4e-9}]]]]
-        lassign [simulate loop_cycles.sp full $parameters [dict get $start extra]] log run_cpu
-        set cpu [expr {$cpu + $run_cpu}]
-        set wave [measure::read_wrdata [file join [setting dir] full.dat]]
-        set refs [measure::inside [edges $wave v(xpll.ref_pfd)] [expr {[lindex $fbs 2] - $tref / 2}] $stop]
+        set stop [expr {$arm + ($cycles + 1) * $tref + 0.4e-9}]
+        set run [transistor_run full $start [expr {$initial_error + $edge}] 1000 0 $stop]
+        set cpu [expr {$cpu + [dict get $run cpu]}]
+        set refs [dict get $run refs]
+        set wave [dict get $run wave]
         set fb_run [edges $wave v(fb_out)]
         set offsets [measure::phase_offsets $refs $fb_run [lindex $refs 0] $stop]
-        set figures [loopdeck::settling $refs $offsets]
+        set figures [loopdeck::settling [lrange $refs 0 [llength $offsets]-1] $offsets]
         if {[dict get $figures settled]} { break }
         incr cycles $extension_cycles
     }
@@ -342,9 +425,10 @@ proc looprun::full {vlock} {
     set from [expr {[lindex $refs end-16] - $tref / 2}]
     set lock_ppm [expr {abs([measure::ppm_error [measure::frequency $fb_run $from $stop] [expr {1.0 / $tref}]])}]
     set power [expr {-[setting vdd] * [measure::average $time [dict get $wave i(vsupply)] $from $stop]}]
-    lassign [loopdeck::check_cycles $time [dict get $wave v(xpll.cp)] $refs \
-        [measure::inside $fb_run [expr {[lindex $refs 0] - $tref / 2}] $stop] [edges $wave v(clk_out)] $ndiv 10] errors judged
-    dict merge $figures [dict create lock_ppm $lock_ppm power $power errors $errors judged $judged \
+    set judged [judge $run 10]
+    lassign [loopdeck::check_cycles [dict get $judged offsets] [dict get $judged charges] [dict get $judged counts] \
+        $ndiv [dict get $figures final]] errors sign_judged
+    dict merge $figures [dict create lock_ppm $lock_ppm power $power errors $errors judged $sign_judged \
         initial [lindex $offsets 0] cycles [llength $offsets] cpu $cpu]
 }
 
@@ -353,6 +437,7 @@ proc looprun::report {settle cycles model corner fit_cpu} {
     set code [setting code]
     set settling "settling run, behavioural oscillator and divider fitted at $corner, transistor pump and filter"
     set transistors "ten reference cycles on the whole transistor loop at $corner, started in lock"
+    set ring "the transistor ring of the lock band with its buffer and prescaler at $corner, tuned to 8 GHz"
 
     puts "# lock_ppm, settle_ns, overshoot_ps, settle_spread_ps, settle_drift_ps: $settling"
     bench::figure lock_ppm %.3f [dict get $settle lock_ppm]
@@ -363,12 +448,23 @@ proc looprun::report {settle cycles model corner fit_cpu} {
     bench::figure settle_final_offset_ps %.2f [expr {[dict get $settle final] * 1e12}]
     bench::figure initial_error_ps %.1f [expr {[dict get $settle initial] * 1e12}]
     bench::figure settle_cycles %d [dict get $settle cycles]
+    bench::figure settle_segments %d [dict get $settle segments]
 
-    puts "# spe_ps, power_mw, transistor_check_errors: $transistors"
-    bench::figure spe_ps %.3f [expr {[dict get $cycles spe] * 1e12}]
+    puts "# spe_ps: static phase error, the settling run's final offset (mean over its last 16 cycles, drift\
+        under 1 ps), with its sign and counts checked on transistors below"
+    bench::figure spe_ps %.3f [expr {abs([dict get $settle final]) * 1e12}]
+    puts "# power_mw, transistor_check_errors, sign_judged_cycles: $transistors, the feedback\
+        [format %.0f [expr {$looprun::lead * 1e12}]] ps early against the settled offset, then the reference\
+        [format %.0f [expr {$looprun::step * 1e12}]] ps earlier after $looprun::first_cycles cycles;\
+        cycles_zero_charge_offset_ps is the offset of zero net charge a cycle over them"
     bench::figure power_mw %.4f [expr {[dict get $cycles power] * 1e3}]
     bench::figure transistor_check_errors %d [dict get $cycles errors]
     bench::figure sign_judged_cycles %d [dict get $cycles judged]
+    bench::figure cycles_zero_charge_offset_ps %.3f [expr {[dict get $cycles zero_offset] * 1e12}]
+    bench::figure cycles_icp_ua %.2f [expr {[dict get $cycles icp] * 1e6}]
+    puts "# offsets of the ten cycles (ps): [lmap value [dict get $cycles offsets] {format %.1f [expr {$value * 1e12}]}]"
+    puts "# net charges of the ten cycles (fC): [lmap value [dict get $cycles charges] {format %.3f [expr {$value * 1e15}]}]"
+    puts "# lock_vctrl, ring_error_ppm: $ring"
     bench::figure lock_vctrl %.5f [dict get $cycles vctrl]
     bench::figure ring_error_ppm %.1f [dict get $cycles error_ppm]
 
@@ -382,10 +478,10 @@ proc looprun::report {settle cycles model corner fit_cpu} {
     bench::figure preset_band %d $band
     bench::figure pump_code %d $code
 
-    puts "# loop_cpu_s_settle: settling run; loop_cpu_s_probe: probes; loop_cpu_s: transistor cycles; fit_cpu_s: fit"
+    puts "# fit_cpu_s: fit; loop_cpu_s_settle: settling run; loop_cpu_s_ring: ring tuning; loop_cpu_s: transistor cycles"
     bench::figure fit_cpu_s %.1f $fit_cpu
     bench::figure loop_cpu_s_settle %.1f [dict get $settle cpu]
-    bench::figure loop_cpu_s_probe %.1f [dict get $cycles probe_cpu]
+    bench::figure loop_cpu_s_ring %.1f [dict get $cycles tune_cpu]
     bench::figure loop_cpu_s %.1f [dict get $cycles cpu]
     bench::figure model_cpu_s %.1f [dict get $model cpu]
     puts "# bench_cpu_s: user and system CPU of every ngspice and Python child, from /proc/self/stat"

@@ -88,4 +88,8 @@ test filter-1.3 {a resistor scaled as a capacitor fails} -body {
     fitsims::filter_values [string map {16k*rscale 16k*cscale} $filter] 1 1
 } -returnCodes error -match glob -result {the filter's R1 is scaled by cscale}
 
+test run-1.1 {a purpose other than model or loop fails before any run} -body {
+    fitsims::run [file join [temporaryDirectory] fit] probe
+} -returnCodes error -result {fitsims::run: purpose 'probe' is neither model nor loop}
+
 cleanupTests

@@ -7,86 +7,162 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts bench.tcl]
 source [file join $here .. scripts measure.tcl]
 source [file join $here .. scripts loopdeck.tcl]
+source [file join $here .. scripts looprun.tcl]
 
-# Ten 4 ns reference cycles with the feedback offset by lag, an 8 GHz clock, and a pump node that steps by
-# step volts 50 ps after each compare. The clock is divided by 32 except in period extra, which gets one more edge.
-proc cycles {lag step {extra -1}} {
-    set ref {}
-    set fb {}
-    set clk {}
-    for {set k 0} {$k < 12} {incr k} {
-        lappend ref [expr {1e-9 + $k * 4e-9}]
-        lappend fb [expr {1e-9 + $k * 4e-9 + $lag}]
+set cases [file join $here cases]
+
+# Net charge a cycle: the first cycle takes 2.12 fC in, the second only moves charge from C2 and C3 onto C1.
+# At 7 ns vctrl carries 20 mV of ripple, which the average over two oscillator periods takes out.
+proc charge_signals {name} {
+    set wave [measure::read_wrdata [file join $::cases $name]]
+    list [dict get $wave time] [dict get $wave v(xpll.xlpf.n1)] [dict get $wave v(xpll.cp)] [dict get $wave v(vctrl)]
+}
+set capacitors [dict create c1 8e-12 c2 0.5e-12 c3 0.02e-12]
+proc fc {values} { lmap value $values {format %.3f [expr {abs($value) < 5e-19 ? 0.0 : $value * 1e15}]} }
+
+test cycle_charges-1.1 {charge in, then charge moved between the capacitors only} -body {
+    lassign [charge_signals loop_charges.txt] times n1 cp vctrl
+    fc [loopdeck::cycle_charges $times $n1 $cp $vctrl $capacitors {4e-9 8e-9}]
+} -result {2.120 0.000}
+
+test cycle_charges-1.2 {C1 and C2 swapped give another charge} -body {
+    lassign [charge_signals loop_charges.txt] times n1 cp vctrl
+    fc [loopdeck::cycle_charges $times $n1 $cp $vctrl [dict create c1 0.5e-12 c2 8e-12 c3 0.02e-12] {4e-9 8e-9}]
+} -result {8.120 -5.991}
+
+test cycle_charges-2.1 {a garbled sample fails} -body {
+    lassign [charge_signals loop_charges_garbled.txt] times n1 cp vctrl
+    loopdeck::cycle_charges $times $n1 $cp $vctrl $capacitors {4e-9 8e-9}
+} -returnCodes error -match glob -result {read_wrdata: *}
+
+test cycle_charges-2.2 {a missing capacitor fails} -body {
+    lassign [charge_signals loop_charges.txt] times n1 cp vctrl
+    loopdeck::cycle_charges $times $n1 $cp $vctrl [dict create c1 8e-12 c2 0.5e-12] {4e-9 8e-9}
+} -returnCodes error -result {cycle_charges: no c3}
+
+test cycle_charges-2.3 {a window past the run fails} -body {
+    lassign [charge_signals loop_charges.txt] times n1 cp vctrl
+    loopdeck::cycle_charges $times $n1 $cp $vctrl $capacitors {4e-9 10e-9}
+} -returnCodes error -match glob -result {average: * is not inside the run}
+
+# Ten cycles as offset (ps), net charge (fC) and feedback count, from a case file
+proc cycle_case {name} {
+    set handle [open [file join $::cases $name]]
+    set offsets {}
+    set charges {}
+    set counts {}
+    foreach line [split [read $handle] \n] {
+        if {[string match #* $line] || ![llength $line]} continue
+        lassign $line offset charge count
+        lappend offsets [expr {$offset * 1e-12}]
+        lappend charges [expr {[string is double -strict $charge] ? $charge * 1e-15 : $charge}]
+        lappend counts $count
     }
-    for {set k 0} {$k < 12} {incr k} {
-        set count [expr {$k == $extra ? 33 : 32}]
-        for {set i 0} {$i < $count} {incr i} {
-            lappend clk [expr {[lindex $fb $k] + 1e-12 + $i * 4e-9 / $count}]
-        }
-    }
-    set times {0}
-    set cp {0.35}
-    set level 0.35
-    foreach edge $ref {
-        set done [expr {$edge + max(0, $lag) + 50e-12}]
-        lappend times [expr {$done - 10e-12}] $done
-        lappend cp $level [expr {$level + $step}]
-        set level [expr {$level + $step}]
-    }
-    lappend times 60e-9
-    lappend cp $level
-    list $times $cp $ref $fb $clk
+    close $handle
+    list $offsets $charges $counts
 }
 
-test check_cycles-1.1 {late feedback and a rising pump node pass, every cycle judged} -body {
-    lassign [cycles 100e-12 0.01] times cp ref fb clk
-    loopdeck::check_cycles $times $cp $ref $fb $clk 32 10
+test check_cycles-1.1 {corrections of the right sign on both sides of the settled offset} -body {
+    lassign [cycle_case loop_cycles_good.txt] offsets charges counts
+    loopdeck::check_cycles $offsets $charges $counts 32 -4e-12
 } -result {0 10}
 
-test check_cycles-1.2 {late feedback with a falling pump node is a wrong sign every cycle} -body {
-    lassign [cycles 100e-12 -0.01] times cp ref fb clk
-    loopdeck::check_cycles $times $cp $ref $fb $clk 32 10
+test check_cycles-1.2 {every charge of the wrong sign is an error} -body {
+    lassign [cycle_case loop_cycles_swapped.txt] offsets charges counts
+    loopdeck::check_cycles $offsets $charges $counts 32 -4e-12
 } -result {10 10}
 
-test check_cycles-1.3 {early feedback needs a falling pump node} -body {
-    lassign [cycles -100e-12 -0.01] times cp ref fb clk
-    list [loopdeck::check_cycles $times $cp $ref $fb $clk 32 10] [loopdeck::check_cycles $times $cp $ref $fb $clk 32 10]
-} -result {{0 10} {0 10}}
+test check_cycles-1.3 {one period of 33 edges is one error, and a divider of 16 miscounts all} -body {
+    lassign [cycle_case loop_cycles_count.txt] offsets charges counts
+    list [loopdeck::check_cycles $offsets $charges $counts 32 -4e-12] [loopdeck::check_cycles $offsets $charges $counts 16 -4e-12]
+} -result {{1 10} {10 10}}
 
-test check_cycles-1.4 {early feedback with a rising pump node is a wrong sign} -body {
-    lassign [cycles -100e-12 0.01] times cp ref fb clk
-    loopdeck::check_cycles $times $cp $ref $fb $clk 32 10
-} -result {10 10}
+test check_cycles-1.4 {the sign is judged against the settled offset, not against zero} -body {
+    # Against a settled offset of 30 ps, the cycles at 20 and 13 ps took charge in while early, and those at
+    # 28 and 37 ps fall inside the 10 ps margin.
+    lassign [cycle_case loop_cycles_good.txt] offsets charges counts
+    loopdeck::check_cycles $offsets $charges $counts 32 30e-12
+} -result {2 8}
 
-test check_cycles-1.5 {one period of 33 edges is one count error} -body {
-    lassign [cycles 100e-12 0.01 3] times cp ref fb clk
-    loopdeck::check_cycles $times $cp $ref $fb $clk 32 10
-} -result {1 10}
+test check_cycles-1.5 {cycles within the margin of the settled offset are not judged} -body {
+    loopdeck::check_cycles {-2e-12 3e-12 -15e-12} {-1e-15 1e-15 -1e-15} {32 32 32} 32 -4e-12
+} -result {0 1}
 
-test check_cycles-1.6 {a divider of 16 miscounts every period} -body {
-    lassign [cycles 100e-12 0.01] times cp ref fb clk
-    loopdeck::check_cycles $times $cp $ref $fb $clk 16 10
-} -result {10 10}
+test check_cycles-2.1 {a garbled charge fails} -body {
+    lassign [cycle_case loop_cycles_garbled.txt] offsets charges counts
+    loopdeck::check_cycles $offsets $charges $counts 32 -4e-12
+} -returnCodes error -match glob -result {check_cycles: charges: *}
 
-test check_cycles-1.7 {errors under 20 ps are counted but not judged for sign} -body {
-    lassign [cycles 10e-12 -0.01] times cp ref fb clk
-    loopdeck::check_cycles $times $cp $ref $fb $clk 32 10
-} -result {0 0}
+test check_cycles-2.2 {fewer charges than offsets fail} -body {
+    lassign [cycle_case loop_cycles_good.txt] offsets charges counts
+    loopdeck::check_cycles $offsets [lrange $charges 1 end] $counts 32 -4e-12
+} -returnCodes error -result {check_cycles: 10 offsets, 9 charges and 10 counts}
 
-test check_cycles-2.1 {too few feedback periods} -body {
-    lassign [cycles 100e-12 0.01] times cp ref fb clk
-    loopdeck::check_cycles $times $cp $ref [lrange $fb 0 4] $clk 32 10
-} -returnCodes error -match glob -result {only * feedback periods to check}
+test check_cycles-2.3 {no cycles fail} -body {
+    loopdeck::check_cycles {} {} {} 32 0
+} -returnCodes error -result {check_cycles: offsets is empty}
 
-test check_cycles-2.2 {garbled pump node} -body {
-    lassign [cycles 100e-12 0.01] times cp ref fb clk
-    loopdeck::check_cycles $times [lreplace $cp 3 3 nan] $ref $fb $clk 32 10
-} -returnCodes error -match glob -result {value_at: values: *}
+test zero_charge-1.1 {zero charge at -4 ps, 60 uA, in either order} -body {
+    lassign [cycle_case loop_cycles_good.txt] offsets charges counts
+    set one [loopdeck::zero_charge $offsets $charges]
+    set two [loopdeck::zero_charge [lreverse $offsets] [lreverse $charges]]
+    lmap zero [list $one $two] {
+        format "%.3f %.2f" [expr {[dict get $zero offset] * 1e12}] [expr {[dict get $zero slope] * 1e6}]
+    }
+} -result {{-4.000 60.00} {-4.000 60.00}}
 
-test check_cycles-2.3 {too few reference edges} -body {
-    lassign [cycles 100e-12 0.01] times cp ref fb clk
-    loopdeck::check_cycles $times $cp [lrange $ref 0 5] $fb $clk 32 10
-} -returnCodes error -match glob -result {only 6 reference edges to compare}
+test zero_charge-1.2 {half the charge halves the current but keeps the offset} -body {
+    lassign [cycle_case loop_cycles_good.txt] offsets charges counts
+    set zero [loopdeck::zero_charge $offsets [lmap charge $charges {expr {$charge / 2}}]]
+    format "%.3f %.2f" [expr {[dict get $zero offset] * 1e12}] [expr {[dict get $zero slope] * 1e6}]
+} -result {-4.000 30.00}
+
+test zero_charge-2.1 {charges of the wrong sign fail} -body {
+    lassign [cycle_case loop_cycles_swapped.txt] offsets charges counts
+    loopdeck::zero_charge $offsets $charges
+} -returnCodes error -match glob -result {zero_charge: the net charge falls as the feedback lags*}
+
+test zero_charge-2.2 {offsets bunched within a few ps fail} -body {
+    loopdeck::zero_charge {10e-12 10.5e-12 11e-12} {1e-15 1.1e-15 1.2e-15}
+} -returnCodes error -result {zero_charge: the offsets span less than 10 ps}
+
+test zero_charge-2.3 {a garbled charge or too few cycles fail} -body {
+    list [catch {loopdeck::zero_charge {10e-12 20e-12 30e-12} {1e-15 nan 2e-15}} one] $one \
+        [catch {loopdeck::zero_charge {10e-12 20e-12} {1e-15 2e-15}} two] $two
+} -match glob -result {1 {zero_charge: charges: *} 1 {zero_charge: 2 cycles, need three}}
+
+test ring_vctrl-1.1 {4.7 GHz/V through 8 GHz at 0.4 V, in either order} -body {
+    set volts {0.39 0.40 0.41}
+    set frequencies [lmap volt $volts {expr {8e9 + 4.7e9 * ($volt - 0.40) + 2.0e6}}]
+    list [format %.6f [loopdeck::ring_vctrl $volts $frequencies 8e9]] \
+        [format %.6f [loopdeck::ring_vctrl [lreverse $volts] [lreverse $frequencies] 8e9]]
+} -result {0.399574 0.399574}
+
+test ring_vctrl-2.1 {a ring that slows with vctrl fails} -body {
+    loopdeck::ring_vctrl {0.39 0.40 0.41} {8.05e9 8.0e9 7.95e9} 8e9
+} -returnCodes error -result {ring_vctrl: the ring does not speed up with vctrl}
+
+test ring_vctrl-2.2 {a missing frequency fails} -body {
+    list [catch {loopdeck::ring_vctrl {0.39 0.40 0.41} {7.95e9 {} 8.05e9} 8e9} one] $one \
+        [catch {loopdeck::ring_vctrl {0.39 0.40} {7.95e9} 8e9} two] $two
+} -match glob -result {1 {ring_vctrl: frequencies: *} 1 {ring_vctrl: 2 voltages and 1 frequencies}}
+
+# offsets that hold 300 ps for the given cycles and then 0, for the settling run's first segment
+proc step_offsets {held count} {
+    lmap index [lsearch -all [lrepeat $count x] x] {expr {$index < $held ? 300e-12 : 0.0}}
+}
+
+test first_segment-1.1 {settled after the step and a final window, and never under two windows, plus the margin} -body {
+    list [looprun::first_segment [step_offsets 30 250]] [looprun::first_segment [step_offsets 10 250]]
+} -result {50 36}
+
+test first_segment-2.1 {a drift that never ends fails} -body {
+    looprun::first_segment [lmap index [lsearch -all [lrepeat 120 x] x] {expr {$index * 2e-12}}]
+} -returnCodes error -result {the model's offsets do not settle in 120 cycles}
+
+test first_segment-2.2 {a garbled offset fails} -body {
+    looprun::first_segment [lreplace [step_offsets 10 60] 3 3 None]
+} -returnCodes error -match glob -result {first_segment: offsets: *}
 
 # Offsets of a settling run: 40 cycles of 4 ns from 1 ns, the given offsets (ps) first, then final (ps)
 # plus a ramp that climbs by ramp ps over the last 16 cycles.
