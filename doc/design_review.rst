@@ -90,9 +90,9 @@ either review.
        9.3 GHz, past the prescaler's 8.8 GHz. Dropped pulses make fb look slow and hold vctrl at the rail.
      - The osc bench reports the highest frequency that a band usable at 8 GHz reaches at vctrl = vdd
        (``f_n32_rail_ghz``), and the prescaler must divide correctly up to it at every corner.
-     - osc bench figure f_n32_rail_ghz (9.2 to 10.65 GHz over the corners) against the prescaler's highest
-       frequency, 13.8 GHz or more with doubled wire loads at ss and higher at tt and ff (hand runs of the
-       prescaler bench). No row compares the two at every corner yet; that item is listed in signoff/pending.
+     - rail bench, the project's row prescaler_rail at every corner: it finds the bands usable for N = 32, the
+       highest frequency any of them reaches at vctrl = vdd (9.24 to 9.73 GHz), and counts every period of the
+       whole divider at N = 32 there.
    * - S2
      - serious
      - The range rows are judged at 0.2 and 0.8 vdd, but lock is declared only between 0.25 and 0.75 vdd, so a
@@ -130,8 +130,9 @@ small linear phase-domain scripts and the as-built filter; nothing was simulated
        0.25 vdd at ss before mismatch, 37 to 55 ps with the worst seed.
      - Pump current doubled for the same crossover (filter impedance halved), six code bits with the smallest
        code in use at least 8.
-     - pump bench; the worst case at the smallest code and both window edges at every corner is listed in
-       ``signoff/pending`` until the bench measures it there.
+     - pump bench ``spe_mismatch_ps`` at every corner (the specification's row at tt and the project's row
+       spe_mismatch_corners at tt, ss and ff): ten seeds at the pump table's smallest code (10) and both window
+       edges moved inward and outward by the comparator offset allowance.
    * - T3
      - serious
      - Rounding at code 4 with a 1.4:1 Kvco slope gives a 1.8:1 gain spread, and C3 with the ring's load is C2/12:
@@ -161,5 +162,6 @@ small linear phase-domain scripts and the as-built filter; nothing was simulated
      - The lock detector cannot act in the transistor loop, whose run is shorter than its 256-cycle rule.
      - The sequencer's start sequence runs in the transistor loop through d_cosim; the lock detector is judged in
        the cocotb bench and in a long transistor run outside CI.
-     - logic bench (lock detector). The co-simulated start sequence and the long run are not built yet and are
-       listed in ``signoff/pending``.
+     - logic bench (lock detector); ``make long-loop``, the whole transistor loop at tt with the control logic
+       co-simulated through d_cosim until the lock detector acts (result in the datasheet). The start sequence
+       in the loop bench's transistor cycles is described in the README's Benches section.

@@ -23,8 +23,8 @@ Two things differ from the usual form of this synthesiser:
 ## Results
 
 Every analog block is a transistor design, the control logic is built and locks the loop around a phase-domain
-model fitted at each corner, and the window comparators watch vctrl. The noise estimate, the logic's layout and
-the doubled-wire-load loop come later. Schematic figures are from ngspice on the kit's BSIM-CMG models with ideal
+model fitted at each corner, the window comparators watch vctrl, and the random jitter is estimated from
+simulated sensitivities and device noise. The logic's layout and the doubled-wire-load loop come later. Schematic figures are from ngspice on the kit's BSIM-CMG models with ideal
 resistors and capacitors and 0.15 fF of wire load on every local net; model figures are from the model fitted to
 those schematic runs at the same corner. Rows still unmet are in `signoff/pending`, and `doc/datasheet.md` gives
 every figure per corner.
@@ -142,16 +142,26 @@ time with the PFD, the pump's saturation at the rails, the filter's three poles,
 divider that miscounts above the prescaler's limit. The cocotb testbench in `tb/` closes the RTL's loops around it
 in Icarus, so cold lock and relock are timed on the logic that is built.
 
+`python3 -m model jitter` estimates the random jitter at 8 GHz from the model bench's noise runs
+(`scripts/noisesims.tcl`), because ngspice has no periodic noise analysis and its devices are silent in transient.
+The ring's impulse sensitivity comes from small charge kicks in one transient, and its noise current from .noise
+at 16 bias points over the cycle, so the white part enters through the mean of h²·S and the flicker part through
+the square of the sensitivity's mean weighted by the noise. The pump, filter and bias, reference path and retiming
+flop come from .noise of those blocks at lock. Each source is shaped by the fitted loop (the ring and the filter by
+the error function, the others by N times the closed-loop response) and integrated from 1 to 125 MHz. The
+reference spur is the vctrl ripple at 250 MHz over one period at lock, as narrow-band FM through Kvco.
+
 ## Benches
 
 | bench | what it runs | figures |
 |---|---|---|
 | osc | every band at five control voltages over the vwin window moved inward by the comparators' offset allowance, and at vdd, at 0 and 105 °C | f_min_ghz, f_max_ghz, overlap_min_pct, f_n32_rail_ghz, kvco_8g_ghz_per_v |
-| prescaler | both moduli, highest input frequency by bisection to 0.05 GHz over 4 to 30 GHz, every one of eight output periods exact, slow corner with doubled wire loads | fmax_div4_ghz, fmax_div5_ghz |
-| divider | every channel N = 20 to 32 at N × 250 MHz, two output periods counted | count_errors, power_mw, fb_delay_ps |
-| pump | net charge per cycle at 0.2, 0.5 and 0.8 vdd at the corner's smallest pump code in use; ten fixed-seed mismatch draws at both window edges | qnet_ps_*, spe_edge_ps, spe_mismatch_ps, updn_mismatch_pct |
+| prescaler | the whole divider at N = 32 and N = 31 with the modulus from the real swallow counter, searched upward from 8.8 GHz; every prescaler period checked against the modulus asked and every output period counted; slow corner with doubled wire loads | fmax_div4_ghz, fmax_div5_ghz |
+| divider | every channel N = 20 to 32 at N × 250 MHz, every period of two output periods counted from a set start state | count_errors, power_mw, fb_delay_ps |
+| rail | the bands usable for N = 32 by bisection, the highest frequency any of them reaches at vctrl = vdd, and the whole divider at N = 32 there, every period counted | errors, f_rail_ghz, band |
+| pump | ten fixed-seed mismatch draws at the pump table's smallest code and at both window edges moved in and out by the comparators' offset allowance, each draw with its own currents, the zero-charge offset searched on the worst three; up/down match at the smallest and largest code | spe_mismatch_ps, spe_edge_ps, updn_mismatch_pct |
 | vwin | trip point of each comparator by bisection, nominal and ten fixed-seed draws, against the bias's real thresholds; delay and kickback | offset_max_mv, vlo_v, vhi_v |
-| model | the block fits, the sampled loop, and the RTL's lock cases in Icarus around the plant | pm_min_deg, gain_error_max_pct, cold_lock_us, relock_us |
+| model | the block fits, the sampled loop, the RTL's lock cases in Icarus around the plant, and the noise runs with the jitter estimate | pm_min_deg, gain_error_max_pct, cold_lock_us, relock_us, jitter_rms_ps, spur_dbc |
 | loop | the same fit, then the two-run form at N = 32 (below) | lock_ppm, settle_ns, overshoot_ps, settle_agree_pct, spe_ps, power_mw, transistor_check_errors |
 | logic | `make lint-rtl`, the cocotb cases at the tt, ss and ff fits, and `make reset-test` | failures, reset_unknowns |
 
@@ -170,10 +180,16 @@ it, then:
   from the state the last one left, until the drift of the offsets over the last 16 cycles is under 1 ps and
   settling ended at least 16 cycles before the stop. lock_ppm, settle_ns and overshoot_ps come from it, and
   settle_agree_pct compares its settling with the model's (`python3 -m model settle`) by the same rule.
-- Ten reference cycles on the whole transistor loop start from the settled state, with the pump's replica and dump
-  nodes carried over, the ring at the vctrl that gives 8 GHz, and the reference at the settled offset. Every
-  feedback period must hold 32 oscillator edges and every cycle with more than 20 ps of error must move the
-  filter the right way. spe_ps, power_mw and transistor_check_errors come from them.
+- A short run of the lock band's ring with its buffer and prescaler finds the vctrl that gives 8 GHz (within
+  200 ppm), and the filter's settled state is moved there.
+- Ten reference cycles on the whole transistor loop then start from that state, with the pump's replica and dump
+  nodes carried over. Until 6.4 ns the reference follows the feedback so the pump runs at its code; then the
+  reference train is placed with the feedback 60 ps early for four cycles, and after a 100 ps step of the
+  reference the feedback is late. Every feedback period must hold 32 oscillator edges, and each cycle's net charge
+  into the filter (C1, C2 and C3 with the ring's load, each voltage averaged over two ring periods) must have the
+  sign that moves the offset toward the settled one, judged with a 10 ps margin. transistor_check_errors counts
+  wrong counts and wrong signs, and power_mw comes from these cycles. spe_ps is the settling run's final offset,
+  because the cycles are run away from it on purpose.
 
 Every figure is printed with a line naming its run. `make full-loop` runs the whole transistor loop from the
 preset state at every corner outside CI.
@@ -196,6 +212,8 @@ means signed off; SIGNOFF OPEN means every failing item is listed in `signoff/pe
 | `make lint-rtl`, `make reset-test` | Yosys lint of the logic (no latch, multiple driver or undriven output) and its Icarus reset test |
 | `make pump-table` | regenerates `rtl/pump_table.sv` from `tests/cases/fit_tt.json`, `fit_ss.json` and `fit_ff.json` |
 | `make full-loop` | the whole transistor loop at every corner, outside CI |
+| `make crossings` | each block's shortest bench at the specification's crossings, outside CI; results in `doc/crossings.md` |
+| `make cosim`, `make long-loop` | the control logic built for ngspice's d_cosim, and the whole transistor loop at tt with it until the lock detector acts, outside CI |
 | `signoff sim signoff/pucrel.toml BENCH --corner tt` | one bench at one corner, while designing |
 
 CI (`.ci/run`) installs Tcl and a Python virtual environment and runs `make check`.

@@ -2,9 +2,9 @@
 
 Pucrel makes a 5.0 to 8.0 GHz core clock from a 250 MHz reference with an integer-N charge-pump loop. Every
 analog block is a transistor design on the ASAP7 models, simulated as a schematic with ideal resistors and
-capacitors and 0.15 fF of wire load on every local net. The control logic is SystemVerilog, and the lock times and
-phase margin come from a phase-domain model fitted at each corner to block simulations. The logic's layout, the
-noise estimate and the doubled-wire-load loop are not built yet (see `signoff/pending`).
+capacitors and 0.15 fF of wire load on every local net. The control logic is SystemVerilog, and the lock times,
+phase margin and random-jitter estimate come from a phase-domain model fitted at each corner to block simulations.
+The logic's layout and the doubled-wire-load loop are not built yet (see `signoff/pending`).
 
 Every figure below names the run that produced it and whether it comes from the schematic or the model. Runs
 named `signoff sim ... BENCH --corner C` were made on the commits of 2026-12-21 that carry the circuits as they
@@ -72,17 +72,27 @@ dynamics).
 
 ## Divider
 
-The 4/5 prescaler is the E-TSPC 2/3 cell followed by a TSPC divide-by-2; mod = 1 divides by 5. Figures from
-`signoff sim signoff/pucrel.toml prescaler --corner ss` with 0.30 fF wire loads (bisection to 0.05 GHz, every one
-of eight output periods exact) and `signoff sim signoff/pucrel.toml divider --corner C` (schematic).
+The 4/5 prescaler is the E-TSPC 2/3 cell followed by a TSPC divide-by-2; mod = 1 divides by 5. The P and S
+counters, the end-of-count flop and the retiming flop follow it, and every bench below runs that whole divider
+(`circuits/divider.sp`), with the modulus coming from the real swallow counter. Every prescaler period is checked
+against the modulus asked at its rising edge, and every output period is counted in input edges. Figures from
+`signoff sim signoff/pucrel.toml prescaler --corner ss` with 0.30 fF wire loads (N = 32 for divide-by-4 and N = 31
+for both moduli, searched upward from 8.8 GHz and the bracket halved twice), `signoff sim signoff/pucrel.toml
+divider --corner C` and `signoff sim signoff/pucrel.toml rail --corner C` (schematic):
 
 | figure | ss 0 °C | ss 105 °C | tt 25 °C | ff 0 °C |
 |---|---|---|---|---|
-| divide-by-4 up to (GHz), 0.30 fF wire loads | 16.75 | 17.10 | | |
-| divide-by-5 up to (GHz), 0.30 fF wire loads | 14.35 | 13.75 | | |
-| channels with a wrong count, N = 20 to 32 | | 0 | 0 | 0 |
-| clk to fb delay (ps) | | 99.3 | 72.6 | 56.8 |
-| divider power at 8 GHz (µW) | | 12.6 | 15.9 | 20.9 |
+| divide-by-4 exact up to (GHz), 0.30 fF wire loads | 12.40 | 11.00 | | |
+| divide-by-5 exact up to (GHz), 0.30 fF wire loads | 13.05 | 12.40 | | |
+| channels with a wrong period, N = 20 to 32 | | 0 | 0 | 0 |
+| clk to fb delay (ps) | | 100.3 | 73.2 | 57.1 |
+| divider power at 8 GHz (µW) | | 12.7 | 16.1 | 21.1 |
+| rail frequency: fastest band usable for N = 32 at vctrl = vdd (GHz) | | 9.73 (band 31) | 9.24 (band 27) | 9.24 (band 20) |
+| wrong periods at N = 32 at the rail frequency | | 0 | 0 | 0 |
+
+Divide-by-4 at ss is limited by the P counter (pclk near 3 GHz), not by the prescaler, whose own periods are
+still 4 where the output first miscounts. The rail rows are the project's own (second review S1): a phase step
+can drive vctrl to vdd, and the divider must still count there, or fb would look slow and hold vctrl at the rail.
 
 ## Pump, filter and bias
 
@@ -94,20 +104,24 @@ sized for Icp × Kvco = 269 µA·GHz/V at N = 32 for a 10 MHz crossover. The vct
 inputs, 6 to 15 fF) with C3 stays within C2/20, and the R3C3 pole is at least 26 times crossover. The preset
 brings C1 and C2 63 % of the way to vmid in 3.3 ns at ss, 1.8 ns at tt and 1.05 ns at ff.
 
-Figures from `signoff sim signoff/pucrel.toml pump --corner C` (schematic), at each corner's smallest code in use:
+The static phase error is measured where it is worst: at the pump table's smallest code (10) at every corner,
+because the bench cannot tell which bands a corner uses and no corner can select less, and at four vctrl points,
+both window edges moved inward and outward by the comparators' 20 mV offset allowance. Ten fixed-seed draws run at
+each point, each converted with its own pump currents, and the zero-charge offset is searched on the three worst.
+Figures from `signoff sim signoff/pucrel.toml pump --corner C` (schematic):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| smallest code in use, its current (µA) | 15, 47.7 | 10, 25.1 | 21, 88.8 |
-| net charge as phase at 0.2 / 0.5 / 0.8 vdd (ps) | 9.5 / 3.8 / 0.2 | 20.1 / 3.0 / −7.3 | 5.9 / 3.3 / 1.7 |
-| static phase error at the window edges, nominal (ps) | 5.8 | 10.5 | 3.8 |
-| static phase error, ten mismatch seeds at both window edges, worst (ps) | 16.7 | 22.5 | 12.5 |
-| up/down current mismatch, smallest and largest code, 0.2 to 0.8 vdd | 0.41 % | 0.63 % | 0.47 % |
-| dump node offset from the output (mV) | 7.5 | 9.7 | 7.2 |
+| static phase error, ten mismatch seeds, four window points, worst (ps) | 24.19 | 30.31 | 21.01 |
+| where: seed, vctrl (V) | 1107, 0.545 | 1107, 0.519 | 1107, 0.571 |
+| static phase error at the window points, nominal, worst (ps) | 9.50 | 17.01 | 7.01 |
+| up/down current mismatch, codes 10 and 63, 0.2 to 0.8 vdd, nominal | 1.47 % | 5.81 % | 0.74 % |
+| bench CPU (s) | 128.6 | 142.9 | 175.2 |
 
 Mismatch is delvtrand on every device of refbuf, pfd, cpump and bias, 15 mV sigma on a minimum device scaled by
-1/sqrt(fins × fingers × L/20 nm), seeds 1101 to 1110. The dump buffer's offset is most of the net charge at the
-window edges; a buffer with more gain would halve it.
+1/sqrt(fins × fingers × L/20 nm), seeds 1101 to 1110. Under these draws the pump current at the smallest code
+spans −44 % to +37 % of nominal, mostly from the bias mirror's Ncp, so the loop gain moves as much from chip to
+chip. The phase margin row does not include that spread yet (see `signoff/pending`).
 
 ## Window comparators
 
@@ -171,6 +185,42 @@ check points 0.48 % at tt, 0.65 % at ss, 0.25 % at ff). Figures from `signoff si
 Cold lock and relock are the RTL's own, run in Icarus through cocotb around the fitted plant (`tb/run_cases.py
 --suite model`). The search takes exactly 430 reference cycles (1.72 µs); the worst cold lock at every corner is
 the case where the band the search picks cannot tune, so the early drop and one neighbour retry are in it.
+
+## Random jitter and spur (model estimate)
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter is an
+estimate from simulated sensitivities and device noise, never from a noiseless run's edge spread. The model bench
+(`scripts/noisesims.tcl`, then `python3 -m model jitter`) runs at each corner, at the band and vctrl the loop
+bench uses for N = 32 and the pump table's code:
+
+- the ring's impulse sensitivity from 24 small charge kicks (20 of 0.2 fC and four of 0.4 fC to check linearity)
+  into one stage output in one transient, each kick at its own point of the cycle;
+- the stage's noise current into that node from .noise at 16 bias points over the cycle, thermal and flicker;
+- the pump's output noise with up and down both on (bias included), weighted by the share of the period they
+  overlap, and the filter's noise at vctrl with the pump idle;
+- the reference path and the retiming flop's output from .noise at their crossing points, over the edge's slew.
+
+Each source is shaped by the fitted loop (the ring and filter by the error function, the pump, reference and
+divider by N times the closed-loop response) and the output phase noise is integrated from 1 to 125 MHz at 8 GHz.
+The reference spur is the vctrl ripple's component at 250 MHz over one period at lock, as narrow-band FM through
+Kvco. Figures from `signoff sim signoff/pucrel.toml model --corner C` (model on schematic noise runs):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| random jitter, 1 to 125 MHz at 8 GHz (ps rms), estimate | 1.678 | 3.213 | 1.049 |
+| share: ring / pump / filter and bias / reference / divider (%) | 26.8 / 22.8 / 24.3 / 25.9 / 0.2 | 16.8 / 22.4 / 44.6 / 16.0 / 0.2 | 32.2 / 20.7 / 18.4 / 28.5 / 0.3 |
+| phase noise at 1 MHz / 10 MHz (dBc/Hz) | −100.2 / −97.9 | −94.7 / −92.0 | −105.3 / −102.0 |
+| reference spur (dBc), estimate | −56.0 | −60.4 | −53.5 |
+| band, pump code | 26, 23 | 31, 12 | 18, 34 |
+
+At ss the filter's share is largest because band 31's Kvco there is 9.0 GHz/V. Two of the source estimates lean
+in opposite directions. The reference path's .noise at the DC crossing gives the first buffer stage the full gain
+of the later ones, so its share is pessimistic (tt would be about 1.44 ps without it). The retiming flop is
+dynamic and has no DC crossing, so only its output inverter is counted, which is optimistic; with a divider share
+as large as the reference's the ss figure would be about 3.5 ps. The ring is kicked at the lock vctrl only, not at
+the window edges. `doc/phase_noise.png` shows the phase noise by source at tt.
+
+![Phase noise by source at tt](phase_noise.png)
 
 ## Control logic
 

@@ -192,3 +192,77 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
   holds one table, generated from the tt fit, and no band and N used at ss or ff can lock at tt, so every code
   there came from a fallback rule that does not carry across corners (gain up to 94 % high at ss). The table is
   now generated from the tt, ss and ff fits together: 54.39°, 55.01° and 52.99°.
+
+## Counters at ss with doubled wire loads
+
+- **N = 32 stopped at every frequency (ss, 0.3 fF, 0 and 105 °C).** The whole divider held its output high. In
+  state 5 the P counter's bit 0 has just toggled high, so its b node is low, and its load of 0 starts on the same
+  falling pclk edge that starts b's precharge. The load cut the precharge and left b at 0.33 V. The precharge
+  pair in tspc_rdff is now two fins, b reaches about 0.55 V, and N = 32 counts 32 at 8.8 GHz.
+- **The P counter, not the prescaler, sets the divide-by-4 limit at ss.** With every period checked on the whole
+  divider, divide-by-4 fails at 13.05 GHz (0 °C) and 11.70 GHz (105 °C), where pclk is 2.9 to 3.3 GHz, while the
+  prescaler's own periods are still 4. The old figures (16.75 and 13.75 GHz) came from the prescaler alone with a
+  timed modulus input. The margin over 8.8 GHz is still 25 %.
+- **Early output edge at start-up (ss, 105 °C).** A start-up pulse on pclk raised out before the first input edge
+  and loaded the S counter early, so the first period was short. The divider deck now starts from a set state
+  (P counter in state 6, S counter idle, pclk, eoc and out low), and the first output period is whole and
+  counted.
+
+## Pump at the worst case
+
+- **Seeded charges converted with the nominal current.** The pump current at the smallest code spans −44 % to
+  +37 % of nominal over the ten draws, mostly from the bias mirror's Ncp (two fins, 10.6 mV sigma). The bench now
+  converts each draw's charge with that draw's own currents.
+- **Net charge over current is not the static phase error under mismatch.** At ff, seed 1101 at the outer low
+  point read 22.4 ps that way while the real zero-charge offset was 2.3 ps: the charge jumps from +10 aC at
+  1.8 ps of feedback lead to +498 aC at zero offset. The cause of the jump is not found. The bench searches the
+  zero-charge offset on the three rows with the largest first estimate and uses the searched values.
+- **One cycle read 500 aC instead of 184 aC with 200 ps steps.** Trapezoidal integration leaves the output current
+  ringing from step to step, and a measurement boundary inside a step reads part of a ring. A marker source now
+  puts time points on the boundaries.
+- **First cycle 0.6 ps off the next ones (ss).** The PFD's floating nodes start at their DC leakage level, not at
+  their periodic level. A run whose last two cycles disagree by more than 0.5 ps is repeated with more cycles.
+
+## Noise runs
+
+- **Kicks turned into a DC current.** ngspice reads a pulse width of 0 as the whole period, and the ring's period
+  jumped by 4 % during the kick train. Each kick's peak is now held for 10 fs.
+- **Edge shifts swamped by drift.** One baseline over the whole kick run left errors of several ps, because the
+  band bank's floating plates drift the period for many ns. Each kick's shift is now taken from lines fitted to
+  the edges on each side of it.
+- **No operating point with the real loads.** .noise on refbuf failed while it drove the PFD and vwin, whose
+  latches have no unique DC state. Their input gates alone now load it.
+- **Retiming flop has no DC crossing.** The flop is dynamic, so its output inverter's input floats in DC and the
+  sweeps gave NaN. Its qn node is held by a source with the clock low, and only the output inverter's noise is
+  taken, which leaves out the stage before it (the divider's share is optimistic).
+- **Pump noise rises with frequency.** It peaks near 400 MHz, so a white and flicker split from two points gave a
+  negative flicker term. The white level is now the spectrum weighted by the share of each period the pump is on.
+
+## Loop bench, cheaper and judged for sign
+
+- **Settling run aborts at a larger time step.** With tmax of 30 ps or more, or chgtol at 1e-16, ngspice stops
+  with "timestep too small" at the first feedback edge, where one step spans the edge and the PFD's reset. tmax
+  stays at 20 ps and chgtol is 1e-17, with a rerun at 1e-18 for a segment that fails.
+- **Ring ripple on vctrl.** The ring puts about 23 mV peak to peak on vctrl at 8 GHz, so per-cycle charges read
+  from the filter voltages were off by about 0.2 fC. Each voltage is averaged over two ring periods.
+- **Too little charge in the first transistor cycles.** At ss, cycle 1 gave 0.05 fC at +36 ps of offset against
+  the 1 to 2 fC expected. The cause is not found (the pump settling after the open start is the likely one). The
+  sign check keeps a 10 ps margin, and spe_ps comes from the settling run; the cycles' zero-charge offset is
+  printed as a cross-check only.
+- **Pump off during the open start.** The old probe and cycles held the pump code at 0 before writing it and
+  started the replica and dump nodes at vctrl, so the up-current trim started unsettled. The reference now follows
+  the feedback during the open start, so the pump runs at its code, and both nodes are carried over.
+
+## Control logic in ngspice (d_cosim)
+
+- **A segment restarted with uic drew −1.5 A.** The BSIM-CMG inner nodes cannot be set by .ic and start at 0 V with
+  uic, so the first step threw vctrl from 0.348 to 0.525 V. Later segments of `make long-loop` start from an
+  operating point with the carried nets held instead.
+- **Any XSPICE device changes the time step.** ngspice cuts trtol from 7 to 1 for the whole circuit when an A
+  device is present. The decks set xtrtol=7 before the run.
+- **No reset edge at time zero.** The Icarus shim drives the inputs to 0 before the logic waits on them, so the
+  outputs stayed unknown until the first clock. The wrapper makes its own reset edge at 1 fs.
+- **Plusargs read as parameters.** `+name=value` in d_cosim's sim_args is taken by ngspice as a parameter, so the
+  wrapper reads `+name:value`.
+- **The long run was stopped with its helper process.** `make long-loop` ran in the background of a session that
+  ended, and the run stopped at 400 ns. It resumes after the last finished segment, which it did.
