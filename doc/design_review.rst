@@ -163,5 +163,6 @@ small linear phase-domain scripts and the as-built filter; nothing was simulated
      - The sequencer's start sequence runs in the transistor loop through d_cosim; the lock detector is judged in
        the cocotb bench and in a long transistor run outside CI.
      - logic bench (lock detector); ``make long-loop``, the whole transistor loop at tt with the control logic
-       co-simulated through d_cosim until the lock detector acts (result in the datasheet). The start sequence
-       in the loop bench's transistor cycles is described in the README's Benches section.
+       co-simulated through d_cosim until the lock detector acts (result in the datasheet). The loop bench's
+       ten transistor cycles still take their codes from timed sources, because the start sequence would add
+       some 88 ns of transistor loop a corner to CI; that item is listed in ``signoff/pending``.
