@@ -164,5 +164,5 @@ small linear phase-domain scripts and the as-built filter; nothing was simulated
        the cocotb bench and in a long transistor run outside CI.
      - logic bench (lock detector); ``make long-loop``, the whole transistor loop at tt with the control logic
        co-simulated through d_cosim until the lock detector acts (result in the datasheet). The loop bench's
-       ten transistor cycles still take their codes from timed sources, because the start sequence would add
+       ten transistor cycles still take their codes from the deck's static sources, because the start sequence would add
        some 88 ns of transistor loop a corner to CI; that item is listed in ``signoff/pending``.
