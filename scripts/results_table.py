@@ -27,6 +27,9 @@ SOURCES = {
     "flow": "routed logic",
     "loop.lock_ppm": "schematic, settling run (fitted oscillator and divider)",
     "loop.settle_agree_pct": "model against the settling run",
+    "loop.spe_ps": "schematic, settling run (fitted oscillator and divider)",
+    "model.jitter_rms_ps": "model estimate from schematic sensitivity and .noise runs",
+    "model.spur_dbc": "model estimate from a schematic ripple run",
 }
 
 
@@ -42,8 +45,10 @@ def worst(spec, values):
     return min(values, key=lambda item: item[1])
 
 
-def table(values_csv, limits_toml, pending, run):
+def table(values_csv, limits_toml, pending, run, config=None):
     specs = tomllib.loads(Path(limits_toml).read_text())["spec"]
+    if config:
+        specs += [dict(spec, own=True) for spec in tomllib.loads(Path(config).read_text()).get("spec", [])]
     measured = {}
     with open(values_csv, newline="") as handle:
         for row in csv.DictReader(handle):
@@ -67,10 +72,12 @@ def table(values_csv, limits_toml, pending, run):
         elif name in open_rows:
             status += ", pending"
         origin = source(spec["figure"], netlist) if netlist else ""
+        if spec.get("own"):
+            name += " (project's own)"
         lines.append(f"| {name} | {spec['figure']} | {limit_text(spec)} | {shown} | {where} | {origin} | {status} |")
     lines.append("")
     lines.append(f"Figures from {run}. 'schematic' means ngspice on the schematic netlists; the loop's transistor "
-                 "rows come from its ten cycles on the whole transistor loop started in lock. No row is from an extracted "
+                 "check and power rows come from its ten cycles on the whole transistor loop. No row is from an extracted "
                  "layout yet.")
     return "\n".join(lines)
 
@@ -79,12 +86,13 @@ def main():
     if len(sys.argv) != 6:
         raise SystemExit("usage: results_table.py VALUES_CSV LIMITS_TOML PENDING README RUN_NAME")
     values_csv, limits_toml, pending, readme, run = sys.argv[1:]
+    config = Path(limits_toml).with_name("pucrel.toml")
     text = Path(readme).read_text()
     if BEGIN not in text or END not in text:
         raise SystemExit(f"results_table: {readme} has no results markers")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    Path(readme).write_text(head + BEGIN + "\n" + table(values_csv, limits_toml, pending, run) + "\n" + END + tail)
+    Path(readme).write_text(head + BEGIN + "\n" + table(values_csv, limits_toml, pending, run, config) + "\n" + END + tail)
 
 
 if __name__ == "__main__":

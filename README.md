@@ -35,29 +35,31 @@ every figure per corner.
 | range_low | osc.f_min_ghz | ≤ 5 GHz | 4.208 | ff temp=0 | schematic | met |
 | range_high | osc.f_max_ghz | ≥ 8 GHz | 9.48 | ss temp=105 | schematic | met |
 | band_overlap | osc.overlap_min_pct | ≥ 20 % | 33.76 | ss temp=0 | schematic | met |
-| prescaler_div4 | prescaler.fmax_div4_ghz | ≥ 8.8 GHz | 16.75 | ss cwire=3e-16 temp=0 | schematic | met |
-| prescaler_div5 | prescaler.fmax_div5_ghz | ≥ 8.8 GHz | 13.75 | ss cwire=3e-16 temp=105 | schematic | met |
+| prescaler_div4 | prescaler.fmax_div4_ghz | ≥ 8.8 GHz | 11 | ss cwire=3e-16 temp=105 | schematic | met |
+| prescaler_div5 | prescaler.fmax_div5_ghz | ≥ 8.8 GHz | 12.4 | ss cwire=3e-16 temp=105 | schematic | met |
 | divider_counts | divider.count_errors | ≤ 0 channels | 0 | tt | schematic | met |
 | cold_lock | model.cold_lock_us | ≤ 3 us | 2.484 | ss | model fitted to schematic block runs | met |
 | relock | model.relock_us | ≤ 1 us | 0.344 | ss | model fitted to schematic block runs | met |
 | phase_margin | model.pm_min_deg | ≥ 50 deg | 52.99 | ff | model fitted to schematic block runs | met |
-| jitter | model.jitter_rms_ps | ≤ 5 ps | not measured |  |  | not built, pending |
-| ref_spur | model.spur_dbc | ≤ -35 dBc | not measured |  |  | not built (stretch) |
-| spe_mismatch | pump.spe_mismatch_ps | ≤ 40 ps | 16.68 | tt | schematic | met |
-| lock_typical | loop.lock_ppm | ≤ 100 ppm | 8.756 | tt | schematic, settling run (fitted oscillator and divider) | met |
-| lock_corners | loop.lock_ppm | ≤ 100 ppm | 8.756 | tt | schematic, settling run (fitted oscillator and divider) | met |
+| jitter | model.jitter_rms_ps | ≤ 5 ps | 3.213 | ss | model estimate from schematic sensitivity and .noise runs | met |
+| ref_spur | model.spur_dbc | ≤ -35 dBc | -53.53 | ff | model estimate from a schematic ripple run | met (stretch) |
+| spe_mismatch | pump.spe_mismatch_ps | ≤ 40 ps | 24.19 | tt | schematic | met |
+| lock_typical | loop.lock_ppm | ≤ 100 ppm | 11.63 | tt | schematic, settling run (fitted oscillator and divider) | met |
+| lock_corners | loop.lock_ppm | ≤ 100 ppm | 13.17 | ss | schematic, settling run (fitted oscillator and divider) | met |
 | transistor_check | loop.transistor_check_errors | ≤ 0 errors | 0 | tt | schematic | met |
-| static_phase_error | loop.spe_ps | ≤ 40 ps | 8.032 | ss | schematic | met |
-| model_agreement | loop.settle_agree_pct | ≤ 20 % | 3.12 | ff | model against the settling run | met |
-| power | loop.power_mw | ≤ 12 mW | 0.6429 | tt | schematic | met |
-| divider_power | divider.power_mw | ≤ 1 mW | 0.0159 | tt | schematic | met (stretch) |
+| static_phase_error | loop.spe_ps | ≤ 40 ps | 4.971 | tt | schematic, settling run (fitted oscillator and divider) | met |
+| model_agreement | loop.settle_agree_pct | ≤ 20 % | 3.64 | ss | model against the settling run | met |
+| power | loop.power_mw | ≤ 12 mW | 0.643 | tt | schematic | met |
+| divider_power | divider.power_mw | ≤ 1 mW | 0.0161 | tt | schematic | met (stretch) |
 | logic_bench | logic.failures | ≤ 0 checks | 0 | tt | RTL in Icarus around the model | met |
 | logic_reset | logic.reset_unknowns | ≤ 0 outputs | 0 | tt | RTL in Icarus around the model | met |
 | flow_violations | flow.route_violations | ≤ 0 violations | not measured |  |  | not built, pending |
 | flow_setup | flow.setup_slack_ns | ≥ 0 ns | not measured |  |  | not built, pending |
 | flow_hold | flow.hold_slack_ns | ≥ 0 ns | not measured |  |  | not built, pending |
+| spe_mismatch_corners (project's own) | pump.spe_mismatch_ps | ≤ 40 ps | 30.31 | ss | schematic | met |
+| prescaler_rail (project's own) | rail.errors | ≤ 0 periods | 0 | tt | schematic | met |
 
-Figures from the CI run of commit 71c9724 (`taskset -c 0,1 bash .ci/run` on a clean clone, two cores, 4404 s, `signoff run signoff/pucrel.toml`, 2026-12-21). 'schematic' means ngspice on the schematic netlists; the loop's transistor rows come from its ten cycles on the whole transistor loop started in lock. No row is from an extracted layout yet.
+Figures from the CI run of commit 6aeb60e (`taskset -c 0,1 bash .ci/run` on a clean clone, two cores, 4152 s, `signoff run signoff/pucrel.toml`, 2026-12-21). 'schematic' means ngspice on the schematic netlists; the loop's transistor check and power rows come from its ten cycles on the whole transistor loop. No row is from an extracted layout yet.
 <!-- end of results -->
 
 ## Blocks

@@ -8,7 +8,8 @@ The logic's layout and the doubled-wire-load loop are not built yet (see `signof
 
 Every figure below names the run that produced it and whether it comes from the schematic or the model. Runs
 named `signoff sim ... BENCH --corner C` were made on the commits of 2026-12-21 that carry the circuits as they
-stand; the README's results table comes from the CI run named there.
+stand; the CI run of commit 6aeb60e gave the same figures for the divider, rail, pump and noise tables (their CPU
+times differ), and the loop table and the README's results table come from that CI run.
 
 ## Operating conditions
 
@@ -144,28 +145,34 @@ The osc window's 20 mV allowance covers the worst trip-point error, and the benc
 
 The loop bench runs the specification's two-run form at N = 32. The settling run puts the fitted oscillator and
 divider around the transistor refbuf, PFD, pump, filter, bias and vwin, from the preset state with the feedback
-300 ps late, and runs until the offsets have settled. Ten reference cycles on the whole transistor loop then start
-from the settled state. Figures from the CI run of commit 71c9724 (`signoff run`, two cores; schematic, the
-settling rows on the fitted oscillator and divider, the transistor rows on the whole loop):
+300 ps late, and runs until the offsets have settled. A short run of the lock band's transistor ring with its
+buffer and prescaler then finds the vctrl that gives 8 GHz, and ten reference cycles on the whole transistor loop
+start from the settled state moved there, with the feedback first 60 ps early and, after a 100 ps step of the
+reference, late, so that every cycle's correction is judged for its sign. Figures from the CI run of commit
+6aeb60e (`signoff run`, two cores; schematic, the settling rows on the fitted oscillator and divider, the
+transistor rows on the whole loop):
 
 | figure | run | tt | ss | ff |
 |---|---|---|---|---|
 | band, pump code | fit | 26, 19 | 31, 9 | 18, 28 |
-| frequency error over the last 16 cycles (ppm) | settling | 8.76 | 7.83 | 4.00 |
-| settling of the 300 ps error to within 5 ps (ns) | settling | 176 | 228 | 128 |
-| overshoot (ps) | settling | 52.2 | 44.6 | 65.7 |
-| final offset, spread over the last 16 cycles (ps) | settling | −4.83, 0.49 | −3.00, 0.46 | −3.74, 0.31 |
-| model's settling and overshoot, same fit and start (ns, ps) | model | 172, 53.0 | 228, 48.6 | 124, 64.5 |
-| model against transistors on settling | both | 2.3 % | 0 % | 3.1 % |
-| static phase error, mean over ten cycles (ps) | transistor cycles | 4.60 | 8.03 | 2.37 |
-| supply power (mW) | transistor cycles | 0.643 | 0.366 | 1.042 |
+| frequency error over the last 16 cycles (ppm) | settling | 11.6 | 13.2 | 1.93 |
+| settling of the 300 ps error to within 5 ps (ns) | settling | 176 | 220 | 128 |
+| overshoot (ps) | settling | 52.3 | 43.9 | 66.1 |
+| static phase error: final offset over the last 16 cycles (ps) | settling | −4.97 | −3.45 | −3.76 |
+| model's settling and overshoot, same fit and start (ns, ps) | model | 172, 52.9 | 228, 48.6 | 124, 64.5 |
+| model against transistors on settling | both | 2.27 % | 3.64 % | 3.12 % |
+| transistor ring's error at the tuned vctrl (ppm), tuned vctrl (V) | ring run | 40.6, 0.400 | −96.6, 0.316 | 11.8, 0.403 |
+| supply power (mW) | transistor cycles | 0.643 | 0.383 | 1.044 |
 | wrong counts or correction signs | transistor cycles | 0 | 0 | 0 |
-| cycles judged for sign (error over 20 ps) | transistor cycles | 0 | 0 | 0 |
-| CPU of the bench (s) | all | 1332 | 1579 | 1203 |
+| cycles judged for sign (of ten) | transistor cycles | 10 | 9 | 10 |
+| zero-charge offset and pump current from the cycles, a cross-check (ps, µA) | transistor cycles | −10.1, 50.5 | −10.2, 13.8 | −6.0, 105 |
+| CPU of the bench (s) | all | 909 | 903 | 828 |
 
-The ten transistor cycles start within 20 ps of the settled offset, so none is judged for the correction's sign;
-only the counts are checked there. The pump code here follows the design rule for the measured Kvco at the lock
-point, not the chip's table (which holds 10 to 12 for band 31 at ss).
+The cycles' zero-charge offset differs from the settled offset by up to 7 ps, and their fitted current at ss is
+half the nominal, because the first transistor cycles after the open start give too little charge at the compare
+(see `doc/failures.md`). spe_ps is therefore the settling run's offset, taken where the loop has settled. The pump
+code here follows the design rule for the measured Kvco at the lock point, not the chip's table (which holds 10 to
+12 for band 31 at ss).
 
 ## Loop dynamics (model)
 
