@@ -266,3 +266,7 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
   wrapper reads `+name:value`.
 - **The long run was stopped with its helper process.** `make long-loop` ran in the background of a session that
   ended, and the run stopped at 400 ns. It resumes after the last finished segment, which it did.
+- **make full-loop stops at ff in the ring tuning.** Its 3 ns start run on the fitted oscillator leaves vctrl at
+  0.05 V, and the ring tuning, which starts from that state, ends 1780 ppm off 8 GHz after its three runs. The
+  loop bench itself tunes from the settled state and is not affected. Not fixed yet: the tuning should start
+  from the fit's lock vctrl.
