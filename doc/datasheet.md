@@ -239,6 +239,33 @@ reset and during a trial, bands beyond the prescaler at ff, bands 0.25 % and 1 %
 0.9 of a band step, the ff fit at N = 20 with the target 2.9 % below a band, a first band that cannot reach, a
 drift from 0 to 105 °C with relock, and an out-of-range N.
 
+## Long run with the control logic (make long-loop)
+
+`make long-loop` runs the whole transistor loop at tt (every analog block transistors, N = 32) with the control
+logic co-simulated through ngspice's d_cosim on Icarus (`tb/cosim/`). The wrapper boots the logic as the chip
+would: it writes NDIV = 32, band 26 and pump code 19 (manual start), then CTRL run. The sequencer turns the bias
+on at the 7th reference edge, writes the band at the 18th, and releases preset and writes the pump code at the
+23rd. The logic drives every code pin through two transistor inverters, and reads the reference at the PFD, fb,
+vlow and vhigh through bridges. The run goes in 100 ns segments, each started from the state the last one left
+(it takes about 16 minutes of one core a segment).
+
+| figure | at 800 ns |
+|---|---|
+| preset released, pump code written | edge 23 |
+| first offset after the release (ps) | −310.4 |
+| frequency error over the last 16 cycles (ppm) | 0.08 |
+| mean offset over the last 16 cycles (ps) | 5.9 |
+| supply power over the last 16 cycles (mW) | 0.674 |
+| vctrl (V) | 0.392 |
+| locked | not yet |
+
+Figures are from the run's state after its eighth segment, read by `longloop::figures` (schematic). At the release
+fb was 3 % slow, because band 26 at vmid gives 242.5 MHz, so the PFD held UP for most of each cycle, vctrl went
+above the window for about 60 ns and one cycle slipped near 125 ns. The offset was −656 ps at 200 ns, −105 ps at
+300 ns and −17 ps at 400 ns. The lock detector needs 256 cycles within one count with vctrl in the window, so it
+cannot declare lock before about 1.15 µs. The run had not reached that point when this page was written; it is
+listed in `signoff/pending`.
+
 ## First loop: the whole transistor loop
 
 The first loop ran the whole transistor loop for 420 ns from preset codes and a 300 ps error, before the pump,
