@@ -270,3 +270,12 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
   0.05 V, and the ring tuning, which starts from that state, ends 1780 ppm off 8 GHz after its three runs. The
   loop bench itself tunes from the settled state and is not affected. Not fixed yet: the tuning should start
   from the fit's lock vctrl.
+
+## Pump gain under mismatch
+
+- **Phase margin under 50° with the worst draw.** The pump bench's ten draws move the pump current from −44 % to
+  +37 % of nominal, mostly through the bias mirror's Ncp (two fins, 10.6 mV sigma), and the phase-margin row
+  takes R and C at ±20 % but the current at nominal. With the committed fits and table, the model's least margin
+  is 47.8°, 48.1° and 46.5° (tt, ss, ff) at 0.56 of the current and 49.1°, 49.9° and 47.4° at 1.37 (a script run
+  of `model.loop.margin_table` on `tests/cases/fit_*.json` with the pump current scaled). Not fixed yet: the bias
+  mirror needs larger, matched devices, which changes the bias loop's start-up. Listed in `signoff/pending`.
