@@ -122,7 +122,9 @@ Figures from `signoff sim signoff/pucrel.toml pump --corner C` (schematic):
 Mismatch is delvtrand on every device of refbuf, pfd, cpump and bias, 15 mV sigma on a minimum device scaled by
 1/sqrt(fins × fingers × L/20 nm), seeds 1101 to 1110. Under these draws the pump current at the smallest code
 spans −44 % to +37 % of nominal, mostly from the bias mirror's Ncp, so the loop gain moves as much from chip to
-chip. The phase margin row does not include that spread yet (see `signoff/pending`).
+chip. The phase-margin row does not include that spread: with 0.56 or 1.37 of the current and R and C at ±20 %,
+the model's least margin falls to 46.5° at ff (script run of `model.loop.margin_table` on the committed fits), so
+a larger, matched bias mirror is listed in `signoff/pending`.
 
 ## Window comparators
 
