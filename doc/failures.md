@@ -270,6 +270,10 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
   0.05 V, and the ring tuning, which starts from that state, ends 1780 ppm off 8 GHz after its three runs. The
   loop bench itself tunes from the settled state and is not affected. Not fixed yet: the tuning should start
   from the fit's lock vctrl.
+- **make full-loop runs past the bench's 90-minute limit at tt and ss.** Each extension reruns the whole loop from
+  the start with 20 more cycles. The first run (72 cycles) did not meet the settling rule, and the second (92
+  cycles) was stopped by signoff at 90 minutes. Not fixed yet: an extension should continue from the last state,
+  as the settling run's segments do.
 
 ## Pump gain under mismatch
 
