@@ -251,22 +251,24 @@ on at the 7th reference edge, writes the band at the 18th, and releases preset a
 vlow and vhigh through bridges. The run goes in 100 ns segments, each started from the state the last one left
 (it takes about 16 minutes of one core a segment).
 
-| figure | at 800 ns |
+| figure | value |
 |---|---|
 | preset released, pump code written | edge 23 |
 | first offset after the release (ps) | −310.4 |
-| frequency error over the last 16 cycles (ppm) | 0.08 |
+| locked asserted (after rst_n rises) | 1.186 µs, edge 297 |
+| frequency error over the last 16 cycles to 1.2 µs (ppm) | 1.15 |
 | mean offset over the last 16 cycles (ps) | 5.9 |
 | supply power over the last 16 cycles (mW) | 0.674 |
-| vctrl (V) | 0.392 |
-| locked | not yet |
+| vctrl at 1.2 µs (V) | 0.392 |
+| CPU of the run to 1.2 µs (s) | 11055 |
 
-Figures are from the run's state after its eighth segment, read by `longloop::figures` (schematic). At the release
-fb was 3 % slow, because band 26 at vmid gives 242.5 MHz, so the PFD held UP for most of each cycle, vctrl went
-above the window for about 60 ns and one cycle slipped near 125 ns. The offset was −656 ps at 200 ns, −105 ps at
-300 ns and −17 ps at 400 ns. The lock detector needs 256 cycles within one count with vctrl in the window, so it
-cannot declare lock before about 1.15 µs. The run had not reached that point when this page was written; it is
-listed in `signoff/pending`.
+Figures are from the run's state after its twelfth segment (1.2 µs), read by `longloop::figures` (schematic, with
+the logic in Icarus). At the release fb was 3 % slow, because band 26 at vmid gives 242.5 MHz, so the PFD held UP
+for most of each cycle, vctrl went above the window for about 60 ns and one cycle slipped near 125 ns. The offset
+was −656 ps at 200 ns, −105 ps at 300 ns and −17 ps at 400 ns, and the frequency error over the last 16 cycles was
+0.08 ppm at 800 and 1000 ns. The lock detector needs 256 cycles within one count with vctrl inside the window, and
+it declared lock on the 297th reference edge. The mean offset (5.9 ps) agrees with the loop bench's settling run
+at tt (4.97 ps); note that this run uses the loop bench's pump code (19), not the table's (23).
 
 ## First loop: the whole transistor loop
 
