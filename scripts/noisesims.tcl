@@ -66,11 +66,10 @@ proc noisesims::simulate {deck name {parameters {}}} {
     return $log
 }
 
+# The code as the noise decks' bit parameters icp5 .. icp0
 proc noisesims::code_parameters {code} {
     set parameters [dict create]
-    for {set index 0} {$index < 6} {incr index} {
-        dict set parameters icp$index [expr {($code >> $index) & 1}]
-    }
+    foreach bit [loopdeck::bits $code 6] index {5 4 3 2 1 0} { dict set parameters icp$index $bit }
     return $parameters
 }
 
