@@ -13,7 +13,8 @@ osc:
 loop:
 	signoff sim $(CONFIG) loop --corner tt
 
-# The whole transistor loop from preset codes until settled, one corner after another (10 to 25 minutes each)
+# The whole transistor loop from preset codes until settled, one corner after another (about an hour of one
+# core each)
 full-loop:
 	for corner in tt ss ff; do PUCREL_LOOP=full signoff sim $(CONFIG) loop --corner $$corner || exit 1; done
 
@@ -71,3 +72,46 @@ long-loop: cosim
 	mkdir -p build/long-loop
 	SIGNOFF_HEADER=$(LONG_FROM)/spec/loop/tt/header.spice SIGNOFF_NETLIST=$(LONG_FROM)/spec/loop/tt/cells.spice \
 	SPICE_USERINIT_DIR=$(abspath $(LONG_FROM))/spice SIGNOFF_DIR=build/long-loop tclsh scripts/longloop.tcl
+
+# The benches again with every local net at 0.30 fF, one after another (some 40 minutes of one core, outside
+# CI), then the doc of how each margin moves against the 0.15 fF figures of a CI run's folder
+WIRE_LOADS_CI ?= build/signoff/pucrel
+.PHONY: wire-loads wire-loads-doc
+wire-loads:
+	tclsh scripts/wireloads.tcl run
+
+wire-loads-doc:
+	tclsh scripts/wireloads.tcl doc --ci $(WIRE_LOADS_CI)
+
+# Datasheet tables from a sign-off run folder, the long loop's folder and make flow's figures; RUN_NAME and
+# FLOW_NAME name the runs in them, for example make datasheet RUN_NAME="CI run of commit 6aeb60e"
+RUN ?= build/signoff/pucrel
+RUN_NAME ?=
+FLOW_NAME ?=
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) scripts/datasheet.py --run $(RUN) --run-name "$(RUN_NAME)" --long-loop build/long-loop \
+	    $(if $(FLOW_NAME),--flow build/flow/figures.log --flow-name "$(FLOW_NAME)")
+
+# The whole transistor loop at ss until settled (make full-loop's run), with every local net's wire load at
+# 0.15 fF and doubled to 0.30 fF, outside CI; about an hour of one core each. The figures are in
+# command.log under spec/loop/ of each folder.
+SLOW_LOOP := build/slow-loop
+.PHONY: slow-loop slow-loop-2x
+slow-loop:
+	PUCREL_LOOP=full signoff sim $(CONFIG) loop --corner ss -j 1 --out $(SLOW_LOOP)/cwire-0.15
+
+slow-loop-2x:
+	PUCREL_LOOP=full signoff sim $(CONFIG) loop --corner ss --at cwire=0.3e-15 -j 1 --out $(SLOW_LOOP)/cwire-0.30
+
+# Control logic through the kit's stock ORFS asap7 flow and the flow bench's figures, in build/flow (some
+# 25 CPU minutes, outside CI), and the plot of its routed layout
+FLOW_CORES ?= 2
+.PHONY: flow layout-png
+flow:
+	rm -rf build/flow && mkdir -p build/flow
+	SIGNOFF_DIR=build/flow tclsh benches/flow.tcl $(FLOW_CORES) > build/flow/figures.log; status=$$?; \
+	cat build/flow/figures.log; exit $$status
+
+layout-png:
+	$(PYTHON_EXE) scripts/layout_png.py build/flow/orfs/results/asap7/pucrel_ctrl/base/6_final.gds doc/layout.png

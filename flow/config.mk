@@ -1,0 +1,35 @@
+# Pucrel control logic on the kit's stock ORFS asap7 flow (run by flow/run.tcl)
+
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+
+export PLATFORM    = asap7
+export DESIGN_NAME = pucrel_ctrl
+
+export VERILOG_FILES      = $(sort $(wildcard $(FLOW_DIR)/../rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(FLOW_DIR)/pucrel_ctrl.sdc
+
+# A 4 ns cycle leaves room, so ABC maps for area.
+export ABC_AREA = 1
+
+# The pump table is a ROM (13 rows of 32 codes) that Yosys infers as a memory; it maps to gates.
+export SYNTH_MEMORY_MAX_BITS = 16384
+
+# Synthesis and repair on the slow library, timing at both ends
+export CORNER         = WC
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+# Hold is repaired to 20 ps, which routing and extraction eat into.
+export HOLD_SLACK_MARGIN = 20
+
+# Some 3,300 cells (410 um^2) spread thin, at about 20 %. The router's pin access then takes a third less time
+# than in a 36 um core at a density of 0.6.
+export DIE_AREA      = 0 0 50 50
+export CORE_AREA     = 2 2 48 48
+export PLACE_DENSITY = 0.35
+
+export IO_CONSTRAINTS = $(FLOW_DIR)/pins.tcl
+
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corners.tcl
