@@ -283,3 +283,34 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
   is 47.8°, 48.1° and 46.5° (tt, ss, ff) at 0.56 of the current and 49.1°, 49.9° and 47.4° at 1.37 (a script run
   of `model.loop.margin_table` on `tests/cases/fit_*.json` with the pump current scaled). Not fixed yet: the bias
   mirror needs larger, matched devices, which changes the bias loop's start-up. Listed in `signoff/pending`.
+
+## Logic flow
+
+- **The pump table stopped synthesis.** ORFS stopped with "Synthesized memory size 4096 exceeds
+  SYNTH_MEMORY_MAX_BITS", because Yosys reads the pump table's case statement as a ROM. With
+  `SYNTH_MEMORY_MAX_BITS = 16384` in `flow/config.mk` the ROM maps to gates.
+- **The final-report hook failed at the last step.** `report_units` prints only to the terminal, so appending it
+  to a file stopped with STA-0564. `flow/corners.tcl` now captures it with `sta::redirect_string_begin` and
+  `sta::redirect_string_end`.
+- **A layer adjustment had no effect.** A `FASTROUTE_TCL` given only to the route step changed nothing, because
+  ORFS sources it at floorplan.
+- **The layout plot came out black and white.** KLayout's `save_image_with_options` takes monochrome as its last
+  argument, which must be passed as False.
+- **The flow does not fit CI.** The flow takes 1480 to 1760 CPU s, and 80 % of it is the detailed router: two full
+  passes of about 540 s each (636 violations after the first, mostly M2 end-of-line keep-out, then 89), while
+  global routing uses only 18 % of M2. The cost follows the cell count (3,766 cells, some 0.36 CPU s each), not
+  congestion. Three attempts to shorten it were made. Spreading the cells (a 46 µm core at a density of 0.35 in
+  place of 36 µm at 0.6) cut pin access from 153 s to 91 s a call. Preloading jemalloc cut it to about 80 s. Two
+  sites of cell padding cut it to 29 s, but the passes themselves did not shorten, and the run was not finished.
+  With the flow and its fault, CI on two cores would need some 30 minutes more than its budget leaves, so the
+  flow bench runs as `make flow`, outside CI, and its rows stay in `signoff/pending`. Fewer cells are the only
+  real cut. In automatic mode the band table's stored pump codes are read from the pump table for the stored
+  band and channel, so the code fields and the walk's second pump-table instance might go if that holds in every
+  sequence, which would remove roughly a fifth of the cells. That has not been checked or made.
+
+## Doubled wire loads
+
+- **The loop run of `make wire-loads` stopped in the fit** with "No module named 'scipy'", because the loop bench
+  calls python3 from PATH. It needs the project's venv first on PATH, as CI sets it.
+- **The generator reformatted printed figures** (224.00 came out as 224.0) because they passed through `expr`.
+  `scripts/wireloads.tcl` now keeps them as printed, and a test checks it.
