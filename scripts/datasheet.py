@@ -351,7 +351,7 @@ def spec_table(specs, corners, values, pending, run_name):
             cells += [f"{number(distance)} {unit.replace('dBc', 'dB')}".rstrip() + f" at {where}",
                       source(spec["figure"], overall[4]), status]
         else:
-            cells += ["not measured", DASH, "not built, pending"]
+            cells += ["not measured", DASH, "not in this run, pending"]
         label = f"{name} (own)" if spec["own"] else name
         lines.append("| " + " | ".join([label, spec.get("about", ""), limit_text(spec)] + cells) + " |")
     lines.append("")

@@ -43,7 +43,7 @@ def test_spec_rows_known_answer():
         "| count | wrong channels | ≤ 0 channels | 0 | – | – | 0 channels at tt | schematic | met |",
         "| spur | reference spur | ≤ -35 dBc | -56 | -60.4 | -53.5 | 18.5 dB at ff | model estimate "
         "| met (stretch) |",
-        "| flow_setup | setup slack | ≥ 0 ns | not measured | – | – | not measured | – | not built, pending |",
+        "| flow_setup | setup slack | ≥ 0 ns | not measured | – | – | not measured | – | not in this run, pending |",
         "| power_all (own) | divider power | ≤ 1 mW | 0.016 | 0.0127 | 0.021 | 0.979 mW at ff | schematic | met |",
     ]
     assert NAME in lines[-1]
