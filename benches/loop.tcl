@@ -2,7 +2,8 @@
 #
 # Usage: tclsh benches/loop.tcl ?--full?
 # Without options this is the signoff bench. --full, or PUCREL_LOOP=full in the environment, runs the whole
-# transistor loop from preset codes and the initial error until it has settled (make full-loop, outside CI).
+# transistor loop from preset codes and the initial error until it has settled (make full-loop and
+# make slow-loop, outside CI).
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts bench.tcl]
@@ -41,16 +42,17 @@ set capacitors [dict create c1 [dict get $filter c1] c2 [dict get $filter c2] \
     c3 [expr {[dict get $filter c3] + [dict get $filter c_load]}]]
 looprun::configure $dir $vdd $band $code [dict get $preset law] $tpath $kvco $capacitors
 
-if {$full} {
-    if {[catch {looprun::full $vlock} result]} { bench::fail $result }
-    looprun::report_full $result $corner $fit_cpu
-    exit 0
-}
-
-# The model's settling of the nominal error sizes the settling run's first segment, so that it seldom needs
-# an extension.
+# The model's settling of the nominal error sizes the first segment of the settling run, and of the whole
+# loop, so that it seldom needs an extension.
 if {[catch {looprun::first_segment [looprun::model_offsets $fit_path $looprun::initial_error]} first]} {
     bench::fail $first
+}
+
+if {$full} {
+    if {[catch {looprun::full $vlock $first} result]} { bench::fail $result }
+    if {[catch {looprun::model_settle $fit_path [dict get $result initial]} model]} { bench::fail $model }
+    looprun::report_full $result $model $corner $fit_cpu
+    exit 0
 }
 
 # settling run: fitted oscillator and divider, transistor pump and filter

@@ -34,8 +34,10 @@ namespace eval looprun {
     variable tunes 3
     variable ring_ppm 200
 
-    # whole transistor loop
-    variable full_cycles 72
+    # Whole transistor loop: every segment ends this long after a reference edge at the source, where the
+    # reference path and the PFD are idle, and the next segment carries every net from there.
+    variable resume_after 3.2e-9
+    variable full_pulses 1000
 
     variable settings [dict create]
 }
@@ -386,50 +388,250 @@ proc looprun::first_segment {offsets} {
     error "the model's offsets do not settle in [llength $offsets] cycles"
 }
 
-# Whole transistor loop from the preset: the state of the carried blocks comes from a short settling-deck
-# run with no edges (its operating point holds the bias settled), then the ring's tuning, then the run
-# itself, lengthened while it has not settled.
-proc looprun::full {vlock} {
-    variable full_cycles
-    variable extension_cycles
-    variable extensions
-    variable initial_error
-    variable tref
-    variable ndiv
-    variable arm
+# Whole transistor loop
+
+proc looprun::read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Lines put in a deck's text just before the line that starts with marker
+proc looprun::insert_before {text marker lines} {
+    set at [string first "\n$marker" $text]
+    if {$at < 0} { error "the deck has no line starting '$marker'" }
+    string cat [string range $text 0 $at] [join $lines \n] \n [string range $text $at+1 end]
+}
+
+# Nets that a top-level source sets, and the other end of a source in series, which an .ic line must not hold
+proc looprun::source_nets {text} {
+    set nets {}
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^[vb]\S*\s+(\S+)\s+(\S+)} $line -> plus minus]} { continue }
+        foreach net [list $plus $minus] {
+            set net [string tolower $net]
+            if {$net ne "0" && $net ni $nets} { lappend nets $net }
+        }
+    }
+    return $nets
+}
+
+# Nets of ngspice's vector list, without the devices' inner nodes (named with #) and the given nets
+proc looprun::listed_nets {log skip} {
+    set nets {}
+    foreach line [split $log \n] {
+        if {![regexp {^\s*(\S+)\s*:\s*voltage,} $line -> name]} { continue }
+        set name [string tolower $name]
+        regexp {^v\((.*)\)$} $name -> name
+        if {[string first # $name] >= 0 || $name in $skip || $name in $nets} { continue }
+        lappend nets $name
+    }
+    if {![llength $nets]} { error "the vector list holds no nets" }
+    return $nets
+}
+
+# A deck's text run as name in the bench's folder; returns the log and the run's CPU seconds
+proc looprun::run_text {name text} {
+    set path [file join [setting dir] $name.sp]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    set here [pwd]
+    cd [setting dir]
+    set cpu [bench::cpu]
+    set failed [catch {bench::ngspice $path} log]
+    set cpu [expr {[bench::cpu] - $cpu}]
+    cd $here
+    if {$failed} { error $log }
+    list $log $cpu
+}
+
+# Every net of the whole-loop deck that a later segment carries, from a run of one picosecond that lists
+# its vectors
+proc looprun::loop_nets {text} {
+    if {![regsub {(?n)^\.tran .*$} $text {.tran 0.5p 1p 0 0.5p uic} text]} { error "loop_cycles.sp has no .tran line" }
+    if {![regsub {\n\.control\n.*\n\.endc} $text "\n.control\nrun\ndisplay\nquit\n.endc" text]} {
+        error "loop_cycles.sp has no control block"
+    }
+    listed_nets [lindex [run_text nets $text] 0] [source_nets $text]
+}
+
+# Control lines of the first segment, after its reference train is placed: the end is the last reference
+# edge before the stop plus resume_after, and every net is read there. The period is read from its node
+# again, because the run's own node vector named period takes the place of the deck's scalar on resume.
+proc looprun::first_lines {nodes} {
+    variable resume_after
+    set lines [list "let run_end = time\[length(time) - 1\]" "let train_period = v(period)\[0\]" \
+        [format "let state_time = train_time + floor((run_end - %.6e - train_time) / train_period) * train_period + %.6e" \
+            [expr {$resume_after + 10e-12}] $resume_after] \
+        "print state_time"]
+    set index 0
+    foreach node $nodes {
+        lappend lines [format {meas tran state%d find v(%s) at=$&state_time} $index $node]
+        incr index
+    }
+    return $lines
+}
+
+# A later segment's deck: every net as the last segment left it, solved for the devices' inner nodes with
+# those held (no uic), the feedback no longer followed, and the reference train from its next edge
+proc looprun::resume_text {text state nodes next stop} {
     variable edge
+    variable tref
+    if {![regsub {(?n)^(\.tran .*) uic$} $text {\1} text]} { error "loop_cycles.sp has no .tran line with uic" }
+    if {![regsub {(?n)^\.ic .*(\n\+.*)*} $text {} text]} { error "loop_cycles.sp has no .ic line" }
+    if {![regexp -line {^wrdata .*$} $text wrdata]} { error "loop_cycles.sp has no wrdata line" }
+    set pairs [lmap node $nodes {format "v(%s)=%.6f" $node [dict get $state $node]}]
+    set lines {}
+    for {set at 0} {$at < [llength $pairs]} {incr at 6} {
+        lappend lines "[expr {$at ? {+} : {.ic}}] [join [lrange $pairs $at $at+5]]"
+    }
+    lappend lines {*}[loopdeck::state_measures $nodes $stop]
+    set train [format {alter @vref_c[pulse] = [ 0 %s %.6e %.6e %.6e %.6e %.6e ]} [setting vdd] $next $edge $edge \
+        [expr {$tref / 2 - $edge}] $tref]
+    set control [list .control "set wr_singlescale" "set wr_vecnames" \
+        {alter @vfollow[pulse] = [ 0 0 1 1e-12 1e-12 1 2 ]} $train run $wrdata quit .endc]
+    if {![regsub {\n\.control\n.*\n\.endc} $text [bench::literal \n[join $control \n]] text]} {
+        error "loop_cycles.sp has no control block"
+    }
+    insert_before $text .control $lines
+}
+
+# One segment run as name; returns its log, wave and CPU
+proc looprun::full_run {name text} {
+    set dir [setting dir]
+    lassign [run_text $name $text] log cpu
+    file rename -force [file join $dir loop_cycles.dat] [file join $dir $name.dat]
+    dict create log $log cpu $cpu wave [measure::read_wrdata [file join $dir $name.dat]]
+}
+
+# Start of the whole loop. A short run of the settling deck from the fit's lock vctrl, with the settling
+# run's first compare, gives the carried blocks' nets with the bias settled, and the latency of the
+# reference path. The ring is tuned from the fit's lock vctrl, and every filter node and the pump's replica
+# and dump nodes start at the tuned vctrl, as the settling run starts them at the fit's.
+proc looprun::full_start {vlock} {
+    variable ndiv
+    variable tref
+    variable edge
+    variable initial_error
+    set vdd [setting vdd]
+    set tpath [setting tpath]
+    set tfirst 1e-9
+    set fstart [loopdeck::frequency [setting law] $vlock $vdd]
+    set phase0 [expr {$tpath / $tref - ($tfirst + $edge / 2 + $initial_error) * $fstart / $ndiv}]
     set nodes [state_nodes]
-    set parameters [dict merge [dict create vinit $vlock cpinit $vlock n1init $vlock phase0 -0.95 \
-        tfirst 3.1e-9 tstop 3e-9 tpath [setting tpath]] [dict map {key value} [setting law] {format %.6e $value}] \
+    set parameters [dict merge [dict create vinit $vlock cpinit $vlock n1init $vlock phase0 [format %.6e $phase0] \
+        tfirst $tfirst tstop 3e-9 tpath $tpath] [dict map {key value} [setting law] {format %.6e $value}] \
         [loopdeck::code_parameters [setting code]]]
     lassign [simulate loop_settle.sp start $parameters [loopdeck::state_measures $nodes 2.99e-9]] log cpu
-    set start [start_in_lock [loopdeck::state_values $log $nodes]]
-    set cpu [expr {$cpu + [dict get $start cpu]}]
+    set refs [edges [measure::read_wrdata [file join [setting dir] start.dat]] v(ref_pfd)]
+    if {![llength $refs]} { error "the start run's reference never reached the PFD" }
+    set latency [expr {[lindex $refs 0] - $tfirst - $edge / 2}]
 
-    # The reference path's latency is not known before this run, so the first offset falls short of the
-    # initial error by it; the run prints the offset it measured.
-    set cycles $full_cycles
-    for {set attempt 0} {$attempt <= $extensions} {incr attempt} {
-        set stop [expr {$arm + ($cycles + 1) * $tref + 0.4e-9}]
-        set run [transistor_run full $start [expr {$initial_error + $edge}] 1000 0 $stop]
+    set tune [tune_ring $vlock]
+    set vctrl [format %.6f [dict get $tune vctrl]]
+    set parameters [channel_parameters]
+    foreach name {vinit cpinit n1init repinit dumpinit} { dict set parameters $name $vctrl }
+    set state [dict remove [loopdeck::state_values $log $nodes] vctrl cp xlpf.n1 xcpump.rep xcpump.dump]
+    set extra [loopdeck::state_ics $state [deck_ics [file join $looprun::root benches loop_cycles.sp]]]
+    dict merge $tune [dict create parameters $parameters extra $extra latency $latency \
+        cpu [expr {$cpu + [dict get $tune cpu]}] tune_cpu [dict get $tune cpu]]
+}
+
+# First segment: the deck's own start, the feedback followed until tarm, then the reference train placed
+# so that the feedback reaches the PFD the initial error late
+proc looprun::first_text {start cycles} {
+    variable root
+    variable arm
+    variable tref
+    variable edge
+    variable initial_error
+    variable full_pulses
+    set lead [expr {$initial_error + [dict get $start latency] + $edge / 2}]
+    set parameters [dict merge [dict get $start parameters] [loopdeck::code_parameters [setting code]] \
+        [dict create tarm [format %.6e $arm] tlead [format %.6e $lead] nfirst $full_pulses tstep 0 \
+        tstop [format %.6e [expr {$arm + ($cycles + 1) * $tref + 0.4e-9}]]]]
+    read_text [bench::deck [file join $root benches loop_cycles.sp] [file join [setting dir] full0.sp] $parameters]
+}
+
+# Offsets and settling figures of the edges so far, up to the end of the last segment
+proc looprun::full_figures {refs fbs end} {
+    set offsets [measure::phase_offsets $refs $fbs [lindex $refs 0] $end]
+    dict merge [loopdeck::settling [lrange $refs 0 [llength $offsets]-1] $offsets] \
+        [dict create initial [lindex $offsets 0] cycles [llength $offsets]]
+}
+
+# Whole transistor loop from the start, in segments: the first of the given cycles, then one more at a
+# time while it has not settled, each carrying every net (the ring's phase with them) from the last one's
+# end. The transistor checks are made on the first ten cycles, and power and lock over the last 16.
+proc looprun::full {vlock first_cycles} {
+    variable root
+    variable tref
+    variable ndiv
+    variable resume_after
+    variable extension_cycles
+    variable extensions
+    set start [full_start $vlock]
+    set cpu [dict get $start cpu]
+
+    set text [first_text $start $first_cycles]
+    set nodes [loop_nets $text]
+    set text [insert_before [insert_before $text .control [list [dict get $start extra]]] wrdata [first_lines $nodes]]
+    set run [full_run full0 $text]
+    set cpu [expr {$cpu + [dict get $run cpu]}]
+    set log [dict get $run log]
+    set train [bench::required $log train_time]
+    set end [bench::required $log state_time]
+    set wave [dict get $run wave]
+    set first_run [dict create wave $wave refs [measure::inside [edges $wave v(xpll.ref_pfd)] $train [lindex [dict get $wave time] end]]]
+    set refs [measure::inside [dict get $first_run refs] $train $end]
+    set fbs [measure::inside [edges $wave v(fb_out)] 0 $end]
+    set state [loopdeck::state_values $log $nodes]
+    set segment_start 0.0
+    set figures [full_figures $refs $fbs $end]
+
+    # later segments
+    set segments 1
+    set stop [expr {$extension_cycles * $tref}]
+    while {![dict get $figures settled] && $segments <= $extensions} {
+        set parameters [dict create tstop [format %.6e [expr {$stop + 10e-12}]]]
+        set raw [read_text [bench::deck [file join $root benches loop_cycles.sp] [file join [setting dir] full$segments.sp] \
+            [dict merge [dict get $start parameters] [loopdeck::code_parameters [setting code]] $parameters]]]
+        set run [full_run full$segments [resume_text $raw $state $nodes [expr {$tref - $resume_after}] $stop]]
         set cpu [expr {$cpu + [dict get $run cpu]}]
-        set refs [dict get $run refs]
         set wave [dict get $run wave]
-        set fb_run [edges $wave v(fb_out)]
-        set offsets [measure::phase_offsets $refs $fb_run [lindex $refs 0] $stop]
-        set figures [loopdeck::settling [lrange $refs 0 [llength $offsets]-1] $offsets]
-        if {[dict get $figures settled]} { break }
-        incr cycles $extension_cycles
+        set segment_start $end
+        foreach edge_time [measure::inside [edges $wave v(xpll.ref_pfd)] 0 $stop] { lappend refs [expr {$edge_time + $end}] }
+        foreach edge_time [measure::inside [edges $wave v(fb_out)] 0 $stop] { lappend fbs [expr {$edge_time + $end}] }
+        set state [loopdeck::state_values [dict get $run log] $nodes]
+        set end [expr {$end + $stop}]
+        incr segments
+        set figures [full_figures $refs $fbs $end]
     }
-    set time [dict get $wave time]
+
+    # lock and power over the last 16 cycles, which the last segment holds
     set from [expr {[lindex $refs end-16] - $tref / 2}]
-    set lock_ppm [expr {abs([measure::ppm_error [measure::frequency $fb_run $from $stop] [expr {1.0 / $tref}]])}]
-    set power [expr {-[setting vdd] * [measure::average $time [dict get $wave i(vsupply)] $from $stop]}]
-    set judged [judge $run 10]
+    if {$from < $segment_start} { error "the last segment holds fewer than 17 reference edges" }
+    set lock_ppm [expr {abs([measure::ppm_error [measure::frequency $fbs $from $end] [expr {1.0 / $tref}]])}]
+    set power [expr {-[setting vdd] * [measure::average [dict get $wave time] [dict get $wave i(vsupply)] \
+        [expr {$from - $segment_start}] [expr {$end - $segment_start}]]}]
+    set judged [judge $first_run 10]
     lassign [loopdeck::check_cycles [dict get $judged offsets] [dict get $judged charges] [dict get $judged counts] \
         $ndiv [dict get $figures final]] errors sign_judged
     dict merge $figures [dict create lock_ppm $lock_ppm power $power errors $errors judged $sign_judged \
-        initial [lindex $offsets 0] cycles [llength $offsets] cpu $cpu]
+        segments $segments first_cycles $first_cycles nets [llength $nodes] vctrl [dict get $start vctrl] \
+        error_ppm [dict get $start error_ppm] vctrl_end [dict get $state vctrl] latency [dict get $start latency] \
+        tune_cpu [dict get $start tune_cpu] cpu $cpu]
+}
+
+# The model's settling against a transistor run's, same band, code, N, fit and initial error
+proc looprun::report_model {model settle run} {
+    puts "# settle_agree_pct: model settle against $run, same band, code, N, fit and initial error"
+    set transistor [expr {$settle * 1e9}]
+    bench::figure settle_ns_model %.2f [dict get $model settle_ns]
+    bench::figure overshoot_ps_model %.2f [dict get $model overshoot_ps]
+    bench::figure settle_agree_pct %.2f [expr {100.0 * abs([dict get $model settle_ns] - $transistor) / $transistor}]
 }
 
 proc looprun::report {settle cycles model corner fit_cpu} {
@@ -468,11 +670,7 @@ proc looprun::report {settle cycles model corner fit_cpu} {
     bench::figure lock_vctrl %.5f [dict get $cycles vctrl]
     bench::figure ring_error_ppm %.1f [dict get $cycles error_ppm]
 
-    puts "# settle_agree_pct: model settle against the settling run, same band, code, N, fit and initial error"
-    set transistor [expr {[dict get $settle settle] * 1e9}]
-    bench::figure settle_ns_model %.2f [dict get $model settle_ns]
-    bench::figure overshoot_ps_model %.2f [dict get $model overshoot_ps]
-    bench::figure settle_agree_pct %.2f [expr {100.0 * abs([dict get $model settle_ns] - $transistor) / $transistor}]
+    report_model $model [dict get $settle settle] "the settling run"
 
     puts "# preset from the model's fit at $corner"
     bench::figure preset_band %d $band
@@ -488,8 +686,9 @@ proc looprun::report {settle cycles model corner fit_cpu} {
     bench::figure bench_cpu_s %.1f [bench::cpu]
 }
 
-proc looprun::report_full {full corner fit_cpu} {
-    puts "# every figure: whole transistor loop at $corner from preset codes and the initial error"
+proc looprun::report_full {full model corner fit_cpu} {
+    puts "# every figure: whole transistor loop at $corner from preset codes, the tuned lock vctrl and the initial\
+        error, run in [dict get $full segments] segment(s) that carry every net ([dict get $full nets])"
     bench::figure lock_ppm %.3f [dict get $full lock_ppm]
     bench::figure spe_ps %.3f [expr {abs([dict get $full final]) * 1e12}]
     bench::figure power_mw %.4f [expr {[dict get $full power] * 1e3}]
@@ -498,11 +697,21 @@ proc looprun::report_full {full corner fit_cpu} {
     bench::figure settle_ns %.2f [expr {[dict get $full settle] * 1e9}]
     bench::figure overshoot_ps %.2f [expr {[dict get $full overshoot] * 1e12}]
     bench::figure settle_drift_ps %.3f [expr {[dict get $full drift] * 1e12}]
+    bench::figure settle_final_offset_ps %.2f [expr {[dict get $full final] * 1e12}]
     bench::figure initial_error_ps %.1f [expr {[dict get $full initial] * 1e12}]
     bench::figure settled %d [dict get $full settled]
+    bench::figure cycles %d [dict get $full cycles]
+    bench::figure first_cycles %d [dict get $full first_cycles]
+    bench::figure segments %d [dict get $full segments]
+    bench::figure lock_vctrl %.5f [dict get $full vctrl]
+    bench::figure ring_error_ppm %.1f [dict get $full error_ppm]
+    bench::figure vctrl_end %.5f [dict get $full vctrl_end]
+    report_model $model [dict get $full settle] "the whole loop"
     bench::figure preset_band %d [setting band]
     bench::figure pump_code %d [setting code]
     bench::figure fit_cpu_s %.1f $fit_cpu
+    bench::figure model_cpu_s %.1f [dict get $model cpu]
+    bench::figure loop_cpu_s_ring %.1f [dict get $full tune_cpu]
     bench::figure loop_cpu_s %.1f [dict get $full cpu]
     bench::figure bench_cpu_s %.1f [bench::cpu]
 }

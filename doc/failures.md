@@ -266,14 +266,21 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
   wrapper reads `+name:value`.
 - **The long run was stopped with its helper process.** `make long-loop` ran in the background of a session that
   ended, and the run stopped at 400 ns. It resumes after the last finished segment, which it did.
-- **make full-loop stops at ff in the ring tuning.** Its 3 ns start run on the fitted oscillator leaves vctrl at
-  0.05 V, and the ring tuning, which starts from that state, ends 1780 ppm off 8 GHz after its three runs. The
-  loop bench itself tunes from the settled state and is not affected. Not fixed yet: the tuning should start
-  from the fit's lock vctrl.
-- **make full-loop runs past the bench's 90-minute limit at tt and ss.** Each extension reruns the whole loop from
-  the start with 20 more cycles. The first run (72 cycles) did not meet the settling rule, and the second (92
-  cycles) was stopped by signoff at 90 minutes. Not fixed yet: an extension should continue from the last state,
-  as the settling run's segments do.
+- **make full-loop's start run held dn for 3 ns.** Its phase put the fitted oscillator's fb edge at t = 0 with
+  no reference edge before 3.1 ns, so the PFD held dn and pulled vctrl down 60 mV and the R1–C1 node 80 mV. At ff
+  the ring tuning from there ended 1780 ppm off 8 GHz, and at ss the loop swung to −1125 ps. The start run is now
+  the settling run's own start, the tuning starts from the fit's lock vctrl, and every filter node starts at the
+  tuned vctrl.
+- **make full-loop ran past the bench's 90-minute limit.** Each extension reran the whole loop from the start,
+  and 72 cycles were too few for the settling rule at ss. The first segment is now sized from the model's
+  settling (96 cycles at ss), and an extension continues from every net of the last segment, the ring's nodes
+  and the divider's dynamic flops included (3 cycles and 3 resumed matched one 6-cycle run to 0.05 ps a cycle).
+- **make full-loop missed the model-agreement row.** The whole-loop path printed no settle_agree_pct, so signoff
+  exited 1 and the target stopped after its first corner. The whole loop now prints the model's settling against
+  its own.
+- **A control-block vector named after a node is replaced on resume.** In `loop_cycles.sp`, after a resume the
+  name `period` is the node's vector again, so `meas ... at=$&x` fails with "bad syntax of WHEN". The period is
+  read from `v(period)[0]` again after a resume.
 
 ## Pump gain under mismatch
 
