@@ -16,7 +16,9 @@ loop:
 # The whole transistor loop from preset codes until settled, one corner after another (about an hour of one
 # core each)
 full-loop:
-	for corner in tt ss ff; do PUCREL_LOOP=full signoff sim $(CONFIG) loop --corner $$corner || exit 1; done
+	for corner in tt ss ff; do \
+	    PUCREL_LOOP=full signoff sim $(CONFIG) loop --corner $$corner -j 1 --out build/full-loop/$$corner || exit 1; \
+	done
 
 plots:
 	$(PYTHON) scripts/plots.py $(SIM).osc/spec/osc $(SIM).loop/spec/loop/tt doc
@@ -83,15 +85,18 @@ wire-loads:
 wire-loads-doc:
 	tclsh scripts/wireloads.tcl doc --ci $(WIRE_LOADS_CI)
 
-# Datasheet tables from a sign-off run folder, the long loop's folder and make flow's figures; RUN_NAME and
-# FLOW_NAME name the runs in them, for example make datasheet RUN_NAME="CI run of commit 6aeb60e"
+# Datasheet tables from a sign-off run folder, the long loop's folder, make flow's figures and make
+# full-loop's runs; RUN_NAME, FLOW_NAME and FULL_NAME name the runs in them, for example make datasheet RUN_NAME="CI run of commit 6aeb60e"
 RUN ?= build/signoff/pucrel
 RUN_NAME ?=
 FLOW_NAME ?=
+FULL_NAME ?=
 .PHONY: datasheet
 datasheet:
 	$(PYTHON) scripts/datasheet.py --run $(RUN) --run-name "$(RUN_NAME)" --long-loop build/long-loop \
-	    $(if $(FLOW_NAME),--flow build/flow/figures.log --flow-name "$(FLOW_NAME)")
+	    $(if $(FLOW_NAME),--flow build/flow/figures.log --flow-name "$(FLOW_NAME)") \
+	    $(if $(FULL_NAME),--full $(foreach c,tt ss ff,build/full-loop/$(c)/spec/loop/$(c)/command.log) \
+	        --full-name "$(FULL_NAME)")
 
 # The whole transistor loop at ss until settled (make full-loop's run), with every local net's wire load at
 # 0.15 fF and doubled to 0.30 fF, outside CI; about an hour of one core each. The figures are in

@@ -84,6 +84,7 @@ either review.
      - Lean loop deck, the bench prints its CPU time, two-run form at any corner over 30 minutes.
      - loop bench at every corner, in the two-run form since the whole transistor loop passed 30 minutes a
        corner on a loaded machine; it prints the CPU time of each run (``loop_cpu_s_settle``, ``loop_cpu_s``).
+       The whole loop outside CI (``make full-loop``, ``make slow-loop``) prints ``bench_cpu_s`` as well.
    * - S1
      - serious
      - At ss with band 31 at 8 GHz and vmid, a phase step drives vctrl to vdd and the ring to about 8.9 to

@@ -99,12 +99,15 @@ class OutsideRun(Run):
 
     def __init__(self, folder, name, outside):
         super().__init__(folder, name)
-        self.outside = {bench: (Path(path), run_name) for bench, (path, run_name) in outside.items()}
-        for bench, (path, run_name) in self.outside.items():
-            if not path.is_file():
-                fail(f"{path}: no figures of the {bench} bench ({run_name})")
+        self.outside = {}
+        for bench, (paths, run_name) in outside.items():
+            paths = {corner: Path(path) for corner, path in paths.items()} if isinstance(paths, dict) else Path(paths)
+            for path in paths.values() if isinstance(paths, dict) else [paths]:
+                if not path.is_file():
+                    fail(f"{path}: no figures of the {bench} bench ({run_name})")
             if not run_name.strip():
                 fail(f"the {bench} bench's run has no name")
+            self.outside[bench] = (paths, run_name)
 
     def has(self, bench):
         return bench in self.outside or super().has(bench)
@@ -113,6 +116,11 @@ class OutsideRun(Run):
         if bench not in self.outside:
             return super().log(bench, folder)
         path = self.outside[bench][0]
+        if isinstance(path, dict):
+            corner = folder.split("_")[0]
+            if corner not in path:
+                fail(f"no figures of the {bench} run at {corner}")
+            path = path[corner]
         if path not in self.logs:
             self.logs[path] = read_figures(path)
         return path, self.logs[path]
@@ -121,7 +129,10 @@ class OutsideRun(Run):
         return self.outside[bench][1] if bench in self.outside else self.name
 
     def log_names(self, bench):
-        return f"`{self.outside[bench][0]}`" if bench in self.outside else super().log_names(bench)
+        if bench not in self.outside:
+            return super().log_names(bench)
+        paths = self.outside[bench][0]
+        return ", ".join(f"`{path}`" for path in (paths.values() if isinstance(paths, dict) else [paths]))
 
 
 def read_pending(path):
@@ -669,6 +680,21 @@ TABLES = {
         Row("pump current from the cycles (µA)", "cycles_icp_ua", note="transistor cycles"),
         Row("bench CPU (s)", "bench_cpu_s", note="all"),
     ], note_heading="run"),
+    "full-loop": Table("full-loop", "Schematic figures, the whole transistor loop", corners(), [
+        Row("lock band", "preset_band"),
+        Row("pump code", "pump_code"),
+        Row("initial error (ps)", "initial_error_ps"),
+        Row("frequency error over the last 16 cycles (ppm)", "lock_ppm"),
+        Row("settling to within 5 ps (ns)", "settle_ns"),
+        Row("overshoot (ps)", "overshoot_ps"),
+        Row("static phase error, magnitude of the final offset (ps)", "spe_ps"),
+        Row("model against the whole loop on settling (%)", "settle_agree_pct"),
+        Row("supply power over the last 16 cycles (mW)", "power_mw"),
+        Row("wrong counts or correction signs", "transistor_check_errors"),
+        Row("cycles judged for sign, of ten", "sign_judged_cycles"),
+        Row("reference cycles run", "cycles"),
+        Row("bench CPU (s)", "bench_cpu_s"),
+    ], pending="full-loop-record"),
     "model": Table("model", "Model figures, fitted to schematic block runs at each corner", corners(), [
         Row("least phase margin (°)", "pm_min_deg"),
         Row("at band", "pm_min_band"),
@@ -809,6 +835,9 @@ def main(argv=None):
     parser.add_argument("--run-name", required=True, help="the run as the tables name it")
     parser.add_argument("--long-loop", default="build/long-loop", help="make long-loop's folder")
     parser.add_argument("--long-name", default="make long-loop at tt")
+    parser.add_argument("--full", nargs=3, metavar=("TT", "SS", "FF"),
+                        help="command.log of make full-loop's run at tt, ss and ff")
+    parser.add_argument("--full-name", default="", help="the whole-loop runs as the tables name them")
     parser.add_argument("--flow", help="figures of the flow bench from make flow (build/flow/figures.log)")
     parser.add_argument("--flow-name", default="", help="make flow's run as the tables name it")
     parser.add_argument("--doc", default="doc/datasheet.md")
@@ -818,11 +847,13 @@ def main(argv=None):
     try:
         if not arguments.run_name.strip():
             fail("the run's name is empty (RUN_NAME)")
+        outside = {}
         if arguments.flow:
-            run = OutsideRun(arguments.run, arguments.run_name.strip(),
-                             {"flow": (arguments.flow, arguments.flow_name)})
-        else:
-            run = Run(arguments.run, arguments.run_name.strip())
+            outside["flow"] = (arguments.flow, arguments.flow_name)
+        if arguments.full:
+            outside["full-loop"] = (dict(zip(("tt", "ss", "ff"), arguments.full)), arguments.full_name)
+        run = (OutsideRun(arguments.run, arguments.run_name.strip(), outside) if outside
+               else Run(arguments.run, arguments.run_name.strip()))
         contents = generate(run, Path(arguments.long_loop), arguments.long_name, root)
         doc = Path(arguments.doc)
         doc.write_text(replace(doc.read_text(), contents))

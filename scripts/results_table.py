@@ -66,7 +66,7 @@ def table(values_csv, limits_toml, pending, run, config=None):
             status = "met" if low <= value <= high else "not met"
             shown = f"{value:.4g}"
         else:
-            where, shown, netlist, status = "", "not measured", "", "not built"
+            where, shown, netlist, status = "", "not measured", "", "not in this run"
         if spec.get("stretch"):
             status += " (stretch)"
         elif name in open_rows:

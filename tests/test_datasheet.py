@@ -374,3 +374,21 @@ def test_flow_from_outside_missing_or_unnamed_fails(tmp_path):
         datasheet.OutsideRun(CASE / "run", NAME, {"flow": (tmp_path / "figures.log", "flow run")})
     with pytest.raises(DatasheetError, match="has no name"):
         datasheet.OutsideRun(CASE / "run", NAME, {"flow": (CASE / "flow_command.log", " ")})
+
+
+def test_outside_logs_one_per_corner(tmp_path):
+    logs = {}
+    for corner, ppm in (("tt", "3.5"), ("ss", "12.25"), ("ff", "0.75")):
+        logs[corner] = tmp_path / f"{corner}.log"
+        logs[corner].write_text(f"# a whole-loop run\nlock_ppm = {ppm}\n")
+    run = datasheet.OutsideRun(CASE / "run", NAME, {"full-loop": (logs, "whole runs")})
+    table = Table("full-loop", "Whole loop", datasheet.corners(), [datasheet.Row("lock (ppm)", "lock_ppm")])
+    lines = datasheet.bench_table(table, run, {}).splitlines()
+    assert lines[2] == "| lock (ppm) | 3.5 | 12.25 | 0.75 |"
+    assert lines[-1].startswith("Whole loop, whole runs (")
+    logs["ss"].write_text("lock_ppm = 12.2x5\n")
+    run = datasheet.OutsideRun(CASE / "run", NAME, {"full-loop": (logs, "whole runs")})
+    with pytest.raises(DatasheetError):
+        datasheet.bench_table(table, run, {})
+    with pytest.raises(DatasheetError, match="no figures of the full-loop bench"):
+        datasheet.OutsideRun(CASE / "run", NAME, {"full-loop": ({**logs, "ff": tmp_path / "none.log"}, "x")})

@@ -56,13 +56,13 @@ unmet in CI are in `signoff/pending`, and `doc/datasheet.md` gives every figure 
 | divider_power | divider.power_mw | ≤ 1 mW | 0.0161 | tt | schematic | met (stretch) |
 | logic_bench | logic.failures | ≤ 0 checks | 0 | tt | RTL in Icarus around the model | met |
 | logic_reset | logic.reset_unknowns | ≤ 0 outputs | 0 | tt | RTL in Icarus around the model | met |
-| flow_violations | flow.route_violations | ≤ 0 violations | not measured |  |  | not built, pending |
-| flow_setup | flow.setup_slack_ns | ≥ 0 ns | not measured |  |  | not built, pending |
-| flow_hold | flow.hold_slack_ns | ≥ 0 ns | not measured |  |  | not built, pending |
+| flow_violations | flow.route_violations | ≤ 0 violations | not measured |  |  | not in this run, pending |
+| flow_setup | flow.setup_slack_ns | ≥ 0 ns | not measured |  |  | not in this run, pending |
+| flow_hold | flow.hold_slack_ns | ≥ 0 ns | not measured |  |  | not in this run, pending |
 | spe_mismatch_corners (project's own) | pump.spe_mismatch_ps | ≤ 40 ps | 30.31 | ss | schematic | met |
 | prescaler_rail (project's own) | rail.errors | ≤ 0 periods | 0 | tt | schematic | met |
 
-Figures from the CI run of commit 6aeb60e (`taskset -c 0,1 bash .ci/run` on a clean clone, two cores, 4152 s, `signoff run signoff/pucrel.toml`, 2026-12-21). 'schematic' means ngspice on the schematic netlists; the loop's transistor check and power rows come from its ten cycles on the whole transistor loop. No row is from an extracted layout yet.
+Figures from the CI run of commit e483b22 (`taskset -c 0,1 bash .ci/run` on a clean clone, two cores, 3458 s, `signoff run signoff/pucrel.toml`, 2026-12-21). 'schematic' means ngspice on the schematic netlists; the loop's transistor check and power rows come from its ten cycles on the whole transistor loop. No row is from an extracted layout yet.
 <!-- end of results -->
 
 ## Blocks
