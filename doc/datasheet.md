@@ -4,14 +4,16 @@ Pucrel makes a 5.0 to 8.0 GHz core clock from a 250 MHz reference with an intege
 analog block is a transistor design on the ASAP7 models, simulated as a schematic with ideal resistors and
 capacitors and 0.15 fF of wire load on every local net. The control logic is SystemVerilog, and the lock times,
 phase margin and random-jitter estimate come from a phase-domain model fitted at each corner to block simulations.
-No analog block has a layout, and the logic's layout figures come from its OpenROAD flow once it has run.
+No analog block has a layout. The logic's layout figures come from its OpenROAD flow (`make flow`), which runs
+outside CI.
 
 Every table between `datasheet:` marker lines is written by `scripts/datasheet.py` from the printed figures of
-one sign-off run, the long loop's folder and the locked limits, and its last line names its source and run. The
-text around the tables is hand-written and holds only design values. To refresh the tables after a run:
+one sign-off run, `make flow`, `make full-loop`, the long loop's folder and the locked limits, and its last line
+names its source and run. The text around the tables is hand-written and holds only design values. To refresh the tables after a run:
 
 ```
-make datasheet RUN=build/signoff/pucrel RUN_NAME="CI run of commit <hash>"
+make datasheet RUN=build/signoff/pucrel RUN_NAME="CI run of commit <hash>" \
+    FLOW_NAME="make flow on commit <hash>" FULL_NAME="make full-loop on commit <hash>"
 ```
 
 ## Operating conditions
@@ -111,7 +113,7 @@ Rows still open are listed under Pending at the end.
 | spe_mismatch_corners (own) | worst static phase error over ten fixed-seed threshold draws at the pump table's smallest code and both window edges, each moved in and out by the comparator offset allowance, transistors | ≤ 40 ps | 24.193 | 30.313 | 21.006 | 9.687 ps at ss | schematic | met |
 | prescaler_rail (own) | divider and prescaler periods miscounted at N = 32 at the highest frequency any band usable for N = 32 reaches with vctrl at vdd, transistors | ≤ 0 periods | 0 | 0 | 0 | 0 periods at tt | schematic | met |
 
-Rows of `signoff/pucrel.limits.toml` and, marked own, of `signoff/pucrel.toml`, with the values of `spec/values.csv` from the CI run of commit 6aeb60e. Each corner holds the worst value there, with the point it was taken at where the row has several, and a dash where the row is not stated. The margin is the worst value's distance from its limit, in the row's unit.
+Rows of `signoff/pucrel.limits.toml` and, marked own, of `signoff/pucrel.toml`, with the values of `spec/values.csv` from the CI run of commit e483b22. Each corner holds the worst value there, with the point it was taken at where the row has several, and a dash where the row is not stated. The margin is the worst value's distance from its limit, in the row's unit.
 <!-- datasheet:spec end -->
 
 ## Oscillator
@@ -132,9 +134,9 @@ that the bench picks for 8 GHz.
 | Kvco at 8 GHz (GHz/V) | 4.9693 | 5.2719 | 7.6848 | 8.8991 | 2.9693 | 3.8628 |
 | highest frequency at vctrl = vdd of the bands usable for 8 GHz (GHz) | 9.5374 | 9.6355 | 9.1603 | 9.7276 | 9.2336 | 9.7072 |
 | ring and output buffer at 8 GHz (mW) | 0.3631 | 0.3347 | 0.2460 | 0.2275 | 0.5401 | 0.4907 |
-| bench CPU (s) | 170.6 | 164.2 | 144.1 | 143.6 | 199.0 | 175.9 |
+| bench CPU (s) | 111.1 | 119.2 | 108.1 | 128.3 | 185.5 | 169.2 |
 
-Schematic figures, CI run of commit 6aeb60e (`spec/osc/*/command.log`).
+Schematic figures, CI run of commit e483b22 (`spec/osc/*/command.log`).
 <!-- datasheet:osc end -->
 
 The ratio of the steepest to the shallowest Kvco across the window exceeds the plan's 1.4:1 (see
@@ -160,9 +162,9 @@ and halves the last bracket twice, at the slow corner with the doubled wire load
 | divide-by-4 first failing frequency (GHz) | 13.05 | 11.70 |
 | divide-by-5 exact up to (GHz) | 13.05 | 12.40 |
 | divide-by-5 first failing frequency (GHz) | 13.75 | 13.05 |
-| bench CPU (s) | 117.0 | 114.7 |
+| bench CPU (s) | 106.2 | 105.8 |
 
-Schematic figures with 0.30 fF wire loads, CI run of commit 6aeb60e (`spec/prescaler/*/command.log`).
+Schematic figures with 0.30 fF wire loads, CI run of commit e483b22 (`spec/prescaler/*/command.log`).
 <!-- datasheet:prescaler end -->
 
 Divide-by-4 is limited by the P counter, which runs at a quarter of the input, not by the prescaler, whose own
@@ -175,13 +177,13 @@ the rail bench runs N = 32 at the highest frequency that any band usable for 8 G
 | channels with a wrong period, N = 20 to 32 | 0 | 0 | 0 |
 | clk to fb delay (ps) | 73.2 | 100.3 | 57.1 |
 | divider power at 8 GHz (mW) | 0.0161 | 0.0127 | 0.0211 |
-| divider bench CPU (s) | 252.4 | 244.4 | 262.5 |
+| divider bench CPU (s) | 246.3 | 246.7 | 262.6 |
 | fastest band usable for N = 32 at vctrl = vdd | 27 | 31 | 20 |
 | its frequency at vctrl = vdd (GHz) | 9.2440 | 9.7331 | 9.2396 |
 | wrong periods at N = 32 at that frequency | 0 | 0 | 0 |
-| rail bench CPU (s) | 51.7 | 25.7 | 51.6 |
+| rail bench CPU (s) | 35.8 | 18.6 | 34.4 |
 
-Schematic figures, CI run of commit 6aeb60e (`spec/divider/*/command.log`, `spec/rail/*/command.log`).
+Schematic figures, CI run of commit e483b22 (`spec/divider/*/command.log`, `spec/rail/*/command.log`).
 <!-- datasheet:divider end -->
 
 The rail rows are the project's own. A phase step can drive vctrl to vdd, and the divider must still count
@@ -217,9 +219,9 @@ a minimum device scaled by 1/sqrt(fins × fingers × L/20 nm), seeds 1101 to 111
 | pump current at the smallest code (µA) | 31.893 | 25.087 | 42.515 |
 | unit current (µA) | 3.1893 | 2.5087 | 4.2515 |
 | dump node offset from the output (mV) | 6.56 | 8.40 | -6.35 |
-| bench CPU (s) | 152.9 | 152.9 | 190.9 |
+| bench CPU (s) | 136.6 | 112.5 | 163.7 |
 
-Schematic figures, CI run of commit 6aeb60e (`spec/pump/*/command.log`).
+Schematic figures, CI run of commit e483b22 (`spec/pump/*/command.log`).
 <!-- datasheet:pump end -->
 
 The same draws spread the pump current at the smallest code widely, mostly through the bias mirror's Ncp, so the
@@ -233,7 +235,7 @@ rising reference edge and held for the cycle. The vwin bench finds each trip poi
 seeds 2101 to 2110 on every device of vwin and bias, against the bias's real thresholds.
 
 <!-- datasheet:vwin begin: generated by scripts/datasheet.py; do not edit by hand -->
-The vwin bench did not run in the CI run of commit 6aeb60e: `signoff/pending` lists `vwin-bench-in-ci` (signoff runs no bench whose figures feed no row, so the vwin bench (offset_max_mv against the osc window's 20 mV allowance) did not run in CI; a [[goal]] on its figure would bring it in).
+The vwin bench did not run in the CI run of commit e483b22: `signoff/pending` lists `vwin-bench-in-ci` (signoff runs no bench whose figures feed no row, so the vwin bench (offset_max_mv against the osc window's 20 mV allowance) did not run in CI; a [[goal]] on its figure would bring it in).
 <!-- datasheet:vwin end -->
 
 The osc window's 20 mV allowance must cover the worst trip-point error, and the bench fails if any draw exceeds
@@ -269,9 +271,9 @@ bench behind each row.
 | cycles judged for sign, of ten | transistor cycles | 10 | 9 | 10 |
 | zero-charge offset, a cross-check (ps) | transistor cycles | -10.132 | -10.168 | -5.964 |
 | pump current from the cycles (µA) | transistor cycles | 50.54 | 13.80 | 104.97 |
-| bench CPU (s) | all | 908.9 | 902.8 | 828.3 |
+| bench CPU (s) | all | 741.8 | 742.9 | 597.5 |
 
-Schematic figures, the settling rows on the fitted oscillator and divider, CI run of commit 6aeb60e (`spec/loop/*/command.log`).
+Schematic figures, the settling rows on the fitted oscillator and divider, CI run of commit e483b22 (`spec/loop/*/command.log`).
 <!-- datasheet:loop end -->
 
 spe_ps is the settling run's offset, taken where the loop has settled. The cycles' zero-charge offset and pump
@@ -312,9 +314,9 @@ it is least.
 | ring's load on vctrl (fF) | 10.18 | 9.16 | 11.88 |
 | preset switch to the R1–C1 node (Ω) | 213 | 301 | 160 |
 | preset switch to vctrl (Ω) | 16641 | 20099 | 13281 |
-| bench CPU (s) | 266.4 | 252.9 | 257.3 |
+| bench CPU (s) | 276.7 | 269.3 | 260.1 |
 
-Model figures, fitted to schematic block runs at each corner, CI run of commit 6aeb60e (`spec/model/*/command.log`).
+Model figures, fitted to schematic block runs at each corner, CI run of commit e483b22 (`spec/model/*/command.log`).
 <!-- datasheet:model end -->
 
 Cold lock and relock are the RTL's own, run in Icarus through cocotb around the fitted plant (`tb/run_cases.py
@@ -356,9 +358,9 @@ through Kvco.
 | pump code | 23 | 12 | 34 |
 | vctrl (V) | 0.4004 | 0.3173 | 0.3988 |
 | Kvco there (GHz/V) | 4.5278 | 9.0232 | 3.0604 |
-| CPU of the noise runs (s) | 46.9 | 44.6 | 52.2 |
+| CPU of the noise runs (s) | 52.3 | 48.0 | 45.2 |
 
-Model estimates from schematic sensitivity and .noise runs, CI run of commit 6aeb60e (`spec/model/*/command.log`).
+Model estimates from schematic sensitivity and .noise runs, CI run of commit e483b22 (`spec/model/*/command.log`).
 <!-- datasheet:noise end -->
 
 At ss the filter's share is the largest, because the lock band's Kvco is highest there. Two of the source estimates
@@ -384,9 +386,9 @@ drift from 0 to 105 °C with relock, and an out-of-range N.
 |---|---|
 | failed checks of the cocotb cases and the lint | 0 |
 | outputs unknown after reset | 0 |
-| bench CPU (s) | 114.6 |
+| bench CPU (s) | 82.4 |
 
-RTL in Icarus around the fitted model, CI run of commit 6aeb60e (`spec/logic/*/command.log`).
+RTL in Icarus around the fitted model, CI run of commit e483b22 (`spec/logic/*/command.log`).
 <!-- datasheet:logic end -->
 
 The logic is placed and routed by the kit's stock OpenROAD flow for ASAP7 (`flow/`), which times its own slow
@@ -439,7 +441,7 @@ sit in the tt column.
 | control logic, routed, the flow's slow corner (µW) | 324.0 | – | – |
 | control logic, routed, the flow's fast corner (µW) | 512.0 | – | – |
 
-Schematic figures, the logic's from its layout, CI run of commit 6aeb60e (`spec/divider/*/command.log`, `spec/loop/*/command.log`, `spec/osc/*/command.log`, `spec/pump/*/command.log`); make flow on commit bc1a48c (`build/flow/figures.log`). A dash marks a corner that the bench does not run.
+Schematic figures, the logic's from its layout, CI run of commit e483b22 (`spec/divider/*/command.log`, `spec/loop/*/command.log`, `spec/osc/*/command.log`, `spec/pump/*/command.log`); make flow on commit bc1a48c (`build/flow/figures.log`). A dash marks a corner that the bench does not run.
 <!-- datasheet:power end -->
 
 ## Long run with the control logic (make long-loop)
@@ -478,11 +480,32 @@ static phase error of the loop bench's settling run at tt.
 
 ## Whole transistor loop (make full-loop)
 
-`make full-loop` runs the whole transistor loop from preset codes and a 300 ps error at every corner, outside CI.
-It has not completed on the present circuits (`full-loop-record` under Pending), so the datasheet holds no
-figures from it. Its first runs, on an earlier filter and pump, counted wrong correction signs in the first
-cycles while the pump's replica and dump nodes, which that bench started from zero, were still settling. The
-two-run form of the loop bench starts them settled.
+`make full-loop` runs the whole transistor loop at N = 32 from the loop bench's preset codes and a 300 ps error,
+every block as transistors with the codes held, at each corner outside CI. Its first segment is sized from the
+model's settling of that error, and where the run has not settled by the specification's rule it continues from
+every net of the last segment, 20 cycles at a time. The ring is tuned to 8 GHz from the fit's lock vctrl first,
+and the pump's replica and dump nodes start settled. The check of counts and correction signs uses the run's own
+last cycles.
+
+<!-- datasheet:full-loop begin: generated by scripts/datasheet.py; do not edit by hand -->
+| figure | tt | ss | ff |
+|---|---|---|---|
+| lock band | 26 | 31 | 18 |
+| pump code | 19 | 9 | 28 |
+| initial error (ps) | 296.3 | 289.2 | 301.4 |
+| frequency error over the last 16 cycles (ppm) | 19.248 | 5.850 | 14.675 |
+| settling to within 5 ps (ns) | 188.00 | 244.00 | 132.00 |
+| overshoot (ps) | 55.92 | 57.91 | 68.63 |
+| static phase error, magnitude of the final offset (ps) | 5.699 | 5.518 | 4.433 |
+| model against the whole loop on settling (%) | 8.51 | 8.20 | 6.06 |
+| supply power over the last 16 cycles (mW) | 0.6737 | 0.4339 | 1.0546 |
+| wrong counts or correction signs | 0 | 0 | 0 |
+| cycles judged for sign, of ten | 9 | 9 | 9 |
+| reference cycles run | 78 | 116 | 57 |
+| bench CPU (s) | 2358.5 | 2428.3 | 1499.8 |
+
+Schematic figures, the whole transistor loop, make full-loop on commit e483b22 (`build/full-loop/tt/spec/loop/tt/command.log`, `build/full-loop/ss/spec/loop/ss/command.log`, `build/full-loop/ff/spec/loop/ff/command.log`).
+<!-- datasheet:full-loop end -->
 
 ## Wire loads
 
@@ -550,14 +573,12 @@ What is not met or not built yet, from `signoff/pending`.
 | `pucrel:spec:flow_hold` | locked row, ≥ 0 ns | not measured | the flow bench runs outside CI (make flow): the flow takes 1480 to 1760 CPU s, 80 % of it asap7 detailed routing of 3,766 cells, which the two-core CI budget cannot take; three attempts to shorten it (core size and density, jemalloc, cell padding) are in doc/failures.md, and make flow's figures are in doc/datasheet.md |
 | `fault-layout` | open item | – | the layout fault (tests/faults/flow_gray_bound_ns.patch, the Gray crossing's bound written in ns in the ps SDC) is no [[fault]] while the flow bench is outside the configuration; in signoff sim on a patched copy it took flow_setup to -0.131 ns |
 | `logic-cosim` | open item | – | T6: the sequencer's start sequence does not run in the loop bench's transistor cycles; it opens preset and writes the pump code on the 23rd reference edge after reset, so the cycles would need some 88 ns more of the transistor loop (700 to 750 CPU s a corner), beyond CI's two-core budget; the co-simulated logic runs only in make long-loop at tt, outside CI |
-| `full-loop-record` | open item | – | make full-loop did not complete on the present circuits: at ff it stops in its ring tuning (its 3 ns start run leaves vctrl at 0.05 V, and three tunings from there end 1780 ppm off 8 GHz); at tt and ss the first 72-cycle run did not meet the settling rule and the rerun with 92 cycles passed the loop bench's 90-minute limit; the datasheet still records the first loop's full-loop figures |
 | `noise-window-edges` | open item | – | the ring's kicks and bias points run at the lock vctrl only; the window edges, where Kvco and the stage bias differ most, would take the noise step past its CPU share in CI |
 | `noise-divider-edge` | open item | – | the retiming flop has no DC crossing, so the divider's edge noise counts only its output inverter (optimistic), while the reference path's counts the first stage through the full DC gain (pessimistic) |
 | `pump-gain-spread` | open item | – | the bias mirror's threshold draws spread the pump current from -44 % to +37 % of nominal over ten seeds (mostly Ncp, two fins); with those currents and R and C at 20 % the model's least phase margin is 47.8 / 48.1 / 46.5 deg (tt / ss / ff) at 0.56 of nominal and 49.1 / 49.9 / 47.4 deg at 1.37, under the 50 deg of the phase-margin row; a larger, matched Ncp and Nref pair is the fix, not built yet |
 | `pump-charge-anomaly` | open item | – | undiagnosed: at ff, seed 1101, outer low point the pump's charge jumps from +10 aC to +498 aC within 2 ps of zero offset, and the loop bench's first transistor cycles give too little charge at the compare; the pump bench searches the zero-charge offset on its worst rows and the loop's spe_ps comes from the settling run |
 | `pump-updn-code63` | open item | – | at code 63 and 0.8 vdd the up current falls 19.5 % behind the down current at the ss crossing with R and C 20 % low (4 % at the inner window edge); no row holds it, and at ss the table gives code 63 to no band in use |
-| `datasheet` | open item | – | the datasheet has no logic-flow or layout figures yet |
 | `vwin-bench-in-ci` | open item | – | signoff runs no bench whose figures feed no row, so the vwin bench (offset_max_mv against the osc window's 20 mV allowance) did not run in CI; a [[goal]] on its figure would bring it in |
 
-Items of `signoff/pending`, the reasons as written there. A locked row's best figure is its worst value in the CI run of commit 6aeb60e.
+Items of `signoff/pending`, the reasons as written there. A locked row's best figure is its worst value in the CI run of commit e483b22.
 <!-- datasheet:pending end -->
