@@ -121,6 +121,13 @@ proc bench::figure {name format value} {
     puts "$name = [format $format $value]"
 }
 
+proc bench::read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # CPU seconds of every child process this bench has waited for (ngspice runs), from /proc/self/stat
 proc bench::cpu {} {
     variable ticks

@@ -35,13 +35,6 @@ proc longloop::path {name} {
     file join $dir $name
 }
 
-proc longloop::read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 proc longloop::write_text {path text} {
     set handle [open $path.part w]
     puts -nonewline $handle $text
@@ -53,7 +46,7 @@ proc longloop::write_text {path text} {
 # bridge sets (the supplies, the reference source, the logic's own top-level nets) are left out, and so
 # are the transistors' inner nodes (named with #), which .ic cannot reach.
 proc longloop::nets {deck} {
-    set text [read_text $deck]
+    set text [bench::read_text $deck]
     regsub {(?n)^\.tran .*$} $text {.tran 0.5p 1p 0 0.5p uic} text
     regsub {\n\.control\n.*?\n\.endc} $text "\n.control\nset xtrtol=7\nrun\ndisplay\nquit\n.endc" text
     set names_deck [path nets.sp]
@@ -90,7 +83,7 @@ proc longloop::run {deck} {
 proc longloop::cosim_log {path end} {
     set inputs {}
     set output {}
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [bench::read_text $path] \n] {
         if {![regexp {^([io]) (\S+) ([0-9a-fA-F]+)$} $line -> kind time value]} {
             if {[string trim $line] ne ""} { error "$path: unreadable line '$line'" }
             continue
@@ -130,7 +123,7 @@ proc longloop::segment {index state nets settings} {
         write_text [path $name.replay] [join [dict get $state inputs] \n]\n
         lappend arguments +replay:$name.replay +hold:[dict get $state hold]
     }
-    set fragment [read_text [file join $root benches ctrl_cosim.inc]]
+    set fragment [bench::read_text [file join $root benches ctrl_cosim.inc]]
     set quoted [join [lmap argument $arguments {format {"%s"} $argument}]]
     if {![regsub {sim_args=\[[^\]]*\]} $fragment "sim_args=\[$quoted\]" fragment]} {
         error "ctrl_cosim.inc has no sim_args"
@@ -142,7 +135,7 @@ proc longloop::segment {index state nets settings} {
         ctrl_release [format %.6e [expr {$index == 0 ? $release : $release_later}]] \
         vinit [dict get $settings vmid] cpinit [dict get $settings vmid] n1init [dict get $settings vmid]]
     set deck [bench::deck [file join $root benches loop_long.sp] [path $name.sp] $parameters]
-    set text [read_text $deck]
+    set text [bench::read_text $deck]
     if {![regsub {(?n)^\.include \S*ctrl_cosim\.inc$} $text ".include $name.inc" text]} {
         error "loop_long.sp does not include ctrl_cosim.inc"
     }
@@ -324,7 +317,7 @@ proc longloop::main {argv} {
     set env [bench::start longloop {HEADER NETLIST DIR}]
     set dir [file normalize [dict get $env dir]]
     file mkdir $dir
-    if {![regexp -line {^\.param vdd=(\S+)} [read_text [dict get $env header]] -> vdd]} {
+    if {![regexp -line {^\.param vdd=(\S+)} [bench::read_text [dict get $env header]] -> vdd]} {
         bench::fail "the header sets no vdd"
     }
 
@@ -343,11 +336,11 @@ proc longloop::main {argv} {
     set index 0
     while {[file isfile [path seg$index.state]]} { incr index }
     if {$index > 0} {
-        set state [read_text [path seg[expr {$index - 1}].state]]
+        set state [bench::read_text [path seg[expr {$index - 1}].state]]
         if {[dict get $state settings] ne $settings} {
             bench::fail "$dir holds a run with other settings ([dict get $state settings]); remove it to start again"
         }
-        set nets [read_text [path nets.list]]
+        set nets [bench::read_text [path nets.list]]
         puts "longloop: resuming after segment [expr {$index - 1}] at [format %.1f [expr {[dict get $state end] * 1e9}]] ns"
     } else {
         set state [dict create end 0.0 cycles 0 segments 0 starts {} nets {} inputs {} hold {} refs {} fbs {} cpu 0.0 \
@@ -377,7 +370,7 @@ proc longloop::segment_deck_nets {state settings} {
     variable root
     set deck [bench::deck [file join $root benches loop_long.sp] [path nets.sp] \
         [dict create ctrl_band [dict get $settings band] ctrl_code [dict get $settings code]]]
-    set text [read_text $deck]
+    set text [bench::read_text $deck]
     regsub {(?n)^\.include \S*ctrl_cosim\.inc$} $text ".include [file join $root benches ctrl_cosim.inc]" text
     write_text $deck $text
     nets $deck

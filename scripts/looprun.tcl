@@ -58,25 +58,9 @@ proc looprun::setting {name} {
 proc looprun::simulate {deck name parameters {extra {}}} {
     variable root
     set dir [setting dir]
-    set path [bench::deck [file join $root benches $deck] [file join $dir $name.sp] $parameters]
-    if {[llength $extra]} {
-        set handle [open $path]
-        set text [read $handle]
-        close $handle
-        set at [string first "\n.control" $text]
-        if {$at < 0} { error "$deck has no control block" }
-        set text "[string range $text 0 $at][join $extra \n]\n[string range $text $at+1 end]"
-        set handle [open $path w]
-        puts -nonewline $handle $text
-        close $handle
-    }
-    set here [pwd]
-    cd $dir
-    set cpu [bench::cpu]
-    set failed [catch {bench::ngspice $path} log]
-    set cpu [expr {[bench::cpu] - $cpu}]
-    cd $here
-    if {$failed} { error $log }
+    set text [bench::read_text [bench::deck [file join $root benches $deck] [file join $dir $name.sp] $parameters]]
+    if {[llength $extra]} { set text [insert_before $text .control $extra] }
+    lassign [run_text $name $text] log cpu
     set data [file join $dir [file rootname $deck].dat]
     set named [file join $dir $name.dat]
     file rename -force $data $named
@@ -390,13 +374,6 @@ proc looprun::first_segment {offsets} {
 
 # Whole transistor loop
 
-proc looprun::read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # Lines put in a deck's text just before the line that starts with marker
 proc looprun::insert_before {text marker lines} {
     set at [string first "\n$marker" $text]
@@ -552,7 +529,7 @@ proc looprun::first_text {start cycles} {
     set parameters [dict merge [dict get $start parameters] [loopdeck::code_parameters [setting code]] \
         [dict create tarm [format %.6e $arm] tlead [format %.6e $lead] nfirst $full_pulses tstep 0 \
         tstop [format %.6e [expr {$arm + ($cycles + 1) * $tref + 0.4e-9}]]]]
-    read_text [bench::deck [file join $root benches loop_cycles.sp] [file join [setting dir] full0.sp] $parameters]
+    bench::read_text [bench::deck [file join $root benches loop_cycles.sp] [file join [setting dir] full0.sp] $parameters]
 }
 
 # Offsets and settling figures of the edges so far, up to the end of the last segment
@@ -596,7 +573,7 @@ proc looprun::full {vlock first_cycles} {
     set stop [expr {$extension_cycles * $tref}]
     while {![dict get $figures settled] && $segments <= $extensions} {
         set parameters [dict create tstop [format %.6e [expr {$stop + 10e-12}]]]
-        set raw [read_text [bench::deck [file join $root benches loop_cycles.sp] [file join [setting dir] full$segments.sp] \
+        set raw [bench::read_text [bench::deck [file join $root benches loop_cycles.sp] [file join [setting dir] full$segments.sp] \
             [dict merge [dict get $start parameters] [loopdeck::code_parameters [setting code]] $parameters]]]
         set run [full_run full$segments [resume_text $raw $state $nodes [expr {$tref - $resume_after}] $stop]]
         set cpu [expr {$cpu + [dict get $run cpu]}]

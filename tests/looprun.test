@@ -10,7 +10,7 @@ source [file join $here .. scripts loopdeck.tcl]
 source [file join $here .. scripts looprun.tcl]
 
 set cases [file join $here cases]
-set deck [looprun::read_text [file join $cases looprun_cycles.sp]]
+set deck [bench::read_text [file join $cases looprun_cycles.sp]]
 looprun::configure $cases 0.7 31 9 {} 65e-12 4.7e9 {}
 
 # nets an .ic line may hold
@@ -20,11 +20,11 @@ test source_nets-1.1 {both ends of every top-level source, ground left out, resi
 } -result {vdd ref_src ref_sb ref_sc}
 
 test listed_nets-1.1 {voltages only, without inner nodes and the skipped nets} -body {
-    looprun::listed_nets [looprun::read_text [file join $cases looprun_vectors.log]] {ref_sb arm}
+    looprun::listed_nets [bench::read_text [file join $cases looprun_vectors.log]] {ref_sb arm}
 } -result {fb_out xpll.xring.xstage1.out vctrl}
 
 test listed_nets-2.1 {a log without a vector list fails} -body {
-    looprun::listed_nets [looprun::read_text [file join $cases bench_values.log]] {}
+    looprun::listed_nets [bench::read_text [file join $cases bench_values.log]] {}
 } -returnCodes error -result {the vector list holds no nets}
 
 # first segment's end
