@@ -1,29 +1,42 @@
 # Pucrel: benches, plots and the sign-off run
 CONFIG := signoff/pucrel.toml
 SIM := build/signoff/pucrel.sim
-PYTHON ?= python3
 
-.PHONY: all osc loop full-loop plots test check clean
+# The project's Python (NumPy, SciPy, python-control, Matplotlib, cocotb, pytest) lives in a venv that make
+# builds on first use. Its bin goes first on PATH, so the benches' python3 is the venv's as well.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+BOOT_PYTHON := $(shell command -v python3)
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: all venv osc loop full-loop plots test check clean
 
 all: osc loop plots
 
-osc:
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(BOOT_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+osc: venv
 	signoff sim $(CONFIG) osc --corner tt
 
-loop:
+loop: venv
 	signoff sim $(CONFIG) loop --corner tt
 
 # The whole transistor loop from preset codes until settled, one corner after another (about an hour of one
 # core each)
-full-loop:
+full-loop: venv
 	for corner in tt ss ff; do \
 	    PUCREL_LOOP=full signoff sim $(CONFIG) loop --corner $$corner -j 1 --out build/full-loop/$$corner || exit 1; \
 	done
 
-plots:
+plots: venv
 	$(PYTHON) scripts/plots.py $(SIM).osc/spec/osc $(SIM).loop/spec/loop/tt doc
 
-test:
+test: venv
 	tclsh tests/all.tcl
 	$(PYTHON) -m pytest -q tests
 
@@ -49,13 +62,13 @@ reset-test:
 	vvp -n build/reset/reset_tb > build/reset/reset.log; status=$$?; cat build/reset/reset.log; \
 	test $$status -eq 0 && grep -qx 'reset_unknowns = 0' build/reset/reset.log
 
-pump-table:
+pump-table: venv
 	$(PYTHON) scripts/pump_table.py
 
 # Each block's shortest bench at the specification's crossings, one case after another (about an hour of one
 # core, outside CI); the tables go to doc/crossings.md
 .PHONY: crossings
-crossings:
+crossings: venv
 	tclsh scripts/crossings.tcl run
 
 # Control logic for ngspice's d_cosim (simulation="ivlng"); the decks load build/cosim/pucrel_cosim.vvp
@@ -70,7 +83,7 @@ cosim:
 # bench run at tt (make loop), or from the signoff folder given as LONG_FROM.
 LONG_FROM ?= $(SIM).loop
 .PHONY: long-loop
-long-loop: cosim
+long-loop: cosim venv
 	mkdir -p build/long-loop
 	SIGNOFF_HEADER=$(LONG_FROM)/spec/loop/tt/header.spice SIGNOFF_NETLIST=$(LONG_FROM)/spec/loop/tt/cells.spice \
 	SPICE_USERINIT_DIR=$(abspath $(LONG_FROM))/spice SIGNOFF_DIR=build/long-loop tclsh scripts/longloop.tcl
@@ -79,10 +92,10 @@ long-loop: cosim
 # CI), then the doc of how each margin moves against the 0.15 fF figures of a CI run's folder
 WIRE_LOADS_CI ?= build/signoff/pucrel
 .PHONY: wire-loads wire-loads-doc
-wire-loads:
+wire-loads: venv
 	tclsh scripts/wireloads.tcl run
 
-wire-loads-doc:
+wire-loads-doc: venv
 	tclsh scripts/wireloads.tcl doc --ci $(WIRE_LOADS_CI)
 
 # Datasheet tables from a sign-off run folder, the long loop's folder, make flow's figures and make
@@ -92,7 +105,7 @@ RUN_NAME ?=
 FLOW_NAME ?=
 FULL_NAME ?=
 .PHONY: datasheet
-datasheet:
+datasheet: venv
 	$(PYTHON) scripts/datasheet.py --run $(RUN) --run-name "$(RUN_NAME)" --long-loop build/long-loop \
 	    $(if $(FLOW_NAME),--flow build/flow/figures.log --flow-name "$(FLOW_NAME)") \
 	    $(if $(FULL_NAME),--full $(foreach c,tt ss ff,build/full-loop/$(c)/spec/loop/$(c)/command.log) \
@@ -103,17 +116,17 @@ datasheet:
 # command.log under spec/loop/ of each folder.
 SLOW_LOOP := build/slow-loop
 .PHONY: slow-loop slow-loop-2x
-slow-loop:
+slow-loop: venv
 	PUCREL_LOOP=full signoff sim $(CONFIG) loop --corner ss -j 1 --out $(SLOW_LOOP)/cwire-0.15
 
-slow-loop-2x:
+slow-loop-2x: venv
 	PUCREL_LOOP=full signoff sim $(CONFIG) loop --corner ss --at cwire=0.3e-15 -j 1 --out $(SLOW_LOOP)/cwire-0.30
 
 # Control logic through the kit's stock ORFS asap7 flow and the flow bench's figures, in build/flow (some
 # 25 CPU minutes, outside CI), and the plot of its routed layout
 FLOW_CORES ?= 2
 .PHONY: flow layout-png
-flow:
+flow: venv
 	rm -rf build/flow && mkdir -p build/flow
 	SIGNOFF_DIR=build/flow tclsh benches/flow.tcl $(FLOW_CORES) > build/flow/figures.log; status=$$?; \
 	cat build/flow/figures.log; exit $$status
