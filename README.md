@@ -65,6 +65,19 @@ unmet in CI are in `signoff/pending`, and `doc/datasheet.md` gives every figure 
 Figures from the CI run of commit e483b22 (`taskset -c 0,1 bash .ci/run` on a clean clone, two cores, 3458 s, `signoff run signoff/pucrel.toml`, 2026-12-21). 'schematic' means ngspice on the schematic netlists; the loop's transistor check and power rows come from its ten cycles on the whole transistor loop. No row is from an extracted layout yet.
 <!-- end of results -->
 
+## Getting started
+
+On a fresh clone, with the tools under Tools and use on the machine and `python3 -m venv` available:
+
+```
+make          # the main job: the osc and loop benches at tt, then doc/tuning.png and doc/lock.png
+make test     # the tests of the project's own measurement code, model and report readers
+```
+
+The first target that needs Python builds the project's venv in `build/venv` from `requirements.txt`, and every
+target puts it first on PATH, so nothing needs setting up by hand. `make check` is the test command that CI
+runs: `make test`, then the whole `signoff run`, then the open items in `signoff/pending`.
+
 ## Blocks
 
 One block a file in `circuits/`. Leaf blocks are the cells that `signoff` judges; the parents (`ring`, `presc45`,
