@@ -24,9 +24,11 @@ set dir [file normalize [dict get $settings dir]]
 set vdd [dict get $settings vdd]
 set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "this corner"}]
 
-# fit: the model's block runs at this corner
+# fit: the lock band, the pump at its code, the PFD, the divider's delay and the filter at this corner
 set cpu [bench::cpu]
-if {[catch {fitsims::run [file join $dir fit] loop} fit_path]} { bench::fail "the model fit failed: $fit_path" }
+if {[catch {fitsims::run [file join $dir fit] loop $looprun::ftarget [list looprun::fit_codes $vdd]} fit_path]} {
+    bench::fail "the model fit failed: $fit_path"
+}
 set fit_cpu [expr {[bench::cpu] - $cpu}]
 if {[catch {loopdeck::read_fit $fit_path} fit]} { bench::fail $fit }
 
@@ -36,6 +38,7 @@ set band [dict get $preset band]
 set vlock [dict get $preset vctrl]
 set kvco [dict get $preset kvco]
 set code [loopdeck::pump_code [expr {$kvco / 1e9}]]
+if {$code ni [dict get $fit pump codes]} { bench::fail "the fit measured the pump at code(s) [dict get $fit pump codes], not at $code" }
 set tpath [dict get $fit divider feedback_delay_s]
 set filter [dict get $fit filter]
 set capacitors [dict create c1 [dict get $filter c1] c2 [dict get $filter c2] \

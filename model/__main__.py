@@ -1,6 +1,7 @@
-"""python3 -m model fit | margins | check | settle | jitter"""
+"""python3 -m model fit | bands | margins | check | settle | jitter"""
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -29,11 +30,19 @@ def command_fit(args):
             raise FitError(f"--filter lacks {key}")
     filter_values["c_load"] = args.c_load
 
+    whole = args.scope == "whole"
+    needed = ("preset", "prescaler_limit") if whole else ("prescaler_divides",)
+    for name in needed:
+        if getattr(args, name) is None:
+            raise FitError(f"a {args.scope} fit needs --{name.replace('_', '-')}")
     vlo, vhi, vmid = parse_list(args.window, 3, "window")
-    start, preset_vmid, time_c1, time_vctrl = parse_list(args.preset, 4, "preset")
-    oscillator = fitting.oscillator_fit(args.vdd, args.temperature,
-                                        fitting.read_csv(args.osc, ("temperature", "band", "vctrl", "hz", "use")))
-    pump = fitting.pump_fit(args.vdd, fitting.read_csv(args.pump, ("code", "vfraction", "up", "down")))
+    rows = fitting.read_csv(args.osc, OSC_COLUMNS)
+    if whole:
+        start, preset_vmid, time_c1, time_vctrl = parse_list(args.preset, 4, "preset")
+        oscillator = fitting.oscillator_fit(args.vdd, args.temperature, rows)
+    else:
+        oscillator = fitting.band_oscillator_fit(args.vdd, args.temperature, rows)
+    pump = fitting.pump_fit(args.vdd, fitting.read_csv(args.pump, ("code", "vfraction", "up", "down")), whole)
 
     # design gain from the nominal filter, with the ring's load
     nominal = Filter(filter_values["r1"] / args.rscale, filter_values["c1"] / args.cscale,
@@ -50,27 +59,50 @@ def command_fit(args):
         # The PFD's reset delay outlasts the pump's switch turn-on, so no dead zone is modelled.
         "pfd": {"reset_s": args.pfd_reset, "dead_zone_s": 0.0},
         "filter": filter_values,
-        "preset": fitting.preset_fit(filter_values, args.vdd, start, preset_vmid, time_c1, time_vctrl),
-        "divider": {"feedback_delay_s": args.feedback_delay, "prescaler_limit_hz": args.prescaler_limit},
-        "window": {"vlo": vlo, "vhi": vhi, "vmid": vmid},
     }
+    if whole:
+        data["preset"] = fitting.preset_fit(filter_values, args.vdd, start, preset_vmid, time_c1, time_vctrl)
+        data["divider"] = {"feedback_delay_s": args.feedback_delay, "prescaler_limit_hz": args.prescaler_limit}
+    else:
+        data = {"generated": data["generated"], "scope": "loop", **{k: v for k, v in data.items() if k != "generated"}}
+        data["divider"] = {"feedback_delay_s": args.feedback_delay, "prescaler_divides_hz": args.prescaler_divides}
+    data["window"] = {"vlo": vlo, "vhi": vhi, "vmid": vmid}
     fitting.Fit(data)
     fitting.write_fit(args.out, data)
     check = oscillator["check"]
-    for temperature, entry in check.items():
-        error = entry["check_error"]
-        print(f"oscillator at {temperature} degC: fit error {100 * entry['fit_error']:.3f} %, "
-              f"worst on {entry['check_points']} points left out "
-              + ("none" if error is None else f"{100 * error:.3f} %"))
-    print(f"pump: single bits' sum against code 63 {100 * pump['check']['bit_sum_error']:.2f} %, "
-          f"worst up/down error {100 * pump['check']['up_down_error']:.2f} %")
+    if whole:
+        for temperature, entry in check.items():
+            error = entry["check_error"]
+            print(f"oscillator at {temperature} degC: fit error {100 * entry['fit_error']:.3f} %, "
+                  f"worst on {entry['check_points']} points left out "
+                  + ("none" if error is None else f"{100 * error:.3f} %"))
+        print(f"pump: single bits' sum against code 63 {100 * pump['check']['bit_sum_error']:.2f} %, "
+              f"worst up/down error {100 * pump['check']['up_down_error']:.2f} %")
+    else:
+        for band, entry in check.items():
+            print(f"oscillator band {band} at {args.temperature:g} degC: fit error {100 * entry['fit_error']:.3f} % "
+                  f"on {entry['points']} points")
+        print(f"pump at code(s) {', '.join(str(code) for code in pump['codes'])}: "
+              f"worst up/down error {100 * pump['check']['up_down_error']:.2f} %")
     return 0
+
+
+def command_bands(args):
+    """The laws of the measured bands as a loop fit holds them, printed as JSON"""
+    rows = fitting.read_csv(args.osc, OSC_COLUMNS)
+    oscillator = fitting.band_oscillator_fit(args.vdd, args.temperature, rows)
+    print(json.dumps({"oscillator": {key: oscillator[key] for key in ("law", "bands", "check")}}))
+    return 0
+
+
+OSC_COLUMNS = ("temperature", "band", "vctrl", "hz", "use")
 
 
 def command_margins(args):
     from .loop import MARGIN_POINTS, margin_table, gain_errors, read_pump_table, worst_margin
 
     fit = fitting.load_fit(args.fit)
+    fit.whole("the margins")
     table = read_pump_table(args.table)
     rows = margin_table(fit, table)
     if not rows:
@@ -98,6 +130,7 @@ def show(figures):
 def command_check(args):
     """Figures of the fit's own quality, for the bench log"""
     fit = fitting.load_fit(args.fit)
+    fit.whole("the fit check")
     oscillator = fit.data["oscillator"]
     pump = fit.data["pump"]["check"]
     figures = [("osc_check_error_pct", "%.3f", 100 * oscillator["worst_check_error"])]
@@ -131,6 +164,7 @@ def command_jitter(args):
     from .noise import estimate, load_noise, plot
 
     fit = fitting.load_fit(args.fit)
+    fit.whole("the jitter estimate")
     table = read_pump_table(args.table)
     noise = load_noise(args.noise)
     loop, result = estimate(fit, table, noise)
@@ -160,11 +194,22 @@ def main(argv=None):
     fit.add_argument("--run", required=True, help="folder of the block runs")
     fit.add_argument("--corner", required=True)
     fit.add_argument("--process", required=True)
-    for name in ("vdd", "temperature", "rscale", "cscale", "c-load", "pfd-reset", "feedback-delay", "prescaler-limit"):
+    fit.add_argument("--scope", choices=fitting.SCOPES, default="whole",
+                     help="whole (the model bench) or loop (the lock band, the codes measured and no preset)")
+    for name in ("vdd", "temperature", "rscale", "cscale", "c-load", "pfd-reset", "feedback-delay"):
         fit.add_argument(f"--{name}", type=float, required=True)
-    for name in ("osc", "pump", "filter", "window", "preset"):
+    fit.add_argument("--prescaler-limit", type=float, help="whole fit: highest frequency both moduli divide")
+    fit.add_argument("--prescaler-divides", type=float, help="loop fit: a frequency at which both moduli divide")
+    for name in ("osc", "pump", "filter", "window"):
         fit.add_argument(f"--{name}", required=True)
+    fit.add_argument("--preset", help="whole fit: start, vmid and the two preset times")
     fit.set_defaults(handler=command_fit)
+
+    bands = commands.add_parser("bands", help="the law of each band with fit points, as a loop fit holds them")
+    bands.add_argument("--osc", required=True)
+    for name in ("vdd", "temperature"):
+        bands.add_argument(f"--{name}", type=float, required=True)
+    bands.set_defaults(handler=command_bands)
 
     margins = commands.add_parser("margins", help="least phase margin and worst gain error of a fit with the "
                                   "pump table's codes")

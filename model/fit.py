@@ -19,6 +19,12 @@ The fit file is JSON with these members (SI units throughout):
     divider.prescaler_limit_hz      highest input frequency the prescaler divides exactly, both moduli
     window.vlo, window.vhi, window.vmid
 
+A loop fit (scope "loop", written for the loop bench) holds only what the loop's settling reads, at the
+corner's temperature. Its oscillator has one law per measured band instead of the corner, cold and hot laws,
+its pump only the codes measured, no preset member, and divider.prescaler_divides_hz in place of the limit:
+a frequency at which both moduli were seen to divide exactly, so a lower bound of the limit. A fit without
+a scope is a whole fit.
+
 The oscillator period is linear in the capacitance on each ring node. With m = 31 - band unit capacitors
 switched in, w open switches (each leaves its plate's wire load on the node) and u = vctrl/vdd - 1/2,
 
@@ -28,6 +34,9 @@ switched in, w open switches (each leaves its plate's wire load on the node) and
 The cubic is the vctrl-gated load. Near the top of the window its switch is in weak inversion and the fastest
 bands' edges outrun it, which the last term carries. The law is fitted over a quarter to three quarters of vdd
 and continued straight beyond, at each temperature on its own.
+
+A band of a loop fit has its own law, T = tbase + g1*u + g2*u**2 + g3*u**3, fitted to its five points and
+continued straight beyond in the same way.
 """
 
 import json
@@ -37,6 +46,7 @@ import numpy as np
 from scipy.linalg import eigh
 from scipy.optimize import brentq, least_squares
 
+BAND_LAW = "T = tbase + g1*u + g2*u**2 + g3*u**3 per band, u = vctrl/vdd - 1/2 within +-1/4 (straight on beyond), f = 1/T"
 LAW = ("T = F + g1*u + g2*u**2 + g3*u**3 + (s0 + s1*u + s2*u**2)/F, F = tau0 + tau_unit*m + tau_wire*w, "
        "m = 31 - band, w = set bits of band, u = vctrl/vdd - 1/2 within +-1/4 (straight on beyond), f = 1/T")
 BANDS = 32
@@ -147,6 +157,42 @@ class BlendLaw(Law):
         return (1.0 - self.share) * self.cold.slope(band, vctrl) + self.share * self.hot.slope(band, vctrl)
 
 
+class BandsLaw(Law):
+    """Laws of single bands, each fitted to that band's own points; any other band is unknown"""
+
+    def __init__(self, vdd, laws):
+        self.vdd = float(vdd)
+        self.laws = {int(band): law for band, law in laws.items()}
+        if not self.laws:
+            raise FitError("the oscillator holds no band")
+
+    @classmethod
+    def from_dict(cls, vdd, data):
+        laws = {}
+        try:
+            for band, entry in data.items():
+                laws[int(band)] = OscLaw(vdd, entry["tbase"], 0.0, 0.0, entry["gate"], [0.0, 0.0, 0.0])
+        except (KeyError, TypeError, ValueError, AttributeError) as missing:
+            raise FitError(f"a band's law lacks {missing}") from None
+        return cls(vdd, laws)
+
+    @property
+    def bands(self):
+        return sorted(self.laws)
+
+    def _law(self, band):
+        bands = set(np.atleast_1d(band).astype(int).tolist())
+        if len(bands) != 1 or not bands <= set(self.laws):
+            raise FitError(f"the fit holds the oscillator of band(s) {self.bands} only, not {sorted(bands)}")
+        return self.laws[bands.pop()]
+
+    def period(self, band, vctrl):
+        return self._law(band).period(band, vctrl)
+
+    def slope(self, band, vctrl):
+        return self._law(band).slope(band, vctrl)
+
+
 def _points(bands, volts, frequencies, least):
     bands = np.asarray(bands, dtype=float)
     volts = np.asarray(volts, dtype=float)
@@ -183,6 +229,20 @@ def fit_law(vdd, bands, volts, frequencies):
     return OscLaw(vdd, *scaled[:3], scaled[3:6], scaled[6:9])
 
 
+def fit_band_law(vdd, volts, frequencies):
+    """Least-squares cubic of one band's period in u, in relative period error. Needs four control voltages
+    or more."""
+    volts = np.asarray(volts, dtype=float)
+    _, volts, frequencies = _points(np.zeros_like(volts), volts, frequencies, 4)
+    if len(set(volts.tolist())) < 4:
+        raise FitError("a band's law needs four control voltages or more")
+    periods = 1.0 / frequencies
+    u = volts / vdd - 0.5
+    design = np.column_stack([np.ones_like(u), u, u**2, u**3]) / periods[:, None]
+    (tbase, *gate), *_ = np.linalg.lstsq(design, np.ones_like(u), rcond=None)
+    return OscLaw(vdd, tbase, 0.0, 0.0, gate, [0.0, 0.0, 0.0])
+
+
 def law_error(law, bands, volts, frequencies):
     """Worst relative frequency error of a law on points"""
     predicted = law.frequency(np.asarray(bands, float), np.asarray(volts, float))
@@ -193,17 +253,21 @@ def law_error(law, bands, volts, frequencies):
 
 class Pump:
     """Output current against the output voltage at a few measured codes; a code between two of them takes
-    the straight line between their currents"""
+    the straight line between their currents. With measured_only (a loop fit) every other code is refused."""
 
-    def __init__(self, codes, volts, up, down, vdd):
+    def __init__(self, codes, volts, up, down, vdd, measured_only=False):
         self.codes = np.asarray(codes, dtype=float)
         self.volts = np.asarray(volts, dtype=float)
         self.up_table = np.asarray(up, dtype=float)
         self.down_table = np.asarray(down, dtype=float)
         self.vdd = float(vdd)
-        if self.codes.ndim != 1 or self.codes.size < 2 or np.any(np.diff(self.codes) <= 0):
+        self.measured_only = measured_only
+        if self.codes.ndim != 1 or self.codes.size < (1 if measured_only else 2) or np.any(np.diff(self.codes) <= 0):
             raise FitError("the pump's codes are not an increasing list")
-        if self.codes[0] != 1 or self.codes[-1] != 2**CODE_BITS - 1:
+        if measured_only:
+            if self.codes[0] < 1 or self.codes[-1] > 2**CODE_BITS - 1 or np.any(self.codes != np.round(self.codes)):
+                raise FitError(f"a measured pump code is not 1 to {2**CODE_BITS - 1}")
+        elif self.codes[0] != 1 or self.codes[-1] != 2**CODE_BITS - 1:
             raise FitError(f"the pump's codes must run from 1 to {2**CODE_BITS - 1}")
         if self.volts.ndim != 1 or self.volts.size < 2 or np.any(np.diff(self.volts) <= 0):
             raise FitError("the pump's voltages are not an increasing list")
@@ -227,6 +291,8 @@ class Pump:
             raise ValueError(f"pump code {code} is not 0 to {2**CODE_BITS - 1}")
         if code == 0:
             return 0.0
+        if self.measured_only and code not in self.codes:
+            raise FitError(f"the pump was measured at code(s) {[int(c) for c in self.codes]} only, not {code}")
         upper = min(int(np.searchsorted(self.codes, code)), self.codes.size - 1)
         lower = max(upper - 1, 0)
         low = np.interp(vout, volts, table[lower])
@@ -249,9 +315,16 @@ class Pump:
 
 # The whole fit
 
+SCOPES = ("whole", "loop")
+
+
 class Fit:
     def __init__(self, data):
         self.data = data
+        self.scope = data.get("scope", "whole") if isinstance(data, dict) else None
+        if self.scope not in SCOPES:
+            raise FitError(f"the fit's scope {self.scope!r} is neither whole nor loop")
+        whole = self.scope == "whole"
         try:
             self.corner = str(data["corner"])
             self.vdd = _positive(data, "vdd")
@@ -259,21 +332,25 @@ class Fit:
             self.rscale = _positive(data, "rscale")
             self.cscale = _positive(data, "cscale")
             oscillator = data["oscillator"]
-            self.law = OscLaw.from_dict(self.vdd, oscillator["corner"])
-            self.law_cold = OscLaw.from_dict(self.vdd, oscillator["cold"])
-            self.law_hot = OscLaw.from_dict(self.vdd, oscillator["hot"])
+            if whole:
+                self.law = OscLaw.from_dict(self.vdd, oscillator["corner"])
+                self._law_cold = OscLaw.from_dict(self.vdd, oscillator["cold"])
+                self._law_hot = OscLaw.from_dict(self.vdd, oscillator["hot"])
+            else:
+                self.law = BandsLaw.from_dict(self.vdd, oscillator["bands"])
             pump = data["pump"]
-            self.pump = Pump(pump["codes"], pump["volts"], pump["up"], pump["down"], self.vdd)
+            self.pump = Pump(pump["codes"], pump["volts"], pump["up"], pump["down"], self.vdd, measured_only=not whole)
             self.reset_s = _number(data["pfd"], "reset_s")
             self.dead_zone_s = _number(data["pfd"], "dead_zone_s")
             filt = data["filter"]
             self.r1, self.c1, self.c2, self.r3, self.c3 = (_positive(filt, key) for key in ("r1", "c1", "c2", "r3", "c3"))
             self.c_load = _number(filt, "c_load")
             self.design_gain = _positive(filt, "design_gain")
-            self.preset_r_vctrl = _positive(data["preset"], "r_vctrl")
-            self.preset_r_c1 = _positive(data["preset"], "r_c1")
+            if whole:
+                self._preset_r_vctrl = _positive(data["preset"], "r_vctrl")
+                self._preset_r_c1 = _positive(data["preset"], "r_c1")
             self.feedback_delay = _number(data["divider"], "feedback_delay_s")
-            self.prescaler_limit = _positive(data["divider"], "prescaler_limit_hz")
+            self.prescaler_limit = _positive(data["divider"], "prescaler_limit_hz" if whole else "prescaler_divides_hz")
             window = data["window"]
             self.vlo, self.vhi, self.vmid = (_positive(window, key) for key in ("vlo", "vhi", "vmid"))
         except (KeyError, TypeError) as missing:
@@ -282,10 +359,49 @@ class Fit:
             raise FitError("the window thresholds are out of order")
         if not 0 <= self.feedback_delay < 1 / FREF or self.reset_s < 0 or self.dead_zone_s < 0:
             raise FitError("a delay of the fit is negative or longer than a reference period")
-        for law in (self.law, self.law_cold, self.law_hot):
-            periods = law.period(np.arange(BANDS), np.full(BANDS, 0.5 * self.vdd))
+        if whole:
+            checked = [(self.law, np.arange(BANDS)), (self._law_cold, np.arange(BANDS)), (self._law_hot, np.arange(BANDS))]
+        else:
+            checked = [(self.law, np.array([band])) for band in self.law.bands]
+        for law, bands in checked:
+            periods = law.period(bands, np.full(bands.size, 0.5 * self.vdd))
             if not np.all(np.isfinite(periods)) or np.any(periods <= 0):
                 raise FitError("the oscillator law gives a period that is not positive")
+
+    def whole(self, what):
+        """Refuses a loop fit for what needs the whole fit"""
+        if self.scope != "whole":
+            raise FitError(f"{what} needs the whole fit of the model bench, not a loop fit")
+
+    @property
+    def law_cold(self):
+        self.whole("the law at 0 degC")
+        return self._law_cold
+
+    @property
+    def law_hot(self):
+        self.whole("the law at 105 degC")
+        return self._law_hot
+
+    @property
+    def preset_r_c1(self):
+        self.whole("the preset")
+        return self._preset_r_c1
+
+    @property
+    def preset_r_vctrl(self):
+        self.whole("the preset")
+        return self._preset_r_vctrl
+
+    def counted_frequency(self, frequency):
+        """Rate at which the divider counts an oscillator frequency: above the prescaler's limit it loses every
+        other input edge. A loop fit knows the prescaler only up to the frequency it was tried at."""
+        if frequency <= self.prescaler_limit:
+            return frequency
+        if self.scope != "whole":
+            raise FitError(f"the oscillator reached {frequency / 1e9:.3f} GHz, above the "
+                           f"{self.prescaler_limit / 1e9:.3f} GHz at which the loop fit's prescaler was tried")
+        return 0.5 * frequency
 
     def lock_vctrl(self, band, n, law=None):
         """vctrl at which the band runs at n times the reference, or None when the window does not hold it"""
@@ -370,9 +486,32 @@ def oscillator_fit(vdd, temperature, rows):
     return result
 
 
-def pump_fit(vdd, rows):
+def band_oscillator_fit(vdd, temperature, rows):
+    """A law for each band with fit points at the corner's temperature, and its worst error on them. Rows of
+    another use (the search's single points) are kept in the points but not fitted."""
+    points = [(_float(row["temperature"], "temperature"), _float(row["band"], "band"), _float(row["vctrl"], "vctrl"),
+               _float(row["hz"], "frequency"), row["use"]) for row in rows]
+    if any(point[0] != temperature for point in points):
+        raise FitError(f"a loop fit's oscillator points must all be at the corner's {temperature:g} degC")
+    bands = sorted({int(point[1]) for point in points if point[4] == "fit"})
+    if not bands:
+        raise FitError("no oscillator point is marked for the fit")
+    result = {"law": BAND_LAW, "bands": {}, "check": {}}
+    for band in bands:
+        volts = np.array([point[2] for point in points if point[1] == band and point[4] == "fit"])
+        frequencies = np.array([point[3] for point in points if point[1] == band and point[4] == "fit"])
+        law = fit_band_law(vdd, volts, frequencies)
+        result["bands"][str(band)] = {"tbase": law.tau0, "gate": law.gate}
+        result["check"][str(band)] = {"fit_error": law_error(law, np.full(volts.size, band), volts, frequencies),
+                                      "points": int(volts.size)}
+    result["points"] = [{"temperature": p[0], "band": int(p[1]), "vctrl": p[2], "hz": p[3], "use": p[4]} for p in points]
+    return result
+
+
+def pump_fit(vdd, rows, whole=True):
     """Current tables of the measured codes, and two checks: the single bits' sum against code 63, and the
-    worst up/down error, both over 0.2 to 0.8 vdd"""
+    worst up/down error, both over 0.2 to 0.8 vdd. A loop fit (whole false) measures only the codes it uses
+    and has no bit sum."""
     fractions = sorted({_float(row["vfraction"], "vfraction") for row in rows})
     volts = [fraction * vdd for fraction in fractions]
     tables = {}
@@ -385,24 +524,28 @@ def pump_fit(vdd, rows):
         entry["down"][index] = max(0.0, _float(row["down"], "down current"))
     full = 2**CODE_BITS - 1
     missing = [code for code in [1 << bit for bit in range(CODE_BITS)] + [full] if code not in tables]
-    if missing:
+    if missing and whole:
         raise FitError(f"the pump runs lack the codes {missing}")
     for code, entry in tables.items():
         if None in entry["up"] or None in entry["down"]:
             raise FitError(f"pump code {code} lacks a voltage")
     codes = sorted(tables)
-    pump = Pump(codes, volts, [tables[code]["up"] for code in codes], [tables[code]["down"] for code in codes], vdd)
+    pump = Pump(codes, volts, [tables[code]["up"] for code in codes], [tables[code]["down"] for code in codes], vdd,
+                measured_only=not whole)
 
     inside = [index for index, fraction in enumerate(fractions) if 0.2 - 1e-9 <= fraction <= 0.8 + 1e-9]
-    sum_error = 0.0
-    for direction in ("up", "down"):
-        for index in inside:
-            bits = sum(tables[1 << bit][direction][index] for bit in range(CODE_BITS))
-            sum_error = max(sum_error, abs(bits / tables[full][direction][index] - 1.0))
     mismatch = max(abs(pump.up(code, volts[index]) - pump.down(code, volts[index])) / pump.nominal(code, volts[index])
                    for code in codes for index in inside)
+    check = {"up_down_error": mismatch}
+    if whole:
+        sum_error = 0.0
+        for direction in ("up", "down"):
+            for index in inside:
+                bits = sum(tables[1 << bit][direction][index] for bit in range(CODE_BITS))
+                sum_error = max(sum_error, abs(bits / tables[full][direction][index] - 1.0))
+        check = {"bit_sum_error": sum_error, **check}
     return {"codes": codes, "volts": volts, "up": pump.up_table.tolist(), "down": pump.down_table.tolist(),
-            "check": {"bit_sum_error": sum_error, "up_down_error": mismatch}}
+            "check": check}
 
 
 def preset_fit(filter_values, vdd, start, vmid, time_c1, time_vctrl, c_ring=9e-15):

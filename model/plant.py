@@ -126,8 +126,7 @@ class Plant:
 
     def counted_frequency(self, vctrl=None):
         """Rate at which the divider counts: above its limit the prescaler loses every other input edge"""
-        frequency = self.frequency(vctrl)
-        return frequency if frequency <= self.fit.prescaler_limit else 0.5 * frequency
+        return self.fit.counted_frequency(self.frequency(vctrl))
 
     # filter
 

@@ -22,13 +22,14 @@ namespace eval fitsims {
     # pump codes measured on their own; every other code is the sum of its bits
     variable pump_codes {1 2 4 8 16 32 63}
 
-    # prescaler bisection bracket (GHz) and steps, and the steps for the loop bench, whose model runs far
-    # below the limit
+    # prescaler bisection bracket (GHz) and steps
     variable presc_low 4.0
     variable presc_high 32.0
     variable presc_steps 5
-    variable presc_steps_loop 2
     variable presc_counted 6
+
+    # The loop bench's band search holds vctrl at mid-rail, as the chip's search does.
+    variable search_fraction 0.5
 
     # ring load on vctrl from each oscillator run, farads
     variable loads {}
@@ -115,6 +116,74 @@ proc fitsims::osc_band {dir band temperature period} {
     error "band $band at $temperature degC gave too few edges in $attempts attempts"
 }
 
+# One band at one control fraction of vdd: the frequency (Hz), with the plateau grown while it is short
+proc fitsims::osc_point {dir band temperature fraction period} {
+    variable root
+    variable allowed
+    variable periods
+    variable attempts
+    for {set attempt 1} {$attempt <= $attempts} {incr attempt} {
+        set parameters [dict create temperature $temperature x $fraction]
+        dict for {index bit} [bits $band 5] { dict set parameters b$index $bit }
+        dict set parameters tplateau [format %.4e [expr {($periods + 1.5) * $period * 1.1}]]
+        dict set parameters tmax [format %.3e [expr {min(2.5e-12, $period / 70.0)}]]
+        set name [format "point_b%02d_t%s_%d" $band $temperature $attempt]
+        set deck [bench::deck [file join $root benches fitoscpoint.sp] [file join $dir $name.sp] $parameters]
+        set log [bench::ngspice $deck $allowed]
+        set frequency [frequency [bench::value $log ta] [bench::value $log tb] $periods]
+        if {$frequency ne "short"} { return $frequency }
+        set period [expr {$period * 2.5}]
+    }
+    error "band $band at $temperature degC gave too few edges at $fraction vdd in $attempts attempts"
+}
+
+# The bands either side of a target frequency: bisection for the slowest band whose frequency (from the
+# command prefix measure, called with the band) reaches the target, then that band and the one below it.
+# Frequency rises with the band at any vctrl, so the lock point of every other band lies farther from the
+# point measured. One band is returned at either end of the range. Returns the bands and a dict of the
+# frequencies measured.
+proc fitsims::search_bands {measure target} {
+    set below -1
+    set above 32
+    set measured [dict create]
+    while {$above - $below > 1} {
+        set band [expr {($below + $above) / 2}]
+        set frequency [{*}$measure $band]
+        if {![string is double -strict $frequency] || !($frequency > 0)} { error "band $band: '$frequency' is no frequency" }
+        dict set measured $band $frequency
+        if {$frequency >= $target} { set above $band } else { set below $band }
+    }
+    list [lmap band [list $below $above] { if {$band < 0 || $band > 31} continue; set band }] $measured
+}
+
+# A search point: the band at mid-rail, its plateau sized as in osc_points
+proc fitsims::search_point {dir temperature band} {
+    variable search_fraction
+    osc_point $dir $band $temperature $search_fraction [expr {150e-12 * (1.0 + 5.0 * (31 - $band) / 31.0)}]
+}
+
+# The loop bench's oscillator points: single points at mid-rail from the search, marked search, and the
+# bands around the target at the five control points, marked fit, all at the corner's temperature
+proc fitsims::lock_band_points {dir target} {
+    variable fractions
+    variable search_fraction
+    set vdd [number vdd]
+    set temperature [number temp]
+    lassign [search_bands [list fitsims::search_point $dir $temperature] $target] bands measured
+    set rows {}
+    dict for {band frequency} $measured {
+        lappend rows [list $temperature $band [format %.6f [expr {$search_fraction * $vdd}]] [format %.6e $frequency] search]
+    }
+    foreach band $bands {
+        # plateaus sized from the band's period at mid-rail with a fifth to spare
+        set frequencies [osc_band $dir $band $temperature [expr {1.2 / [dict get $measured $band]}]]
+        foreach fraction $fractions frequency $frequencies {
+            lappend rows [list $temperature $band [format %.6f [expr {$fraction * $vdd}]] [format %.6e $frequency] fit]
+        }
+    }
+    return $rows
+}
+
 # Oscillator points as rows {temperature band vctrl hz use}, use being fit or check. Every temperature gets
 # the same bands, the fastest first.
 proc fitsims::osc_points {dir} {
@@ -161,14 +230,18 @@ proc fitsims::write_csv {path header rows} {
     return $path
 }
 
-# Pump: output current of each code bit and of code 63 against the output voltage, up and down, at tenths of vdd
-# and next to each rail
-proc fitsims::pump_points {dir} {
+# Pump: output current of each code bit and of code 63 (or of the codes given) against the output voltage,
+# up and down, at tenths of vdd and next to each rail
+proc fitsims::pump_points {dir {codes {}}} {
     variable root
     variable allowed
     variable pump_codes
+    if {![llength $codes]} { set codes $pump_codes }
+    foreach code $codes {
+        if {![string is integer -strict $code] || $code < 1 || $code > 63} { error "pump code '$code' is not 1 to 63" }
+    }
     set rows {}
-    foreach code $pump_codes {
+    foreach code $codes {
         set parameters [dict create]
         dict for {index bit} [bits $code 6] { dict set parameters icp$index $bit }
         set deck [bench::deck [file join $root benches fitpump.sp] [file join $dir pump_$code.sp] $parameters]
@@ -238,6 +311,17 @@ proc fitsims::prescaler_limit {dir {steps {}}} {
     return $limit
 }
 
+# A frequency at which both moduli divide exactly, which bounds the prescaler's limit from below; an error
+# when either fails there
+proc fitsims::prescaler_bound {dir frequency} {
+    foreach modulus {5 4} {
+        if {![presc_divides $dir $frequency $modulus]} {
+            error [format "the prescaler does not divide by %d at %.3f GHz" $modulus [expr {$frequency / 1e9}]]
+        }
+    }
+    return $frequency
+}
+
 proc fitsims::bisect {dir modulus low high {steps {}}} {
     variable presc_steps
     if {$steps eq {}} { set steps $presc_steps }
@@ -296,28 +380,42 @@ proc fitsims::overlap {first_on first_off second_on second_off} {
 }
 
 # Every block simulation at the corner, one ngspice at a time, then the fit. Returns the fit file's path.
-# For the loop bench (purpose loop) the prescaler's limit is bisected more coarsely.
-proc fitsims::run {dir {purpose model}} {
+# For the loop bench (purpose loop) the fit holds only what its settling reads: the bands around target
+# at the corner's temperature, the pump at the codes that the command prefix codes returns when called with
+# those bands' laws (as a loop fit's oscillator member), the PFD, the feedback delay, the filter and a
+# frequency at which the prescaler divides.
+proc fitsims::run {dir {purpose model} {target {}} {codes {}}} {
     variable root
     variable loads
     variable settings
-    variable presc_steps_loop
     switch -- $purpose {
-        model { set steps {} }
-        loop { set steps $presc_steps_loop }
+        model {}
+        loop {
+            if {![string is double -strict $target] || $target <= 0} { error "fitsims::run: the loop fit needs a target frequency, not '$target'" }
+            if {![llength $codes]} { error "fitsims::run: the loop fit needs the command that gives its pump codes" }
+        }
         default { error "fitsims::run: purpose '$purpose' is neither model nor loop" }
     }
     set settings [bench::start $bench::name {HEADER NETLIST VDD TEMP CORNER PROCESS RSCALE CSCALE}]
     file mkdir $dir
     set loads {}
 
-    set osc [write_csv [file join $dir osc.csv] {temperature band vctrl hz use} [osc_points $dir]]
-    lassign [pump_points $dir] pump_rows window
+    if {$purpose eq "model"} {
+        set osc [write_csv [file join $dir osc.csv] {temperature band vctrl hz use} [osc_points $dir]]
+        lassign [pump_points $dir] pump_rows window
+        set preset [preset_times $dir]
+    } else {
+        set rows [lock_band_points $dir $target]
+        set osc [write_csv [file join $dir osc.csv] {temperature band vctrl hz use} $rows]
+        lassign [pump_points $dir [{*}$codes [band_laws $osc]]] pump_rows window
+        # The prescaler is tried at the fastest point fitted, above any frequency the loop's settling reaches.
+        set fastest [tcl::mathfunc::max {*}[lmap row $rows {if {[lindex $row 4] ne "fit"} continue; lindex $row 3}]]
+        set bound [prescaler_bound $dir $fastest]
+    }
     set pump [write_csv [file join $dir pump.csv] {code vfraction up down} $pump_rows]
-    set preset [preset_times $dir]
     set reset [pfd_reset $dir]
     set delay [feedback_delay $dir]
-    set limit [prescaler_limit $dir $steps]
+    if {$purpose eq "model"} { set limit [prescaler_limit $dir] }
     set handle [open [file join $root circuits lpf.sp]]
     set filter [filter_values [read $handle] [number rscale] [number cscale]]
     close $handle
@@ -332,8 +430,27 @@ proc fitsims::run {dir {purpose model}} {
         --rscale [number rscale] --cscale [number cscale] --osc $osc --pump $pump \
         --filter [join [lmap {key value} $filter {format %s=%.6e $key $value}] ,] --c-load [format %.4e $load] \
         --window [format %.6f,%.6f,%.6f [dict get $window vlo] [dict get $window vhi] [dict get $window vmid]] \
-        --preset [format %.6f,%.6f,%.4e,%.4e [dict get $preset start] [dict get $preset vmid] [dict get $preset c1] [dict get $preset vctrl]] \
-        --pfd-reset [format %.4e $reset] --feedback-delay [format %.4e $delay] --prescaler-limit [format %.4e $limit] --run $source]
+        --pfd-reset [format %.4e $reset] --feedback-delay [format %.4e $delay] --run $source]
+    if {$purpose eq "model"} {
+        lappend command --preset [format %.6f,%.6f,%.4e,%.4e [dict get $preset start] [dict get $preset vmid] \
+            [dict get $preset c1] [dict get $preset vctrl]] --prescaler-limit [format %.4e $limit]
+    } else {
+        lappend command --scope loop --prescaler-divides [format %.4e $bound]
+    }
     if {[catch {exec {*}$command 2>@1} message]} { error "the model fit failed: $message" }
     return $path
+}
+
+# The laws of the bands with fit points in an oscillator file, as a loop fit's oscillator member
+proc fitsims::band_laws {osc} {
+    variable root
+    package require json
+    set here [pwd]
+    cd $root
+    set failed [catch {exec python3 -m model bands --osc [file normalize [file join $here $osc]] --vdd [number vdd] \
+        --temperature [number temp] 2>@1} text]
+    cd $here
+    if {$failed} { error "the band laws failed: $text" }
+    if {![::json::validate $text]} { error "the band laws are no JSON: [string range $text 0 200]" }
+    return [::json::json2dict $text]
 }

@@ -53,8 +53,22 @@ proc loopdeck::code_parameters {code} {
 
 # Fitted oscillator
 
-# The fit's oscillator law at its corner: the period's parameters for one band, in the decks' names
+# Bands whose law the fit holds: every band in a whole fit, the measured ones in a loop fit
+proc loopdeck::bands {fit} {
+    if {[dict exists $fit oscillator bands]} { return [lsort -integer [dict keys [dict get $fit oscillator bands]]] }
+    for {set band 0} {$band < 32} {incr band} { lappend bands $band }
+    return $bands
+}
+
+# The fit's oscillator law at its corner: the period's parameters for one band, in the decks' names. A loop
+# fit's band law is a cubic in u alone.
 proc loopdeck::law {fit band} {
+    if {[dict exists $fit oscillator bands]} {
+        if {![dict exists $fit oscillator bands $band]} { error "the fit holds no law for band $band, only for [bands $fit]" }
+        set entry [dict get $fit oscillator bands $band]
+        lassign [dict get $entry gate] g1 g2 g3
+        return [dict create tbase [dict get $entry tbase] g1 $g1 g2 $g2 g3 $g3 s0 0.0 s1 0.0 s2 0.0]
+    }
     set corner [dict get $fit oscillator corner]
     set ones 0
     for {set value $band} {$value} {set value [expr {$value >> 1}]} { incr ones [expr {$value & 1}] }
@@ -105,7 +119,7 @@ proc loopdeck::lock_vctrl {law ftarget vdd} {
 # The band whose lock point lies nearest mid-rail, its vctrl and Kvco (Hz/V) there
 proc loopdeck::preset {fit ftarget vdd} {
     set best {}
-    for {set band 0} {$band < 32} {incr band} {
+    foreach band [bands $fit] {
         set law [law $fit $band]
         set vctrl [lock_vctrl $law $ftarget $vdd]
         if {$vctrl eq {}} { continue }
@@ -126,7 +140,10 @@ proc loopdeck::read_fit {path} {
     set text [read $handle]
     close $handle
     if {![::json::validate $text] || [catch {::json::json2dict $text} fit]} { error "$path is no JSON fit" }
-    foreach key {{oscillator corner} {divider feedback_delay_s} {window vmid}} {
+    if {![dict exists $fit oscillator corner] && ![dict exists $fit oscillator bands]} {
+        error "$path has no oscillator.corner or oscillator.bands"
+    }
+    foreach key {{divider feedback_delay_s} {window vmid}} {
         if {![dict exists $fit {*}$key]} { error "$path has no [join $key .]" }
     }
     return $fit

@@ -42,6 +42,14 @@ namespace eval looprun {
     variable settings [dict create]
 }
 
+# Pump codes for the fit to measure, given the laws of the bands it ran: the code for the Kvco of the band
+# whose lock point lies nearest mid-rail, as the bench picks it from the finished fit
+proc looprun::fit_codes {vdd oscillator} {
+    variable ftarget
+    set preset [loopdeck::preset $oscillator $ftarget $vdd]
+    list [loopdeck::pump_code [expr {[dict get $preset kvco] / 1e9}]]
+}
+
 proc looprun::configure {dir vdd band code law tpath kvco capacitors} {
     variable settings
     set settings [dict create dir $dir vdd $vdd band $band code $code law $law tpath $tpath kvco $kvco \

@@ -92,4 +92,79 @@ test run-1.1 {a purpose other than model or loop fails before any run} -body {
     fitsims::run [file join [temporaryDirectory] fit] probe
 } -returnCodes error -result {fitsims::run: purpose 'probe' is neither model nor loop}
 
+test run-1.2 {a loop fit without its target or its code command fails before any run} -body {
+    list [catch {fitsims::run [file join [temporaryDirectory] fit] loop} one] $one \
+        [catch {fitsims::run [file join [temporaryDirectory] fit] loop 8e9} two] $two
+} -result {1 {fitsims::run: the loop fit needs a target frequency, not ''} 1 {fitsims::run: the loop fit needs the command that gives its pump codes}}
+
+# band search: a ring whose period at mid-rail is 70 ps plus 10 ps a band below band 31, so band 26 runs at
+# 8.33 GHz and band 25 at 7.69 GHz
+proc ring_point {band} {
+    lappend ::searched $band
+    expr {1.0 / (70e-12 + 10e-12 * (31 - $band))}
+}
+
+test search_bands-1.1 {8 GHz lies between bands 25 and 26, found in five points} -body {
+    set ::searched {}
+    lassign [fitsims::search_bands ring_point 8e9] bands measured
+    list $bands [lsort -integer [dict keys $measured]] [llength $::searched] [format %.4g [dict get $measured 26]]
+} -result {{25 26} {15 23 25 26 27} 5 8.333e+09}
+
+test search_bands-1.2 {a band exactly at the target reaches it} -body {
+    lindex [fitsims::search_bands ring_point [expr {1.0 / 120e-12}]] 0
+} -result {25 26}
+
+test search_bands-1.3 {a target above every band or below every band leaves one band} -body {
+    list [lindex [fitsims::search_bands ring_point 20e9] 0] [lindex [fitsims::search_bands ring_point 2e9] 0]
+} -result {31 0}
+
+test search_bands-2.1 {a short plateau or garbled frequency fails} -body {
+    list [catch {fitsims::search_bands {apply {{band} { return short }}} 8e9} one] $one \
+        [catch {fitsims::search_bands {apply {{band} { return -1.0 }}} 8e9} two] $two
+} -result {1 {band 15: 'short' is no frequency} 1 {band 15: '-1.0' is no frequency}}
+
+# prescaler bound: the runs stood in for by a table of which modulus divides
+proc presc_table {table} {
+    proc ::fitsims::presc_divides {dir fin modulus} "dict get [list $table] \$modulus"
+}
+set real_divides [list [info args fitsims::presc_divides] [info body fitsims::presc_divides]]
+
+test prescaler_bound-1.1 {both moduli divide: the frequency tried is the bound} -body {
+    presc_table {5 1 4 1}
+    fitsims::prescaler_bound dir 9.2451e9
+} -result 9.2451e9
+
+test prescaler_bound-1.2 {either modulus failing fails, naming it} -body {
+    presc_table {5 1 4 0}
+    list [catch {fitsims::prescaler_bound dir 9.2451e9} one] $one [catch {presc_table {5 0 4 1}; fitsims::prescaler_bound dir 9.2451e9} two] $two
+} -result {1 {the prescaler does not divide by 4 at 9.245 GHz} 1 {the prescaler does not divide by 5 at 9.245 GHz}}
+proc ::fitsims::presc_divides [lindex $real_divides 0] [lindex $real_divides 1]
+
+# band laws through the model: band 26 with the period 120 ps - 40 ps u + 30 ps u^3 at five points
+set fitsims::settings [dict create vdd 0.7 temp 25]
+set lines {temperature,band,vctrl,hz,use 25,15,0.35,4.06e9,search}
+foreach fraction {0.25 0.375 0.5 0.625 0.75} {
+    set u [expr {$fraction - 0.5}]
+    lappend lines [format "25,26,%.6f,%.9e,fit" [expr {$fraction * 0.7}] [expr {1.0 / (120e-12 - 40e-12 * $u + 30e-12 * $u ** 3)}]]
+}
+set osc_case [makeFile [join $lines \n] osc_band26.csv]
+
+test band_laws-1.1 {the law of the band with fit points, the search point left out} -body {
+    set laws [fitsims::band_laws $osc_case]
+    set law [dict get $laws oscillator bands 26]
+    lassign [dict get $law gate] g1 g2 g3
+    list [dict keys [dict get $laws oscillator bands]] [format %.4g [dict get $law tbase]] [format %.4g $g1] \
+        [expr {abs($g2) < 1e-16}] [format %.4g $g3]
+} -result {26 1.2e-10 -4e-11 1 3e-11}
+
+test band_laws-2.1 {a missing or garbled oscillator file fails} -body {
+    set garbled [makeFile "temperature,band,vctrl,hz,use\n25,26,0.35,abc,fit\n" osc_garbled.csv]
+    list [catch {fitsims::band_laws [file join [temporaryDirectory] absent.csv]} one] \
+        [catch {fitsims::band_laws $garbled} two] $two
+} -match glob -result {1 1 {the band laws failed: model: frequency 'abc' is not a number*}}
+
+test pump_points-1.1 {a code outside 1 to 63 fails before any run} -body {
+    list [catch {fitsims::pump_points dir {18 64}} one] $one [catch {fitsims::pump_points dir {x}} two] $two
+} -result {1 {pump code '64' is not 1 to 63} 1 {pump code 'x' is not 1 to 63}}
+
 cleanupTests

@@ -277,6 +277,38 @@ test preset-1.2 {a target no band reaches inside the window} -body {
     loopdeck::preset [test_fit] 40e9 0.7
 } -returnCodes error -match glob -result {no band of the fit reaches 40.0 GHz*}
 
+# A loop fit's bands 25 and 26, each with its own cubic: 8 GHz lies lock mV above mid-rail in band 25 and
+# 140 mV - lock below it in band 26 (Kvco 1.83 GHz/V in both)
+proc loop_fit {lock} {
+    set u [expr {$lock / 0.7}]
+    set bands [dict create 25 [dict create tbase [expr {125e-12 + 20e-12 * $u}] gate {-20e-12 0 0}] \
+        26 [dict create tbase [expr {125e-12 - 20e-12 * (0.2 - $u)}] gate {-20e-12 0 0}]]
+    dict create oscillator [dict create bands $bands] divider [dict create feedback_delay_s 65e-12] window [dict create vmid 0.35]
+}
+
+test bands-1.1 {every band of a whole fit, the measured ones of a loop fit in order} -body {
+    list [llength [loopdeck::bands [test_fit]]] [lindex [loopdeck::bands [test_fit]] end] \
+        [loopdeck::bands [dict create oscillator [dict create bands [dict create 27 {} 5 {} 26 {}]]]]
+} -result {32 31 {5 26 27}}
+
+test law-1.1 {a loop fit's band law has no shielding term, and a band it did not run fails} -body {
+    list [dict get [loopdeck::law [loop_fit 0.05] 26] g1] [dict get [loopdeck::law [loop_fit 0.05] 26] s0] \
+        [catch {loopdeck::law [loop_fit 0.05] 24} message] $message
+} -result {-20e-12 0.0 1 {the fit holds no law for band 24, only for 25 26}}
+
+test preset-2.1 {of a loop fit's two bands, the one whose 8 GHz point lies nearer mid-rail, either way} -body {
+    set near25 [loopdeck::preset [loop_fit 0.05] 8e9 0.7]
+    set near26 [loopdeck::preset [loop_fit 0.09] 8e9 0.7]
+    list [dict get $near25 band] [format %.4f [dict get $near25 vctrl]] [format %.3f [expr {[dict get $near25 kvco] / 1e9}]] \
+        [dict get $near26 band] [format %.4f [dict get $near26 vctrl]]
+} -result {25 0.4000 1.829 26 0.3000}
+
+test read_fit-1.3 {a loop fit with its bands reads, a fit with neither laws fails} -body {
+    set good [makeFile {{"scope": "loop", "oscillator": {"bands": {"26": {"tbase": 1.2e-10, "gate": [0, 0, 0]}}}, "divider": {"feedback_delay_s": 6.5e-11}, "window": {"vmid": 0.35}}} fit_loop.json]
+    set bad [makeFile {{"oscillator": {"law": "x"}, "divider": {"feedback_delay_s": 6.5e-11}, "window": {"vmid": 0.35}}} fit_nolaw.json]
+    list [loopdeck::bands [loopdeck::read_fit $good]] [catch {loopdeck::read_fit $bad} message] $message
+} -match glob -result {26 1 {* has no oscillator.corner or oscillator.bands}}
+
 test read_fit-1.1 {a fit without the divider's delay fails} -body {
     set path [makeFile {{"oscillator": {"corner": {}}, "window": {"vmid": 0.35}}} fit_nodelay.json]
     loopdeck::read_fit $path

@@ -105,6 +105,17 @@ test full_figures-1.2 {too few cycles to judge fails} -body {
     looprun::full_figures $refs $fbs [expr {[lindex $refs end] + 3.2e-9}]
 } -returnCodes error -result {settling: 20 cycles, need at least 32}
 
+# the fit's pump code: band 16 of the whole test fit runs 8 GHz at mid-rail with Kvco 1.829 GHz/V, which
+# takes 2.56 times the design code's current
+
+test fit_codes-1.1 {the code for the lock band's Kvco} -body {
+    looprun::fit_codes 0.7 [dict create oscillator [dict create bands [dict create 16 [dict create tbase 125e-12 gate {-20e-12 0 0}]]]]
+} -result 46
+
+test fit_codes-2.1 {laws that reach no band at 8 GHz fail} -body {
+    looprun::fit_codes 0.7 [dict create oscillator [dict create bands [dict create 16 [dict create tbase 25e-12 gate {-20e-12 0 0}]]]]
+} -returnCodes error -match glob -result {no band of the fit reaches 8.0 GHz*}
+
 # model against transistors
 
 test report_model-1.1 {agreement as a percentage of the transistor run's settling, either side} -body {

@@ -4,8 +4,8 @@ import math
 import numpy as np
 import pytest
 
-from model.fit import (Fit, FitError, OscLaw, fit_law, law_error, load_fit, oscillator_fit, preset_fit,
-                       pump_fit, write_fit)
+from model.fit import (BandsLaw, Fit, FitError, OscLaw, band_oscillator_fit, fit_band_law, fit_law, law_error,
+                       load_fit, oscillator_fit, preset_fit, pump_fit, write_fit)
 from test_model_cases import fit_data
 
 VDD = 0.7
@@ -153,3 +153,152 @@ def test_commands_fail_on_a_missing_or_garbled_fit(tmp_path, capsys):
             assert main([command, "--fit", str(path)]) == 1
         assert main(["settle", "--fit", str(path), "--band", "26", "--code", "20"]) == 1
     assert "model:" in capsys.readouterr().err
+
+
+# Loop fits: the lock band's own law, the codes measured, a tried prescaler frequency
+
+def band_rows(law, bands, temperature=25.0, use="fit"):
+    rows = []
+    for band in bands:
+        band_points, volts = grid([band])
+        for vctrl, hz in zip(volts, law.frequency(band_points, volts)):
+            rows.append({"temperature": str(temperature), "band": str(band), "vctrl": repr(float(vctrl)),
+                         "hz": repr(float(hz)), "use": use})
+    return rows
+
+
+def loop_data(**changes):
+    oscillator = band_oscillator_fit(VDD, 25.0, band_rows(KNOWN, [26, 27]))
+    pump = pump_fit(VDD, [row for row in pump_rows() if row["code"] == "16"], whole=False)
+    data = fit_data(oscillator={key: oscillator[key] for key in ("law", "bands", "check")},
+                    pump={key: pump[key] for key in ("codes", "volts", "up", "down")},
+                    divider={"feedback_delay_s": 60e-12, "prescaler_divides_hz": 9e9}, scope="loop")
+    del data["preset"]
+    for path, value in changes.items():
+        target = data
+        keys = path.split("__")
+        for key in keys[:-1]:
+            target = target[key]
+        target[keys[-1]] = value
+    return data
+
+
+def test_band_law_recovers_a_cubic_and_follows_the_whole_law_closely():
+    period = lambda u: 120e-12 - 40e-12 * u + 10e-12 * u**2 + 30e-12 * u**3
+    volts = np.array([0.25, 0.375, 0.5, 0.625, 0.75]) * VDD
+    law = fit_band_law(VDD, volts, 1.0 / period(volts / VDD - 0.5))
+    assert law.tau0 == pytest.approx(120e-12, rel=1e-9)
+    assert law.gate == pytest.approx([-40e-12, 10e-12, 30e-12], rel=1e-6)
+    # straight on beyond three quarters of vdd, with the edge's slope
+    assert law.period(26, 0.8 * VDD) == pytest.approx(period(0.25) + (-40e-12 + 20e-12 * 0.25 + 90e-12 * 0.0625) * 0.05)
+    # within one band the whole law is a cubic in u too, so a band's law gives it back
+    band_points, volts = grid([26])
+    law = fit_band_law(VDD, volts, KNOWN.frequency(band_points, volts))
+    assert law.period(26, 0.41) == pytest.approx(float(KNOWN.period(26, 0.41)), rel=1e-9)
+
+
+def test_band_law_needs_four_voltages():
+    volts = np.array([0.25, 0.5, 0.75, 0.5]) * VDD
+    with pytest.raises(FitError):
+        fit_band_law(VDD, volts, KNOWN.frequency(np.full(4, 26), volts))
+
+
+def test_band_oscillator_fit_keeps_each_band_apart_and_leaves_search_points_out():
+    rows = band_rows(KNOWN, [26, 27]) + band_rows(OscLaw(VDD, 1e-12, 0, 0, [0, 0, 0], [0, 0, 0]), [15], use="search")
+    result = band_oscillator_fit(VDD, 25.0, rows)
+    assert sorted(result["bands"]) == ["26", "27"]
+    assert result["check"]["26"]["points"] == 5 and result["check"]["27"]["fit_error"] < 1e-9
+    assert len(result["points"]) == 15
+    law = BandsLaw.from_dict(VDD, result["bands"])
+    assert law.frequency(27, 0.4) == pytest.approx(float(KNOWN.frequency(27, 0.4)), rel=1e-9)
+    # band 27 is faster than band 26 at every control voltage, as the points are
+    assert law.frequency(27, 0.3) > law.frequency(26, 0.3)
+
+
+def test_band_oscillator_fit_refuses_other_temperatures_or_no_fit_points():
+    with pytest.raises(FitError):
+        band_oscillator_fit(VDD, 25.0, band_rows(KNOWN, [26]) + band_rows(KNOWN, [26], temperature=105.0))
+    with pytest.raises(FitError):
+        band_oscillator_fit(VDD, 25.0, band_rows(KNOWN, [26], use="search"))
+
+
+def test_loop_fit_reads_only_its_bands_codes_and_tried_frequency(tmp_path):
+    path = tmp_path / "fit.json"
+    write_fit(path, loop_data())
+    fit = load_fit(path)
+    assert fit.scope == "loop"
+    assert fit.law.frequency(26, 0.35) == pytest.approx(float(KNOWN.frequency(26, 0.35)), rel=1e-9)
+    assert fit.pump.up(16, 0.35) == pytest.approx(48e-6, rel=1e-9)
+    assert fit.counted_frequency(8.5e9) == 8.5e9
+    with pytest.raises(FitError, match="band"):
+        fit.law.frequency(25, 0.35)
+    with pytest.raises(FitError, match="code"):
+        fit.pump.up(17, 0.35)
+    # above the tried frequency the loop fit knows nothing, where the whole fit halves the count
+    with pytest.raises(FitError, match="tried"):
+        fit.counted_frequency(9.5e9)
+    assert Fit(fit_data()).counted_frequency(25e9) == 12.5e9
+    for member in ("law_cold", "law_hot", "preset_r_c1", "preset_r_vctrl"):
+        with pytest.raises(FitError, match="whole fit"):
+            getattr(fit, member)
+
+
+def test_loop_fit_missing_or_garbled_members_fail():
+    with pytest.raises(FitError):
+        Fit(loop_data(scope="part"))
+    with pytest.raises(FitError):
+        Fit(loop_data(divider={"feedback_delay_s": 60e-12, "prescaler_limit_hz": 9e9}))
+    with pytest.raises(FitError):
+        Fit(loop_data(oscillator={"bands": {}}))
+    with pytest.raises(FitError):
+        Fit(loop_data(oscillator={"bands": {"26": {"tbase": 120e-12}}}))
+    with pytest.raises(FitError):
+        Fit(loop_data(oscillator={"bands": {"26": {"tbase": -1e-9, "gate": [0, 0, 0]}}}))
+    with pytest.raises(FitError):
+        Fit(loop_data(pump__codes=[70]))
+
+
+def test_loop_fit_settles_like_the_whole_fit_in_its_band():
+    from model.settle import settle
+
+    gate = [-40e-12, 0.0, 0.0]
+    whole = Fit(fit_data(oscillator__corner__gate=gate, oscillator__corner__tau0=120e-12))
+    # the whole fit's flat pump gives 350 uA at code 35
+    pump = {"codes": [35], "volts": [0.007, 0.693], "up": [[350e-6, 350e-6]], "down": [[350e-6, 350e-6]]}
+    loop = Fit(loop_data(oscillator={"bands": {"31": {"tbase": 120e-12, "gate": gate}}}, pump=pump,
+                         divider={"feedback_delay_s": 0.0, "prescaler_divides_hz": 9e9}))
+    expected = settle(whole, 31, 35, 32, 300e-12)
+    result = settle(loop, 31, 35, 32, 300e-12)
+    assert result["offsets"] == pytest.approx(expected["offsets"], abs=1e-18)
+    with pytest.raises(FitError):
+        settle(loop, 30, 35, 32, 300e-12)
+
+
+def test_loop_fit_command_and_the_commands_that_need_the_whole_fit(tmp_path, capsys):
+    from model.__main__ import main
+
+    osc = tmp_path / "osc.csv"
+    osc.write_text("temperature,band,vctrl,hz,use\n" + "".join(
+        f"{row['temperature']},{row['band']},{row['vctrl']},{row['hz']},{row['use']}\n" for row in band_rows(KNOWN, [26])))
+    pump = tmp_path / "pump.csv"
+    pump.write_text("code,vfraction,up,down\n" + "".join(
+        f"{row['code']},{row['vfraction']},{row['up']},{row['down']}\n" for row in pump_rows() if row["code"] == "16"))
+    common = ["--corner", "tt", "--process", "tt", "--vdd", "0.7", "--temperature", "25", "--rscale", "1",
+              "--cscale", "1", "--c-load", "9e-15", "--pfd-reset", "50e-12", "--feedback-delay", "60e-12",
+              "--osc", str(osc), "--pump", str(pump), "--window", "0.175,0.525,0.35", "--run", "here",
+              "--filter", "r1=8e3,c1=8.2e-12,c2=520e-15,r3=24e3,c3=9e-15"]
+    out = tmp_path / "fit.json"
+    assert main(["fit", "--scope", "loop", "--out", str(out)] + common) == 1
+    assert "needs --prescaler-divides" in capsys.readouterr().err
+    assert main(["fit", "--scope", "loop", "--out", str(out), "--prescaler-divides", "9e9"] + common) == 0
+    fit = load_fit(out)
+    assert fit.law.bands == [26] and "preset" not in fit.data
+    capsys.readouterr()
+    assert main(["bands", "--osc", str(osc), "--vdd", "0.7", "--temperature", "25"]) == 0
+    printed = json.loads(capsys.readouterr().out)
+    assert printed["oscillator"]["bands"] == fit.data["oscillator"]["bands"]
+    for command in ("margins", "check"):
+        assert main([command, "--fit", str(out)]) == 1
+    assert "needs the whole fit" in capsys.readouterr().err
+    # a whole fit still needs its preset and limit
+    assert main(["fit", "--out", str(out), "--prescaler-limit", "11e9"] + common) == 1
