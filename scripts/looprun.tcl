@@ -42,11 +42,12 @@ namespace eval looprun {
     variable settings [dict create]
 }
 
-# Pump codes for the fit to measure, given the laws of the bands it ran: the code for the Kvco of the band
-# whose lock point lies nearest mid-rail, as the bench picks it from the finished fit
-proc looprun::fit_codes {vdd oscillator} {
+# Pump codes for the fit to measure, given the laws of the bands it ran (as the fit's oscillator member):
+# the code for the Kvco of the band whose lock point lies nearest mid-rail, as the bench picks it from the
+# finished fit
+proc looprun::fit_codes {vdd laws} {
     variable ftarget
-    set preset [loopdeck::preset $oscillator $ftarget $vdd]
+    set preset [loopdeck::preset $laws $ftarget $vdd]
     list [loopdeck::pump_code [expr {[dict get $preset kvco] / 1e9}]]
 }
 
