@@ -309,6 +309,12 @@ test read_fit-1.3 {a loop fit with its bands reads, a fit with neither laws fail
     list [loopdeck::bands [loopdeck::read_fit $good]] [catch {loopdeck::read_fit $bad} message] $message
 } -match glob -result {26 1 {* has no oscillator.corner or oscillator.bands}}
 
+test preset-2.2 {the tt loop bench's fit: band 26 of 26 and 27, at 0.3987 V, with code 18} -body {
+    set preset [loopdeck::preset [loopdeck::read_fit [file join $cases fit_loop_tt.json]] 8e9 0.7]
+    list [dict get $preset band] [format %.4f [dict get $preset vctrl]] [format %.3f [expr {[dict get $preset kvco] / 1e9}]] \
+        [loopdeck::pump_code [expr {[dict get $preset kvco] / 1e9}]]
+} -result {26 0.3987 4.603 18}
+
 test read_fit-1.1 {a fit without the divider's delay fails} -body {
     set path [makeFile {{"oscillator": {"corner": {}}, "window": {"vmid": 0.35}}} fit_nodelay.json]
     loopdeck::read_fit $path

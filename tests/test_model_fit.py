@@ -302,3 +302,19 @@ def test_loop_fit_command_and_the_commands_that_need_the_whole_fit(tmp_path, cap
     assert "needs the whole fit" in capsys.readouterr().err
     # a whole fit still needs its preset and limit
     assert main(["fit", "--out", str(out), "--prescaler-limit", "11e9"] + common) == 1
+
+
+def test_loop_fit_of_the_tt_loop_bench():
+    from pathlib import Path
+
+    from model.settle import settle
+
+    fit = load_fit(Path(__file__).parent / "cases" / "fit_loop_tt.json")
+    assert fit.scope == "loop" and fit.law.bands == [26, 27] and fit.pump.codes.tolist() == [18]
+    # the bench's model settling: 172 ns, 53.29 ps of overshoot, band 26 locking at 0.3987 V
+    result = settle(fit, 26, 18, 32, 294.1e-12)
+    assert result["settle_s"] == pytest.approx(172e-9)
+    assert result["overshoot_s"] == pytest.approx(53.29e-12, abs=0.01e-12)
+    assert result["vctrl"] == pytest.approx(0.3987, abs=1e-4)
+    with pytest.raises(FitError):
+        settle(fit, 26, 19, 32, 294.1e-12)
