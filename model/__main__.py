@@ -64,7 +64,8 @@ def command_fit(args):
         data["preset"] = fitting.preset_fit(filter_values, args.vdd, start, preset_vmid, time_c1, time_vctrl)
         data["divider"] = {"feedback_delay_s": args.feedback_delay, "prescaler_limit_hz": args.prescaler_limit}
     else:
-        data = {"generated": data["generated"], "scope": "loop", **{key: value for key, value in data.items() if key != "generated"}}
+        data = {"generated": data["generated"], "scope": "loop",
+                **{key: value for key, value in data.items() if key != "generated"}}
         data["divider"] = {"feedback_delay_s": args.feedback_delay, "prescaler_divides_hz": args.prescaler_divides}
     data["window"] = {"vlo": vlo, "vhi": vhi, "vmid": vmid}
     fitting.Fit(data)
