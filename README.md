@@ -144,8 +144,8 @@ Registers (`reg_rdata` follows `reg_addr` combinationally):
 
 ## Model
 
-The phase-domain model in `model/` is fitted at each corner from block simulations that the model and loop
-benches run at that corner (`scripts/fitsims.tcl`): the oscillator at four bands and five control voltages at the
+The phase-domain model in `model/` is fitted at each corner from block simulations that the model bench
+runs at that corner (`scripts/fitsims.tcl`): the oscillator at four bands and five control voltages at the
 corner's temperature and at 0 and 105 °C, the pump current per code with its up and down error, the filter's
 values at the corner's resistor and capacitor scale, the PFD's reset pulse, the feedback delay and the
 prescaler's highest frequency. The ring's period is fitted as a law in band and vctrl (`model/fit.py`), with a
@@ -180,7 +180,7 @@ reference spur is the vctrl ripple at 250 MHz over one period at lock, as narrow
 | pump | ten fixed-seed mismatch draws at the pump table's smallest code and at both window edges moved in and out by the comparators' offset allowance, each draw with its own currents, the zero-charge offset searched on the worst three; up/down match at the smallest and largest code | spe_mismatch_ps, spe_edge_ps, updn_mismatch_pct |
 | vwin | trip point of each comparator by bisection, nominal and ten fixed-seed draws, against the bias's real thresholds; delay and kickback | offset_max_mv, vlo_v, vhi_v |
 | model | the block fits, the sampled loop, the RTL's lock cases in Icarus around the plant, and the noise runs with the jitter estimate | pm_min_deg, gain_error_max_pct, cold_lock_us, relock_us, jitter_rms_ps, spur_dbc |
-| loop | the same fit, then the two-run form at N = 32 (below) | lock_ppm, settle_ns, overshoot_ps, settle_agree_pct, spe_ps, power_mw, transistor_check_errors |
+| loop | its own fit of the lock band, the pump at its code, the PFD, the feedback delay and the filter, then the two-run form at N = 32 (below) | lock_ppm, settle_ns, overshoot_ps, settle_agree_pct, spe_ps, power_mw, transistor_check_errors |
 | logic | `make lint-rtl`, the cocotb cases at the tt, ss and ff fits, and `make reset-test` | failures, reset_unknowns |
 | flow (`make flow`, outside CI) | the control logic through the stock ORFS asap7 flow (`flow/`), synthesised at the slow corner and timed at the slow and fast corners with a 5 % derate, read from the flow's own reports | route_violations, setup_slack_ns, hold_slack_ns |
 
@@ -190,9 +190,14 @@ bench runs its own ngspice runs one after another, because `signoff` already run
 on all cores, and prints `bench_cpu_s`, the CPU time of its child processes.
 
 The loop bench uses the specification's two-run form at every corner, because the whole transistor loop takes
-over 30 minutes a corner on a loaded machine. It fits the oscillator and divider at its corner with the model's
-block runs (`scripts/fitsims.tcl`), picks the band whose 8 GHz point lies nearest mid-rail and the pump code for
-it, then:
+over 30 minutes a corner on a loaded machine. It makes its own small fit at its corner of only what the settling
+run reads (`scripts/fitsims.tcl`, purpose loop). Single ring runs at mid-rail find the two bands either side of
+8 GHz by bisection, and both are run at the five control points, each with a law of its own. From those laws it
+picks the band whose 8 GHz point lies nearest mid-rail and the pump code for its Kvco, and runs the pump at that
+code alone. The PFD's reset pulse, the feedback delay, the filter and the ring's load on vctrl come from the same
+runs as the model's fit. In place of the prescaler's bisection both moduli are tried at the fastest point fitted,
+and the model refuses to run a loop fit above that frequency. This fit takes some 30 to 35 CPU s against about
+117 s for the model's whole fit. Then:
 
 - The settling run puts the fitted oscillator and divider around the transistor refbuf, PFD, pump, filter, bias
   and vwin, and starts from the preset state with the feedback 300 ps late. It runs in segments, each started
