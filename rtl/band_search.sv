@@ -23,28 +23,31 @@ module band_search #(
 );
     typedef enum logic [2:0] {IDLE, FLOOR, SAR, LOWER, UPPER} step_t;
 
-    step_t       step, step_next;
-    logic [4:0]  band, sar, sar_next;
-    logic [2:0]  bit_index, bit_index_next;
-    logic [7:0]  cycle, cycle_next;
-    logic [10:0] count, count_next, total;
-    logic [10:0] slow_count, slow_count_next, lower_count, lower_count_next;
-    logic [7:0]  window;
-    logic        last, too_fast, keep_upper;
-    logic [11:0] upper_error, lower_error;
+    // Counts saturate at 255. Every decision compares with COARSE or FINE, so
+    // a saturated count still reads too fast or farther from the target. The
+    // kept count is the highest slow band's during bits 4 to 1 and band b's
+    // during bit 0.
+    step_t      step, step_next;
+    logic [4:0] band, sar, sar_next;
+    logic [2:0] bit_index, bit_index_next;
+    logic [7:0] cycle, cycle_next;
+    logic [7:0] count, count_next, total;
+    logic [7:0] kept, kept_next;
+    logic [8:0] sum, pair;
+    logic [7:0] window;
+    logic       last, too_fast, keep_upper;
 
     assign window = (step == LOWER || step == UPPER) ? 8'(FINE) : 8'(COARSE);
     assign last   = cycle == 8'(WAIT) + window - 8'd1;
-    assign total  = count + {7'd0, edges};
+    assign sum    = {1'b0, count} + {5'd0, edges};
+    assign total  = sum[8] ? 8'hff : sum[7:0];
 
-    assign too_fast = total > 11'(COARSE) || total < slow_count;
+    assign too_fast = total > 8'(COARSE) || total < kept;
 
-    // distance of each fine count from the target
-    assign lower_error = lower_count > 11'(FINE) ? {1'b0, lower_count} - 12'(FINE)
-                                                 : 12'(FINE) - {1'b0, lower_count};
-    assign upper_error = total > 11'(FINE) ? {1'b0, total} - 12'(FINE)
-                                           : 12'(FINE) - {1'b0, total};
-    assign keep_upper  = total >= lower_count && upper_error < lower_error;
+    // When b + 1 counts more than b, it is nearer the target exactly when the
+    // two counts add up to less than twice the target.
+    assign pair       = {1'b0, total} + {1'b0, kept};
+    assign keep_upper = total > kept && pair < 9'(2 * FINE);
 
     // The result does not depend on start, so done never loops back through
     // the sequencer into start.
@@ -56,10 +59,9 @@ module band_search #(
         band_next        = band;
         sar_next         = sar;
         bit_index_next   = bit_index;
-        slow_count_next  = slow_count;
-        lower_count_next = lower_count;
+        kept_next        = kept;
         cycle_next       = step == IDLE ? 8'd0 : cycle + 8'd1;
-        count_next       = step != IDLE && cycle >= 8'(WAIT) ? total : 11'd0;
+        count_next       = step != IDLE && cycle >= 8'(WAIT) ? total : 8'd0;
 
         if (abort) begin
             step_next = IDLE;
@@ -68,13 +70,13 @@ module band_search #(
             band_next  = 5'd0;
             sar_next   = 5'd0;
             cycle_next = 8'd0;
-            count_next = 11'd0;
+            count_next = 8'd0;
         end else if (step != IDLE && last) begin
             cycle_next = 8'd0;
-            count_next = 11'd0;
+            count_next = 8'd0;
             case (step)
                 FLOOR: begin
-                    slow_count_next = total;
+                    kept_next       = total;
                     step_next       = SAR;
                     bit_index_next  = 3'd4;
                     band_next       = 5'b10000;
@@ -82,7 +84,7 @@ module band_search #(
                 SAR: begin
                     if (!too_fast) begin
                         sar_next        = band;
-                        slow_count_next = total;
+                        kept_next       = total;
                     end
                     if (bit_index == 3'd1) begin
                         step_next = LOWER;
@@ -93,9 +95,9 @@ module band_search #(
                     end
                 end
                 LOWER: begin
-                    lower_count_next = total;
-                    step_next        = UPPER;
-                    band_next        = band + 5'd1;
+                    kept_next = total;
+                    step_next = UPPER;
+                    band_next = band + 5'd1;
                 end
                 UPPER: begin
                     band_next = result;
@@ -106,25 +108,21 @@ module band_search #(
         end
     end
 
+    // Only the step has a reset: every other field is written at the start or
+    // at the end of a window before it is read.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            step        <= IDLE;
-            band        <= 5'd0;
-            sar         <= 5'd0;
-            bit_index   <= 3'd4;
-            cycle       <= 8'd0;
-            count       <= 11'd0;
-            slow_count  <= 11'd0;
-            lower_count <= 11'd0;
-        end else begin
-            step        <= step_next;
-            band        <= band_next;
-            sar         <= sar_next;
-            bit_index   <= bit_index_next;
-            cycle       <= cycle_next;
-            count       <= count_next;
-            slow_count  <= slow_count_next;
-            lower_count <= lower_count_next;
-        end
+        if (!rst_n)
+            step <= IDLE;
+        else
+            step <= step_next;
+    end
+
+    always_ff @(posedge clk) begin
+        band        <= band_next;
+        sar         <= sar_next;
+        bit_index   <= bit_index_next;
+        cycle       <= cycle_next;
+        count       <= count_next;
+        kept        <= kept_next;
     end
 endmodule

@@ -1,85 +1,63 @@
 // Band table, one entry per channel
 //
-// Each entry holds a valid bit, the band and the pump code that locked the
-// channel N = 20 + index. An entry is written on lock. A band-tracking step
-// walks all 13 entries, one a cycle, moving every valid band by the same step
-// and reloading its pump code from the pump table, so an entry written cold
-// still relocks hot.
+// Each entry holds a valid bit and the absolute band that last locked the
+// channel, at index N mod 16 (N = 20 to 32 fills 0 and 4 to 15). An entry is
+// written on lock and invalidated when its own trial fails. A tracking step
+// moves every band by one in the same cycle, saturating at 0 and 31, so no
+// entry is ever read half moved. Bands behind a clear valid bit move too,
+// which is harmless because a band is written whenever its valid bit is set.
 module band_table (
     input  logic       clk,
     input  logic       rst_n,
-    input  logic [3:0] read_index,
+    input  logic [3:0] index,
     output logic       read_valid,
     output logic [4:0] read_band,
-    output logic [5:0] read_icp,
     input  logic       write,
-    input  logic [3:0] write_index,
+    input  logic       invalidate,
     input  logic [4:0] write_band,
-    input  logic [5:0] write_icp,
     input  logic       step,
     input  logic       step_up
 );
-    localparam int ENTRIES = 13;
+    logic [15:0]      valid;
+    logic [15:0][4:0] bands;
 
-    logic       valid [ENTRIES];
-    logic [4:0] band  [ENTRIES];
-    logic [5:0] icp   [ENTRIES];
+    for (genvar i = 0; i < 16; i++) begin : entry
+        if (i == 0 || i >= 4) begin : used
+            logic [4:0] band, flip;
+            logic [5:0] carry;
+            logic       held, chosen;
 
-    logic       walking, walk_up;
-    logic [3:0] walk_index;
-    logic [4:0] walk_band, moved_band;
-    logic [5:0] moved_icp;
-    logic       in_range;
-
-    assign in_range   = read_index < 4'(ENTRIES);
-    assign read_valid = in_range && valid[read_index];
-    assign read_band  = in_range ? band[read_index] : 5'd0;
-    assign read_icp   = in_range ? icp[read_index] : 6'd0;
-
-    // band moved by one step, held at the ends
-    assign walk_band  = band[walk_index];
-    assign moved_band = walk_up ? (walk_band == 5'd31 ? walk_band : walk_band + 5'd1)
-                                : (walk_band == 5'd0  ? walk_band : walk_band - 5'd1);
-
-    pump_table walk_codes (
-        .band(moved_band),
-        .n   (6'd20 + {2'd0, walk_index}),
-        .icp (moved_icp)
-    );
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            walking    <= 1'b0;
-            walk_up    <= 1'b0;
-            walk_index <= 4'd0;
-            for (int i = 0; i < ENTRIES; i++) begin
-                valid[i] <= 1'b0;
-                band[i]  <= 5'd0;
-                icp[i]   <= 6'd0;
+            // A bit flips when every bit below it already reads the step's
+            // direction; all five reading it is the end, where the band holds.
+            assign chosen   = index == 4'(i);
+            assign carry[0] = 1'b1;
+            for (genvar k = 0; k < 5; k++) begin : ripple
+                assign carry[k + 1] = carry[k] && band[k] == step_up;
             end
-        end else begin
-            // walk after a tracking step
-            if (step) begin
-                walking    <= 1'b1;
-                walk_up    <= step_up;
-                walk_index <= 4'd0;
-            end else if (walking) begin
-                if (valid[walk_index]) begin
-                    band[walk_index] <= moved_band;
-                    icp[walk_index]  <= moved_icp;
-                end
-                if (walk_index == 4'(ENTRIES - 1))
-                    walking <= 1'b0;
+            assign flip = carry[4:0] & {5{step && !carry[5]}};
+
+            always_ff @(posedge clk or negedge rst_n) begin
+                if (!rst_n)
+                    held <= 1'b0;
+                else if (chosen && (write || invalidate))
+                    held <= write;
+            end
+
+            always_ff @(posedge clk) begin
+                if (chosen && write)
+                    band <= write_band;
                 else
-                    walk_index <= walk_index + 4'd1;
+                    band <= band ^ flip;
             end
 
-            // a write on lock takes precedence over the walk
-            if (write && write_index < 4'(ENTRIES)) begin
-                valid[write_index] <= 1'b1;
-                band[write_index]  <= write_band;
-                icp[write_index]   <= write_icp;
-            end
+            assign valid[i] = held;
+            assign bands[i] = band;
+        end else begin : unused
+            assign valid[i] = 1'b0;
+            assign bands[i] = 5'd0;
         end
     end
+
+    assign read_valid = valid[index];
+    assign read_band  = bands[index];
 endmodule

@@ -1,10 +1,11 @@
 // Register block
 //
 // CTRL, NDIV, BAND, ICP and STATUS sit on a 3-bit address and read back
-// combinationally. An N outside 20 to 32 is refused and sets the sticky n_err
-// bit, and a write of a different valid N gives a one-cycle channel-change
-// pulse. Sticky status bits are cleared by writing 1 to them, and a set from
-// the sequencer wins over a clear in the same cycle.
+// combinationally. A CTRL write with the search-again bit set only pulses
+// research, so run and manual keep their values. An N outside 20 to 32 is
+// refused and sets n_err, and a write of a different valid N gives a one-cycle
+// channel-change pulse. Sticky status bits are cleared by writing 1 to them,
+// and a set from the sequencer wins over a clear in the same cycle.
 module ctrl_regs (
     input  logic       clk,
     input  logic       rst_n,
@@ -28,7 +29,8 @@ module ctrl_regs (
     input  logic       searching,
     input  logic       tracked_set,
     input  logic       lost_set,
-    input  logic       watchdog_set
+    input  logic       timeout_set,
+    input  logic       band_end_set
 );
     localparam logic [2:0] CTRL   = 3'd0;
     localparam logic [2:0] NDIV   = 3'd1;
@@ -36,7 +38,7 @@ module ctrl_regs (
     localparam logic [2:0] ICP    = 3'd3;
     localparam logic [2:0] STATUS = 3'd4;
 
-    logic tracked, n_err, lost, watchdog;
+    logic tracked, n_err, lost, timeout, band_end;
     logic n_valid, write_status;
     logic [5:0] n_written;
 
@@ -56,17 +58,19 @@ module ctrl_regs (
             tracked     <= 1'b0;
             n_err       <= 1'b0;
             lost        <= 1'b0;
-            watchdog    <= 1'b0;
+            timeout     <= 1'b0;
+            band_end    <= 1'b0;
         end else begin
             research <= reg_we && reg_addr == CTRL && reg_wdata[2];
             n_change <= 1'b0;
 
             if (reg_we) begin
                 case (reg_addr)
-                    CTRL: begin
-                        run    <= reg_wdata[0];
-                        manual <= reg_wdata[1];
-                    end
+                    CTRL:
+                        if (!reg_wdata[2]) begin
+                            run    <= reg_wdata[0];
+                            manual <= reg_wdata[1];
+                        end
                     NDIV:
                         if (n_valid) begin
                             n        <= n_written;
@@ -83,7 +87,8 @@ module ctrl_regs (
             n_err    <= (reg_we && reg_addr == NDIV && !n_valid)
                         || (n_err && !(write_status && reg_wdata[4]));
             lost     <= lost_set     || (lost     && !(write_status && reg_wdata[5]));
-            watchdog <= watchdog_set || (watchdog && !(write_status && reg_wdata[6]));
+            timeout  <= timeout_set  || (timeout  && !(write_status && reg_wdata[6]));
+            band_end <= band_end_set || (band_end && !(write_status && reg_wdata[7]));
         end
     end
 
@@ -93,7 +98,7 @@ module ctrl_regs (
             NDIV:    reg_rdata = {2'd0, n};
             BAND:    reg_rdata = {3'd0, band_active};
             ICP:     reg_rdata = {2'd0, icp_active};
-            STATUS:  reg_rdata = {1'b0, watchdog, lost, n_err, tracked, searching, cal_fail, locked};
+            STATUS:  reg_rdata = {band_end, timeout, lost, n_err, tracked, searching, cal_fail, locked};
             default: reg_rdata = 8'd0;
         endcase
     end

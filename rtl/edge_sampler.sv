@@ -7,22 +7,17 @@
 // handshake, and a stopped fb reads zero.
 module edge_sampler (
     input  logic       clk,
-    input  logic       rst_n,
     input  logic [3:0] gray,
     output logic [3:0] edges
 );
     logic [3:0] meta, synced, previous, binary;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            meta     <= 4'd0;
-            synced   <= 4'd0;
-            previous <= 4'd0;
-        end else begin
-            meta     <= gray;
-            synced   <= meta;
-            previous <= binary;
-        end
+    // No reset: the counter is held at zero through reset, and the search and
+    // the detector start only after the start state's 11 cycles.
+    always_ff @(posedge clk) begin
+        meta     <= gray;
+        synced   <= meta;
+        previous <= binary;
     end
 
     // Gray to binary

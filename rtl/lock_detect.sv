@@ -6,13 +6,14 @@
 // difference and pulses moved, which is a loss of lock once locked. Since the
 // last clear, drifted flags a move of two and outside_many flags
 // OUTSIDE_CYCLES cycles outside the window on either side, while outside_long
-// pulses after OUTSIDE_CYCLES cycles in a row outside.
+// pulses after OUTSIDE_CYCLES cycles in a row outside. The sequencer clears
+// the detector on entry to every state that reads it, so nothing here needs a
+// reset.
 module lock_detect #(
     parameter int LOCK_CYCLES    = 256,
     parameter int OUTSIDE_CYCLES = 64
 ) (
     input  logic       clk,
-    input  logic       rst_n,
     input  logic       clear,
     input  logic [3:0] edges,
     input  logic       vlow,
@@ -28,77 +29,59 @@ module lock_detect #(
     localparam int STABLE_BITS  = $clog2(LOCK_CYCLES + 1);
     localparam int OUTSIDE_BITS = $clog2(OUTSIDE_CYCLES + 1);
 
-    // The difference wraps at 8 bits. It moves by at most 15 a cycle and is
-    // checked every cycle, so the wrap never hides a move of two.
-    logic [7:0]              difference, anchor, difference_next;
-    logic [7:0]              from_anchor;
+    // The difference wraps at 6 bits. It moves by -1 to 14 a cycle and is
+    // checked every cycle, so the wrap never hides a move of two, and a trial
+    // ends on the first move of two, before the sign can wrap.
+    logic [5:0]              difference, anchor, difference_next;
+    logic [5:0]              from_anchor;
     logic                    near_anchor, near_start, in_window;
     logic [STABLE_BITS-1:0]  stable;
     logic [OUTSIDE_BITS-1:0] outside, outside_total;
 
-    assign difference_next = difference + {4'd0, edges} - 8'd1;
+    assign difference_next = difference + {2'd0, edges} - 6'd1;
     assign from_anchor     = difference_next - anchor;
-    assign near_anchor     = from_anchor == 8'd0 || from_anchor == 8'd1 || from_anchor == 8'hff;
-    assign near_start      = difference_next == 8'd0 || difference_next == 8'd1 || difference_next == 8'hff;
+    assign near_anchor     = from_anchor == 6'd0 || from_anchor == 6'd1 || from_anchor == 6'h3f;
+    assign near_start      = difference_next == 6'd0 || difference_next == 6'd1 || difference_next == 6'h3f;
     assign in_window       = !vlow && !vhigh;
 
     // edge difference and its anchor
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            difference <= 8'd0;
-            anchor     <= 8'd0;
-            moved      <= 1'b0;
-            drifted    <= 1'b0;
-        end else begin
-            difference <= clear ? 8'd0 : difference_next;
-            moved      <= !clear && !near_anchor;
-            drifted    <= !clear && (drifted || !near_start);
-            if (clear)
-                anchor <= 8'd0;
-            else if (!near_anchor)
-                anchor <= difference_next;
-        end
+    always_ff @(posedge clk) begin
+        difference <= clear ? 6'd0 : difference_next;
+        moved      <= !clear && !near_anchor;
+        drifted    <= !clear && (drifted || !near_start);
+        if (clear)
+            anchor <= 6'd0;
+        else if (!near_anchor)
+            anchor <= difference_next;
     end
 
     // cycles in lock
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            stable  <= '0;
-            lock_ok <= 1'b0;
-        end else begin
-            if (clear || !near_anchor || !in_window)
-                stable <= '0;
-            else if (stable != STABLE_BITS'(LOCK_CYCLES))
-                stable <= stable + 1'b1;
-            lock_ok <= !clear && near_anchor && in_window && stable >= STABLE_BITS'(LOCK_CYCLES - 1);
-        end
+    always_ff @(posedge clk) begin
+        if (clear || !near_anchor || !in_window)
+            stable <= '0;
+        else if (stable != STABLE_BITS'(LOCK_CYCLES))
+            stable <= stable + 1'b1;
+        lock_ok <= !clear && near_anchor && in_window && stable >= STABLE_BITS'(LOCK_CYCLES - 1);
     end
 
     // vctrl outside the window
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            outside       <= '0;
-            outside_total <= '0;
-            outside_long  <= 1'b0;
-            outside_high  <= 1'b0;
-        end else begin
-            if (clear || in_window || outside == OUTSIDE_BITS'(OUTSIDE_CYCLES - 1))
-                outside <= '0;
-            else
-                outside <= outside + 1'b1;
-            outside_long <= !clear && !in_window && outside == OUTSIDE_BITS'(OUTSIDE_CYCLES - 1);
-            if (!in_window)
-                outside_high <= vhigh;
+    always_ff @(posedge clk) begin
+        if (clear || in_window || outside == OUTSIDE_BITS'(OUTSIDE_CYCLES - 1))
+            outside <= '0;
+        else
+            outside <= outside + 1'b1;
+        outside_long <= !clear && !in_window && outside == OUTSIDE_BITS'(OUTSIDE_CYCLES - 1);
+        if (!in_window)
+            outside_high <= vhigh;
 
-            // A failing band can swing from one side to the other through the
-            // window, which restarts the run count, so the total is kept too.
-            if (clear)
-                outside_total <= '0;
-            else if (!in_window && outside_total != OUTSIDE_BITS'(OUTSIDE_CYCLES))
-                outside_total <= outside_total + 1'b1;
-        end
+        // A failing band can swing from one side to the other through the
+        // window, which restarts the run count, so the total is kept too.
+        if (clear)
+            outside_total <= '0;
+        else if (!in_window && outside_total != OUTSIDE_BITS'(OUTSIDE_CYCLES))
+            outside_total <= outside_total + 1'b1;
     end
 
-    assign behind       = difference[7];
+    assign behind       = difference[5];
     assign outside_many = outside_total == OUTSIDE_BITS'(OUTSIDE_CYCLES);
 endmodule

@@ -2,16 +2,17 @@
 //
 // Everything runs on the reference except the Gray counter on fb. The
 // sequencer starts the loop, runs the band search or relocks from the band
-// table, and hands the locked loop to the lock detector and band tracking.
-// The register block sets N, the mode and the manual codes.
+// table, and hands the locked loop to the lock detector, which also asks for
+// the tracking steps. In automatic mode the pump code is the pump table's for
+// the active band and N. The register block sets N, the mode and the manual
+// codes.
 module pucrel_ctrl #(
-    parameter int SETTLE_CYCLES   = 11,
-    parameter int PRESET_CYCLES   = 5,
-    parameter int LOCK_CYCLES     = 256,
-    parameter int OUTSIDE_CYCLES  = 64,
-    parameter int TRACK_SPACING   = 250,
-    parameter int LOCK_TIMEOUT    = 512,
-    parameter int WATCHDOG_CYCLES = 1024
+    parameter int SETTLE_CYCLES  = 11,
+    parameter int PRESET_CYCLES  = 5,
+    parameter int LOCK_CYCLES    = 256,
+    parameter int OUTSIDE_CYCLES = 64,
+    parameter int SEARCH_BOUND   = 448,
+    parameter int TRIAL_BOUND    = 511
 ) (
     input  logic       ref_clk,
     input  logic       rst_n,
@@ -38,7 +39,7 @@ module pucrel_ctrl #(
     logic       run, manual, research, n_change;
     logic [5:0] n, icp_manual;
     logic [4:0] band_manual;
-    logic       searching, tracked_set, lost_set, watchdog_set;
+    logic       searching, tracked_set, lost_set, timeout_set, band_end_set;
 
     logic       search_start, search_abort, search_done;
     logic [4:0] search_band_next, search_result;
@@ -46,29 +47,21 @@ module pucrel_ctrl #(
     logic       detect_clear, lock_ok, moved, drifted, behind;
     logic       outside_long, outside_many, outside_high;
 
-    logic       track_clear, track_request, track_step, track_up, track_too_soon;
-
-    logic       table_valid, table_write;
+    logic       table_valid, table_write, table_invalidate, table_step, table_step_up;
     logic [4:0] table_band, code_band;
-    logic [5:0] table_icp, code_icp, active_code;
-    logic [3:0] table_index;
+    logic [5:0] code_icp;
 
     reset_sync reset_release (.clk(ref_clk), .rst_n(rst_n), .rst_sync_n(rst_sync_n));
 
     // vwin decides on the reference edge and holds for the cycle
-    always_ff @(posedge ref_clk or negedge rst_sync_n) begin
-        if (!rst_sync_n) begin
-            vlow_q  <= 1'b0;
-            vhigh_q <= 1'b0;
-        end else begin
-            vlow_q  <= vlow;
-            vhigh_q <= vhigh;
-        end
+    always_ff @(posedge ref_clk) begin
+        vlow_q  <= vlow;
+        vhigh_q <= vhigh;
     end
 
     // fb edges
     fb_counter fb_count (.fb(fb), .rst_n(rst_sync_n), .gray(gray));
-    edge_sampler fb_edges (.clk(ref_clk), .rst_n(rst_sync_n), .gray(gray), .edges(edges));
+    edge_sampler fb_edges (.clk(ref_clk), .gray(gray), .edges(edges));
 
     ctrl_regs registers (
         .clk         (ref_clk),
@@ -91,7 +84,8 @@ module pucrel_ctrl #(
         .searching   (searching),
         .tracked_set (tracked_set),
         .lost_set    (lost_set),
-        .watchdog_set(watchdog_set)
+        .timeout_set (timeout_set),
+        .band_end_set(band_end_set)
     );
 
     // N = 4P + S
@@ -114,7 +108,6 @@ module pucrel_ctrl #(
         .OUTSIDE_CYCLES(OUTSIDE_CYCLES)
     ) detect (
         .clk         (ref_clk),
-        .rst_n       (rst_sync_n),
         .clear       (detect_clear),
         .edges       (edges),
         .vlow        (vlow_q),
@@ -128,49 +121,33 @@ module pucrel_ctrl #(
         .outside_high(outside_high)
     );
 
-    band_track #(.SPACING(TRACK_SPACING)) track (
-        .clk     (ref_clk),
-        .rst_n   (rst_sync_n),
-        .clear   (track_clear),
-        .request (track_request),
-        .high    (outside_high),
-        .band    (band),
-        .step    (track_step),
-        .step_up (track_up),
-        .too_soon(track_too_soon)
-    );
-
-    assign table_index = 4'(n - 6'd20);
-
+    // N = 20 to 32 differ in their low four bits, which index the table.
     band_table entries (
-        .clk        (ref_clk),
-        .rst_n      (rst_sync_n),
-        .read_index (table_index),
-        .read_valid (table_valid),
-        .read_band  (table_band),
-        .read_icp   (table_icp),
-        .write      (table_write),
-        .write_index(table_index),
-        .write_band (band),
-        .write_icp  (active_code),
-        .step       (track_step),
-        .step_up    (track_up)
+        .clk       (ref_clk),
+        .rst_n     (rst_sync_n),
+        .index     (n[3:0]),
+        .read_valid(table_valid),
+        .read_band (table_band),
+        .write     (table_write),
+        .invalidate(table_invalidate),
+        .write_band(band),
+        .step      (table_step),
+        .step_up   (table_step_up)
     );
 
     pump_table codes (.band(code_band), .n(n), .icp(code_icp));
 
     sequencer #(
-        .SETTLE_CYCLES  (SETTLE_CYCLES),
-        .PRESET_CYCLES  (PRESET_CYCLES),
-        .LOCK_TIMEOUT   (LOCK_TIMEOUT),
-        .WATCHDOG_CYCLES(WATCHDOG_CYCLES)
+        .SETTLE_CYCLES(SETTLE_CYCLES),
+        .PRESET_CYCLES(PRESET_CYCLES),
+        .SEARCH_BOUND (SEARCH_BOUND),
+        .TRIAL_BOUND  (TRIAL_BOUND)
     ) control (
         .clk             (ref_clk),
         .rst_n           (rst_sync_n),
         .run             (run),
         .manual          (manual),
         .research        (research),
-        .n               (n),
         .n_change        (n_change),
         .band_manual     (band_manual),
         .icp_manual      (icp_manual),
@@ -188,27 +165,25 @@ module pucrel_ctrl #(
         .behind          (behind),
         .outside_long    (outside_long),
         .outside_many    (outside_many),
-        .track_clear     (track_clear),
-        .track_request   (track_request),
-        .track_step      (track_step),
-        .track_up        (track_up),
-        .track_too_soon  (track_too_soon),
+        .outside_high    (outside_high),
         .table_valid     (table_valid),
         .table_band      (table_band),
-        .table_icp       (table_icp),
         .table_write     (table_write),
+        .table_invalidate(table_invalidate),
+        .table_step      (table_step),
+        .table_step_up   (table_step_up),
         .code_band       (code_band),
         .code_icp        (code_icp),
         .bias_en         (bias_en),
         .preset          (preset),
         .band            (band),
         .icp             (icp),
-        .code            (active_code),
         .locked          (locked),
         .cal_fail        (cal_fail),
         .searching       (searching),
         .tracked_set     (tracked_set),
         .lost_set        (lost_set),
-        .watchdog_set    (watchdog_set)
+        .timeout_set     (timeout_set),
+        .band_end_set    (band_end_set)
     );
 endmodule

@@ -1,16 +1,20 @@
 // Start-up, calibration and relock sequencer
 //
 // After run is set, bias and pump come on with preset held for SETTLE_CYCLES,
-// and the band then comes from the table when its entry is valid, or else
-// from the band search. A searched band that fails its trial is retried once
-// on the neighbour on the side where vctrl ended, and then cal_fail is raised
-// with the loop left on the searched band. A failed table relock falls back
-// to the search, and a watchdog bounds every step that is not a resting state.
+// and the band then comes from the table when its entry is valid, or else from
+// the band search. A trial band that cannot lock is dropped early and the
+// neighbour on the side where vctrl ended is tried once; after that a searched
+// band raises cal_fail and a table band falls back to the search. In lock,
+// vctrl outside the window for the detector's count steps the band toward the
+// centre, moves every table entry with it and clears the detector, so lock is
+// declared afresh; a second request before then, a request beyond band 0 or
+// 31, or a move of two is a loss of lock. Each state that waits on the loop
+// has its own bound, and a bound that ends one raises cal_fail and timeout.
 module sequencer #(
-    parameter int SETTLE_CYCLES   = 11,
-    parameter int PRESET_CYCLES   = 5,
-    parameter int LOCK_TIMEOUT    = 512,
-    parameter int WATCHDOG_CYCLES = 1024
+    parameter int SETTLE_CYCLES = 11,
+    parameter int PRESET_CYCLES = 5,
+    parameter int SEARCH_BOUND  = 448,
+    parameter int TRIAL_BOUND   = 511
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -19,7 +23,6 @@ module sequencer #(
     input  logic       run,
     input  logic       manual,
     input  logic       research,
-    input  logic [5:0] n,
     input  logic       n_change,
     input  logic [4:0] band_manual,
     input  logic [5:0] icp_manual,
@@ -43,19 +46,15 @@ module sequencer #(
     input  logic       behind,
     input  logic       outside_long,
     input  logic       outside_many,
-
-    // band tracking
-    output logic       track_clear,
-    output logic       track_request,
-    input  logic       track_step,
-    input  logic       track_up,
-    input  logic       track_too_soon,
+    input  logic       outside_high,
 
     // band table and pump table
     input  logic       table_valid,
     input  logic [4:0] table_band,
-    input  logic [5:0] table_icp,
     output logic       table_write,
+    output logic       table_invalidate,
+    output logic       table_step,
+    output logic       table_step_up,
     output logic [4:0] code_band,
     input  logic [5:0] code_icp,
 
@@ -64,107 +63,92 @@ module sequencer #(
     output logic       preset,
     output logic [4:0] band,
     output logic [5:0] icp,
-    output logic [5:0] code,
     output logic       locked,
     output logic       cal_fail,
     output logic       searching,
     output logic       tracked_set,
     output logic       lost_set,
-    output logic       watchdog_set
+    output logic       timeout_set,
+    output logic       band_end_set
 );
-    typedef enum logic [2:0] {IDLE, SETTLE, SEARCH, PRESET, TRIAL, LOCKED, FAIL} state_t;
-    typedef enum logic [1:0] {FROM_SEARCH, FROM_RETRY, FROM_TABLE, FROM_MANUAL} kind_t;
+    typedef enum logic [2:0] {IDLE, SETTLE, SEARCH, PRESET, TRIAL, LOCKED, RELOCK, FAIL} state_t;
     typedef enum logic [1:0] {TO_TRIAL, TO_SEARCH, TO_FAIL} after_t;
 
-    localparam int TIMER_BITS = $clog2(WATCHDOG_CYCLES + 1);
+    localparam int LONGEST    = SEARCH_BOUND > TRIAL_BOUND ? SEARCH_BOUND : TRIAL_BOUND;
+    localparam int TIMER_BITS = $clog2(LONGEST);
 
     state_t                state, state_d;
-    kind_t                 kind, kind_d;
     after_t                after, after_d;
     logic [TIMER_BITS-1:0] timer;
     logic                  enter;
-    logic [4:0]            band_d, band_chosen, best_band, best_band_d;
+    logic [4:0]            band_d, band_chosen, shifted;
     logic                  follow_search, follow_manual;
     logic [5:0]            code_d;
     logic                  preset_d;
-    logic                  from_table, from_table_d;
+    logic                  from_table, from_table_d, retry, retry_d, retry_up, retry_up_d;
     logic                  force_search, force_search_d;
     logic                  manual_mode, manual_mode_d;
-    logic                  undisturbed, restart, watchdog_fire, failed, side_up, load_table;
-    logic [4:0]            neighbour;
-    logic                  neighbour_ok;
+    logic                  restart, dropped, side_up, up, at_end;
 
-    assign restart       = (state == SEARCH || state == PRESET || state == TRIAL || state == LOCKED
-                            || state == FAIL) && (n_change || research || manual != manual_mode);
-    assign watchdog_fire = (state == SETTLE || state == SEARCH || state == PRESET || state == TRIAL)
-                           && timer == TIMER_BITS'(WATCHDOG_CYCLES - 1);
-    assign undisturbed   = run && !restart && !watchdog_fire;
+    assign restart = (state == SEARCH || state == PRESET || state == TRIAL || state == LOCKED
+                      || state == RELOCK || state == FAIL) && (n_change || research || manual != manual_mode);
 
-    // A trial fails on a drift of two counts, on vctrl outside the window for
-    // the detector's count of its cycles (a table trial tracks instead), or on
-    // its timeout. A manual trial fails on its timeout alone.
-    assign failed = !lock_ok && (timer == TIMER_BITS'(LOCK_TIMEOUT - 1)
-                                 || (kind != FROM_MANUAL
-                                     && (drifted || (outside_many && kind != FROM_TABLE))));
+    // A trial is dropped early on a drift of two counts or on vctrl outside
+    // the window for the detector's count of cycles. A manual trial waits for
+    // its bound.
+    assign dropped = !manual_mode && (drifted || outside_many);
 
-    assign track_request = undisturbed && outside_long
-                           && ((state == TRIAL && kind == FROM_TABLE && !lock_ok && !drifted
-                                && timer != TIMER_BITS'(LOCK_TIMEOUT - 1))
-                               || (state == LOCKED && kind != FROM_MANUAL && !moved));
-
-    // neighbour on the side where vctrl ended
-    assign side_up      = vhigh || (!vlow && behind);
-    assign neighbour    = side_up ? best_band + 5'd1 : best_band - 5'd1;
-    assign neighbour_ok = side_up ? best_band != 5'd31 : best_band != 5'd0;
+    // One band up or down: the tracking step in lock, the neighbour on the
+    // side where vctrl ended after a dropped trial, and the way back to the
+    // first band after a dropped retry.
+    assign side_up       = vhigh || (!vlow && behind);
+    assign up            = state == LOCKED ? outside_high : retry ? !retry_up : side_up;
+    assign shifted       = up ? band + 5'd1 : band - 5'd1;
+    assign at_end        = up ? band == 5'd31 : band == 5'd0;
+    assign table_step_up = outside_high;
 
     always_comb begin
-        state_d        = state;
-        kind_d         = kind;
-        after_d        = after;
-        enter          = 1'b0;
-        band_chosen    = band;
-        follow_search  = 1'b0;
-        best_band_d    = best_band;
-        from_table_d   = from_table;
-        load_table     = 1'b0;
-        force_search_d = force_search || research;
-        manual_mode_d  = manual_mode;
-        search_start   = 1'b0;
-        detect_clear   = 1'b0;
-        track_clear    = 1'b0;
-        table_write    = 1'b0;
-        tracked_set    = 1'b0;
-        lost_set       = 1'b0;
-        watchdog_set   = 1'b0;
+        state_d          = state;
+        after_d          = after;
+        enter            = 1'b0;
+        band_chosen      = band;
+        follow_search    = 1'b0;
+        from_table_d     = from_table;
+        retry_d          = retry;
+        retry_up_d       = retry_up;
+        force_search_d   = force_search || research;
+        manual_mode_d    = manual_mode;
+        search_start     = 1'b0;
+        detect_clear     = 1'b0;
+        table_write      = 1'b0;
+        table_invalidate = 1'b0;
+        table_step       = 1'b0;
+        tracked_set      = 1'b0;
+        lost_set         = 1'b0;
+        timeout_set      = 1'b0;
+        band_end_set     = 1'b0;
 
         if (!run) begin
             state_d = IDLE;
-        end else if (watchdog_fire) begin
-            state_d      = FAIL;
-            enter        = 1'b1;
-            watchdog_set = 1'b1;
         end else if (restart || (state == SETTLE && timer == TIMER_BITS'(SETTLE_CYCLES - 1))) begin
             // choose the band source
             enter         = 1'b1;
             manual_mode_d = manual;
+            from_table_d  = 1'b0;
+            retry_d       = 1'b0;
             if (manual) begin
                 state_d = PRESET;
                 after_d = TO_TRIAL;
-                kind_d  = FROM_MANUAL;
             end else if (table_valid && !force_search_d) begin
                 state_d      = PRESET;
                 after_d      = TO_TRIAL;
-                kind_d       = FROM_TABLE;
-                band_chosen  = table_band;
                 from_table_d = 1'b1;
-                load_table   = 1'b1;
+                band_chosen  = table_band;
             end else if (state == SETTLE) begin
                 state_d = SEARCH;
-                kind_d  = FROM_SEARCH;
             end else begin
                 state_d = PRESET;
                 after_d = TO_SEARCH;
-                kind_d  = FROM_SEARCH;
             end
         end else begin
             case (state)
@@ -175,12 +159,13 @@ module sequencer #(
 
                 SEARCH:
                     if (search_done) begin
-                        state_d      = TRIAL;
-                        kind_d       = FROM_SEARCH;
-                        enter        = 1'b1;
-                        band_chosen  = search_result;
-                        best_band_d  = search_result;
-                        from_table_d = 1'b0;
+                        state_d     = TRIAL;
+                        enter       = 1'b1;
+                        band_chosen = search_result;
+                    end else if (timer == TIMER_BITS'(SEARCH_BOUND - 1)) begin
+                        state_d     = FAIL;
+                        enter       = 1'b1;
+                        timeout_set = 1'b1;
                     end else begin
                         follow_search = 1'b1;
                     end
@@ -199,55 +184,71 @@ module sequencer #(
                     if (lock_ok) begin
                         state_d     = LOCKED;
                         enter       = 1'b1;
-                        table_write = kind != FROM_MANUAL;
-                    end else if (track_step) begin
-                        band_chosen  = track_up ? band + 5'd1 : band - 5'd1;
-                        from_table_d = 1'b0;
-                        tracked_set  = 1'b1;
-                        detect_clear = 1'b1;
-                    end else if (failed || track_too_soon) begin
-                        enter = 1'b1;
-                        case (kind)
-                            FROM_SEARCH:
-                                if (neighbour_ok) begin
-                                    state_d      = PRESET;
-                                    after_d      = TO_TRIAL;
-                                    kind_d       = FROM_RETRY;
-                                    band_chosen  = neighbour;
-                                    from_table_d = 1'b0;
-                                end else begin
-                                    state_d = FAIL;
-                                end
-                            FROM_RETRY: begin
-                                state_d      = PRESET;
-                                after_d      = TO_FAIL;
-                                band_chosen  = best_band;
-                                from_table_d = 1'b0;
-                            end
-                            FROM_TABLE: begin
-                                state_d = PRESET;
-                                after_d = TO_SEARCH;
-                                kind_d  = FROM_SEARCH;
-                            end
-                            default: state_d = FAIL;
-                        endcase
+                        table_write = !manual_mode;
+                    end else if (timer == TIMER_BITS'(TRIAL_BOUND - 1)) begin
+                        state_d          = FAIL;
+                        enter            = 1'b1;
+                        timeout_set      = 1'b1;
+                        table_invalidate = from_table && !manual_mode;
+                    end else if (dropped) begin
+                        enter            = 1'b1;
+                        state_d          = PRESET;
+                        table_invalidate = from_table;
+                        if (!retry && !at_end) begin
+                            after_d     = TO_TRIAL;
+                            retry_d     = 1'b1;
+                            retry_up_d  = side_up;
+                            band_chosen = shifted;
+                        end else if (from_table) begin
+                            after_d = TO_SEARCH;
+                        end else if (retry) begin
+                            after_d     = TO_FAIL;
+                            band_chosen = shifted;
+                        end else begin
+                            state_d = FAIL;
+                        end
                     end
 
                 LOCKED:
-                    if (moved || track_too_soon) begin
+                    if (moved) begin
                         lost_set = 1'b1;
                         enter    = 1'b1;
                         state_d  = PRESET;
-                        if (kind != FROM_MANUAL) begin
-                            after_d = TO_SEARCH;
-                            kind_d  = FROM_SEARCH;
-                        end else begin
+                        if (manual_mode)
                             after_d = TO_TRIAL;
+                        else
+                            after_d = TO_SEARCH;
+                    end else if (!manual_mode && outside_long) begin
+                        enter = 1'b1;
+                        if (at_end) begin
+                            lost_set     = 1'b1;
+                            band_end_set = 1'b1;
+                            state_d      = PRESET;
+                            after_d      = TO_SEARCH;
+                        end else begin
+                            // The entries move in this cycle, with the band.
+                            band_chosen = shifted;
+                            table_step  = 1'b1;
+                            tracked_set = 1'b1;
+                            state_d     = RELOCK;
                         end
-                    end else if (track_step) begin
-                        band_chosen  = track_up ? band + 5'd1 : band - 5'd1;
-                        from_table_d = 1'b0;
-                        tracked_set  = 1'b1;
+                    end
+
+                RELOCK:
+                    if (lock_ok) begin
+                        state_d     = LOCKED;
+                        enter       = 1'b1;
+                        table_write = 1'b1;
+                    end else if (timer == TIMER_BITS'(TRIAL_BOUND - 1)) begin
+                        state_d     = FAIL;
+                        enter       = 1'b1;
+                        timeout_set = 1'b1;
+                    end else if (moved || outside_long) begin
+                        // a move of two, or a second step asked for before lock is declared again
+                        lost_set = 1'b1;
+                        enter    = 1'b1;
+                        state_d  = PRESET;
+                        after_d  = TO_SEARCH;
                     end
 
                 default: ;
@@ -260,32 +261,22 @@ module sequencer #(
             follow_search  = 1'b1;
             force_search_d = 1'b0;
             from_table_d   = 1'b0;
+            retry_d        = 1'b0;
         end
-        if (enter && state_d == TRIAL) begin
+        if (enter && (state_d == TRIAL || state_d == RELOCK))
             detect_clear = 1'b1;
-            track_clear  = 1'b1;
-        end
     end
 
     // The search's band and the manual registers are merged here, outside the
     // block above, so that no process reads back what it drives.
-    assign follow_manual = state_d != IDLE && state_d != SETTLE && state_d != SEARCH
-                           && kind_d == FROM_MANUAL;
-    assign band_d = follow_manual ? band_manual : follow_search ? search_band_next : band_chosen;
+    assign follow_manual = manual_mode_d && state_d != IDLE && state_d != SETTLE && state_d != SEARCH;
+    assign band_d        = follow_manual ? band_manual : follow_search ? search_band_next : band_chosen;
 
     assign search_abort = state == SEARCH && state_d != SEARCH && !search_done;
-    assign code_band    = band_d;
 
-    always_comb begin
-        if (follow_manual)
-            code_d = icp_manual;
-        else if (load_table)
-            code_d = table_icp;
-        else if (from_table_d)
-            code_d = code;
-        else
-            code_d = code_icp;
-    end
+    // In automatic mode the pump code is always the pump table's for the band and N.
+    assign code_band = band_d;
+    assign code_d    = follow_manual ? icp_manual : code_icp;
 
     // The pump stays off while the preset is closed, because its current
     // would pull vctrl away from vmid against the preset switch. The active
@@ -295,43 +286,38 @@ module sequencer #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state        <= IDLE;
-            kind         <= FROM_SEARCH;
-            after        <= TO_TRIAL;
-            timer        <= '0;
             band         <= 5'd0;
-            code         <= 6'd0;
-            icp          <= 6'd0;
-            best_band    <= 5'd0;
-            from_table   <= 1'b0;
             force_search <= 1'b0;
             manual_mode  <= 1'b0;
             bias_en      <= 1'b0;
             preset       <= 1'b1;
+            icp          <= 6'd0;
             locked       <= 1'b0;
             cal_fail     <= 1'b0;
             searching    <= 1'b0;
         end else begin
             state        <= state_d;
-            kind         <= kind_d;
-            after        <= after_d;
             band         <= band_d;
-            code         <= code_d;
-            best_band    <= best_band_d;
-            from_table   <= from_table_d;
             force_search <= force_search_d;
             manual_mode  <= manual_mode_d;
-
-            if (enter || state_d != state)
-                timer <= '0;
-            else if (timer != TIMER_BITS'(WATCHDOG_CYCLES))
-                timer <= timer + 1'b1;
-
-            bias_en   <= state_d != IDLE;
-            preset    <= preset_d;
-            icp       <= preset_d ? 6'd0 : code_d;
-            locked    <= state_d == LOCKED;
-            cal_fail  <= state_d == FAIL;
-            searching <= state_d == SEARCH;
+            bias_en      <= state_d != IDLE;
+            preset       <= preset_d;
+            icp          <= preset_d ? 6'd0 : code_d;
+            locked       <= state_d == LOCKED;
+            cal_fail     <= state_d == FAIL;
+            searching    <= state_d == SEARCH;
         end
+    end
+
+    // Written on entry to the states that read them, so no reset
+    always_ff @(posedge clk) begin
+        after      <= after_d;
+        from_table <= from_table_d;
+        retry      <= retry_d;
+        retry_up   <= retry_up_d;
+        if (enter || state_d != state)
+            timer <= '0;
+        else if (timer != TIMER_BITS'(LONGEST - 1))
+            timer <= timer + 1'b1;
     end
 endmodule

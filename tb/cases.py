@@ -51,12 +51,20 @@ def logic_suite(fit):
             _case("band_short_0p25", fit, "band_short", n=32, shortfall=0.0025),
             _case("band_short_1p0", fit, "band_short", n=32, shortfall=0.01),
             _case("n_out_of_range", fit, "n_range", n=32, bad=[19, 33, 0, 63]),
+            _case("search_again_in_lock", fit, "research", n=32),
+            _case("track_at_band_31", fit, "band_end", n=32),
+            _case("second_step_before_relock", fit, "second_step", n=32),
+            _case("search_held_past_bound", fit, "bound", n=32, hold="search"),
+            _case("trial_held_past_bound", fit, "bound", n=32, hold="trial"),
+            _case("table_trial_fails", fit, "table_trial_fails", n=32, away=20, vctrl=0.82),
         ]
     if label == "ff":
         cases += [
             _case("overrange_bands_n32", fit, "overrange", n=32),
             _case("search_one_off_n20", fit, "band_below", n=20, below=0.029),
             _case("drift_relock", fit, "drift", n=32, away=20),
+            _case("change_after_track_step", fit, "track_then_change", n=32, other=31),
+            _case("thermal_cycles", fit, "thermal", hot=32, cool=20, cycles=20),
         ]
     return cases
 

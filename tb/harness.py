@@ -11,7 +11,7 @@ PERIOD_PS = 4000
 FREF = 250e6
 
 CTRL, NDIV, BAND, ICP, STATUS = range(5)
-LOCKED, CAL_FAIL, SEARCHING, TRACKED, N_ERR, LOST, WATCHDOG = (1 << bit for bit in range(7))
+LOCKED, CAL_FAIL, SEARCHING, TRACKED, N_ERR, LOST, TIMEOUT, BAND_END = (1 << bit for bit in range(8))
 
 OUTPUTS = ("bias_en", "preset", "band", "icp", "p", "s", "locked", "cal_fail")
 
@@ -55,6 +55,7 @@ class Loop:
         self.release_time = None
         self.write_log = []
         self.hook = None
+        self.window = None
 
     async def start(self):
         """Inputs idle, rst_n asserted, the reference running"""
@@ -74,6 +75,7 @@ class Loop:
         self.write_log = []
         self.fb_running = fb_running
         self.vlow = self.vhigh = False
+        self.window = None
         self.unknown = None
         self.registers = {}
         self.status = 0
@@ -158,6 +160,10 @@ class Loop:
         n = 4 * out["p"] + out["s"]
         cycle = self.plant.step(en=out["bias_en"], preset=out["preset"], band=out["band"], icp=out["icp"], n=n)
         self.vlow, self.vhigh = bool(cycle.vlow), bool(cycle.vhigh)
+
+        # a case may hold the comparators' decision, as if vctrl were held outside the window
+        if self.window is not None:
+            self.vlow, self.vhigh = self.window
 
         # A dead divider leaves the PFD with reference edges alone, so the pump rails vctrl high.
         if not self.fb_running and out["bias_en"] and not out["preset"]:

@@ -15,7 +15,7 @@ from tb.cases import SUITES, failed_checks, read_results, times  # noqa: E402
 from tb.lock_time import worst  # noqa: E402
 
 COLD_KINDS = ("cold", "first_band_fails")
-RELOCK_KINDS = ("channels", "drift")
+RELOCK_KINDS = ("channels", "drift", "track_then_change", "thermal")
 
 
 def arguments():

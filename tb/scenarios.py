@@ -2,9 +2,12 @@
 
 import traceback
 
+from cocotb.handle import Force, Release
+
 from model.fit import load_fit
-from model.plant import Plant
-from tb.harness import CTRL, FREF, LOCKED, LOST, N_ERR, NDIV, SEARCHING, STATUS, WATCHDOG
+from model.plant import BandLaw, Plant
+from tb.cases import CHANNELS
+from tb.harness import BAND_END, CTRL, FREF, LOCKED, LOST, N_ERR, NDIV, SEARCHING, STATUS, TIMEOUT, TRACKED
 from tb.lock_time import lock_time
 
 # bounds from the plan
@@ -23,6 +26,11 @@ LOCK_RULE = 256
 TAIL = 128
 RAMP_CYCLES = 2000
 FAIL_CYCLES = 2500
+SEARCH_BOUND = 448                # cycles, the search's 430 with a margin
+TRIAL_BOUND = 511
+THERMAL_RAMP = 1200               # cycles of one heating or cooling ramp in thermal_cycles
+THERMAL_TAIL = 64
+OUTSIDE_CYCLES = 64
 
 _fits = {}
 _first_bands = {}
@@ -79,14 +87,14 @@ def locked_for(count, after=0):
     return until
 
 
-async def change_channel(loop, n):
+async def change_channel(loop, n, tail=TAIL):
     loop.write(NDIV, n)
     await loop.run(1)
     while loop.writes:
         await loop.run(1)
     start = loop.write_log[-1][2]
     first = len(loop.records)
-    await loop.run(RELOCK_CYCLES, until=locked_for(TAIL, after=loop.cycle + LOCK_RULE))
+    await loop.run(RELOCK_CYCLES, until=locked_for(tail, after=loop.cycle + LOCK_RULE))
     return start, first
 
 
@@ -114,8 +122,8 @@ def judge_settled(verdict, records, label=""):
     outside = [r for r in last if r.vlow or r.vhigh]
     verdict.check("vctrl inside window" + tag, not outside,
                   f"vctrl {records[-1].vctrl:.3f} V, {len(outside)} of the last 16 cycles outside")
-    bad = records[-1].status & (LOST | WATCHDOG)
-    verdict.check("no loss or watchdog" + tag, not bad, f"STATUS = {records[-1].status:#04x}")
+    bad = records[-1].status & (LOST | TIMEOUT | BAND_END)
+    verdict.check("no loss or timeout" + tag, not bad, f"STATUS = {records[-1].status:#04x}")
 
 
 def judge_search(verdict, records):
@@ -379,6 +387,270 @@ async def case_n_range(loop, verdict, fit, n, bad):
     verdict.check("lock kept", not dropped, f"unlocked for {dropped} cycles")
 
 
+
+# helpers of the cases on tracking, bounds and the band table
+def table_entries(loop):
+    """{N: band} of the valid entries of the RTL's band table, whose entry of N sits at N mod 16"""
+    entries = loop.dut.entries
+    valid = str(entries.valid.value)
+    bands = str(entries.bands.value)
+    table = {}
+    for n in CHANNELS:
+        index = n % 16
+        if valid[len(valid) - 1 - index] != "1":
+            continue
+        field = bands[len(bands) - 5 * (index + 1):len(bands) - 5 * index]
+        table[n] = int(field, 2)
+    return table
+
+
+def entry_valid(loop, n):
+    valid = str(loop.dut.entries.valid.value)
+    return valid[len(valid) - 1 - n % 16] == "1"
+
+
+def rescale(plant, scale):
+    """New band factors in the middle of a case"""
+    plant.band_scale = dict(scale)
+    plant.law = BandLaw(plant.law.base, plant.band_scale, plant.fail_band)
+
+
+def trial_starts(records):
+    """(cycle, band) wherever the preset opens or the band changes with it open"""
+    starts = []
+    for before, record in zip(records, records[1:]):
+        if record.bias_en and not record.preset and (before.preset or record.band != before.band):
+            starts.append((record.cycle, record.band))
+    return starts
+
+
+def moved_by(table, step):
+    return {n: min(31, max(0, band + step)) for n, band in table.items()}
+
+
+def drift_ramp(loop, start, end, cycles):
+    plant = loop.plant
+    first = loop.cycle
+
+    def hook(cycle):
+        plant.set_drift(start + (end - start) * min(1.0, (cycle - first) / cycles))
+    return hook
+
+
+async def case_track_then_change(loop, verdict, fit, n, other):
+    """U1: a channel change a few cycles after a tracking step relocks on the moved entry"""
+    await cold(loop, verdict, fit, n)
+    await change_channel(loop, other)
+    await change_channel(loop, n)
+    before = table_entries(loop)
+    if not verdict.check("entries before the step", n in before and other in before, f"valid entries {before}"):
+        return
+    locked_band = loop.records[-1].band
+    loop.hook = drift_ramp(loop, 0.0, 1.0, RAMP_CYCLES)
+    record = await loop.run(RAMP_CYCLES, until=lambda r: r.status & TRACKED)
+    loop.hook = None
+    if not verdict.check("tracking step", record.status & TRACKED, f"no step in {RAMP_CYCLES} cycles of heating"):
+        return
+    step = record.band - locked_band
+    moved = table_entries(loop)
+    verdict.check("entries moved together", abs(step) == 1 and moved == moved_by(before, step),
+                  f"band {locked_band} to {record.band}, entries {before} then {moved}")
+
+    step_cycle = record.cycle
+    start, first = await change_channel(loop, other)
+    segment = loop.records[first:]
+    written = next(r.cycle for r in segment if r.n == other)
+    verdict.figures["change_after_step_cycles"] = written - step_cycle
+    verdict.check("change within 12 cycles of the step", written - step_cycle <= 12,
+                  f"N changed {written - step_cycle} cycles after the step")
+    trials = trial_starts(loop.records[first - 1:])
+    verdict.check("relock on the moved entry", trials[:1] and trials[0][1] == moved.get(other),
+                  f"trials on {[band for _, band in trials]}, moved entry {moved.get(other)}")
+    judge_lock(verdict, segment, other, start, RELOCK_S, "relock_us", f"{n}->{other} after a step")
+    judge_settled(verdict, segment, f"{n}->{other}")
+    after = table_entries(loop)
+    others = {k: v for k, v in after.items() if k != other}
+    verdict.check("entries moved once", others == {k: v for k, v in moved.items() if k != other},
+                  f"entries {after} after the relock, {moved} after the step")
+
+
+async def case_bound(loop, verdict, fit, n, hold):
+    """U2: a state held past its bound by a Force on the signal that would end it"""
+    plant = Plant(fit, n=n)
+    await power_up(loop, plant, n)
+    if hold == "search":
+        signal, bound = loop.dut.search_done, SEARCH_BOUND
+        await loop.run(START_CYCLES, until=lambda r: r.status & SEARCHING)
+    else:
+        signal, bound = loop.dut.lock_ok, TRIAL_BOUND
+        await loop.run(COLD_CYCLES, until=lambda r: r.bias_en and not r.preset)
+    first = len(loop.records) - 1
+    signal.value = Force(0)
+    await loop.run(bound + 64, until=lambda r: r.cal_fail)
+    signal.value = Release()
+    held = loop.records[first:]
+    ended = next((r.cycle for r in held if r.cal_fail), None)
+    if not verdict.check("ended by its bound", ended is not None, f"{hold} still running after {len(held)} cycles"):
+        return
+    length = ended - held[0].cycle
+    verdict.figures[f"{hold}_cycles"] = length
+    normal = SEARCH_CYCLES if hold == "search" else LOCK_RULE
+    verdict.check(f"{hold} bound", normal < length <= bound + 1,
+                  f"{hold} ended after {length} cycles, bound {bound}, normal length {normal}")
+    verdict.check("timeout set", held[-1].status & TIMEOUT, f"STATUS = {held[-1].status:#04x}")
+    declared = sum(1 for r in held if r.locked)
+    verdict.check("never locked", not declared, f"locked for {declared} cycles")
+
+    # after the release, a search again from cal_fail locks, and the timeout bit stays until cleared
+    loop.write(CTRL, 0x04)
+    first = len(loop.records)
+    await loop.run(COLD_CYCLES, until=locked_for(TAIL, after=loop.cycle + SEARCH_CYCLES))
+    verdict.check("locks after the release", loop.records[-1].locked, f"locked = {loop.records[-1].locked}")
+    verdict.check("timeout sticky", loop.records[-1].status & TIMEOUT, f"STATUS = {loop.records[-1].status:#04x}")
+    loop.write(STATUS, TIMEOUT)
+    await loop.run(4)
+    verdict.check("timeout clears", not loop.records[-1].status & TIMEOUT,
+                  f"STATUS = {loop.records[-1].status:#04x}")
+
+
+async def case_band_end(loop, verdict, fit, n):
+    """U3: a tracking request at band 31 is a loss of lock with the band_end bit"""
+    scale = 0.98 * target_of(n) / band_frequency(fit, 31, fit.vmid)
+    plant = Plant(fit, n=n, band_scale={band: scale for band in range(32)})
+    await power_up(loop, plant, n)
+    await loop.run(COLD_CYCLES, until=locked_for(TAIL))
+    last = loop.records[-1]
+    if not verdict.check("locked on band 31", last.locked and last.band == 31, f"band {last.band}, locked {last.locked}"):
+        return
+    loop.window = (False, True)
+    first = len(loop.records)
+    await loop.run(4 * OUTSIDE_CYCLES, until=lambda r: r.status & LOST)
+    loop.window = None
+    segment = loop.records[first:]
+    last = segment[-1]
+    verdict.check("loss of lock", last.status & LOST, f"STATUS = {last.status:#04x} after {len(segment)} cycles high")
+    verdict.check("band_end set", last.status & BAND_END, f"STATUS = {last.status:#04x}")
+    verdict.check("no step", not last.status & TRACKED and all(r.band == 31 for r in segment),
+                  f"STATUS = {last.status:#04x}, bands {sorted({r.band for r in segment})}")
+    verdict.check("lost after the count", len(segment) <= OUTSIDE_CYCLES + 8,
+                  f"{len(segment)} cycles with vctrl high against {OUTSIDE_CYCLES}")
+    await loop.run(COLD_CYCLES, until=locked_for(TAIL))
+    verdict.check("relocks", loop.records[-1].locked, f"locked = {loop.records[-1].locked} at the end")
+
+
+async def case_second_step(loop, verdict, fit, n):
+    """A second tracking request before lock is declared again after a step is a loss of lock"""
+    await cold(loop, verdict, fit, n)
+    loop.window = (False, True)
+    first = len(loop.records)
+    await loop.run(4 * OUTSIDE_CYCLES + LOCK_RULE, until=lambda r: r.status & LOST)
+    loop.window = None
+    segment = loop.records[first:]
+    step = next((r for r in segment if r.status & TRACKED), None)
+    last = segment[-1]
+    if not verdict.check("first step", step is not None, f"STATUS = {last.status:#04x}"):
+        return
+    verdict.check("loss of lock", last.status & LOST, f"STATUS = {last.status:#04x}")
+    verdict.check("not at the band end", not last.status & BAND_END, f"STATUS = {last.status:#04x}")
+    relocked = sum(1 for r in segment if r.cycle > step.cycle and r.locked)
+    verdict.check("lost before relock", not relocked, f"locked for {relocked} cycles between the step and the loss")
+    gap = last.cycle - step.cycle
+    verdict.figures["second_step_cycles"] = gap
+    verdict.check("within 1 us of the step", gap * 4e-9 <= RELOCK_S, f"loss {gap} cycles after the step")
+    await loop.run(COLD_CYCLES, until=locked_for(TAIL))
+    verdict.check("relocks", loop.records[-1].locked, f"locked = {loop.records[-1].locked} at the end")
+
+
+async def case_research(loop, verdict, fit, n):
+    """U4: a CTRL write of the search-again bit alone searches again without stopping the loop"""
+    await cold(loop, verdict, fit, n)
+    first = len(loop.records)
+    loop.write(CTRL, 0x04)
+    await loop.run(2)
+    start = loop.write_log[-1][2]
+    await loop.run(COLD_CYCLES, until=locked_for(TAIL, after=loop.cycle + SEARCH_CYCLES))
+    segment = loop.records[first:]
+    off = sum(1 for r in segment if not r.bias_en)
+    verdict.check("bias kept on", not off, f"bias_en low for {off} cycles")
+    searched = sum(1 for r in segment if r.status & SEARCHING)
+    verdict.check("searched again", 0 < searched <= SEARCH_CYCLES, f"{searched} search cycles")
+    judge_lock(verdict, segment, n, start, COLD_LOCK_S, "research_us")
+    judge_settled(verdict, segment, "after the search")
+    loop.read(CTRL)
+    await loop.run(2)
+    verdict.check("run and manual kept", loop.registers.get(CTRL) == 0x01, f"CTRL reads {loop.registers.get(CTRL)}")
+
+
+async def case_table_trial_fails(loop, verdict, fit, n, away, vctrl):
+    """U5: a table trial whose vctrl stays above the window is dropped without tracking"""
+    await cold(loop, verdict, fit, n)
+    stored = loop.records[-1].band
+    await change_channel(loop, away)
+    before = table_entries(loop)
+
+    # The stored band now reaches the target only at vctrl above the window, phase locked.
+    rescale(loop.plant, {stored: target_of(n) / band_frequency(fit, stored, vctrl * fit.vdd)})
+    valid = {}
+
+    def watch(cycle):
+        valid[cycle] = entry_valid(loop, n)
+    loop.hook = watch
+    start, first = await change_channel(loop, n)
+    loop.hook = None
+    segment = loop.records[first:]
+    trials = trial_starts(loop.records[first - 1:])
+    bands = [band for _, band in trials]
+    verdict.check("trial on the stored band", bands[:1] == [stored], f"trials on {bands}, stored {stored}")
+    tracked = sum(1 for r in segment if r.status & TRACKED)
+    verdict.check("no tracking in the trial", not tracked, f"tracked bit set for {tracked} cycles")
+    if len(trials) >= 2:
+        held = trials[1][0] - trials[0][0]
+        verdict.check("early drop", held <= EARLY_DROP_CYCLES, f"stored band held {held} cycles")
+        verdict.check("neighbour above", bands[1] == stored + 1, f"trials on {bands}")
+        verdict.check("entry invalid after the drop", valid.get(trials[1][0]) is False,
+                      f"valid = {valid.get(trials[1][0])} when the neighbour started")
+    else:
+        verdict.check("early drop", False, f"trials on {bands}")
+    after = table_entries(loop)
+    verdict.check("other entry unchanged", after.get(away) == before.get(away),
+                  f"entry of {away} {before.get(away)} then {after.get(away)}")
+    verdict.check("entry rewritten", after.get(n) == segment[-1].band,
+                  f"entry {after.get(n)}, locked on {segment[-1].band}")
+    judge_lock(verdict, segment, n, start, COLD_LOCK_S, "fill_us", f"{away}->{n}")
+    judge_settled(verdict, segment, f"{away}->{n}")
+
+
+async def case_thermal(loop, verdict, fit, hot, cool, cycles):
+    """U11: hot on one channel, cool on the other, every relock from the table within 1 us"""
+    await cold(loop, verdict, fit, hot)
+    await change_channel(loop, cool)
+    await change_channel(loop, hot)
+    first_case = len(loop.records)
+    retries = 0
+    steps = 0
+    for index in range(cycles):
+        for n, after, share in ((hot, cool, (0.0, 1.0)), (cool, hot, (1.0, 0.0))):
+            loop.hook = drift_ramp(loop, share[0], share[1], THERMAL_RAMP)
+            ramp_first = len(loop.records)
+            await loop.run(THERMAL_RAMP)
+            loop.hook = None
+            await loop.run(RELOCK_CYCLES, until=locked_for(THERMAL_TAIL))
+            ramp = loop.records[ramp_first:]
+            steps += sum(1 for a, b in zip(ramp, ramp[1:]) if a.locked and b.band != a.band)
+            start, first = await change_channel(loop, after, tail=THERMAL_TAIL)
+            segment = loop.records[first:]
+            change = f"{index} {n}->{after}"
+            judge_lock(verdict, segment, after, start, RELOCK_S, "relock_us", change)
+            searched = sum(1 for r in segment if r.status & SEARCHING)
+            verdict.check(f"table hit {change}", not searched, f"{searched} search cycles")
+            retries += len(trial_starts(loop.records[first - 1:])) > 1
+    records = loop.records[first_case:]
+    lost = sum(1 for r in records if r.status & (LOST | TIMEOUT))
+    verdict.check("no loss of lock", not lost, f"loss or timeout bit set for {lost} cycles")
+    verdict.check("tracking steps", steps > 0, f"{steps} steps")
+    verdict.figures["tracking_steps"] = steps
+    verdict.figures["neighbour_retries"] = retries
+
 KINDS = {
     "cold": case_cold,
     "band_step": case_band_step,
@@ -391,12 +663,20 @@ KINDS = {
     "fb_stop": case_fb_stop,
     "band_short": case_band_short,
     "n_range": case_n_range,
+    "track_then_change": case_track_then_change,
+    "bound": case_bound,
+    "band_end": case_band_end,
+    "second_step": case_second_step,
+    "research": case_research,
+    "table_trial_fails": case_table_trial_fails,
+    "thermal": case_thermal,
 }
 
 
 async def run_case(loop, spec):
     verdict = Verdict(spec, loop.cycle)
     loop.hook = None
+    loop.window = None
     try:
         fit = fit_of(spec["fit"])
         await KINDS[spec["kind"]](loop, verdict, fit, **spec["params"])
