@@ -6,7 +6,8 @@
 // trial is too fast when its count exceeds W, or when it falls below the
 // count of the highest band already found too slow (bands are monotonic, so a
 // lower count means the prescaler is over range and a stopped fb reads zero).
-// Bit 0 compares b and b + 1 at W = FINE and keeps the count nearer W.
+// Bit 0 compares b and b + 1 at W = FINE and keeps the count nearer W. The
+// sequencer follows band_next, so the band it drives is the search's own.
 module band_search #(
     parameter int WAIT   = 2,
     parameter int COARSE = 32,
@@ -17,6 +18,7 @@ module band_search #(
     input  logic       start,
     input  logic       abort,
     input  logic [3:0] edges,
+    input  logic [4:0] band,
     output logic [4:0] band_next,
     output logic       done,
     output logic [4:0] result
@@ -28,7 +30,7 @@ module band_search #(
     // kept count is the highest slow band's during bits 4 to 1 and band b's
     // during bit 0.
     step_t      step, step_next;
-    logic [4:0] band, sar, sar_next;
+    logic [4:0] sar, sar_next;
     logic [2:0] bit_index, bit_index_next;
     logic [7:0] cycle, cycle_next;
     logic [7:0] count, count_next, total;
@@ -118,7 +120,6 @@ module band_search #(
     end
 
     always_ff @(posedge clk) begin
-        band        <= band_next;
         sar         <= sar_next;
         bit_index   <= bit_index_next;
         cycle       <= cycle_next;

@@ -29,30 +29,24 @@ module lock_detect #(
     localparam int STABLE_BITS  = $clog2(LOCK_CYCLES + 1);
     localparam int OUTSIDE_BITS = $clog2(OUTSIDE_CYCLES + 1);
 
-    // The difference wraps at 6 bits. It moves by -1 to 14 a cycle and is
-    // checked every cycle, so the wrap never hides a move of two, and a trial
-    // ends on the first move of two, before the sign can wrap.
-    logic [5:0]              difference, anchor, difference_next;
-    logic [5:0]              from_anchor;
-    logic                    near_anchor, near_start, in_window;
+    // The difference is taken from its anchor, so a move of two re-anchors it
+    // at zero. It moves by -1 to 14 a cycle from within one count of zero, so
+    // five bits hold it, and the first move since the clear is also the drift.
+    logic [4:0]              difference, difference_next;
+    logic                    near_anchor, in_window;
     logic [STABLE_BITS-1:0]  stable;
     logic [OUTSIDE_BITS-1:0] outside, outside_total;
 
-    assign difference_next = difference + {2'd0, edges} - 6'd1;
-    assign from_anchor     = difference_next - anchor;
-    assign near_anchor     = from_anchor == 6'd0 || from_anchor == 6'd1 || from_anchor == 6'h3f;
-    assign near_start      = difference_next == 6'd0 || difference_next == 6'd1 || difference_next == 6'h3f;
+    assign difference_next = difference + {1'b0, edges} - 5'd1;
+    assign near_anchor     = difference_next == 5'd0 || difference_next == 5'd1 || difference_next == 5'h1f;
     assign in_window       = !vlow && !vhigh;
 
-    // edge difference and its anchor
+    // edge difference; behind is its sign, kept through the cycle of a move
     always_ff @(posedge clk) begin
-        difference <= clear ? 6'd0 : difference_next;
+        difference <= clear || !near_anchor ? 5'd0 : difference_next;
         moved      <= !clear && !near_anchor;
-        drifted    <= !clear && (drifted || !near_start);
-        if (clear)
-            anchor <= 6'd0;
-        else if (!near_anchor)
-            anchor <= difference_next;
+        drifted    <= !clear && (drifted || !near_anchor);
+        behind     <= !clear && difference_next[4];
     end
 
     // cycles in lock
@@ -82,6 +76,5 @@ module lock_detect #(
             outside_total <= outside_total + 1'b1;
     end
 
-    assign behind       = difference[5];
     assign outside_many = outside_total == OUTSIDE_BITS'(OUTSIDE_CYCLES);
 endmodule

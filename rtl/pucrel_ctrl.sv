@@ -98,6 +98,7 @@ module pucrel_ctrl #(
         .start    (search_start),
         .abort    (search_abort),
         .edges    (edges),
+        .band     (band),
         .band_next(search_band_next),
         .done     (search_done),
         .result   (search_result)

@@ -28,7 +28,7 @@ RAMP_CYCLES = 2000
 FAIL_CYCLES = 2500
 SEARCH_BOUND = 448                # cycles, the search's 430 with a margin
 TRIAL_BOUND = 511
-THERMAL_RAMP = 1200               # cycles of one heating or cooling ramp in thermal_cycles
+THERMAL_RAMP = 800                # cycles of one heating or cooling ramp in thermal_cycles
 THERMAL_TAIL = 64
 OUTSIDE_CYCLES = 64
 
@@ -490,7 +490,8 @@ async def case_bound(loop, verdict, fit, n, hold):
     signal.value = Release()
     held = loop.records[first:]
     ended = next((r.cycle for r in held if r.cal_fail), None)
-    if not verdict.check("ended by its bound", ended is not None, f"{hold} still running after {len(held)} cycles"):
+    if not verdict.check("ended by its bound", ended is not None,
+                         f"{hold} still running after {len(held)} cycles" if ended is None else "cal_fail raised"):
         return
     length = ended - held[0].cycle
     verdict.figures[f"{hold}_cycles"] = length

@@ -27,7 +27,9 @@ The logic bench (`benches/logic.tcl`) runs the logic suite after `make lint-rtl`
 
 ## Cases
 
-Every case also fails on an unknown output. The bounds come from the plan's budgets.
+Every case also fails on an unknown output. The bounds come from the plan's budgets. Cases that read the band
+table take it from the RTL (`entries.valid` and `entries.bands`, the entry of N at N mod 16), and cases that hold
+the comparators set `Loop.window`, which replaces the plant's decision on `vlow` and `vhigh`.
 
 | case | fits | stimulus | passes when |
 |---|---|---|---|
@@ -42,6 +44,13 @@ Every case also fails on an unknown output. The bounds come from the plan's budg
 | overrange_bands_n32 | ff | bands two above the target's and higher pushed past the prescaler's limit | the search meets an over-range band and still locks cold |
 | search_one_off_n20 | ff | N = 20 placed 2.9 % below a band | cold lock, vctrl inside the window |
 | drift_relock | ff | cold 32, then 20 while the plant heats from 0 to 105 °C over 8 µs, then 32 | 20 locks hot, 32 relocks within 1 µs |
+| change_after_track_step | ff | entries for 32 and 31, the plant heated on 32 until a tracking step, then NDIV = 31 within a few cycles | every valid entry moved by one in the step, 31 relocks on its moved entry within 1 µs, no entry moved again (U1) |
+| thermal_cycles | ff | 20 cycles of heating from 0 to 105 °C on 32 and cooling back on 20, 800 cycles a ramp, a channel change after each | every change relocks from the table within 1 µs, through the early drop and the neighbour where the moved entry is a band off, with no loss of lock (U11) |
+| search_held_past_bound, trial_held_past_bound | tt | `search_done` or `lock_ok` forced low from the start of the search or of the first trial, released at cal_fail, then a search-again write | the state ends by its bound (448 or 511 cycles), cal_fail and timeout set, never locked; after the release it locks and timeout stays until cleared (U2) |
+| track_at_band_31 | tt | bands scaled so that 32 locks on band 31, then the comparators held at vhigh | loss of lock with lost and band_end within 64 cycles and some margin, no step, relock once released (U3) |
+| search_again_in_lock | tt | CTRL = 0x04 in lock | bias stays on, one search, lock within 3 µs, CTRL still reads run (U4) |
+| table_trial_fails | tt | entries for 32 and 20, 32's band then reaching its target only at 0.82 vdd, then NDIV = 32 | the table trial is dropped within 112 cycles with no tracking, its entry invalid, the neighbour above is tried, 20's entry unchanged, 32 relocks and its entry is rewritten (U5) |
+| second_step_before_relock | tt | cold 32, then the comparators held at vhigh | one tracking step, then loss of lock before lock is declared again and within 1 µs, band_end clear, relock once released |
 
 The model suite runs every channel cold, first_band_fails_n32, a channel sweep (all 13 channels searched, then
 13 table-hit changes with the longest jumps first) and drift_relock at one fit, and reports the worst cold lock
