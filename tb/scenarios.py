@@ -28,7 +28,7 @@ RAMP_CYCLES = 2000
 FAIL_CYCLES = 2500
 SEARCH_BOUND = 448                # cycles, the search's 430 with a margin
 TRIAL_BOUND = 511
-THERMAL_RAMP = 800                # cycles of one heating or cooling ramp in thermal_cycles
+THERMAL_RAMP = 1200               # cycles of one heating or cooling ramp in thermal_cycles
 THERMAL_TAIL = 64
 OUTSIDE_CYCLES = 64
 
@@ -621,7 +621,7 @@ async def case_table_trial_fails(loop, verdict, fit, n, away, vctrl):
     judge_settled(verdict, segment, f"{away}->{n}")
 
 
-async def case_thermal(loop, verdict, fit, hot, cool, cycles):
+async def case_thermal(loop, verdict, fit, hot, cool, cycles, ramp=THERMAL_RAMP):
     """U11: hot on one channel, cool on the other, every relock from the table within 1 us"""
     await cold(loop, verdict, fit, hot)
     await change_channel(loop, cool)
@@ -631,13 +631,13 @@ async def case_thermal(loop, verdict, fit, hot, cool, cycles):
     steps = 0
     for index in range(cycles):
         for n, after, share in ((hot, cool, (0.0, 1.0)), (cool, hot, (1.0, 0.0))):
-            loop.hook = drift_ramp(loop, share[0], share[1], THERMAL_RAMP)
+            loop.hook = drift_ramp(loop, share[0], share[1], ramp)
             ramp_first = len(loop.records)
-            await loop.run(THERMAL_RAMP)
+            await loop.run(ramp)
             loop.hook = None
             await loop.run(RELOCK_CYCLES, until=locked_for(THERMAL_TAIL))
-            ramp = loop.records[ramp_first:]
-            steps += sum(1 for a, b in zip(ramp, ramp[1:]) if a.locked and b.band != a.band)
+            ramped = loop.records[ramp_first:]
+            steps += sum(1 for a, b in zip(ramped, ramped[1:]) if a.locked and b.band != a.band)
             start, first = await change_channel(loop, after, tail=THERMAL_TAIL)
             segment = loop.records[first:]
             change = f"{index} {n}->{after}"

@@ -110,6 +110,17 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
   imported module (numpy and scipy among them) without a bytecode cache. Only the test module is rewritten now.
 - **Register writes in the first cycles after reset were lost.** The reset synchroniser holds the logic for two
   cycles after release. The testbench waits four cycles before its first write.
+- **A sudden slowing of the plant's bands never asked for a tracking step.** The phase slipped two counts within
+  some 15 cycles, which is a loss of lock, long before vctrl had spent 64 cycles outside the window. The tracking
+  cases heat the plant slowly (`set_drift`) or hold the comparators' decision in the testbench (`Loop.window`).
+- **Heating ramps of 900 cycles lost lock on N = 32 at the ff fit.** The first ramp needs two steps (band 18 to
+  20), and at that rate vctrl was still above the window 64 cycles after the first step, which the second-step
+  rule takes as a loss of lock. thermal_cycles ramps over 1,200 cycles (1,000 passed three thermal cycles).
+- **A relock could not be judged while the temperature moved.** On a 1,200-cycle ramp the plant's frequency moves
+  some 100 ppm a cycle, and the loop's lag alone kept it about 500 ppm off. Each ramp now ends before the channel
+  change.
+- **Icarus refused a conditional between two enum constants** ("This assignment requires an explicit cast"). It
+  is written as an if-else.
 
 ## Window comparators
 
@@ -314,6 +325,10 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
   real cut. In automatic mode the band table's stored pump codes are read from the pump table for the stored
   band and channel, so the code fields and the walk's second pump-table instance might go if that holds in every
   sequence, which would remove roughly a fifth of the cells. That has not been checked or made.
+- **Yosys with the whole SS library undercounts the flow's cells by a quarter.** ORFS leaves every `xp` cell out
+  of the mapping (`DONT_USE_CELLS`), so its synthesis maps the lean logic to 2,285 cells where Yosys with the full
+  library gives 1,718. Cell estimates for the flow now come from ORFS's own synthesis step with `flow/config.mk`,
+  which takes some 20 s.
 
 ## Doubled wire loads
 
