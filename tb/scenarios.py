@@ -27,6 +27,8 @@ TAIL = 128
 RAMP_CYCLES = 2000
 FAIL_CYCLES = 2500
 SEARCH_BOUND = 448                # cycles, the search's 430 with a margin
+SETTLE_CYCLES = 11
+PRESET_CYCLES = 5
 TRIAL_BOUND = 511
 THERMAL_RAMP = 1200               # cycles of one heating or cooling ramp in thermal_cycles
 THERMAL_TAIL = 64
@@ -502,10 +504,24 @@ async def case_bound(loop, verdict, fit, n, hold):
     declared = sum(1 for r in held if r.locked)
     verdict.check("never locked", not declared, f"locked for {declared} cycles")
 
+    # The start and preset states end on their own counts, which nothing outside can hold.
+    powered = next(r.cycle for r in loop.records if r.bias_en)
+    searched = next(r.cycle for r in loop.records if r.status & SEARCHING)
+    verdict.check("start length", searched - powered == SETTLE_CYCLES,
+                  f"{searched - powered} cycles from bias on to the search, against {SETTLE_CYCLES}")
+
     # after the release, a search again from cal_fail locks, and the timeout bit stays until cleared
     loop.write(CTRL, 0x04)
     first = len(loop.records)
     await loop.run(COLD_CYCLES, until=locked_for(TAIL, after=loop.cycle + SEARCH_CYCLES))
+    again = loop.records[first:]
+    closed = next((r.cycle for r in again if r.preset), None)
+    searched = next((r.cycle for r in again if r.status & SEARCHING), None)
+    if closed is not None and searched is not None:
+        verdict.check("preset length", searched - closed == PRESET_CYCLES,
+                      f"{searched - closed} cycles of preset before the search, against {PRESET_CYCLES}")
+    else:
+        verdict.check("preset length", False, "no preset and search after the search-again write")
     verdict.check("locks after the release", loop.records[-1].locked, f"locked = {loop.records[-1].locked}")
     verdict.check("timeout sticky", loop.records[-1].status & TIMEOUT, f"STATUS = {loop.records[-1].status:#04x}")
     loop.write(STATUS, TIMEOUT)
