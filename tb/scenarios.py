@@ -30,8 +30,9 @@ SEARCH_BOUND = 448                # cycles, the search's 430 with a margin
 SETTLE_CYCLES = 11
 PRESET_CYCLES = 5
 TRIAL_BOUND = 511
-THERMAL_RAMP = 1200               # cycles of one heating or cooling ramp in thermal_cycles
-THERMAL_TAIL = 64
+THERMAL_RAMP = 800                # cycles of one heating or cooling ramp in thermal_cycles
+FIRST_RAMP = 1200                 # the first heating, which takes two tracking steps on N = 32 at ff
+THERMAL_TAIL = 16
 OUTSIDE_CYCLES = 64
 
 _fits = {}
@@ -637,7 +638,7 @@ async def case_table_trial_fails(loop, verdict, fit, n, away, vctrl):
     judge_settled(verdict, segment, f"{away}->{n}")
 
 
-async def case_thermal(loop, verdict, fit, hot, cool, cycles, ramp=THERMAL_RAMP):
+async def case_thermal(loop, verdict, fit, hot, cool, cycles, ramp=THERMAL_RAMP, first_ramp=FIRST_RAMP):
     """U11: hot on one channel, cool on the other, every relock from the table within 1 us"""
     await cold(loop, verdict, fit, hot)
     await change_channel(loop, cool)
@@ -647,9 +648,10 @@ async def case_thermal(loop, verdict, fit, hot, cool, cycles, ramp=THERMAL_RAMP)
     steps = 0
     for index in range(cycles):
         for n, after, share in ((hot, cool, (0.0, 1.0)), (cool, hot, (1.0, 0.0))):
-            loop.hook = drift_ramp(loop, share[0], share[1], ramp)
+            length = first_ramp if index == 0 and n == hot else ramp
+            loop.hook = drift_ramp(loop, share[0], share[1], length)
             ramp_first = len(loop.records)
-            await loop.run(ramp)
+            await loop.run(length)
             loop.hook = None
             await loop.run(RELOCK_CYCLES, until=locked_for(THERMAL_TAIL))
             ramped = loop.records[ramp_first:]

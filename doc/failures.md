@@ -115,7 +115,8 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
   cases heat the plant slowly (`set_drift`) or hold the comparators' decision in the testbench (`Loop.window`).
 - **Heating ramps of 900 cycles lost lock on N = 32 at the ff fit.** The first ramp needs two steps (band 18 to
   20), and at that rate vctrl was still above the window 64 cycles after the first step, which the second-step
-  rule takes as a loss of lock. thermal_cycles ramps over 1,200 cycles (1,000 passed three thermal cycles).
+  rule takes as a loss of lock. The first heating of thermal_cycles ramps over 1,200 cycles, and the later ramps,
+  which take one step each, over 800.
 - **A relock could not be judged while the temperature moved.** On a 1,200-cycle ramp the plant's frequency moves
   some 100 ppm a cycle, and the loop's lag alone kept it about 500 ppm off. Each ramp now ends before the channel
   change.
