@@ -1,15 +1,13 @@
 // Start-up, calibration and relock sequencer
 //
-// After run is set, bias and pump come on with preset held for SETTLE_CYCLES,
-// and the band then comes from the table when its entry is valid, or else from
-// the band search. A trial band that cannot lock is dropped early and the
-// neighbour on the side where vctrl ended is tried once; after that a searched
-// band raises cal_fail and a table band falls back to the search. In lock,
-// vctrl outside the window for the detector's count steps the band toward the
-// centre, moves every table entry with it and clears the detector, so lock is
-// declared afresh; a second request before then, a request beyond band 0 or
-// 31, or a move of two is a loss of lock. Each state that waits on the loop
-// has its own bound, and a bound that ends one raises cal_fail and timeout.
+// After run is set, the bias comes on with preset held, and the band then
+// comes from the table or from the search. A trial band that cannot lock is
+// dropped early and the neighbour on the side where vctrl ended is tried once,
+// after which a searched band raises cal_fail and a table band falls back to
+// the search. In lock, a tracking step moves the band and every table entry
+// together and clears the detector, and a second request before the relock, a
+// request beyond band 0 or 31, or a move of two is a loss of lock. A state that
+// waits on the loop and ends by its bound raises cal_fail and timeout.
 module sequencer #(
     parameter int SETTLE_CYCLES = 11,
     parameter int PRESET_CYCLES = 5,
