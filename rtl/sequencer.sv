@@ -6,8 +6,10 @@
 // after which a searched band raises cal_fail and a table band falls back to
 // the search. In lock, a tracking step moves the band and every table entry
 // together and clears the detector, and a second request before the relock, a
-// request beyond band 0 or 31, or a move of two is a loss of lock. A state that
-// waits on the loop and ends by its bound raises cal_fail and timeout.
+// request beyond band 0 or 31, or a move of two is a loss of lock. Every state
+// that waits on the loop has a bound and sets timeout when it ends there: the
+// search raises cal_fail, a trial goes on as one dropped early, and a relock
+// after a step is a loss of lock.
 module sequencer #(
     parameter int SETTLE_CYCLES = 11,
     parameter int PRESET_CYCLES = 5,
@@ -183,15 +185,16 @@ module sequencer #(
                         state_d     = LOCKED;
                         enter       = 1'b1;
                         table_write = !manual_mode;
-                    end else if (timer == TIMER_BITS'(TRIAL_BOUND - 1)) begin
-                        state_d          = FAIL;
-                        enter            = 1'b1;
-                        timeout_set      = 1'b1;
-                        table_invalidate = from_table && !manual_mode;
-                    end else if (dropped) begin
+                    end else if (manual_mode && timer == TIMER_BITS'(TRIAL_BOUND - 1)) begin
+                        state_d     = FAIL;
+                        enter       = 1'b1;
+                        timeout_set = 1'b1;
+                    end else if (dropped || timer == TIMER_BITS'(TRIAL_BOUND - 1)) begin
+                        // A trial that reaches its bound goes the way of one dropped early.
                         enter            = 1'b1;
                         state_d          = PRESET;
                         table_invalidate = from_table;
+                        timeout_set      = !dropped;
                         if (!retry && !at_end) begin
                             after_d     = TO_TRIAL;
                             retry_d     = 1'b1;
@@ -237,16 +240,14 @@ module sequencer #(
                         state_d     = LOCKED;
                         enter       = 1'b1;
                         table_write = 1'b1;
-                    end else if (timer == TIMER_BITS'(TRIAL_BOUND - 1)) begin
-                        state_d     = FAIL;
+                    end else if (moved || outside_long || timer == TIMER_BITS'(TRIAL_BOUND - 1)) begin
+                        // a move of two, a second step asked for before lock is declared again, or no lock
+                        // within the bound
+                        lost_set    = 1'b1;
+                        timeout_set = !moved && !outside_long;
                         enter       = 1'b1;
-                        timeout_set = 1'b1;
-                    end else if (moved || outside_long) begin
-                        // a move of two, or a second step asked for before lock is declared again
-                        lost_set = 1'b1;
-                        enter    = 1'b1;
-                        state_d  = PRESET;
-                        after_d  = TO_SEARCH;
+                        state_d     = PRESET;
+                        after_d     = TO_SEARCH;
                     end
 
                 default: ;

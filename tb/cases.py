@@ -56,6 +56,7 @@ def logic_suite(fit):
             _case("second_step_before_relock", fit, "second_step", n=32),
             _case("search_held_past_bound", fit, "bound", n=32, hold="search"),
             _case("trial_held_past_bound", fit, "bound", n=32, hold="trial"),
+            _case("relock_held_past_bound", fit, "relock_bound", n=32),
             _case("table_trial_fails", fit, "table_trial_fails", n=32, away=20, vctrl=0.82),
         ]
     if label == "ff":

@@ -489,13 +489,20 @@ async def case_bound(loop, verdict, fit, n, hold):
         await loop.run(COLD_CYCLES, until=lambda r: r.bias_en and not r.preset)
     first = len(loop.records) - 1
     signal.value = Force(0)
-    await loop.run(bound + 64, until=lambda r: r.cal_fail)
+    # A trial at its bound goes on to the neighbour, which is held as well, so cal_fail comes after two.
+    trials = 1 if hold == "search" else 2
+    await loop.run(trials * (bound + PRESET_CYCLES) + 64, until=lambda r: r.cal_fail)
     signal.value = Release()
     held = loop.records[first:]
-    ended = next((r.cycle for r in held if r.cal_fail), None)
+    # The search runs with the preset closed, a trial with it open until the next band's preset.
+    ended = next((r.cycle for r in held[1:] if r.cal_fail or (hold == "trial" and r.preset)), None)
     if not verdict.check("ended by its bound", ended is not None,
-                         f"{hold} still running after {len(held)} cycles" if ended is None else "cal_fail raised"):
+                         f"{hold} still running after {len(held)} cycles" if ended is None else "ended"):
         return
+    if hold == "trial":
+        bands = sorted({r.band for r in held if not r.preset})
+        verdict.check("neighbour tried, then cal_fail", held[-1].cal_fail and len(bands) >= 2,
+                      f"cal_fail = {held[-1].cal_fail}, trial bands {bands}")
     length = ended - held[0].cycle
     verdict.figures[f"{hold}_cycles"] = length
     normal = SEARCH_CYCLES if hold == "search" else LOCK_RULE
@@ -575,6 +582,31 @@ async def case_second_step(loop, verdict, fit, n):
     gap = last.cycle - step.cycle
     verdict.figures["second_step_cycles"] = gap
     verdict.check("within 1 us of the step", gap * 4e-9 <= RELOCK_S, f"loss {gap} cycles after the step")
+    await loop.run(COLD_CYCLES, until=locked_for(TAIL))
+    verdict.check("relocks", loop.records[-1].locked, f"locked = {loop.records[-1].locked} at the end")
+
+
+async def case_relock_bound(loop, verdict, fit, n):
+    """U2: the relock after a tracking step held past its bound by a Force on lock_ok is a loss of lock"""
+    await cold(loop, verdict, fit, n)
+    loop.window = (False, True)
+    first = len(loop.records)
+    await loop.run(4 * OUTSIDE_CYCLES, until=lambda r: r.status & TRACKED)
+    loop.window = None
+    if not verdict.check("step", loop.records[-1].status & TRACKED, f"STATUS = {loop.records[-1].status:#04x}"):
+        return
+    step = loop.records[-1].cycle
+    loop.dut.lock_ok.value = Force(0)
+    await loop.run(TRIAL_BOUND + 64, until=lambda r: r.status & LOST)
+    loop.dut.lock_ok.value = Release()
+    last = loop.records[-1]
+    gap = last.cycle - step
+    verdict.figures["relock_cycles"] = gap
+    verdict.check("loss of lock at the bound", last.status & LOST and LOCK_RULE < gap <= TRIAL_BOUND + 2,
+                  f"STATUS = {last.status:#04x} {gap} cycles after the step, bound {TRIAL_BOUND}")
+    verdict.check("timeout set", last.status & TIMEOUT, f"STATUS = {last.status:#04x}")
+    declared = sum(1 for r in loop.records[first:] if r.cycle > step and r.locked)
+    verdict.check("never relocked", not declared, f"locked for {declared} cycles")
     await loop.run(COLD_CYCLES, until=locked_for(TAIL))
     verdict.check("relocks", loop.records[-1].locked, f"locked = {loop.records[-1].locked} at the end")
 
@@ -684,6 +716,7 @@ KINDS = {
     "n_range": case_n_range,
     "track_then_change": case_track_then_change,
     "bound": case_bound,
+    "relock_bound": case_relock_bound,
     "band_end": case_band_end,
     "second_step": case_second_step,
     "research": case_research,
