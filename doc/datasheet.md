@@ -67,11 +67,11 @@ reg_addr without a clock.
 
 | addr | name | bits | reset |
 |---|---|---|---|
-| 0 | CTRL | [0] run: 1 starts the sequence, 0 returns to idle with the bias off. [1] manual: band and pump code from BAND and ICP, no search; changing it while running restarts the sequence. [2] research: write 1 to search again ignoring the table; self-clearing, reads 0. | 0x00 |
+| 0 | CTRL | [0] run: 1 starts the sequence, 0 returns to idle with the bias off. [1] manual: band and pump code from BAND and ICP, no search; changing it while running restarts the sequence. [2] search again: a write with this bit set starts a search that ignores the table and leaves run and manual as they were; self-clearing, reads 0. | 0x00 |
 | 1 | NDIV | [5:0] N, 20 to 32. A write outside 20 to 32, or with bits [7:6] set, is refused (N kept) and sets STATUS.n_err. A write of another valid N while running is a channel change. | 0x20 |
 | 2 | BAND | [4:0] write: manual band. Read: the active band. | 0x00 |
-| 3 | ICP | [5:0] write: manual pump code. Read: the code on the icp output, which is 0 while preset is held. | 0x00 |
-| 4 | STATUS | [0] locked, [1] cal_fail, [2] searching (live). [3] tracked, [4] n_err, [5] lost, [6] watchdog (sticky, write 1 to clear; a set wins over a clear in the same cycle). | 0x00 |
+| 3 | ICP | [5:0] write: manual pump code; read: the code on the icp output, which is 0 while preset is held and in automatic mode the pump table's code for the active band and N | 0x00 |
+| 4 | STATUS | [0] locked, [1] cal_fail, [2] searching (live); sticky, write 1 to clear, a set wins over a clear in the same cycle: [3] tracked, [4] n_err, [5] lost, [6] timeout (a state ended by its bound), [7] band_end (a tracking step asked for beyond band 0 or 31) | 0x00 |
 | 5 to 7 | | read 0, writes ignored | |
 
 A typical start writes NDIV with the channel, then CTRL = 0x01. The logic turns the bias on, takes the band from
