@@ -167,3 +167,74 @@ small linear phase-domain scripts and the as-built filter; nothing was simulated
        co-simulated through d_cosim until the lock detector acts (result in the datasheet). The loop bench's
        ten transistor cycles still take their codes from the deck's static sources, because the start sequence would add
        some 88 ns of transistor loop a corner to CI; that item is listed in ``signoff/pending``.
+
+Third review: the built design and the changed plan
+===================================================
+
+U1 to U15 come from a reading of the built design and of the plan changed for it. The logic was synthesised per
+module against the kit's SS library, taken twice through the stock flow and run in Icarus around a simple plant;
+the pump bench was run at ff with a trapezoid integral beside ngspice's; the loop bench was run at channels it had
+not been tuned on. The rows below are those that the lean control logic and the flow in CI cover. U6 to U10 (the
+pump's gain spread, the charge measurement, the filter's phase lead and the loop bench at any channel) and U12 to
+U14 (the output stage) belong to later parts and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 26 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - U1
+     - serious
+     - The band table was read mid-walk: a tracking step walked one entry a cycle for 13 cycles, but a channel
+       change loaded its entry at once, so N = 31 relocked on band 20 while the table held 19 after the walk.
+     - The entries hold absolute bands, and a tracking step moves every valid entry in the same cycle.
+     - logic bench case ``change_after_track_step_ff``: a channel change two cycles after a step relocks on the
+       moved entry, and no entry moves again.
+   * - U2
+     - low
+     - The watchdog fired at cycle 1023, after every state it guarded had ended by its own count, so
+       STATUS.watchdog could never be set.
+     - No separate watchdog. The search (448 cycles) and every trial and relock (511 cycles) have their own
+       bounds, and a state that ends there sets STATUS.timeout.
+     - logic bench cases ``search_held_past_bound_tt``, ``trial_held_past_bound_tt`` and
+       ``relock_held_past_bound_tt`` (the signal that would end the state forced low); the start and preset
+       lengths (11 and 5 cycles) are checked in the first two.
+   * - U3
+     - low
+     - A tracking request at band 0 or 31 was dropped silently: some 2,000 cycles locked at band 31 with vhigh set
+       and no status.
+     - Loss of lock with the sticky bit STATUS.band_end.
+     - logic bench case ``track_at_band_31_tt``.
+   * - U4
+     - low
+     - A CTRL write of the search-again bit alone (0x04) also cleared run and manual, so the loop stopped with the
+       bias off.
+     - A write with the search-again bit leaves run and manual as they were.
+     - logic bench case ``search_again_in_lock_tt``: one search and a relock, the bias never off, CTRL still 0x01.
+   * - U5
+     - low
+     - A tracking step during a table trial moved every entry before the trial locked, and a failed trial left
+       its entry valid.
+     - No tracking in a trial (a trial whose vctrl leaves the window is dropped early); entries move only in lock,
+       and a failed table trial invalidates its entry.
+     - logic bench case ``table_trial_fails_tt``.
+   * - U11
+     - serious
+     - A shared band offset, rewritten at each lock, creeps by one band per thermal cycle between a hot N = 32 and
+       a cool N = 20 until every relock falls back to the search.
+     - Absolute entries, rewritten at lock and moved together by tracking; a table band that is one off is dropped
+       early and its neighbour tried.
+     - logic bench case ``thermal_cycles_ff``: 20 thermal cycles at the ff fit, 40 relocks from the table, each
+       within 1 µs to 100 ppm on the plant.
+   * - U15
+     - serious
+     - The CI budget did not close: a lean flow and its layout fault took 2,000 to 2,300 CPU s against some
+       1,040 s of two-core wall time left under 75 minutes.
+     - The logic is lean (some 2,400 placed cells), the flow stops after clock-tree synthesis when setup already
+       fails, so the layout fault does not route, and the loop bench fits only its lock band.
+     - The flow bench and its fault in ``signoff/pucrel.toml``; the two-core CI run within 75 minutes, with each
+       bench's CPU printed as ``bench_cpu_s``.
