@@ -100,6 +100,7 @@ wire-loads-doc: venv
 
 # Datasheet tables from a sign-off run folder, the long loop's folder, make flow's figures and make
 # full-loop's runs; RUN_NAME, FLOW_NAME and FULL_NAME name the runs in them, for example make datasheet RUN_NAME="CI run of commit 6aeb60e"
+# KEEP names blocks whose committed tables stay as they are, for a run not at hand (KEEP="full-loop long-loop")
 RUN ?= build/signoff/pucrel
 RUN_NAME ?=
 FLOW_NAME ?=
@@ -107,7 +108,7 @@ FULL_NAME ?=
 .PHONY: datasheet
 datasheet: venv
 	$(PYTHON) scripts/datasheet.py --run $(RUN) --run-name "$(RUN_NAME)" --long-loop build/long-loop \
-	    $(if $(FLOW_NAME),--flow build/flow/figures.log --flow-name "$(FLOW_NAME)") \
+	    $(if $(FLOW_NAME),--flow build/flow/figures.log --flow-name "$(FLOW_NAME)") $(foreach block,$(KEEP),--keep $(block)) \
 	    $(if $(FULL_NAME),--full $(foreach c,tt ss ff,build/full-loop/$(c)/spec/loop/$(c)/command.log) \
 	        --full-name "$(FULL_NAME)")
 

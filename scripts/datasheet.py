@@ -809,23 +809,38 @@ def replace(text, contents):
     return "".join(out)
 
 
-def generate(run, long_folder, long_name, root, tables=None):
-    """Contents of every block, from the run, the long loop and the project under root"""
+def generate(run, long_folder, long_name, root, tables=None, keep=()):
+    """Contents of every block, from the run, the long loop and the project under root; the blocks named in keep
+    are left out, for the caller to carry over"""
     tables = TABLES if tables is None else tables
     pending = read_pending(root / "signoff" / "pending")
     specs, corner_names = read_specs(root / "signoff" / "pucrel.limits.toml", root / "signoff" / "pucrel.toml")
     values = read_values(run.folder / "spec" / "values.csv")
     contents = {"spec": spec_table(specs, corner_names, values, pending, run.name)}
     for key, table in tables.items():
-        contents[key] = bench_table(table, run, pending)
-    if "flow" in tables and run.has("flow"):
+        if key not in keep:
+            contents[key] = bench_table(table, run, pending)
+    if "flow" in contents and run.has("flow"):
         drawn = (root / "doc" / "layout.png").is_file()
         contents["flow"] += "\n\n" + ("![Layout of the control logic](layout.png)" if drawn
                                        else "`doc/layout.png` has not been drawn yet.")
-    contents["long-loop"] = long_table(long_folder, root, long_name)
+    if "long-loop" not in keep:
+        contents["long-loop"] = long_table(long_folder, root, long_name)
     contents["crossings"] = crossings_table(root / "doc" / "crossings.md", specs)
     contents["wire-loads"] = wire_table(root / "doc" / "wire_loads.md", pending)
     contents["pending"] = pending_table(pending, specs, values, run.name)
+    return contents
+
+
+def kept(text, keys):
+    """The committed contents of the named blocks, as they stand between their markers"""
+    found = blocks(text)
+    contents = {}
+    for key in keys:
+        if key not in found:
+            fail(f"no block datasheet:{key} to keep")
+        _, inner, end, _ = found[key]
+        contents[key] = text[inner:end].strip("\n")
     return contents
 
 
@@ -840,6 +855,8 @@ def main(argv=None):
     parser.add_argument("--full-name", default="", help="the whole-loop runs as the tables name them")
     parser.add_argument("--flow", help="figures of the flow bench from make flow (build/flow/figures.log)")
     parser.add_argument("--flow-name", default="", help="make flow's run as the tables name it")
+    parser.add_argument("--keep", action="append", default=[],
+                        help="a block whose committed contents stay, for a run that is not at hand; repeatable")
     parser.add_argument("--doc", default="doc/datasheet.md")
     parser.add_argument("--root", default=str(ROOT))
     arguments = parser.parse_args(argv)
@@ -854,9 +871,11 @@ def main(argv=None):
             outside["full-loop"] = (dict(zip(("tt", "ss", "ff"), arguments.full)), arguments.full_name)
         run = (OutsideRun(arguments.run, arguments.run_name.strip(), outside) if outside
                else Run(arguments.run, arguments.run_name.strip()))
-        contents = generate(run, Path(arguments.long_loop), arguments.long_name, root)
         doc = Path(arguments.doc)
-        doc.write_text(replace(doc.read_text(), contents))
+        text = doc.read_text()
+        contents = kept(text, arguments.keep)
+        contents.update(generate(run, Path(arguments.long_loop), arguments.long_name, root, keep=arguments.keep))
+        doc.write_text(replace(text, contents))
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

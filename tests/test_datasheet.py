@@ -392,3 +392,22 @@ def test_outside_logs_one_per_corner(tmp_path):
         datasheet.bench_table(table, run, {})
     with pytest.raises(DatasheetError, match="no figures of the full-loop bench"):
         datasheet.OutsideRun(CASE / "run", NAME, {"full-loop": ({**logs, "ff": tmp_path / "none.log"}, "x")})
+
+
+def test_kept_block_is_carried_over_and_not_read_again(tmp_path):
+    doc = tmp_path / "datasheet.md"
+    template = "\n\n".join(f"Text {key}.\n<!-- datasheet:{key} begin -->\n<!-- datasheet:{key} end -->"
+                           for key in ("spec", "osc", "crossings", "wire-loads", "pending")) + "\n"
+    kept_text = "| figure | value |\n|---|---|\n| locked asserted after rst_n rises (µs) | 1.1860 |"
+    template += f"\n<!-- datasheet:long-loop begin -->\n{kept_text}\n<!-- datasheet:long-loop end -->\n"
+    assert datasheet.kept(template, ["long-loop"]) == {"long-loop": kept_text}
+    contents = datasheet.kept(template, ["long-loop"])
+    contents.update(datasheet.generate(datasheet.Run(CASE / "run", NAME), tmp_path / "no long run", "long run",
+                                       CASE, {"osc": OSC}, keep=["long-loop"]))
+    text = datasheet.replace(template, contents)
+    assert kept_text in text and "| lowest (GHz) | 2.5000 | 1.3000 |" in text
+    with pytest.raises(DatasheetError, match="no block datasheet:full-loop to keep"):
+        datasheet.kept(template, ["full-loop"])
+    with pytest.raises(DatasheetError, match="no result.txt"):
+        datasheet.generate(datasheet.Run(CASE / "run", NAME), tmp_path / "no long run", "long run", CASE,
+                           {"osc": OSC})
