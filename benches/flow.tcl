@@ -1,4 +1,5 @@
-# flow: the control logic through the stock ORFS asap7 flow, then its route violations, slack per corner, cells, area and power
+# flow: the control logic through the stock ORFS asap7 flow, then its route violations, slack per corner, cells, area and power,
+# or only the setup slack where the flow stopped after cts
 #
 # Usage: tclsh benches/flow.tcl ?CORES?, with SIGNOFF_DIR naming the run folder (make flow)
 
@@ -30,6 +31,22 @@ set reports [file join $out reports $design]
 set logs [file join $out logs $design]
 set corners {slow fast}
 
+if {[catch {flowreport::stage [file join $out stage]} stage]} { bench::fail $stage }
+
+# Stopped after the tree: only its setup slack was measured, so the route and hold rows stay unmeasured.
+if {$stage eq "cts"} {
+    if {[catch {flowreport::corners [file join $reports 4_cts_corners.rpt] $corners} slacks]} { bench::fail $slacks }
+    set setup [flowreport::worst $slacks setup_]
+    if {$setup >= 0} { bench::fail "the flow stopped after cts with a setup slack of $setup ns" }
+    puts "flow stopped after cts (clock tree and its timing repair): setup slack below zero, not routed"
+    bench::figure setup_slack_ns %.4f $setup
+    foreach corner $corners {
+        bench::figure setup_slack_ns_$corner %.4f [dict get $slacks setup_$corner]
+    }
+    bench::figure bench_cpu_s %.1f [bench::cpu]
+    exit 0
+}
+
 if {[catch {
     set slacks [flowreport::corners [file join $reports 6_corners.rpt] $corners]
     set violations [flowreport::route_violations [file join $logs 5_2_route.log]]
@@ -43,6 +60,7 @@ if {[catch {
     bench::fail $message
 }
 
+puts "flow ran to the end: routed, filled and reported"
 bench::figure route_violations %d $violations
 bench::figure setup_slack_ns %.4f [flowreport::worst $slacks setup_]
 bench::figure hold_slack_ns %.4f [flowreport::worst $slacks hold_]

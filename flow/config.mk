@@ -32,4 +32,5 @@ export PLACE_DENSITY = 0.35
 
 export IO_CONSTRAINTS = $(FLOW_DIR)/pins.tcl
 
-export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corners.tcl
+export POST_CTS_TCL          = $(FLOW_DIR)/cts_timing.tcl
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/final_timing.tcl

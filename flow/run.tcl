@@ -43,29 +43,58 @@ foreach library {/usr/lib/x86_64-linux-gnu/libjemalloc.so.2 /lib/x86_64-linux-gn
     }
 }
 
-set command [list make -f [file join $flow_home Makefile] -C $out \
-    DESIGN_CONFIG=[file join $root flow config.mk] \
-    WORK_HOME=$out \
-    FLOW_HOME=$flow_home \
-    NUM_CORES=$cores \
-    finish]
-
+source [file join $root scripts flowreport.tcl]
 set log [file join $out flow.log]
 set handle [open $log w]
 puts $handle "allocator: [expr {$jemalloc eq {} ? {glibc} : $jemalloc}]"
 close $handle
 set start [clock milliseconds]
-set status [catch {exec {*}$command >> $log 2>@1}]
-set wall [expr {([clock milliseconds] - $start) / 1000.0}]
 
-if {$status} {
-    set handle [open $log]
-    set text [read $handle]
+proc flow_make {target} {
+    global flow_home out root cores log start
+    set command [list make -f [file join $flow_home Makefile] -C $out \
+        DESIGN_CONFIG=[file join $root flow config.mk] \
+        WORK_HOME=$out \
+        FLOW_HOME=$flow_home \
+        NUM_CORES=$cores \
+        $target]
+    if {[catch {exec {*}$command >> $log 2>@1}]} {
+        set handle [open $log]
+        set text [read $handle]
+        close $handle
+        set wall [expr {([clock milliseconds] - $start) / 1000.0}]
+        stop "the flow failed in '$target' after [format %.0f $wall] s, see $log:\n[string range [string trim $text] end-1500 end]"
+    }
+}
+
+proc write_stage {stage} {
+    global out
+    set handle [open [file join $out stage] w]
+    puts $handle $stage
     close $handle
-    stop "the flow failed after [format %.0f $wall] s, see $log:\n[string range [string trim $text] end-1500 end]"
 }
 
-foreach file {6_final.odb 6_final.gds} {
-    if {![file exists [file join $out results asap7 pucrel_ctrl base $file]]} { stop "the flow wrote no $file" }
+set results [file join $out results asap7 pucrel_ctrl base]
+set reports [file join $out reports asap7 pucrel_ctrl base]
+
+# Routing is most of the flow's time, so a design that already misses setup once ORFS has built the tree and
+# repaired its timing stops there.
+flow_make cts
+if {[catch {flowreport::corners [file join $reports 4_cts_corners.rpt] {slow fast}} figures]} {
+    stop "the stage report after cts does not read: $figures"
 }
-puts "flow: done in [format %.0f $wall] s, results in [file join $out results asap7 pucrel_ctrl base]"
+set setup [flowreport::worst $figures setup_]
+if {$setup < 0} {
+    write_stage cts
+    set wall [expr {([clock milliseconds] - $start) / 1000.0}]
+    puts [format "flow: stopped after cts in %.0f s, setup slack %.4f ns, not routed" $wall $setup]
+    exit 0
+}
+
+flow_make finish
+foreach file {6_final.odb 6_final.gds} {
+    if {![file exists [file join $results $file]]} { stop "the flow wrote no $file" }
+}
+write_stage finish
+set wall [expr {([clock milliseconds] - $start) / 1000.0}]
+puts "flow: done in [format %.0f $wall] s, results in $results"

@@ -99,6 +99,14 @@ proc flowreport::worst {figures prefix} {
     return $worst
 }
 
+# The stage where flow/run.tcl ended, from its file OUT/stage: cts (stopped on a negative setup slack) or
+# finish (routed and reported)
+proc flowreport::stage {path} {
+    set stage [string trim [slurp $path]]
+    if {$stage ni {cts finish}} { error "$path: '$stage' is not a stage where the flow ends" }
+    return $stage
+}
+
 # Violations left by the detailed router: its last 'Number of violations' line in the route log.
 # A log that never reached the end of routing is an error.
 proc flowreport::route_violations {path} {

@@ -109,6 +109,31 @@ test section-1.1 {a title found twice fails} -body {
     flowreport::corners $path {slow fast}
 } -returnCodes error -match glob -result {*appears 2 times*}
 
+# the stage where the flow ended
+
+test stage-1.1 {a run stopped after cts and a routed run} -body {
+    set stopped [file join $scratch stage_cts]
+    set routed [file join $scratch stage_finish]
+    foreach {path word} [list $stopped cts $routed finish] {
+        set handle [open $path w]
+        puts $handle $word
+        close $handle
+    }
+    list [flowreport::stage $stopped] [flowreport::stage $routed]
+} -result {cts finish}
+
+test stage-2.1 {another word fails} -body {
+    set path [file join $scratch stage_other]
+    set handle [open $path w]
+    puts $handle "route"
+    close $handle
+    flowreport::stage $path
+} -returnCodes error -match glob -result {*'route' is not a stage where the flow ends}
+
+test stage-2.2 {a missing stage file fails} -body {
+    flowreport::stage [file join $scratch no_stage]
+} -returnCodes error -match glob -result {no report *no_stage}
+
 # route violations
 
 test route-1.1 {the last iteration's count} -body {
