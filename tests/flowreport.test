@@ -81,6 +81,46 @@ test corners-2.6 {an empty report fails} -body {
     flowreport::corners $path {slow fast}
 } -returnCodes error -match glob -result {*is empty}
 
+# the stage report after cts, from the layout fault's run
+
+set stopped [file join $cases flow_cts_corners_fault.rpt]
+
+test cts-1.1 {each corner's setup in ns, the bound's group the worst of each} -body {
+    set figures [flowreport::corners $stopped {slow fast}]
+    lmap name {setup_slow hold_slow setup_fast hold_fast} { format %.5f [dict get $figures $name] }
+} -result {-0.13185 0.02138 -0.05866 0.02011}
+
+test cts-1.2 {the worst setup is the slow corner's whichever corner the report gives first} -body {
+    set swapped [variant flow_cts_corners_fault.rpt {"corner slow" "corner fast" "corner fast" "corner slow"}]
+    set first [flowreport::corners $stopped {slow fast}]
+    set second [flowreport::corners $swapped {slow fast}]
+    list [format %.5f [flowreport::worst $first setup_]] [format %.5f [flowreport::worst $second setup_]] \
+        [format %.5f [dict get $second setup_fast]]
+} -result {-0.13185 -0.13185 -0.13185}
+
+test cts-1.3 {the corners asked in the other order give the same figures} -body {
+    set figures [flowreport::corners $stopped {fast slow}]
+    list [format %.5f [dict get $figures setup_slow]] [format %.5f [flowreport::worst $figures setup_]]
+} -result {-0.13185 -0.13185}
+
+test cts-2.1 {a garbled negative slack fails} -body {
+    set path [variant flow_cts_corners_fault.rpt {-131.85 -131..85}]
+    flowreport::corners $path {slow fast}
+} -returnCodes error -match glob -result {*corner slow setup report_checks -path_delay max: slack table line*}
+
+test cts-2.2 {a report cut short after the slow corner fails} -body {
+    set text [case flow_cts_corners_fault.rpt]
+    set path [file join $scratch cut.rpt]
+    set handle [open $path w]
+    puts -nonewline $handle [string range $text 0 [string first "corner fast setup" $text]-1]
+    close $handle
+    flowreport::corners $path {slow fast}
+} -returnCodes error -match glob -result {*corner fast setup report_checks -path_delay max: no section*}
+
+test cts-2.3 {a missing stage report fails} -body {
+    flowreport::corners [file join $scratch 4_cts_corners.rpt] {slow fast}
+} -returnCodes error -match glob -result {no report *4_cts_corners.rpt}
+
 # worst of a table and of the corners, in both orders
 
 test worst-1.1 {the worst group is found first or last in a table} -body {
