@@ -24,8 +24,8 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 # Hold is repaired to 20 ps, which routing and extraction eat into.
 export HOLD_SLACK_MARGIN = 20
 
-# Some 3,300 cells (410 um^2) spread thin, at about 20 %. The router's pin access then takes a third less time
-# than in a 36 um core at a density of 0.6.
+# A fixed core, because it routed faster than the stock CORE_UTILIZATION sizing in our runs (doc/failures.md).
+# Cells spread thin give the router's pin access fewer distinct neighbourhoods to solve.
 export DIE_AREA      = 0 0 50 50
 export CORE_AREA     = 2 2 48 48
 export PLACE_DENSITY = 0.35

@@ -301,6 +301,14 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
   `sta::redirect_string_end`.
 - **A layer adjustment had no effect.** A `FASTROUTE_TCL` given only to the route step changed nothing, because
   ORFS sources it at floorplan.
+- **The layout fault was routed before its timing was read.** With the Gray bound written in ns, the flow went
+  through detailed routing (some 25 CPU minutes) before the final report showed the negative setup slack. A hook
+  at the end of CTS (`flow/cts_timing.tcl`) now writes each corner's slack once ORFS has built the tree and
+  repaired timing, and `flow/run.tcl` stops there when the worst setup slack is negative. The fault now stops
+  after 184 CPU s at −0.132 ns.
+- **The layout plot showed no cells.** Its first version counted the 37,915 via instances of the GDS's top cell
+  as cells, and drew outlines with a frame width of 0, which KLayout draws as no frame at all. Cells are now the
+  instances that carry the kit's boundary layer (less fill, decap and tap cells), outlined at width 1.
 - **The layout plot came out black and white.** KLayout's `save_image_with_options` takes monochrome as its last
   argument, which must be passed as False.
 - **The flow does not fit CI.** The flow takes 1480 to 1760 CPU s, and 80 % of it is the detailed router: two full
