@@ -109,8 +109,8 @@ slow-loop:
 slow-loop-2x:
 	PUCREL_LOOP=full signoff sim $(CONFIG) loop --corner ss --at cwire=0.3e-15 -j 1 --out $(SLOW_LOOP)/cwire-0.30
 
-# Control logic through the kit's stock ORFS asap7 flow and the flow bench's figures, in build/flow (some
-# 25 CPU minutes, outside CI), and the plot of its routed layout
+# Control logic through the kit's stock ORFS asap7 flow and the flow bench's figures, in build/flow (CI runs the
+# same bench on one core), and the plot of its routed layout
 FLOW_CORES ?= 2
 .PHONY: flow layout-png
 flow:
