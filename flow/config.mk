@@ -24,11 +24,11 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 # Hold is repaired to 20 ps, which routing and extraction eat into.
 export HOLD_SLACK_MARGIN = 20
 
-# A fixed core, because it routed faster than the stock CORE_UTILIZATION sizing in our runs (doc/failures.md).
-# Cells spread thin give the router's pin access fewer distinct neighbourhoods to solve.
-export DIE_AREA      = 0 0 50 50
-export CORE_AREA     = 2 2 48 48
-export PLACE_DENSITY = 0.35
+# Core sized from the synthesised area, at the platform's own placement density. A fixed core spread thinner
+# routed no faster in our runs (doc/failures.md).
+export CORE_UTILIZATION = 40
+export CORE_MARGIN      = 2
+export PLACE_DENSITY    = 0.60
 
 export IO_CONSTRAINTS = $(FLOW_DIR)/pins.tcl
 
