@@ -312,7 +312,7 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 - **The router's time varies by a third between runs.** Every run of the lean logic (2,431 to 2,449 cells, one
   core) left 250 to 470 violations after the first pass, so a second full pass always followed, and where one
   violation outlived the guide passes a stubborn-tiles pass added 160 to 270 s. A fixed 46 µm core at a density of
-  0.35 took 966 and 1,355 CPU s, CORE_UTILIZATION 20 at 0.35 took 1,390 s, 40 at 0.60 took 1,017 and 995 s, and
+  0.35 took 966 and 1,355 CPU s, CORE_UTILIZATION 20 at 0.35 took 1,390 s, 40 at 0.60 took 1,017, 1,001 and 995 s, and
   55 at 0.70 took 1,038 s. Pin access took 50 to 85 s a call in the spread core and 90 to 105 s in the
   denser ones, but its first two passes took 590 to 670 s against 440 to 510 s, so the fixed core
   did not win. The flow now sizes its core by CORE_UTILIZATION 40 at 0.60, which takes a third
