@@ -316,7 +316,8 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
   55 at 0.70 took 1,038 s. Pin access took 50 to 85 s a call in the spread core and 90 to 105 s in the
   denser ones, but its first two passes took 590 to 670 s against 440 to 510 s, so the fixed core
   did not win. The flow now sizes its core by CORE_UTILIZATION 40 at 0.60, which takes a third
-  of the area, and runs near the 1,000 CPU s aim rather than safely under it.
+  of the area, and runs near the 1,000 CPU s aim rather than safely under it. This holds for the lean logic only. The
+  older 3,766-cell logic took 2,246 CPU s at 40 and 0.60 against 1,264 and 1,536 s in the fixed core.
 - **The layout plot came out black and white.** KLayout's `save_image_with_options` takes monochrome as its last
   argument, which must be passed as False.
 - **The flow does not fit CI.** The flow takes 1480 to 1760 CPU s, and 80 % of it is the detailed router: two full
