@@ -24,12 +24,13 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 # Hold is repaired to 20 ps, which routing and extraction eat into.
 export HOLD_SLACK_MARGIN = 20
 
-# Some 3,300 cells (410 um^2) spread thin, at about 20 %. The router's pin access then takes a third less time
-# than in a 36 um core at a density of 0.6.
-export DIE_AREA      = 0 0 50 50
-export CORE_AREA     = 2 2 48 48
-export PLACE_DENSITY = 0.35
+# Core sized from the synthesised area, at the platform's own placement density. A fixed core spread thinner
+# routed no faster in our runs (doc/failures.md).
+export CORE_UTILIZATION = 40
+export CORE_MARGIN      = 2
+export PLACE_DENSITY    = 0.60
 
 export IO_CONSTRAINTS = $(FLOW_DIR)/pins.tcl
 
-export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corners.tcl
+export POST_CTS_TCL          = $(FLOW_DIR)/cts_timing.tcl
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/final_timing.tcl

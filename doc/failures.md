@@ -313,6 +313,23 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
   `sta::redirect_string_end`.
 - **A layer adjustment had no effect.** A `FASTROUTE_TCL` given only to the route step changed nothing, because
   ORFS sources it at floorplan.
+- **The layout fault was routed before its timing was read.** With the Gray bound written in ns, the flow went
+  through detailed routing (some 25 CPU minutes) before the final report showed the negative setup slack. A hook
+  at the end of CTS (`flow/cts_timing.tcl`) now writes each corner's slack once ORFS has built the tree and
+  repaired timing, and `flow/run.tcl` stops there when the worst setup slack is negative. The fault now stops
+  after 184 CPU s at −0.132 ns.
+- **The layout plot showed no cells.** Its first version counted the 37,915 via instances of the GDS's top cell
+  as cells, and drew outlines with a frame width of 0, which KLayout draws as no frame at all. Cells are now the
+  instances that carry the kit's boundary layer (less fill, decap and tap cells), outlined at width 1.
+- **The router's time varies by a third between runs.** Every run of the lean logic (2,431 to 2,449 cells, one
+  core) left 250 to 470 violations after the first pass, so a second full pass always followed, and where one
+  violation outlived the guide passes a stubborn-tiles pass added 160 to 270 s. A fixed 46 µm core at a density of
+  0.35 took 966 and 1,355 CPU s, CORE_UTILIZATION 20 at 0.35 took 1,390 s, 40 at 0.60 took 1,017, 1,001 and 995 s, and
+  55 at 0.70 took 1,038 s. Pin access took 50 to 85 s a call in the spread core and 90 to 105 s in the
+  denser ones, but its first two passes took 590 to 670 s against 440 to 510 s, so the fixed core
+  did not win. The flow now sizes its core by CORE_UTILIZATION 40 at 0.60, which takes a third
+  of the area, and runs near the 1,000 CPU s aim rather than safely under it. This holds for the lean logic only. The
+  older 3,766-cell logic took 2,246 CPU s at 40 and 0.60 against 1,264 and 1,536 s in the fixed core.
 - **The layout plot came out black and white.** KLayout's `save_image_with_options` takes monochrome as its last
   argument, which must be passed as False.
 - **The flow does not fit CI.** The flow takes 1480 to 1760 CPU s, and 80 % of it is the detailed router: two full
