@@ -342,7 +342,8 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
   flow bench runs as `make flow`, outside CI, and its rows stay in `signoff/pending`. Fewer cells are the only
   real cut. In automatic mode the band table's stored pump codes are read from the pump table for the stored
   band and channel, so the code fields and the walk's second pump-table instance might go if that holds in every
-  sequence, which would remove roughly a fifth of the cells. That has not been checked or made.
+  sequence, which would remove roughly a fifth of the cells. The lean logic did that and more (2,445 placed cells), and
+  the flow now runs in CI.
 - **Yosys with the whole SS library undercounts the flow's cells by a quarter.** ORFS leaves every `xp` cell out
   of the mapping (`DONT_USE_CELLS`), so its synthesis maps the lean logic to 2,285 cells where Yosys with the full
   library gives 1,718. Cell estimates for the flow now come from ORFS's own synthesis step with `flow/config.mk`,
