@@ -77,8 +77,8 @@ def table(values_csv, limits_toml, pending, run, config=None):
         lines.append(f"| {name} | {spec['figure']} | {limit_text(spec)} | {shown} | {where} | {origin} | {status} |")
     lines.append("")
     lines.append(f"Figures from {run}. 'schematic' means ngspice on the schematic netlists; the loop's transistor "
-                 "check and power rows come from its ten cycles on the whole transistor loop. No row is from an extracted "
-                 "layout yet.")
+                 "check and power rows come from its ten cycles on the whole transistor loop. The flow rows come from the "
+                 "control logic's routed layout; no analog row is from an extracted layout.")
     return "\n".join(lines)
 
 
