@@ -236,5 +236,6 @@ U14 (the output stage) belong to later parts and stand in ``signoff/pending``.
        1,040 s of two-core wall time left under 75 minutes.
      - The logic is lean (some 2,400 placed cells), the flow stops after clock-tree synthesis when setup already
        fails, so the layout fault does not route, and the loop bench fits only its lock band.
-     - The flow bench and its fault in ``signoff/pucrel.toml``; the two-core CI run within 75 minutes, with each
-       bench's CPU printed as ``bench_cpu_s``.
+     - The flow bench and its fault in ``signoff/pucrel.toml``, with each bench's CPU printed as ``bench_cpu_s``.
+       The two-core CI run of commit d19831c took 81.8 minutes on a loaded machine, over the 75 minutes, so U15
+       stays open in ``signoff/pending`` (``ci-two-core-time``).

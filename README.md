@@ -46,22 +46,23 @@ still unmet in CI are in `signoff/pending`, and `doc/datasheet.md` gives every f
 | jitter | model.jitter_rms_ps | ≤ 5 ps | 3.213 | ss | model estimate from schematic sensitivity and .noise runs | met |
 | ref_spur | model.spur_dbc | ≤ -35 dBc | -53.53 | ff | model estimate from a schematic ripple run | met (stretch) |
 | spe_mismatch | pump.spe_mismatch_ps | ≤ 40 ps | 24.19 | tt | schematic | met |
-| lock_typical | loop.lock_ppm | ≤ 100 ppm | 11.63 | tt | schematic, settling run (fitted oscillator and divider) | met |
-| lock_corners | loop.lock_ppm | ≤ 100 ppm | 13.17 | ss | schematic, settling run (fitted oscillator and divider) | met |
+| lock_typical | loop.lock_ppm | ≤ 100 ppm | 11.66 | tt | schematic, settling run (fitted oscillator and divider) | met |
+| lock_corners | loop.lock_ppm | ≤ 100 ppm | 13.19 | ss | schematic, settling run (fitted oscillator and divider) | met |
 | transistor_check | loop.transistor_check_errors | ≤ 0 errors | 0 | tt | schematic | met |
-| static_phase_error | loop.spe_ps | ≤ 40 ps | 4.971 | tt | schematic, settling run (fitted oscillator and divider) | met |
-| model_agreement | loop.settle_agree_pct | ≤ 20 % | 3.64 | ss | model against the settling run | met |
-| power | loop.power_mw | ≤ 12 mW | 0.643 | tt | schematic | met |
+| static_phase_error | loop.spe_ps | ≤ 40 ps | 4.75 | tt | schematic, settling run (fitted oscillator and divider) | met |
+| model_agreement | loop.settle_agree_pct | ≤ 20 % | 4.44 | tt | model against the settling run | met |
+| power | loop.power_mw | ≤ 12 mW | 0.6387 | tt | schematic | met |
 | divider_power | divider.power_mw | ≤ 1 mW | 0.0161 | tt | schematic | met (stretch) |
 | logic_bench | logic.failures | ≤ 0 checks | 0 | tt | RTL in Icarus around the model | met |
 | logic_reset | logic.reset_unknowns | ≤ 0 outputs | 0 | tt | RTL in Icarus around the model | met |
-| flow_violations | flow.route_violations | ≤ 0 violations | not measured |  |  | not in this run, pending |
-| flow_setup | flow.setup_slack_ns | ≥ 0 ns | not measured |  |  | not in this run, pending |
-| flow_hold | flow.hold_slack_ns | ≥ 0 ns | not measured |  |  | not in this run, pending |
+| flow_violations | flow.route_violations | ≤ 0 violations | 0 | tt | routed logic | met |
+| flow_setup | flow.setup_slack_ns | ≥ 0 ns | 0.5002 | tt | routed logic | met |
+| flow_hold | flow.hold_slack_ns | ≥ 0 ns | 0.0181 | tt | routed logic | met |
 | spe_mismatch_corners (project's own) | pump.spe_mismatch_ps | ≤ 40 ps | 30.31 | ss | schematic | met |
 | prescaler_rail (project's own) | rail.errors | ≤ 0 periods | 0 | tt | schematic | met |
+| vwin_offset (project's own) | vwin.offset_max_mv | ≤ 20 mV | 17.85 | ff | schematic | met |
 
-Figures from the CI run of commit e483b22 (`taskset -c 0,1 bash .ci/run` on a clean clone, two cores, 3458 s, `signoff run signoff/pucrel.toml`, 2026-12-21). 'schematic' means ngspice on the schematic netlists; the loop's transistor check and power rows come from its ten cycles on the whole transistor loop. No row is from an extracted layout yet.
+Figures from the CI run of commit d19831c (`taskset -c 0,1 bash .ci/run` on a clean clone, two cores, 4907 s, `signoff run signoff/pucrel.toml`, 2026-12-21). 'schematic' means ngspice on the schematic netlists; the loop's transistor check and power rows come from its ten cycles on the whole transistor loop. The flow rows come from the control logic's routed layout; no analog row is from an extracted layout.
 <!-- end of results -->
 
 ## Getting started

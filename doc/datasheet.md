@@ -4,17 +4,20 @@ Pucrel makes a 5.0 to 8.0 GHz core clock from a 250 MHz reference with an intege
 analog block is a transistor design on the ASAP7 models, simulated as a schematic with ideal resistors and
 capacitors and 0.15 fF of wire load on every local net. The control logic is SystemVerilog, and the lock times,
 phase margin and random-jitter estimate come from a phase-domain model fitted at each corner to block simulations.
-No analog block has a layout. The logic's layout figures come from its OpenROAD flow (`make flow`), which runs
-outside CI.
+No analog block has a layout. The logic's layout figures come from its OpenROAD flow, which the flow bench runs
+in CI.
 
 Every table between `datasheet:` marker lines is written by `scripts/datasheet.py` from the printed figures of
-one sign-off run, `make flow`, `make full-loop`, the long loop's folder and the locked limits, and its last line
-names its source and run. The text around the tables is hand-written and holds only design values. To refresh the tables after a run:
+one sign-off run, `make full-loop`, the long loop's folder and the locked limits, and its last line names its
+source and run. The text around the tables is hand-written and holds only design values. To refresh the tables after a run:
 
 ```
 make datasheet RUN=build/signoff/pucrel RUN_NAME="CI run of commit <hash>" \
-    FLOW_NAME="make flow on commit <hash>" FULL_NAME="make full-loop on commit <hash>"
+    FULL_NAME="make full-loop on commit <hash>"
 ```
+
+A table whose run is not at hand keeps its committed contents with `KEEP="full-loop long-loop"`; the whole-loop
+and long-loop tables below were kept so in the last refresh and name their own runs.
 
 ## Operating conditions
 
@@ -98,22 +101,23 @@ Rows still open are listed under Pending at the end.
 | jitter | integrated random jitter 1 to 125 MHz at 8 GHz, estimate from simulated sensitivities and device noise, model | ≤ 5 ps | 1.678 | 3.213 | 1.049 | 1.787 ps at ss | model estimate | met |
 | ref_spur | reference spur from the pump bench with the oscillator's gain | ≤ -35 dBc | -56.01 | -60.35 | -53.53 | 18.53 dB at ff | model estimate | met (stretch) |
 | spe_mismatch | worst static phase error over ten fixed-seed threshold draws, 15 mV sigma on minimum devices, transistors | ≤ 40 ps | 24.193 | – | – | 15.81 ps at tt | schematic | met |
-| lock_typical | divider frequency error over the run's last 16 reference cycles, transistors | ≤ 100 ppm | 11.633 | – | – | 88.37 ppm at tt | schematic, settling run | met |
-| lock_corners | divider frequency error over the run's last 16 reference cycles, transistors | ≤ 100 ppm | 11.633 | 13.166 | 1.927 | 86.83 ppm at ss | schematic, settling run | met |
+| lock_typical | divider frequency error over the run's last 16 reference cycles, transistors | ≤ 100 ppm | 11.657 | – | – | 88.34 ppm at tt | schematic, settling run | met |
+| lock_corners | divider frequency error over the run's last 16 reference cycles, transistors | ≤ 100 ppm | 11.657 | 13.186 | 0.911 | 86.81 ppm at ss | schematic, settling run | met |
 | transistor_check | wrong divider counts or wrong correction signs over ten reference cycles on transistors: from the whole loop run, or in the two-run form from ten cycles started in lock | ≤ 0 errors | 0 | 0 | 0 | 0 errors at tt | schematic | met |
-| static_phase_error | magnitude of the mean reference-to-feedback offset at the PFD in lock, untrimmed, transistors | ≤ 40 ps | 4.971 | 3.452 | 3.758 | 35.03 ps at tt | schematic, settling run | met |
-| model_agreement | model against transistors on the settling time of the initial phase error | ≤ 20 % | 2.27 | 3.64 | 3.12 | 16.36 % at ss | model against the settling run | met |
-| power | supply power in lock at 8 GHz, transistors | ≤ 12 mW | 0.643 | – | – | 11.36 mW at tt | schematic | met |
+| static_phase_error | magnitude of the mean reference-to-feedback offset at the PFD in lock, untrimmed, transistors | ≤ 40 ps | 4.75 | 3.442 | 3.712 | 35.25 ps at tt | schematic, settling run | met |
+| model_agreement | model against transistors on the settling time of the initial phase error | ≤ 20 % | 4.44 | 3.64 | 3.12 | 15.56 % at tt | model against the settling run | met |
+| power | supply power in lock at 8 GHz, transistors | ≤ 12 mW | 0.6387 | – | – | 11.36 mW at tt | schematic | met |
 | divider_power | prescaler, counters and retiming flop at 8 GHz, transistors | ≤ 1 mW | 0.0161 | – | – | 0.9839 mW at tt | schematic | met (stretch) |
 | logic_bench | failed checks of the self-checking bench, impossible calibration included | ≤ 0 checks | 0 | – | – | 0 checks at tt | RTL in Icarus | met |
 | logic_reset | outputs unknown after reset in Icarus | ≤ 0 outputs | 0 | – | – | 0 outputs at tt | RTL in Icarus | met |
-| flow_violations | detailed-route violations of the routed logic | ≤ 0 violations | not measured | – | – | not measured | – | not in this run, pending |
-| flow_setup | worst setup slack, slow and fast corners, 5 % derate | ≥ 0 ns | not measured | – | – | not measured | – | not in this run, pending |
-| flow_hold | worst hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | not measured | – | – | not measured | – | not in this run, pending |
+| flow_violations | detailed-route violations of the routed logic | ≤ 0 violations | 0 | – | – | 0 violations at tt | layout | met |
+| flow_setup | worst setup slack, slow and fast corners, 5 % derate | ≥ 0 ns | 0.5002 | – | – | 0.5002 ns at tt | layout | met |
+| flow_hold | worst hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | 0.0181 | – | – | 0.0181 ns at tt | layout | met |
 | spe_mismatch_corners (own) | worst static phase error over ten fixed-seed threshold draws at the pump table's smallest code and both window edges, each moved in and out by the comparator offset allowance, transistors | ≤ 40 ps | 24.193 | 30.313 | 21.006 | 9.687 ps at ss | schematic | met |
 | prescaler_rail (own) | divider and prescaler periods miscounted at N = 32 at the highest frequency any band usable for N = 32 reaches with vctrl at vdd, transistors | ≤ 0 periods | 0 | 0 | 0 | 0 periods at tt | schematic | met |
+| vwin_offset (own) | largest trip-point offset of either window comparator from the bias's threshold, nominal and ten fixed-seed threshold draws, transistors | ≤ 20 mV | 17.14 | 17.63 | 17.85 | 2.15 mV at ff | schematic | met |
 
-Rows of `signoff/pucrel.limits.toml` and, marked own, of `signoff/pucrel.toml`, with the values of `spec/values.csv` from the CI run of commit e483b22. Each corner holds the worst value there, with the point it was taken at where the row has several, and a dash where the row is not stated. The margin is the worst value's distance from its limit, in the row's unit.
+Rows of `signoff/pucrel.limits.toml` and, marked own, of `signoff/pucrel.toml`, with the values of `spec/values.csv` from the CI run of commit d19831c. Each corner holds the worst value there, with the point it was taken at where the row has several, and a dash where the row is not stated. The margin is the worst value's distance from its limit, in the row's unit.
 <!-- datasheet:spec end -->
 
 ## Oscillator
@@ -134,9 +138,9 @@ that the bench picks for 8 GHz.
 | Kvco at 8 GHz (GHz/V) | 4.9693 | 5.2719 | 7.6848 | 8.8991 | 2.9693 | 3.8628 |
 | highest frequency at vctrl = vdd of the bands usable for 8 GHz (GHz) | 9.5374 | 9.6355 | 9.1603 | 9.7276 | 9.2336 | 9.7072 |
 | ring and output buffer at 8 GHz (mW) | 0.3631 | 0.3347 | 0.2460 | 0.2275 | 0.5401 | 0.4907 |
-| bench CPU (s) | 111.1 | 119.2 | 108.1 | 128.3 | 185.5 | 169.2 |
+| bench CPU (s) | 130.5 | 142.1 | 130.4 | 133.3 | 177.9 | 166.4 |
 
-Schematic figures, CI run of commit e483b22 (`spec/osc/*/command.log`).
+Schematic figures, CI run of commit d19831c (`spec/osc/*/command.log`).
 <!-- datasheet:osc end -->
 
 The ratio of the steepest to the shallowest Kvco across the window exceeds the plan's 1.4:1 (see
@@ -162,9 +166,9 @@ and halves the last bracket twice, at the slow corner with the doubled wire load
 | divide-by-4 first failing frequency (GHz) | 13.05 | 11.70 |
 | divide-by-5 exact up to (GHz) | 13.05 | 12.40 |
 | divide-by-5 first failing frequency (GHz) | 13.75 | 13.05 |
-| bench CPU (s) | 106.2 | 105.8 |
+| bench CPU (s) | 130.5 | 132.9 |
 
-Schematic figures with 0.30 fF wire loads, CI run of commit e483b22 (`spec/prescaler/*/command.log`).
+Schematic figures with 0.30 fF wire loads, CI run of commit d19831c (`spec/prescaler/*/command.log`).
 <!-- datasheet:prescaler end -->
 
 Divide-by-4 is limited by the P counter, which runs at a quarter of the input, not by the prescaler, whose own
@@ -177,13 +181,13 @@ the rail bench runs N = 32 at the highest frequency that any band usable for 8 G
 | channels with a wrong period, N = 20 to 32 | 0 | 0 | 0 |
 | clk to fb delay (ps) | 73.2 | 100.3 | 57.1 |
 | divider power at 8 GHz (mW) | 0.0161 | 0.0127 | 0.0211 |
-| divider bench CPU (s) | 246.3 | 246.7 | 262.6 |
+| divider bench CPU (s) | 162.0 | 166.4 | 279.1 |
 | fastest band usable for N = 32 at vctrl = vdd | 27 | 31 | 20 |
 | its frequency at vctrl = vdd (GHz) | 9.2440 | 9.7331 | 9.2396 |
 | wrong periods at N = 32 at that frequency | 0 | 0 | 0 |
-| rail bench CPU (s) | 35.8 | 18.6 | 34.4 |
+| rail bench CPU (s) | 60.9 | 20.1 | 58.0 |
 
-Schematic figures, CI run of commit e483b22 (`spec/divider/*/command.log`, `spec/rail/*/command.log`).
+Schematic figures, CI run of commit d19831c (`spec/divider/*/command.log`, `spec/rail/*/command.log`).
 <!-- datasheet:divider end -->
 
 The rail rows are the project's own. A phase step can drive vctrl to vdd, and the divider must still count
@@ -219,9 +223,9 @@ a minimum device scaled by 1/sqrt(fins × fingers × L/20 nm), seeds 1101 to 111
 | pump current at the smallest code (µA) | 31.893 | 25.087 | 42.515 |
 | unit current (µA) | 3.1893 | 2.5087 | 4.2515 |
 | dump node offset from the output (mV) | 6.56 | 8.40 | -6.35 |
-| bench CPU (s) | 136.6 | 112.5 | 163.7 |
+| bench CPU (s) | 136.9 | 156.3 | 159.5 |
 
-Schematic figures, CI run of commit e483b22 (`spec/pump/*/command.log`).
+Schematic figures, CI run of commit d19831c (`spec/pump/*/command.log`).
 <!-- datasheet:pump end -->
 
 The same draws spread the pump current at the smallest code widely, mostly through the bias mirror's Ncp, so the
@@ -235,7 +239,19 @@ rising reference edge and held for the cycle. The vwin bench finds each trip poi
 seeds 2101 to 2110 on every device of vwin and bias, against the bias's real thresholds.
 
 <!-- datasheet:vwin begin: generated by scripts/datasheet.py; do not edit by hand -->
-The vwin bench did not run in the CI run of commit e483b22: `signoff/pending` lists `vwin-bench-in-ci` (signoff runs no bench whose figures feed no row, so the vwin bench (offset_max_mv against the osc window's 20 mV allowance) did not run in CI; a [[goal]] on its figure would bring it in).
+| figure | tt | ss | ff |
+|---|---|---|---|
+| worst trip-point error, threshold error included (mV) | 17.14 | 17.63 | 17.85 |
+| vlo (V) | 0.1769 | 0.1680 | 0.1862 |
+| vhi (V) | 0.5234 | 0.4966 | 0.5500 |
+| decision delay at 10 mV overdrive (ps) | 106.9 | 151.0 | 81.1 |
+| decision delay 2 mV about the trip points (ps) | 115.5 | 161.5 | 87.4 |
+| kickback on vctrl, peak (mV) | 1.041 | 0.714 | 1.596 |
+| vctrl input capacitance (fF) | 0.294 | 0.229 | 0.338 |
+| power at 250 MHz (µW) | 5.69 | 4.41 | 7.90 |
+| bench CPU (s) | 101.9 | 72.3 | 77.8 |
+
+Schematic figures, CI run of commit d19831c (`spec/vwin/*/command.log`).
 <!-- datasheet:vwin end -->
 
 The osc window's 20 mV allowance must cover the worst trip-point error, and the bench fails if any draw exceeds
@@ -255,32 +271,34 @@ bench behind each row.
 | figure | run | tt | ss | ff |
 |---|---|---|---|---|
 | lock band | fit | 26 | 31 | 18 |
-| pump code | fit | 19 | 9 | 28 |
-| initial error (ps) | settling | 294.1 | 292.3 | 295.0 |
-| frequency error over the last 16 cycles (ppm) | settling | 11.633 | 13.166 | 1.927 |
-| settling to within 5 ps (ns) | settling | 176.00 | 220.00 | 128.00 |
-| overshoot (ps) | settling | 52.30 | 43.87 | 66.06 |
-| static phase error, magnitude of the final offset (ps) | settling | 4.971 | 3.452 | 3.758 |
+| pump code | fit | 18 | 9 | 28 |
+| initial error (ps) | settling | 294.1 | 292.3 | 294.9 |
+| frequency error over the last 16 cycles (ppm) | settling | 11.657 | 13.186 | 0.911 |
+| settling to within 5 ps (ns) | settling | 180.00 | 220.00 | 128.00 |
+| overshoot (ps) | settling | 53.03 | 44.04 | 66.30 |
+| static phase error, magnitude of the final offset (ps) | settling | 4.750 | 3.442 | 3.712 |
 | settling (ns) | model | 172.00 | 228.00 | 124.00 |
-| overshoot (ps) | model | 52.92 | 48.61 | 64.45 |
-| model against transistors on settling (%) | both | 2.27 | 3.64 | 3.12 |
-| tuned vctrl (V) | ring run | 0.40037 | 0.31574 | 0.40258 |
-| ring's error at the tuned vctrl (ppm) | ring run | 40.6 | -96.6 | 11.8 |
-| supply power (mW) | transistor cycles | 0.6430 | 0.3830 | 1.0441 |
+| overshoot (ps) | model | 53.29 | 48.71 | 64.68 |
+| model against transistors on settling (%) | both | 4.44 | 3.64 | 3.12 |
+| tuned vctrl (V) | ring run | 0.40030 | 0.31574 | 0.40257 |
+| ring's error at the tuned vctrl (ppm) | ring run | 3.9 | -96.6 | 7.3 |
+| supply power (mW) | transistor cycles | 0.6387 | 0.3830 | 1.0441 |
 | wrong counts or correction signs | transistor cycles | 0 | 0 | 0 |
 | cycles judged for sign, of ten | transistor cycles | 10 | 9 | 10 |
-| zero-charge offset, a cross-check (ps) | transistor cycles | -10.132 | -10.168 | -5.964 |
-| pump current from the cycles (µA) | transistor cycles | 50.54 | 13.80 | 104.97 |
-| bench CPU (s) | all | 741.8 | 742.9 | 597.5 |
+| zero-charge offset, a cross-check (ps) | transistor cycles | -10.025 | -10.192 | -5.972 |
+| pump current from the cycles (µA) | transistor cycles | 47.73 | 13.82 | 104.94 |
+| bench CPU (s) | all | 849.5 | 997.6 | 786.2 |
 
-Schematic figures, the settling rows on the fitted oscillator and divider, CI run of commit e483b22 (`spec/loop/*/command.log`).
+Schematic figures, the settling rows on the fitted oscillator and divider, CI run of commit d19831c (`spec/loop/*/command.log`).
 <!-- datasheet:loop end -->
 
 spe_ps is the settling run's offset, taken where the loop has settled. The cycles' zero-charge offset and pump
 current are a cross-check only. They stand apart from the settled offset and the nominal current because the
 first transistor cycles after the open start give too little charge at the compare (`pump-charge-anomaly` under
 Pending, and `doc/failures.md`). The pump code here follows the design rule for the Kvco measured at the lock
-point, not the chip's table, which holds 10 to 12 for band 31 at ss. `doc/lock.png` shows the settling run at tt,
+point, not the chip's table, which holds 10 to 12 for band 31 at ss (`loop-any-channel` under Pending). The bench
+fits only what it uses, so the Kvco comes from the lock band's own five points; at tt it is 4.60 GHz/V where the
+four-band law of earlier runs gave 4.53 GHz/V, and the code is 18 where it was 19. `doc/lock.png` shows the settling run at tt,
 drawn by `scripts/plots.py` from the loop bench.
 
 ![Settling of a 300 ps error at 8 GHz, tt](lock.png)
@@ -314,9 +332,9 @@ it is least.
 | ring's load on vctrl (fF) | 10.18 | 9.16 | 11.88 |
 | preset switch to the R1–C1 node (Ω) | 213 | 301 | 160 |
 | preset switch to vctrl (Ω) | 16641 | 20099 | 13281 |
-| bench CPU (s) | 276.7 | 269.3 | 260.1 |
+| bench CPU (s) | 276.0 | 246.2 | 261.1 |
 
-Model figures, fitted to schematic block runs at each corner, CI run of commit e483b22 (`spec/model/*/command.log`).
+Model figures, fitted to schematic block runs at each corner, CI run of commit d19831c (`spec/model/*/command.log`).
 <!-- datasheet:model end -->
 
 Cold lock and relock are the RTL's own, run in Icarus through cocotb around the fitted plant (`tb/run_cases.py
@@ -358,9 +376,9 @@ through Kvco.
 | pump code | 23 | 12 | 34 |
 | vctrl (V) | 0.4004 | 0.3173 | 0.3988 |
 | Kvco there (GHz/V) | 4.5278 | 9.0232 | 3.0604 |
-| CPU of the noise runs (s) | 52.3 | 48.0 | 45.2 |
+| CPU of the noise runs (s) | 53.4 | 45.5 | 53.2 |
 
-Model estimates from schematic sensitivity and .noise runs, CI run of commit e483b22 (`spec/model/*/command.log`).
+Model estimates from schematic sensitivity and .noise runs, CI run of commit d19831c (`spec/model/*/command.log`).
 <!-- datasheet:noise end -->
 
 At ss the filter's share is the largest, because the lock band's Kvco is highest there. Two of the source estimates
@@ -379,41 +397,45 @@ or undriven output), the cocotb cases at the tt, ss and ff fits, and the Icarus 
 channel from cold at each fit, channel changes with table hits, a search that cannot succeed, fb stopped from
 reset and during a trial, bands beyond the prescaler at ff, bands 0.25 % and 1 % short, targets at 0.1, 0.5 and
 0.9 of a band step, the ff fit at N = 20 with the target 2.9 % below a band, a first band that cannot reach, a
-drift from 0 to 105 °C with relock, and an out-of-range N.
+drift from 0 to 105 °C with relock, and an out-of-range N. The faults of the third design review have cases of
+their own: a channel change two cycles after a tracking step, the search, a trial and a relock each held past its
+bound, a tracking request at band 31, a search-again write in lock, a table trial that fails, a second step before
+the relock, and 20 thermal cycles at the ff fit (hot on N = 32, cool on N = 20), whose 40 relocks from the table
+each came within 0.456 µs in the CI run named below.
 
 <!-- datasheet:logic begin: generated by scripts/datasheet.py; do not edit by hand -->
 | figure | tt |
 |---|---|
 | failed checks of the cocotb cases and the lint | 0 |
 | outputs unknown after reset | 0 |
-| bench CPU (s) | 82.4 |
+| bench CPU (s) | 213.9 |
 
-RTL in Icarus around the fitted model, CI run of commit e483b22 (`spec/logic/*/command.log`).
+RTL in Icarus around the fitted model, CI run of commit d19831c (`spec/logic/*/command.log`).
 <!-- datasheet:logic end -->
 
 The logic is placed and routed by the kit's stock OpenROAD flow for ASAP7 (`flow/`), which times its own slow
-and fast corners with a 5 % derate. The flow bench runs as `make flow`, outside CI, because the flow takes some 25
-CPU minutes, mostly in detailed routing, which the two-core CI budget does not have (see `doc/failures.md`). Its
-three rows therefore stand in `signoff/pending` although this run meets them. The table lists every figure the
-bench prints; its single column is the one run, which times both library corners.
+and fast corners with a 5 % derate. Its core is sized by CORE_UTILIZATION 40 at a placement density of 0.60, and
+the flow bench runs it on one core in CI. A design whose worst setup slack is already negative after clock-tree
+synthesis is not routed, and the bench then prints only its setup slack. The table lists every figure the bench
+prints; its single column is the one run, which times both library corners.
 
 <!-- datasheet:flow begin: generated by scripts/datasheet.py; do not edit by hand -->
 | figure | tt |
 |---|---|
 | detailed-route violations | 0 |
-| worst setup slack, slow and fast corners (ns) | 0.4574 |
-| worst hold slack, slow and fast corners (ns) | 0.0179 |
-| setup slack at the slow corner (ns) | 0.4574 |
-| setup slack at the fast corner (ns) | 0.6311 |
-| hold slack at the slow corner (ns) | 0.0404 |
-| hold slack at the fast corner (ns) | 0.0179 |
-| cells, without tap and fill cells | 3766 |
-| core area (µm²) | 2094.4 |
-| power at the slow corner (µW) | 324.0 |
-| power at the fast corner (µW) | 512.0 |
-| bench CPU (s) | 1722.3 |
+| worst setup slack, slow and fast corners (ns) | 0.5002 |
+| worst hold slack, slow and fast corners (ns) | 0.0181 |
+| setup slack at the slow corner (ns) | 0.5002 |
+| setup slack at the fast corner (ns) | 0.6497 |
+| hold slack at the slow corner (ns) | 0.0256 |
+| hold slack at the fast corner (ns) | 0.0181 |
+| cells, without tap and fill cells | 2445 |
+| core area (µm²) | 688.7 |
+| power at the slow corner (µW) | 231.0 |
+| power at the fast corner (µW) | 364.0 |
+| bench CPU (s) | 1083.8 |
 
-Routed logic (layout), make flow on commit bc1a48c (`build/flow/figures.log`).
+Routed logic (layout), CI run of commit d19831c (`spec/flow/*/command.log`).
 
 ![Layout of the control logic](layout.png)
 <!-- datasheet:flow end -->
@@ -436,12 +458,12 @@ sit in the tt column.
 | ring and output buffer at 8 GHz, 105 °C (mW) | 0.3347 | 0.2275 | 0.4907 |
 | divider at 8 GHz, N = 32 (mW) | 0.0161 | 0.0127 | 0.0211 |
 | refbuf, PFD, pump at its smallest code, filter and bias, 250 MHz (µW) | 262.34 | 200.43 | 368.32 |
-| window comparators at 250 MHz (µW) | not run (`vwin-bench-in-ci`) | not run (`vwin-bench-in-ci`) | not run (`vwin-bench-in-ci`) |
-| whole loop in lock at 8 GHz, ten transistor cycles (mW) | 0.6430 | 0.3830 | 1.0441 |
-| control logic, routed, the flow's slow corner (µW) | 324.0 | – | – |
-| control logic, routed, the flow's fast corner (µW) | 512.0 | – | – |
+| window comparators at 250 MHz (µW) | 5.69 | 4.41 | 7.90 |
+| whole loop in lock at 8 GHz, ten transistor cycles (mW) | 0.6387 | 0.3830 | 1.0441 |
+| control logic, routed, the flow's slow corner (µW) | 231.0 | – | – |
+| control logic, routed, the flow's fast corner (µW) | 364.0 | – | – |
 
-Schematic figures, the logic's from its layout, CI run of commit e483b22 (`spec/divider/*/command.log`, `spec/loop/*/command.log`, `spec/osc/*/command.log`, `spec/pump/*/command.log`); make flow on commit bc1a48c (`build/flow/figures.log`). A dash marks a corner that the bench does not run.
+Schematic figures, the logic's from its layout, CI run of commit d19831c (`spec/divider/*/command.log`, `spec/flow/*/command.log`, `spec/loop/*/command.log`, `spec/osc/*/command.log`, `spec/pump/*/command.log`, `spec/vwin/*/command.log`). A dash marks a corner that the bench does not run.
 <!-- datasheet:power end -->
 
 ## Long run with the control logic (make long-loop)
@@ -452,7 +474,8 @@ would. It writes NDIV = 32 and the band and pump code that the loop bench picks 
 run. The sequencer turns the bias on at the 7th reference edge, writes the band at the 18th, and releases preset
 and writes the pump code at the 23rd. The logic drives every code pin through two transistor inverters, and reads
 the reference at the PFD, fb, vlow and vhigh through bridges. The run goes in 100 ns segments, each started from
-the state the last one left, and stops 17 cycles after locked rises.
+the state the last one left, and stops 17 cycles after locked rises. The run below was made on the control logic
+as it stood before its lean rework (recorded at commit 9ad3ff9) and has not been repeated on the present logic.
 
 <!-- datasheet:long-loop begin: generated by scripts/datasheet.py; do not edit by hand -->
 | figure | value |
@@ -549,6 +572,7 @@ against the opposite process). The table gives each row's least margin over thos
 | block | row | limit | closest case | value | margin |
 |---|---|---|---|---|---|
 | Window comparators (vwin bench) | offset against 20 mV (own) | ≤ 20 mV | ss-rc-low | 17.62 mV | 11.9 % of the limit |
+| Window comparators (vwin bench) | vwin_offset | ≤ 20 mV | ss-rc-low | 17.62 mV | 11.9 % of the limit |
 | PFD, pump, filter and bias (pump bench) | spe_mismatch | ≤ 40 ps | ff-rc-high | 34.037 ps | 14.9 % of the limit |
 | PFD, pump, filter and bias (pump bench) | spe_mismatch_corners | ≤ 40 ps | ff-rc-high | 34.037 ps | 14.9 % of the limit |
 | Prescaler (prescaler bench) | prescaler_div4 | ≥ 8.8 GHz | ss-rc-low | 11.0 GHz | 25.0 % of the limit |
@@ -568,17 +592,16 @@ What is not met or not built yet, from `signoff/pending`.
 <!-- datasheet:pending begin: generated by scripts/datasheet.py; do not edit by hand -->
 | item | kind | best figure | reason |
 |---|---|---|---|
-| `pucrel:spec:flow_violations` | locked row, ≤ 0 violations | not measured | the flow bench runs outside CI (make flow): the flow takes 1480 to 1760 CPU s, 80 % of it asap7 detailed routing of 3,766 cells, which the two-core CI budget cannot take; three attempts to shorten it (core size and density, jemalloc, cell padding) are in doc/failures.md, and make flow's figures are in doc/datasheet.md |
-| `pucrel:spec:flow_setup` | locked row, ≥ 0 ns | not measured | the flow bench runs outside CI (make flow): the flow takes 1480 to 1760 CPU s, 80 % of it asap7 detailed routing of 3,766 cells, which the two-core CI budget cannot take; three attempts to shorten it (core size and density, jemalloc, cell padding) are in doc/failures.md, and make flow's figures are in doc/datasheet.md |
-| `pucrel:spec:flow_hold` | locked row, ≥ 0 ns | not measured | the flow bench runs outside CI (make flow): the flow takes 1480 to 1760 CPU s, 80 % of it asap7 detailed routing of 3,766 cells, which the two-core CI budget cannot take; three attempts to shorten it (core size and density, jemalloc, cell padding) are in doc/failures.md, and make flow's figures are in doc/datasheet.md |
-| `fault-layout` | open item | – | the layout fault (tests/faults/flow_gray_bound_ns.patch, the Gray crossing's bound written in ns in the ps SDC) is no [[fault]] while the flow bench is outside the configuration; in signoff sim on a patched copy it took flow_setup to -0.131 ns |
-| `logic-cosim` | open item | – | T6: the sequencer's start sequence does not run in the loop bench's transistor cycles; it opens preset and writes the pump code on the 23rd reference edge after reset, so the cycles would need some 88 ns more of the transistor loop (700 to 750 CPU s a corner), beyond CI's two-core budget; the co-simulated logic runs only in make long-loop at tt, outside CI |
+| `logic-cosim` | open item | – | T6: the sequencer's start sequence does not run in the loop bench's transistor cycles; it opens preset and writes the pump code on the 23rd reference edge after reset, so the cycles would need some 88 ns more of the transistor loop (700 to 750 CPU s a corner), beyond CI's two-core budget; the co-simulated logic runs only in make long-loop at tt, outside CI; that run (lock declared at 1.186 us) was made on the control logic before its lean rework and has not been repeated on the present logic |
 | `noise-window-edges` | open item | – | the ring's kicks and bias points run at the lock vctrl only; the window edges, where Kvco and the stage bias differ most, would take the noise step past its CPU share in CI |
 | `noise-divider-edge` | open item | – | the retiming flop has no DC crossing, so the divider's edge noise counts only its output inverter (optimistic), while the reference path's counts the first stage through the full DC gain (pessimistic) |
 | `pump-gain-spread` | open item | – | the bias mirror's threshold draws spread the pump current from -44 % to +37 % of nominal over ten seeds (mostly Ncp, two fins); with those currents and R and C at 20 % the model's least phase margin is 47.8 / 48.1 / 46.5 deg (tt / ss / ff) at 0.56 of nominal and 49.1 / 49.9 / 47.4 deg at 1.37, under the 50 deg of the phase-margin row; a larger, matched Ncp and Nref pair is the fix, not built yet |
-| `pump-charge-anomaly` | open item | – | undiagnosed: at ff, seed 1101, outer low point the pump's charge jumps from +10 aC to +498 aC within 2 ps of zero offset, and the loop bench's first transistor cycles give too little charge at the compare; the pump bench searches the zero-charge offset on its worst rows and the loop's spe_ps comes from the settling run |
+| `pump-charge-anomaly` | open item | – | U7: ngspice's .meas integ applies Simpson's rules, which read the trapezoid solver's step-to-step ringing after each edge as charge (497.8 aC against a trapezoid integral of 48.0 aC at ff, seed 1101, outer low point, zero offset); pump.sp, fitosc.sp, noise_spur.sp and vwin_edge.sp still integrate with it, the pump bench searches the zero-charge offset on its worst rows, and the loop's spe_ps comes from the settling run |
 | `pump-updn-code63` | open item | – | at code 63 and 0.8 vdd the up current falls 19.5 % behind the down current at the ss crossing with R and C 20 % low (4 % at the inner window edge); no row holds it, and at ss the table gives code 63 to no band in use |
-| `vwin-bench-in-ci` | open item | – | signoff runs no bench whose figures feed no row, so the vwin bench (offset_max_mv against the osc window's 20 mV allowance) did not run in CI; a [[goal]] on its figure would bring it in |
+| `filter-phase-lead` | open item | – | U8: C1/C2 = 16.8 gives 62.6 deg of peak phase lead, so with the half-period sampling delay and R3's pole the least margins sit near 50 deg at the 12.2 to 13.4 MHz crossovers; C1/C2 near 25 with C3 and vctrl's load within C2/20 and the preset within 4 ns at ss is not built yet |
+| `loop-any-channel` | open item | – | U9 and U10: the loop bench runs only at N = 32, its transistor cycles are armed at a fixed 6.4 ns that fails at N = 20 (tt and ss), and its pump code follows the design rule rather than the chip's pump table; arming from the divider's own edges and the table's code are not built yet |
+| `output-stage` | open item | – | U12 to U14: the output stage of the plan (outdiv, clkmux, OUTCTRL, droop, gate on lock and safe relock) with its rows and fault is not built yet |
+| `ci-two-core-time` | open item | – | U15: the two-core CI run of commit d19831c (taskset -c 0,1 bash .ci/run on a clean clone) passed in 4,907 s, 81.8 minutes against the 75-minute budget: tests 106 s, spec 3,739 s for 7,310 bench CPU s (loop 2,633, flow 1,084, osc 881, model 783, divider 608, pump 453, prescaler 263, vwin 252, logic 214, rail 139), faults 1,062 s for 1,486 CPU s; the same loop decks took 2.1 times the CPU of a run earlier that day (ss 998 against 479 s), so the load on the machine decides the margin; the flow is the longest job and starts late in the locked rows' order; cuts not yet made: the model fit's prescaler bisection (some 41 CPU s a corner, six times with the filter fault) and the logic bench's thermal ramps |
 
-Items of `signoff/pending`, the reasons as written there. A locked row's best figure is its worst value in the CI run of commit e483b22.
+Items of `signoff/pending`, the reasons as written there. A locked row's best figure is its worst value in the CI run of commit d19831c.
 <!-- datasheet:pending end -->
