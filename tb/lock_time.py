@@ -72,3 +72,19 @@ def worst(results):
         if worst_time is None or seconds > worst_time:
             worst_time, worst_case = seconds, case
     return worst_time, worst_case
+
+
+def band_steps(cycles, bands, locked):
+    """Cycles, counted from the first sample, at which the band moved from a locked sample (a tracking step).
+
+    The three lists hold one entry a reference cycle, cycles strictly increasing.
+    """
+    if not len(cycles) == len(bands) == len(locked):
+        raise ValueError(f"{len(cycles)} cycles, {len(bands)} bands and {len(locked)} lock flags")
+    for cycle, band in zip(cycles, bands):
+        if isinstance(cycle, bool) or not isinstance(cycle, int) or isinstance(band, bool) or not isinstance(band, int):
+            raise ValueError(f"cycle {cycle!r} and band {band!r} must be integers")
+    if any(later <= earlier for earlier, later in zip(cycles, cycles[1:])):
+        raise ValueError("cycles must increase")
+    return [cycle - cycles[0] for cycle, band, before, was_locked in zip(cycles[1:], bands[1:], bands, locked)
+            if was_locked and band != before]

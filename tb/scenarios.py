@@ -8,7 +8,7 @@ from model.fit import load_fit
 from model.plant import BandLaw, Plant
 from tb.cases import CHANNELS
 from tb.harness import BAND_END, CTRL, FREF, LOCKED, LOST, N_ERR, NDIV, SEARCHING, STATUS, TIMEOUT, TRACKED
-from tb.lock_time import lock_time
+from tb.lock_time import band_steps, lock_time
 
 # bounds from the plan
 COLD_LOCK_S = 3.0e-6
@@ -30,7 +30,9 @@ SEARCH_BOUND = 448                # cycles, the search's 430 with a margin
 SETTLE_CYCLES = 11
 PRESET_CYCLES = 5
 TRIAL_BOUND = 511
-THERMAL_RAMP = 800                # cycles of one heating or cooling ramp in thermal_cycles
+# A thermal_cycles ramp is 480 cycles. At the ff fit its tracking step comes 41 to 70 cycles before the end
+# (800 cycles gave the same steps, relocks and retries); the case fails a ramp whose step falls later or never comes.
+THERMAL_RAMP = 480
 FIRST_RAMP = 1200                 # the first heating, which takes two tracking steps on N = 32 at ff
 THERMAL_TAIL = 16
 OUTSIDE_CYCLES = 64
@@ -687,7 +689,10 @@ async def case_thermal(loop, verdict, fit, hot, cool, cycles, ramp=THERMAL_RAMP,
             loop.hook = None
             await loop.run(RELOCK_CYCLES, until=locked_for(THERMAL_TAIL))
             ramped = loop.records[ramp_first:]
-            steps += sum(1 for a, b in zip(ramped, ramped[1:]) if a.locked and b.band != a.band)
+            moves = band_steps([r.cycle for r in ramped], [r.band for r in ramped], [r.locked for r in ramped])
+            steps += len(moves)
+            verdict.check(f"tracking step in ramp {index} {n}", moves and max(moves) < length,
+                          f"band steps at cycles {moves} of a {length}-cycle ramp")
             start, first = await change_channel(loop, after, tail=THERMAL_TAIL)
             segment = loop.records[first:]
             change = f"{index} {n}->{after}"

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from tb.cases import failed_checks, read_results, times
-from tb.lock_time import frequency_error_ppm, lock_time, worst
+from tb.lock_time import band_steps, frequency_error_ppm, lock_time, worst
 
 CASES = Path(__file__).parent / "cases"
 TARGET = 8.0e9
@@ -115,3 +115,27 @@ def test_unlocked_case_is_worst():
 def test_garbled_results(name):
     with pytest.raises(ValueError):
         read_results(CASES / name, cases("cold_n20_tt", "cold_n32_tt"))
+
+
+def test_band_steps_in_lock_only():
+    cycles = list(range(100, 110))
+    bands = [20, 20, 21, 21, 21, 22, 22, 21, 21, 21]
+    locked = [1, 1, 0, 0, 1, 1, 0, 0, 1, 1]
+    # 20 -> 21 at cycle 2 (locked before) and 21 -> 22 at cycle 5 (locked before); 22 -> 21 at 7 was unlocked
+    assert band_steps(cycles, bands, locked) == [2, 5]
+    assert band_steps(cycles, bands, [0] * 10) == []
+
+
+def test_band_steps_either_direction():
+    assert band_steps([0, 1, 2, 3], [31, 30, 30, 31], [1, 1, 1, 1]) == [1, 3]
+
+
+@pytest.mark.parametrize("cycles, bands, locked", [
+    ([0, 1, 2], [20, 21], [1, 1, 1]),
+    ([0, 2, 1], [20, 21, 21], [1, 1, 1]),
+    ([0, 1, 2], [20, "21", 21], [1, 1, 1]),
+    ([0, 1.5, 2], [20, 21, 21], [1, 1, 1]),
+])
+def test_band_steps_garbled(cycles, bands, locked):
+    with pytest.raises(ValueError):
+        band_steps(cycles, bands, locked)

@@ -45,7 +45,7 @@ the comparators set `Loop.window`, which replaces the plant's decision on `vlow`
 | search_one_off_n20 | ff | N = 20 placed 2.9 % below a band | cold lock, vctrl inside the window |
 | drift_relock | ff | cold 32, then 20 while the plant heats from 0 to 105 °C over 8 µs, then 32 | 20 locks hot, 32 relocks within 1 µs |
 | change_after_track_step | ff | entries for 32 and 31, the plant heated on 32 until a tracking step, then NDIV = 31 within a few cycles | every valid entry moved by one in the step, 31 relocks on its moved entry within 1 µs, no entry moved again (U1) |
-| thermal_cycles | ff | 20 cycles of heating from 0 to 105 °C on 32 and cooling back on 20, 800 cycles a ramp (1,200 for the first heating, which takes two tracking steps), a channel change after each | every change relocks from the table within 1 µs, through the early drop and the neighbour where the moved entry is a band off, with no loss of lock (U11) |
+| thermal_cycles | ff | 20 cycles of heating from 0 to 105 °C on 32 and cooling back on 20, 480 cycles a ramp (1,200 for the first heating, which takes two tracking steps), a channel change after each | a tracking step inside every ramp, and every change relocks from the table within 1 µs, through the early drop and the neighbour where the moved entry is a band off, with no loss of lock (U11) |
 | search_held_past_bound, trial_held_past_bound | tt | `search_done` or `lock_ok` forced low from the start of the search or of the first trial, released at cal_fail, then a search-again write | the search ends at its bound (448 cycles) with cal_fail; the trial ends at its bound (511 cycles), the neighbour is tried and cal_fail follows; timeout set, never locked; start and preset last exactly 11 and 5 cycles; after the release it locks and timeout stays until cleared (U2) |
 | relock_held_past_bound | tt | lock, vctrl held high until a tracking step, then `lock_ok` forced low | the relock ends at its bound (511 cycles) as a loss of lock with timeout set, and the loop relocks after the release (U2) |
 | track_at_band_31 | tt | bands scaled so that 32 locks on band 31, then the comparators held at vhigh | loss of lock with lost and band_end within 64 cycles and some margin, no step, relock once released (U3) |
