@@ -22,10 +22,12 @@ namespace eval fitsims {
     # pump codes measured on their own; every other code is the sum of its bits
     variable pump_codes {1 2 4 8 16 32 63}
 
-    # prescaler bisection bracket (GHz) and steps
+    # Prescaler search: the bracket (GHz) and the ratio to which the limit is found, that of five halvings of
+    # 4 to 32 GHz in log frequency. The search starts from the fit's fastest oscillator point and drops to
+    # presc_low only where the prescaler fails there.
     variable presc_low 4.0
     variable presc_high 32.0
-    variable presc_steps 5
+    variable presc_ratio 1.0671
     variable presc_counted 6
 
     # The loop bench's band search holds vctrl at mid-rail, as the chip's search does.
@@ -297,18 +299,42 @@ proc fitsims::divides {first last counted modulus period} {
 }
 
 # Highest input frequency at which both moduli divide exactly. Divide-by-5 is bisected in log frequency from
-# the bracket; divide-by-4, normally the faster, is then tried there and bisected below it if it fails.
-proc fitsims::prescaler_limit {dir {steps {}}} {
+# the fastest point of the oscillator file in dir up to presc_high; divide-by-4, normally the faster, is then
+# tried there and bisected below it if it fails. We start from the fastest point because the model only
+# needs the limit above the ring's reach (1.5 to 1.7 times it in the fits so far), and that bracket of about
+# 2 to 3 takes a step less than 4 to 32 GHz with no runs at 4 GHz, the dearest. Where the prescaler fails at
+# the fastest point, the search runs from presc_low up to it.
+proc fitsims::prescaler_limit {dir} {
     variable presc_low
     variable presc_high
-    set low [expr {$presc_low * 1e9}]
+    set low [fastest_point [file join $dir osc.csv]]
     set high [expr {$presc_high * 1e9}]
-    foreach modulus {5 4} {
-        if {![presc_divides $dir $low $modulus]} { error "the prescaler does not divide by $modulus at [expr {$low / 1e9}] GHz" }
+    if {$low >= $high} { error [format "the oscillator's fastest point %.3f GHz lies above the bracket" [expr {$low / 1e9}]] }
+    if {![presc_divides $dir $low 5] || ![presc_divides $dir $low 4]} {
+        set high $low
+        set low [prescaler_bound $dir [expr {$presc_low * 1e9}]]
     }
-    set limit [bisect $dir 5 $low $high $steps]
-    if {![presc_divides $dir $limit 4]} { set limit [bisect $dir 4 $low $limit $steps] }
+    set limit [bisect $dir 5 $low $high]
+    if {$limit > $low && ![presc_divides $dir $limit 4]} { set limit [bisect $dir 4 $low $limit] }
     return $limit
+}
+
+# Highest frequency (Hz) of an oscillator file's rows, fit and check points alike
+proc fitsims::fastest_point {path} {
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set header [split [lindex $lines 0] ,]
+    set column [lsearch -exact $header hz]
+    if {$column < 0} { error "$path has no hz column" }
+    set fastest {}
+    foreach line [lrange $lines 1 end] {
+        set value [lindex [split $line ,] $column]
+        if {![string is double -strict $value] || !($value > 0)} { error "$path: '$value' is no frequency" }
+        if {$fastest eq {} || $value > $fastest} { set fastest $value }
+    }
+    if {$fastest eq {}} { error "$path holds no oscillator point" }
+    return $fastest
 }
 
 # A frequency at which both moduli divide exactly, which bounds the prescaler's limit from below; an error
@@ -322,10 +348,12 @@ proc fitsims::prescaler_bound {dir frequency} {
     return $frequency
 }
 
-proc fitsims::bisect {dir modulus low high {steps {}}} {
-    variable presc_steps
-    if {$steps eq {}} { set steps $presc_steps }
-    for {set step 0} {$step < $steps} {incr step} {
+# Highest frequency found to divide by the modulus, halving the bracket in log frequency until it spans no
+# more than presc_ratio; low is taken to divide and high is not tried
+proc fitsims::bisect {dir modulus low high} {
+    variable presc_ratio
+    if {!($low > 0) || !($high > $low)} { error "bisect: bracket $low to $high Hz" }
+    while {$high / $low > $presc_ratio} {
         set middle [expr {sqrt($low * $high)}]
         if {[presc_divides $dir $middle $modulus]} { set low $middle } else { set high $middle }
     }

@@ -138,6 +138,71 @@ test prescaler_bound-1.2 {either modulus failing fails, naming it} -body {
     presc_table {5 1 4 0}
     list [catch {fitsims::prescaler_bound dir 9.2451e9} one] $one [catch {presc_table {5 0 4 1}; fitsims::prescaler_bound dir 9.2451e9} two] $two
 } -result {1 {the prescaler does not divide by 4 at 9.245 GHz} 1 {the prescaler does not divide by 5 at 9.245 GHz}}
+
+# prescaler limit: the runs stood in for by a prescaler that divides by each modulus up to its own limit
+set cases [file join $here cases]
+proc presc_limits {div5 div4} {
+    set ::presc_tried {}
+    proc ::fitsims::presc_divides {dir fin modulus} "lappend ::presc_tried \[list \$modulus \$fin\]
+        expr {\$fin <= (\$modulus == 5 ? $div5 : $div4)}"
+}
+proc osc_dir {name} {
+    set dir [makeDirectory presc_$name]
+    file copy -force [file join $::cases fit_osc_points.csv] [file join $dir osc.csv]
+    return $dir
+}
+proc tried_at {modulus frequency} {
+    llength [lmap trial $::presc_tried {
+        lassign $trial tried fin
+        if {$tried != $modulus || abs($fin - $frequency) > 1.0} continue
+        set fin
+    }]
+}
+proc within {value limit} {
+    expr {$value <= $limit && $value > $limit / $fitsims::presc_ratio}
+}
+
+test fastest_point-1.1 {the fastest row wherever it stands, in either order} -body {
+    set lines [split [string trim [bench::read_text [file join $cases fit_osc_points.csv]]] \n]
+    set reversed [makeFile [join [concat [lrange $lines 0 0] [lreverse [lrange $lines 1 end]]] \n] osc_reversed.csv]
+    list [fitsims::fastest_point [file join $cases fit_osc_points.csv]] [fitsims::fastest_point $reversed]
+} -result {1.492092e+10 1.492092e+10}
+
+test fastest_point-1.2 {a garbled, headless, empty or missing file fails} -body {
+    list [catch {fitsims::fastest_point [file join $cases fit_osc_garbled.csv]} one] $one \
+        [catch {fitsims::fastest_point [file join $cases fit_osc_nohz.csv]} two] \
+        [catch {fitsims::fastest_point [file join $cases empty.txt]} three] \
+        [catch {fitsims::fastest_point [file join $cases absent.csv]} four]
+} -match glob -result {1 {*fit_osc_garbled.csv: 'abc' is no frequency} 1 1 1}
+
+test prescaler_limit-1.1 {from the fastest point up, to the ratio, never at 4 GHz} -body {
+    presc_limits 23.0e9 25.0e9
+    set limit [fitsims::prescaler_limit [osc_dir one]]
+    list [within $limit 23.0e9] [lindex $::presc_tried 0] [lindex $::presc_tried 1] \
+        [expr {[tried_at 5 4e9] + [tried_at 4 4e9]}] [llength $::presc_tried]
+} -result {1 {5 1.492092e+10} {4 1.492092e+10} 0 7}
+
+test prescaler_limit-1.2 {divide-by-4 below divide-by-5 is bisected below the divide-by-5 limit} -body {
+    presc_limits 23.0e9 20.0e9
+    within [fitsims::prescaler_limit [osc_dir two]] 20.0e9
+} -result 1
+
+test prescaler_limit-1.3 {a prescaler that fails at the fastest point is searched from 4 GHz up to it} -body {
+    presc_limits 12.0e9 25.0e9
+    set limit [fitsims::prescaler_limit [osc_dir three]]
+    list [within $limit 12.0e9] [tried_at 5 4e9] [tried_at 4 4e9]
+} -result {1 1 1}
+
+test prescaler_limit-1.4 {a prescaler that fails at 4 GHz fails the fit} -body {
+    presc_limits 3.0e9 25.0e9
+    fitsims::prescaler_limit [osc_dir four]
+} -returnCodes error -result {the prescaler does not divide by 5 at 4.000 GHz}
+
+test prescaler_limit-1.5 {a missing oscillator file fails before any run} -body {
+    presc_limits 23.0e9 25.0e9
+    set dir [makeDirectory presc_none]
+    list [catch {fitsims::prescaler_limit $dir}] $::presc_tried
+} -result {1 {}}
 proc ::fitsims::presc_divides [lindex $real_divides 0] [lindex $real_divides 1]
 
 # band laws through the model: band 26 with the period 120 ps - 40 ps u + 30 ps u^3 at five points
