@@ -4,6 +4,7 @@ source [file join [file dirname [info script]] bench.tcl]
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] loopdeck.tcl]
 source [file join [file dirname [info script]] fitsims.tcl]
+source [file join [file dirname [info script]] window.tcl]
 
 namespace eval noisesims {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -42,6 +43,12 @@ namespace eval noisesims {
 
     # the operating points must sit this close to where they were put
     variable bias_tolerance 0.01
+    variable hold_runs 3
+
+    # Starts of the pump's up-source gate (fractions of vdd) for the spur run, tried in turn while its
+    # operating point fails. Convergence does not follow the start smoothly: at ss, 0 degC and vctrl 0.186 V
+    # the first three fail and 0.4 converges.
+    variable pctl_starts {0.55 0.45 0.65 0.4 0.3}
 
     variable settings [dict create]
 }
@@ -64,6 +71,22 @@ proc noisesims::simulate {deck name {parameters {}}} {
     set data [file join $dir [file rootname $deck].dat]
     if {[file exists $data]} { file rename -force $data [file join $dir $name.dat] }
     return $log
+}
+
+# A run with the pump in it, from each start of the up-source gate in turn until its operating point converges;
+# any other failure ends it
+proc noisesims::simulate_starts {deck name parameters} {
+    variable pctl_starts
+    foreach start $pctl_starts {
+        if {![catch {simulate $deck $name [dict merge $parameters [dict create pctl_start $start]]} log]} { return $log }
+        if {![op_failed [file join [setting dir] $name.log]]} { break }
+    }
+    error $log
+}
+
+proc noisesims::op_failed {path} {
+    if {![file exists $path]} { return 0 }
+    regexp {Transient op failed|operating point could not be simulated} [bench::read_text $path]
 }
 
 # The code as the noise decks' bit parameters icp5 .. icp0
@@ -448,7 +471,7 @@ proc noisesims::stage_noise {band vctrl bias} {
 proc noisesims::spur {vctrl code cload} {
     variable tref
     set parameters [dict merge [code_parameters $code] [dict create vlock [format %.6f $vctrl] cload [format %.4e $cload]]]
-    set log [simulate noise_spur.sp spur $parameters]
+    set log [simulate_starts noise_spur.sp spur $parameters]
     set start [bench::required $log period_start]
     set overlap [fitsims::overlap [bench::required $log up_rise] [bench::required $log up_fall] \
         [bench::required $log dn_rise] [bench::required $log dn_fall]]
@@ -477,6 +500,21 @@ proc noisesims::spectrum_at {freqs psd frequency} {
     error "the spectrum has no point at $frequency Hz"
 }
 
+# A run whose hold sets vctrl through the parameter vlock. The idle pump's leakage pulls vctrl off the set
+# point (17 mV at ss, 105 degC and 0.479 V), so a run that misses by more than the tolerance is repeated with the
+# set point moved by the miss, up to `hold_runs` runs. Returns the last log.
+proc noisesims::held {deck name parameters vctrl} {
+    variable bias_tolerance
+    variable hold_runs
+    set point $vctrl
+    for {set run 1} {1} {incr run} {
+        set log [simulate $deck $name [dict merge $parameters [dict create vlock [format %.6f $point]]]]
+        set bias [bench::required $log bias]
+        if {abs($bias - $vctrl) <= $bias_tolerance || $run >= $hold_runs} { return $log }
+        set point [expr {$point + $vctrl - $bias}]
+    }
+}
+
 proc noisesims::check_bias {log name expected} {
     variable bias_tolerance
     set bias [bench::required $log bias]
@@ -486,7 +524,7 @@ proc noisesims::check_bias {log name expected} {
 }
 
 proc noisesims::filter {vctrl code cload} {
-    set log [simulate noise_filter.sp filter [dict merge [code_parameters $code] [dict create vlock [format %.6f $vctrl] cload [format %.4e $cload]]]]
+    set log [held noise_filter.sp filter [dict merge [code_parameters $code] [dict create cload [format %.4e $cload]]] $vctrl]
     check_bias $log filter $vctrl
     spectrum [file join [setting dir] filter.dat] v2_hz
 }
@@ -517,8 +555,32 @@ proc noisesims::table_code {table band n} {
     return $code
 }
 
-# Every noise run at the corner, one ngspice at a time, then noise.json in dir. Returns its path.
-proc noisesims::run {dir fit_path} {
+# A band and vctrl asked for in place of the lock point, as a dict like loopdeck::preset's. The vctrl must lie
+# within the window thresholds, where band tracking keeps it in lock.
+proc noisesims::operating_point {fit point vdd} {
+    if {[catch {dict size $point}]} { error "operating_point: '$point' is no list of keys and values" }
+    foreach key {band vctrl} {
+        if {![dict exists $point $key]} { error "operating_point: no $key in '$point'" }
+    }
+    set band [dict get $point band]
+    set vctrl [dict get $point vctrl]
+    if {![string is integer -strict $band] || $band ni [loopdeck::bands $fit]} {
+        error "operating_point: the fit holds no band '$band'"
+    }
+    if {![string is double -strict $vctrl] || [regexp -nocase {nan|inf} $vctrl]} {
+        error "operating_point: vctrl '$vctrl' is no number"
+    }
+    set low [expr {$window::low_fraction * $vdd}]
+    set high [expr {$window::high_fraction * $vdd}]
+    if {$vctrl < $low || $vctrl > $high} {
+        error "operating_point: vctrl $vctrl V lies outside the window, [format %.4f $low] to [format %.4f $high] V"
+    }
+    dict create band $band vctrl $vctrl law [loopdeck::law $fit $band]
+}
+
+# Every noise run at the corner, one ngspice at a time, then noise.json in dir. Returns its path. The runs sit at
+# the loop bench's lock point, or at the point {band B vctrl V} when one is given.
+proc noisesims::run {dir fit_path {point {}}} {
     variable root
     variable settings
     variable ndiv
@@ -530,10 +592,14 @@ proc noisesims::run {dir fit_path} {
     set vdd [setting vdd]
     set cpu [bench::cpu]
 
-    # the loop bench's choice: the band whose 8 GHz point lies nearest mid-rail
+    # the loop bench's choice (the band whose 8 GHz point lies nearest mid-rail) unless a point is given
     set fit [loopdeck::read_fit $fit_path]
     set ftarget [expr {$ndiv / $tref}]
-    set preset [loopdeck::preset $fit $ftarget $vdd]
+    if {[llength $point]} {
+        set preset [operating_point $fit $point $vdd]
+    } else {
+        set preset [loopdeck::preset $fit $ftarget $vdd]
+    }
     set band [dict get $preset band]
     set vctrl [dict get $preset vctrl]
     set code [table_code [file join $root rtl pump_table.sv] $band $ndiv]
@@ -595,4 +661,190 @@ proc noisesims::check_linearity {error} {
     if {$error > $linearity_limit} {
         error "the kicks are not small: twice the charge departs from the single kicks' curve by [format %.1f $error] %"
     }
+}
+
+# Window edges (make noise-edges, outside CI)
+
+# The band that locks ftarget nearest vctrl: of the bands whose lock point lies within the window thresholds,
+# the one whose lock point is closest. Returns {band lock offset}, the offset being f / ftarget - 1 of the band
+# at vctrl itself.
+proc noisesims::edge_band {fit vctrl vdd ftarget} {
+    set best {}
+    foreach band [loopdeck::bands $fit] {
+        set law [loopdeck::law $fit $band]
+        set lock [loopdeck::lock_vctrl $law $ftarget $vdd]
+        if {$lock eq {}} { continue }
+        if {$best eq {} || abs($lock - $vctrl) < abs([lindex $best 1] - $vctrl)} {
+            set best [list $band $lock [expr {[loopdeck::frequency $law $vctrl $vdd] / $ftarget - 1.0}]]
+        }
+    }
+    if {$best eq {}} { error "edge_band: no band of the fit locks [expr {$ftarget / 1e9}] GHz inside the window" }
+    return $best
+}
+
+# Where each edge is run: of the model bench's runs (one a temperature) and their bands, the band and run whose
+# lock point lies nearest the edge. Runs are dicts holding their fit as `data`. Returns {edge vctrl run band lock
+# offset} for the low and the high edge.
+proc noisesims::edge_points {runs edges vdd ftarget} {
+    if {![llength $runs]} { error "edge_points: no model run" }
+    set points {}
+    foreach name {low high} vctrl $edges {
+        set best {}
+        foreach run $runs {
+            lassign [edge_band [dict get $run data] $vctrl $vdd $ftarget] band lock offset
+            if {$best eq {} || abs($lock - $vctrl) < abs([lindex $best 2] - $vctrl)} {
+                set best [list $run $band $lock $offset]
+            }
+        }
+        lappend points [list $name $vctrl {*}$best]
+    }
+    return $points
+}
+
+# One model bench run by signoff: its case folder with the fit, the lock point's noise data, the header and the
+# netlist
+proc noisesims::model_run {folder} {
+    set cases {}
+    foreach case [glob -nocomplain -type d -directory [file join $folder spec model] *] {
+        if {[file isfile [file join $case fit fit.json]]} { lappend cases $case }
+    }
+    if {[llength $cases] != 1} { error "$folder holds [llength $cases] model bench cases with a fit, not one" }
+    set case [file normalize [lindex $cases 0]]
+    set folder [file normalize $folder]
+    set run [dict create folder $folder fit [file join $case fit fit.json] \
+        noise [file join $case noise noise.json] header [file join $case header.spice] \
+        netlist [file join $case cells.spice] init [file join $folder spice]]
+    foreach key {noise header netlist} {
+        if {![file isfile [dict get $run $key]]} { error "$folder has no [file tail [dict get $run $key]] beside its fit" }
+    }
+    if {![file isfile [file join $folder spice .spiceinit]]} { error "$folder has no spice/.spiceinit" }
+    set fit [loopdeck::read_fit [dict get $run fit]]
+    foreach key {corner vdd temperature} {
+        if {![dict exists $fit $key]} { error "[dict get $run fit] has no $key" }
+        dict set run $key [dict get $fit $key]
+    }
+    foreach key {vdd temperature} {
+        if {![string is double -strict [dict get $run $key]]} { error "[dict get $run fit] gives $key '[dict get $run $key]'" }
+    }
+    dict set run data $fit
+    return $run
+}
+
+# The environment that signoff gave the model bench of a run, for noisesims::run and its ngspice runs
+proc noisesims::use_run {run} {
+    set ::env(SIGNOFF_HEADER) [file normalize [dict get $run header]]
+    set ::env(SIGNOFF_NETLIST) [file normalize [dict get $run netlist]]
+    set ::env(SPICE_USERINIT_DIR) [file normalize [dict get $run init]]
+    set ::env(SIGNOFF_VDD) [dict get $run vdd]
+    set ::env(SIGNOFF_TEMP) [dict get $run temperature]
+    set ::env(SIGNOFF_CORNER) [dict get $run corner]
+}
+
+# The jitter estimate of one noise.json against its fit: the figures of `python3 -m model jitter` as a dict
+proc noisesims::jitter {fit_path noise_path} {
+    variable root
+    if {[catch {exec env PYTHONPATH=$root python3 -m model jitter --fit $fit_path --noise $noise_path \
+            --table [file join $root rtl pump_table.sv] 2>@1} log]} {
+        error "jitter of $noise_path: $log"
+    }
+    set figures [dict create]
+    foreach name {jitter_rms_ps jitter_ring_pct jitter_pump_pct jitter_filter_pct jitter_reference_pct
+            jitter_divider_pct pn_1mhz_dbc pn_10mhz_dbc spur_dbc noise_band noise_code noise_vctrl
+            noise_kvco_ghz_per_v noise_icp_ua} {
+        dict set figures $name [bench::required $log $name]
+    }
+    return $figures
+}
+
+# The ring's frequency in a noise.json, from its kick run
+proc noisesims::ring_frequency {noise_path} {
+    set handle [open $noise_path]
+    set text [read $handle]
+    close $handle
+    if {[catch {::json::json2dict $text} data] || ![dict exists $data ring f_osc_hz]} { error "$noise_path holds no ring.f_osc_hz" }
+    set value [dict get $data ring f_osc_hz]
+    if {![string is double -strict $value] || !($value > 0)} { error "$noise_path gives ring.f_osc_hz '$value'" }
+    return $value
+}
+
+# The kicks and bias points (and the other noise runs, which follow vctrl) at both window edges, each with the
+# band that runs at 8 GHz there, beside the lock points of the model bench's runs. Writes the table and the
+# figures to out/noise_edges.log and prints them.
+proc noisesims::edges {out folders} {
+    variable ndiv
+    variable tref
+    set bench::name noise-edges
+    if {![llength $folders]} { error "no model bench run given" }
+    set runs [lmap folder $folders {model_run $folder}]
+    set first [lindex $runs 0]
+    foreach run [lrange $runs 1 end] {
+        foreach key {corner vdd} {
+            if {[dict get $run $key] != [dict get $first $key]} {
+                error "the model runs differ in $key: [dict get $first $key] and [dict get $run $key]"
+            }
+        }
+    }
+    set vdd [dict get $first vdd]
+    set ftarget [expr {$ndiv / $tref}]
+    file mkdir $out
+
+    set rows {}
+    foreach run $runs {
+        lappend rows [list lock [dict get $run temperature] [dict get $run fit] [dict get $run noise] 0.0]
+    }
+    foreach point [edge_points $runs [window::edges $vdd] $vdd $ftarget] {
+        lassign $point name vctrl run band lock offset
+        puts "noise-edges: $name edge at [format %.4f $vctrl] V, band $band at [dict get $run temperature] degC, which\
+            locks at [format %.4f $lock] V and runs [format %+.2f [expr {100 * $offset}]] % from\
+            [format %g [expr {$ftarget / 1e9}]] GHz at the edge by the fit"
+        use_run $run
+        set cpu [bench::cpu]
+        set noise [run [file join $out $name] [dict get $run fit] [dict create band $band vctrl [format %.6f $vctrl]]]
+        lappend rows [list $name [dict get $run temperature] [dict get $run fit] $noise [expr {[bench::cpu] - $cpu}]]
+    }
+
+    set lines [list "# noise-edges: [dict get $first corner], vdd [dict get $first vdd] V; model estimates from schematic kicks and .noise" \
+        [format "%-6s %6s %5s %5s %8s %8s %9s %8s %6s %6s %6s %6s %6s %9s %7s" point temp_c band code vctrl_v f_ring_ghz \
+            kvco_ghz_v jitter_ps ring% pump% filt% ref% div% pn1m_dbc cpu_s]]
+    set figures {}
+    set jitters {}
+    foreach row $rows {
+        lassign $row name temp fit_path noise_path cpu
+        set result [jitter $fit_path $noise_path]
+        set label [expr {$name eq "lock" ? "lock_[format %g $temp]c" : "${name}_edge"}]
+        lappend lines [format "%-6s %6g %5d %5d %8.4f %8.4f %9.4f %8.3f %6.2f %6.2f %6.2f %6.2f %6.2f %9.2f %7.1f" \
+            $name $temp [dict get $result noise_band] [dict get $result noise_code] [dict get $result noise_vctrl] \
+            [expr {1e-9 * [ring_frequency $noise_path]}] [dict get $result noise_kvco_ghz_per_v] \
+            [dict get $result jitter_rms_ps] [dict get $result jitter_ring_pct] [dict get $result jitter_pump_pct] \
+            [dict get $result jitter_filter_pct] [dict get $result jitter_reference_pct] \
+            [dict get $result jitter_divider_pct] [dict get $result pn_1mhz_dbc] $cpu]
+        lappend figures "${label}_jitter_rms_ps = [dict get $result jitter_rms_ps]"
+        lappend jitters [dict get $result jitter_rms_ps]
+        if {$name ne "lock"} { lappend figures "${label}_noise_cpu_s = [format %.1f $cpu]" }
+    }
+    set spread [expr {[tcl::mathfunc::max {*}$jitters] - [tcl::mathfunc::min {*}$jitters]}]
+    lappend figures "jitter_spread_ps = [format %.3f $spread]"
+
+    set text [join [concat $lines $figures] \n]
+    set handle [open [file join $out noise_edges.log] w]
+    puts $handle $text
+    close $handle
+    puts $text
+}
+
+proc noisesims::main {arguments} {
+    set arguments [lassign $arguments command out]
+    if {$command ne "edges" || $out eq "" || ![llength $arguments]} {
+        puts stderr "usage: tclsh scripts/noisesims.tcl edges OUT MODEL_RUN ?MODEL_RUN ...?"
+        exit 2
+    }
+    if {[catch {edges $out $arguments} message]} {
+        puts stderr "noise-edges: $message"
+        exit 1
+    }
+}
+
+# sourced by the model bench or a test, only the procedures are defined
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    noisesims::main $::argv
 }

@@ -252,4 +252,166 @@ test json-round-trip "the writer's nested objects and lists read back" -body {
         [lmap value [dict get $data ring isf phase] {expr {double($value)}}]
 } -result {tt 32 7.000000e-01 3 {0.0 0.5}}
 
+# Points away from the lock point: the ss fit of tests/cases (105 degC), and the same with its 0 degC law as the
+# corner's
+set fit_ss [loopdeck::read_fit [file join $cases fit_ss.json]]
+set fit_cold $fit_ss
+dict set fit_cold oscillator corner [dict get $fit_ss oscillator cold]
+set edges_ss [window::edges 0.665]
+
+test operating-point-good "a band and a vctrl inside the window pass with the band's law" -body {
+    set point [noisesims::operating_point $fit_ss {band 30 vctrl 0.47875} 0.665]
+    list [dict get $point band] [dict get $point vctrl] [expr {[dict get $point law] eq [loopdeck::law $fit_ss 30]}]
+} -result {30 0.47875 1}
+
+test operating-point-thresholds "vctrl on either threshold passes" -body {
+    list [dict get [noisesims::operating_point $fit_ss {band 31 vctrl 0.16625} 0.665] vctrl] \
+        [dict get [noisesims::operating_point $fit_ss {band 31 vctrl 0.49875} 0.665] vctrl]
+} -result {0.16625 0.49875}
+
+test operating-point-below "vctrl under the low threshold fails" -body {
+    noisesims::operating_point $fit_ss {band 31 vctrl 0.166} 0.665
+} -returnCodes error -match glob -result {*vctrl 0.166 V lies outside the window, 0.1663 to 0.4988 V}
+
+test operating-point-above "vctrl over the high threshold fails" -body {
+    noisesims::operating_point $fit_ss {band 30 vctrl 0.499} 0.665
+} -returnCodes error -match glob -result {*vctrl 0.499 V lies outside the window*}
+
+test operating-point-garbled "a vctrl that is no number fails" -body {
+    lmap vctrl {0.4o 0.4,5 nan inf {}} {
+        catch {noisesims::operating_point $fit_ss [list band 30 vctrl $vctrl] 0.665} message
+        string match "*vctrl '$vctrl' is no number" $message
+    }
+} -result {1 1 1 1 1}
+
+test operating-point-band "a band the fit does not hold, or no band at all, fails" -body {
+    lmap point {{band 32 vctrl 0.4} {band 3x vctrl 0.4} {band 30.0 vctrl 0.4} {vctrl 0.4} {band 30 vctrl}} {
+        catch {noisesims::operating_point $fit_ss $point 0.665}
+    }
+} -result {1 1 1 1 1}
+
+test edge-band-hot "at 105 degC band 30 locks nearest the high edge and runs 1.7 % fast there" -body {
+    lassign [noisesims::edge_band $fit_ss [lindex $edges_ss 1] 0.665 8e9] band lock offset
+    list $band [near $lock 0.4569 5e-4] [near $offset 0.0173 5e-4]
+} -result {30 1 1}
+
+test edge-band-cold "at 0 degC band 31 locks 3.4 mV under the low edge" -body {
+    lassign [noisesims::edge_band $fit_cold [lindex $edges_ss 0] 0.665 8e9] band lock offset
+    list $band [near $lock 0.1829 5e-4] [near $offset 0.0034 5e-4]
+} -result {31 1 1}
+
+test edge-band-none "a target no band locks inside the window fails" -body {
+    noisesims::edge_band $fit_ss 0.3 0.665 20e9
+} -returnCodes error -match glob -result {*no band of the fit locks 20.0 GHz inside the window}
+
+test edge-points-both-orders "each edge takes the run whose band locks nearest it, in either order of the runs" -body {
+    set hot [dict create name hot data $fit_ss]
+    set cold [dict create name cold data $fit_cold]
+    lmap runs [list [list $hot $cold] [list $cold $hot]] {
+        lmap point [noisesims::edge_points $runs $edges_ss 0.665 8e9] {
+            lassign $point edge vctrl run band
+            list $edge [dict get $run name] $band
+        }
+    }
+} -result {{{low cold 31} {high hot 30}} {{low cold 31} {high hot 30}}}
+
+test edge-points-none "no run fails" -body {
+    noisesims::edge_points {} $edges_ss 0.665 8e9
+} -returnCodes error -result {edge_points: no model run}
+
+test model-run-missing "a folder without a model bench run fails" -body {
+    noisesims::model_run [file join $cases no_such_run]
+} -returnCodes error -match glob -result {*holds 0 model bench cases with a fit, not one}
+
+test jitter-figures "the jitter command's figures read back" -body {
+    set figures [noisesims::jitter [file join $cases fit_tt.json] [file join $cases noise_tt.json]]
+    list [dict get $figures jitter_rms_ps] [dict get $figures noise_band] [dict get $figures noise_code]
+} -result {3.301 26 23}
+
+test jitter-mismatch "noise data of another corner than the fit fails" -body {
+    noisesims::jitter [file join $cases fit_ss.json] [file join $cases noise_tt.json]
+} -returnCodes error -match glob -result {*the noise runs are at corner tt, the fit at ss*}
+
+test ring-frequency "the kick run's frequency, and a file without it fails" -body {
+    list [expr {abs([noisesims::ring_frequency [file join $cases noise_tt.json]] / 8e9 - 1) < 0.05}] \
+        [catch {noisesims::ring_frequency [file join $cases fit_tt.json]}]
+} -result {1 1}
+
+test op-failed "a log whose operating point failed, one that converged and a missing one" -body {
+    list [noisesims::op_failed [file join $cases pump_opfail.log]] [noisesims::op_failed [file join $cases pump_gmin.log]] \
+        [noisesims::op_failed [file join $cases no_such.log]]
+} -result {1 0 0}
+
+# simulate_starts around a stand-in for simulate whose operating point converges only from `good`, and fails
+# otherwise as ngspice does, or with another error from `broken`
+proc starts_run {good {broken {}}} {
+    set dir [tcltest::makeDirectory starts]
+    dict set noisesims::settings dir $dir
+    rename noisesims::simulate noisesims::simulate_real
+    proc noisesims::simulate {deck name parameters} [string map [list GOOD $good BROKEN $broken] {
+        set start [dict get $parameters pctl_start]
+        lappend ::starts $start
+        set handle [open [file join [noisesims::setting dir] $name.log] w]
+        if {$start eq "BROKEN"} {
+            puts $handle "Error: no such vector v(vctrl)"
+        } elseif {$start ne "GOOD"} {
+            puts $handle "Error: Transient op failed, timestep too small"
+        }
+        close $handle
+        if {$start ne "GOOD"} { error "ngspice failed at $start" }
+        return "ran from $start"
+    }]
+    set ::starts {}
+    set failed [catch {noisesims::simulate_starts noise_spur.sp spur {vlock 0.2}} result]
+    rename noisesims::simulate {}
+    rename noisesims::simulate_real noisesims::simulate
+    list $failed $result $::starts
+}
+
+test simulate-starts-later "a failed operating point is tried from the next start until one converges" -body {
+    starts_run 0.4
+} -result {0 {ran from 0.4} {0.55 0.45 0.65 0.4}}
+
+test simulate-starts-first "the first start that converges ends the tries" -body {
+    starts_run 0.55
+} -result {0 {ran from 0.55} 0.55}
+
+test simulate-starts-none "no start converging fails with the last error" -body {
+    starts_run 0.9
+} -result {1 {ngspice failed at 0.3} {0.55 0.45 0.65 0.4 0.3}}
+
+test simulate-starts-other "a failure other than the operating point is not retried" -body {
+    starts_run 0.4 0.45
+} -result {1 {ngspice failed at 0.45} {0.55 0.45}}
+
+# held around a stand-in for simulate whose vctrl lands `leak` volts under the set point, or stays at `stuck`
+proc held_run {leak {stuck {}}} {
+    rename noisesims::simulate noisesims::simulate_real
+    proc noisesims::simulate {deck name parameters} [string map [list LEAK $leak STUCK $stuck] {
+        set point [dict get $parameters vlock]
+        lappend ::points $point
+        set bias [expr {"STUCK" eq "" ? $point - LEAK : "STUCK"}]
+        return "bias = $bias"
+    }]
+    set ::points {}
+    set failed [catch {noisesims::held noise_filter.sp filter {cload 1e-14} 0.47875} log]
+    rename noisesims::simulate {}
+    rename noisesims::simulate_real noisesims::simulate
+    list $failed [string trim $log] $::points
+}
+
+test held-first "a point within the tolerance is run once at vctrl itself" -body {
+    held_run 0.004
+} -result {0 {bias = 0.47475} 0.478750}
+
+test held-moved "a 17 mV miss moves the set point 17 mV up, and the second run lands on vctrl" -body {
+    lassign [held_run 0.017] failed log points
+    list $failed [near [lindex $log 2] 0.47875 1e-6] $points
+} -result {0 1 {0.478750 0.495750}}
+
+test held-stuck "a vctrl that does not follow the set point is left to the bias check after three runs" -body {
+    lassign [held_run 0 0.40] failed log points
+    list $failed $log [llength $points] [catch {noisesims::check_bias $log filter 0.47875}]
+} -result {0 {bias = 0.4} 3 1}
+
 cleanupTests
