@@ -138,10 +138,11 @@ layout-png:
 # Noise runs at both window edges, outside CI, at ss, where the model bench gives the most jitter: the model bench
 # at 105 and 0 degC, then the kicks, bias points and other noise runs at each edge with the band that locks 8 GHz
 # nearest it (some 15 minutes of one core). The table beside the lock points goes to
-# build/noise-edges/noise_edges.log.
+# build/noise-edges/noise_edges.log. signoff's status is not used, because at 0 degC some of the model bench's
+# lock rows miss while its fit and noise runs stand; the edges step fails on a run without them.
 .PHONY: noise-edges
 noise-edges: venv
 	for temp in 105 0; do \
-	    signoff sim $(CONFIG) model --corner ss --at temp=$$temp -j 1 --out build/noise-edges/model-$$temp || exit 1; \
+	    signoff sim $(CONFIG) model --corner ss --at temp=$$temp -j 1 --out build/noise-edges/model-$$temp; \
 	done
 	tclsh scripts/noisesims.tcl edges build/noise-edges build/noise-edges/model-105 build/noise-edges/model-0

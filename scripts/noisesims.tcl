@@ -714,7 +714,8 @@ proc noisesims::model_run {folder} {
     set run [dict create folder $folder fit [file join $case fit fit.json] \
         noise [file join $case noise noise.json] header [file join $case header.spice] \
         netlist [file join $case cells.spice] init [file join $folder spice]]
-    foreach key {noise header netlist} {
+    dict set run log [file join $case command.log]
+    foreach key {noise header netlist log} {
         if {![file isfile [dict get $run $key]]} { error "$folder has no [file tail [dict get $run $key]] beside its fit" }
     }
     if {![file isfile [file join $folder spice .spiceinit]]} { error "$folder has no spice/.spiceinit" }
@@ -790,7 +791,8 @@ proc noisesims::edges {out folders} {
 
     set rows {}
     foreach run $runs {
-        lappend rows [list lock [dict get $run temperature] [dict get $run fit] [dict get $run noise] 0.0]
+        set cpu [bench::required [bench::read_text [dict get $run log]] noise_cpu_s]
+        lappend rows [list lock [dict get $run temperature] [dict get $run fit] [dict get $run noise] $cpu]
     }
     foreach point [edge_points $runs [window::edges $vdd] $vdd $ftarget] {
         lassign $point name vctrl run band lock offset
@@ -819,8 +821,8 @@ proc noisesims::edges {out folders} {
             [dict get $result jitter_filter_pct] [dict get $result jitter_reference_pct] \
             [dict get $result jitter_divider_pct] [dict get $result pn_1mhz_dbc] $cpu]
         lappend figures "${label}_jitter_rms_ps = [dict get $result jitter_rms_ps]"
+        lappend figures "${label}_noise_cpu_s = [format %.1f $cpu]"
         lappend jitters [dict get $result jitter_rms_ps]
-        if {$name ne "lock"} { lappend figures "${label}_noise_cpu_s = [format %.1f $cpu]" }
     }
     set spread [expr {[tcl::mathfunc::max {*}$jitters] - [tcl::mathfunc::min {*}$jitters]}]
     lappend figures "jitter_spread_ps = [format %.3f $spread]"
