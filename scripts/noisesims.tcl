@@ -43,7 +43,7 @@ namespace eval noisesims {
 
     # the operating points must sit this close to where they were put
     variable bias_tolerance 0.01
-    variable hold_runs 3
+    variable hold_runs 4
 
     # Starts of the pump's up-source gate (fractions of vdd) for the spur run, tried in turn while its
     # operating point fails. Convergence does not follow the start smoothly: at ss, 0 degC and vctrl 0.186 V
@@ -501,17 +501,25 @@ proc noisesims::spectrum_at {freqs psd frequency} {
 }
 
 # A run whose hold sets vctrl through the parameter vlock. The idle pump's leakage pulls vctrl off the set
-# point (17 mV at ss, 105 degC and 0.479 V), so a run that misses by more than the tolerance is repeated with the
-# set point moved by the miss, up to `hold_runs` runs. Returns the last log.
+# point (17 mV at ss, 105 degC and 0.479 V). A first run within the tolerance stands; otherwise the set point is
+# moved by the secant through the runs so far, aiming at a tenth of the tolerance, for up to `hold_runs` runs.
+# Returns the last log.
 proc noisesims::held {deck name parameters vctrl} {
     variable bias_tolerance
     variable hold_runs
     set point $vctrl
+    set slope 1.0
     for {set run 1} {1} {incr run} {
         set log [simulate $deck $name [dict merge $parameters [dict create vlock [format %.6f $point]]]]
         set bias [bench::required $log bias]
-        if {abs($bias - $vctrl) <= $bias_tolerance || $run >= $hold_runs} { return $log }
-        set point [expr {$point + $vctrl - $bias}]
+        set miss [expr {abs($bias - $vctrl)}]
+        if {$miss <= ($run == 1 ? $bias_tolerance : 0.1 * $bias_tolerance) || $run >= $hold_runs} { return $log }
+        if {$run > 1 && $point != $last_point && $bias != $last_bias} {
+            set slope [expr {($bias - $last_bias) / ($point - $last_point)}]
+        }
+        set last_point $point
+        set last_bias $bias
+        set point [expr {$point + ($vctrl - $bias) / $slope}]
     }
 }
 

@@ -384,13 +384,13 @@ test simulate-starts-other "a failure other than the operating point is not retr
     starts_run 0.4 0.45
 } -result {1 {ngspice failed at 0.45} {0.55 0.45}}
 
-# held around a stand-in for simulate whose vctrl lands `leak` volts under the set point, or stays at `stuck`
-proc held_run {leak {stuck {}}} {
+# held around a stand-in for simulate whose vctrl lands at gain * set point - leak, or stays at `stuck`
+proc held_run {leak {gain 1.0} {stuck {}}} {
     rename noisesims::simulate noisesims::simulate_real
-    proc noisesims::simulate {deck name parameters} [string map [list LEAK $leak STUCK $stuck] {
+    proc noisesims::simulate {deck name parameters} [string map [list LEAK $leak GAIN $gain STUCK $stuck] {
         set point [dict get $parameters vlock]
         lappend ::points $point
-        set bias [expr {"STUCK" eq "" ? $point - LEAK : "STUCK"}]
+        set bias [expr {"STUCK" eq "" ? GAIN * $point - LEAK : "STUCK"}]
         return "bias = $bias"
     }]
     set ::points {}
@@ -409,9 +409,14 @@ test held-moved "a 17 mV miss moves the set point 17 mV up, and the second run l
     list $failed [near [lindex $log 2] 0.47875 1e-6] $points
 } -result {0 1 {0.478750 0.495750}}
 
-test held-stuck "a vctrl that does not follow the set point is left to the bias check after three runs" -body {
-    lassign [held_run 0 0.40] failed log points
+test held-secant "where vctrl follows the set point at 0.6, the third run lands within 1 mV" -body {
+    lassign [held_run [expr {0.6 * 0.47875 - 0.461856}] 0.6] failed log points
+    list $failed [near [lindex $log 2] 0.47875 1e-3] [llength $points] [near [lindex $points 1] 0.495644 1e-6]
+} -result {0 1 3 1}
+
+test held-stuck "a vctrl that does not follow the set point is left to the bias check after four runs" -body {
+    lassign [held_run 0 1.0 0.40] failed log points
     list $failed $log [llength $points] [catch {noisesims::check_bias $log filter 0.47875}]
-} -result {0 {bias = 0.4} 3 1}
+} -result {0 {bias = 0.4} 4 1}
 
 cleanupTests
