@@ -138,11 +138,12 @@ layout-png:
 # Noise runs at both window edges, outside CI, at ss, where the model bench gives the most jitter: the model bench
 # at 105 and 0 degC, then the kicks, bias points and other noise runs at each edge with the band that locks 8 GHz
 # nearest it (some 15 minutes of one core). The table beside the lock points goes to
-# build/noise-edges/noise_edges.log. signoff's status is not used, because at 0 degC some of the model bench's
-# lock rows miss while its fit and noise runs stand; the edges step fails on a run without them.
+# build/noise-edges/noise_edges.log. A missed row of the model bench does not stop it, because at 0 degC some
+# of its lock rows miss while its fit and noise runs stand; the edges step fails on a run without them.
 .PHONY: noise-edges
 noise-edges: venv
 	for temp in 105 0; do \
-	    signoff sim $(CONFIG) model --corner ss --at temp=$$temp -j 1 --out build/noise-edges/model-$$temp; \
+	    signoff sim $(CONFIG) model --corner ss --at temp=$$temp -j 1 --out build/noise-edges/model-$$temp \
+	        || echo "noise-edges: the model bench at $$temp degC missed rows or failed"; \
 	done
 	tclsh scripts/noisesims.tcl edges build/noise-edges build/noise-edges/model-105 build/noise-edges/model-0
