@@ -384,8 +384,10 @@ Model estimates from schematic sensitivity and .noise runs, CI run of commit d19
 At ss the filter's share is the largest, because the lock band's Kvco is highest there. Two of the source estimates
 lean in opposite directions. The reference path's .noise at the DC crossing gives the first buffer stage the
 full gain of the later ones, so its share is pessimistic. The retiming flop is dynamic and has no DC crossing,
-so only its output inverter is counted, which is optimistic (`noise-divider-edge`). The ring is kicked at the
-lock vctrl only, not at the window edges (`noise-window-edges`). `doc/phase_noise.png` shows the phase noise by
+so only its output inverter is counted, which is optimistic (`noise-divider-edge`). The bench kicks the ring at
+the lock vctrl only. `make noise-edges` runs the same estimate at both window edges at ss (`doc/noise_edges.md`):
+jitter stays between 2.703 ps (high edge, 105 °C) and 3.213 ps (the lock point at 105 °C), so the lock point is the
+worst. `doc/phase_noise.png` shows the phase noise by
 source at tt.
 
 ![Phase noise by source at tt](phase_noise.png)
