@@ -1,4 +1,4 @@
-"""python3 -m model fit | bands | margins | check | settle | jitter"""
+"""python3 -m model fit | bands | margins | spread | check | settle | jitter"""
 
 import argparse
 import json
@@ -123,6 +123,34 @@ def command_margins(args):
     return 0
 
 
+def command_spread(args):
+    """Least margin with the pump current of the lowest and of the highest mismatch draw, whichever is less"""
+    from .loop import current_ratios, extreme_ratios, mismatch_margin, read_pump_table
+
+    fit = fitting.load_fit(args.fit)
+    fit.whole("the mismatch margin")
+    table = read_pump_table(args.table)
+    ratios = current_ratios(fitting.read_csv(args.currents, ("seed", "code", "vfraction", "up", "down")),
+                            args.draws)
+    lowest, highest = extreme_ratios(ratios)
+    worst, spread, sides = mismatch_margin(fit, table, lowest, highest)
+    for side, row in sides.items():
+        if row.crossover_hz is None:
+            raise FitError(f"with the {side} draw's pump current the loop of band {row.band}, N = {row.n}, "
+                           f"code {row.code} at {row.vctrl:.4f} V has no gain crossover below half the reference rate")
+    show([("pm_mismatch_deg", "%.2f", worst.margin_deg), ("pm_mismatch_ratio", "%.4f", spread.ratio),
+          ("pm_mismatch_seed", "%s", spread.seed), ("pm_mismatch_band", "%d", worst.band),
+          ("pm_mismatch_n", "%d", worst.n), ("pm_mismatch_code", "%d", worst.code),
+          ("pm_mismatch_vctrl", "%.4f", worst.vctrl), ("pm_mismatch_rscale", "%g", worst.rscale),
+          ("pm_mismatch_cscale", "%g", worst.cscale),
+          ("pm_mismatch_crossover_mhz", "%.3f", worst.crossover_hz / 1e6),
+          ("pump_ratio_low", "%.4f", lowest.ratio), ("pump_ratio_low_seed", "%s", lowest.seed),
+          ("pm_ratio_low_deg", "%.2f", sides["low"].margin_deg),
+          ("pump_ratio_high", "%.4f", highest.ratio), ("pump_ratio_high_seed", "%s", highest.seed),
+          ("pm_ratio_high_deg", "%.2f", sides["high"].margin_deg), ("pump_draws", "%d", len(ratios))])
+    return 0
+
+
 def show(figures):
     for name, form, value in figures:
         print(f"{name} = {form % value}")
@@ -144,6 +172,7 @@ def command_check(args):
                     ("prescaler_limit_ghz", "%.2f", fit.prescaler_limit / 1e9),
                     ("ring_load_ff", "%.2f", fit.c_load * 1e15),
                     ("preset_r_c1_ohm", "%.0f", fit.preset_r_c1), ("preset_r_vctrl_ohm", "%.0f", fit.preset_r_vctrl),
+                    ("preset_c1_ns", "%.3f", fit.preset_r_c1 * (fit.c1 + fit.c2) * 1e9),
                     ("window_vlo", "%.4f", fit.vlo), ("window_vhi", "%.4f", fit.vhi)])
     return 0
 
@@ -218,6 +247,16 @@ def main(argv=None):
     margins.add_argument("--table", default=TABLE,
                          help="the generated pump table (default: the project's rtl/pump_table.sv)")
     margins.set_defaults(handler=command_margins)
+
+    spread = commands.add_parser("spread", help="least phase margin with the pump current of the worst "
+                                 "mismatch draw, lowest or highest")
+    spread.add_argument("--fit", required=True)
+    spread.add_argument("--currents", required=True, help="CSV of the DC runs: seed (or nominal), code, vfraction, "
+                        "up, down")
+    spread.add_argument("--draws", type=int, required=True, help="draws the CSV must hold besides the nominal run")
+    spread.add_argument("--table", default=TABLE,
+                        help="the generated pump table (default: the project's rtl/pump_table.sv)")
+    spread.set_defaults(handler=command_spread)
 
     check = commands.add_parser("check", help="figures of a fit's own quality")
     check.add_argument("--fit", required=True)

@@ -72,15 +72,26 @@ def loop_matrices(filt, kvco, n):
 
 def sampled_gain(filt, icp, kvco, n, delay, omega, tref=1 / FREF):
     """Open-loop gain L(exp(j*omega*tref)) of the sampled loop, for an array of omega in rad/s"""
+    return sampled_response(filt, icp, kvco, n, delay, tref)(omega)
+
+
+def sampled_response(filt, icp, kvco, n, delay, tref=1 / FREF):
+    """The sampled loop's gain as a function of omega (rad/s, scalar or array). The two matrix exponentials
+    are taken once here, since a margin search evaluates the gain many times."""
     if not 0 <= delay < tref:
         raise ValueError(f"feedback delay {delay} s is not within one reference period")
     a, b, c = loop_matrices(filt, kvco, n)
     ad = expm(a * tref)
-    shifted = expm(a * (tref - delay)) @ b
-    z = np.exp(1j * np.atleast_1d(omega) * tref)
-    systems = z[:, None, None] * np.eye(4) - ad
-    states = np.linalg.solve(systems, np.broadcast_to(shifted.astype(complex), (z.size, 4))[..., None])[..., 0]
-    return icp * tref / (2 * math.pi) * states @ c
+    shifted = (expm(a * (tref - delay)) @ b).astype(complex)
+    scale = icp * tref / (2 * math.pi)
+
+    def gain(omega):
+        z = np.exp(1j * np.atleast_1d(omega) * tref)
+        systems = z[:, None, None] * np.eye(4) - ad
+        states = np.linalg.solve(systems, np.broadcast_to(shifted, (z.size, 4))[..., None])[..., 0]
+        return scale * states @ c
+
+    return gain
 
 
 def alias_gain(filt, icp, kvco, n, delay, omega, tref=1 / FREF, terms=4000):
@@ -102,9 +113,10 @@ def continuous_gain(filt, icp, kvco, n, delay, omega):
 def phase_margin(filt, icp, kvco, n, delay, tref=1 / FREF):
     """(margin in degrees, crossover in Hz) of the sampled loop. Every downward crossing of |L| = 1 below
     half the reference rate is judged and the least margin kept; without one the margin is -inf."""
-    gain = lambda w: sampled_gain(filt, icp, kvco, n, delay, w, tref)[0]
+    response = sampled_response(filt, icp, kvco, n, delay, tref)
+    gain = lambda w: response(w)[0]
     grid = np.geomspace(2 * math.pi * 1e4, math.pi / tref * 0.999, 300)
-    gains = sampled_gain(filt, icp, kvco, n, delay, grid, tref)
+    gains = response(grid)
     values = np.abs(gains) - 1.0
     crossings = np.nonzero((values[:-1] > 0) & (values[1:] <= 0))[0]
     if not len(crossings):
@@ -266,17 +278,20 @@ def table_entries(fit, table, channels=range(20, 33)):
                 yield band, n, lock, table_code(table, band, n)
 
 
-def margin_table(fit, table, channels=range(20, 33), scales=SCALES, points=MARGIN_POINTS):
+def margin_table(fit, table, channels=range(20, 33), scales=SCALES, points=MARGIN_POINTS, current_ratio=1.0):
     """Phase margin of every usable band and N with the table's code, at the lock vctrl and at points spread
     evenly across the window, with the filter's R and C each at 0.8, 1 and 1.2 of nominal. The pump's current
-    follows R, since it is made from a resistor of the filter's kind."""
+    follows R, since it is made from a resistor of the filter's kind, and is scaled by current_ratio (a
+    mismatch draw's current against nominal)."""
+    if not current_ratio > 0:
+        raise ValueError(f"pump current ratio {current_ratio} is not positive")
     rows = []
     for band, n, lock, code in table_entries(fit, table, channels):
         for vctrl in (lock, *np.linspace(fit.vlo, fit.vhi, points)):
             vctrl = float(vctrl)
             kvco = float(fit.law.kvco(band, vctrl))
             for rscale in scales:
-                icp = fit.pump.nominal(code, vctrl) * fit.rscale / rscale
+                icp = current_ratio * fit.pump.nominal(code, vctrl) * fit.rscale / rscale
                 for cscale in scales:
                     filt = Filter.nominal(fit, rscale, cscale)
                     margin, crossover = phase_margin(filt, icp, kvco, n, fit.feedback_delay)
@@ -297,3 +312,72 @@ def gain_errors(fit, table, channels=range(20, 33)):
         errors = 100.0 * (window_gains(fit, band, n, code) / fit.design_gain - 1.0)
         rows.append((float(max(errors.min(), errors.max(), key=abs)), band, n, code))
     return rows
+
+
+# Margin with the pump current of the worst mismatch draw
+
+SpreadRatio = namedtuple("SpreadRatio", "ratio seed")
+
+
+def current_ratios(rows, draws):
+    """Each draw's pump current over the nominal run's, from rows (seed, code, vfraction, up, down) of DC runs
+    at one code. A run's current is the mean of up and down over its points, which must be the nominal run's.
+    Returns {seed: ratio}; anything missing, repeated, garbled or not positive is an error."""
+    runs = {}
+    codes = set()
+    for row in rows:
+        seed = str(row["seed"]).strip()
+        if not seed:
+            raise FitError("a DC row has no seed")
+        code = int(_number_text(row["code"], f"code of {seed}"))
+        codes.add(code)
+        fraction = _number_text(row["vfraction"], f"vfraction of {seed}")
+        up = _number_text(row["up"], f"up current of {seed}")
+        down = _number_text(row["down"], f"down current of {seed}")
+        if up <= 0 or down <= 0:
+            raise FitError(f"{seed} at {fraction} vdd: up {up} A and down {down} A must both be positive")
+        points = runs.setdefault(seed, {})
+        if fraction in points:
+            raise FitError(f"{seed} has two rows at {fraction} vdd")
+        points[fraction] = 0.5 * (up + down)
+    if len(codes) > 1:
+        raise FitError(f"the DC runs are at more than one code: {sorted(codes)}")
+    if "nominal" not in runs:
+        raise FitError("the DC runs have no nominal run")
+    nominal = runs.pop("nominal")
+    if len(runs) != draws:
+        raise FitError(f"the DC runs hold {len(runs)} draws, not {draws}")
+    ratios = {}
+    for seed, points in runs.items():
+        if set(points) != set(nominal):
+            raise FitError(f"draw {seed} has the points {sorted(points)}, the nominal run {sorted(nominal)}")
+        ratios[seed] = sum(points.values()) / sum(nominal.values())
+    return ratios
+
+
+def _number_text(text, what):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise FitError(f"{what} '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise FitError(f"{what} '{text}' is not finite")
+    return value
+
+
+def extreme_ratios(ratios):
+    """(lowest, highest) SpreadRatio of {seed: ratio}; of equal ratios the first seed in order is kept"""
+    if not ratios:
+        raise FitError("no draw to take the extreme pump currents from")
+    items = [SpreadRatio(ratio, seed) for seed, ratio in ratios.items()]
+    return min(items, key=lambda item: item.ratio), max(items, key=lambda item: item.ratio)
+
+
+def mismatch_margin(fit, table, lowest, highest, channels=range(20, 33)):
+    """The least margin over every usable band and N, R and C at +-20 %, with the pump current at the lowest
+    and at the highest draw's ratio. Returns (worst row, its SpreadRatio, {"low": row, "high": row})."""
+    worst = {}
+    for side, spread in (("low", lowest), ("high", highest)):
+        worst[side] = worst_margin(margin_table(fit, table, channels, current_ratio=spread.ratio))
+    side = min(worst, key=lambda key: worst[key].margin_deg)
+    return worst[side], lowest if side == "low" else highest, worst
