@@ -75,7 +75,7 @@ proc model::main {} {
     puts $margins
 
     # The same margin with the pump current of the lowest and of the highest of the pump bench's ten draws,
-    # from DC runs of the pump and bias here (about 10 CPU s of ngspice, 16 s of margins)
+    # from DC runs of the pump and bias here (20 to 27 CPU s, about 10 s of it ngspice)
     set start [bench::cpu]
     if {[catch {pump_spread [file join $dir spread] $table} currents]} { bench::fail "pump spread: $currents" }
     if {[catch {exec python3 -m model spread --fit $fit --table $table --currents $currents \
