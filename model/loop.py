@@ -24,7 +24,7 @@ import numpy as np
 from scipy.linalg import expm
 from scipy.optimize import brentq
 
-from .fit import BANDS, CODE_BITS, FREF, FitError
+from .fit import BANDS, CODE_BITS, FREF, FitError, _float
 
 # The filter is sized for this crossover with the nominal R and C.
 CROSSOVER_HZ = 10e6
@@ -329,11 +329,11 @@ def current_ratios(rows, draws):
         seed = str(row["seed"]).strip()
         if not seed:
             raise FitError("a DC row has no seed")
-        code = int(_number_text(row["code"], f"code of {seed}"))
+        code = int(_float(row["code"], f"code of {seed}"))
         codes.add(code)
-        fraction = _number_text(row["vfraction"], f"vfraction of {seed}")
-        up = _number_text(row["up"], f"up current of {seed}")
-        down = _number_text(row["down"], f"down current of {seed}")
+        fraction = _float(row["vfraction"], f"vfraction of {seed}")
+        up = _float(row["up"], f"up current of {seed}")
+        down = _float(row["down"], f"down current of {seed}")
         if up <= 0 or down <= 0:
             raise FitError(f"{seed} at {fraction} vdd: up {up} A and down {down} A must both be positive")
         points = runs.setdefault(seed, {})
@@ -353,16 +353,6 @@ def current_ratios(rows, draws):
             raise FitError(f"draw {seed} has the points {sorted(points)}, the nominal run {sorted(nominal)}")
         ratios[seed] = sum(points.values()) / sum(nominal.values())
     return ratios
-
-
-def _number_text(text, what):
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise FitError(f"{what} '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise FitError(f"{what} '{text}' is not finite")
-    return value
 
 
 def extreme_ratios(ratios):
