@@ -71,7 +71,9 @@ proc model::main {} {
 
     # Sampled loop: least phase margin and worst gain error with the codes of the committed pump table, which
     # the chip holds at every corner, rather than codes made from this corner's fit.
-    if {[catch {exec python3 -m model margins --fit $fit --table $table 2>@1} margins]} { bench::fail "margins: $margins" }
+    if {[catch {exec python3 -m model margins --fit $fit --table $table 2>@1} margins]} {
+        bench::fail "margins: $margins"
+    }
     puts $margins
 
     # The same margin with the pump current of the lowest and of the highest of the pump bench's ten draws,
