@@ -76,7 +76,18 @@ Ikick ring_out 0 pulse(0 100u 10p 5p 5p 20p 1)
 .meas tran ta5 when v(clk_out)={vdd/2} rise=1 td={ts5}
 .meas tran tb5 when v(clk_out)={vdd/2} rise=5 td={ts5}
 
-* charge drawn through the control input on the step from the third to the fourth plateau, for the ring's
-* load on vctrl
-.meas tran qstep integ i(Vcontrol) from={ts4-tsettle} to={ts5-tsettle}
+* Charge drawn through the control input on the step from the third to the fourth plateau, for the ring's
+* load on vctrl. Both ends are corners of the control source, so time points. The sum is a trapezoid
+* (integ), because .meas integ applies Simpson's rules and reads the solver's step-to-step ringing as charge.
+.csparam qstep_from={ts4-tsettle}
+.csparam qstep_to={ts5-tsettle}
+.control
+run
+let charge = integ(i(vcontrol))
+meas tran charge_from find charge at=$&qstep_from
+meas tran charge_to find charge at=$&qstep_to
+let qstep = charge_to - charge_from
+print qstep
+quit
+.endc
 .end

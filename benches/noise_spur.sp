@@ -94,7 +94,6 @@ Cw_vctrl vctrl 0 {cwire}
 .tran 1p {tstop} 0 {tmax}
 
 * the kept period: net charge, and the overlap of up and dn
-.meas tran qnet integ i(vsense) from={mstart} to={mstop}
 .meas tran period_start param='mstart'
 .meas tran period_stop param='mstop'
 .meas tran up_rise when v(up)={vdd/2} rise=1 td={mstart}
@@ -102,10 +101,19 @@ Cw_vctrl vctrl 0 {cwire}
 .meas tran dn_rise when v(dn)={vdd/2} rise=1 td={mstart}
 .meas tran dn_fall when v(dn)={vdd/2} fall=1 td={mstart}
 
+* Net charge by the trapezoid rule (integ): .meas integ applies Simpson's rules, which read the solver's
+* step-to-step ringing after each edge as charge.
+.csparam mstart={mstart}
+.csparam mstop={mstop}
 .control
 set wr_singlescale
 set wr_vecnames
 run
+let charge = integ(i(vsense))
+meas tran charge_start find charge at=$&mstart
+meas tran charge_stop find charge at=$&mstop
+let qnet = charge_stop - charge_start
+print qnet
 wrdata noise_spur.dat v(vctrl)
 quit
 .endc

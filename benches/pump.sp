@@ -103,16 +103,33 @@ Cw_vctrl vctrl 0 {cwire}
 .tran 1p {tstop} 0 200p
 
 * Time points on the measurement bounds. Trapezoidal steps can leave the current into the source
-* ringing from step to step (2 uA at tt with 200 ps steps), and a bound inside a step would read part
-* of a ring; over whole steps the rings cancel.
+* ringing from step to step (2 uA at tt with 200 ps steps, 3.4 uA at ff), so the charge is read where
+* the solver itself stepped.
 Vmark mark 0 PWL(0 0 {mprev} 0 {mstart} {vdd} {mstop} 0)
 Rmark mark 0 1meg
 
-* current into the source is the pump's current into the filter
-.meas tran qnet integ i(vout) from={mstart} to={mstop}
-.meas tran qprev integ i(vout) from={mprev} to={mstart}
+* supply current, dump offset and pulse widths of the last cycle
 .meas tran isupply avg i(vsupply) from={mstart} to={mstop}
 .meas tran dump_offset avg par('v(xcpump.dump)-v(out)') from={mstart} to={mstop}
 .meas tran pulse_up trig v(up) val={vdd/2} rise=1 td={mstart} targ v(up) val={vdd/2} fall=1 td={mstart}
 .meas tran pulse_dn trig v(dn) val={vdd/2} rise=1 td={mstart} targ v(dn) val={vdd/2} fall=1 td={mstart}
+
+* Net charge of each of the last two cycles. The current into the source is the pump's current into the
+* filter, summed by the trapezoid rule over the written points (integ). The trapezoid sum cancels the
+* step-to-step ringing, where .meas integ applies Simpson's rules to runs of equal steps and reads one
+* segment of 3.4 uA ringing at 200 ps as 450 aC.
+.csparam mprev={mprev}
+.csparam mstart={mstart}
+.csparam mstop={mstop}
+.control
+run
+let charge = integ(i(vout))
+meas tran charge_prev find charge at=$&mprev
+meas tran charge_start find charge at=$&mstart
+meas tran charge_stop find charge at=$&mstop
+let qprev = charge_start - charge_prev
+let qnet = charge_stop - charge_start
+print qnet qprev
+quit
+.endc
 .end

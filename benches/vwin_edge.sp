@@ -82,16 +82,38 @@ Chi_vhigh hi_vhigh 0 {cload}
 .meas tran lo_kick_min min v(lo_kick) from={ta-0.2n} to={ta+2.7n}
 .meas tran hi_kick_max max v(hi_kick) from={ta-0.2n} to={ta+2.7n}
 .meas tran hi_kick_min min v(hi_kick) from={ta-0.2n} to={ta+2.7n}
-.meas tran lo_q_rise integ i(vlo_m) from={ta-0.2n} to={ta+1.9n}
-.meas tran lo_q_fall integ i(vlo_m) from={ta+1.9n} to={ta+2.9n}
-.meas tran hi_q_rise integ i(vhi_m) from={ta-0.2n} to={ta+1.9n}
-.meas tran hi_q_fall integ i(vhi_m) from={ta+1.9n} to={ta+2.9n}
-
-* input capacitance: charge through R3 on the overdrive step after cycle 1, less C3
-.meas tran lo_q_step integ i(vlo_m) from={ta+2.9n} to={ta+3.9n}
-.meas tran hi_q_step integ i(vhi_m) from={ta+2.9n} to={ta+3.9n}
 
 * supply current of each cell over cycle 1
 .meas tran lo_isupply avg i(vsup_lo) from={ta-0.1n} to={tb-0.1n}
 .meas tran hi_isupply avg i(vsup_hi) from={ta-0.1n} to={tb-0.1n}
+
+* Charge through R3 by the trapezoid rule over the written points (integ), read at the window ends:
+* the rise and fall of the kick while the source is still, and the overdrive step after cycle 1, whose
+* charge less C3's gives the input capacitance. .meas integ applies Simpson's rules, which read the
+* solver's step-to-step ringing as charge.
+.csparam kick_start={ta-0.2n}
+.csparam kick_turn={ta+1.9n}
+.csparam step_start={ta+2.9n}
+.csparam step_stop={ta+3.9n}
+.control
+run
+let lo_charge = integ(i(vlo_m))
+let hi_charge = integ(i(vhi_m))
+meas tran lo_charge_a find lo_charge at=$&kick_start
+meas tran lo_charge_b find lo_charge at=$&kick_turn
+meas tran lo_charge_c find lo_charge at=$&step_start
+meas tran lo_charge_d find lo_charge at=$&step_stop
+meas tran hi_charge_a find hi_charge at=$&kick_start
+meas tran hi_charge_b find hi_charge at=$&kick_turn
+meas tran hi_charge_c find hi_charge at=$&step_start
+meas tran hi_charge_d find hi_charge at=$&step_stop
+let lo_q_rise = lo_charge_b - lo_charge_a
+let lo_q_fall = lo_charge_c - lo_charge_b
+let lo_q_step = lo_charge_d - lo_charge_c
+let hi_q_rise = hi_charge_b - hi_charge_a
+let hi_q_fall = hi_charge_c - hi_charge_b
+let hi_q_step = hi_charge_d - hi_charge_c
+print lo_q_rise lo_q_fall lo_q_step hi_q_rise hi_q_fall hi_q_step
+quit
+.endc
 .end
