@@ -99,7 +99,7 @@ One block a file in `circuits/`. Leaf blocks are the cells that `signoff` judges
 | refbuf | in out vdd vss | reference buffer matched to the feedback path |
 | pfd | ref fb up upb dn dnb vdd vss | tristate PFD with a reset delay longer than the pump's switch turn-on |
 | cpump | up upb dn dnb icp5..icp0 nbias pbias out vdd vss | current-steering pump, 6-bit current (3.125 µA a step), dump node held at vctrl by a rail-to-rail buffer |
-| lpf | cp vctrl preset vmid vdd vss | R1 8 kΩ with C1 8.2 pF, C2 520 fF, then R3 24 kΩ and C3 9 fF; preset switches on vctrl and on the R1–C1 node |
+| lpf | cp vctrl preset vmid vdd vss | R1 7.8 kΩ with C1 10.4 pF, C2 430 fF, then R3 28 kΩ and C3 4.5 fF; rvt preset switches on vctrl and on the R1–C1 node |
 | bias | en preset nbias pbias vmid vlo vhi vdd vss | pump current from a resistor of the filter's kind, buffered vmid, window thresholds at 0.25 and 0.75 vdd |
 | vwin | clk vctrl vlo vhi vlow vhigh vdd vss | two clocked comparators (preamplifier, StrongARM latch, set-reset latch): vctrl below vlo or above vhi, decided on the reference edge |
 | pll | ref_in clk_out fb_out vctrl b4..b0 icp5..icp0 p3..p0 s1 s0 preset en vlow vhigh vdd vss | the whole analog loop |

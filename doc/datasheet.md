@@ -197,10 +197,15 @@ there, or fb would look slow and hold vctrl at the rail.
 
 The pump steers a 6-bit current (3.125 µA a step, 8 fins at 40 nm a unit) between the filter and a dump node
 held at the output by a rail-to-rail buffer. The unit current is a reference voltage over a resistor of the
-filter's kind, so Icp × R1 does not move with the resistor spread. The filter is R1 = 8 kΩ with C1 = 8.2 pF and
-C2 = 520 fF, then R3 = 24 kΩ and C3 = 9 fF. The zero sits at 2.43 MHz and the C2 pole at 40.7 MHz, and the loop
-is sized for Icp × Kvco = 269 µA·GHz/V at N = 32 for a 10 MHz crossover. The vctrl load of the ring's switches
-and the vwin inputs, together with C3, is kept within C2/20, and the R3C3 pole sits far above crossover.
+filter's kind, so Icp × R1 does not move with the resistor spread. The filter is R1 = 7.8 kΩ with C1 = 10.4 pF
+and C2 = 430 fF, then R3 = 28 kΩ and C3 = 4.5 fF. The zero sits at 1.96 MHz and the C2 pole at 49.4 MHz, a ratio
+of 25 for 67.5° of peak phase lead near the 10 MHz crossover. The specification places them at a quarter and four
+times crossover (a ratio of 16). The wider ratio gives some 5° more margin where the gain errors push crossover to
+12 to 14 MHz, at the cost of a slower relock, and the departure is listed in `signoff/pending`
+(`filter-zero-pole`). The loop is sized for Icp × Kvco = 269 µA·GHz/V at N = 32, with the same impedance at
+10 MHz as the first filter, so the pump table did not change. The vctrl load of the ring's switches and the vwin
+inputs, together with C3, stays within C2/20 (21.0 of 21.5 fF), and the R3C3 pole sits at 27 times crossover. The
+preset switches are rvt, which holds their leak at 105 °C to 1.5 to 2.5 nA (about 0.25 ps of static phase error).
 
 The static phase error is measured where it is worst. The pump bench runs at the pump table's smallest code at
 every corner, because the bench cannot tell which bands a corner uses and no corner can select less, and at four

@@ -148,6 +148,12 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
   starts from zero with `uic` and clears the flops with a first pair of edges.
 - **Gate-only load devices gave a singular matrix.** A BSIM-CMG device with drain, source and bulk on one node has
   no DC path. Each load's drain goes through a resistor.
+- **Least margins near 50° at 12 to 14 MHz crossovers.** A pole-to-zero ratio of 16.8 gave 62.6° of peak lead,
+  and the half-period sampling delay and R3's pole take 9 to 11° of it at the high crossovers, which come from
+  gain errors up to +47 % with R and C at 1.2. The ratio is now 25 (R1 7.8k, C1 10.4p, C2 430f) at the same
+  impedance at 10 MHz, so the committed pump table still holds. The least margin rose to 59.70, 60.32 and 58.28°
+  (tt, ss, ff; model bench on the filter branch, schematic fits). The lower zero slows lock: cold lock at ss went
+  from 2.484 to 2.684 µs and relock from 0.344 to 0.524 µs.
 - **The margin table cost 56 CPU-s for a 20 s run.** NumPy's BLAS threads ran beside the bench's own. Importing
   `model` holds NumPy to one thread.
 
@@ -166,8 +172,17 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
   data: codes 10 to 18 at ss, 15 to 28 at tt and 21 to 43 at ff.
 - **vhi sat up to 9 mV low at ss.** The 8-fin divider switches dropped that much. 32-fin PMOS and 24-fin NMOS
   switches bring both thresholds within 2 mV.
+- **The preset switches leaked at 105 °C.** The slvt C1 switch (72 fins) leaked 12 to 20 nA at the window edges,
+  about 2 ps of static phase error at the smallest code. It is now rvt with 240 fins: 1.5 to 2.5 nA, with the
+  preset at ss 3.33 ns (scratch DC decks, schematic). The pump bench at ss moved by the same amount (hi_out from
+  −4.635 to −2.868 ps).
 
 ## Divider and prescaler benches
+
+- **Two divider runs at ff break at 50 points a cycle.** N = 24 and N = 25 stop with a time step too small at the
+  bench's first driver inverter (node mid), at 9.12 and 5.08 ns. The reruns at 61 points pass, and the broken
+  runs cost about 31 CPU s. Changing the solver's damping (`xmu` 0.4) moves the breaks to N = 21 and 26, and
+  `itl4` = 50 leaves them where they were. The cause is not found.
 
 - **Divider runs stopped at steps over about 2.5 ps.** ngspice fails to converge on the clock driver's first
   node, which sits near 0 V, with the BSIM-CMG models, whatever the integration method or tolerances. The step is
@@ -227,15 +242,29 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
   converts each draw's charge with that draw's own currents.
 - **Net charge over current is not the static phase error under mismatch.** At ff, seed 1101 at the outer low
   point read 22.4 ps that way while the real zero-charge offset was 2.3 ps: the charge jumps from +10 aC at
-  1.8 ps of feedback lead to +498 aC at zero offset. The cause of the jump is not found. The bench searches the
-  zero-charge offset on the three rows with the largest first estimate and uses the searched values.
-- **One cycle read 500 aC instead of 184 aC with 200 ps steps.** Trapezoidal integration leaves the output current
-  ringing from step to step, and a measurement boundary inside a step reads part of a ring. A marker source now
-  puts time points on the boundaries.
+  1.8 ps of feedback lead to +498 aC at zero offset. The bench searches the zero-charge offset on the three rows
+  with the largest first estimate and uses the searched values. The jump was the measurement (next note).
+- **One cycle read 500 aC instead of 184 aC with 200 ps steps, and later 497.8 aC instead of 48 aC (ff, seed
+  1101).** ngspice's `.meas integ` applies Simpson's 1/3 and 3/8 rules to runs of equal steps, and over the
+  trapezoidal solver's step-to-step ringing a 1/3-rule segment reads about −2ah/3 (450 aC for 3.4 µA at 200 ps).
+  The marker source first added for it only moved the steps, which hid the cause. Every charge is now a trapezoid
+  sum, `integ()` in a control block read at the window's ends, in pump.sp, fitosc.sp, noise_spur.sp and
+  vwin_edge.sp. A current source into a 1 F capacitor was tried first and rejected, because it changed the
+  solver's steps (332 time points for 311). `tests/charge.test` integrates a ringing pulse of known charge, on
+  which `.meas integ` reads 0.841 pC for 0.5 pC. Three of the 56 ff charge runs had been hit.
 - **First cycle 0.6 ps off the next ones (ss).** The PFD's floating nodes start at their DC leakage level, not at
   their periodic level. A run whose last two cycles disagree by more than 0.5 ps is repeated with more cycles.
 
 ## Noise runs
+
+- **The spur deck found no operating point at the low window edge.** At ss, 0 °C and vctrl of 0.25 V or below,
+  pctl starts of 0.55, 0.45, 0.65, 0.35, 0.25, 0.2 and 0.1 vdd failed, while 0.4, 0.3 and no nodeset converged.
+  The spur run now tries a fixed list of starts (0.55, 0.45, 0.65, 0.4, 0.3), only when the operating point fails.
+- **The filter deck missed its hold point at the high window edge.** At ss, 105 °C and 0.479 V the idle pump's
+  leak pulled vctrl 17 mV below the deck's hold. After a missed first run the set point moves along a secant,
+  aiming within 1 mV (0.7 mV there); the 10 mV bias check is unchanged.
+- **`make noise-edges` stopped on a missed row at 0 °C.** A shell loop returned its last `signoff sim` status.
+  The edges step now checks the run folders itself and reports a missed row.
 
 - **Kicks turned into a DC current.** ngspice reads a pulse width of 0 as the whole period, and the ring's period
   jumped by 4 % during the kick train. Each kick's peak is now held for 10 fs.
