@@ -222,14 +222,32 @@ U14 (the output stage) belong to later parts and stand in ``signoff/pending``.
      - No tracking in a trial (a trial whose vctrl leaves the window is dropped early); entries move only in lock,
        and a failed table trial invalidates its entry.
      - logic bench case ``table_trial_fails_tt``.
+   * - U7
+     - serious
+     - The charge was misread: at ff, seed 1101, zero offset, ``.meas integ`` gave 497.8 aC where the trapezoid
+       sum of the same points gives 48.0 aC. ngspice's INTEG applies Simpson's rules, and one segment over the
+       trapezoid solver's step-to-step ringing adds 450 aC.
+     - Every charge is a trapezoid sum (``integ()`` in a control block, read at the window's ends) in pump.sp,
+       fitosc.sp, noise_spur.sp and vwin_edge.sp. The earlier note of 500 aC for 184 aC was the same rule.
+     - ``tests/charge.test``: a ringing pulse of known charge (0.5 pC, on which ``.meas integ`` reads 0.841 pC),
+       its sign and a factor of 2, a missing and a garbled reading, and no ``.meas integ`` left in a bench deck;
+       the pump bench at every corner.
+   * - U8
+     - serious
+     - The filter's pole-to-zero ratio of 16.8 gave 62.6° of peak lead, and the half-period sampling delay and
+       R3's pole left about 50° at the 12.2 to 13.4 MHz crossovers where the least margins sit.
+     - A ratio of 25 (R1 7.8 kΩ, C1 10.4 pF, C2 430 fF) at the same impedance at 10 MHz, C3 4.5 fF so that C3 plus
+       vctrl's load stays within C2/20, rvt preset switches (preset 3.33 ns at ss, leak 1.5 to 2.5 nA at 105 °C).
+       The specification's zero at a quarter and pole at four times crossover is departed from, and listed.
+     - model bench ``pm_min_deg`` and ``pm_mismatch_deg`` at every corner.
    * - U11
      - serious
      - A shared band offset, rewritten at each lock, creeps by one band per thermal cycle between a hot N = 32 and
        a cool N = 20 until every relock falls back to the search.
      - Absolute entries, rewritten at lock and moved together by tracking; a table band that is one off is dropped
        early and its neighbour tried.
-     - logic bench case ``thermal_cycles_ff``: 20 thermal cycles at the ff fit, 40 relocks from the table, each
-       within 1 µs to 100 ppm on the plant.
+     - logic bench case ``thermal_cycles_ff``: 20 thermal cycles at the ff fit (480-cycle ramps, each of which
+       must hold its tracking step), 40 relocks from the table, each within 1 µs to 100 ppm on the plant.
    * - U15
      - serious
      - The CI budget did not close: a lean flow and its layout fault took 2,000 to 2,300 CPU s against some
