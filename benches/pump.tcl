@@ -1,4 +1,5 @@
-# pump: static phase error of the PFD and pump at the pump table's smallest code, and up/down current match
+# pump: static phase error of the PFD and pump at the pump table's smallest code, up/down current match,
+# the pump current under threshold draws and the bias's start from en
 #
 # The static phase error is the feedback delay at which a cycle's net charge is zero, signed positive
 # when the loop must lead with the feedback (net charge into the filter at zero offset). It is first
@@ -43,6 +44,17 @@ namespace eval pump {
     variable search_rows 3
     variable search_ps 0.5
     variable search_steps 4
+
+    # No corner runs the fast models hot, so the fast corner repeats every measurement at 105 C.
+    variable hot_processes {ff}
+    variable hot_temp 105
+
+    # A start from en must end within start_tolerance of the operating point's currents. It has
+    # settled at the first sample (ns after en, as bias_start.sp names them) from which both currents
+    # stay within start_band of their final values.
+    variable start_tolerance 0.01
+    variable start_band 0.02
+    variable start_samples {5 10 15 20 25 30 40 50 60 80}
 }
 
 # code bits as deck parameters, icp5 the MSB
@@ -124,6 +136,17 @@ proc pump::mismatch_pct {up down} {
     }
     if {$up <= 0 || $down <= 0} { error "up $up A and down $down A must both be positive" }
     return [expr {200.0 * ($up - $down) / ($up + $down)}]
+}
+
+# A draw's pump current (mean of up and down) against the nominal one, in %
+proc pump::spread_pct {up down nominal} {
+    foreach value [list $up $down $nominal] {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "spread_pct needs numbers, got '$up', '$down' and '$nominal'"
+        }
+    }
+    if {$up <= 0 || $down <= 0 || $nominal <= 0} { error "spread_pct needs positive currents, got $up, $down and $nominal" }
+    expr {100.0 * (($up + $down) / 2.0 / $nominal - 1.0)}
 }
 
 # value of largest magnitude, sign kept
@@ -393,149 +416,300 @@ proc pump::seeded_deck {source path parameters cells} {
     return $path
 }
 
-proc pump::main {} {
+# The header's text with its temperature replaced
+proc pump::header_at {text temp} {
+    if {![string is double -strict $temp]} { error "temperature '$temp' is not a number" }
+    set count [regsub -all -line {^\.temp[ \t]+\S+[ \t]*$} $text ".temp $temp" text]
+    if {$count != 1} { error "the header holds $count .temp lines, not one" }
+    return $text
+}
+
+# A copy of signoff's header at another temperature, in the given folder
+proc pump::header_copy {dir temp} {
+    set text [header_at [bench::read_text $::env(SIGNOFF_HEADER)] $temp]
+    set path [file join $dir header_${temp}C.spice]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# Settling time of a start-up run in ns: the first sample after which the up and the down current
+# both stay within start_band of their final values. A final current away from the operating point's,
+# or a last sample still outside the band, is a stuck or slow start and fails.
+proc pump::started {log up down} {
+    variable start_tolerance
+    variable start_band
+    variable start_samples
+    set settled 0
+    foreach {direction reference} [list up $up dn $down] {
+        set final [bench::required $log i${direction}_end]
+        if {abs($final / $reference - 1.0) > $start_tolerance} {
+            error "start-up ends with $direction current [format %.3f [expr {$final * 1e6}]] uA,\
+                [format %.3f [expr {$reference * 1e6}]] uA at the operating point"
+        }
+        set inside {}
+        foreach time $start_samples {
+            set value [bench::required $log i${direction}_$time]
+            if {abs($value / $final - 1.0) > $start_band} { set inside {} } elseif {$inside eq {}} { set inside $time }
+        }
+        if {$inside eq {}} {
+            error "start-up: the $direction current is still outside its final value at [lindex $start_samples end] ns"
+        }
+        set settled [expr {max($settled, $inside)}]
+    }
+    return $settled
+}
+
+# Start-up from en at one temperature: the operating point's currents at mid-rail, then the run from
+# the dead state. Returns the settling time in ns.
+proc pump::startup {dir code temp} {
+    variable benches
+    set saved $::env(SIGNOFF_HEADER)
+    set ::env(SIGNOFF_HEADER) [header_copy $dir $temp]
+    try {
+        set log [sweep [file join $benches pump_dc.sp] [file join $dir start_dc_${temp}C.sp] [bits $code] {} {}]
+        lassign [dict get [currents $log 50] 50] up down
+        set log [run [file join $benches bias_start.sp] [file join $dir start_${temp}C.sp] [bits $code] {} {}]
+        set settled [started $log $up $down]
+    } finally {
+        set ::env(SIGNOFF_HEADER) $saved
+    }
+    return $settled
+}
+
+# Every measurement of the bench in one run folder, at the header's temperature. Returns the figures
+# as a list of {name format value}, the worst seeded row as {seed point code phase vctrl}, and the
+# rows of points.txt and seeds.txt.
+proc pump::measure {dir vdd} {
     variable benches
     variable table
     variable seeds
     variable mismatch_cells
     variable match_points
     variable search_rows
-    set settings [bench::start pump {HEADER NETLIST DIR VDD}]
-    set dir [dict get $settings dir]
-    set vdd [dict get $settings vdd]
     set charge_deck [file join $benches pump.sp]
     set current_deck [file join $benches pump_dc.sp]
+    file mkdir $dir
 
-    if {[catch {
-        lassign [table_range $table] smallest largest
-        set points [points $vdd]
-        set edges [dict keys $points]
-        set point_parameters [dict map {point fraction} $points { format %.4f $fraction }]
+    lassign [table_range $table] smallest largest
+    set points [points $vdd]
+    set edges [dict keys $points]
+    set point_parameters [dict map {point fraction} $points { format %.4f $fraction }]
 
-        # up and down currents at the smallest and largest code
-        foreach code [list $smallest $largest] {
-            set log [sweep $current_deck [file join $dir dc_$code.sp] [dict merge [bits $code] $point_parameters] {} {}]
-            set current($code) [currents $log [concat $match_points $edges]]
-        }
+    # up and down currents at the smallest and largest code
+    foreach code [list $smallest $largest] {
+        set log [sweep $current_deck [file join $dir dc_$code.sp] [dict merge [bits $code] $point_parameters] {} {}]
+        set current($code) [currents $log [concat $match_points $edges]]
+    }
+    lassign [dict get $current($smallest) 50] up down
+    set nominal [expr {($up + $down) / 2.0}]
 
-        # Nominal charge at each window point and the middle, low to high. Each run starts from the
-        # solution of the one before, and the window points' solutions start the seeded runs.
-        set offsets {}
-        set changes {}
-        set runs {}
-        set cycles_run {}
-        set previous {}
-        foreach point {lo_out lo_in 50 hi_in hi_out} {
-            set fraction [expr {$point eq "50" ? 0.5 : [dict get $points $point]}]
-            lassign [settle $charge_deck [file join $dir charge_$point.sp] \
-                [dict merge [bits $smallest] [dict create fraction [format %.4f $fraction]]] {} $previous \
-                {*}[dict get $current($smallest) $point]] phase($point) change cycles log
+    # Nominal charge at each window point and the middle, low to high. Each run starts from the
+    # solution of the one before, and the window points' solutions start the seeded runs.
+    set offsets {}
+    set changes {}
+    set runs {}
+    set cycles_run {}
+    set previous {}
+    foreach point {lo_out lo_in 50 hi_in hi_out} {
+        set fraction [expr {$point eq "50" ? 0.5 : [dict get $points $point]}]
+        lassign [settle $charge_deck [file join $dir charge_$point.sp] \
+            [dict merge [bits $smallest] [dict create fraction [format %.4f $fraction]]] {} $previous \
+            {*}[dict get $current($smallest) $point]] phase($point) change cycles log
+        lappend changes $change
+        lappend cycles_run $cycles
+        lappend runs [list nominal $point $fraction $smallest $phase($point) $change $cycles]
+        lappend offsets [bench::required $log dump_offset]
+        set solution($point) [solution $log]
+        set previous [nodeset $solution($point)]
+        if {$point eq "50"} { set middle $log }
+    }
+    set dc_start [nodeset [dc_nodes $solution(lo_out)]]
+
+    # threshold draws at the four window points, each converted with its own draw's currents
+    set cells [bench::read_text $::env(SIGNOFF_NETLIST)]
+    set estimates {}
+    set seed_matches {}
+    set spreads {}
+    set seed_rows {}
+    foreach seed $seeds {
+        set text [mismatch::draw $cells $seed $mismatch_cells]
+        append text \n [mismatch::apply [mismatch::copy $cells refbuf refbuf_fb] refbuf_fb]
+        set copy [file join $dir cells_seed$seed.sp]
+        set handle [open $copy w]
+        puts $handle $text
+        close $handle
+        set seeded [currents [sweep $current_deck [file join $dir dc_seed$seed.sp] \
+            [dict merge [bits $smallest] $point_parameters] $copy $dc_start] [concat 50 $edges]]
+        lassign [dict get $seeded 50] seed_up seed_down
+        set spread [spread_pct $seed_up $seed_down $nominal]
+        lappend spreads $spread
+        lappend seed_rows [list $seed $seed_up $seed_down $spread]
+        foreach point $edges {
+            lassign [dict get $seeded $point] up down
+            set parameters [dict merge [bits $smallest] [dict create fraction [dict get $point_parameters $point]]]
+            lassign [settle $charge_deck [file join $dir seed${seed}_$point.sp] $parameters \
+                $copy [nodeset $solution($point)] $up $down] phase_seed change cycles log
             lappend changes $change
             lappend cycles_run $cycles
-            lappend runs [list nominal $point $fraction $smallest $phase($point) $change $cycles]
-            lappend offsets [bench::required $log dump_offset]
-            set solution($point) [solution $log]
-            set previous [nodeset $solution($point)]
-            if {$point eq "50"} { set middle $log }
+            lappend runs [list $seed $point [dict get $points $point] $smallest $phase_seed $change $cycles]
+            lappend estimates [list $seed $point $smallest $phase_seed]
+            set screen($seed,$point) [list $parameters $copy $up $down [bench::required $log qnet]]
+            lappend seed_matches [mismatch_pct $up $down]
         }
-        set dc_start [nodeset [dc_nodes $solution(lo_out)]]
+    }
 
-        # threshold draws at the four window points, each converted with its own draw's currents
-        set handle [open $::env(SIGNOFF_NETLIST)]
-        set cells [read $handle]
-        close $handle
-        set estimates {}
-        set seed_matches {}
-        foreach seed $seeds {
-            set text [mismatch::draw $cells $seed $mismatch_cells]
-            append text \n [mismatch::apply [mismatch::copy $cells refbuf refbuf_fb] refbuf_fb]
-            set copy [file join $dir cells_seed$seed.sp]
-            set handle [open $copy w]
-            puts $handle $text
-            close $handle
-            set seeded [currents [sweep $current_deck [file join $dir dc_seed$seed.sp] \
-                [dict merge [bits $smallest] $point_parameters] $copy $dc_start] $edges]
-            foreach point $edges {
-                lassign [dict get $seeded $point] up down
-                set parameters [dict merge [bits $smallest] [dict create fraction [dict get $point_parameters $point]]]
-                lassign [settle $charge_deck [file join $dir seed${seed}_$point.sp] $parameters \
-                    $copy [nodeset $solution($point)] $up $down] phase_seed change cycles log
-                lappend changes $change
-                lappend cycles_run $cycles
-                lappend runs [list $seed $point [dict get $points $point] $smallest $phase_seed $change $cycles]
-                lappend estimates [list $seed $point $smallest $phase_seed]
-                set screen($seed,$point) [list $parameters $copy $up $down [bench::required $log qnet]]
-                lappend seed_matches [mismatch_pct $up $down]
-            }
+    # offset search on the rows with the largest estimates; the others keep their estimate
+    set spe {}
+    set searched {}
+    set candidates [largest $estimates $search_rows]
+    foreach estimate $estimates {
+        lassign $estimate seed point code value
+        if {$estimate in $candidates} {
+            lassign $screen($seed,$point) parameters copy up down charge
+            lassign [search $charge_deck [file join $dir seed${seed}_$point.sp] $parameters $copy \
+                [nodeset $solution($point)] $up $down $charge $value] found steps
+            lappend searched [list $seed $point $code $value $found $steps]
+            lappend spe [list $seed $point $code $found]
+        } else {
+            lappend spe $estimate
         }
+    }
+    lassign [worst $spe] worst_seed worst_point worst_code worst_phase
 
-        # offset search on the rows with the largest estimates; the others keep their estimate
-        set spe {}
-        set searched {}
-        set candidates [largest $estimates $search_rows]
-        foreach estimate $estimates {
-            lassign $estimate seed point code value
-            if {$estimate in $candidates} {
-                lassign $screen($seed,$point) parameters copy up down charge
-                lassign [search $charge_deck [file join $dir seed${seed}_$point.sp] $parameters $copy \
-                    [nodeset $solution($point)] $up $down $charge $value] found steps
-                lappend searched [list $seed $point $code $value $found $steps]
-                lappend spe [list $seed $point $code $found]
-            } else {
-                lappend spe $estimate
-            }
+    # up/down match over 0.2 to 0.8 vdd at both codes
+    set matches {}
+    foreach code [list $smallest $largest] {
+        foreach point $match_points {
+            lappend matches [mismatch_pct {*}[dict get $current($code) $point]]
         }
-        set worst_row [worst $spe]
+    }
 
-        # up/down match over 0.2 to 0.8 vdd at both codes
-        set matches {}
-        foreach code [list $smallest $largest] {
-            foreach point $match_points {
-                lappend matches [mismatch_pct {*}[dict get $current($code) $point]]
-            }
-        }
-    } message]} { bench::fail $message }
+    # start-up from en at this temperature
+    set temp [temperature [bench::read_text $::env(SIGNOFF_HEADER)]]
+    set start [startup $dir $smallest $temp]
 
-    lassign $worst_row worst_seed worst_point worst_code worst_phase
-    bench::figure code_min %d $smallest
-    bench::figure code_max %d $largest
-    bench::figure qnet_ps_mid %.3f $phase(50)
-    foreach point $edges { bench::figure qnet_ps_$point %.3f $phase($point) }
-    bench::figure spe_edge_ps %.3f [expr {abs([worst_abs [lmap point $edges { set phase($point) }]])}]
-    bench::figure spe_mismatch_ps %.3f [expr {abs($worst_phase)}]
-    bench::figure spe_mismatch_signed_ps %.3f $worst_phase
-    bench::figure spe_mismatch_seed %d $worst_seed
-    bench::figure spe_mismatch_vctrl_v %.4f [expr {[dict get $points $worst_point] * $vdd}]
-    bench::figure spe_mismatch_outer %d [string match *_out $worst_point]
-    bench::figure spe_mismatch_code %d $worst_code
-    bench::figure spe_estimate_max_ps %.3f [expr {abs([lindex [worst $estimates] end])}]
-    bench::figure spe_searched_rows %d [llength $searched]
+    set figures {}
+    lappend figures [list code_min %d $smallest] [list code_max %d $largest] [list qnet_ps_mid %.3f $phase(50)]
+    foreach point $edges { lappend figures [list qnet_ps_$point %.3f $phase($point)] }
+    lappend figures [list spe_edge_ps %.3f [expr {abs([worst_abs [lmap point $edges { set phase($point) }]])}]]
+    lappend figures [list spe_estimate_max_ps %.3f [expr {abs([lindex [worst $estimates] end])}]]
+    lappend figures [list spe_searched_rows %d [llength $searched]]
     set others [lmap estimate $estimates { if {$estimate in $candidates} continue; set estimate }]
-    bench::figure spe_unsearched_max_ps %.3f [expr {[llength $others] ? abs([lindex [worst $others] end]) : 0.0}]
-    bench::figure search_runs_max %d [tcl::mathfunc::max {*}[lmap row $searched { lindex $row end }]]
-    bench::figure settle_max_ps %.3f [tcl::mathfunc::max {*}$changes]
-    bench::figure cycles_max %d [tcl::mathfunc::max {*}$cycles_run]
-    bench::figure updn_mismatch_pct %.3f [expr {abs([worst_abs $matches])}]
-    bench::figure updn_seed_max_pct %.3f [expr {abs([worst_abs $seed_matches])}]
-    bench::figure dump_offset_mv %.2f [expr {1e3 * [worst_abs $offsets]}]
-    lassign [dict get $current($smallest) 50] up down
-    bench::figure icp_ua %.3f [expr {($up + $down) / 2.0 * 1e6}]
-    bench::figure unit_ua %.4f [expr {($up + $down) / 2.0 / $smallest * 1e6}]
-    bench::figure pulse_up_ps %.2f [expr {[bench::required $middle pulse_up] * 1e12}]
-    bench::figure pulse_dn_ps %.2f [expr {[bench::required $middle pulse_dn] * 1e12}]
-    bench::figure power_uw %.2f [expr {-$vdd * [bench::required $middle isupply] * 1e6}]
-    bench::figure bench_cpu_s %.1f [bench::cpu]
+    lappend figures [list spe_unsearched_max_ps %.3f [expr {[llength $others] ? abs([lindex [worst $others] end]) : 0.0}]]
+    lappend figures [list search_runs_max %d [tcl::mathfunc::max {*}[lmap row $searched { lindex $row end }]]]
+    lappend figures [list settle_max_ps %.3f [tcl::mathfunc::max {*}$changes]]
+    lappend figures [list cycles_max %d [tcl::mathfunc::max {*}$cycles_run]]
+    lappend figures [list updn_mismatch_pct %.3f [expr {abs([worst_abs $matches])}]]
+    lappend figures [list updn_seed_max_pct %.3f [expr {abs([worst_abs $seed_matches])}]]
+    lappend figures [list dump_offset_mv %.2f [expr {1e3 * [worst_abs $offsets]}]]
+    lappend figures [list icp_ua %.3f [expr {$nominal * 1e6}]]
+    lappend figures [list unit_ua %.4f [expr {$nominal / $smallest * 1e6}]]
+    lappend figures [list icp_seed_min_pct %.2f [tcl::mathfunc::min {*}$spreads]]
+    lappend figures [list icp_seed_max_pct %.2f [tcl::mathfunc::max {*}$spreads]]
+    lappend figures [list icp_seed_spread_pct %.2f [expr {abs([worst_abs $spreads])}]]
+    lappend figures [list start_ns %d $start]
+    lappend figures [list pulse_up_ps %.2f [expr {[bench::required $middle pulse_up] * 1e12}]]
+    lappend figures [list pulse_dn_ps %.2f [expr {[bench::required $middle pulse_dn] * 1e12}]]
+    lappend figures [list power_uw %.2f [expr {-$vdd * [bench::required $middle isupply] * 1e6}]]
 
-    # every run behind the figures goes to the run folder
+    set worst_row [list $worst_seed $worst_point $worst_code $worst_phase [expr {[dict get $points $worst_point] * $vdd}]]
+    dict create figures $figures worst $worst_row runs $runs searched $searched seeds $seed_rows temp $temp
+}
+
+# Whether a corner of this process and temperature gets the hot pass
+proc pump::hot {process temp} {
+    variable hot_processes
+    variable hot_temp
+    if {![string is double -strict $temp]} { error "temperature '$temp' is not a number" }
+    expr {$process in $hot_processes && $temp != $hot_temp}
+}
+
+# A figure's name for the hot pass: _hot goes before a unit at the end, else at the end
+proc pump::hot_name {name} {
+    if {[regsub {_(ps|pct|mv|ua|uw|ns)$} $name {_hot_\1} hot]} { return $hot }
+    return ${name}_hot
+}
+
+# The temperature of a header's .temp line
+proc pump::temperature {text} {
+    set found [regexp -all -inline -line {^\.temp\s+(\S+)\s*$} $text]
+    if {[llength $found] != 2 || ![string is double -strict [lindex $found 1]]} {
+        error "the header holds no single numeric .temp line"
+    }
+    return [lindex $found 1]
+}
+
+# The run records of one pass
+proc pump::records {dir result vdd} {
     set handle [open [file join $dir points.txt] w]
     puts $handle "# seed point vctrl_v code phase_ps change_ps cycles"
-    foreach row $runs {
+    foreach row [dict get $result runs] {
         lassign $row seed point fraction code value change cycles
         puts $handle [format "%s %s %.4f %d %.4f %.4f %d" $seed $point [expr {$fraction * $vdd}] $code $value $change $cycles]
     }
     puts $handle "# searched: seed point code estimate_ps phase_ps runs"
-    foreach row $searched { puts $handle [format "%s %s %d %.4f %.4f %d" {*}$row] }
+    foreach row [dict get $result searched] { puts $handle [format "%s %s %d %.4f %.4f %d" {*}$row] }
     close $handle
+    set handle [open [file join $dir seeds.txt] w]
+    puts $handle "# seed up_ua down_ua mean_vs_nominal_pct (smallest code, 0.5 vdd)"
+    foreach row [dict get $result seeds] {
+        lassign $row seed up down spread
+        puts $handle [format "%s %.4f %.4f %+.2f" $seed [expr {$up * 1e6}] [expr {$down * 1e6}] $spread]
+    }
+    close $handle
+}
+
+proc pump::main {} {
+    variable hot_temp
+    set settings [bench::start pump {HEADER NETLIST DIR VDD PROCESS}]
+    set dir [dict get $settings dir]
+    set vdd [dict get $settings vdd]
+
+    if {[catch {
+        set passes [list [measure $dir $vdd]]
+        set hot [hot [dict get $settings process] [dict get [lindex $passes 0] temp]]
+        if {$hot} {
+            set hot_dir [file join $dir hot]
+            file mkdir $hot_dir
+            set saved $::env(SIGNOFF_HEADER)
+            set ::env(SIGNOFF_HEADER) [header_copy $hot_dir $hot_temp]
+            try {
+                lappend passes [measure $hot_dir $vdd]
+            } finally {
+                set ::env(SIGNOFF_HEADER) $saved
+            }
+        }
+        set worst [lindex $passes 0]
+        foreach pass $passes {
+            if {abs([lindex [dict get $pass worst] 3]) > abs([lindex [dict get $worst worst] 3])} { set worst $pass }
+        }
+    } message]} { bench::fail $message }
+
+    lassign [dict get $worst worst] worst_seed worst_point worst_code worst_phase worst_vctrl
+    bench::figure spe_mismatch_ps %.3f [expr {abs($worst_phase)}]
+    bench::figure spe_mismatch_signed_ps %.3f $worst_phase
+    bench::figure spe_mismatch_seed %d $worst_seed
+    bench::figure spe_mismatch_vctrl_v %.4f $worst_vctrl
+    bench::figure spe_mismatch_outer %d [string match *_out $worst_point]
+    bench::figure spe_mismatch_code %d $worst_code
+    bench::figure spe_mismatch_temp %g [dict get $worst temp]
+    foreach figure [dict get [lindex $passes 0] figures] { bench::figure {*}$figure }
+    if {$hot} {
+        foreach figure [dict get [lindex $passes 1] figures] {
+            lassign $figure name format value
+            if {$name in {code_min code_max}} { continue }
+            bench::figure [hot_name $name] $format $value
+        }
+        lassign [dict get [lindex $passes 1] worst] - - - hot_phase
+        bench::figure [hot_name spe_mismatch_ps] %.3f [expr {abs($hot_phase)}]
+    }
+    bench::figure bench_cpu_s %.1f [bench::cpu]
+
+    # every run behind the figures goes to the run folders
+    records $dir [lindex $passes 0] $vdd
+    if {$hot} { records $hot_dir [lindex $passes 1] $vdd }
 }
 
 # sourced by a test, only the procedures are defined

@@ -42,20 +42,23 @@ Ngn0_k ng0 icpb0 vss vss nmos_rvt l=20n nfin=1
 Ngp0_s pg0 icpb0 pctl vdd pmos_slvt l=20n nfin=1
 Ngp0_k pg0 icp0 vdd vdd pmos_rvt l=20n nfin=1
 
-* Unit source: 8 fins at 40 nm for 3.125 uA, the bias diode's density, in weak inversion. With this
-* unit the codes that hold the loop gain run from 10 (ss, 8 GHz) to 43 (ff, 5 GHz), inside 8 to 63.
-Nsn5 nx ng5 vss vss nmos_rvt l=40n nfin=256
-Nsn4 nx ng4 vss vss nmos_rvt l=40n nfin=128
-Nsn3 nx ng3 vss vss nmos_rvt l=40n nfin=64
-Nsn2 nx ng2 vss vss nmos_rvt l=40n nfin=32
-Nsn1 nx ng1 vss vss nmos_rvt l=40n nfin=16
-Nsn0 nx ng0 vss vss nmos_rvt l=40n nfin=8
-Nsp5 px pg5 vdd vdd pmos_rvt l=40n nfin=256
-Nsp4 px pg4 vdd vdd pmos_rvt l=40n nfin=128
-Nsp3 px pg3 vdd vdd pmos_rvt l=40n nfin=64
-Nsp2 px pg2 vdd vdd pmos_rvt l=40n nfin=32
-Nsp1 px pg1 vdd vdd pmos_rvt l=40n nfin=16
-Nsp0 px pg0 vdd vdd pmos_rvt l=40n nfin=8
+* Unit source: 32 fins at 160 nm for 3.125 uA, the bias diode's length and density, in weak
+* inversion. With this unit the codes that hold the loop gain run from 10 (ss, 8 GHz) to 43 (ff,
+* 5 GHz), inside 8 to 63. The down current moves by 0.3 % a mV per unit, so each unit has 256
+* fin-gates. The PMOS units are 16 fins at 80 nm (64 fin-gates): only the replica's match to the
+* main array counts on that side, and a longer PMOS would load pctl.
+Nsn5 nx ng5 vss vss nmos_rvt l=160n nfin=1024
+Nsn4 nx ng4 vss vss nmos_rvt l=160n nfin=512
+Nsn3 nx ng3 vss vss nmos_rvt l=160n nfin=256
+Nsn2 nx ng2 vss vss nmos_rvt l=160n nfin=128
+Nsn1 nx ng1 vss vss nmos_rvt l=160n nfin=64
+Nsn0 nx ng0 vss vss nmos_rvt l=160n nfin=32
+Nsp5 px pg5 vdd vdd pmos_rvt l=80n nfin=512
+Nsp4 px pg4 vdd vdd pmos_rvt l=80n nfin=256
+Nsp3 px pg3 vdd vdd pmos_rvt l=80n nfin=128
+Nsp2 px pg2 vdd vdd pmos_rvt l=80n nfin=64
+Nsp1 px pg1 vdd vdd pmos_rvt l=80n nfin=32
+Nsp0 px pg0 vdd vdd pmos_rvt l=80n nfin=16
 
 * Steering switches kept at the first loop's size: up and down still match within 1 % over 0.2 to
 * 0.8 vdd at every code in use, and wider ones would add switching charge at the smallest code.
@@ -64,32 +67,34 @@ Nswdd dump dnb nx vss nmos_slvt l=20n nfin=16
 Nswup out upb px vdd pmos_slvt l=20n nfin=20
 Nswud dump up px vdd pmos_slvt l=20n nfin=20
 
-* Replica of both arrays and their switches, same code. The matching amplifier holds rep at out by
-* trimming the up sources, so up and down currents agree at the present vctrl. A plain mirror misses
-* by up to 17 % on the window edges at ss. Crep is the loop's dominant pole.
-Nrn5 rnx ng5 vss vss nmos_rvt l=40n nfin=256
-Nrn4 rnx ng4 vss vss nmos_rvt l=40n nfin=128
-Nrn3 rnx ng3 vss vss nmos_rvt l=40n nfin=64
-Nrn2 rnx ng2 vss vss nmos_rvt l=40n nfin=32
-Nrn1 rnx ng1 vss vss nmos_rvt l=40n nfin=16
-Nrn0 rnx ng0 vss vss nmos_rvt l=40n nfin=8
-Nrp5 rpx pg5 vdd vdd pmos_rvt l=40n nfin=256
-Nrp4 rpx pg4 vdd vdd pmos_rvt l=40n nfin=128
-Nrp3 rpx pg3 vdd vdd pmos_rvt l=40n nfin=64
-Nrp2 rpx pg2 vdd vdd pmos_rvt l=40n nfin=32
-Nrp1 rpx pg1 vdd vdd pmos_rvt l=40n nfin=16
-Nrp0 rpx pg0 vdd vdd pmos_rvt l=40n nfin=8
+* Replica of both arrays and their switches, same code and sizes. The matching amplifier holds rep
+* at out by trimming the up sources, so up and down currents agree at the present vctrl. A plain
+* mirror misses by up to 17 % on the window edges at ss. Crep is the loop's dominant pole.
+Nrn5 rnx ng5 vss vss nmos_rvt l=160n nfin=1024
+Nrn4 rnx ng4 vss vss nmos_rvt l=160n nfin=512
+Nrn3 rnx ng3 vss vss nmos_rvt l=160n nfin=256
+Nrn2 rnx ng2 vss vss nmos_rvt l=160n nfin=128
+Nrn1 rnx ng1 vss vss nmos_rvt l=160n nfin=64
+Nrn0 rnx ng0 vss vss nmos_rvt l=160n nfin=32
+Nrp5 rpx pg5 vdd vdd pmos_rvt l=80n nfin=512
+Nrp4 rpx pg4 vdd vdd pmos_rvt l=80n nfin=256
+Nrp3 rpx pg3 vdd vdd pmos_rvt l=80n nfin=128
+Nrp2 rpx pg2 vdd vdd pmos_rvt l=80n nfin=64
+Nrp1 rpx pg1 vdd vdd pmos_rvt l=80n nfin=32
+Nrp0 rpx pg0 vdd vdd pmos_rvt l=80n nfin=16
 Nrs_n rep vdd rnx vss nmos_slvt l=20n nfin=16
 Nrs_p rep vss rpx vdd pmos_slvt l=20n nfin=20
 Crep rep vss {2p*cscale}
 
 * Up source gate: a half-unit diode that the matching amplifier pulls on. The diode sets pctl at
-* power-up and whenever the amplifier is off, so the up sources never start fully on.
-Npd pctl pctl vdd vdd pmos_rvt l=40n nfin=8
-Npb pctl nbias vss vss nmos_rvt l=40n nfin=8
+* power-up and whenever the amplifier is off, so the up sources never start fully on. Both take the
+* lengths of the units they stand for.
+Npd pctl pctl vdd vdd pmos_rvt l=80n nfin=16
+Npb pctl nbias vss vss nmos_rvt l=160n nfin=32
 
-* matching amplifier, NMOS and PMOS pairs for the whole window: rep above out raises pctl
-Nman_t mant nbias vss vss nmos_rvt l=40n nfin=16
+* Matching amplifier, NMOS and PMOS pairs for the whole window: rep above out raises pctl. Its offset
+* moves up against down by under 0.1 % a mV, so only the tails change, to mirror at 160 nm.
+Nman_t mant nbias vss vss nmos_rvt l=160n nfin=64
 Nman_a mana rep mant vss nmos_slvt l=40n nfin=8
 Nman_b manb out mant vss nmos_slvt l=40n nfin=8
 Nman_da mana mana vdd vdd pmos_slvt l=40n nfin=8
@@ -98,7 +103,7 @@ Nman_sa pctl mana vdd vdd pmos_slvt l=40n nfin=8
 Nman_sb manm manb vdd vdd pmos_slvt l=40n nfin=8
 Nman_md manm manm vss vss nmos_slvt l=40n nfin=8
 Nman_mo pctl manm vss vss nmos_slvt l=40n nfin=8
-Nmap_t mapt pbias vdd vdd pmos_rvt l=40n nfin=8
+Nmap_t mapt pbias vdd vdd pmos_rvt l=160n nfin=32
 Nmap_a mapa rep mapt vdd pmos_slvt l=40n nfin=8
 Nmap_b mapb out mapt vdd pmos_slvt l=40n nfin=8
 Nmap_da mapa mapa vss vss nmos_slvt l=40n nfin=8
@@ -109,25 +114,28 @@ Nmap_md mapm mapm vdd vdd pmos_slvt l=40n nfin=8
 Nmap_mo pctl mapm vdd vdd pmos_slvt l=40n nfin=8
 
 * Dump buffer, the same amplifier as a unity-gain follower of out. Its 37.5 uA tails are set by
-* transconductance: the idle difference of up and down current flows through it. Dump stays within
-* 6 mV of out on the window edges and 10 mV at 0.2 vdd (ss), and that offset is about two thirds of
-* the net charge per cycle there (tt, code 15: 410 aC at 0.2 vdd, 140 aC with an ideal follower).
-Ndbn_t dbnt nbias vss vss nmos_rvt l=40n nfin=96
+* transconductance: the idle difference of up and down current flows through it. Near either rail
+* one half's tail collapses, and the other half alone has a systematic offset of 9 mV from its
+* mirrors' unequal drain voltages. Its second mirror (sb into md) is cut to 24 fins, which cancels
+* most of it: dump stays within 4 mV of out at the window edges and at 0.2 and 0.8 vdd, at every
+* corner at 0 and 105 C (10 mV before). Every switching of nx and px between dump and out carries
+* that offset times their capacitance into the filter, and the larger sources raised that charge.
+Ndbn_t dbnt nbias vss vss nmos_rvt l=160n nfin=384
 Ndbn_a dbna out dbnt vss nmos_slvt l=40n nfin=32
 Ndbn_b dbnb dump dbnt vss nmos_slvt l=40n nfin=32
 Ndbn_da dbna dbna vdd vdd pmos_slvt l=40n nfin=32
 Ndbn_db dbnb dbnb vdd vdd pmos_slvt l=40n nfin=32
 Ndbn_sa dump dbna vdd vdd pmos_slvt l=40n nfin=32
-Ndbn_sb dbnm dbnb vdd vdd pmos_slvt l=40n nfin=32
+Ndbn_sb dbnm dbnb vdd vdd pmos_slvt l=40n nfin=24
 Ndbn_md dbnm dbnm vss vss nmos_slvt l=40n nfin=32
 Ndbn_mo dump dbnm vss vss nmos_slvt l=40n nfin=32
-Ndbp_t dbpt pbias vdd vdd pmos_rvt l=40n nfin=48
+Ndbp_t dbpt pbias vdd vdd pmos_rvt l=160n nfin=192
 Ndbp_a dbpa out dbpt vdd pmos_slvt l=40n nfin=32
 Ndbp_b dbpb dump dbpt vdd pmos_slvt l=40n nfin=32
 Ndbp_da dbpa dbpa vss vss nmos_slvt l=40n nfin=32
 Ndbp_db dbpb dbpb vss vss nmos_slvt l=40n nfin=32
 Ndbp_sa dump dbpa vss vss nmos_slvt l=40n nfin=32
-Ndbp_sb dbpm dbpb vss vss nmos_slvt l=40n nfin=32
+Ndbp_sb dbpm dbpb vss vss nmos_slvt l=40n nfin=24
 Ndbp_md dbpm dbpm vdd vdd pmos_slvt l=40n nfin=32
 Ndbp_mo dump dbpm vdd vdd pmos_slvt l=40n nfin=32
 Cdump dump vss {0.5p*cscale}

@@ -401,5 +401,98 @@ test op_failed-1.1 {failed and good operating points} -body {
         [pump::op_failed [file join $cases no_such.log]]
 } -result {1 0 0}
 
+test spread_pct-1.1 {33 and 31 uA against 30 uA is +6.667 %, 27 and 29 uA -6.667 %} -body {
+    list [format %.3f [pump::spread_pct 33e-6 31e-6 30e-6]] [format %.3f [pump::spread_pct 27e-6 29e-6 30e-6]]
+} -result {6.667 -6.667}
+
+test spread_pct-2.1 {garbled current} -body {
+    pump::spread_pct 31e-6 x 30e-6
+} -returnCodes error -match glob -result {spread_pct needs numbers*}
+
+test spread_pct-2.2 {a down current read with the wrong sign} -body {
+    pump::spread_pct 31e-6 -31e-6 30e-6
+} -returnCodes error -match glob -result {spread_pct needs positive currents*}
+
+test hot-1.1 {only the fast corner below 105 C gets the hot pass} -body {
+    list [pump::hot ff 0] [pump::hot ff 105] [pump::hot tt 25] [pump::hot ss 105] [pump::hot ss 0]
+} -result {1 0 0 0 0}
+
+test hot-2.1 {a temperature that is no number} -body {
+    pump::hot ff cold
+} -returnCodes error -result {temperature 'cold' is not a number}
+
+test hot_name-1.1 {the hot mark goes before a unit, or at the end} -body {
+    list [pump::hot_name spe_mismatch_ps] [pump::hot_name icp_seed_min_pct] [pump::hot_name qnet_ps_lo_in] \
+        [pump::hot_name cycles_max]
+} -result {spe_mismatch_hot_ps icp_seed_min_hot_pct qnet_ps_lo_in_hot cycles_max_hot}
+
+test header_at-1.1 {the .temp line is replaced, the rest kept} -body {
+    pump::header_at "* ff\n.include models.pm\n.temp 0\n.param vdd=0.735\n" 105
+} -result "* ff\n.include models.pm\n.temp 105\n.param vdd=0.735\n"
+
+test header_at-2.1 {a header without .temp} -body {
+    pump::header_at "* ff\n.param vdd=0.735\n" 105
+} -returnCodes error -result {the header holds 0 .temp lines, not one}
+
+test header_at-2.2 {a header with two .temp lines} -body {
+    pump::header_at ".temp 0\n.temp 25\n" 105
+} -returnCodes error -result {the header holds 2 .temp lines, not one}
+
+test header_at-2.3 {a temperature that is no number} -body {
+    pump::header_at ".temp 0\n" hot
+} -returnCodes error -result {temperature 'hot' is not a number}
+
+test header_copy-1.1 {a copy over the header it reads from keeps its text} -body {
+    set saved $::env(SIGNOFF_HEADER)
+    set ::env(SIGNOFF_HEADER) [spill [file join $scratch header_105C.spice] "* ff\n.temp 105\n"]
+    set copy [pump::header_copy $scratch 105]
+    set ::env(SIGNOFF_HEADER) $saved
+    list [file tail $copy] [slurp $copy]
+} -result [list header_105C.spice "* ff\n.temp 105\n"]
+
+test header_copy-1.2 {a copy at another temperature} -body {
+    set saved $::env(SIGNOFF_HEADER)
+    set ::env(SIGNOFF_HEADER) [spill [file join $scratch header_ff.spice] "* ff\n.temp 0\n"]
+    set copy [pump::header_copy $scratch 105]
+    set ::env(SIGNOFF_HEADER) $saved
+    slurp $copy
+} -result "* ff\n.temp 105\n"
+
+test temperature-1.1 {the header's temperature} -body {
+    pump::temperature "* ss\n.temp 105\n.param vdd=0.665\n"
+} -result 105
+
+test temperature-2.1 {no temperature line} -body {
+    pump::temperature "* ss\n.param vdd=0.665\n"
+} -returnCodes error -result {the header holds no single numeric .temp line}
+
+test temperature-2.2 {a garbled temperature} -body {
+    pump::temperature ".temp hot\n"
+} -returnCodes error -result {the header holds no single numeric .temp line}
+
+test started-1.1 {the later of the two currents sets the time: up at 40 ns, down at 30 ns} -body {
+    pump::started [slurp [file join $cases pump_start.log]] 31.6e-6 31.5e-6
+} -result 40
+
+test started-1.2 {the same with up and down swapped} -body {
+    pump::started [slurp [file join $cases pump_start_swapped.log]] 31.6e-6 31.5e-6
+} -result 40
+
+test started-1.3 {a ring out of the band at 25 ns restarts the count: down settles at 30 ns, not 20} -body {
+    pump::started [slurp [file join $cases pump_start_ring.log]] 31.6e-6 31.5e-6
+} -result 30
+
+test started-2.1 {a start that ends at half the operating point's current is stuck} -body {
+    pump::started [slurp [file join $cases pump_start.log]] 63.2e-6 31.5e-6
+} -returnCodes error -match glob -result {start-up ends with up current 31.600 uA, 63.200 uA at the operating point}
+
+test started-2.2 {a current still outside the band at the last sample} -body {
+    pump::started [slurp [file join $cases pump_start_slow.log]] 31.6e-6 31.5e-6
+} -returnCodes error -result {start-up: the up current is still outside its final value at 80 ns}
+
+test started-2.3 {a missing sample} -body {
+    pump::started [slurp [file join $cases pump_start_garbled.log]] 31.6e-6 31.5e-6
+} -returnCodes error -result {the log has no number for 'iup_30'}
+
 file delete -force $scratch
 cleanupTests
