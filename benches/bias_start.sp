@@ -32,10 +32,12 @@ Vout_dn out_dn 0 {vdd/2}
 Cw_nbias nbias 0 {cwire}
 Cw_pbias pbias 0 {cwire}
 
-.options method=trap rshunt=1e11
+* With 100 Gohm shunts the dead state's operating point at 0 C comes out as NaN (tt and ss), so these
+* are 10 Gohm, some 70 pA a node against currents of microamperes.
+.options method=trap rshunt=1e10
 .tran 10p {tstop} 0 100p
 
-* Currents into each output (up positive, down negative): the final values averaged over the last
+* Up and down current, both positive: the final values averaged over the last
 * 20 ns, and samples for the settling time, named by the ns since en rose.
 .meas tran iup_end avg i(Vout) from={tstop-20n} to={tstop}
 .meas tran idn_end avg par('-i(Vout_dn)') from={tstop-20n} to={tstop}

@@ -60,12 +60,14 @@ Nsp2 px pg2 vdd vdd pmos_rvt l=80n nfin=64
 Nsp1 px pg1 vdd vdd pmos_rvt l=80n nfin=32
 Nsp0 px pg0 vdd vdd pmos_rvt l=80n nfin=16
 
-* Steering switches kept at the first loop's size: up and down still match within 1 % over 0.2 to
-* 0.8 vdd at every code in use, and wider ones would add switching charge at the smallest code.
-Nswdn out dn nx vss nmos_slvt l=20n nfin=16
-Nswdd dump dnb nx vss nmos_slvt l=20n nfin=16
-Nswup out upb px vdd pmos_slvt l=20n nfin=20
-Nswud dump up px vdd pmos_slvt l=20n nfin=20
+* Steering switches, half as wide again as the first loop's (up twice): at code 63, 0.8 vdd and ss
+* with R 20 % low, 0.13 V is left for the up switch and its sources at 220 uA, and the narrower up
+* switch let the up current fall 19 % behind the down current there (under 3 % now). The net charge
+* of a cycle at code 10 (tt) did not grow with them.
+Nswdn out dn nx vss nmos_slvt l=20n nfin=24
+Nswdd dump dnb nx vss nmos_slvt l=20n nfin=24
+Nswup out upb px vdd pmos_slvt l=20n nfin=40
+Nswud dump up px vdd pmos_slvt l=20n nfin=40
 
 * Replica of both arrays and their switches, same code and sizes. The matching amplifier holds rep
 * at out by trimming the up sources, so up and down currents agree at the present vctrl. A plain
@@ -82,8 +84,8 @@ Nrp3 rpx pg3 vdd vdd pmos_rvt l=80n nfin=128
 Nrp2 rpx pg2 vdd vdd pmos_rvt l=80n nfin=64
 Nrp1 rpx pg1 vdd vdd pmos_rvt l=80n nfin=32
 Nrp0 rpx pg0 vdd vdd pmos_rvt l=80n nfin=16
-Nrs_n rep vdd rnx vss nmos_slvt l=20n nfin=16
-Nrs_p rep vss rpx vdd pmos_slvt l=20n nfin=20
+Nrs_n rep vdd rnx vss nmos_slvt l=20n nfin=24
+Nrs_p rep vss rpx vdd pmos_slvt l=20n nfin=40
 Crep rep vss {2p*cscale}
 
 * Up source gate: a half-unit diode that the matching amplifier pulls on. The diode sets pctl at
