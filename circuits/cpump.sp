@@ -60,12 +60,12 @@ Nsp2 px pg2 vdd vdd pmos_rvt l=80n nfin=64
 Nsp1 px pg1 vdd vdd pmos_rvt l=80n nfin=32
 Nsp0 px pg0 vdd vdd pmos_rvt l=80n nfin=16
 
-* Steering switches, half as wide again as the first loop's (up twice): at code 63, 0.8 vdd and ss
-* with R 20 % low, 0.13 V is left for the up switch and its sources at 220 uA, and the narrower up
-* switch let the up current fall 19 % behind the down current there (under 3 % now). The net charge
-* of a cycle at code 10 (tt) did not grow with them.
-Nswdn out dn nx vss nmos_slvt l=20n nfin=24
-Nswdd dump dnb nx vss nmos_slvt l=20n nfin=24
+* Steering switches. The up switches are twice the first loop's: at code 63, 0.8 vdd and ss with
+* R 20 % low, 0.13 V is left for the up switch and its sources at 220 uA, and the narrower switch
+* let the up current fall 19 % behind the down current there. The down switches keep their size,
+* because wider ones raise the large codes' current at 0.2 vdd by up to 7 % over the pump table's.
+Nswdn out dn nx vss nmos_slvt l=20n nfin=16
+Nswdd dump dnb nx vss nmos_slvt l=20n nfin=16
 Nswup out upb px vdd pmos_slvt l=20n nfin=40
 Nswud dump up px vdd pmos_slvt l=20n nfin=40
 
@@ -84,7 +84,7 @@ Nrp3 rpx pg3 vdd vdd pmos_rvt l=80n nfin=128
 Nrp2 rpx pg2 vdd vdd pmos_rvt l=80n nfin=64
 Nrp1 rpx pg1 vdd vdd pmos_rvt l=80n nfin=32
 Nrp0 rpx pg0 vdd vdd pmos_rvt l=80n nfin=16
-Nrs_n rep vdd rnx vss nmos_slvt l=20n nfin=24
+Nrs_n rep vdd rnx vss nmos_slvt l=20n nfin=16
 Nrs_p rep vss rpx vdd pmos_slvt l=20n nfin=40
 Crep rep vss {2p*cscale}
 
