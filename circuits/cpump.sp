@@ -60,14 +60,14 @@ Nsp2 px pg2 vdd vdd pmos_rvt l=80n nfin=64
 Nsp1 px pg1 vdd vdd pmos_rvt l=80n nfin=32
 Nsp0 px pg0 vdd vdd pmos_rvt l=80n nfin=16
 
-* Steering switches. The up switches are twice the first loop's: at code 63, 0.8 vdd and ss with
-* R 20 % low, 0.13 V is left for the up switch and its sources at 220 uA, and the narrower switch
-* let the up current fall 19 % behind the down current there. The down switches keep their size,
-* because wider ones raise the large codes' current at 0.2 vdd by up to 7 % over the pump table's.
+* Steering switches kept at the first loop's size. Twice the up switch would hold the up current
+* within 3 % of the down current at code 63, 0.8 vdd and ss with R 20 % low (18 % behind now), but
+* its load on the PFD stretches the pulses, and the pump bench's worst phase error over the draws
+* rose from 19 to 28 ps (tt).
 Nswdn out dn nx vss nmos_slvt l=20n nfin=16
 Nswdd dump dnb nx vss nmos_slvt l=20n nfin=16
-Nswup out upb px vdd pmos_slvt l=20n nfin=40
-Nswud dump up px vdd pmos_slvt l=20n nfin=40
+Nswup out upb px vdd pmos_slvt l=20n nfin=20
+Nswud dump up px vdd pmos_slvt l=20n nfin=20
 
 * Replica of both arrays and their switches, same code and sizes. The matching amplifier holds rep
 * at out by trimming the up sources, so up and down currents agree at the present vctrl. A plain
@@ -85,7 +85,7 @@ Nrp2 rpx pg2 vdd vdd pmos_rvt l=80n nfin=64
 Nrp1 rpx pg1 vdd vdd pmos_rvt l=80n nfin=32
 Nrp0 rpx pg0 vdd vdd pmos_rvt l=80n nfin=16
 Nrs_n rep vdd rnx vss nmos_slvt l=20n nfin=16
-Nrs_p rep vss rpx vdd pmos_slvt l=20n nfin=40
+Nrs_p rep vss rpx vdd pmos_slvt l=20n nfin=20
 Crep rep vss {2p*cscale}
 
 * Up source gate: a half-unit diode that the matching amplifier pulls on. The diode sets pctl at
