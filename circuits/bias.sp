@@ -32,8 +32,8 @@ Ncr_d cra cra vdd vdd pmos_rvt l=160n nfin=16
 Ncr_m pg cra vdd vdd pmos_rvt l=160n nfin=16
 Ccc pg vdd {50f*cscale}
 
-* Nref and Ncp are the mirror that sets the pump current, 1.3 % a mV at gm/I of 13 /V. With 256
-* fin-gates each and half the old W/L, the pair's share of the draws' spread is about 1.5 %. Their
+* Nref and Ncp are the mirror that sets the pump current, 1 % a mV (gm/I near 10 /V). With 256
+* fin-gates each and half the old W/L, the pair's share of the draws' spread is about 1.3 %. Their
 * gate capacitance adds to Ccc on the dominant pole.
 Nref rtop pg vdd vdd pmos_lvt l=320n nfin=16
 Rref rtop vss {28k*rscale}
