@@ -62,7 +62,7 @@ Nvs_p nh pbias vdd vdd pmos_rvt l=160n nfin=32
 Nvr_n nh nh vref vss nmos_slvt l=20n nfin=8
 Nvr_p pl pl vref vdd pmos_slvt l=20n nfin=8
 Nvs_n pl nbias vss vss nmos_rvt l=160n nfin=64
-* Followers ten times the replicas, wide enough to preset C1 + C2 (8.7 pF) within 4 ns at ss
+* Followers ten times the replicas, wide enough to preset C1 + C2 (10.8 pF) within 4 ns at ss
 Nvf_n vdd nh vmid vss nmos_slvt l=20n nfin=80
 Nvf_p vss pl vmid vdd pmos_slvt l=20n nfin=80
 Nnh_off nh enb vss vss nmos_rvt l=20n nfin=1
