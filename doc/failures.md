@@ -329,8 +329,27 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
   +37 % of nominal, mostly through the bias mirror's Ncp (two fins, 10.6 mV sigma), and the phase-margin row
   takes R and C at ±20 % but the current at nominal. With the committed fits and table, the model's least margin
   is 47.8°, 48.1° and 46.5° (tt, ss, ff) at 0.56 of the current and 49.1°, 49.9° and 47.4° at 1.37 (a script run
-  of `model.loop.margin_table` on `tests/cases/fit_*.json` with the pump current scaled). Not fixed yet: the bias
-  mirror needs larger, matched devices, which changes the bias loop's start-up. Listed in `signoff/pending`.
+  of `model.loop.margin_table` on `tests/cases/fit_*.json` with the pump current scaled). Ncp and Nref are now
+  16 fins at 320 nm (256 fin-gates each, half the old W/L), Nnd 128 fins at 160 nm, the NMOS units 32 fins at
+  160 nm, and every mirror of nbias or pbias shares its diode's length. The draws now move the current by −7.5 %
+  to +6.3 % (ff, the pump bench's `seeds.txt`), and the nominal current of every code stays within 2 % of the
+  old one, except at ff 105 °C (−2.8 % at mid-rail). The bias loop starts from the dead state in 25 to 60 ns at
+  every corner at 0 and 105 °C (`benches/bias_start.sp`, checked by the pump bench).
+- **Longer devices do not keep their W/L current in this kit.** At a fixed W/L the nmos_rvt current rises 10 to
+  15 % from 40 to 160 nm (gate at 0.25 to 0.3 V), and the output conductance hardly falls with length (3.95
+  against 4.16 µS). So a mirror and its diode must share one length, and length does not buy output resistance.
+- **The dump node sat 6 to 10 mV off the output at the window edges.** The tails of the buffer's NMOS half
+  collapse at the low edge (its inputs at 0.15 V leave no room), and each half's mirrors worked at unequal drain
+  voltages (the PMOS half alone showed +9.5 mV). The second mirror was cut from 32 to 24 fins: dump now stays
+  within 3.7 mV of out at 0.2 to 0.8 vdd at every corner and both temperatures.
+- **The start deck's dead state had no operating point at 0 °C.** With 100 GΩ shunts the operating point came
+  out NaN at tt and ss, before and after the resize alike. The deck uses 10 GΩ shunts.
+- **The pump bench's hot pass overwrote the header it was reading.** The 105 °C header copy now goes to the hot
+  run folder, and a test checks it.
+- **Code 63 at 0.8 vdd (ss, R 20 % low) is still 17.8 % short on the up side.** Doubling the up switches brings it
+  to 2.1 %, but their load on the PFD stretches the pulses (up 63 ps, down 95 ps) and raised the tt worst phase
+  error from 18.9 to 27.8 ps, and wider down switches raised the large codes' current at 0.2 vdd by up to 7.3 %
+  over the table's. Both were reverted (`pump-updn-code63`).
 
 ## Logic flow
 
