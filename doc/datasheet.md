@@ -195,8 +195,10 @@ there, or fb would look slow and hold vctrl at the rail.
 
 ## Pump, filter and bias
 
-The pump steers a 6-bit current (3.125 µA a step, 8 fins at 40 nm a unit) between the filter and a dump node
-held at the output by a rail-to-rail buffer. The unit current is a reference voltage over a resistor of the
+The pump steers a 6-bit current (3.125 µA a step) between the filter and a dump node held at the output by a
+rail-to-rail buffer. A unit is 32 NMOS fins at 160 nm, and the bias mirror pair is 16 fins at 320 nm each, so ten
+threshold draws move the current by −7.5 % to +6.3 % at the worst corner (ff) where two-fin mirrors moved it by
+−44 % to +37 %. The unit current is a reference voltage over a resistor of the
 filter's kind, so Icp × R1 does not move with the resistor spread. The filter is R1 = 7.8 kΩ with C1 = 10.4 pF
 and C2 = 430 fF, then R3 = 28 kΩ and C3 = 4.5 fF. The zero sits at 1.96 MHz and the C2 pole at 49.4 MHz, a ratio
 of 25 for 67.5° of peak phase lead near the 10 MHz crossover. The specification places them at a quarter and four
