@@ -9,6 +9,8 @@
 .param counted=6
 .param tmax=1p
 
+* The run holds settle and counted output periods after the start-up, which took up to about two
+* at ss and 0 degC. fitsims judges every whole period after the settling ones.
 .param period={1/fin}
 .param tstop={(settle+counted+2)*modulus*period}
 
@@ -37,6 +39,12 @@ Nl3n l3 out 0 0 nmos_rvt l=20n nfin=2
 .options method=trap
 .tran {tmax} {tstop} 0 {tmax} uic
 
-.meas tran t_first when v(out)={vdd/2} rise={settle}
-.meas tran t_last when v(out)={vdd/2} rise={settle+counted}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata fitpresc.dat v(clk) v(out)
+quit
+.endc
+
 .end

@@ -2,6 +2,7 @@
 
 source [file join [file dirname [info script]] bench.tcl]
 source [file join [file dirname [info script]] window.tcl]
+source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval fitsims {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -28,6 +29,7 @@ namespace eval fitsims {
     variable presc_low 4.0
     variable presc_high 32.0
     variable presc_ratio 1.0671
+    variable presc_settle 2
     variable presc_counted 6
 
     # The loop bench's band search holds vctrl at mid-rail, as the chip's search does.
@@ -280,22 +282,64 @@ proc fitsims::delay {edge clock period} {
 # Whether presc45 divides exactly at fin (Hz) by the modulus
 proc fitsims::presc_divides {dir fin modulus} {
     variable root
+    variable presc_settle
     variable presc_counted
     set period [expr {1.0 / $fin}]
     set name [format "presc_div%d_%.2fghz" $modulus [expr {$fin / 1e9}]]
-    set parameters [dict create fin [format %.6e $fin] modulus $modulus counted $presc_counted tmax [format %.3e [expr {min(2.5e-12, $period / 30.0)}]]]
+    set parameters [dict create fin [format %.6e $fin] modulus $modulus settle $presc_settle counted $presc_counted \
+        tmax [format %.3e [expr {min(2.5e-12, $period / 30.0)}]]]
     set deck [bench::deck [file join $root benches fitpresc.sp] [file join $dir $name.sp] $parameters]
-    # A measure that finds no edge is a prescaler that stopped.
-    set log [bench::ngspice $deck {{^\s*error:? +measure.*} {.*measure.*failed.*}}]
-    return [divides [bench::value $log t_first] [bench::value $log t_last] $presc_counted $modulus $period]
+
+    # wrdata writes into the working directory
+    set here [pwd]
+    cd $dir
+    set failed [catch {bench::ngspice $deck} message]
+    cd $here
+    if {$failed} { error $message }
+    set wave [file join $dir $name.dat]
+    if {![file isfile [file join $dir fitpresc.dat]]} { error "$name wrote no wave, see [file rootname $deck].log" }
+    file rename -force [file join $dir fitpresc.dat] $wave
+    set wave [measure::read_wrdata $wave]
+    foreach column {time v(clk) v(out)} {
+        if {![dict exists $wave $column]} { error "$name wrote no $column" }
+    }
+
+    set counts [presc_counts [dict get $wave time] [dict get $wave v(clk)] [dict get $wave v(out)] [number vdd]]
+    return [divides $counts $presc_settle $presc_counted $modulus]
 }
 
-# Whether counted output periods between two edges take exactly counted * modulus input periods, to a quarter
-# period; a missing edge is a divider that stopped
-proc fitsims::divides {first last counted modulus period} {
-    if {$first eq {} || $last eq {}} { return 0 }
-    set error [expr {($last - $first) - $counted * $modulus * $period}]
-    return [expr {abs($error) < 0.25 * $period}]
+# Input edges in each output period of the prescaler, from its clock and output samples.
+# The count starts at the first rising edge of out after out has been below a third of vdd with the
+# clock running. Under uic the divide-by-2 can come up near vdd/2 and cross it several times before it
+# takes a state (ss, 0 degC), and those crossings are no periods. From there on every crossing of vdd/2
+# counts, a runt included.
+proc fitsims::presc_counts {times clk out vdd} {
+    if {!($vdd > 0)} { error "presc_counts: vdd '$vdd'" }
+    set half [expr {$vdd / 2.0}]
+    set clk_edges [measure::crossings $times $clk $half rise]
+    if {![llength $clk_edges]} { error "presc_counts: the clock never rises" }
+    set armed {}
+    foreach time $times level $out {
+        if {$time > [lindex $clk_edges 0] && $level < $vdd / 3.0} {
+            set armed $time
+            break
+        }
+    }
+    if {$armed eq {}} { return {} }
+    set out_edges [measure::inside [measure::crossings $times $out $half rise] $armed [lindex $times end]]
+    if {[llength $out_edges] < 2} { return {} }
+    measure::counts_between $clk_edges $out_edges
+}
+
+# Whether every output period after the first settle ones takes exactly modulus input periods, with at
+# least counted periods judged; fewer is a divider that stopped
+proc fitsims::divides {counts settle counted modulus} {
+    set judged [lrange $counts $settle end]
+    if {[llength $judged] < $counted} { return 0 }
+    foreach count $judged {
+        if {$count != $modulus} { return 0 }
+    }
+    return 1
 }
 
 # Highest input frequency at which both moduli divide exactly. Divide-by-5 is bisected in log frequency from

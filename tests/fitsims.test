@@ -30,21 +30,90 @@ test delay-1.2 {an output edge before the clock's first edge fails} -body {
     fitsims::delay 10e-12 30e-12 125e-12
 } -returnCodes error -match glob -result {delay: the output edge*}
 
-test divides-1.1 {six periods of five input periods divide exactly} -body {
-    fitsims::divides 100e-12 [expr {100e-12 + 6 * 5 * 50e-12}] 6 5 50e-12
-} -result 1
+# prescaler periods: a 6.25 GHz clock with 20 ps edges at ss's 0.665 V, sampled every 2 ps, and an output that
+# rises 50 ps after every modulus-th clock edge and stays high for two clock periods
+set presc_vdd 0.665
+proc presc_wave {modulus stop {startup {}} {extra {}}} {
+    set vdd $::presc_vdd
+    set clk {}
+    for {set start 0.0} {$start < $stop} {set start [expr {$start + 160e-12}]} {
+        lappend clk [expr {$start + 20e-12}] 0 [expr {$start + 40e-12}] $vdd [expr {$start + 100e-12}] $vdd [expr {$start + 120e-12}] 0
+    }
+    set out $startup
+    if {![llength $out]} { set out {0 0} }
+    set from [lindex $out end-1]
+    for {set edge 0} {1} {incr edge $modulus} {
+        set rise [expr {$edge * 160e-12 + 30e-12 + 50e-12}]
+        if {$rise + 340e-12 > $stop} break
+        if {$rise <= $from} continue
+        lappend out $rise 0 [expr {$rise + 20e-12}] $vdd [expr {$rise + 320e-12}] $vdd [expr {$rise + 340e-12}] 0
+    }
+    set out [lsort -stride 2 -real -index 0 [concat $out $extra]]
+    set times {}
+    for {set step 0} {$step * 2e-12 <= $stop} {incr step} { lappend times [expr {$step * 2e-12}] }
+    list $times [presc_sample $clk $times] [presc_sample $out $times]
+}
+proc presc_sample {points times} {
+    set index 0
+    lmap time $times {
+        while {$index + 2 < [llength $points] - 1 && [lindex $points $index+2] <= $time} { incr index 2 }
+        lassign [lrange $points $index $index+3] t0 v0 t1 v1
+        if {$t1 eq {} || $time <= $t0} { set v0 } elseif {$time >= $t1} { set v1 } else {
+            expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}
+        }
+    }
+}
+proc presc_counts {wave} {
+    fitsims::presc_counts {*}$wave $::presc_vdd
+}
 
-test divides-1.2 {one input period short in six output periods is a failure} -body {
-    fitsims::divides 100e-12 [expr {100e-12 + 6 * 5 * 50e-12 - 50e-12}] 6 5 50e-12
-} -result 0
+# Under uic the divide-by-2 came up near vdd/2 at ss and 0 degC and crossed it three times in its first
+# 420 ps, so the fit counted from a start-up crossing and found 25 input periods where 30 were.
+set presc_startup {0 0 2e-12 0.35 200e-12 0.33 390e-12 0.34 418e-12 0.27 438e-12 0.665 720e-12 0.665 740e-12 0}
 
-test divides-1.3 {divide by four is not divide by five} -body {
-    list [fitsims::divides 0 [expr {6 * 4 * 50e-12}] 6 5 50e-12] [fitsims::divides 0 [expr {6 * 4 * 50e-12}] 6 4 50e-12]
-} -result {0 1}
+test presc_counts-1.1 {divide by five and by four from a clean start, every period counted} -body {
+    list [presc_counts [presc_wave 5 9e-9]] [presc_counts [presc_wave 4 7e-9]]
+} -result {{5 5 5 5 5 5 5 5 5 5} {4 4 4 4 4 4 4 4 4 4}}
 
-test divides-1.4 {a stopped output fails} -body {
-    fitsims::divides 100e-12 {} 6 5 50e-12
-} -result 0
+test presc_counts-1.2 {the start-up hover about vdd/2 is no period} -body {
+    set wave [presc_wave 5 9e-9 $presc_startup]
+    set early [measure::inside [measure::crossings [lindex $wave 0] [lindex $wave 2] [expr {$presc_vdd / 2}] rise] 0 440e-12]
+    list [llength $early] [presc_counts $wave]
+} -result {3 {5 5 5 5 5 5 5 5 5}}
+
+test presc_counts-1.3 {a runt across vdd/2 after the start is an edge} -body {
+    presc_counts [presc_wave 5 9e-9 {} {3.05e-9 0 3.07e-9 0.4 3.09e-9 0}]
+} -result {5 5 5 3 2 5 5 5 5 5 5}
+
+test presc_counts-1.4 {an output that never goes low gives no period, a still clock fails} -body {
+    lassign [presc_wave 5 3e-9] times clk out
+    list [fitsims::presc_counts $times $clk [lmap value $out {expr {$::presc_vdd}}] $::presc_vdd] \
+        [catch {fitsims::presc_counts $times [lmap value $clk {expr 0.0}] $out $::presc_vdd} message] $message
+} -result {{} 1 {presc_counts: the clock never rises}}
+
+test presc_counts-1.5 {a garbled sample or vdd fails} -body {
+    lassign [presc_wave 5 3e-9] times clk out
+    list [catch {fitsims::presc_counts $times $clk [lreplace $out 40 40 abc] $::presc_vdd}] \
+        [catch {fitsims::presc_counts $times $clk $out 0}]
+} -result {1 1}
+
+test divides-1.1 {every period after the settling ones takes the modulus} -body {
+    list [fitsims::divides {3 0 5 5 5 5 5 5} 2 6 5] [fitsims::divides {5 5 5 5 5 5 5 5 5} 2 6 5] \
+        [fitsims::divides {4 4 4 4 4 4 4 4} 2 6 4]
+} -result {1 1 1}
+
+test divides-1.2 {one wrong period fails, even where the six add up to 30} -body {
+    list [fitsims::divides {5 5 5 5 5 4 5 5} 2 6 5] [fitsims::divides {5 5 4 6 5 5 5 5} 2 6 5] \
+        [fitsims::divides {5 5 6 4 5 5 5 5} 2 6 5] [fitsims::divides {5 5 5 5 5 5 5 5 5 10} 2 6 5]
+} -result {0 0 0 0}
+
+test divides-1.3 {divide by four is not divide by five, nor the reverse} -body {
+    list [fitsims::divides {4 4 4 4 4 4 4 4} 2 6 5] [fitsims::divides {5 5 5 5 5 5 5 5} 2 6 4]
+} -result {0 0}
+
+test divides-1.4 {too few periods after settling is an output that stopped} -body {
+    list [fitsims::divides {5 5 5 5 5 5 5} 2 6 5] [fitsims::divides {} 2 6 5]
+} -result {0 0}
 
 test ring_load-1.1 {2 fC on a 87.5 mV step is 22.86 fF, 20 fF of it the bench's} -body {
     near [fitsims::ring_load -2e-15 0.0875 20e-15] [expr {2e-15 / 0.0875 - 20e-15}] 1e-9
@@ -204,6 +273,41 @@ test prescaler_limit-1.5 {a missing oscillator file fails before any run} -body 
     list [catch {fitsims::prescaler_limit $dir}] $::presc_tried
 } -result {1 {}}
 proc ::fitsims::presc_divides [lindex $real_divides 0] [lindex $real_divides 1]
+
+# one prescaler run through a stand-in ngspice that leaves a prepared wave where the deck's wrdata would
+proc presc_run {wave modulus} {
+    set folder [makeDirectory presc_run]
+    set path [file join $folder wave.dat]
+    set handle [open $path w]
+    puts $handle "time v(clk) v(out)"
+    foreach time [lindex $wave 0] clk [lindex $wave 1] out [lindex $wave 2] { puts $handle "$time $clk $out" }
+    close $handle
+    set bin [makeDirectory presc_bin]
+    set handle [open [file join $bin ngspice] w]
+    puts $handle "#!/bin/sh\n[expr {[llength $wave] ? "cp '$path' fitpresc.dat\n" : ""}]echo 'ngspice-45 done'"
+    close $handle
+    file attributes [file join $bin ngspice] -permissions 0755
+    set saved [array get ::env]
+    set ::env(PATH) $bin:$::env(PATH)
+    set ::env(SIGNOFF_HEADER) [makeFile {} header.spice]
+    set ::env(SIGNOFF_NETLIST) [makeFile {} cells.spice]
+    set fitsims::settings [dict create vdd $::presc_vdd]
+    try {
+        fitsims::presc_divides [file join $folder runs] 6.25e9 $modulus
+    } finally {
+        array unset ::env
+        array set ::env $saved
+    }
+}
+
+test presc_divides-1.1 {the run's wave is read from the run folder and judged against the modulus} -body {
+    set wave [presc_wave 5 9e-9 $presc_startup]
+    list [presc_run $wave 5] [presc_run $wave 4] [file exists [file join [temporaryDirectory] presc_run runs presc_div4_6.25ghz.dat]]
+} -result {1 0 1}
+
+test presc_divides-1.2 {a run that leaves no wave fails} -body {
+    presc_run {} 5
+} -returnCodes error -match glob -result {presc_div5_6.25ghz wrote no wave*}
 
 # band laws through the model: band 26 with the period 120 ps - 40 ps u + 30 ps u^3 at five points
 set fitsims::settings [dict create vdd 0.7 temp 25]
