@@ -174,9 +174,9 @@ Third review: the built design and the changed plan
 U1 to U15 come from a reading of the built design and of the plan changed for it. The logic was synthesised per
 module against the kit's SS library, taken twice through the stock flow and run in Icarus around a simple plant;
 the pump bench was run at ff with a trapezoid integral beside ngspice's; the loop bench was run at channels it had
-not been tuned on. The rows below are those that the lean control logic and the flow in CI cover. U6 to U10 (the
-pump's gain spread, the charge measurement, the filter's phase lead and the loop bench at any channel) and U12 to
-U14 (the output stage) belong to later parts and stand in ``signoff/pending``.
+not been tuned on. The rows below are those that the lean control logic, the flow in CI, the matched pump, the charge
+measurement, the filter and the loop bench at any channel cover. U12 to U14 (the output stage) belong to a later
+part and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -222,6 +222,17 @@ U14 (the output stage) belong to later parts and stand in ``signoff/pending``.
      - No tracking in a trial (a trial whose vctrl leaves the window is dropped early); entries move only in lock,
        and a failed table trial invalidates its entry.
      - logic bench case ``table_trial_fails_tt``.
+   * - U6
+     - serious
+     - The pump current under mismatch: ten threshold draws moved it −44 % to +37 %, so the model's least margin
+       with the worst draw was 46.5 to 49.9°. Most of the spread came from the bias mirror pair Ncp/Nref at two
+       fin-gates each.
+     - Ncp and Nref 16 fins at 320 nm (256 fin-gates each), Nnd 128 fins at 160 nm, NMOS units 32 fins at 160 nm,
+       the reference amplifier at 160 nm, every mirror at its diode's length. The draws now move the current by
+       −7.5 % to +6.3 % (ff).
+     - pump bench rows ``pump_current_spread`` (every corner) and ``pump_current_spread_hot`` (ff at 105 °C), the
+       bias start from en at every corner (``start_ns``); model bench row ``phase_margin_mismatch`` (its own DC
+       runs of the pump and bias with the pump bench's seeds, R and C ±20 %) at every corner.
    * - U7
      - serious
      - The charge was misread: at ff, seed 1101, zero offset, ``.meas integ`` gave 497.8 aC where the trapezoid
