@@ -86,6 +86,14 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 
 ## Control logic and its bench
 
+- **At ff the neighbour retry went the wrong way.** The model bench's case whose first band cannot lock holds the
+  search's band 18 at its mid-rail frequency (7.90 GHz, 1.25 % slow for 8 GHz) with no tuning. The first PFD
+  cycles after preset found the feedback edge nearly a period early, and with no loop gain the pump held vctrl
+  below the window for 68 cycles while the phase slipped at the band's frequency error. The early drop (64 cycles
+  outside) read vlow and tried band 17, which reaches only 7.96 GHz, then cal_fail. The case had passed on earlier
+  fits because the start phase fell the other way. The side decision after an early drop, or a start in phase at
+  preset release, is not built yet, so cold_lock at ff stands in `signoff/pending`.
+
 - **Icarus hung at time zero when a search began.** The sequencer's always_comb drove the search's start and
   read the search's next band, which depends on that start, so the block re-ran for ever. The next band is now
   merged in a continuous assignment outside the block.
