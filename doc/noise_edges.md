@@ -83,7 +83,9 @@ at the lock points neither step runs again, so the model bench runs exactly as b
   point, which is more than the 10 mV the bias check allows. The set point is moved along the secant until
   vctrl lands within 1 mV. Here the set point is 0.5066 V and vctrl lands at 0.4781 V.
 
-At 0 °C the model bench's own lock rows do not pass. Its fit puts the prescaler's limit at 4.00 GHz, because
-divide-by-5 miscounts from 4.27 GHz up in the fit's prescaler deck, so every lock case fails. Its least phase
-margin is 47.2° (band 31, N = 32, R and C at 0.8 of their values). ss at 0 °C is not one of the sign-off corners. Only the fit
-and the noise runs of that run are used here.
+At 0 °C the model bench's own lock rows did not pass in these runs. Its fit put the prescaler's limit at
+4.00 GHz, because the fit's prescaler deck timed the output from start-up crossings, so every lock case failed.
+The fit now counts every output period after start-up (18.51 GHz there), and a later run of the model bench at ss
+and 0 °C on the ratio-25 filter and the matched pump met every row (cold lock 2.444 µs, relock 0.536 µs, least
+phase margin 52.33°, jitter 2.606 ps). ss at 0 °C is not one of the sign-off corners. Only the fit and the noise
+runs of the runs above are used here.
