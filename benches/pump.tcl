@@ -7,7 +7,7 @@
 # Gaussian with sigma 15 mV on a minimum device (one fin, 20 nm), scaled by 1/sqrt(nfin x L/20 nm), over
 # ten fixed seeds; the feedback side's refbuf gets draws of its own.
 
-foreach script {bench window mismatch} {
+foreach script {bench window mismatch pumptable} {
     source [file join [file dirname [file normalize [info script]]] .. scripts $script.tcl]
 }
 
@@ -51,34 +51,6 @@ proc pump::bits {code} {
     set parameters [dict create]
     foreach bit {5 4 3 2 1 0} { dict set parameters icp$bit [expr {($code >> $bit) & 1}] }
     return $parameters
-}
-
-# Every code of the pump table's text: one row of 32 bands for each N from 20 to 32, nothing else
-proc pump::table_codes {text} {
-    if {![regexp -line {^\s*module\s+pump_table\M} $text]} { error "no module pump_table in the table" }
-    set rows [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {:\s*row\s*=} $line] || [regexp {^\s*default\s*:} $line]} { continue }
-        if {![regexp {^\s*6'd(\d+)\s*:\s*row\s*=\s*\{([^\}]*)\}\s*;\s*$} $line -> n entries]} {
-            error "table line not read: [string trim $line]"
-        }
-        set n [scan $n %d]
-        if {$n < 20 || $n > 32} { error "table row for N = $n, outside 20 to 32" }
-        if {[dict exists $rows $n]} { error "table has two rows for N = $n" }
-        set codes {}
-        foreach entry [split $entries ,] {
-            if {![regexp {^\s*6'd(\d+)\s*$} $entry -> code]} { error "table entry '[string trim $entry]' for N = $n not read" }
-            set code [scan $code %d]
-            if {$code < 1 || $code > 63} { error "table code $code for N = $n is not 1 to 63" }
-            lappend codes $code
-        }
-        if {[llength $codes] != 32} { error "table row for N = $n holds [llength $codes] codes, not 32" }
-        dict set rows $n $codes
-    }
-    for {set n 20} {$n <= 32} {incr n} {
-        if {![dict exists $rows $n]} { error "table has no row for N = $n" }
-    }
-    return [concat {*}[dict values $rows]]
 }
 
 # Smallest and largest code of the table file

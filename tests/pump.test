@@ -110,46 +110,9 @@ test table-1.1 {smallest and largest code of a known table} -body {
     pump::table_range [file join $cases pump_table_good.sv]
 } -result {7 58}
 
-test table-1.2 {every code, N = 20 first and band 31 first in each row} -body {
-    set codes [pump::table_codes [slurp [file join $cases pump_table_good.sv]]]
-    list [llength $codes] [lindex $codes 0] [lindex $codes [expr {6 * 32 + 5}]] [lindex $codes end]
-} -result {416 58 33 7}
-
-test table-1.3 {the committed table reads} -body {
-    llength [pump::table_codes [slurp $pump::table]]
-} -result 416
-
-test table-2.1 {a row of 31 codes} -body {
-    pump::table_codes [regsub -line {^(\s*6'd24: row = \{)6'd20, } [slurp [file join $cases pump_table_good.sv]] {\1}]
-} -returnCodes error -result {table row for N = 24 holds 31 codes, not 32}
-
-test table-2.2 {an entry that is not a number} -body {
-    pump::table_codes [regsub -line {^(\s*6'd28: .*)6'd20\};$} [slurp [file join $cases pump_table_good.sv]] "\\16'd2o\};"]
-} -returnCodes error -result {table entry '6'd2o' for N = 28 not read}
-
-test table-2.8 {a row line cut short} -body {
-    pump::table_codes [regsub -line {(^\s*6'd22:.*)\};$} [slurp [file join $cases pump_table_good.sv]] {\1}]
-} -returnCodes error -match glob -result {table line not read: 6'd22: row = *}
-
 test table-2.3 {no table file} -body {
     pump::table_range [file join $cases pump_table_none.sv]
 } -returnCodes error -match glob -result {pump table * cannot be read}
-
-test table-2.4 {a missing row} -body {
-    pump::table_codes [regsub -line {^\s*6'd26:.*$} [slurp [file join $cases pump_table_good.sv]] {}]
-} -returnCodes error -result {table has no row for N = 26}
-
-test table-2.5 {a row twice} -body {
-    pump::table_codes [regsub -line {6'd26:} [slurp [file join $cases pump_table_good.sv]] {6'd25:}]
-} -returnCodes error -result {table has two rows for N = 25}
-
-test table-2.6 {code zero} -body {
-    pump::table_codes [regsub {6'd7\}} [slurp [file join $cases pump_table_good.sv]] "6'd0\}"]
-} -returnCodes error -result {table code 0 for N = 32 is not 1 to 63}
-
-test table-2.7 {no module} -body {
-    pump::table_codes [slurp [file join $cases pump_charge.log]]
-} -returnCodes error -result {no module pump_table in the table}
 
 test zero_crossing-1.1 {charge 0.4 fC at zero offset and -0.1 fC at 10 ps cross at 8 ps, in both orders} -body {
     list [format %.4f [expr {[pump::zero_crossing 0 0.4e-15 10e-12 -0.1e-15] * 1e12}]] \
