@@ -33,6 +33,16 @@ full-loop: venv
 	    PUCREL_LOOP=full signoff sim $(CONFIG) loop --corner $$corner -j 1 --out build/full-loop/$$corner || exit 1; \
 	done
 
+# The loop bench at N = 20 and N = 32 at tt, one after the other, each into its own folder (outside CI).
+# Both run even when the first fails.
+.PHONY: loop-channels
+loop-channels: venv
+	status=0; \
+	for n in 20 32; do \
+	    PUCREL_CHANNEL=$$n signoff sim $(CONFIG) loop --corner tt -j 1 --out build/loop-channels/n$$n || status=1; \
+	done; \
+	exit $$status
+
 plots: venv
 	$(PYTHON) scripts/plots.py $(SIM).osc/spec/osc $(SIM).loop/spec/loop/tt doc
 

@@ -12,6 +12,7 @@
 .param v1=0.34
 .param v2=0.35
 .param v3=0.36
+.param mod5=0
 * The plates of open bank switches take some 10 ns after start-up to settle, so the first plateau starts
 * at 12 ns. The two later ones follow after the control source has settled.
 .param tfirst=12n
@@ -38,14 +39,15 @@ Rb2 db2 b2 2k
 Rb1 db1 b1 2k
 Rb0 db0 b0 2k
 
-* Ring and buffer loaded as in the loop. Of the divider only the prescaler hangs on clk_out; at N = 32
-* (S = 0) its modulus input stays low, and the counters behind it are left out.
+* Ring and buffer loaded as in the loop. Of the divider only the prescaler hangs on clk_out, and the counters
+* behind it are left out. Its modulus input is held at the level the channel's divider gives it for longer
+* (mod5 = 1 for divide-by-5, as at N = 23 and 27; low at S = 0).
 Xring vctrl b4 b3 b2 b1 b0 ring_out vdd 0 ring
 Cw_ring_out ring_out 0 {cwire}
 Xobuf ring_out clk_out vdd 0 obuf
 Cload clk_out 0 10f
 Cw_clk_out clk_out 0 {cwire}
-Vmod mod 0 0
+Vmod mod 0 {mod5*vdd}
 Xpresc clk_out mod pclk vdd 0 presc45
 Cw_pclk pclk 0 {cwire}
 

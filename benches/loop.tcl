@@ -1,25 +1,30 @@
-# loop: the Pucrel loop at N = 32 (8 GHz), in the two-run form or as one whole transistor run
+# loop: the Pucrel loop at one channel, in the two-run form or as one whole transistor run
 #
-# Usage: tclsh benches/loop.tcl ?--full?
-# Without options this is the signoff bench. --full, or PUCREL_LOOP=full in the environment, runs the whole
-# transistor loop from preset codes and the initial error until it has settled (make full-loop and
-# make slow-loop, outside CI).
+# Usage: tclsh benches/loop.tcl ?--full? ?--n N?
+# Without options this is the signoff bench, at N = 32 (8 GHz). --n N, or PUCREL_CHANNEL=N in the
+# environment, runs the channel N (20 to 32, N x 250 MHz; make loop-channels). --full, or PUCREL_LOOP=full,
+# runs the whole transistor loop from preset codes and the initial error until it has settled (make
+# full-loop and make slow-loop, outside CI).
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts bench.tcl]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts loopdeck.tcl]
 source [file join $root scripts fitsims.tcl]
+source [file join $root scripts pumptable.tcl]
 source [file join $root scripts looprun.tcl]
 
 set settings [bench::start loop]
 set full [expr {[info exists ::env(PUCREL_LOOP)] && $::env(PUCREL_LOOP) eq "full"}]
-foreach option $argv {
-    switch -- $option {
+set channel [expr {[info exists ::env(PUCREL_CHANNEL)] ? $::env(PUCREL_CHANNEL) : 32}]
+for {set index 0} {$index < [llength $argv]} {incr index} {
+    switch -- [lindex $argv $index] {
         --full { set full 1 }
-        default { bench::fail "unknown option $option" }
+        --n { set channel [lindex $argv [incr index]] }
+        default { bench::fail "unknown option [lindex $argv $index]" }
     }
 }
+if {[catch {looprun::channel $channel} message]} { bench::fail $message }
 set dir [file normalize [dict get $settings dir]]
 set vdd [dict get $settings vdd]
 set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "this corner"}]
@@ -32,12 +37,12 @@ if {[catch {fitsims::run [file join $dir fit] loop $looprun::ftarget [list loopr
 set fit_cpu [expr {[bench::cpu] - $cpu}]
 if {[catch {loopdeck::read_fit $fit_path} fit]} { bench::fail $fit }
 
-# preset: the band whose lock point lies nearest mid-rail, its vctrl, and the pump code for its Kvco
+# preset: the band whose lock point lies nearest mid-rail, its vctrl, and the chip's pump code for it
 if {[catch {loopdeck::preset $fit $looprun::ftarget $vdd} preset]} { bench::fail $preset }
 set band [dict get $preset band]
 set vlock [dict get $preset vctrl]
 set kvco [dict get $preset kvco]
-set code [loopdeck::pump_code [expr {$kvco / 1e9}]]
+if {[catch {looprun::table_code $band} code]} { bench::fail $code }
 if {$code ni [dict get $fit pump codes]} { bench::fail "the fit measured the pump at code(s) [dict get $fit pump codes], not at $code" }
 set tpath [dict get $fit divider feedback_delay_s]
 set filter [dict get $fit filter]

@@ -1,4 +1,4 @@
-* Pucrel loop on transistors: the whole pll at N = 32 from a set filter state, the reference set by the feedback
+* Pucrel loop on transistors: the whole pll at one channel from a set filter state, the reference set by the feedback
 .include header.sp
 .include cells.sp
 .include ../circuits/ring.sp
@@ -8,7 +8,7 @@
 .include ../circuits/divider.sp
 .include ../circuits/pll.sp
 
-* band, pump code and channel (N = 4P + S = 32)
+* band, pump code and channel (N = 4P + S, 32 here)
 .param b4=1
 .param b3=1
 .param b2=0
@@ -23,14 +23,19 @@
 .param p=8
 .param s=0
 
-* Until tarm the reference input follows the feedback, so the PFD sees every feedback edge cleared one path
-* delay later and the pump and its replica run at their code from the start. The control block then finds
-* the last feedback edge and starts the reference so that it reaches the PFD tlead before the next one.
-* After nfirst cycles the reference steps by tstep (positive: later), so the error changes sign.
-.param tarm=6.4n
+* The reference input follows the feedback, so the PFD sees every feedback edge cleared one path delay
+* later and the pump and its replica run at their code from the start. The control block arms on the first
+* feedback edge after tarm, releases the reference trelease after it, and starts the train so that it
+* reaches the PFD tlead before the next feedback edge. After nfirst cycles the reference steps by tstep
+* (positive: later), so the error changes sign. The run ends tmargin after the feedback edge that closes
+* ncycles cycles of the train.
+.param tarm=5n
+.param trelease=0.4n
 .param tlead=80p
 .param nfirst=5
 .param tstep=90p
+.param ncycles=10
+.param tmargin=0.3n
 
 * filter state, and the pump's replica and dump nodes
 .param vinit=0.35
@@ -82,6 +87,9 @@ Cw_ref_b ref_b 0 {cwire}
 
 * the control block's settings, as node voltages
 Varm arm 0 PULSE(0 1 {tarm} 1p 1p 1 2)
+Vrelease release 0 {trelease}
+Vcycles cycles 0 {ncycles}
+Vmargin margin 0 {tmargin}
 Vfollow follow 0 PULSE(1 0 1 {edge} {edge} 1 2)
 Vhalf half 0 {vdd/2}
 Vlead lead 0 {tlead}
@@ -121,26 +129,31 @@ stop when v(arm) > 0.5
 run
 delete all
 
-* reference from the last feedback edge before the stop
+* the first rising feedback edge after tarm
+stop when v(fb_out) < v(half)
+resume
+delete all
+stop when v(fb_out) > v(half)
+resume
+delete all
+
+* reference train from that edge
 let half = v(half)[0]
 let vref = 2 * half
-meas tran fb_last when v(fb_out)=$&half rise=last
+meas tran fb_arm when v(fb_out)=$&half rise=last
 let period = v(period)[0]
-let stop_time = time[length(time) - 1]
-let release_time = stop_time + 0.2e-9
-let train_time = fb_last + period - v(lead)[0]
+let release_time = fb_arm + v(release)[0]
+let train_time = fb_arm + period - v(lead)[0]
 let step_time = train_time + v(first)[0] * period + v(step)[0]
+let end_time = fb_arm + (v(cycles)[0] + 1) * period + v(margin)[0]
 let edge = v(slope)[0]
 let width = period / 2 - edge
 let count = v(first)[0]
-if train_time < release_time + 0.5e-9
-  let train_time = train_time + period
-  let step_time = step_time + period
-end
-print stop_time train_time step_time
+print fb_arm train_time step_time end_time
 alter @vref_b[pulse] = [ 0 $&vref $&train_time $&edge $&edge $&width $&period $&count ]
 alter @vref_c[pulse] = [ 0 $&vref $&step_time $&edge $&edge $&width $&period ]
 alter @vfollow[pulse] = [ 1 0 $&release_time $&edge $&edge 1 2 ]
+stop when time > $&end_time
 resume
 wrdata loop_cycles.dat v(xpll.ref_pfd) v(fb_out) v(clk_out) v(vctrl) v(xpll.cp) v(xpll.xlpf.n1) i(vsupply)
 quit

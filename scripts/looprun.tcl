@@ -3,8 +3,10 @@
 namespace eval looprun {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
-    # channel and start
+    # channel (set by looprun::channel) and start
     variable ndiv 32
+    variable prescaler_counter 8
+    variable swallow_counter 0
     variable tref 4e-9
     variable ftarget 8e9
     variable initial_error 300e-12
@@ -18,6 +20,14 @@ namespace eval looprun {
     variable extension_cycles 20
     variable extensions 4
 
+    # The transistor cycles are armed at the first feedback edge after arm, when the divider and the ring
+    # have started (at N = 32 the second edge, at 5.8 ns), and the reference copies that edge before it is
+    # released. The train is placed from the same edge, and the run ends margin after the edge that closes
+    # the last cycle.
+    variable arm 5e-9
+    variable release 0.4e-9
+    variable margin 0.3e-9
+
     # The transistor cycles start with the feedback lead ps early against the settled offset; after
     # first_cycles the reference steps earlier by step, so the rest start late. The loop's own correction
     # shrinks the error by some 60 % over four cycles. The pump gives less charge than its current would
@@ -27,7 +37,6 @@ namespace eval looprun {
     variable lead 60e-12
     variable first_cycles 4
     variable step 100e-12
-    variable arm 6.4e-9
 
     # ring tuning: points either side of the guess, and the error allowed at the chosen vctrl
     variable tune_step 0.01
@@ -39,16 +48,47 @@ namespace eval looprun {
     variable resume_after 3.2e-9
     variable full_pulses 1000
 
+    variable pump_table [file join $root rtl pump_table.sv]
+
     variable settings [dict create]
 }
 
+# The channel N: the counters as the chip sets them (P = N >> 2, S = N & 3) and the output frequency
+proc looprun::channel {n} {
+    variable ndiv
+    variable prescaler_counter
+    variable swallow_counter
+    variable ftarget
+    variable tref
+    if {![string is integer -strict $n] || $n < 20 || $n > 32} { error "channel N '$n' is not 20 to 32" }
+    set ndiv [expr {$n + 0}]
+    set prescaler_counter [expr {$ndiv >> 2}]
+    set swallow_counter [expr {$ndiv & 3}]
+    set ftarget [expr {double(round($ndiv / $tref))}]
+    return $ndiv
+}
+
+# The channel's frequency in words, for the bench's text
+proc looprun::channel_text {} {
+    variable ndiv
+    variable ftarget
+    format "N = %d (%g GHz)" $ndiv [expr {$ftarget / 1e9}]
+}
+
+# The chip's pump code for a band at the channel, from its table
+proc looprun::table_code {band} {
+    variable pump_table
+    variable ndiv
+    pump::table_code $pump_table $band $ndiv
+}
+
 # Pump codes for the fit to measure, given the laws of the bands it ran (as the fit's oscillator member):
-# the code for the Kvco of the band whose lock point lies nearest mid-rail, as the bench picks it from the
+# the table's code for the band whose lock point lies nearest mid-rail, as the bench picks it from the
 # finished fit
 proc looprun::fit_codes {vdd laws} {
     variable ftarget
     set preset [loopdeck::preset $laws $ftarget $vdd]
-    list [loopdeck::pump_code [expr {[dict get $preset kvco] / 1e9}]]
+    list [table_code [dict get $preset band]]
 }
 
 proc looprun::configure {dir vdd band code law tpath kvco capacitors} {
@@ -187,7 +227,7 @@ proc looprun::ring_points {vctrl name} {
     set first 12e-9
     set plateau 2e-9
     set settle 0.5e-9
-    set parameters [dict merge [channel_parameters] [dict create tfirst $first tplateau $plateau tsettle $settle]]
+    set parameters [dict merge [band_parameters] [dict create mod5 [ring_modulus] tfirst $first tplateau $plateau tsettle $settle]]
     foreach key {v1 v2 v3} volt $volts { dict set parameters $key [format %.6f $volt] }
     lassign [simulate fitring.sp $name $parameters] log cpu
     set wave [measure::read_wrdata [file join [setting dir] $name.dat]]
@@ -203,7 +243,7 @@ proc looprun::ring_points {vctrl name} {
     dict create volts $volts frequencies $frequencies cpu $cpu
 }
 
-# Control voltage that gives 8 GHz on the transistor ring: three points around the guess, a straight line
+# Control voltage that gives the channel's frequency on the transistor ring: three points around the guess, a straight line
 # through them, then again around its answer until the middle point is within ring_ppm
 proc looprun::tune_ring {guess} {
     variable tunes
@@ -219,19 +259,34 @@ proc looprun::tune_ring {guess} {
         set vctrl [loopdeck::ring_vctrl [dict get $points volts] [dict get $points frequencies] $ftarget]
     }
     if {abs($error_ppm) > $ring_ppm} {
-        error [format "the transistor ring was %.0f ppm off 8 GHz after %d tunings" $error_ppm $tunes]
+        error [format "the transistor ring was %.0f ppm off %g GHz after %d tunings" $error_ppm [expr {$ftarget / 1e9}] $tunes]
     }
     dict create vctrl $vctrl error_ppm $error_ppm cpu $cpu tunes $attempt
 }
 
-# Band and channel parameters of the transistor decks
-proc looprun::channel_parameters {} {
+# Band of the transistor decks
+proc looprun::band_parameters {} {
     set parameters [dict create]
     foreach bit [loopdeck::bits [setting band] 5] index {4 3 2 1 0} { dict set parameters b$index $bit }
     return $parameters
 }
 
-# Filter state moved to the vctrl that gives 8 GHz on the transistor ring, with the settled differences of
+# Band and counters of the whole-loop deck
+proc looprun::channel_parameters {} {
+    variable prescaler_counter
+    variable swallow_counter
+    dict merge [band_parameters] [dict create p $prescaler_counter s $swallow_counter]
+}
+
+# The prescaler's modulus level in the ring deck (1 for divide-by-5), which leaves out the counters: the one the channel's
+# divider holds longer, 5S input periods at 5 against 4(P - S) at 4
+proc looprun::ring_modulus {} {
+    variable prescaler_counter
+    variable swallow_counter
+    expr {5 * $swallow_counter > 4 * ($prescaler_counter - $swallow_counter) ? 1 : 0}
+}
+
+# Filter state moved to the vctrl that gives the channel's frequency on the transistor ring, with the settled differences of
 # cp, the R1-C1 node and the pump's replica and dump nodes kept, and every other carried net as it settled
 proc looprun::start_in_lock {state} {
     set settled [dict get $state vctrl]
@@ -263,20 +318,58 @@ proc looprun::deck_ics {deck} {
     return $names
 }
 
-# One run of the whole transistor loop from a start: open until the deck's stop, then the reference placed
-# by the deck from the last feedback edge, reaching the PFD lead before the next one. Returns the wave,
-# the reference edges at the PFD from the first of the train on, and the run's CPU.
-proc looprun::transistor_run {name start lead first_cycles step stop} {
+# The deck's arming parameters for a run of the given cycles. The .tran stop is only a bound: the deck
+# ends the run itself, and the arming edge comes within a period of arm once the divider runs.
+proc looprun::arm_parameters {lead first_cycles step count} {
     variable arm
-    variable edge
+    variable release
+    variable margin
+    variable tref
+    dict create tarm [format %.6e $arm] trelease [format %.6e $release] tmargin [format %.6e $margin] \
+        tlead [format %.6e $lead] nfirst $first_cycles tstep [format %.6e $step] ncycles $count \
+        tstop [format %.6e [expr {$arm + ($count + 2) * $tref + $margin}]]
+}
+
+# The first feedback edge at or after the arming time
+proc looprun::arm_edge {fbs tarm} {
+    measure::check_numbers arm_edge edges $fbs
+    measure::check_numbers arm_edge time [list $tarm]
+    measure::check_increasing arm_edge edges $fbs
+    foreach fb $fbs {
+        if {$fb >= $tarm} { return $fb }
+    }
+    error [format "no feedback edge after the arming time %.3f ns (%d edges before it)" [expr {$tarm * 1e9}] [llength $fbs]]
+}
+
+# The deck's arming and placement against the wave: its arming edge the first after arm, to a picosecond,
+# and the run as long as the deck meant
+proc looprun::check_arming {log wave} {
+    variable arm
+    foreach name {fb_arm train_time end_time} { set $name [bench::required $log $name] }
+    set edge [arm_edge [edges $wave v(fb_out)] $arm]
+    if {abs($edge - $fb_arm) > 1e-12} {
+        error [format "the deck armed on the feedback edge at %.4f ns, the wave's first after %.2f ns is at %.4f ns" \
+            [expr {$fb_arm * 1e9}] [expr {$arm * 1e9}] [expr {$edge * 1e9}]]
+    }
+    set last [lindex [dict get $wave time] end]
+    if {$last < $end_time - 1e-12} {
+        error [format "the transistor run ended at %.3f ns, before its end at %.3f ns" [expr {$last * 1e9}] [expr {$end_time * 1e9}]]
+    }
+    list $fb_arm $train_time $end_time
+}
+
+# One run of the whole transistor loop from a start: the reference follows the feedback until the deck
+# arms on a feedback edge, then the train placed by the deck from it, reaching the PFD lead before the next
+# one, until the edge that closes count cycles. Returns the wave, the reference edges at the PFD from the
+# first of the train on, and the run's CPU.
+proc looprun::transistor_run {name start lead first_cycles step count} {
     set parameters [dict merge [dict get $start parameters] [loopdeck::code_parameters [setting code]] \
-        [dict create tarm [format %.6e $arm] tlead [format %.6e $lead] nfirst $first_cycles \
-        tstep [format %.6e $step] tstop [format %.6e $stop]]]
+        [arm_parameters $lead $first_cycles $step $count]]
     lassign [simulate loop_cycles.sp $name $parameters [dict get $start extra]] log cpu
-    set train [bench::required $log train_time]
     set wave [measure::read_wrdata [file join [setting dir] $name.dat]]
+    lassign [check_arming $log $wave] fb_arm train stop
     set refs [measure::inside [edges $wave v(xpll.ref_pfd)] $train $stop]
-    dict create wave $wave refs $refs cpu $cpu train $train
+    dict create wave $wave refs $refs cpu $cpu train $train armed $fb_arm
 }
 
 # Offsets, net charges and feedback counts of the given number of cycles from the first reference edge
@@ -309,14 +402,10 @@ proc looprun::cycles {settle} {
     variable lead
     variable first_cycles
     variable step
-    variable arm
     set start [start_in_lock [dict get $settle state]]
     set final [dict get $settle final]
-    # The last feedback edge before the stop comes some 0.6 ns before it at every corner, so the tenth
-    # period ends 0.3 ns before this stop.
-    set stop [expr {$arm + ($cycles + 1) * $tref - 0.3e-9}]
     set run [transistor_run cycles $start [expr {$final - $lead + [dict get $settle latency] + $edge / 2}] \
-        $first_cycles [expr {-$step}] $stop]
+        $first_cycles [expr {-$step}] $cycles]
     set judged [judge $run $cycles]
     dict with judged {}
     lassign [loopdeck::check_cycles $offsets $charges $counts $ndiv $final] errors sign_judged
@@ -525,19 +614,16 @@ proc looprun::full_start {vlock} {
         cpu [expr {$cpu + [dict get $tune cpu]}] tune_cpu [dict get $tune cpu]]
 }
 
-# First segment: the deck's own start, the feedback followed until tarm, then the reference train placed
-# so that the feedback reaches the PFD the initial error late
+# First segment: the deck's own start, the feedback followed until the deck arms, then the reference train
+# placed so that the feedback reaches the PFD the initial error late
 proc looprun::first_text {start cycles} {
     variable root
-    variable arm
-    variable tref
     variable edge
     variable initial_error
     variable full_pulses
     set lead [expr {$initial_error + [dict get $start latency] + $edge / 2}]
     set parameters [dict merge [dict get $start parameters] [loopdeck::code_parameters [setting code]] \
-        [dict create tarm [format %.6e $arm] tlead [format %.6e $lead] nfirst $full_pulses tstep 0 \
-        tstop [format %.6e [expr {$arm + ($cycles + 1) * $tref + 0.4e-9}]]]]
+        [arm_parameters $lead $full_pulses 0 $cycles]]
     bench::read_text [bench::deck [file join $root benches loop_cycles.sp] [file join [setting dir] full0.sp] $parameters]
 }
 
@@ -567,9 +653,9 @@ proc looprun::full {vlock first_cycles} {
     set run [full_run full0 $text]
     set cpu [expr {$cpu + [dict get $run cpu]}]
     set log [dict get $run log]
-    set train [bench::required $log train_time]
-    set end [bench::required $log state_time]
     set wave [dict get $run wave]
+    set train [lindex [check_arming $log $wave] 1]
+    set end [bench::required $log state_time]
     set first_run [dict create wave $wave refs [measure::inside [edges $wave v(xpll.ref_pfd)] $train [lindex [dict get $wave time] end]]]
     set refs [measure::inside [dict get $first_run refs] $train $end]
     set fbs [measure::inside [edges $wave v(fb_out)] 0 $end]
@@ -623,9 +709,11 @@ proc looprun::report_model {model settle run} {
 proc looprun::report {settle cycles model corner fit_cpu} {
     set band [setting band]
     set code [setting code]
+    puts "# channel [channel_text], P = $looprun::prescaler_counter, S = $looprun::swallow_counter"
     set settling "settling run, behavioural oscillator and divider fitted at $corner, transistor pump and filter"
     set transistors "ten reference cycles on the whole transistor loop at $corner, started in lock"
-    set ring "the transistor ring of the lock band with its buffer and prescaler at $corner, tuned to 8 GHz"
+    set ring "the transistor ring of the lock band with its buffer and prescaler at $corner, tuned to\
+        [format %g [expr {$looprun::ftarget / 1e9}]] GHz"
 
     puts "# lock_ppm, settle_ns, overshoot_ps, settle_spread_ps, settle_drift_ps: $settling"
     bench::figure lock_ppm %.3f [dict get $settle lock_ppm]
@@ -658,7 +746,7 @@ proc looprun::report {settle cycles model corner fit_cpu} {
 
     report_model $model [dict get $settle settle] "the settling run"
 
-    puts "# preset from the model's fit at $corner"
+    puts "# preset band from the model's fit at $corner, pump code the chip's table entry for it at N = $looprun::ndiv"
     bench::figure preset_band %d $band
     bench::figure pump_code %d $code
 
@@ -673,6 +761,7 @@ proc looprun::report {settle cycles model corner fit_cpu} {
 }
 
 proc looprun::report_full {full model corner fit_cpu} {
+    puts "# channel [channel_text], P = $looprun::prescaler_counter, S = $looprun::swallow_counter"
     puts "# every figure: whole transistor loop at $corner from preset codes, the tuned lock vctrl and the initial\
         error, run in [dict get $full segments] segment(s) that carry every net ([dict get $full nets])"
     bench::figure lock_ppm %.3f [dict get $full lock_ppm]

@@ -7,6 +7,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts bench.tcl]
 source [file join $here .. scripts measure.tcl]
 source [file join $here .. scripts loopdeck.tcl]
+source [file join $here .. scripts pumptable.tcl]
 source [file join $here .. scripts looprun.tcl]
 
 set cases [file join $here cases]
@@ -309,11 +310,11 @@ test read_fit-1.3 {a loop fit with its bands reads, a fit with neither laws fail
     list [loopdeck::bands [loopdeck::read_fit $good]] [catch {loopdeck::read_fit $bad} message] $message
 } -match glob -result {26 1 {* has no oscillator.corner or oscillator.bands}}
 
-test preset-2.2 {the tt loop bench's fit: band 26 of 26 and 27, at 0.3987 V, with code 18} -body {
+test preset-2.2 {the tt loop bench's fit: band 26 of 26 and 27, at 0.3987 V, the design rule's code 18 and the table's 23} -body {
     set preset [loopdeck::preset [loopdeck::read_fit [file join $cases fit_loop_tt.json]] 8e9 0.7]
     list [dict get $preset band] [format %.4f [dict get $preset vctrl]] [format %.3f [expr {[dict get $preset kvco] / 1e9}]] \
-        [loopdeck::pump_code [expr {[dict get $preset kvco] / 1e9}]]
-} -result {26 0.3987 4.603 18}
+        [loopdeck::pump_code [expr {[dict get $preset kvco] / 1e9}]] [looprun::table_code [dict get $preset band]]
+} -result {26 0.3987 4.603 18 23}
 
 test read_fit-1.1 {a fit without the divider's delay fails} -body {
     set path [makeFile {{"oscillator": {"corner": {}}, "window": {"vmid": 0.35}}} fit_nodelay.json]

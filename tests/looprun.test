@@ -7,6 +7,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts bench.tcl]
 source [file join $here .. scripts measure.tcl]
 source [file join $here .. scripts loopdeck.tcl]
+source [file join $here .. scripts pumptable.tcl]
 source [file join $here .. scripts looprun.tcl]
 
 set cases [file join $here cases]
@@ -105,16 +106,86 @@ test full_figures-1.2 {too few cycles to judge fails} -body {
     looprun::full_figures $refs $fbs [expr {[lindex $refs end] + 3.2e-9}]
 } -returnCodes error -result {settling: 20 cycles, need at least 32}
 
-# the fit's pump code: band 16 of the whole test fit runs 8 GHz at mid-rail with Kvco 1.829 GHz/V, which
-# takes 2.56 times the design code's current
+# the fit's pump code: the table's entry for the lock band at the channel. A band-26 law with its mid-rail
+# period at the channel's runs there, and the committed table holds 23 for it at N = 32 and 22 at N = 20.
 
-test fit_codes-1.1 {the code for the lock band's Kvco} -body {
-    looprun::fit_codes 0.7 [dict create oscillator [dict create bands [dict create 16 [dict create tbase 125e-12 gate {-20e-12 0 0}]]]]
-} -result 46
+proc band26 {period} {
+    dict create oscillator [dict create bands [dict create 26 [dict create tbase $period gate {-20e-12 0 0}]]]
+}
+
+test fit_codes-1.1 {the table's code for the lock band at N = 32 and at N = 20} -body {
+    set codes [list [looprun::fit_codes 0.7 [band26 125e-12]]]
+    looprun::channel 20
+    lappend codes [looprun::fit_codes 0.7 [band26 200e-12]]
+} -cleanup { looprun::channel 32 } -result {23 22}
 
 test fit_codes-2.1 {laws that reach no band at 8 GHz fail} -body {
     looprun::fit_codes 0.7 [dict create oscillator [dict create bands [dict create 16 [dict create tbase 25e-12 gate {-20e-12 0 0}]]]]
 } -returnCodes error -match glob -result {no band of the fit reaches 8.0 GHz*}
+
+# the channel
+
+test channel-1.1 {counters and frequency at N = 20, 23 and 32, the ring's modulus high only at N = 23} -body {
+    lmap n {20 23 32} {
+        looprun::channel $n
+        list $looprun::prescaler_counter $looprun::swallow_counter [format %.4g $looprun::ftarget] \
+            [looprun::ring_modulus] [looprun::channel_text]
+    }
+} -cleanup { looprun::channel 32 } -result {{5 0 5e+09 0 {N = 20 (5 GHz)}} {5 3 5.75e+09 1 {N = 23 (5.75 GHz)}} {8 0 8e+09 0 {N = 32 (8 GHz)}}}
+
+test channel-1.2 {the whole-loop deck gets the band and both counters} -body {
+    looprun::channel 23
+    looprun::channel_parameters
+} -cleanup { looprun::channel 32 } -result {b4 1 b3 1 b2 1 b1 1 b0 1 p 5 s 3}
+
+test channel-2.1 {a channel outside 20 to 32, or no number, fails and leaves N as it was} -body {
+    list [catch {looprun::channel 19} one] $one [catch {looprun::channel 33} two] $two \
+        [catch {looprun::channel 2x} three] $three $looprun::ndiv
+} -result {1 {channel N '19' is not 20 to 32} 1 {channel N '33' is not 20 to 32} 1 {channel N '2x' is not 20 to 32} 32}
+
+# arming on the divider's own edges
+
+test arm_edge-1.1 {the first edge at or after the arming time} -body {
+    list [looprun::arm_edge {1.8e-9 5.8e-9 9.8e-9} 5e-9] [looprun::arm_edge {2.6e-9 6.6e-9 10.6e-9} 5e-9] \
+        [looprun::arm_edge {1.8e-9 5.8e-9 9.8e-9} 5.8e-9] [looprun::arm_edge {1.8e-9 5.8e-9 9.8e-9} 5.81e-9]
+} -result {5.8e-9 6.6e-9 5.8e-9 9.8e-9}
+
+test arm_edge-2.1 {no edge after the arming time, no edges, edges out of order or garbled fail} -body {
+    list [catch {looprun::arm_edge {1.8e-9 4.2e-9} 5e-9} one] $one [catch {looprun::arm_edge {} 5e-9} two] $two \
+        [catch {looprun::arm_edge {5.8e-9 1.8e-9} 5e-9} three] $three [catch {looprun::arm_edge {1.8e-9 nan} 5e-9} four]
+} -match glob -result {1 {no feedback edge after the arming time 5.000 ns (2 edges before it)} 1 {arm_edge: edges is empty} 1 {arm_edge: edges not strictly increasing*} 1}
+
+# A feedback wave at 0.7 V rising through mid-rail at the given times, 20 ps ramps, high for 1 ns
+proc fb_wave {rises stop} {
+    set time {0.0}
+    set values {0.0}
+    foreach rise $rises {
+        foreach at [list [expr {$rise - 10e-12}] [expr {$rise + 10e-12}] [expr {$rise + 1e-9}] [expr {$rise + 1.02e-9}]] \
+            level {0.0 0.7 0.7 0.0} {
+            lappend time $at
+            lappend values $level
+        }
+    }
+    lappend time $stop
+    lappend values 0.0
+    dict create time $time v(fb_out) $values
+}
+
+test check_arming-1.1 {the deck's arming edge found on the wave, its placement returned} -body {
+    looprun::check_arming "fb_arm = 5.800000e-09\ntrain_time = 9.720000e-09\nend_time = 5.030000e-08\n" \
+        [fb_wave {1.8e-9 5.8e-9 9.8e-9} 50.31e-9]
+} -result {5.800000e-09 9.720000e-09 5.030000e-08}
+
+test check_arming-2.1 {the deck armed on another edge than the wave's first after arm} -body {
+    looprun::check_arming "fb_arm = 1.800000e-09\ntrain_time = 5.720000e-09\nend_time = 4.630000e-08\n" \
+        [fb_wave {1.8e-9 5.8e-9 9.8e-9} 50.31e-9]
+} -returnCodes error -result {the deck armed on the feedback edge at 1.8000 ns, the wave's first after 5.00 ns is at 5.8000 ns}
+
+test check_arming-2.2 {a run that stopped before its end, or a log without the placement, fails} -body {
+    list [catch {looprun::check_arming "fb_arm = 5.800000e-09\ntrain_time = 9.720000e-09\nend_time = 5.030000e-08\n" \
+        [fb_wave {1.8e-9 5.8e-9 9.8e-9} 40e-9]} one] $one \
+        [catch {looprun::check_arming "fb_arm = 5.800000e-09\n" [fb_wave {1.8e-9 5.8e-9} 50.31e-9]} two] $two
+} -result {1 {the transistor run ended at 40.000 ns, before its end at 50.300 ns} 1 {the log has no number for 'train_time'}}
 
 # model against transistors
 
