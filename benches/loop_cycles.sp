@@ -29,7 +29,7 @@
 * reaches the PFD tlead before the next feedback edge. After nfirst cycles the reference steps by tstep
 * (positive: later), so the error changes sign. The run ends tmargin after the feedback edge that closes
 * ncycles cycles of the train.
-.param tarm=5n
+.param tarm=9n
 .param trelease=0.4n
 .param tlead=80p
 .param nfirst=5

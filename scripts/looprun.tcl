@@ -20,18 +20,20 @@ namespace eval looprun {
     variable extension_cycles 20
     variable extensions 4
 
-    # The transistor cycles are armed at the first feedback edge after arm, when the divider and the ring
-    # have started (at N = 32 the second edge, at 5.8 ns), and the reference copies that edge before it is
-    # released. The train is placed from the same edge, and the run ends margin after the edge that closes
-    # the last cycle.
-    variable arm 5e-9
+    # The transistor cycles are armed on the first feedback edge after arm, and the reference copies that
+    # edge before it is released. The ring starts from rest, and until the plates of its open bank switches
+    # have settled (some 10 ns) they feed charge into vctrl: armed at 6.8 ns, the first cycle at N = 20 and
+    # ss gave +0.06 fC where its offset asked for -2 fC. Armed after 9 ns (the third regular edge at N = 32,
+    # 9.8 ns) the first cycle falls after 13 ns. The train is placed from the same edge, and the run ends
+    # margin after the edge that closes the last cycle.
+    variable arm 9e-9
     variable release 0.4e-9
     variable margin 0.3e-9
 
     # The transistor cycles start with the feedback lead ps early against the settled offset; after
     # first_cycles the reference steps earlier by step, so the rest start late. The loop's own correction
     # shrinks the error by some 60 % over four cycles. The pump gives less charge than its current would
-    # in the first two cycles (some 1 fC less at ss), so they start early, where that only adds to the
+    # in the first cycle (some 0.4 fC less at ss), so they start early, where that only adds to the
     # correction.
     variable cycles 10
     variable lead 60e-12

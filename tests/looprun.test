@@ -171,21 +171,23 @@ proc fb_wave {rises stop} {
     dict create time $time v(fb_out) $values
 }
 
+# the bench arms after 9 ns: at N = 32 on the third regular edge
+
+set armed_log "fb_arm = 9.800000e-09\ntrain_time = 1.372000e-08\nend_time = 5.410000e-08\n"
+
 test check_arming-1.1 {the deck's arming edge found on the wave, its placement returned} -body {
-    looprun::check_arming "fb_arm = 5.800000e-09\ntrain_time = 9.720000e-09\nend_time = 5.030000e-08\n" \
-        [fb_wave {1.8e-9 5.8e-9 9.8e-9} 50.31e-9]
-} -result {5.800000e-09 9.720000e-09 5.030000e-08}
+    looprun::check_arming $armed_log [fb_wave {1.8e-9 5.8e-9 9.8e-9 13.8e-9} 54.11e-9]
+} -result {9.800000e-09 1.372000e-08 5.410000e-08}
 
 test check_arming-2.1 {the deck armed on another edge than the wave's first after arm} -body {
-    looprun::check_arming "fb_arm = 1.800000e-09\ntrain_time = 5.720000e-09\nend_time = 4.630000e-08\n" \
-        [fb_wave {1.8e-9 5.8e-9 9.8e-9} 50.31e-9]
-} -returnCodes error -result {the deck armed on the feedback edge at 1.8000 ns, the wave's first after 5.00 ns is at 5.8000 ns}
+    looprun::check_arming "fb_arm = 5.800000e-09\ntrain_time = 9.720000e-09\nend_time = 5.010000e-08\n" \
+        [fb_wave {1.8e-9 5.8e-9 9.8e-9 13.8e-9} 54.11e-9]
+} -returnCodes error -result {the deck armed on the feedback edge at 5.8000 ns, the wave's first after 9.00 ns is at 9.8000 ns}
 
 test check_arming-2.2 {a run that stopped before its end, or a log without the placement, fails} -body {
-    list [catch {looprun::check_arming "fb_arm = 5.800000e-09\ntrain_time = 9.720000e-09\nend_time = 5.030000e-08\n" \
-        [fb_wave {1.8e-9 5.8e-9 9.8e-9} 40e-9]} one] $one \
-        [catch {looprun::check_arming "fb_arm = 5.800000e-09\n" [fb_wave {1.8e-9 5.8e-9} 50.31e-9]} two] $two
-} -result {1 {the transistor run ended at 40.000 ns, before its end at 50.300 ns} 1 {the log has no number for 'train_time'}}
+    list [catch {looprun::check_arming $armed_log [fb_wave {1.8e-9 5.8e-9 9.8e-9 13.8e-9} 40e-9]} one] $one \
+        [catch {looprun::check_arming "fb_arm = 9.800000e-09\n" [fb_wave {1.8e-9 5.8e-9 9.8e-9} 54.11e-9]} two] $two
+} -result {1 {the transistor run ended at 40.000 ns, before its end at 54.100 ns} 1 {the log has no number for 'train_time'}}
 
 # model against transistors
 
