@@ -21,11 +21,12 @@ namespace eval looprun {
     variable extensions 4
 
     # The transistor cycles are armed on the first feedback edge after arm, and the reference copies that
-    # edge before it is released. The ring starts from rest, and until the plates of its open bank switches
-    # have settled (some 10 ns) they feed charge into vctrl: armed at 6.8 ns, the first cycle at N = 20 and
-    # ss gave +0.06 fC where its offset asked for -2 fC. Armed after 9 ns (the third regular edge at N = 32,
-    # 9.8 ns) the first cycle falls after 13 ns. The train is placed from the same edge, and the run ends
-    # margin after the edge that closes the last cycle.
+    # edge before it is released. The ring starts from rest, and for some 11 ns every compare reads 1 to
+    # 2 fC more charge than its pulses give (at ss), most likely while the plates of the open bank switches
+    # settle as in fitring.sp: armed at 6.8 ns, the first cycle at N = 20 and ss read +0.06 fC where its
+    # offset asked for -2 fC. Armed after 9 ns (at N = 32 on the edge at 9.8 ns) the first cycle falls after
+    # 13 ns. The train is placed from the same edge, and the run ends margin after the edge that closes the
+    # last cycle.
     variable arm 9e-9
     variable release 0.4e-9
     variable margin 0.3e-9
