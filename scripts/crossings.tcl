@@ -42,7 +42,7 @@ namespace eval crossings {
                          circuits/divider.sp}}
         pump      {title "PFD, pump, filter and bias" figures {code_min code_max qnet_ps_mid spe_edge_ps spe_mismatch_ps
                    spe_mismatch_code updn_mismatch_pct dump_offset_mv icp_ua}
-                   uses {benches/pump* rtl/pump_table.sv scripts/bench.tcl scripts/window.tcl scripts/mismatch.tcl
+                   uses {benches/pump* rtl/pump_table.sv scripts/pumptable.tcl scripts/bench.tcl scripts/window.tcl scripts/mismatch.tcl
                          circuits/refbuf.sp circuits/pfd.sp circuits/cpump.sp circuits/lpf.sp circuits/bias.sp}}
         vwin      {title "Window comparators" figures {offset_max_mv vlo_v vhi_v delay_ps delay_near_trip_ps}
                    uses {benches/vwin* scripts/bench.tcl scripts/window.tcl scripts/mismatch.tcl

@@ -7,6 +7,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts bench.tcl]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts loopdeck.tcl]
+source [file join $root scripts pumptable.tcl]
 
 namespace eval longloop {
     variable root $::root
@@ -302,6 +303,7 @@ proc longloop::main {argv} {
     variable dir
     variable root
     variable ftarget
+    variable ndiv
     variable segment_cycles
     variable max_cycles
 
@@ -321,11 +323,11 @@ proc longloop::main {argv} {
         bench::fail "the header sets no vdd"
     }
 
-    # band and pump code as the loop bench picks them, from the fit at tt
+    # band as the loop bench picks it, from the fit at tt, and the chip's pump-table code for it
     set fit [loopdeck::read_fit $fit_path]
     set preset [loopdeck::preset $fit $ftarget $vdd]
     set band [dict get $preset band]
-    set code [loopdeck::pump_code [expr {[dict get $preset kvco] / 1e9}]]
+    if {[catch {pump::table_code [file join $root rtl pump_table.sv] $band $ndiv} code]} { bench::fail $code }
     set settings [dict create vdd $vdd band $band code $code vmid [dict get $fit window vmid]]
 
     set vvp [file join $root build cosim pucrel_cosim.vvp]

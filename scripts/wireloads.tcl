@@ -33,7 +33,7 @@ namespace eval wireloads {
 
     # files the loop bench reads; the other benches' lists are those of scripts/crossings.tcl
     variable loop_reads {benches/loop* benches/fit* scripts/bench.tcl scripts/window.tcl scripts/measure.tcl
-        scripts/loopdeck.tcl scripts/fitsims.tcl scripts/looprun.tcl model/* circuits/* rtl/pump_table.sv}
+        scripts/loopdeck.tcl scripts/fitsims.tcl scripts/looprun.tcl scripts/pumptable.tcl model/* circuits/* rtl/pump_table.sv}
 
     # the tables of the doc: where each load's figures come from (ci, a run above, or the slow-loop folders)
     variable tables {

@@ -199,10 +199,12 @@ on all cores, and prints `bench_cpu_s`, the CPU time of its child processes.
 
 The loop bench uses the specification's two-run form at every corner, because the whole transistor loop takes
 over 30 minutes a corner on a loaded machine. It makes its own small fit at its corner of only what the settling
-run reads (`scripts/fitsims.tcl`, purpose loop). Single ring runs at mid-rail find the two bands either side of
-8 GHz by bisection, and both are run at the five control points, each with a law of its own. From those laws it
-picks the band whose 8 GHz point lies nearest mid-rail and the pump code for its Kvco, and runs the pump at that
-code alone. The PFD's reset pulse, the feedback delay, the filter and the ring's load on vctrl come from the same
+run reads (`scripts/fitsims.tcl`, purpose loop). The bench runs at N = 32 (8 GHz) for sign-off; `--n N` or
+`PUCREL_CHANNEL=N` runs it at any channel from 20 to 32, with P and S set from N as the logic sets them, and its
+text then names that channel's frequency. Single ring runs at mid-rail find the two bands either side of the
+channel's frequency by bisection, and both are run at the five control points, each with a law of its own. From
+those laws it picks the band whose point at the channel's frequency lies nearest mid-rail and takes the chip's
+pump-table entry for that band and N, as the logic does, and runs the pump at that code alone. The PFD's reset pulse, the feedback delay, the filter and the ring's load on vctrl come from the same
 runs as the model's fit. In place of the prescaler's bisection both moduli are tried at the fastest point fitted,
 and the model refuses to run a loop fit above that frequency. This fit takes some 30 to 35 CPU s against about
 117 s for the model's whole fit. Then:
@@ -212,18 +214,20 @@ and the model refuses to run a loop fit above that frequency. This fit takes som
   from the state the last one left, until the drift of the offsets over the last 16 cycles is under 1 ps and
   settling ended at least 16 cycles before the stop. lock_ppm, settle_ns and overshoot_ps come from it, and
   settle_agree_pct compares its settling with the model's (`python3 -m model settle`) by the same rule.
-- A short run of the lock band's ring with its buffer and prescaler finds the vctrl that gives 8 GHz (within
-  200 ppm), and the filter's settled state is moved there.
+- A short run of the lock band's ring with its buffer and prescaler, at the modulus the channel uses, finds the
+  vctrl that gives the channel's frequency (within 200 ppm), and the filter's settled state is moved there.
 - Ten reference cycles on the whole transistor loop then start from that state, with the pump's replica and dump
-  nodes carried over. Until 6.4 ns the reference follows the feedback so the pump runs at its code; then the
-  reference train is placed with the feedback 60 ps early for four cycles, and after a 100 ps step of the
-  reference the feedback is late. Every feedback period must hold 32 oscillator edges, and each cycle's net charge
+  nodes carried over. The reference follows the feedback until the first feedback edge after 9 ns (by then the
+  ring's bank plates, which start from rest, have settled), and the reference train is placed from that edge with
+  the feedback 60 ps early for four cycles; after a 100 ps step of the reference the feedback is late. Every
+  feedback period must hold N oscillator edges, and each cycle's net charge
   into the filter (C1, C2 and C3 with the ring's load, each voltage averaged over two ring periods) must have the
   sign that moves the offset toward the settled one, judged with a 10 ps margin. transistor_check_errors counts
   wrong counts and wrong signs, and power_mw comes from these cycles. spe_ps is the settling run's final offset,
   because the cycles are run away from it on purpose.
 
-Every figure is printed with a line naming its run. `make full-loop` runs the whole transistor loop from the
+Every figure is printed with a line naming its run. `make loop-channels` runs the bench at N = 20 and N = 32 at
+tt, outside CI. `make full-loop` runs the whole transistor loop from the
 preset state at every corner outside CI, and `make slow-loop` and `make slow-loop-2x` run it at ss with the wire
 load at 0.15 fF and doubled to 0.30 fF. A whole run is sized from the model's settling and, where it has not yet
 settled, continues from its last state.
