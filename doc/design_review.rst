@@ -251,6 +251,24 @@ part and stand in ``signoff/pending``.
        vctrl's load stays within C2/20, rvt preset switches (preset 3.33 ns at ss, leak 1.5 to 2.5 nA at 105 °C).
        The specification's zero at a quarter and pole at four times crossover is departed from, and listed.
      - model bench ``pm_min_deg`` and ``pm_mismatch_deg`` at every corner.
+   * - U9
+     - serious
+     - The loop bench worked only at N = 32: at N = 20 the cycles' fixed arming time (6.4 ns) fell just before a
+       feedback edge, the PFD held down for 3.9 ns, vctrl fell from 0.39 to 0.04 V and the bench failed at tt and
+       ss.
+     - The channel is one parameter (N, with P and S from it, and the ring deck's modulus); the reference follows
+       the feedback until the first feedback edge after 9 ns and the train is placed from that edge. The first
+       cycle's charge had also read 1 to 2 fC high while the ring's bank plates settled from rest, so the floor
+       is 9 ns, not 5 ns.
+     - ``make loop-channels`` (N = 20 and N = 32 at tt, 0 check errors), the loop bench at ss with
+       ``PUCREL_CHANNEL=20``; ``tests/looprun.test`` (``arm_edge``, ``check_arming``, ``channel``).
+   * - U10
+     - moderate
+     - The loop bench's pump code was the design rule's, about 20 % below the chip's table (19 against 23 at tt).
+     - The bench takes the chip's own table entry for its lock band and N (``scripts/pumptable.tcl``), as do the
+       long loop and the pump bench.
+     - the loop bench at every corner prints ``pump_code`` (N = 32: 23 at tt for band 26, 12 at ss for band 31,
+       34 at ff for band 18); ``tests/pumptable.test``.
    * - U11
      - serious
      - A shared band offset, rewritten at each lock, creeps by one band per thermal cycle between a hot N = 32 and

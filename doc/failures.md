@@ -289,6 +289,24 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 
 ## Loop bench, cheaper and judged for sign
 
+- **At N = 20 the transistor cycles failed at tt and ss.** They were armed at a fixed 6.4 ns, which relied on the
+  feedback edge coming some 0.6 ns earlier, true only for the divider's start-up at N = 32. At N = 20 the next
+  feedback edge came just after the reference stopped copying it, the PFD held down for 3.9 ns and vctrl fell
+  from 0.39 to 0.04 V. The deck now waits for the first feedback edge after the arming time and places the
+  reference train from it, and it ends the run itself after the tenth cycle.
+- **The first cycle's charge read 1 to 2 fC high.** With the arming floor at 5 ns, N = 20 at ss had one wrong
+  sign: cycle 1 read +0.064 fC where its −70 ps offset asked for about −2 fC, though its up and down pulses matched
+  the next cycle's. Until about 11 ns every compare reads 1 to 2 fC more charge than its pulses give. The ring
+  starts from rest and its bank plates take about 10 ns to settle, the likely cause (not probed). The floor is
+  9 ns, which costs 7.9 % more time points in the cycles.
+- **A 40 ps largest step in the settling deck fails at the first compare** with a time step too small (tt,
+  N = 32), and the retry at a smaller charge tolerance costs twice the time, so the step stays at 20 ps.
+- **cycles_icp_ua is not the pump current.** It is the least-squares slope of each cycle's charge against its
+  offset, and the early cycles after the start and after the reference step lag the offset, most at ss (13.8 µA
+  against the 22.5 µA of the pump at its code, while the last cycles give 22 to 23 µA a ps). At tt and ff a
+  further shortfall of 10 to 12 % is not explained; charge on cp and vctrl that the sum does not count is a
+  candidate not yet tested. It is not Simpson's rule: no current is integrated there.
+
 - **Settling run aborts at a larger time step.** With tmax of 30 ps or more, or chgtol at 1e-16, ngspice stops
   with "timestep too small" at the first feedback edge, where one step spans the edge and the PFD's reset. tmax
   stays at 20 ps and chgtol is 1e-17, with a rerun at 1e-18 for a segment that fails.
