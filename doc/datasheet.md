@@ -300,12 +300,28 @@ Schematic figures, the settling rows on the fitted oscillator and divider, CI ru
 <!-- datasheet:loop end -->
 
 spe_ps is the settling run's offset, taken where the loop has settled. The cycles' zero-charge offset and pump
-current are a cross-check only. They stand apart from the settled offset and the nominal current because the
-first transistor cycles after the open start give too little charge at the compare (`pump-charge-anomaly` under
-Pending, and `doc/failures.md`). The pump code here follows the design rule for the Kvco measured at the lock
-point, not the chip's table, which holds 10 to 12 for band 31 at ss (`loop-any-channel` under Pending). The bench
-fits only what it uses, so the Kvco comes from the lock band's own five points; at tt it is 4.60 GHz/V where the
-four-band law of earlier runs gave 4.53 GHz/V, and the code is 18 where it was 19. `doc/lock.png` shows the settling run at tt,
+current are a cross-check only. The pump current from the cycles is the least-squares slope of each cycle's
+charge against its offset, and the early cycles after the start and after the reference step lag the offset, so
+it reads low, most at ss (`doc/failures.md`). The pump code is the chip's own pump-table entry for the lock band
+and N, as the logic drives it, and the fit measures the pump at that code.
+
+The bench runs at any channel (`--n N` or `PUCREL_CHANNEL=N`). `make loop-channels` runs it at N = 20 and N = 32
+at tt, outside CI. Its run on the branch that built it (commit efd05e3, schematic, settling rows on the fitted
+oscillator and divider, before the matched pump and the ratio-25 filter were merged) gave:
+
+| figure | N = 20 (5 GHz) | N = 32 (8 GHz) |
+|---|---|---|
+| lock band | 19 | 26 |
+| pump code (table) | 35 | 23 |
+| frequency error over the last 16 cycles (ppm) | 12.587 | 13.050 |
+| static phase error (ps) | 5.977 | 5.712 |
+| model against transistors on settling (%) | 2.38 | 2.44 |
+| supply power (mW) | 0.7038 | 0.6725 |
+| wrong counts or correction signs | 0 | 0 |
+| bench CPU (s) | 594.4 | 567.7 |
+
+The same code at ss with `PUCREL_CHANNEL=20` gave 0 wrong counts or signs (nine cycles judged), 15.062 ppm and
+7.393 ps. `doc/lock.png` shows the settling run at tt,
 drawn by `scripts/plots.py` from the loop bench.
 
 ![Settling of a 300 ps error at 8 GHz, tt](lock.png)
