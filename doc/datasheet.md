@@ -235,9 +235,11 @@ a minimum device scaled by 1/sqrt(fins × fingers × L/20 nm), seeds 1101 to 111
 Schematic figures, CI run of commit d19831c (`spec/pump/*/command.log`).
 <!-- datasheet:pump end -->
 
-The same draws spread the pump current at the smallest code widely, mostly through the bias mirror's Ncp, so the
-loop gain moves as much from chip to chip. The phase-margin row does not include that spread. Its size and the
-model's margin under it are in the pending item `pump-gain-spread`, and a larger, matched bias mirror is the fix.
+The same draws move the pump current, and with it the loop gain, from chip to chip. With the large, matched bias
+mirror the worst draw is within 10 % of nominal at every corner (a project row, at ff also at 105 °C), and the
+model bench's own DC runs of the same draws give the least phase margin with the worst draw's current (a project
+row, under Loop dynamics). The fast corner repeats every pump measurement at 105 °C, because its corner
+temperature is 0 °C, and its worst static phase error is the worse of the two.
 
 ## Window comparators
 
