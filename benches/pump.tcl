@@ -667,7 +667,15 @@ proc pump::main {} {
     bench::figure spe_mismatch_outer %d [string match *_out $worst_point]
     bench::figure spe_mismatch_code %d $worst_code
     bench::figure spe_mismatch_temp %g [dict get $worst temp]
-    foreach figure [dict get [lindex $passes 0] figures] { bench::figure {*}$figure }
+    # The spread row takes the worse temperature, as the phase error does.
+    set spreads [lmap pass $passes {
+        lindex [lsearch -inline -index 0 [dict get $pass figures] icp_seed_spread_pct] 2
+    }]
+    foreach figure [dict get [lindex $passes 0] figures] {
+        lassign $figure name format value
+        if {$name eq "icp_seed_spread_pct"} { set value [tcl::mathfunc::max {*}$spreads] }
+        bench::figure $name $format $value
+    }
     if {$hot} {
         foreach figure [dict get [lindex $passes 1] figures] {
             lassign $figure name format value

@@ -230,9 +230,9 @@ part and stand in ``signoff/pending``.
      - Ncp and Nref 16 fins at 320 nm (256 fin-gates each), Nnd 128 fins at 160 nm, NMOS units 32 fins at 160 nm,
        the reference amplifier at 160 nm, every mirror at its diode's length. The draws now move the current by
        −7.5 % to +6.3 % (ff).
-     - pump bench rows ``pump_current_spread`` (every corner) and ``pump_current_spread_hot`` (ff at 105 °C), the
-       bias start from en at every corner (``start_ns``); model bench row ``phase_margin_mismatch`` (its own DC
-       runs of the pump and bias with the pump bench's seeds, R and C ±20 %) at every corner.
+     - pump bench row ``pump_current_spread`` at every corner (at ff the worse of 0 and 105 °C), the bias start
+       from en at every corner (``start_ns``); model bench row ``phase_margin_mismatch`` (its own DC runs of the
+       pump and bias with the pump bench's seeds, R and C ±20 %) at every corner.
    * - U7
      - serious
      - The charge was misread: at ff, seed 1101, zero offset, ``.meas integ`` gave 497.8 aC where the trapezoid
