@@ -185,10 +185,10 @@ reference spur is the vctrl ripple at 250 MHz over one period at lock, as narrow
 | prescaler | the whole divider at N = 32 and N = 31 with the modulus from the real swallow counter, searched upward from 8.8 GHz; every prescaler period checked against the modulus asked and every output period counted; slow corner with doubled wire loads | fmax_div4_ghz, fmax_div5_ghz |
 | divider | every channel N = 20 to 32 at N × 250 MHz, every period of two output periods counted from a set start state | count_errors, power_mw, fb_delay_ps |
 | rail | the bands usable for N = 32 by bisection, the highest frequency any of them reaches at vctrl = vdd, and the whole divider at N = 32 there, every period counted | errors, f_rail_ghz, band |
-| pump | ten fixed-seed mismatch draws at the pump table's smallest code and at both window edges moved in and out by the comparators' offset allowance, each draw with its own currents, the zero-charge offset searched on the worst three; up/down match at the smallest and largest code | spe_mismatch_ps, spe_edge_ps, updn_mismatch_pct |
+| pump | ten fixed-seed mismatch draws at the pump table's smallest code and at both window edges moved in and out by the comparators' offset allowance, each draw with its own currents, the zero-charge offset searched on the worst three; up/down match at the smallest and largest code; the pump current over the draws; the bias start from en; ff repeated at 105 °C | spe_mismatch_ps, spe_edge_ps, updn_mismatch_pct, icp_seed_spread_pct, start_ns |
 | vwin | trip point of each comparator by bisection, nominal and ten fixed-seed draws, against the bias's real thresholds; delay and kickback | offset_max_mv, vlo_v, vhi_v |
-| model | the block fits, the sampled loop, the RTL's lock cases in Icarus around the plant, and the noise runs with the jitter estimate | pm_min_deg, gain_error_max_pct, cold_lock_us, relock_us, jitter_rms_ps, spur_dbc |
-| loop | its own fit of the lock band, the pump at its code, the PFD, the feedback delay and the filter, then the two-run form at N = 32 (below) | lock_ppm, settle_ns, overshoot_ps, settle_agree_pct, spe_ps, power_mw, transistor_check_errors |
+| model | the block fits, the sampled loop, its own DC runs of the pump and bias over the pump bench's ten draws, the RTL's lock cases in Icarus around the plant, and the noise runs with the jitter estimate | pm_min_deg, pm_mismatch_deg, gain_error_max_pct, cold_lock_us, relock_us, jitter_rms_ps, spur_dbc |
+| loop | its own fit of the lock band, the pump at the chip's table code, the PFD, the feedback delay and the filter, then the two-run form at N = 32 or any channel (below) | lock_ppm, settle_ns, overshoot_ps, settle_agree_pct, spe_ps, power_mw, transistor_check_errors |
 | logic | `make lint-rtl`, the cocotb cases at the tt, ss and ff fits, and `make reset-test` | failures, reset_unknowns |
 | flow | the control logic through the stock ORFS asap7 flow (`flow/`) on one core, synthesised at the slow corner and timed at the slow and fast corners with a 5 % derate, read from the flow's own reports; a design whose setup slack is negative after clock-tree synthesis is not routed | route_violations, setup_slack_ns, hold_slack_ns |
 
