@@ -308,22 +308,25 @@ it reads low, most at ss (`doc/failures.md`). The pump code is the chip's own pu
 and N, as the logic drives it, and the fit measures the pump at that code.
 
 The bench runs at any channel (`--n N` or `PUCREL_CHANNEL=N`). `make loop-channels` runs it at N = 20 and N = 32
-at tt, outside CI. Its run on the branch that built it (commit efd05e3, schematic, settling rows on the fitted
-oscillator and divider, before the matched pump and the ratio-25 filter were merged) gave:
+at tt, outside CI. Its run at commit 0d3d98c (schematic, the settling rows on the fitted oscillator and divider)
+gave:
 
 | figure | N = 20 (5 GHz) | N = 32 (8 GHz) |
 |---|---|---|
 | lock band | 19 | 26 |
 | pump code (table) | 35 | 23 |
-| frequency error over the last 16 cycles (ppm) | 12.587 | 13.050 |
-| static phase error (ps) | 5.977 | 5.712 |
-| model against transistors on settling (%) | 2.38 | 2.44 |
-| supply power (mW) | 0.7038 | 0.6725 |
+| frequency error over the last 16 cycles (ppm) | 16.762 | 17.095 |
+| static phase error (ps) | 10.464 | 10.041 |
+| model against transistors on settling (%) | 4.00 | 4.08 |
+| supply power (mW) | 0.6924 | 0.6634 |
 | wrong counts or correction signs | 0 | 0 |
-| bench CPU (s) | 594.4 | 567.7 |
+| cycles judged for sign, of ten | 10 | 10 |
+| bench CPU (s) | 449.7 | 461.5 |
 
-The same code at ss with `PUCREL_CHANNEL=20` gave 0 wrong counts or signs (nine cycles judged), 15.062 ppm and
-7.393 ps. `doc/lock.png` shows the settling run at tt,
+On the branch that built it, before the matched pump and the ratio-25 filter were merged, the bench at ss with
+`PUCREL_CHANNEL=20` gave 0 wrong counts or signs (nine cycles judged). The static phase error grew from about
+5.7 ps on that branch to about 10 ps with the ratio-25 filter, whose zero at 1.96 MHz leaves a slower tail for
+the settling rule to stop in. `doc/lock.png` shows the settling run at tt,
 drawn by `scripts/plots.py` from the loop bench.
 
 ![Settling of a 300 ps error at 8 GHz, tt](lock.png)
