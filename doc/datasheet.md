@@ -324,9 +324,9 @@ gave:
 | bench CPU (s) | 449.7 | 461.5 |
 
 On the branch that built it, before the matched pump and the ratio-25 filter were merged, the bench at ss with
-`PUCREL_CHANNEL=20` gave 0 wrong counts or signs (nine cycles judged). The static phase error grew from about
-5.7 ps on that branch to about 10 ps with the ratio-25 filter, whose zero at 1.96 MHz leaves a slower tail for
-the settling rule to stop in. `doc/lock.png` shows the settling run at tt,
+`PUCREL_CHANNEL=20` gave 0 wrong counts or signs (nine cycles judged). The static phase error is about 10 ps where that
+branch gave about 5.7 ps. The ratio-25 filter's zero at 1.96 MHz leaves a slower tail for the settling rule to
+stop in, which is the likely cause; the two changes were not run apart. `doc/lock.png` shows the settling run at tt,
 drawn by `scripts/plots.py` from the loop bench.
 
 ![Settling of a 300 ps error at 8 GHz, tt](lock.png)
