@@ -713,7 +713,7 @@ TABLES = {
         Row("largest loop gain error from the design gain (%)", "gain_error_max_pct"),
         Row("least phase margin with the worst mismatch draw's pump current (°)", "pm_mismatch_deg"),
         Row("that draw's pump current against nominal", "pm_mismatch_ratio"),
-        Row("cold lock to 100 ppm, worst channel and a first band that fails (µs)", "cold_lock_us"),
+        Row("cold lock to 100 ppm, worst channel and a first band that fails (µs)", "cold_lock_us", words=("none",)),
         Row("relock after a channel change or 0 to 105 °C (µs)", "relock_us"),
         Row("failed lock checks", "failed_checks"),
         Row("oscillator fit, worst error on the held-back band (%)", "osc_check_error_pct"),

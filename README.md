@@ -40,29 +40,31 @@ still unmet in CI are in `signoff/pending`, and `doc/datasheet.md` gives every f
 | prescaler_div4 | prescaler.fmax_div4_ghz | ≥ 8.8 GHz | 11 | ss cwire=3e-16 temp=105 | schematic | met |
 | prescaler_div5 | prescaler.fmax_div5_ghz | ≥ 8.8 GHz | 12.4 | ss cwire=3e-16 temp=105 | schematic | met |
 | divider_counts | divider.count_errors | ≤ 0 channels | 0 | tt | schematic | met |
-| cold_lock | model.cold_lock_us | ≤ 3 us | 2.484 | ss | model fitted to schematic block runs | met |
-| relock | model.relock_us | ≤ 1 us | 0.344 | ss | model fitted to schematic block runs | met |
-| phase_margin | model.pm_min_deg | ≥ 50 deg | 52.99 | ff | model fitted to schematic block runs | met |
-| jitter | model.jitter_rms_ps | ≤ 5 ps | 3.213 | ss | model estimate from schematic sensitivity and .noise runs | met |
-| ref_spur | model.spur_dbc | ≤ -35 dBc | -53.53 | ff | model estimate from a schematic ripple run | met (stretch) |
-| spe_mismatch | pump.spe_mismatch_ps | ≤ 40 ps | 24.19 | tt | schematic | met |
-| lock_typical | loop.lock_ppm | ≤ 100 ppm | 11.66 | tt | schematic, settling run (fitted oscillator and divider) | met |
-| lock_corners | loop.lock_ppm | ≤ 100 ppm | 13.19 | ss | schematic, settling run (fitted oscillator and divider) | met |
+| cold_lock | model.cold_lock_us | ≤ 3 us | not measured |  |  | not in this run, pending |
+| relock | model.relock_us | ≤ 1 us | 0.512 | ss | model fitted to schematic block runs | met |
+| phase_margin | model.pm_min_deg | ≥ 50 deg | 58.46 | ff | model fitted to schematic block runs | met |
+| jitter | model.jitter_rms_ps | ≤ 5 ps | 3.004 | ss | model estimate from schematic sensitivity and .noise runs | met |
+| ref_spur | model.spur_dbc | ≤ -35 dBc | -48.28 | ff | model estimate from a schematic ripple run | met (stretch) |
+| spe_mismatch | pump.spe_mismatch_ps | ≤ 40 ps | 18.98 | tt | schematic | met |
+| lock_typical | loop.lock_ppm | ≤ 100 ppm | 17.09 | tt | schematic, settling run (fitted oscillator and divider) | met |
+| lock_corners | loop.lock_ppm | ≤ 100 ppm | 17.09 | tt | schematic, settling run (fitted oscillator and divider) | met |
 | transistor_check | loop.transistor_check_errors | ≤ 0 errors | 0 | tt | schematic | met |
-| static_phase_error | loop.spe_ps | ≤ 40 ps | 4.75 | tt | schematic, settling run (fitted oscillator and divider) | met |
-| model_agreement | loop.settle_agree_pct | ≤ 20 % | 4.44 | tt | model against the settling run | met |
-| power | loop.power_mw | ≤ 12 mW | 0.6387 | tt | schematic | met |
+| static_phase_error | loop.spe_ps | ≤ 40 ps | 12.41 | ss | schematic, settling run (fitted oscillator and divider) | met |
+| model_agreement | loop.settle_agree_pct | ≤ 20 % | 10.26 | ff | model against the settling run | met |
+| power | loop.power_mw | ≤ 12 mW | 0.6634 | tt | schematic | met |
 | divider_power | divider.power_mw | ≤ 1 mW | 0.0161 | tt | schematic | met (stretch) |
 | logic_bench | logic.failures | ≤ 0 checks | 0 | tt | RTL in Icarus around the model | met |
 | logic_reset | logic.reset_unknowns | ≤ 0 outputs | 0 | tt | RTL in Icarus around the model | met |
 | flow_violations | flow.route_violations | ≤ 0 violations | 0 | tt | routed logic | met |
 | flow_setup | flow.setup_slack_ns | ≥ 0 ns | 0.5002 | tt | routed logic | met |
 | flow_hold | flow.hold_slack_ns | ≥ 0 ns | 0.0181 | tt | routed logic | met |
-| spe_mismatch_corners (project's own) | pump.spe_mismatch_ps | ≤ 40 ps | 30.31 | ss | schematic | met |
+| spe_mismatch_corners (project's own) | pump.spe_mismatch_ps | ≤ 40 ps | 26.55 | ss | schematic | met |
 | prescaler_rail (project's own) | rail.errors | ≤ 0 periods | 0 | tt | schematic | met |
-| vwin_offset (project's own) | vwin.offset_max_mv | ≤ 20 mV | 17.85 | ff | schematic | met |
+| vwin_offset (project's own) | vwin.offset_max_mv | ≤ 20 mV | 16.92 | ss | schematic | met |
+| phase_margin_mismatch (project's own) | model.pm_mismatch_deg | ≥ 50 deg | 57.48 | ff | model fitted to schematic block runs | met |
+| pump_current_spread (project's own) | pump.icp_seed_spread_pct | ≤ 10 % | 7.52 | ff | schematic | met |
 
-Figures from the CI run of commit d19831c (`taskset -c 0,1 bash .ci/run` on a clean clone, two cores, 4907 s, `signoff run signoff/pucrel.toml`, 2026-12-21). 'schematic' means ngspice on the schematic netlists; the loop's transistor check and power rows come from its ten cycles on the whole transistor loop. The flow rows come from the control logic's routed layout; no analog row is from an extracted layout.
+Figures from the CI run of commit 0d3d98c (`taskset -c 0,1 bash .ci/run` on a clean clone, two cores, 2273 s, `signoff run signoff/pucrel.toml`, 2026-12-21). 'schematic' means ngspice on the schematic netlists; the loop's transistor check and power rows come from its ten cycles on the whole transistor loop. The flow rows come from the control logic's routed layout; no analog row is from an extracted layout.
 <!-- end of results -->
 
 ## Getting started

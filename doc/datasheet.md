@@ -95,29 +95,31 @@ Rows still open are listed under Pending at the end.
 | prescaler_div4 | highest input frequency divided exactly by 4, transistors, doubled wire loads | ≥ 8.8 GHz | – | 11 (temp=105) | – | 2.2 GHz at ss cwire=3e-16 temp=105 | schematic | met |
 | prescaler_div5 | highest input frequency divided exactly by 5, transistors, doubled wire loads | ≥ 8.8 GHz | – | 12.4 (temp=105) | – | 3.6 GHz at ss cwire=3e-16 temp=105 | schematic | met |
 | divider_counts | channels N = 20 to 32 whose output period is not N input periods, transistors | ≤ 0 channels | 0 | 0 | 0 | 0 channels at tt | schematic | met |
-| cold_lock | power-up to 100 ppm, band search included, worst channel, model | ≤ 3 us | 2.216 | 2.484 | 2.308 | 0.516 us at ss | model | met |
-| relock | channel change with a valid table entry to 100 ppm, worst change, model | ≤ 1 us | 0.22 | 0.344 | 0.144 | 0.656 us at ss | model | met |
-| phase_margin | least phase margin over every band, channel and passive spread, after pump scaling, model | ≥ 50 deg | 54.39 | 55.01 | 52.99 | 2.99 deg at ff | model | met |
-| jitter | integrated random jitter 1 to 125 MHz at 8 GHz, estimate from simulated sensitivities and device noise, model | ≤ 5 ps | 1.678 | 3.213 | 1.049 | 1.787 ps at ss | model estimate | met |
-| ref_spur | reference spur from the pump bench with the oscillator's gain | ≤ -35 dBc | -56.01 | -60.35 | -53.53 | 18.53 dB at ff | model estimate | met (stretch) |
-| spe_mismatch | worst static phase error over ten fixed-seed threshold draws, 15 mV sigma on minimum devices, transistors | ≤ 40 ps | 24.193 | – | – | 15.81 ps at tt | schematic | met |
-| lock_typical | divider frequency error over the run's last 16 reference cycles, transistors | ≤ 100 ppm | 11.657 | – | – | 88.34 ppm at tt | schematic, settling run | met |
-| lock_corners | divider frequency error over the run's last 16 reference cycles, transistors | ≤ 100 ppm | 11.657 | 13.186 | 0.911 | 86.81 ppm at ss | schematic, settling run | met |
+| cold_lock | power-up to 100 ppm, band search included, worst channel, model | ≤ 3 us | not measured | not measured | not measured | not measured | – | not in this run, pending |
+| relock | channel change with a valid table entry to 100 ppm, worst change, model | ≤ 1 us | 0.336 | 0.512 | 0.16 | 0.488 us at ss | model | met |
+| phase_margin | least phase margin over every band, channel and passive spread, after pump scaling, model | ≥ 50 deg | 59.83 | 60.52 | 58.46 | 8.46 deg at ff | model | met |
+| jitter | integrated random jitter 1 to 125 MHz at 8 GHz, estimate from simulated sensitivities and device noise, model | ≤ 5 ps | 1.535 | 3.004 | 0.955 | 1.996 ps at ss | model estimate | met |
+| ref_spur | reference spur from the pump bench with the oscillator's gain | ≤ -35 dBc | -51 | -51.44 | -48.28 | 13.28 dB at ff | model estimate | met (stretch) |
+| spe_mismatch | worst static phase error over ten fixed-seed threshold draws, 15 mV sigma on minimum devices, transistors | ≤ 40 ps | 18.98 | – | – | 21.02 ps at tt | schematic | met |
+| lock_typical | divider frequency error over the run's last 16 reference cycles, transistors | ≤ 100 ppm | 17.095 | – | – | 82.91 ppm at tt | schematic, settling run | met |
+| lock_corners | divider frequency error over the run's last 16 reference cycles, transistors | ≤ 100 ppm | 17.095 | 16.689 | 11.672 | 82.91 ppm at tt | schematic, settling run | met |
 | transistor_check | wrong divider counts or wrong correction signs over ten reference cycles on transistors: from the whole loop run, or in the two-run form from ten cycles started in lock | ≤ 0 errors | 0 | 0 | 0 | 0 errors at tt | schematic | met |
-| static_phase_error | magnitude of the mean reference-to-feedback offset at the PFD in lock, untrimmed, transistors | ≤ 40 ps | 4.75 | 3.442 | 3.712 | 35.25 ps at tt | schematic, settling run | met |
-| model_agreement | model against transistors on the settling time of the initial phase error | ≤ 20 % | 4.44 | 3.64 | 3.12 | 15.56 % at tt | model against the settling run | met |
-| power | supply power in lock at 8 GHz, transistors | ≤ 12 mW | 0.6387 | – | – | 11.36 mW at tt | schematic | met |
+| static_phase_error | magnitude of the mean reference-to-feedback offset at the PFD in lock, untrimmed, transistors | ≤ 40 ps | 10.041 | 12.407 | 7.534 | 27.59 ps at ss | schematic, settling run | met |
+| model_agreement | model against transistors on the settling time of the initial phase error | ≤ 20 % | 4.08 | 3.64 | 10.26 | 9.74 % at ff | model against the settling run | met |
+| power | supply power in lock at 8 GHz, transistors | ≤ 12 mW | 0.6634 | – | – | 11.34 mW at tt | schematic | met |
 | divider_power | prescaler, counters and retiming flop at 8 GHz, transistors | ≤ 1 mW | 0.0161 | – | – | 0.9839 mW at tt | schematic | met (stretch) |
 | logic_bench | failed checks of the self-checking bench, impossible calibration included | ≤ 0 checks | 0 | – | – | 0 checks at tt | RTL in Icarus | met |
 | logic_reset | outputs unknown after reset in Icarus | ≤ 0 outputs | 0 | – | – | 0 outputs at tt | RTL in Icarus | met |
 | flow_violations | detailed-route violations of the routed logic | ≤ 0 violations | 0 | – | – | 0 violations at tt | layout | met |
 | flow_setup | worst setup slack, slow and fast corners, 5 % derate | ≥ 0 ns | 0.5002 | – | – | 0.5002 ns at tt | layout | met |
 | flow_hold | worst hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | 0.0181 | – | – | 0.0181 ns at tt | layout | met |
-| spe_mismatch_corners (own) | worst static phase error over ten fixed-seed threshold draws at the pump table's smallest code and both window edges, each moved in and out by the comparator offset allowance, transistors | ≤ 40 ps | 24.193 | 30.313 | 21.006 | 9.687 ps at ss | schematic | met |
+| spe_mismatch_corners (own) | worst static phase error over ten fixed-seed threshold draws at the pump table's smallest code and both window edges, each moved in and out by the comparator offset allowance, transistors | ≤ 40 ps | 18.98 | 26.546 | 17.921 | 13.45 ps at ss | schematic | met |
 | prescaler_rail (own) | divider and prescaler periods miscounted at N = 32 at the highest frequency any band usable for N = 32 reaches with vctrl at vdd, transistors | ≤ 0 periods | 0 | 0 | 0 | 0 periods at tt | schematic | met |
-| vwin_offset (own) | largest trip-point offset of either window comparator from the bias's threshold, nominal and ten fixed-seed threshold draws, transistors | ≤ 20 mV | 17.14 | 17.63 | 17.85 | 2.15 mV at ff | schematic | met |
+| vwin_offset (own) | largest trip-point offset of either window comparator from the bias's threshold, nominal and ten fixed-seed threshold draws, transistors | ≤ 20 mV | 16.17 | 16.92 | 16.78 | 3.08 mV at ss | schematic | met |
+| phase_margin_mismatch (own) | least phase margin over every band, channel and R and C spread of 20 % with the pump current of the lowest or the highest of ten fixed-seed threshold draws on the pump and bias at the table's smallest code, whichever gives less, model | ≥ 50 deg | 58.98 | 59.83 | 57.48 | 7.48 deg at ff | model | met |
+| pump_current_spread (own) | largest deviation from nominal of the pump current (mean of up and down, the table's smallest code, mid-rail) over ten fixed-seed threshold draws, at ff the worse of 0 and 105 degC, transistors | ≤ 10 % | 6.89 | 5.46 | 7.52 | 2.48 % at ff | schematic | met |
 
-Rows of `signoff/pucrel.limits.toml` and, marked own, of `signoff/pucrel.toml`, with the values of `spec/values.csv` from the CI run of commit d19831c. Each corner holds the worst value there, with the point it was taken at where the row has several, and a dash where the row is not stated. The margin is the worst value's distance from its limit, in the row's unit.
+Rows of `signoff/pucrel.limits.toml` and, marked own, of `signoff/pucrel.toml`, with the values of `spec/values.csv` from the CI run of commit 0d3d98c. Each corner holds the worst value there, with the point it was taken at where the row has several, and a dash where the row is not stated. The margin is the worst value's distance from its limit, in the row's unit.
 <!-- datasheet:spec end -->
 
 ## Oscillator
@@ -138,9 +140,9 @@ that the bench picks for 8 GHz.
 | Kvco at 8 GHz (GHz/V) | 4.9693 | 5.2719 | 7.6848 | 8.8991 | 2.9693 | 3.8628 |
 | highest frequency at vctrl = vdd of the bands usable for 8 GHz (GHz) | 9.5374 | 9.6355 | 9.1603 | 9.7276 | 9.2336 | 9.7072 |
 | ring and output buffer at 8 GHz (mW) | 0.3631 | 0.3347 | 0.2460 | 0.2275 | 0.5401 | 0.4907 |
-| bench CPU (s) | 130.5 | 142.1 | 130.4 | 133.3 | 177.9 | 166.4 |
+| bench CPU (s) | 85.5 | 83.0 | 79.5 | 73.5 | 95.3 | 89.8 |
 
-Schematic figures, CI run of commit d19831c (`spec/osc/*/command.log`).
+Schematic figures, CI run of commit 0d3d98c (`spec/osc/*/command.log`).
 <!-- datasheet:osc end -->
 
 The ratio of the steepest to the shallowest Kvco across the window exceeds the plan's 1.4:1 (see
@@ -166,9 +168,9 @@ and halves the last bracket twice, at the slow corner with the doubled wire load
 | divide-by-4 first failing frequency (GHz) | 13.05 | 11.70 |
 | divide-by-5 exact up to (GHz) | 13.05 | 12.40 |
 | divide-by-5 first failing frequency (GHz) | 13.75 | 13.05 |
-| bench CPU (s) | 130.5 | 132.9 |
+| bench CPU (s) | 65.2 | 61.5 |
 
-Schematic figures with 0.30 fF wire loads, CI run of commit d19831c (`spec/prescaler/*/command.log`).
+Schematic figures with 0.30 fF wire loads, CI run of commit 0d3d98c (`spec/prescaler/*/command.log`).
 <!-- datasheet:prescaler end -->
 
 Divide-by-4 is limited by the P counter, which runs at a quarter of the input, not by the prescaler, whose own
@@ -181,13 +183,13 @@ the rail bench runs N = 32 at the highest frequency that any band usable for 8 G
 | channels with a wrong period, N = 20 to 32 | 0 | 0 | 0 |
 | clk to fb delay (ps) | 73.2 | 100.3 | 57.1 |
 | divider power at 8 GHz (mW) | 0.0161 | 0.0127 | 0.0211 |
-| divider bench CPU (s) | 162.0 | 166.4 | 279.1 |
+| divider bench CPU (s) | 130.0 | 127.9 | 144.3 |
 | fastest band usable for N = 32 at vctrl = vdd | 27 | 31 | 20 |
 | its frequency at vctrl = vdd (GHz) | 9.2440 | 9.7331 | 9.2396 |
 | wrong periods at N = 32 at that frequency | 0 | 0 | 0 |
-| rail bench CPU (s) | 60.9 | 20.1 | 58.0 |
+| rail bench CPU (s) | 20.5 | 9.6 | 21.9 |
 
-Schematic figures, CI run of commit d19831c (`spec/divider/*/command.log`, `spec/rail/*/command.log`).
+Schematic figures, CI run of commit 0d3d98c (`spec/divider/*/command.log`, `spec/rail/*/command.log`).
 <!-- datasheet:divider end -->
 
 The rail rows are the project's own. A phase step can drive vctrl to vdd, and the divider must still count
@@ -221,18 +223,23 @@ a minimum device scaled by 1/sqrt(fins × fingers × L/20 nm), seeds 1101 to 111
 |---|---|---|---|
 | smallest code of the pump table | 10 | 10 | 10 |
 | largest code of the pump table | 63 | 63 | 63 |
-| static phase error, ten mismatch seeds, four window points, worst (ps) | 24.193 | 30.313 | 21.006 |
-| its seed | 1107 | 1107 | 1107 |
-| its vctrl (V) | 0.5450 | 0.5188 | 0.5713 |
-| static phase error at the window points, nominal, worst (ps) | 9.495 | 17.014 | 7.013 |
-| up/down current mismatch, smallest and largest code, nominal (%) | 1.470 | 5.811 | 0.743 |
-| up/down current mismatch over the seeds (%) | 13.754 | 11.572 | 14.530 |
-| pump current at the smallest code (µA) | 31.893 | 25.087 | 42.515 |
-| unit current (µA) | 3.1893 | 2.5087 | 4.2515 |
-| dump node offset from the output (mV) | 6.56 | 8.40 | -6.35 |
-| bench CPU (s) | 136.9 | 156.3 | 159.5 |
+| static phase error, ten mismatch seeds, four window points, worst (ps) | 18.980 | 26.546 | 17.921 |
+| its seed | 1106 | 1102 | 1102 |
+| its vctrl (V) | 0.5450 | 0.1463 | 0.1638 |
+| static phase error at the window points, nominal, worst (ps) | 6.461 | 12.081 | 4.864 |
+| up/down current mismatch, smallest and largest code, nominal (%) | 1.017 | 4.894 | 0.500 |
+| up/down current mismatch over the seeds (%) | 5.752 | 5.040 | 6.005 |
+| pump current at the smallest code (µA) | 31.595 | 24.758 | 41.898 |
+| unit current (µA) | 3.1595 | 2.4758 | 4.1898 |
+| dump node offset from the output (mV) | 0.67 | 2.10 | 1.00 |
+| pump current over the seeds, largest deviation from nominal (%) | 6.89 | 5.46 | 7.52 |
+| bias start from en to the nominal currents (ns) | 40 | 60 | 25 |
+| at 105 °C: static phase error over the seeds, worst (ps) | – | – | 17.921 |
+| at 105 °C: static phase error at the window points, nominal (ps) | – | – | 7.904 |
+| at 105 °C: pump current over the seeds, largest deviation (%) | – | – | 5.74 |
+| bench CPU (s) | 81.7 | 59.0 | 122.3 |
 
-Schematic figures, CI run of commit d19831c (`spec/pump/*/command.log`).
+Schematic figures, CI run of commit 0d3d98c (`spec/pump/*/command.log`). A dash marks a corner that the bench does not run.
 <!-- datasheet:pump end -->
 
 The same draws move the pump current, and with it the loop gain, from chip to chip. With the large, matched bias
@@ -250,17 +257,17 @@ seeds 2101 to 2110 on every device of vwin and bias, against the bias's real thr
 <!-- datasheet:vwin begin: generated by scripts/datasheet.py; do not edit by hand -->
 | figure | tt | ss | ff |
 |---|---|---|---|
-| worst trip-point error, threshold error included (mV) | 17.14 | 17.63 | 17.85 |
-| vlo (V) | 0.1769 | 0.1680 | 0.1862 |
-| vhi (V) | 0.5234 | 0.4966 | 0.5500 |
-| decision delay at 10 mV overdrive (ps) | 106.9 | 151.0 | 81.1 |
-| decision delay 2 mV about the trip points (ps) | 115.5 | 161.5 | 87.4 |
+| worst trip-point error, threshold error included (mV) | 16.17 | 16.92 | 16.78 |
+| vlo (V) | 0.1773 | 0.1684 | 0.1865 |
+| vhi (V) | 0.5237 | 0.4970 | 0.5504 |
+| decision delay at 10 mV overdrive (ps) | 106.9 | 150.9 | 81.1 |
+| decision delay 2 mV about the trip points (ps) | 115.5 | 161.5 | 87.5 |
 | kickback on vctrl, peak (mV) | 1.041 | 0.714 | 1.596 |
-| vctrl input capacitance (fF) | 0.294 | 0.229 | 0.338 |
+| vctrl input capacitance (fF) | 0.295 | 0.230 | 0.340 |
 | power at 250 MHz (µW) | 5.69 | 4.41 | 7.90 |
-| bench CPU (s) | 101.9 | 72.3 | 77.8 |
+| bench CPU (s) | 39.0 | 34.9 | 38.0 |
 
-Schematic figures, CI run of commit d19831c (`spec/vwin/*/command.log`).
+Schematic figures, CI run of commit 0d3d98c (`spec/vwin/*/command.log`).
 <!-- datasheet:vwin end -->
 
 The osc window's 20 mV allowance must cover the worst trip-point error, and the bench fails if any draw exceeds
@@ -280,25 +287,25 @@ bench behind each row.
 | figure | run | tt | ss | ff |
 |---|---|---|---|---|
 | lock band | fit | 26 | 31 | 18 |
-| pump code | fit | 18 | 9 | 28 |
-| initial error (ps) | settling | 294.1 | 292.3 | 294.9 |
-| frequency error over the last 16 cycles (ppm) | settling | 11.657 | 13.186 | 0.911 |
-| settling to within 5 ps (ns) | settling | 180.00 | 220.00 | 128.00 |
-| overshoot (ps) | settling | 53.03 | 44.04 | 66.30 |
-| static phase error, magnitude of the final offset (ps) | settling | 4.750 | 3.442 | 3.712 |
-| settling (ns) | model | 172.00 | 228.00 | 124.00 |
-| overshoot (ps) | model | 53.29 | 48.71 | 64.68 |
-| model against transistors on settling (%) | both | 4.44 | 3.64 | 3.12 |
-| tuned vctrl (V) | ring run | 0.40030 | 0.31574 | 0.40257 |
-| ring's error at the tuned vctrl (ppm) | ring run | 3.9 | -96.6 | 7.3 |
-| supply power (mW) | transistor cycles | 0.6387 | 0.3830 | 1.0441 |
+| pump code | fit | 23 | 12 | 34 |
+| initial error (ps) | settling | 293.9 | 292.1 | 294.7 |
+| frequency error over the last 16 cycles (ppm) | settling | 17.095 | 16.689 | 11.672 |
+| settling to within 5 ps (ns) | settling | 196.00 | 220.00 | 156.00 |
+| overshoot (ps) | settling | 39.28 | 29.82 | 51.30 |
+| static phase error, magnitude of the final offset (ps) | settling | 10.041 | 12.407 | 7.534 |
+| settling (ns) | model | 188.00 | 228.00 | 140.00 |
+| overshoot (ps) | model | 38.02 | 35.65 | 48.85 |
+| model against transistors on settling (%) | both | 4.08 | 3.64 | 10.26 |
+| tuned vctrl (V) | ring run | 0.40031 | 0.31574 | 0.40257 |
+| ring's error at the tuned vctrl (ppm) | ring run | 6.3 | -96.6 | 7.3 |
+| supply power (mW) | transistor cycles | 0.6634 | 0.4011 | 1.0725 |
 | wrong counts or correction signs | transistor cycles | 0 | 0 | 0 |
 | cycles judged for sign, of ten | transistor cycles | 10 | 9 | 10 |
-| zero-charge offset, a cross-check (ps) | transistor cycles | -10.025 | -10.192 | -5.972 |
-| pump current from the cycles (µA) | transistor cycles | 47.73 | 13.82 | 104.94 |
-| bench CPU (s) | all | 849.5 | 997.6 | 786.2 |
+| zero-charge offset, a cross-check (ps) | transistor cycles | -14.031 | -27.346 | -8.416 |
+| pump current from the cycles (µA) | transistor cycles | 53.47 | 14.80 | 106.79 |
+| bench CPU (s) | all | 409.2 | 388.6 | 337.8 |
 
-Schematic figures, the settling rows on the fitted oscillator and divider, CI run of commit d19831c (`spec/loop/*/command.log`).
+Schematic figures, the settling rows on the fitted oscillator and divider, CI run of commit 0d3d98c (`spec/loop/*/command.log`).
 <!-- datasheet:loop end -->
 
 spe_ps is the settling run's offset, taken where the loop has settled. The cycles' zero-charge offset and pump
@@ -342,27 +349,29 @@ it is least.
 <!-- datasheet:model begin: generated by scripts/datasheet.py; do not edit by hand -->
 | figure | tt | ss | ff |
 |---|---|---|---|
-| least phase margin (°) | 54.39 | 55.01 | 52.99 |
-| at band | 27 | 31 | 20 |
-| at N | 31 | 31 | 32 |
-| at pump code | 20 | 12 | 29 |
-| at vctrl (V) | 0.3285 | 0.3939 | 0.2771 |
+| least phase margin (°) | 59.83 | 60.52 | 58.46 |
+| at band | 27 | 31 | 7 |
+| at N | 31 | 31 | 21 |
+| at pump code | 20 | 12 | 50 |
+| at vctrl (V) | 0.3289 | 0.3943 | 0.2547 |
 | at rscale | 1.2 | 1.2 | 1.2 |
 | at cscale | 1.2 | 1.2 | 1.2 |
-| crossover there (MHz) | 12.579 | 12.214 | 13.434 |
-| largest loop gain error from the design gain (%) | 36.32 | 31.67 | 47.65 |
-| cold lock to 100 ppm, worst channel and a first band that fails (µs) | 2.216 | 2.484 | 2.308 |
-| relock after a channel change or 0 to 105 °C (µs) | 0.220 | 0.344 | 0.144 |
-| failed lock checks | 0 | 0 | 0 |
+| crossover there (MHz) | 12.749 | 12.303 | 13.630 |
+| largest loop gain error from the design gain (%) | 34.72 | 29.45 | 45.49 |
+| least phase margin with the worst mismatch draw's pump current (°) | 58.98 | 59.83 | 57.48 |
+| that draw's pump current against nominal | 1.0590 | 1.0505 | 1.0628 |
+| cold lock to 100 ppm, worst channel and a first band that fails (µs) | 2.352 | 2.652 | none |
+| relock after a channel change or 0 to 105 °C (µs) | 0.336 | 0.512 | 0.160 |
+| failed lock checks | 0 | 0 | 5 |
 | oscillator fit, worst error on the held-back band (%) | 0.476 | 0.652 | 0.249 |
 | feedback delay (ps) | 65.6 | 74.3 | 51.6 |
-| prescaler limit in the fit (GHz) | 23.12 | 16.71 | 29.99 |
+| prescaler limit in the fit (GHz) | 25.21 | 18.51 | 30.16 |
 | ring's load on vctrl (fF) | 10.18 | 9.16 | 11.88 |
-| preset switch to the R1–C1 node (Ω) | 213 | 301 | 160 |
-| preset switch to vctrl (Ω) | 16641 | 20099 | 13281 |
-| bench CPU (s) | 276.0 | 246.2 | 261.1 |
+| preset switch to the R1–C1 node (Ω) | 176 | 253 | 129 |
+| preset switch to vctrl (Ω) | 21470 | 26655 | 17036 |
+| bench CPU (s) | 147.9 | 175.3 | 171.0 |
 
-Model figures, fitted to schematic block runs at each corner, CI run of commit d19831c (`spec/model/*/command.log`).
+Model figures, fitted to schematic block runs at each corner, CI run of commit 0d3d98c (`spec/model/*/command.log`).
 <!-- datasheet:model end -->
 
 Cold lock and relock are the RTL's own, run in Icarus through cocotb around the fitted plant (`tb/run_cases.py
@@ -391,31 +400,31 @@ through Kvco.
 <!-- datasheet:noise begin: generated by scripts/datasheet.py; do not edit by hand -->
 | figure | tt | ss | ff |
 |---|---|---|---|
-| random jitter, 1 to 125 MHz at 8 GHz (ps rms) | 1.678 | 3.213 | 1.049 |
-| share of the ring (%) | 26.76 | 16.84 | 32.16 |
-| share of the pump (%) | 22.84 | 22.42 | 20.65 |
-| share of the filter and bias (%) | 24.25 | 44.60 | 18.35 |
-| share of the reference path (%) | 25.92 | 15.98 | 28.51 |
-| share of the divider (%) | 0.23 | 0.16 | 0.33 |
-| phase noise at 1 MHz (dBc/Hz) | -100.24 | -94.67 | -105.27 |
-| phase noise at 10 MHz (dBc/Hz) | -97.87 | -91.99 | -101.98 |
-| reference spur (dBc) | -56.01 | -60.35 | -53.53 |
+| random jitter, 1 to 125 MHz at 8 GHz (ps rms) | 1.535 | 3.004 | 0.955 |
+| share of the ring (%) | 29.93 | 17.76 | 37.01 |
+| share of the pump (%) | 9.94 | 10.71 | 6.99 |
+| share of the filter and bias (%) | 31.26 | 54.45 | 24.22 |
+| share of the reference path (%) | 28.60 | 16.91 | 31.42 |
+| share of the divider (%) | 0.26 | 0.18 | 0.36 |
+| phase noise at 1 MHz (dBc/Hz) | -100.96 | -95.07 | -106.25 |
+| phase noise at 10 MHz (dBc/Hz) | -98.96 | -92.99 | -103.05 |
+| reference spur (dBc) | -51.00 | -51.44 | -48.28 |
 | band | 26 | 31 | 18 |
 | pump code | 23 | 12 | 34 |
 | vctrl (V) | 0.4004 | 0.3173 | 0.3988 |
 | Kvco there (GHz/V) | 4.5278 | 9.0232 | 3.0604 |
-| CPU of the noise runs (s) | 53.4 | 45.5 | 53.2 |
+| CPU of the noise runs (s) | 22.7 | 30.2 | 30.8 |
 
-Model estimates from schematic sensitivity and .noise runs, CI run of commit d19831c (`spec/model/*/command.log`).
+Model estimates from schematic sensitivity and .noise runs, CI run of commit 0d3d98c (`spec/model/*/command.log`).
 <!-- datasheet:noise end -->
 
 At ss the filter's share is the largest, because the lock band's Kvco is highest there. Two of the source estimates
 lean in opposite directions. The reference path's .noise at the DC crossing gives the first buffer stage the
 full gain of the later ones, so its share is pessimistic. The retiming flop is dynamic and has no DC crossing,
 so only its output inverter is counted, which is optimistic (`noise-divider-edge`). The bench kicks the ring at
-the lock vctrl only. `make noise-edges` runs the same estimate at both window edges at ss (`doc/noise_edges.md`):
-jitter stays between 2.703 ps (high edge, 105 °C) and 3.213 ps (the lock point at 105 °C), so the lock point is the
-worst. `doc/phase_noise.png` shows the phase noise by
+the lock vctrl only. `make noise-edges` runs the same estimate at both window edges at ss (`doc/noise_edges.md`). Its run,
+made before the ratio-25 filter and the matched pump were merged, kept jitter between 2.703 ps (high edge,
+105 °C) and 3.213 ps (the lock point at 105 °C), so the lock point was the worst. `doc/phase_noise.png` shows the phase noise by
 source at tt.
 
 ![Phase noise by source at tt](phase_noise.png)
@@ -438,9 +447,9 @@ each came within 0.456 µs in the CI run named below.
 |---|---|
 | failed checks of the cocotb cases and the lint | 0 |
 | outputs unknown after reset | 0 |
-| bench CPU (s) | 213.9 |
+| bench CPU (s) | 88.8 |
 
-RTL in Icarus around the fitted model, CI run of commit d19831c (`spec/logic/*/command.log`).
+RTL in Icarus around the fitted model, CI run of commit 0d3d98c (`spec/logic/*/command.log`).
 <!-- datasheet:logic end -->
 
 The logic is placed and routed by the kit's stock OpenROAD flow for ASAP7 (`flow/`), which times its own slow
@@ -463,9 +472,9 @@ prints; its single column is the one run, which times both library corners.
 | core area (µm²) | 688.7 |
 | power at the slow corner (µW) | 231.0 |
 | power at the fast corner (µW) | 364.0 |
-| bench CPU (s) | 1083.8 |
+| bench CPU (s) | 449.4 |
 
-Routed logic (layout), CI run of commit d19831c (`spec/flow/*/command.log`).
+Routed logic (layout), CI run of commit 0d3d98c (`spec/flow/*/command.log`).
 
 ![Layout of the control logic](layout.png)
 <!-- datasheet:flow end -->
@@ -487,13 +496,13 @@ sit in the tt column.
 | ring and output buffer at 8 GHz, 0 °C (mW) | 0.3631 | 0.2460 | 0.5401 |
 | ring and output buffer at 8 GHz, 105 °C (mW) | 0.3347 | 0.2275 | 0.4907 |
 | divider at 8 GHz, N = 32 (mW) | 0.0161 | 0.0127 | 0.0211 |
-| refbuf, PFD, pump at its smallest code, filter and bias, 250 MHz (µW) | 262.34 | 200.43 | 368.32 |
+| refbuf, PFD, pump at its smallest code, filter and bias, 250 MHz (µW) | 252.29 | 191.76 | 352.60 |
 | window comparators at 250 MHz (µW) | 5.69 | 4.41 | 7.90 |
-| whole loop in lock at 8 GHz, ten transistor cycles (mW) | 0.6387 | 0.3830 | 1.0441 |
+| whole loop in lock at 8 GHz, ten transistor cycles (mW) | 0.6634 | 0.4011 | 1.0725 |
 | control logic, routed, the flow's slow corner (µW) | 231.0 | – | – |
 | control logic, routed, the flow's fast corner (µW) | 364.0 | – | – |
 
-Schematic figures, the logic's from its layout, CI run of commit d19831c (`spec/divider/*/command.log`, `spec/flow/*/command.log`, `spec/loop/*/command.log`, `spec/osc/*/command.log`, `spec/pump/*/command.log`, `spec/vwin/*/command.log`). A dash marks a corner that the bench does not run.
+Schematic figures, the logic's from its layout, CI run of commit 0d3d98c (`spec/divider/*/command.log`, `spec/flow/*/command.log`, `spec/loop/*/command.log`, `spec/osc/*/command.log`, `spec/pump/*/command.log`, `spec/vwin/*/command.log`). A dash marks a corner that the bench does not run.
 <!-- datasheet:power end -->
 
 ## Long run with the control logic (make long-loop)
@@ -622,16 +631,12 @@ What is not met or not built yet, from `signoff/pending`.
 <!-- datasheet:pending begin: generated by scripts/datasheet.py; do not edit by hand -->
 | item | kind | best figure | reason |
 |---|---|---|---|
+| `pucrel:spec:cold_lock` | locked row, ≤ 3 us | not measured | at ff the model bench's case whose first band cannot lock (first_band_fails_n32: the search's band 18 held at its mid-rail 7.90 GHz with no tuning) retries on the wrong side: the first PFD cycles after preset pin vctrl below the window for 68 cycles while the phase slips at the band's 1.25 % frequency error, so the early drop (64 cycles outside) reads vlow and tries band 17, which cannot reach 8 GHz, and cal_fail follows; cold_lock_us then has no value; the channel cases lock in 2.35 to 2.65 us at every corner; the side decision after an early drop, or a phase-aligned start at preset release, is the fix, not built yet |
 | `logic-cosim` | open item | – | T6: the sequencer's start sequence does not run in the loop bench's transistor cycles; it opens preset and writes the pump code on the 23rd reference edge after reset, so the cycles would need some 88 ns more of the transistor loop (700 to 750 CPU s a corner), beyond CI's two-core budget; the co-simulated logic runs only in make long-loop at tt, outside CI; that run (lock declared at 1.186 us) was made on the control logic before its lean rework and has not been repeated on the present logic |
-| `noise-window-edges` | open item | – | the ring's kicks and bias points run at the lock vctrl only; the window edges, where Kvco and the stage bias differ most, would take the noise step past its CPU share in CI |
 | `noise-divider-edge` | open item | – | the retiming flop has no DC crossing, so the divider's edge noise counts only its output inverter (optimistic), while the reference path's counts the first stage through the full DC gain (pessimistic) |
-| `pump-gain-spread` | open item | – | the bias mirror's threshold draws spread the pump current from -44 % to +37 % of nominal over ten seeds (mostly Ncp, two fins); with those currents and R and C at 20 % the model's least phase margin is 47.8 / 48.1 / 46.5 deg (tt / ss / ff) at 0.56 of nominal and 49.1 / 49.9 / 47.4 deg at 1.37, under the 50 deg of the phase-margin row; a larger, matched Ncp and Nref pair is the fix, not built yet |
-| `pump-charge-anomaly` | open item | – | U7: ngspice's .meas integ applies Simpson's rules, which read the trapezoid solver's step-to-step ringing after each edge as charge (497.8 aC against a trapezoid integral of 48.0 aC at ff, seed 1101, outer low point, zero offset); pump.sp, fitosc.sp, noise_spur.sp and vwin_edge.sp still integrate with it, the pump bench searches the zero-charge offset on its worst rows, and the loop's spe_ps comes from the settling run |
-| `pump-updn-code63` | open item | – | at code 63 and 0.8 vdd the up current falls 19.5 % behind the down current at the ss crossing with R and C 20 % low (4 % at the inner window edge); no row holds it, and at ss the table gives code 63 to no band in use |
-| `filter-phase-lead` | open item | – | U8: C1/C2 = 16.8 gives 62.6 deg of peak phase lead, so with the half-period sampling delay and R3's pole the least margins sit near 50 deg at the 12.2 to 13.4 MHz crossovers; C1/C2 near 25 with C3 and vctrl's load within C2/20 and the preset within 4 ns at ss is not built yet |
-| `loop-any-channel` | open item | – | U9 and U10: the loop bench runs only at N = 32, its transistor cycles are armed at a fixed 6.4 ns that fails at N = 20 (tt and ss), and its pump code follows the design rule rather than the chip's pump table; arming from the divider's own edges and the table's code are not built yet |
+| `filter-zero-pole` | open item | – | the specification's filter has its zero at a quarter and its pole at four times crossover (a pole-to-zero ratio of 16); design review U8 and the plan raise the ratio to 25 for 67 deg of peak phase lead (R1 7.8k, C1 10.4p, C2 430f: zero 1.96 MHz and pole 49.4 MHz, 0.2 and 4.9 times the 10 MHz crossover), which lifts the least phase margin from 53.0 to 58.3 deg (ff, model bench) and slows relock at ss from 0.344 to 0.524 us; the departure from the specification's wording stays listed |
+| `pump-updn-code63` | open item | – | at code 63 and 0.8 vdd the up current falls 17.8 % behind the down current at the ss crossing with R and C 20 % low (4.9 % at nominal R); wider up switches bring it to 2.1 % but stretch the PFD's pulses and raise the tt worst static phase error from 18.9 to 27.8 ps; no row holds it, and at ss the table gives code 63 to no band in use |
 | `output-stage` | open item | – | U12 to U14: the output stage of the plan (outdiv, clkmux, OUTCTRL, droop, gate on lock and safe relock) with its rows and fault is not built yet |
-| `ci-two-core-time` | open item | – | U15: the two-core CI run of commit d19831c (taskset -c 0,1 bash .ci/run on a clean clone) passed in 4,907 s, 81.8 minutes against the 75-minute budget: tests 106 s, spec 3,739 s for 7,310 bench CPU s (loop 2,633, flow 1,084, osc 881, model 783, divider 608, pump 453, prescaler 263, vwin 252, logic 214, rail 139), faults 1,062 s for 1,486 CPU s; the same loop decks took 2.1 times the CPU of a run earlier that day (ss 998 against 479 s), so the load on the machine decides the margin; the flow is the longest job and starts late in the locked rows' order; cuts not yet made: the model fit's prescaler bisection (some 41 CPU s a corner, six times with the filter fault) and the logic bench's thermal ramps |
 
-Items of `signoff/pending`, the reasons as written there. A locked row's best figure is its worst value in the CI run of commit d19831c.
+Items of `signoff/pending`, the reasons as written there. A locked row's best figure is its worst value in the CI run of commit 0d3d98c.
 <!-- datasheet:pending end -->
