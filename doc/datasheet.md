@@ -381,7 +381,8 @@ At ff that case does not lock in this run, so the row has no value there and sta
 failing band (18, held at its mid-rail 7.90 GHz) first sees the feedback nearly a period early after preset, and
 with no tuning the pump holds vctrl under the window for 68 cycles while the phase slips. The early drop reads
 vlow and tries band 17, which cannot reach 8 GHz, and cal_fail follows. Every channel case locks within
-2.35 to 2.65 µs at every corner. The ratio-25 filter slows relock at ss from 0.344 to 0.512 µs.
+2.08 µs at ff, and the worst cold lock at tt and ss (2.352 and 2.652 µs) is that same case's, locking through
+one neighbour retry. The ratio-25 filter slows relock at ss from 0.344 to 0.512 µs.
 
 ## Random jitter and spur (model estimate)
 
