@@ -2,9 +2,9 @@
 //
 // After run is set, the bias comes on with preset held, and the band then
 // comes from the table or from the search. A trial band that cannot lock is
-// dropped early and the neighbour on the side where vctrl ended is tried once,
-// after which a searched band raises cal_fail and a table band falls back to
-// the search. In lock, a tracking step moves the band and every table entry
+// dropped early and the neighbour on the side where vctrl ended is tried. If
+// that fails too, a searched band's other neighbour is tried before cal_fail,
+// and a table band falls back to the search. In lock, a tracking step moves the band and every table entry
 // together and clears the detector, and a second request before the relock, a
 // request beyond band 0 or 31, or a move of two is a loss of lock. Every state
 // that waits on the loop has a bound and sets timeout when it ends there: the
@@ -85,7 +85,8 @@ module sequencer #(
     logic                  follow_search, follow_manual;
     logic [5:0]            code_d;
     logic                  preset_d;
-    logic                  from_table, from_table_d, retry, retry_d, retry_up, retry_up_d;
+    logic                  from_table, from_table_d, retry, retry_d, retry_up, retry_up_d, other, other_d;
+    logic                  step_on, step_on_d;
     logic                  force_search, force_search_d;
     logic                  manual_mode, manual_mode_d;
     logic                  restart, dropped, side_up, up, at_end;
@@ -100,9 +101,11 @@ module sequencer #(
 
     // One band up or down: the tracking step in lock, the neighbour on the
     // side where vctrl ended after a dropped trial, and the way back to the
-    // first band after a dropped retry.
+    // first band after a dropped retry on either side. The other neighbour is
+    // reached in two steps, back to the first band as the first retry drops
+    // and on past it in the first cycle of the preset.
     assign side_up       = vhigh || (!vlow && behind);
-    assign up            = state == LOCKED ? outside_high : retry ? !retry_up : side_up;
+    assign up            = state == LOCKED ? outside_high : retry ? other ^ !retry_up : side_up;
     assign shifted       = up ? band + 5'd1 : band - 5'd1;
     assign at_end        = up ? band == 5'd31 : band == 5'd0;
     assign table_step_up = outside_high;
@@ -116,6 +119,8 @@ module sequencer #(
         from_table_d     = from_table;
         retry_d          = retry;
         retry_up_d       = retry_up;
+        other_d          = other;
+        step_on_d        = 1'b0;
         force_search_d   = force_search || research;
         manual_mode_d    = manual_mode;
         search_start     = 1'b0;
@@ -136,6 +141,7 @@ module sequencer #(
             manual_mode_d = manual;
             from_table_d  = 1'b0;
             retry_d       = 1'b0;
+            other_d       = 1'b0;
             if (manual) begin
                 state_d = PRESET;
                 after_d = TO_TRIAL;
@@ -171,7 +177,16 @@ module sequencer #(
                     end
 
                 PRESET:
-                    if (timer == TIMER_BITS'(PRESET_CYCLES - 1)) begin
+                    if (step_on) begin
+                        // The start transient can hold vctrl outside the window on the wrong side for a band
+                        // that does not tune, so the side chosen first is not always right.
+                        if (at_end) begin
+                            after_d = TO_FAIL;
+                        end else begin
+                            band_chosen = shifted;
+                            other_d     = 1'b1;
+                        end
+                    end else if (timer == TIMER_BITS'(PRESET_CYCLES - 1)) begin
                         enter = 1'b1;
                         case (after)
                             TO_TRIAL:  state_d = TRIAL;
@@ -199,9 +214,14 @@ module sequencer #(
                             after_d     = TO_TRIAL;
                             retry_d     = 1'b1;
                             retry_up_d  = side_up;
+                            other_d     = 1'b0;
                             band_chosen = shifted;
                         end else if (from_table) begin
                             after_d = TO_SEARCH;
+                        end else if (retry && !other) begin
+                            after_d     = TO_TRIAL;
+                            step_on_d   = 1'b1;
+                            band_chosen = shifted;
                         end else if (retry) begin
                             after_d     = TO_FAIL;
                             band_chosen = shifted;
@@ -261,6 +281,7 @@ module sequencer #(
             force_search_d = 1'b0;
             from_table_d   = 1'b0;
             retry_d        = 1'b0;
+            other_d        = 1'b0;
         end
         if (enter && (state_d == TRIAL || state_d == RELOCK))
             detect_clear = 1'b1;
@@ -314,6 +335,8 @@ module sequencer #(
         from_table <= from_table_d;
         retry      <= retry_d;
         retry_up   <= retry_up_d;
+        other      <= other_d;
+        step_on    <= step_on_d;
         if (enter || state_d != state)
             timer <= '0;
         else if (timer != TIMER_BITS'(LONGEST - 1))

@@ -88,3 +88,32 @@ def band_steps(cycles, bands, locked):
         raise ValueError("cycles must increase")
     return [cycle - cycles[0] for cycle, band, before, was_locked in zip(cycles[1:], bands[1:], bands, locked)
             if was_locked and band != before]
+
+
+def trial_starts_after_search(records, searching):
+    """(cycle, band) where each trial band after the search is set, from records with cycle, band, bias_en,
+    preset and status.
+
+    A band counts only if the preset opens on it: on the way to the other neighbour the sequencer passes the
+    first band again for one cycle with the preset closed.
+    """
+    trials = []
+    searched = False
+    opened = True
+    for record in records:
+        if record.status & searching:
+            searched = True
+            continue
+        if not (searched and record.bias_en):
+            continue
+        if not trials or record.band != trials[-1][1]:
+            if not opened:
+                trials.pop()
+            if not trials or record.band != trials[-1][1]:
+                trials.append((record.cycle, record.band))
+            opened = False
+        if not record.preset:
+            opened = True
+    if trials and not opened:
+        trials.pop()
+    return trials

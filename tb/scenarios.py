@@ -8,7 +8,7 @@ from model.fit import load_fit
 from model.plant import BandLaw, Plant
 from tb.cases import CHANNELS
 from tb.harness import BAND_END, CTRL, FREF, LOCKED, LOST, N_ERR, NDIV, SEARCHING, STATUS, TIMEOUT, TRACKED
-from tb.lock_time import band_steps, lock_time
+from tb.lock_time import band_steps, lock_time, trial_starts_after_search
 
 # bounds from the plan
 COLD_LOCK_S = 3.0e-6
@@ -160,15 +160,7 @@ async def judge_responsive(verdict, loop):
 
 def trial_bands(records):
     """(cycle, band) at the start of every trial band after the search."""
-    trials = []
-    searched = False
-    for record in records:
-        if record.status & SEARCHING:
-            searched = True
-            continue
-        if searched and record.bias_en and (not trials or record.band != trials[-1][1]):
-            trials.append((record.cycle, record.band))
-    return trials
+    return trial_starts_after_search(records, SEARCHING)
 
 
 def nearest_band(fit, target, vctrl):
@@ -252,7 +244,10 @@ async def case_first_band_fails(loop, verdict, fit, n):
     bands = [b for _, b in trials]
     verdict.check("first trial on the failing band", bands[:1] == [band],
                   f"trials on bands {bands}, failing band {band}")
-    verdict.check("one neighbour retry", len(bands) == 2 and abs(bands[1] - band) == 1, f"trials on bands {bands}")
+    # The neighbour on vctrl's side first, and the other neighbour only if that one is dropped too.
+    neighbours = bands[1:]
+    verdict.check("neighbour retry", 1 <= len(neighbours) <= 2 and all(abs(b - band) == 1 for b in neighbours)
+                  and len(set(neighbours)) == len(neighbours), f"trials on bands {bands}")
     if len(trials) >= 2:
         held = trials[1][0] - trials[0][0]
         verdict.check("early drop", held <= EARLY_DROP_CYCLES,
@@ -491,8 +486,9 @@ async def case_bound(loop, verdict, fit, n, hold):
         await loop.run(COLD_CYCLES, until=lambda r: r.bias_en and not r.preset)
     first = len(loop.records) - 1
     signal.value = Force(0)
-    # A trial at its bound goes on to the neighbour, which is held as well, so cal_fail comes after two.
-    trials = 1 if hold == "search" else 2
+    # A trial at its bound goes on to the neighbour and then the other neighbour, each held as well, so cal_fail
+    # comes after three.
+    trials = 1 if hold == "search" else 3
     await loop.run(trials * (bound + PRESET_CYCLES) + 64, until=lambda r: r.cal_fail)
     signal.value = Release()
     held = loop.records[first:]

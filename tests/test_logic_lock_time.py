@@ -4,7 +4,9 @@ from pathlib import Path
 import pytest
 
 from tb.cases import failed_checks, read_results, times
-from tb.lock_time import band_steps, frequency_error_ppm, lock_time, worst
+from collections import namedtuple
+
+from tb.lock_time import band_steps, frequency_error_ppm, lock_time, trial_starts_after_search, worst
 
 CASES = Path(__file__).parent / "cases"
 TARGET = 8.0e9
@@ -139,3 +141,44 @@ def test_band_steps_either_direction():
 def test_band_steps_garbled(cycles, bands, locked):
     with pytest.raises(ValueError):
         band_steps(cycles, bands, locked)
+
+
+Record = namedtuple("Record", "cycle band bias_en preset status")
+SEARCH = 4
+
+
+def records_of(rows):
+    """rows of (band, preset, searching), one a cycle from cycle 0"""
+    return [Record(cycle, band, 1, preset, SEARCH if searching else 0)
+            for cycle, (band, preset, searching) in enumerate(rows)]
+
+
+def test_trials_after_search():
+    rows = [(16, 1, 1), (18, 1, 1), (18, 0, 0), (18, 0, 0), (17, 1, 0), (17, 1, 0), (17, 0, 0)]
+    assert trial_starts_after_search(records_of(rows), SEARCH) == [(2, 18), (4, 17)]
+
+
+def test_transit_through_first_band_is_no_trial():
+    # 18 dropped, 17 tried and dropped, back over 18 for one closed cycle, then 19
+    rows = [(18, 1, 1), (18, 0, 0), (17, 1, 0), (17, 0, 0), (18, 1, 0), (19, 1, 0), (19, 0, 0)]
+    assert trial_starts_after_search(records_of(rows), SEARCH) == [(1, 18), (2, 17), (5, 19)]
+
+
+def test_transit_either_way():
+    rows = [(18, 1, 1), (18, 0, 0), (19, 1, 0), (19, 0, 0), (18, 1, 0), (17, 1, 0), (17, 0, 0)]
+    assert trial_starts_after_search(records_of(rows), SEARCH) == [(1, 18), (2, 19), (5, 17)]
+
+
+def test_band_never_opened_at_the_end_is_no_trial():
+    rows = [(18, 1, 1), (18, 0, 0), (17, 1, 0)]
+    assert trial_starts_after_search(records_of(rows), SEARCH) == [(1, 18)]
+
+
+def test_nothing_before_the_search_ends():
+    rows = [(3, 1, 0), (3, 0, 0), (9, 1, 1)]
+    assert trial_starts_after_search(records_of(rows), SEARCH) == []
+
+
+def test_trials_garbled_record():
+    with pytest.raises(AttributeError):
+        trial_starts_after_search([(0, 18, 1, 0, 0)], SEARCH)

@@ -119,8 +119,10 @@ band. Loss of lock is a move of two. In automatic mode the pump code is always t
 active band and N, so the band table stores no code.
 
 A trial band that cannot lock is dropped early (vctrl outside the window for 64 cycles, or the edge difference
-moving by two), and the neighbour on the side where vctrl ended is tried once. After that a searched band raises
-cal_fail, while a band from the table has its entry invalidated and the search runs. In lock, vctrl outside the
+moving by two), and the neighbour on the side where vctrl ended is tried. If that fails too, a searched band's
+other neighbour is tried and then cal_fail is raised, while a band from the table has its entry invalidated and
+the search runs. The other neighbour is there because a band that cannot tune can hold vctrl outside the window
+on the wrong side after the preset opens, while its phase slips by its small frequency error. In lock, vctrl outside the
 window for 64 cycles steps the band one toward the centre, moves every valid table entry with it in the same cycle,
 and clears the lock detector, so lock is declared afresh. A second request before then, or a request beyond band 0
 or 31, is a loss of lock. Entries move only in lock, never during a trial. There is no separate watchdog: the

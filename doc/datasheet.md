@@ -376,13 +376,13 @@ Model figures, fitted to schematic block runs at each corner, CI run of commit 0
 
 Cold lock and relock are the RTL's own, run in Icarus through cocotb around the fitted plant (`tb/run_cases.py
 --suite model`). The search takes exactly 430 reference cycles (1.72 µs). The cold-lock row includes the
-case where the first band the search picks cannot tune, so the early drop and one neighbour retry can set it.
-At ff that case does not lock in this run, so the row has no value there and stands in `signoff/pending`. The
-failing band (18, held at its mid-rail 7.90 GHz) first sees the feedback nearly a period early after preset, and
-with no tuning the pump holds vctrl under the window for 68 cycles while the phase slips. The early drop reads
-vlow and tries band 17, which cannot reach 8 GHz, and cal_fail follows. Every channel case locks within
-2.08 µs at ff, and the worst cold lock at tt and ss (2.352 and 2.652 µs) is that same case's, locking through
-one neighbour retry. The ratio-25 filter slows relock at ss from 0.344 to 0.512 µs.
+case where the first band the search picks cannot tune, so the early drop and the neighbour retries can set it.
+At ff that case did not lock in the CI run of commit 0d3d98c, so the row had no value there. The failing band
+(18, held at its mid-rail 7.90 GHz) first sees the feedback nearly a period early after preset, and with no tuning
+the pump holds vctrl under the window for 68 cycles while the phase slips. The early drop read vlow and tried
+band 17, which cannot reach 8 GHz, and cal_fail followed. The sequencer now tries the other neighbour (19) after
+a dropped retry, and the model suite on that run's fits gives cold lock 2.352, 2.652 and 2.572 µs (tt, ss, ff) with
+no failed check (`tb/run_cases.py --suite model`). The ratio-25 filter slows relock at ss from 0.344 to 0.512 µs.
 
 ## Random jitter and spur (model estimate)
 

@@ -91,8 +91,12 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
   cycles after preset found the feedback edge nearly a period early, and with no loop gain the pump held vctrl
   below the window for 68 cycles while the phase slipped at the band's frequency error. The early drop (64 cycles
   outside) read vlow and tried band 17, which reaches only 7.96 GHz, then cal_fail. The case had passed on earlier
-  fits because the start phase fell the other way. The side decision after an early drop, or a start in phase at
-  preset release, is not built yet, so cold_lock at ff stands in `signoff/pending`.
+  fits because the start phase fell the other way. A band that tunes cannot do this, because the loop slews it
+  out of the wrong phase within a few cycles. After a dropped retry the sequencer now tries the searched band's
+  other neighbour before cal_fail (18, 17, then 19 here, passing 18 for one cycle under the preset), and the case
+  locks in 2.572 µs at ff. A table band still falls back to the search after its retry. The first form jumped
+  by two bands from the neighbour and cost 119 cells in synthesis; going back over the first band in the
+  preset's first cycle reuses the one-band step.
 
 - **Icarus hung at time zero when a search began.** The sequencer's always_comb drove the search's start and
   read the search's next band, which depends on that start, so the block re-ran for ever. The next band is now

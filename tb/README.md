@@ -39,14 +39,14 @@ the comparators set `Loop.window`, which replaces the plant's decision on `vlow`
 | no_band_reaches | tt | every band scaled 20 % short at the rail | `cal_fail` within 2.82 µs, never locked, search ended, stops on run = 0 |
 | fb_stopped_from_reset, fb_stops_in_search, fb_stops_in_lock_trial | tt | fb held low from reset, 60 cycles into the search, or in the trial after the search | as no_band_reaches |
 | band_short_0p25, band_short_1p0 | tt | bands below the target top out 0.25 % or 1 % short at the rail, bands above start as far over | never locked, `cal_fail`, and a restart searches (no table entry written) |
-| first_band_fails_n32 | all | the band that the plain search picks cannot be tuned | cold lock within 3 µs, that band dropped within 112 cycles, one retry on a neighbour |
+| first_band_fails_n32 | all | the band that the plain search picks cannot be tuned | cold lock within 3 µs, that band dropped within 112 cycles, then the neighbour on vctrl's side and, if that is dropped too, the other neighbour |
 | n_out_of_range | tt | NDIV = 19, 33, 0 and 63, idle and in lock | refused, n_err set and cleared, lock kept |
 | overrange_bands_n32 | ff | bands two above the target's and higher pushed past the prescaler's limit | the search meets an over-range band and still locks cold |
 | search_one_off_n20 | ff | N = 20 placed 2.9 % below a band | cold lock, vctrl inside the window |
 | drift_relock | ff | cold 32, then 20 while the plant heats from 0 to 105 °C over 8 µs, then 32 | 20 locks hot, 32 relocks within 1 µs |
 | change_after_track_step | ff | entries for 32 and 31, the plant heated on 32 until a tracking step, then NDIV = 31 within a few cycles | every valid entry moved by one in the step, 31 relocks on its moved entry within 1 µs, no entry moved again (U1) |
 | thermal_cycles | ff | 20 cycles of heating from 0 to 105 °C on 32 and cooling back on 20, 480 cycles a ramp (1,200 for the first heating, which takes two tracking steps), a channel change after each | a tracking step inside every ramp, and every change relocks from the table within 1 µs, through the early drop and the neighbour where the moved entry is a band off, with no loss of lock (U11) |
-| search_held_past_bound, trial_held_past_bound | tt | `search_done` or `lock_ok` forced low from the start of the search or of the first trial, released at cal_fail, then a search-again write | the search ends at its bound (448 cycles) with cal_fail; the trial ends at its bound (511 cycles), the neighbour is tried and cal_fail follows; timeout set, never locked; start and preset last exactly 11 and 5 cycles; after the release it locks and timeout stays until cleared (U2) |
+| search_held_past_bound, trial_held_past_bound | tt | `search_done` or `lock_ok` forced low from the start of the search or of the first trial, released at cal_fail, then a search-again write | the search ends at its bound (448 cycles) with cal_fail; the trial ends at its bound (511 cycles), both neighbours are tried in turn and cal_fail follows; timeout set, never locked; start and preset last exactly 11 and 5 cycles; after the release it locks and timeout stays until cleared (U2) |
 | relock_held_past_bound | tt | lock, vctrl held high until a tracking step, then `lock_ok` forced low | the relock ends at its bound (511 cycles) as a loss of lock with timeout set, and the loop relocks after the release (U2) |
 | track_at_band_31 | tt | bands scaled so that 32 locks on band 31, then the comparators held at vhigh | loss of lock with lost and band_end within 64 cycles and some margin, no step, relock once released (U3) |
 | search_again_in_lock | tt | CTRL = 0x04 in lock | bias stays on, one search, lock within 3 µs, CTRL still reads run (U4) |
