@@ -284,7 +284,8 @@ part and stand in ``signoff/pending``.
      - The logic is lean (some 2,400 placed cells), the flow stops after clock-tree synthesis when setup already
        fails, so the layout fault does not route, and the loop bench fits only its lock band.
      - The flow bench and its fault in ``signoff/pucrel.toml``, with each bench's CPU printed as ``bench_cpu_s``.
-       The two-core CI run of commit 0d3d98c (``taskset -c 0,1 bash .ci/run`` on a clean clone) took 2,273 s
-       (37.9 minutes): benches 3,630 CPU s, faults 556 CPU s, the filter fault listed first. The run of commit
-       d19831c had taken 81.8 minutes, and the same flow took 1,084 CPU s there against 449 s here, so the host's
-       load roughly doubles the time; at that rate this commit would still come near 75 minutes.
+       The two-core CI runs of commits 0d3d98c and 29d9b16 (``taskset -c 0,1 bash .ci/run`` on a clean clone)
+       took 2,273 s and 2,054 s (37.9 and 34.2 minutes; the second with benches 3,078 CPU s and faults 654 CPU s,
+       the filter fault listed first). The run of commit d19831c had taken 81.8 minutes, and the same flow took
+       1,084 CPU s there against 446 to 449 s in these runs, so the host's load roughly doubles the time; at that
+       rate these commits would come near 70 to 75 minutes.

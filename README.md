@@ -40,7 +40,7 @@ still unmet in CI are in `signoff/pending`, and `doc/datasheet.md` gives every f
 | prescaler_div4 | prescaler.fmax_div4_ghz | ≥ 8.8 GHz | 11 | ss cwire=3e-16 temp=105 | schematic | met |
 | prescaler_div5 | prescaler.fmax_div5_ghz | ≥ 8.8 GHz | 12.4 | ss cwire=3e-16 temp=105 | schematic | met |
 | divider_counts | divider.count_errors | ≤ 0 channels | 0 | tt | schematic | met |
-| cold_lock | model.cold_lock_us | ≤ 3 us | not measured |  |  | not in this run, pending |
+| cold_lock | model.cold_lock_us | ≤ 3 us | 2.652 | ss | model fitted to schematic block runs | met |
 | relock | model.relock_us | ≤ 1 us | 0.512 | ss | model fitted to schematic block runs | met |
 | phase_margin | model.pm_min_deg | ≥ 50 deg | 58.46 | ff | model fitted to schematic block runs | met |
 | jitter | model.jitter_rms_ps | ≤ 5 ps | 3.004 | ss | model estimate from schematic sensitivity and .noise runs | met |
@@ -56,15 +56,15 @@ still unmet in CI are in `signoff/pending`, and `doc/datasheet.md` gives every f
 | logic_bench | logic.failures | ≤ 0 checks | 0 | tt | RTL in Icarus around the model | met |
 | logic_reset | logic.reset_unknowns | ≤ 0 outputs | 0 | tt | RTL in Icarus around the model | met |
 | flow_violations | flow.route_violations | ≤ 0 violations | 0 | tt | routed logic | met |
-| flow_setup | flow.setup_slack_ns | ≥ 0 ns | 0.5002 | tt | routed logic | met |
-| flow_hold | flow.hold_slack_ns | ≥ 0 ns | 0.0181 | tt | routed logic | met |
+| flow_setup | flow.setup_slack_ns | ≥ 0 ns | 0.503 | tt | routed logic | met |
+| flow_hold | flow.hold_slack_ns | ≥ 0 ns | 0.0197 | tt | routed logic | met |
 | spe_mismatch_corners (project's own) | pump.spe_mismatch_ps | ≤ 40 ps | 26.55 | ss | schematic | met |
 | prescaler_rail (project's own) | rail.errors | ≤ 0 periods | 0 | tt | schematic | met |
 | vwin_offset (project's own) | vwin.offset_max_mv | ≤ 20 mV | 16.92 | ss | schematic | met |
 | phase_margin_mismatch (project's own) | model.pm_mismatch_deg | ≥ 50 deg | 57.48 | ff | model fitted to schematic block runs | met |
 | pump_current_spread (project's own) | pump.icp_seed_spread_pct | ≤ 10 % | 7.52 | ff | schematic | met |
 
-Figures from the CI run of commit 0d3d98c (`taskset -c 0,1 bash .ci/run` on a clean clone, two cores, 2273 s, `signoff run signoff/pucrel.toml`, 2026-12-21). 'schematic' means ngspice on the schematic netlists; the loop's transistor check and power rows come from its ten cycles on the whole transistor loop. The flow rows come from the control logic's routed layout; no analog row is from an extracted layout.
+Figures from the CI run of commit 29d9b16 (`taskset -c 0,1 bash .ci/run` on a clean clone, two cores, 2054 s, `signoff run signoff/pucrel.toml`, 2026-12-21). 'schematic' means ngspice on the schematic netlists; the loop's transistor check and power rows come from its ten cycles on the whole transistor loop. The flow rows come from the control logic's routed layout; no analog row is from an extracted layout.
 <!-- end of results -->
 
 ## Getting started

@@ -95,7 +95,7 @@ Rows still open are listed under Pending at the end.
 | prescaler_div4 | highest input frequency divided exactly by 4, transistors, doubled wire loads | ≥ 8.8 GHz | – | 11 (temp=105) | – | 2.2 GHz at ss cwire=3e-16 temp=105 | schematic | met |
 | prescaler_div5 | highest input frequency divided exactly by 5, transistors, doubled wire loads | ≥ 8.8 GHz | – | 12.4 (temp=105) | – | 3.6 GHz at ss cwire=3e-16 temp=105 | schematic | met |
 | divider_counts | channels N = 20 to 32 whose output period is not N input periods, transistors | ≤ 0 channels | 0 | 0 | 0 | 0 channels at tt | schematic | met |
-| cold_lock | power-up to 100 ppm, band search included, worst channel, model | ≤ 3 us | not measured | not measured | not measured | not measured | – | not in this run, pending |
+| cold_lock | power-up to 100 ppm, band search included, worst channel, model | ≤ 3 us | 2.352 | 2.652 | 2.572 | 0.348 us at ss | model | met |
 | relock | channel change with a valid table entry to 100 ppm, worst change, model | ≤ 1 us | 0.336 | 0.512 | 0.16 | 0.488 us at ss | model | met |
 | phase_margin | least phase margin over every band, channel and passive spread, after pump scaling, model | ≥ 50 deg | 59.83 | 60.52 | 58.46 | 8.46 deg at ff | model | met |
 | jitter | integrated random jitter 1 to 125 MHz at 8 GHz, estimate from simulated sensitivities and device noise, model | ≤ 5 ps | 1.535 | 3.004 | 0.955 | 1.996 ps at ss | model estimate | met |
@@ -111,15 +111,15 @@ Rows still open are listed under Pending at the end.
 | logic_bench | failed checks of the self-checking bench, impossible calibration included | ≤ 0 checks | 0 | – | – | 0 checks at tt | RTL in Icarus | met |
 | logic_reset | outputs unknown after reset in Icarus | ≤ 0 outputs | 0 | – | – | 0 outputs at tt | RTL in Icarus | met |
 | flow_violations | detailed-route violations of the routed logic | ≤ 0 violations | 0 | – | – | 0 violations at tt | layout | met |
-| flow_setup | worst setup slack, slow and fast corners, 5 % derate | ≥ 0 ns | 0.5002 | – | – | 0.5002 ns at tt | layout | met |
-| flow_hold | worst hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | 0.0181 | – | – | 0.0181 ns at tt | layout | met |
+| flow_setup | worst setup slack, slow and fast corners, 5 % derate | ≥ 0 ns | 0.503 | – | – | 0.503 ns at tt | layout | met |
+| flow_hold | worst hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | 0.0197 | – | – | 0.0197 ns at tt | layout | met |
 | spe_mismatch_corners (own) | worst static phase error over ten fixed-seed threshold draws at the pump table's smallest code and both window edges, each moved in and out by the comparator offset allowance, transistors | ≤ 40 ps | 18.98 | 26.546 | 17.921 | 13.45 ps at ss | schematic | met |
 | prescaler_rail (own) | divider and prescaler periods miscounted at N = 32 at the highest frequency any band usable for N = 32 reaches with vctrl at vdd, transistors | ≤ 0 periods | 0 | 0 | 0 | 0 periods at tt | schematic | met |
 | vwin_offset (own) | largest trip-point offset of either window comparator from the bias's threshold, nominal and ten fixed-seed threshold draws, transistors | ≤ 20 mV | 16.17 | 16.92 | 16.78 | 3.08 mV at ss | schematic | met |
 | phase_margin_mismatch (own) | least phase margin over every band, channel and R and C spread of 20 % with the pump current of the lowest or the highest of ten fixed-seed threshold draws on the pump and bias at the table's smallest code, whichever gives less, model | ≥ 50 deg | 58.98 | 59.83 | 57.48 | 7.48 deg at ff | model | met |
 | pump_current_spread (own) | largest deviation from nominal of the pump current (mean of up and down, the table's smallest code, mid-rail) over ten fixed-seed threshold draws, at ff the worse of 0 and 105 degC, transistors | ≤ 10 % | 6.89 | 5.46 | 7.52 | 2.48 % at ff | schematic | met |
 
-Rows of `signoff/pucrel.limits.toml` and, marked own, of `signoff/pucrel.toml`, with the values of `spec/values.csv` from the CI run of commit 0d3d98c. Each corner holds the worst value there, with the point it was taken at where the row has several, and a dash where the row is not stated. The margin is the worst value's distance from its limit, in the row's unit.
+Rows of `signoff/pucrel.limits.toml` and, marked own, of `signoff/pucrel.toml`, with the values of `spec/values.csv` from the CI run of commit 29d9b16. Each corner holds the worst value there, with the point it was taken at where the row has several, and a dash where the row is not stated. The margin is the worst value's distance from its limit, in the row's unit.
 <!-- datasheet:spec end -->
 
 ## Oscillator
@@ -140,9 +140,9 @@ that the bench picks for 8 GHz.
 | Kvco at 8 GHz (GHz/V) | 4.9693 | 5.2719 | 7.6848 | 8.8991 | 2.9693 | 3.8628 |
 | highest frequency at vctrl = vdd of the bands usable for 8 GHz (GHz) | 9.5374 | 9.6355 | 9.1603 | 9.7276 | 9.2336 | 9.7072 |
 | ring and output buffer at 8 GHz (mW) | 0.3631 | 0.3347 | 0.2460 | 0.2275 | 0.5401 | 0.4907 |
-| bench CPU (s) | 85.5 | 83.0 | 79.5 | 73.5 | 95.3 | 89.8 |
+| bench CPU (s) | 72.1 | 64.9 | 52.4 | 51.3 | 73.7 | 69.3 |
 
-Schematic figures, CI run of commit 0d3d98c (`spec/osc/*/command.log`).
+Schematic figures, CI run of commit 29d9b16 (`spec/osc/*/command.log`).
 <!-- datasheet:osc end -->
 
 The ratio of the steepest to the shallowest Kvco across the window exceeds the plan's 1.4:1 (see
@@ -168,9 +168,9 @@ and halves the last bracket twice, at the slow corner with the doubled wire load
 | divide-by-4 first failing frequency (GHz) | 13.05 | 11.70 |
 | divide-by-5 exact up to (GHz) | 13.05 | 12.40 |
 | divide-by-5 first failing frequency (GHz) | 13.75 | 13.05 |
-| bench CPU (s) | 65.2 | 61.5 |
+| bench CPU (s) | 42.4 | 42.2 |
 
-Schematic figures with 0.30 fF wire loads, CI run of commit 0d3d98c (`spec/prescaler/*/command.log`).
+Schematic figures with 0.30 fF wire loads, CI run of commit 29d9b16 (`spec/prescaler/*/command.log`).
 <!-- datasheet:prescaler end -->
 
 Divide-by-4 is limited by the P counter, which runs at a quarter of the input, not by the prescaler, whose own
@@ -183,13 +183,13 @@ the rail bench runs N = 32 at the highest frequency that any band usable for 8 G
 | channels with a wrong period, N = 20 to 32 | 0 | 0 | 0 |
 | clk to fb delay (ps) | 73.2 | 100.3 | 57.1 |
 | divider power at 8 GHz (mW) | 0.0161 | 0.0127 | 0.0211 |
-| divider bench CPU (s) | 130.0 | 127.9 | 144.3 |
+| divider bench CPU (s) | 102.6 | 100.8 | 118.7 |
 | fastest band usable for N = 32 at vctrl = vdd | 27 | 31 | 20 |
 | its frequency at vctrl = vdd (GHz) | 9.2440 | 9.7331 | 9.2396 |
 | wrong periods at N = 32 at that frequency | 0 | 0 | 0 |
-| rail bench CPU (s) | 20.5 | 9.6 | 21.9 |
+| rail bench CPU (s) | 22.4 | 10.8 | 22.1 |
 
-Schematic figures, CI run of commit 0d3d98c (`spec/divider/*/command.log`, `spec/rail/*/command.log`).
+Schematic figures, CI run of commit 29d9b16 (`spec/divider/*/command.log`, `spec/rail/*/command.log`).
 <!-- datasheet:divider end -->
 
 The rail rows are the project's own. A phase step can drive vctrl to vdd, and the divider must still count
@@ -237,9 +237,9 @@ a minimum device scaled by 1/sqrt(fins × fingers × L/20 nm), seeds 1101 to 111
 | at 105 °C: static phase error over the seeds, worst (ps) | – | – | 17.921 |
 | at 105 °C: static phase error at the window points, nominal (ps) | – | – | 7.904 |
 | at 105 °C: pump current over the seeds, largest deviation (%) | – | – | 5.74 |
-| bench CPU (s) | 81.7 | 59.0 | 122.3 |
+| bench CPU (s) | 64.6 | 58.8 | 126.2 |
 
-Schematic figures, CI run of commit 0d3d98c (`spec/pump/*/command.log`). A dash marks a corner that the bench does not run.
+Schematic figures, CI run of commit 29d9b16 (`spec/pump/*/command.log`). A dash marks a corner that the bench does not run.
 <!-- datasheet:pump end -->
 
 The same draws move the pump current, and with it the loop gain, from chip to chip. With the large, matched bias
@@ -265,9 +265,9 @@ seeds 2101 to 2110 on every device of vwin and bias, against the bias's real thr
 | kickback on vctrl, peak (mV) | 1.041 | 0.714 | 1.596 |
 | vctrl input capacitance (fF) | 0.295 | 0.230 | 0.340 |
 | power at 250 MHz (µW) | 5.69 | 4.41 | 7.90 |
-| bench CPU (s) | 39.0 | 34.9 | 38.0 |
+| bench CPU (s) | 45.4 | 38.1 | 45.6 |
 
-Schematic figures, CI run of commit 0d3d98c (`spec/vwin/*/command.log`).
+Schematic figures, CI run of commit 29d9b16 (`spec/vwin/*/command.log`).
 <!-- datasheet:vwin end -->
 
 The osc window's 20 mV allowance must cover the worst trip-point error, and the bench fails if any draw exceeds
@@ -303,9 +303,9 @@ bench behind each row.
 | cycles judged for sign, of ten | transistor cycles | 10 | 9 | 10 |
 | zero-charge offset, a cross-check (ps) | transistor cycles | -14.031 | -27.346 | -8.416 |
 | pump current from the cycles (µA) | transistor cycles | 53.47 | 14.80 | 106.79 |
-| bench CPU (s) | all | 409.2 | 388.6 | 337.8 |
+| bench CPU (s) | all | 332.6 | 327.3 | 314.7 |
 
-Schematic figures, the settling rows on the fitted oscillator and divider, CI run of commit 0d3d98c (`spec/loop/*/command.log`).
+Schematic figures, the settling rows on the fitted oscillator and divider, CI run of commit 29d9b16 (`spec/loop/*/command.log`).
 <!-- datasheet:loop end -->
 
 spe_ps is the settling run's offset, taken where the loop has settled. The cycles' zero-charge offset and pump
@@ -360,29 +360,28 @@ it is least.
 | largest loop gain error from the design gain (%) | 34.72 | 29.45 | 45.49 |
 | least phase margin with the worst mismatch draw's pump current (°) | 58.98 | 59.83 | 57.48 |
 | that draw's pump current against nominal | 1.0590 | 1.0505 | 1.0628 |
-| cold lock to 100 ppm, worst channel and a first band that fails (µs) | 2.352 | 2.652 | none |
+| cold lock to 100 ppm, worst channel and a first band that fails (µs) | 2.352 | 2.652 | 2.572 |
 | relock after a channel change or 0 to 105 °C (µs) | 0.336 | 0.512 | 0.160 |
-| failed lock checks | 0 | 0 | 5 |
+| failed lock checks | 0 | 0 | 0 |
 | oscillator fit, worst error on the held-back band (%) | 0.476 | 0.652 | 0.249 |
 | feedback delay (ps) | 65.6 | 74.3 | 51.6 |
 | prescaler limit in the fit (GHz) | 25.21 | 18.51 | 30.16 |
 | ring's load on vctrl (fF) | 10.18 | 9.16 | 11.88 |
 | preset switch to the R1–C1 node (Ω) | 176 | 253 | 129 |
 | preset switch to vctrl (Ω) | 21470 | 26655 | 17036 |
-| bench CPU (s) | 147.9 | 175.3 | 171.0 |
+| bench CPU (s) | 125.0 | 113.2 | 113.0 |
 
-Model figures, fitted to schematic block runs at each corner, CI run of commit 0d3d98c (`spec/model/*/command.log`).
+Model figures, fitted to schematic block runs at each corner, CI run of commit 29d9b16 (`spec/model/*/command.log`).
 <!-- datasheet:model end -->
 
 Cold lock and relock are the RTL's own, run in Icarus through cocotb around the fitted plant (`tb/run_cases.py
 --suite model`). The search takes exactly 430 reference cycles (1.72 µs). The cold-lock row includes the
 case where the first band the search picks cannot tune, so the early drop and the neighbour retries can set it.
-At ff that case did not lock in the CI run of commit 0d3d98c, so the row had no value there. The failing band
-(18, held at its mid-rail 7.90 GHz) first sees the feedback nearly a period early after preset, and with no tuning
-the pump holds vctrl under the window for 68 cycles while the phase slips. The early drop read vlow and tried
-band 17, which cannot reach 8 GHz, and cal_fail followed. The sequencer now tries the other neighbour (19) after
-a dropped retry, and the model suite on that run's fits gives cold lock 2.352, 2.652 and 2.572 µs (tt, ss, ff) with
-no failed check (`tb/run_cases.py --suite model`). The ratio-25 filter slows relock at ss from 0.344 to 0.512 µs.
+At ff that case did not lock in the CI run of commit 0d3d98c. The failing band (18, held at its mid-rail
+7.90 GHz) first sees the feedback nearly a period early after preset, and with no tuning the pump holds vctrl under
+the window for 68 cycles while the phase slips. The early drop read vlow and tried band 17, which cannot reach
+8 GHz, and cal_fail followed. The sequencer now tries the other neighbour (19) after a dropped retry, and the case
+locks in 2.572 µs at ff in the table above. The ratio-25 filter slows relock at ss from 0.344 to 0.512 µs.
 
 ## Random jitter and spur (model estimate)
 
@@ -419,9 +418,9 @@ through Kvco.
 | pump code | 23 | 12 | 34 |
 | vctrl (V) | 0.4004 | 0.3173 | 0.3988 |
 | Kvco there (GHz/V) | 4.5278 | 9.0232 | 3.0604 |
-| CPU of the noise runs (s) | 22.7 | 30.2 | 30.8 |
+| CPU of the noise runs (s) | 20.0 | 19.4 | 19.6 |
 
-Model estimates from schematic sensitivity and .noise runs, CI run of commit 0d3d98c (`spec/model/*/command.log`).
+Model estimates from schematic sensitivity and .noise runs, CI run of commit 29d9b16 (`spec/model/*/command.log`).
 <!-- datasheet:noise end -->
 
 At ss the filter's share is the largest, because the lock band's Kvco is highest there. Two of the source estimates
@@ -453,9 +452,9 @@ each came within 0.456 µs in the CI run named below.
 |---|---|
 | failed checks of the cocotb cases and the lint | 0 |
 | outputs unknown after reset | 0 |
-| bench CPU (s) | 88.8 |
+| bench CPU (s) | 85.4 |
 
-RTL in Icarus around the fitted model, CI run of commit 0d3d98c (`spec/logic/*/command.log`).
+RTL in Icarus around the fitted model, CI run of commit 29d9b16 (`spec/logic/*/command.log`).
 <!-- datasheet:logic end -->
 
 The logic is placed and routed by the kit's stock OpenROAD flow for ASAP7 (`flow/`), which times its own slow
@@ -468,19 +467,19 @@ prints; its single column is the one run, which times both library corners.
 | figure | tt |
 |---|---|
 | detailed-route violations | 0 |
-| worst setup slack, slow and fast corners (ns) | 0.5002 |
-| worst hold slack, slow and fast corners (ns) | 0.0181 |
-| setup slack at the slow corner (ns) | 0.5002 |
-| setup slack at the fast corner (ns) | 0.6497 |
-| hold slack at the slow corner (ns) | 0.0256 |
-| hold slack at the fast corner (ns) | 0.0181 |
-| cells, without tap and fill cells | 2445 |
-| core area (µm²) | 688.7 |
-| power at the slow corner (µW) | 231.0 |
-| power at the fast corner (µW) | 364.0 |
-| bench CPU (s) | 449.4 |
+| worst setup slack, slow and fast corners (ns) | 0.5030 |
+| worst hold slack, slow and fast corners (ns) | 0.0197 |
+| setup slack at the slow corner (ns) | 0.5030 |
+| setup slack at the fast corner (ns) | 0.6505 |
+| hold slack at the slow corner (ns) | 0.0232 |
+| hold slack at the fast corner (ns) | 0.0197 |
+| cells, without tap and fill cells | 2404 |
+| core area (µm²) | 678.8 |
+| power at the slow corner (µW) | 207.0 |
+| power at the fast corner (µW) | 326.0 |
+| bench CPU (s) | 441.9 |
 
-Routed logic (layout), CI run of commit 0d3d98c (`spec/flow/*/command.log`).
+Routed logic (layout), CI run of commit 29d9b16 (`spec/flow/*/command.log`).
 
 ![Layout of the control logic](layout.png)
 <!-- datasheet:flow end -->
@@ -505,10 +504,10 @@ sit in the tt column.
 | refbuf, PFD, pump at its smallest code, filter and bias, 250 MHz (µW) | 252.29 | 191.76 | 352.60 |
 | window comparators at 250 MHz (µW) | 5.69 | 4.41 | 7.90 |
 | whole loop in lock at 8 GHz, ten transistor cycles (mW) | 0.6634 | 0.4011 | 1.0725 |
-| control logic, routed, the flow's slow corner (µW) | 231.0 | – | – |
-| control logic, routed, the flow's fast corner (µW) | 364.0 | – | – |
+| control logic, routed, the flow's slow corner (µW) | 207.0 | – | – |
+| control logic, routed, the flow's fast corner (µW) | 326.0 | – | – |
 
-Schematic figures, the logic's from its layout, CI run of commit 0d3d98c (`spec/divider/*/command.log`, `spec/flow/*/command.log`, `spec/loop/*/command.log`, `spec/osc/*/command.log`, `spec/pump/*/command.log`, `spec/vwin/*/command.log`). A dash marks a corner that the bench does not run.
+Schematic figures, the logic's from its layout, CI run of commit 29d9b16 (`spec/divider/*/command.log`, `spec/flow/*/command.log`, `spec/loop/*/command.log`, `spec/osc/*/command.log`, `spec/pump/*/command.log`, `spec/vwin/*/command.log`). A dash marks a corner that the bench does not run.
 <!-- datasheet:power end -->
 
 ## Long run with the control logic (make long-loop)
@@ -637,12 +636,11 @@ What is not met or not built yet, from `signoff/pending`.
 <!-- datasheet:pending begin: generated by scripts/datasheet.py; do not edit by hand -->
 | item | kind | best figure | reason |
 |---|---|---|---|
-| `pucrel:spec:cold_lock` | locked row, ≤ 3 us | not measured | at ff the model bench's case whose first band cannot lock (first_band_fails_n32: the search's band 18 held at its mid-rail 7.90 GHz with no tuning) retries on the wrong side: the first PFD cycles after preset pin vctrl below the window for 68 cycles while the phase slips at the band's 1.25 % frequency error, so the early drop (64 cycles outside) reads vlow and tries band 17, which cannot reach 8 GHz, and cal_fail follows; cold_lock_us then has no value; at ff every channel case locks within 2.08 us, and at tt and ss the same case locks through one retry in 2.35 and 2.65 us; the side decision after an early drop, or a phase-aligned start at preset release, is the fix, not built yet |
 | `logic-cosim` | open item | – | T6: the sequencer's start sequence does not run in the loop bench's transistor cycles; it opens preset and writes the pump code on the 23rd reference edge after reset, so the cycles would need some 88 ns more of the transistor loop (700 to 750 CPU s a corner), beyond CI's two-core budget; the co-simulated logic runs only in make long-loop at tt, outside CI; that run (lock declared at 1.186 us) was made on the control logic before its lean rework and has not been repeated on the present logic |
 | `noise-divider-edge` | open item | – | the retiming flop has no DC crossing, so the divider's edge noise counts only its output inverter (optimistic), while the reference path's counts the first stage through the full DC gain (pessimistic) |
 | `filter-zero-pole` | open item | – | the specification's filter has its zero at a quarter and its pole at four times crossover (a pole-to-zero ratio of 16); design review U8 and the plan raise the ratio to 25 for 67 deg of peak phase lead (R1 7.8k, C1 10.4p, C2 430f: zero 1.96 MHz and pole 49.4 MHz, 0.2 and 4.9 times the 10 MHz crossover), which lifts the least phase margin from 53.0 to 58.3 deg (ff, model bench) and slows relock at ss from 0.344 to 0.524 us; the departure from the specification's wording stays listed |
 | `pump-updn-code63` | open item | – | at code 63 and 0.8 vdd the up current falls 17.8 % behind the down current at the ss crossing with R and C 20 % low (4.9 % at nominal R); wider up switches bring it to 2.1 % but stretch the PFD's pulses and raise the tt worst static phase error from 18.9 to 27.8 ps; no row holds it, and at ss the table gives code 63 to no band in use |
 | `output-stage` | open item | – | U12 to U14: the output stage of the plan (outdiv, clkmux, OUTCTRL, droop, gate on lock and safe relock) with its rows and fault is not built yet |
 
-Items of `signoff/pending`, the reasons as written there. A locked row's best figure is its worst value in the CI run of commit 0d3d98c.
+Items of `signoff/pending`, the reasons as written there. A locked row's best figure is its worst value in the CI run of commit 29d9b16.
 <!-- datasheet:pending end -->
