@@ -287,5 +287,5 @@ part and stand in ``signoff/pending``.
        The two-core CI runs of commits 0d3d98c and 29d9b16 (``taskset -c 0,1 bash .ci/run`` on a clean clone)
        took 2,273 s and 2,054 s (37.9 and 34.2 minutes; the second with benches 3,078 CPU s and faults 654 CPU s,
        the filter fault listed first). The run of commit d19831c had taken 81.8 minutes, and the same flow took
-       1,084 CPU s there against 446 to 449 s in these runs, so the host's load roughly doubles the time; at that
+       1,084 CPU s there against 442 to 449 s in these runs, so the host's load roughly doubles the time; at that
        rate these commits would come near 70 to 75 minutes.
