@@ -4,12 +4,12 @@
 // comes from the table or from the search. A trial band that cannot lock is
 // dropped early and the neighbour on the side where vctrl ended is tried. If
 // that fails too, a searched band's other neighbour is tried before cal_fail,
-// and a table band falls back to the search. In lock, a tracking step moves the band and every table entry
-// together and clears the detector, and a second request before the relock, a
-// request beyond band 0 or 31, or a move of two is a loss of lock. Every state
-// that waits on the loop has a bound and sets timeout when it ends there: the
-// search raises cal_fail, a trial goes on as one dropped early, and a relock
-// after a step is a loss of lock.
+// and a table band falls back to the search. In lock, a tracking step moves
+// the band and every table entry together and clears the detector, and a
+// second request before the relock, a request beyond band 0 or 31, or a move
+// of two is a loss of lock. Every state that waits on the loop has a bound and
+// sets timeout when it ends there: the search raises cal_fail, a trial goes on
+// as one dropped early, and a relock after a step is a loss of lock.
 module sequencer #(
     parameter int SETTLE_CYCLES = 11,
     parameter int PRESET_CYCLES = 5,

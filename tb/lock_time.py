@@ -97,23 +97,20 @@ def trial_starts_after_search(records, searching):
     A band counts only if the preset opens on it: on the way to the other neighbour the sequencer passes the
     first band again for one cycle with the preset closed.
     """
-    trials = []
+    # stretches of one band after the search: [first cycle, band, preset opened]
+    stretches = []
     searched = False
-    opened = True
     for record in records:
         if record.status & searching:
             searched = True
-            continue
-        if not (searched and record.bias_en):
-            continue
-        if not trials or record.band != trials[-1][1]:
-            if not opened:
-                trials.pop()
-            if not trials or record.band != trials[-1][1]:
-                trials.append((record.cycle, record.band))
-            opened = False
-        if not record.preset:
-            opened = True
-    if trials and not opened:
-        trials.pop()
+        elif searched and record.bias_en:
+            if not stretches or record.band != stretches[-1][1]:
+                stretches.append([record.cycle, record.band, False])
+            if not record.preset:
+                stretches[-1][2] = True
+
+    trials = []
+    for cycle, band, opened in stretches:
+        if opened and (not trials or band != trials[-1][1]):
+            trials.append((cycle, band))
     return trials
