@@ -157,3 +157,22 @@ noise-edges: venv
 	        || echo "noise-edges: the model bench at $$temp degC missed rows or failed"; \
 	done
 	tclsh scripts/noisesims.tcl edges build/noise-edges build/noise-edges/model-105 build/noise-edges/model-0
+
+# Every switch of the output bench at eight fixed-seed phases, tt, ss and ff one after another (outside CI), then
+# the table of each switch's worst period and phase in doc/output_phases.md. The table is written even when a
+# corner misses a row, as long as every corner's bench ran through.
+.PHONY: output-phases
+output-phases: venv
+	status=0; \
+	for corner in tt ss ff; do \
+	    PUCREL_OUTPUT_PHASES=8 signoff sim $(CONFIG) output --corner $$corner -j 1 --out build/output-phases/$$corner \
+	        || status=1; \
+	done; \
+	$(PYTHON) scripts/output_phases.py build/output-phases doc/output_phases.md || exit 1; \
+	exit $$status
+
+# The output through a ratio change, a bypass switch and a droop, from an output bench run folder
+OUTPUT_RUN ?= build/sim/output_tt/spec/output/tt
+.PHONY: output-plot
+output-plot: venv
+	$(PYTHON) scripts/output_plot.py $(OUTPUT_RUN) doc/output.png

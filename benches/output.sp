@@ -1,0 +1,149 @@
+* output: ring clock through obuf, outdiv and clkmux, the logic's levels and droop switching at set times
+.include header.sp
+.include cells.sp
+
+* clocks and run
+.param fin=8g
+.param fref=250meg
+.param stop=10n
+.param step=2.5p
+.param tedge=20p
+
+* prescaler clock input, measured by the output bench's steady run at the same corner
+.param cprescaler=1f
+
+* control levels
+* Each control holds bit 0 of its mask until t1, then switches to bit k at tk with a 20 ps ramp.
+* Slots not in use sit beyond the stop time.
+.func lv(bits,k) {vdd*(floor(bits/pow(2,k))-2*floor(bits/pow(2,k+1)))}
+.param div2_bits=0
+.param div1_bits=0
+.param div0_bits=0
+.param droop_bits=0
+.param sel_bits=0
+.param en_bits=65535
+.param t1=1001n
+.param t2=1002n
+.param t3=1003n
+.param t4=1004n
+.param t5=1005n
+.param t6=1006n
+.param t7=1007n
+.param t8=1008n
+.param t9=1009n
+.param t10=1010n
+.param t11=1011n
+.param t12=1012n
+.param t13=1013n
+.param t14=1014n
+.param t15=1015n
+.param t16=1016n
+
+* supplies
+* The stage has its own source, so Vstage carries outdiv's and clkmux's current alone.
+Vbench vbench 0 {vdd}
+Vstage vstage 0 {vdd}
+
+* ring clock
+* An ideal sine through obuf as in the chip. A sine sets no breakpoints, which would cut the step four
+* times a cycle.
+Vring ring 0 sin({vdd/2} {vdd/2} {fin} 0 0 -90)
+Xobuf ring clk vbench 0 obuf
+Cprescaler clk 0 {cprescaler}
+Cw_clk clk 0 {cwire}
+
+* reference as in pll.sp
+Vref ref_in 0 pulse(0 {vdd} {0.25/fref} {tedge} {tedge} {0.5/fref-tedge} {1/fref})
+Xrefbuf ref_in ref vbench 0 refbuf
+Cw_ref ref 0 {cwire}
+
+* logic and droop
+Vdiv2 div2 0 pwl(0 {lv(div2_bits,0)} {t1} {lv(div2_bits,0)} {t1+tedge} {lv(div2_bits,1)}
++ {t2} {lv(div2_bits,1)} {t2+tedge} {lv(div2_bits,2)} {t3} {lv(div2_bits,2)} {t3+tedge} {lv(div2_bits,3)}
++ {t4} {lv(div2_bits,3)} {t4+tedge} {lv(div2_bits,4)} {t5} {lv(div2_bits,4)} {t5+tedge} {lv(div2_bits,5)}
++ {t6} {lv(div2_bits,5)} {t6+tedge} {lv(div2_bits,6)} {t7} {lv(div2_bits,6)} {t7+tedge} {lv(div2_bits,7)}
++ {t8} {lv(div2_bits,7)} {t8+tedge} {lv(div2_bits,8)} {t9} {lv(div2_bits,8)} {t9+tedge} {lv(div2_bits,9)}
++ {t10} {lv(div2_bits,9)} {t10+tedge} {lv(div2_bits,10)} {t11} {lv(div2_bits,10)} {t11+tedge} {lv(div2_bits,11)}
++ {t12} {lv(div2_bits,11)} {t12+tedge} {lv(div2_bits,12)}
++ {t13} {lv(div2_bits,12)} {t13+tedge} {lv(div2_bits,13)}
++ {t14} {lv(div2_bits,13)} {t14+tedge} {lv(div2_bits,14)}
++ {t15} {lv(div2_bits,14)} {t15+tedge} {lv(div2_bits,15)}
++ {t16} {lv(div2_bits,15)} {t16+tedge} {lv(div2_bits,16)})
+Vdiv1 div1 0 pwl(0 {lv(div1_bits,0)} {t1} {lv(div1_bits,0)} {t1+tedge} {lv(div1_bits,1)}
++ {t2} {lv(div1_bits,1)} {t2+tedge} {lv(div1_bits,2)} {t3} {lv(div1_bits,2)} {t3+tedge} {lv(div1_bits,3)}
++ {t4} {lv(div1_bits,3)} {t4+tedge} {lv(div1_bits,4)} {t5} {lv(div1_bits,4)} {t5+tedge} {lv(div1_bits,5)}
++ {t6} {lv(div1_bits,5)} {t6+tedge} {lv(div1_bits,6)} {t7} {lv(div1_bits,6)} {t7+tedge} {lv(div1_bits,7)}
++ {t8} {lv(div1_bits,7)} {t8+tedge} {lv(div1_bits,8)} {t9} {lv(div1_bits,8)} {t9+tedge} {lv(div1_bits,9)}
++ {t10} {lv(div1_bits,9)} {t10+tedge} {lv(div1_bits,10)} {t11} {lv(div1_bits,10)} {t11+tedge} {lv(div1_bits,11)}
++ {t12} {lv(div1_bits,11)} {t12+tedge} {lv(div1_bits,12)}
++ {t13} {lv(div1_bits,12)} {t13+tedge} {lv(div1_bits,13)}
++ {t14} {lv(div1_bits,13)} {t14+tedge} {lv(div1_bits,14)}
++ {t15} {lv(div1_bits,14)} {t15+tedge} {lv(div1_bits,15)}
++ {t16} {lv(div1_bits,15)} {t16+tedge} {lv(div1_bits,16)})
+Vdiv0 div0 0 pwl(0 {lv(div0_bits,0)} {t1} {lv(div0_bits,0)} {t1+tedge} {lv(div0_bits,1)}
++ {t2} {lv(div0_bits,1)} {t2+tedge} {lv(div0_bits,2)} {t3} {lv(div0_bits,2)} {t3+tedge} {lv(div0_bits,3)}
++ {t4} {lv(div0_bits,3)} {t4+tedge} {lv(div0_bits,4)} {t5} {lv(div0_bits,4)} {t5+tedge} {lv(div0_bits,5)}
++ {t6} {lv(div0_bits,5)} {t6+tedge} {lv(div0_bits,6)} {t7} {lv(div0_bits,6)} {t7+tedge} {lv(div0_bits,7)}
++ {t8} {lv(div0_bits,7)} {t8+tedge} {lv(div0_bits,8)} {t9} {lv(div0_bits,8)} {t9+tedge} {lv(div0_bits,9)}
++ {t10} {lv(div0_bits,9)} {t10+tedge} {lv(div0_bits,10)} {t11} {lv(div0_bits,10)} {t11+tedge} {lv(div0_bits,11)}
++ {t12} {lv(div0_bits,11)} {t12+tedge} {lv(div0_bits,12)}
++ {t13} {lv(div0_bits,12)} {t13+tedge} {lv(div0_bits,13)}
++ {t14} {lv(div0_bits,13)} {t14+tedge} {lv(div0_bits,14)}
++ {t15} {lv(div0_bits,14)} {t15+tedge} {lv(div0_bits,15)}
++ {t16} {lv(div0_bits,15)} {t16+tedge} {lv(div0_bits,16)})
+Vdroop droop 0 pwl(0 {lv(droop_bits,0)} {t1} {lv(droop_bits,0)} {t1+tedge} {lv(droop_bits,1)}
++ {t2} {lv(droop_bits,1)} {t2+tedge} {lv(droop_bits,2)} {t3} {lv(droop_bits,2)} {t3+tedge} {lv(droop_bits,3)}
++ {t4} {lv(droop_bits,3)} {t4+tedge} {lv(droop_bits,4)} {t5} {lv(droop_bits,4)} {t5+tedge} {lv(droop_bits,5)}
++ {t6} {lv(droop_bits,5)} {t6+tedge} {lv(droop_bits,6)} {t7} {lv(droop_bits,6)} {t7+tedge} {lv(droop_bits,7)}
++ {t8} {lv(droop_bits,7)} {t8+tedge} {lv(droop_bits,8)} {t9} {lv(droop_bits,8)} {t9+tedge} {lv(droop_bits,9)}
++ {t10} {lv(droop_bits,9)} {t10+tedge} {lv(droop_bits,10)}
++ {t11} {lv(droop_bits,10)} {t11+tedge} {lv(droop_bits,11)}
++ {t12} {lv(droop_bits,11)} {t12+tedge} {lv(droop_bits,12)}
++ {t13} {lv(droop_bits,12)} {t13+tedge} {lv(droop_bits,13)}
++ {t14} {lv(droop_bits,13)} {t14+tedge} {lv(droop_bits,14)}
++ {t15} {lv(droop_bits,14)} {t15+tedge} {lv(droop_bits,15)}
++ {t16} {lv(droop_bits,15)} {t16+tedge} {lv(droop_bits,16)})
+Vsel sel 0 pwl(0 {lv(sel_bits,0)} {t1} {lv(sel_bits,0)} {t1+tedge} {lv(sel_bits,1)}
++ {t2} {lv(sel_bits,1)} {t2+tedge} {lv(sel_bits,2)} {t3} {lv(sel_bits,2)} {t3+tedge} {lv(sel_bits,3)}
++ {t4} {lv(sel_bits,3)} {t4+tedge} {lv(sel_bits,4)} {t5} {lv(sel_bits,4)} {t5+tedge} {lv(sel_bits,5)}
++ {t6} {lv(sel_bits,5)} {t6+tedge} {lv(sel_bits,6)} {t7} {lv(sel_bits,6)} {t7+tedge} {lv(sel_bits,7)}
++ {t8} {lv(sel_bits,7)} {t8+tedge} {lv(sel_bits,8)} {t9} {lv(sel_bits,8)} {t9+tedge} {lv(sel_bits,9)}
++ {t10} {lv(sel_bits,9)} {t10+tedge} {lv(sel_bits,10)} {t11} {lv(sel_bits,10)} {t11+tedge} {lv(sel_bits,11)}
++ {t12} {lv(sel_bits,11)} {t12+tedge} {lv(sel_bits,12)} {t13} {lv(sel_bits,12)} {t13+tedge} {lv(sel_bits,13)}
++ {t14} {lv(sel_bits,13)} {t14+tedge} {lv(sel_bits,14)} {t15} {lv(sel_bits,14)} {t15+tedge} {lv(sel_bits,15)}
++ {t16} {lv(sel_bits,15)} {t16+tedge} {lv(sel_bits,16)})
+Ven en 0 pwl(0 {lv(en_bits,0)} {t1} {lv(en_bits,0)} {t1+tedge} {lv(en_bits,1)}
++ {t2} {lv(en_bits,1)} {t2+tedge} {lv(en_bits,2)} {t3} {lv(en_bits,2)} {t3+tedge} {lv(en_bits,3)}
++ {t4} {lv(en_bits,3)} {t4+tedge} {lv(en_bits,4)} {t5} {lv(en_bits,4)} {t5+tedge} {lv(en_bits,5)}
++ {t6} {lv(en_bits,5)} {t6+tedge} {lv(en_bits,6)} {t7} {lv(en_bits,6)} {t7+tedge} {lv(en_bits,7)}
++ {t8} {lv(en_bits,7)} {t8+tedge} {lv(en_bits,8)} {t9} {lv(en_bits,8)} {t9+tedge} {lv(en_bits,9)}
++ {t10} {lv(en_bits,9)} {t10+tedge} {lv(en_bits,10)} {t11} {lv(en_bits,10)} {t11+tedge} {lv(en_bits,11)}
++ {t12} {lv(en_bits,11)} {t12+tedge} {lv(en_bits,12)} {t13} {lv(en_bits,12)} {t13+tedge} {lv(en_bits,13)}
++ {t14} {lv(en_bits,13)} {t14+tedge} {lv(en_bits,14)} {t15} {lv(en_bits,14)} {t15+tedge} {lv(en_bits,15)}
++ {t16} {lv(en_bits,15)} {t16+tedge} {lv(en_bits,16)})
+
+* stage
+Xoutdiv clk div2 div1 div0 droop ack pll vstage 0 outdiv
+Xclkmux pll ref sel en out vstage 0 clkmux
+Cw_ack ack 0 {cwire}
+Cw_pll pll 0 {cwire}
+Cload out 0 10f
+Cw_out out 0 {cwire}
+
+* stage supply charge in fC from the start of the transient
+Bcharge 0 charge i={-1e15}*i(Vstage)*(time > 0 ? 1 : 0)
+Ccharge charge 0 1
+Rcharge charge 0 1e15
+
+.options method=trap klu
+.tran {step} {stop} 0 {step} uic
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata output.dat v(clk) v(pll) v(ref) v(out) v(ack) v(div2) v(div1) v(div0) v(droop) v(sel) v(en) v(charge)
+quit
+.endc
+
+.end

@@ -1,0 +1,464 @@
+# output: outdiv and clkmux behind obuf, every switch around its synchroniser's edge, duty cycle, droop latency and power
+
+source [file join [pwd] scripts bench.tcl]
+source [file join [pwd] scripts clocks.tcl]
+
+# synchronisers' sampling edges
+# outdiv samples the logic's levels on this edge of in; clkmux samples sel and en on these edges of pll
+# and of ref (circuits/outdiv.sp and circuits/clkmux.sp state them at the top).
+set in_edge rise
+set pll_edge fall
+set ref_edge fall
+
+set settings [bench::start output]
+set dir [file normalize [dict get $settings dir]]
+set vdd [dict get $settings vdd]
+set switch_deck [file join [pwd] benches output.sp]
+set load_deck [file join [pwd] benches output_load.sp]
+
+# clocks and steps
+# 2.5 ps is 50 points a cycle at 8 GHz, the coarsest that resolves obuf's 10 to 15 ps edges; trap
+# shortens the step on every edge by itself. ngspice stops now and then on ASAP7 with a time step too
+# small at one step and runs through at another, so a run that breaks is repeated at 2 ps, then 1.25 ps.
+set fin 8e9
+set fref 250e6
+set t_in [expr {1.0 / $fin}]
+set t_ref [expr {1.0 / $fref}]
+set steps {2.5e-12 2.0e-12 1.25e-12}
+set tedge 20e-12
+set slots 16
+
+# phases
+# By default each switch runs with its control crossing 3 ps before and 3 ps after the sampling edge.
+# PUCREL_OUTPUT_PHASES=8 runs it instead at eight phases drawn uniformly over one period of the
+# synchroniser's clock, from a fixed seed.
+set bracket 3e-12
+set seed 20261221
+set phase_count {}
+if {[info exists ::env(PUCREL_OUTPUT_PHASES)] && $::env(PUCREL_OUTPUT_PHASES) ne ""} {
+    set phase_count $::env(PUCREL_OUTPUT_PHASES)
+    if {$phase_count ne "8"} { bench::fail "PUCREL_OUTPUT_PHASES is '$phase_count'; only 8 is known" }
+}
+
+# timing allowances
+# Start-up from uic, and the time a synchroniser may take (see allowance below). The settled check
+# after a switch takes the last 2.05 new periods before the next one, which hold a whole period.
+set settle 1.2e-9
+set sync_allowance [expr {5 * $t_in}]
+set ref_lead 0.6e-9
+set settled_periods 2.05
+
+# programs
+# Each program starts from its own levels and runs its switches in order. An entry is the switch's name,
+# the synchroniser that takes it (in, pll or ref) and the levels it sets; a droop arriving during a ratio
+# change adds the delay in input periods and the levels of its second step. Droop is set and cleared at
+# each base ratio on the way, so the ratio changes lead into the droop cases.
+set running [dict create div2 0 div1 0 div0 0 droop 0 sel 0 en 1]
+set programs [dict create]
+dict set programs ratio [list $running {
+    {"div 1 to 2" in {div0 1}}
+    {"droop set at div 2" in {droop 1}}
+    {"droop clear at div 2" in {droop 0}}
+    {"div 2 to 1" in {div0 0}}
+    {"droop set at div 1" in {droop 1}}
+    {"droop clear at div 1" in {droop 0}}
+    {"div 1 to 8" in {div1 1 div0 1}}
+    {"droop set at div 8" in {droop 1}}
+    {"droop clear at div 8" in {droop 0}}
+    {"div 8 to 16" in {div2 1}}
+    {"div 16 to 8" in {div2 0}}
+    {"div 8 to 1" in {div1 0 div0 0}}
+}]
+dict set programs droop [list [dict merge $running {div1 1}] {
+    {"droop set at div 4" in {droop 1}}
+    {"droop clear at div 4" in {droop 0}}
+    {"div 4 to 8" in {div0 1}}
+    {"div 8 to 4" in {div0 0}}
+    {"div 4 to 2" in {div1 0 div0 1}}
+    {"droop during div 2 to 4" in {div1 1 div0 0} 2 {droop 1}}
+    {"droop clear after div 2 to 4" in {droop 0}}
+    {"div 4 to 2" in {div1 0 div0 1}}
+    {"div 2 to 4" in {div1 1 div0 0}}
+}]
+dict set programs mux [list $running {
+    {"gate off" pll {en 0}}
+    {"gate on" pll {en 1}}
+    {"bypass on" pll {sel 1}}
+    {"bypass off" ref {sel 0}}
+}]
+
+# Programmed period of a set of levels; 0 while the output is gated off
+proc programmed {levels} {
+    global t_in t_ref
+    if {![dict get $levels en]} { return 0 }
+    if {[dict get $levels sel]} { return $t_ref }
+    set ratio [clocks::ratio {*}[lmap name {div2 div1 div0 droop} { dict get $levels $name }]]
+    expr {$ratio * $t_in}
+}
+
+proc ratio_of {levels} {
+    clocks::ratio {*}[lmap name {div2 div1 div0 droop} { dict get $levels $name }]
+}
+
+# Time a switch may take before the new clock runs: outdiv's and clkmux's pll side take two flops
+# and a wait for a low phase; a hand-over to ref is placed so that a ref edge comes `ref_lead` after
+# the pll side has been told, and takes two more ref edges and a low half; one back from ref takes
+# two ref edges and then the pll side's flops.
+proc allowance {old new} {
+    global sync_allowance ref_lead t_ref
+    if {$new == $t_ref && $old != $t_ref} { return [expr {$ref_lead + 1.75 * $t_ref}] }
+    if {$old == $t_ref && $new != $t_ref} { return [expr {2 * $t_ref + $sync_allowance}] }
+    expr {$sync_allowance + max($old, $new)}
+}
+
+proc ps {time} { format %.1f [expr {$time * 1e12}] }
+proc ns {time} { format %.3f [expr {$time * 1e9}] }
+
+# One deck in the run folder at each step until ngspice runs through, and its waveform
+proc simulate {deck name data parameters} {
+    global dir steps
+    set here [pwd]
+    foreach step $steps suffix {{} _retry _fine} {
+        set path [bench::deck $deck [file join $dir $name$suffix.sp] \
+            [dict merge $parameters [dict create step [format %.4e $step]]]]
+        cd $dir
+        set failed [catch {bench::ngspice $path} message]
+        cd $here
+        if {!$failed} {
+            file rename -force [file join $dir $data.dat] [file join $dir $name.dat]
+            return [measure::read_wrdata [file join $dir $name.dat]]
+        }
+        # ngspice's own words stay out of the bench's output, which signoff reads for its complaints.
+        puts stderr "output: $name broke at a [ps $step] ps step, see [file rootname $path].log"
+    }
+    error "$name broke at every step"
+}
+
+# steady run
+# Divide by 1 into 10 fF with the prescaler's clock input and outdiv's in on sense sources: the
+# stage's power, outdiv's input load, the prescaler's load for the switch runs, the duty cycle at
+# divide by 1, and the edges that place every switch.
+set window_periods 8
+set stop [expr {$settle + ($window_periods + 2) * $t_in}]
+if {[catch {
+    set wave [simulate $load_deck output_load output_load [dict create stop [format %.6e $stop]]]
+    set times [dict get $wave time]
+
+    lassign [clocks::edges $wave v(out) $vdd] rises falls
+    set inside [measure::inside $rises $settle $stop]
+    if {[llength $inside] < $window_periods} {
+        error "[llength $inside] output rises after [format %.2f [expr {$settle * 1e9}]] ns at divide by 1"
+    }
+    set first [lindex $inside 0]
+    set last [lindex $inside end]
+    set steady [clocks::settled $rises $first $last $t_in]
+    if {[llength [dict get $steady off]]} {
+        error "the output at divide by 1 is not at 125 ps: [dict get $steady off]"
+    }
+    set charge [expr {[measure::value_at $times [dict get $wave v(charge)] $last]
+        - [measure::value_at $times [dict get $wave v(charge)] $first]}]
+    set power_mw [expr {$charge * 1e-15 * $vdd / ($last - $first) * 1e3}]
+    set duty_div1 [clocks::duty $rises $falls $first $last]
+
+    # Each input load is the charge into it while clk rises, from a quarter period before the
+    # crossing to a quarter after, over vdd.
+    lassign [clocks::edges $wave v(clk) $vdd] clk_rises clk_falls
+    set loads {}
+    foreach column {v(q_stage) v(q_presc)} {
+        set charges {}
+        foreach rise [measure::inside $clk_rises $first $last] {
+            lappend charges [expr {[measure::value_at $times [dict get $wave $column] [expr {$rise + $t_in / 4}]]
+                - [measure::value_at $times [dict get $wave $column] [expr {$rise - $t_in / 4}]]}]
+        }
+        lappend loads [expr {[measure::mean $charges] / $vdd}]
+    }
+    lassign $loads in_load_ff presc_load_ff
+
+    # sampling edges, one of each near the window's end
+    set clk_edges [expr {$in_edge eq "rise" ? $clk_rises : $clk_falls}]
+    set edge_in [lindex [measure::inside $clk_edges $first $last] end]
+    lassign [clocks::edges $wave v(pll) $vdd] pll_rises pll_falls
+    set edge_pll [lindex [measure::inside [expr {$pll_edge eq "rise" ? $pll_rises : $pll_falls}] $first $last] end]
+    lassign [clocks::edges $wave v(ref) $vdd] ref_rises ref_falls
+    set edge_ref [lindex [expr {$ref_edge eq "rise" ? $ref_rises : $ref_falls}] 0]
+    foreach name {edge_in edge_pll edge_ref} {
+        if {[set $name] eq {}} { error "no [string range $name 5 end] edge in the steady run" }
+    }
+} message]} {
+    bench::fail "steady run: $message"
+}
+puts stderr "output: steady run, in load [format %.3f $in_load_ff] fF, prescaler load [format %.3f $presc_load_ff] fF,\
+    duty [format %.2f [expr {100 * $duty_div1}]] % at divide by 1"
+
+# Next sampling edge of a domain at or after a time
+proc next_edge {domain time} {
+    global edge_in edge_pll edge_ref t_in t_ref
+    switch $domain {
+        in { set origin $edge_in; set period $t_in }
+        pll { set origin $edge_pll; set period $t_in }
+        ref { set origin $edge_ref; set period $t_ref }
+    }
+    expr {$origin + ceil(($time - $origin) / $period) * $period}
+}
+
+proc domain_period {domain} {
+    global t_in t_ref
+    expr {$domain eq "ref" ? $t_ref : $t_in}
+}
+
+# Event times of a program, each control crossing placed at its offset from its sampling edge
+# (offsets in seconds, one for each entry). Returns the events, each a dict of name, domain, times
+# (one or two steps) and the levels before, between and after, and the time the run may stop.
+proc schedule {initial program offsets} {
+    global settle tedge t_ref settled_periods t_in ref_lead
+    set levels $initial
+    set earliest [expr {$settle + 2 * $t_in}]
+    set events {}
+    foreach entry $program offset $offsets {
+        lassign $entry name domain changes delay later
+        set new [programmed [dict merge $levels $changes]]
+        if {$new == $t_ref && [programmed $levels] != $t_ref} {
+            set earliest [expr {[next_edge ref [expr {$earliest + $ref_lead}]] - $ref_lead}]
+        }
+        set edge [next_edge $domain [expr {$earliest - $offset + $tedge / 2}]]
+        set time [expr {$edge + $offset - $tedge / 2}]
+        set before $levels
+        set levels [dict merge $levels $changes]
+        set times [list $time]
+        set between $levels
+        if {$delay ne {}} {
+            lappend times [expr {$time + $delay * $t_in}]
+            set levels [dict merge $levels $later]
+        }
+        set old [programmed $before]
+        set new [programmed $levels]
+        set event [dict create name $name domain $domain times $times before $before between $between after $levels]
+        lappend events $event
+        set hold [expr {$new > 0 ? $new : $old}]
+        set earliest [expr {[lindex $times end] + [allowance $old $hold] + $settled_periods * $hold}]
+    }
+    list $events $earliest
+}
+
+# The deck's parameters for a list of events ending at stop
+proc deck_parameters {initial events stop} {
+    global slots
+    set times {}
+    set states [list $initial]
+    foreach event $events {
+        foreach time [dict get $event times] index {0 1} {
+            if {$time eq {}} break
+            lappend times $time
+            lappend states [expr {$index == 0 ? [dict get $event between] : [dict get $event after]}]
+        }
+    }
+    if {[llength $times] > $slots} { error "[llength $times] control steps for $slots slots" }
+    set parameters [dict create stop [format %.6e $stop]]
+    for {set k 1} {$k <= $slots} {incr k} {
+        set time [expr {$k <= [llength $times] ? [lindex $times $k-1] : $stop + $k * 1e-9}]
+        dict set parameters t$k [format %.6e $time]
+    }
+    foreach name [dict keys $initial] {
+        set bits 0
+        for {set k 0} {$k <= $slots} {incr k} {
+            set state [lindex $states [expr {min($k, [llength $states] - 1)}]]
+            if {[dict get $state $name]} { set bits [expr {$bits | (1 << $k)}] }
+        }
+        dict set parameters ${name}_bits $bits
+    }
+    return $parameters
+}
+
+# judging
+set short_phases 0
+set duty_div1_pct [expr {abs(100 * $duty_div1 - 50)}]
+set duty_divn_pct {}
+set latency_periods {}
+set table {}
+
+proc report {run event message} {
+    global short_phases
+    incr short_phases
+    puts stderr "output: $run, [dict get $event name] at [ns [lindex [dict get $event times] 0]] ns: $message"
+}
+
+# One run's waveform against its events: each case from its event to the next, the first from the
+# end of start-up
+proc judge_run {run wave events stop} {
+    global vdd settle t_in settled_periods duty_div1_pct duty_divn_pct latency_periods table
+    lassign [clocks::edges $wave v(out) $vdd] rises falls
+    set items [clocks::items $rises $falls]
+    set times [dict get $wave time]
+    set last_time [lindex $times end]
+
+    set starts [lmap event $events { lindex [dict get $event times] 0 }]
+    set ends [concat [lrange $starts 1 end] [list $stop]]
+    set start [dict get [lindex $events 0] before]
+    set start_case [dict create name start domain in times [list $settle] before $start between $start after $start]
+    foreach event [concat [list $start_case] $events] from [concat [list $settle] $starts] \
+            to [concat [list [lindex $starts 0]] $ends] {
+        set old [programmed [dict get $event before]]
+        set new [programmed [dict get $event after]]
+        set periods [lmap period [list $old $new [programmed [dict get $event between]]] {
+            if {$period == 0} continue
+            set period
+        }]
+        set rule [tcl::mathfunc::min {*}$periods]
+
+        # the controls as the waveform has them
+        set check_at [expr {[lindex [dict get $event times] end] + 30e-12}]
+        if {$check_at < $to} {
+            foreach name {div2 div1 div0 droop sel en} {
+                set level [clocks::level $wave v($name) $check_at $vdd]
+                if {$level != [dict get $event after $name]} {
+                    error "$run, [dict get $event name]: $name is $level in the waveform, not [dict get $event after $name]"
+                }
+            }
+        }
+
+        set probe [expr {min($to, $last_time)}]
+
+        # periods and phases
+        set judged [clocks::judge $items [list [list $from $to $rule]]]
+        foreach item [clocks::broken $judged] {
+            lassign $item kind start end length period limit
+            report $run $event "$kind of [ps $length] ps from [ns $start] ns, rule [ps $period] ps,\
+                short by [ps [expr {$limit - $length}]] ps"
+        }
+
+        # the new clock, settled
+        set window [expr {$new > 0 ? $new : $old}]
+        set settled_from [expr {$to - $settled_periods * $window}]
+        if {$new > 0} {
+            set steady [clocks::settled $rises $settled_from $to $new]
+            if {[dict get $steady count] == 0} {
+                report $run $event "no whole period in the [ps [expr {$to - $settled_from}]] ps before [ns $to] ns"
+            }
+            foreach off [dict get $steady off] {
+                lassign $off start length
+                report $run $event "settled period of [ps $length] ps from [ns $start] ns, programmed [ps $new] ps"
+            }
+            # In bypass the duty cycle is the reference's own.
+            if {[dict get $steady count] && ![llength [dict get $steady off]] && ![dict get $event after sel]} {
+                set duty [expr {abs(100 * [clocks::duty $rises $falls $settled_from $to] - 50)}]
+                if {[ratio_of [dict get $event after]] == 1} {
+                    set duty_div1_pct [expr {max($duty_div1_pct, $duty)}]
+                } else {
+                    lappend duty_divn_pct $duty
+                }
+            }
+        } else {
+            set late [measure::inside $rises $settled_from $to]
+            if {[llength $late]} {
+                report $run $event "gated off but rising at [ns [lindex $late 0]] ns"
+            }
+            if {[clocks::level $wave v(out) $probe $vdd] != 0} {
+                report $run $event "gated off but high at [ns $to] ns"
+            }
+        }
+
+        # ack, high while the doubled ratio is in force
+        set doubled [expr {[dict get $event after div2] || [dict get $event after droop]}]
+        if {[clocks::level $wave v(ack) $probe $vdd] != $doubled} {
+            report $run $event "ack is [expr {!$doubled}] at [ns $to] ns with the ratio [expr {$doubled ? "doubled" : "at its base"}]"
+        }
+
+        # Droop's latency is taken where droop alone doubles the ratio.
+        if {![dict get $event before droop] && [dict get $event after droop] && ![dict get $event before div2]
+                && [llength [dict get $event times]] == 1} {
+            lassign [clocks::edges $wave v(droop) $vdd] droop_rises
+            set t_droop [lindex [measure::inside $droop_rises $from $to] 0]
+            set base [measure::inside $rises [expr {$from - 3 * $old}] $to]
+            if {[catch {clocks::droop_latency $base $t_droop $old} result]} {
+                report $run $event "no droop latency: $result"
+            } else {
+                set periods_late [expr {([lindex $result 0] - $t_droop) / $t_in}]
+                lappend latency_periods $periods_late
+                puts stderr "output: $run, [dict get $event name]: droop latency [format %.2f $periods_late] input periods"
+            }
+        }
+
+        # worst period and phase of the case, as shares of the rule
+        set worst_period [clocks::worst $judged period]
+        set worst_phase [clocks::worst $judged {high low}]
+        set shares [lmap worst [list $worst_period $worst_phase] {
+            expr {$worst eq {} ? "-" : [format %.3f [expr {[lindex $worst 3] / [lindex $worst 4]}]]}
+        }]
+        lappend table [list [dict get $event name] $run {*}$shares]
+    }
+}
+
+# switch runs
+# Every program once for each phase set: the bracketing pair, or the eight drawn phases.
+if {$phase_count eq {}} {
+    set phase_sets [list [list "before" [expr {-$bracket}]] [list "after" $bracket]]
+} else {
+    expr {srand($seed)}
+    set phase_sets {}
+    for {set k 1} {$k <= $phase_count} {incr k} { lappend phase_sets [list "phase $k" random] }
+}
+
+set events_file [open [file join $dir events.tsv] w]
+set kept {}
+foreach set $phase_sets {
+    lassign $set label offset
+    dict for {program content} $programs {
+        lassign $content initial entries
+        set run "$program $label"
+        set offsets [lmap entry $entries {
+            set domain [lindex $entry 1]
+            expr {$offset eq "random" ? -rand() * [domain_period $domain] : $offset}
+        }]
+        if {[catch {
+            lassign [schedule $initial $entries $offsets] events stop
+            set name output_[string map {" " _} $run]
+            set wave [simulate $switch_deck $name output [dict merge [deck_parameters $initial $events $stop] \
+                [dict create cprescaler [format %.4e [expr {$presc_load_ff * 1e-15}]]]]]
+            foreach event $events {
+                puts $events_file [join [list $name [dict get $event name] {*}[dict get $event times]] \t]
+            }
+            judge_run $run $wave $events $stop
+        } message]} {
+            close $events_file
+            bench::fail "$run: $message"
+        }
+        # One waveform of each program is kept for the plot, the rest go.
+        if {[lsearch $kept $program] < 0} {
+            lappend kept $program
+        } else {
+            file delete [file join $dir $name.dat]
+        }
+    }
+}
+close $events_file
+
+# worst of each switch over its phases
+set handle [open [file join $dir switches.tsv] w]
+puts $handle "switch\tworst_period\tworst_phase"
+foreach name [lsort -unique [lmap row $table { lindex $row 0 }]] {
+    if {$name eq "start"} continue
+    set period_shares {}
+    set phase_shares {}
+    foreach row $table {
+        lassign $row switch run period phase
+        if {$switch ne $name} continue
+        if {$period ne "-"} { lappend period_shares $period }
+        if {$phase ne "-"} { lappend phase_shares $phase }
+    }
+    set worst [lmap shares [list $period_shares $phase_shares] {
+        expr {[llength $shares] ? [tcl::mathfunc::min {*}$shares] : "-"}
+    }]
+    puts $handle [join [concat [list $name] $worst] \t]
+}
+close $handle
+
+if {![llength $duty_divn_pct]} { bench::fail "no settled window at divide by 2 or more gave a duty cycle" }
+if {![llength $latency_periods]} { bench::fail "no droop latency was measured" }
+
+bench::figure short_phases %d $short_phases
+bench::figure duty_div1_pct %.3f $duty_div1_pct
+bench::figure duty_div2_pct %.3f [tcl::mathfunc::max {*}$duty_divn_pct]
+bench::figure droop_latency_periods %.2f [tcl::mathfunc::max {*}$latency_periods]
+bench::figure power_mw %.4f $power_mw
+bench::figure in_load_ff %.3f $in_load_ff
+bench::figure bench_cpu_s %.1f [bench::cpu]

@@ -1,0 +1,71 @@
+* output_load: the stage at 8 GHz over 1 into 10 fF, with the prescaler's clock input and outdiv's in on sense sources
+.include header.sp
+.include cells.sp
+.include ../circuits/presc45.sp
+
+.param fin=8g
+.param fref=250meg
+.param stop=3n
+.param step=2.5p
+.param tedge=20p
+
+* supplies
+* The stage has its own source, so Vstage carries outdiv's and clkmux's current alone.
+Vbench vbench 0 {vdd}
+Vstage vstage 0 {vdd}
+
+* ring clock as in output.sp
+Vring ring 0 sin({vdd/2} {vdd/2} {fin} 0 0 -90)
+Xobuf ring clk vbench 0 obuf
+Cw_clk clk 0 {cwire}
+
+* prescaler at modulus 4, as the chip's divider holds it for most of an output period
+Vsense_presc clk clk_presc 0
+Xpresc clk_presc 0 pout vbench 0 presc45
+Cw_pout pout 0 {cwire}
+
+* reference as in pll.sp
+Vref ref_in 0 pulse(0 {vdd} {0.25/fref} {tedge} {tedge} {0.5/fref-tedge} {1/fref})
+Xrefbuf ref_in ref vbench 0 refbuf
+Cw_ref ref 0 {cwire}
+
+* logic: divide by 1, no bypass, running
+Vdiv2 div2 0 0
+Vdiv1 div1 0 0
+Vdiv0 div0 0 0
+Vdroop droop 0 0
+Vsel sel 0 0
+Ven en 0 {vdd}
+
+* stage
+Vsense_stage clk clk_stage 0
+Xoutdiv clk_stage div2 div1 div0 droop ack pll vstage 0 outdiv
+Xclkmux pll ref sel en out vstage 0 clkmux
+Cw_ack ack 0 {cwire}
+Cw_pll pll 0 {cwire}
+Cload out 0 10f
+Cw_out out 0 {cwire}
+
+* charges in fC from the start of the transient: the stage's supply, outdiv's in and the prescaler's clock
+Bcharge 0 charge i={-1e15}*i(Vstage)*(time > 0 ? 1 : 0)
+Ccharge charge 0 1
+Rcharge charge 0 1e15
+Bq_stage 0 q_stage i={1e15}*i(Vsense_stage)*(time > 0 ? 1 : 0)
+Cq_stage q_stage 0 1
+Rq_stage q_stage 0 1e15
+Bq_presc 0 q_presc i={1e15}*i(Vsense_presc)*(time > 0 ? 1 : 0)
+Cq_presc q_presc 0 1
+Rq_presc q_presc 0 1e15
+
+.options method=trap klu
+.tran {step} {stop} 0 {step} uic
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata output_load.dat v(clk) v(pll) v(ref) v(out) v(ack) v(charge) v(q_stage) v(q_presc)
+quit
+.endc
+
+.end
