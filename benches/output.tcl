@@ -129,7 +129,7 @@ proc simulate {deck name data parameters} {
             return [measure::read_wrdata [file join $dir $name.dat]]
         }
         # ngspice's own words stay out of the bench's output, which signoff reads for its complaints.
-        puts stderr "output: $name broke at a [ps $step] ps step, see [file rootname $path].log"
+        puts stderr "output: $name broke at a [format %g [expr {$step * 1e12}]] ps step, see [file rootname $path].log"
     }
     error "$name broke at every step"
 }
@@ -140,6 +140,8 @@ proc simulate {deck name data parameters} {
 # divide by 1, and the edges that place every switch.
 set window_periods 8
 set stop [expr {$settle + ($window_periods + 2) * $t_in}]
+# the reference's first rise, 2 ns after its first fall, must be in the run
+if {$ref_edge eq "rise"} { set stop [expr {max($stop, 3.6e-9)}] }
 if {[catch {
     set wave [simulate $load_deck output_load output_load [dict create stop [format %.6e $stop]]]
     set times [dict get $wave time]
@@ -180,7 +182,7 @@ if {[catch {
     lassign [clocks::edges $wave v(pll) $vdd] pll_rises pll_falls
     set edge_pll [lindex [measure::inside [expr {$pll_edge eq "rise" ? $pll_rises : $pll_falls}] $first $last] end]
     lassign [clocks::edges $wave v(ref) $vdd] ref_rises ref_falls
-    set edge_ref [lindex [expr {$ref_edge eq "rise" ? $ref_rises : $ref_falls}] 0]
+    set edge_ref [lindex [measure::inside [expr {$ref_edge eq "rise" ? $ref_rises : $ref_falls}] $settle $stop] 0]
     foreach name {edge_in edge_pll edge_ref} {
         if {[set $name] eq {}} { error "no [string range $name 5 end] edge in the steady run" }
     }

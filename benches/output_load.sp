@@ -25,7 +25,8 @@ Xpresc clk_presc 0 pout vbench 0 presc45
 Cw_pout pout 0 {cwire}
 
 * reference as in pll.sp
-Vref ref_in 0 pulse(0 {vdd} {0.25/fref} {tedge} {tedge} {0.5/fref-tedge} {1/fref})
+* It falls first at 1.5 ns, inside the steady run's window, and rises 2 ns later.
+Vref ref_in 0 pulse({vdd} 0 1.5n {tedge} {tedge} {0.5/fref-tedge} {1/fref})
 Xrefbuf ref_in ref vbench 0 refbuf
 Cw_ref ref 0 {cwire}
 

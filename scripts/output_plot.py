@@ -13,9 +13,9 @@ import numpy as np  # noqa: E402
 
 # run file, event, window before and after the event in ns, traces (column, label)
 PANELS = (
-    ("output_ratio_before", "div 2 to 4", 0.6, 2.4, (("v(clk)", "in"), ("v(div1)", "div1"), ("v(out)", "out"))),
+    ("output_droop_before", "div 4 to 8", 0.8, 3.2, (("v(clk)", "in"), ("v(div0)", "div0"), ("v(out)", "out"))),
     ("output_mux_before", "bypass on", 1.0, 11.0, (("v(ref)", "ref"), ("v(sel)", "sel"), ("v(out)", "out"))),
-    ("output_droop_before", "droop set at div 1", 0.4, 1.2, (("v(clk)", "in"), ("v(droop)", "droop"), ("v(out)", "out"))),
+    ("output_ratio_before", "droop set at div 1", 0.4, 1.2, (("v(clk)", "in"), ("v(droop)", "droop"), ("v(out)", "out"))),
 )
 
 
@@ -34,7 +34,7 @@ def read_events(path):
         fields = line.split("\t")
         if len(fields) < 3:
             raise ValueError(f"{path}:{number}: too few fields")
-        events[(fields[0], fields[1])] = float(fields[2])
+        events.setdefault((fields[0], fields[1]), float(fields[2]))
     return events
 
 
