@@ -28,9 +28,10 @@ Ndr_n3 dr gp vss vss nmos_rvt l=20n nfin=1
 
 * pll flop clock
 * The synchronisers are rising-edge TSPC flops on the inverted clock, so a gate changes just after
-* a falling edge and is settled for the whole low phase. One fin keeps the load on pll small.
-Nplb_p plb pll vdd vdd pmos_rvt l=20n nfin=1
-Nplb_n plb pll vss vss nmos_rvt l=20n nfin=1
+* a falling edge and is settled for the whole low phase. Two fins, plb clocks eight two-fin gates
+* and gp must be settled well before pll rises at 8.8 GHz (ss).
+Nplb_p plb pll vdd vdd pmos_rvt l=20n nfin=2
+Nplb_n plb pll vss vss nmos_rvt l=20n nfin=2
 
 * pll synchroniser, flop 1
 * Two fins as in the prescaler: at 11.5 GHz (ff) the gate must be settled within 43 ps of the
@@ -48,7 +49,7 @@ Np1_4a p1q p1qn vdd vdd pmos_rvt l=20n nfin=1
 Np1_4b p1q p1qn vss vss nmos_rvt l=20n nfin=1
 
 * pll synchroniser, flop 2: gp
-* Two fins on the output, gp drives the pll gate and the ref request.
+* Three fins on the output, gp drives the pll gate and the ref request.
 Np2_1a p2a plb p2xa vdd pmos_rvt l=20n nfin=2
 Np2_1b p2xa p1q vdd vdd pmos_rvt l=20n nfin=2
 Np2_1c p2a p1q vss vss nmos_rvt l=20n nfin=1
@@ -58,8 +59,8 @@ Np2_2c p2yb plb vss vss nmos_rvt l=20n nfin=2
 Np2_3a p2qn p2b vdd vdd pmos_rvt l=20n nfin=2
 Np2_3b p2qn plb p2zc vss nmos_rvt l=20n nfin=2
 Np2_3c p2zc p2b vss vss nmos_rvt l=20n nfin=2
-Np2_4a gp p2qn vdd vdd pmos_rvt l=20n nfin=2
-Np2_4b gp p2qn vss vss nmos_rvt l=20n nfin=2
+Np2_4a gp p2qn vdd vdd pmos_rvt l=20n nfin=3
+Np2_4b gp p2qn vss vss nmos_rvt l=20n nfin=3
 
 * ref flop clock
 Nrfb_p rfb ref vdd vdd pmos_rvt l=20n nfin=1
