@@ -107,22 +107,23 @@ Nra_n1 ra ref ra_x vss nmos_rvt l=20n nfin=1
 Nra_n2 ra_x gr vss vss nmos_rvt l=20n nfin=1
 
 * merge: om = NAND(pa, ra)
-* Stack of three fins against a single two-fin pull-up, the same ratio as the pll gate, so rise
-* and fall delays cancel through the pair.
-Nom_p1 om pa vdd vdd pmos_rvt l=20n nfin=2
-Nom_p2 om ra vdd vdd pmos_rvt l=20n nfin=2
-Nom_n1 om pa om_x vss nmos_rvt l=20n nfin=3
-Nom_n2 om_x ra vss vss nmos_rvt l=20n nfin=3
+* Sized with the stages behind it so that every node of the clock path settles within a pll half
+* period at 8.8 GHz (ss). A node still moving when the next edge starts makes the steady edges
+* early against the first one after a start, which then gives a short first period.
+Nom_p1 om pa vdd vdd pmos_rvt l=20n nfin=3
+Nom_p2 om ra vdd vdd pmos_rvt l=20n nfin=3
+Nom_n1 om pa om_x vss nmos_rvt l=20n nfin=4
+Nom_n2 om_x ra vss vss nmos_rvt l=20n nfin=4
 
-* predriver, fan-out of about three into the output stage
-Nob_p ob om vdd vdd pmos_rvt l=20n nfin=4
-Nob_n ob om vss vss nmos_rvt l=20n nfin=4
+* predriver, fan-out of about two into the output stage
+Nob_p ob om vdd vdd pmos_rvt l=20n nfin=8
+Nob_n ob om vss vss nmos_rvt l=20n nfin=8
 
 * output stage: 10 fF pad load plus wire, 8 GHz edges
-* Fifteen to thirteen fins sets out's high time within 1 ps of pll's at 8 GHz on every corner,
-* one fin either way moves it by about 1 ps.
-Nout_p out ob vdd vdd pmos_rvt l=20n nfin=15
-Nout_n out ob vss vss nmos_rvt l=20n nfin=13
+* Eighteen to seventeen fins puts out's high time within 0.6 ps of pll's at 8 GHz on every corner,
+* one fin either way moves it by about half a ps.
+Nout_p out ob vdd vdd pmos_rvt l=20n nfin=18
+Nout_n out ob vss vss nmos_rvt l=20n nfin=17
 
 Cw_enb enb vss {cwire}
 Cw_selb selb vss {cwire}
