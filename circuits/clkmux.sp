@@ -10,7 +10,7 @@ Nselb_p selb sel vdd vdd pmos_rvt l=20n nfin=1
 Nselb_n selb sel vss vss nmos_rvt l=20n nfin=1
 
 * pll request: dp = NOR(sel, enb, gr)
-* Minimum stack, dp only has to settle within a pll cycle and the flop resolves the rest.
+* One fin, dp and dr are asynchronous to the flops that take them.
 Ndp_p1 dp_x1 sel vdd vdd pmos_rvt l=20n nfin=1
 Ndp_p2 dp_x2 enb dp_x1 vdd pmos_rvt l=20n nfin=1
 Ndp_p3 dp gr dp_x2 vdd pmos_rvt l=20n nfin=1
