@@ -1,4 +1,4 @@
-# logic: RTL lint, the closed-loop cases at the tt, ss and ff fits, and the reset test
+# logic: RTL lint, the closed-loop cases at the tt, ss and ff fits with the output stage's, and the reset test
 
 set root [pwd]
 source [file join $root scripts bench.tcl]
@@ -53,6 +53,21 @@ foreach line [split $text \n] {
     if {[string match "FAIL *" $line]} { puts $line }
 }
 
+# Output stage: the worst excess with gate or safe on, and in a loss of lock. A case without a number prints
+# none, which counts as a failure and leaves the figure out, so that its row fails as well.
+set output {}
+foreach name {out_overspeed_pct loss_excursion_pct} {
+    set value [bench::value $text $name]
+    if {$value eq {}} {
+        incr failures
+        lappend failed $name
+        puts "$name: no number in $log"
+        continue
+    }
+    dict set output $name $value
+    if {[regexp -line "^[string map {_pct {}} $name]_case: (.*)$" $text -> case]} { puts "$name case: $case" }
+}
+
 # reset test; its target exits non-zero when an output is unknown, so the printed count decides
 lassign [make_target reset-test [file join $dir reset.log]] status text
 set unknowns [bench::value $text reset_unknowns]
@@ -61,4 +76,7 @@ if {$unknowns eq {}} { bench::fail "the reset test printed no reset_unknowns (ex
 puts "failed: $failed"
 bench::figure failures %d $failures
 bench::figure reset_unknowns %d $unknowns
+dict for {name value} $output {
+    bench::figure $name %.3f $value
+}
 bench::figure bench_cpu_s %.1f [bench::cpu]

@@ -26,14 +26,19 @@ set_false_path -from [get_clocks ref_clk] -to [get_clocks fb]
 # rst_n asserts asynchronously and is released through reset_sync
 set_false_path -from [get_ports rst_n]
 
+# droop (supply monitor) and out_ack (outdiv, ring domain) are asynchronous, each into a two-flop synchroniser
+set_false_path -from [get_ports {droop out_ack}]
+
 set soc_inputs  [get_ports {reg_we reg_addr[*] reg_wdata[*]}]
 set soc_outputs [get_ports {reg_rdata[*] locked cal_fail}]
 set window      [get_ports {vlow vhigh}]
 set codes       [get_ports {bias_en preset band[*] icp[*] p[*] s[*]}]
+set stage       [get_ports {out_div[*] out_sel out_en}]
+set async_in    [get_ports {droop out_ack}]
 
-set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [concat $soc_inputs $window]
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [concat $soc_inputs $window $async_in]
 set_load 2 $soc_outputs
-set_load 4 $codes
+set_load 4 [concat $codes $stage]
 
 # register port, 40 % of the cycle on the far side
 set_input_delay  -clock ref_clk -max 1600 $soc_inputs
@@ -48,3 +53,8 @@ set_input_delay -clock ref_clk -min 50   $window
 # codes into the analog loop, which must settle well before the next decision
 set_output_delay -clock ref_clk -max 2000 $codes
 set_output_delay -clock ref_clk -min 0    $codes
+
+# Output stage levels. outdiv and clkmux take them through their own synchronisers, but the three of out_div
+# must change together, so they settle within the same window as the codes.
+set_output_delay -clock ref_clk -max 2000 $stage
+set_output_delay -clock ref_clk -min 0    $stage

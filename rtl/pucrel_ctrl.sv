@@ -5,7 +5,8 @@
 // table, and hands the locked loop to the lock detector, which also asks for
 // the tracking steps. In automatic mode the pump code is the pump table's for
 // the active band and N. The register block sets N, the mode and the manual
-// codes.
+// codes. The output stage's control gates or doubles the output clock around
+// every relock and holds it doubled through a droop.
 module pucrel_ctrl #(
     parameter int SETTLE_CYCLES  = 11,
     parameter int PRESET_CYCLES  = 5,
@@ -30,7 +31,12 @@ module pucrel_ctrl #(
     output logic [3:0] p,
     output logic [1:0] s,
     output logic       locked,
-    output logic       cal_fail
+    output logic       cal_fail,
+    input  logic       droop,
+    input  logic       out_ack,
+    output logic [2:0] out_div,
+    output logic       out_sel,
+    output logic       out_en
 );
     logic       rst_sync_n;
     logic       vlow_q, vhigh_q;
@@ -50,6 +56,9 @@ module pucrel_ctrl #(
     logic       table_valid, table_write, table_invalidate, table_step, table_step_up;
     logic [4:0] table_band, code_band;
     logic [5:0] code_icp;
+
+    logic [4:0] out_control;
+    logic       hold, go, quiet, asking, search_asked, settled, search_ahead, droop_now, ack_now;
 
     reset_sync reset_release (.clk(ref_clk), .rst_n(rst_n), .rst_sync_n(rst_sync_n));
 
@@ -73,10 +82,17 @@ module pucrel_ctrl #(
         .run         (run),
         .manual      (manual),
         .research    (research),
+        .asking      (asking),
+        .search_asked(search_asked),
         .n           (n),
         .n_change    (n_change),
         .band_manual (band_manual),
         .icp_manual  (icp_manual),
+        .out_control (out_control),
+        .hold        (hold),
+        .go          (go),
+        .droop_now   (droop_now),
+        .ack_now     (ack_now),
         .band_active (band),
         .icp_active  (icp),
         .locked      (locked),
@@ -86,6 +102,29 @@ module pucrel_ctrl #(
         .lost_set    (lost_set),
         .timeout_set (timeout_set),
         .band_end_set(band_end_set)
+    );
+
+    // output stage: OUTCTRL is {safe, gate, bypass, div[1:0]}
+    assign hold         = out_control[3] || out_control[4];
+    assign go           = !hold || quiet;
+    assign out_sel      = out_control[2];
+    assign out_div[1:0] = out_control[1:0];
+
+    out_ctrl output_stage (
+        .clk         (ref_clk),
+        .rst_n       (rst_sync_n),
+        .gate        (out_control[3]),
+        .safe        (out_control[4]),
+        .running     (bias_en),
+        .settled     (settled && !asking),
+        .search_ahead(search_ahead || search_asked),
+        .droop       (droop),
+        .ack         (out_ack),
+        .double_ratio(out_div[2]),
+        .enable      (out_en),
+        .quiet       (quiet),
+        .droop_now   (droop_now),
+        .ack_now     (ack_now)
     );
 
     // N = 4P + S
@@ -152,6 +191,9 @@ module pucrel_ctrl #(
         .n_change        (n_change),
         .band_manual     (band_manual),
         .icp_manual      (icp_manual),
+        .go              (go),
+        .settled         (settled),
+        .search_ahead    (search_ahead),
         .vlow            (vlow_q),
         .vhigh           (vhigh_q),
         .search_start    (search_start),

@@ -9,7 +9,9 @@
 // second request before the relock, a request beyond band 0 or 31, or a move
 // of two is a loss of lock. Every state that waits on the loop has a bound and
 // sets timeout when it ends there: the search raises cal_fail, a trial goes on
-// as one dropped early, and a relock after a step is a loss of lock.
+// as one dropped early, and a relock after a step is a loss of lock. A
+// tracking step waits for go from the output stage, as the register block
+// holds a channel change, a search asked for and a change of mode.
 module sequencer #(
     parameter int SETTLE_CYCLES = 11,
     parameter int PRESET_CYCLES = 5,
@@ -26,6 +28,11 @@ module sequencer #(
     input  logic       n_change,
     input  logic [4:0] band_manual,
     input  logic [5:0] icp_manual,
+
+    // output stage
+    input  logic       go,
+    output logic       settled,
+    output logic       search_ahead,
 
     // window comparators, registered
     input  logic       vlow,
@@ -87,6 +94,7 @@ module sequencer #(
     logic                  preset_d;
     logic                  from_table, from_table_d, retry, retry_d, retry_up, retry_up_d, other, other_d;
     logic                  step_on, step_on_d;
+    logic                  step_wait, step_wait_d;
     logic                  force_search, force_search_d;
     logic                  manual_mode, manual_mode_d;
     logic                  restart, dropped, side_up, up, at_end;
@@ -121,6 +129,7 @@ module sequencer #(
         retry_up_d       = retry_up;
         other_d          = other;
         step_on_d        = 1'b0;
+        step_wait_d      = 1'b0;
         force_search_d   = force_search || research;
         manual_mode_d    = manual_mode;
         search_start     = 1'b0;
@@ -239,15 +248,18 @@ module sequencer #(
                             after_d = TO_TRIAL;
                         else
                             after_d = TO_SEARCH;
-                    end else if (!manual_mode && outside_long) begin
-                        enter = 1'b1;
+                    end else if (!manual_mode && (outside_long || step_wait)) begin
                         if (at_end) begin
+                            enter        = 1'b1;
                             lost_set     = 1'b1;
                             band_end_set = 1'b1;
                             state_d      = PRESET;
                             after_d      = TO_SEARCH;
+                        end else if (!go) begin
+                            step_wait_d = 1'b1;
                         end else begin
                             // The entries move in this cycle, with the band.
+                            enter       = 1'b1;
                             band_chosen = shifted;
                             table_step  = 1'b1;
                             tracked_set = 1'b1;
@@ -294,6 +306,11 @@ module sequencer #(
 
     assign search_abort = state == SEARCH && state_d != SEARCH && !search_done;
 
+    // For the output stage: lock in force after this edge, and a search ahead. Every search starts from the
+    // preset, so the output has been stopped for PRESET_CYCLES when the band first moves.
+    assign settled      = state_d == LOCKED && !step_wait_d;
+    assign search_ahead = state_d == SEARCH || (state_d == PRESET && after_d == TO_SEARCH);
+
     // In automatic mode the pump code is always the pump table's for the band and N.
     assign code_band = band_d;
     assign code_d    = follow_manual ? icp_manual : code_icp;
@@ -337,6 +354,7 @@ module sequencer #(
         retry_up   <= retry_up_d;
         other      <= other_d;
         step_on    <= step_on_d;
+        step_wait  <= step_wait_d;
         if (enter || state_d != state)
             timer <= '0;
         else if (timer != TIMER_BITS'(LONGEST - 1))

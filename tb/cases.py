@@ -11,6 +11,10 @@ FITS = ("tt", "ss", "ff")
 # hit order after the table is full: every channel once, with the longest jumps first
 HIT_ORDER = [32, 21, 31, 22, 30, 23, 29, 24, 28, 25, 27, 26, 20]
 
+# output stage: every channel searched on the way up, then table hits end to end and inwards, back to 32, so that
+# every channel is a source and a target
+OUT_HITS = [20, 31, 21, 30, 22, 29, 23, 28, 24, 27, 25, 26, 32]
+
 
 def fit_path(fit):
     """A fit name (tt, ss, ff) means the bench's copy in tests/cases; anything else is a path."""
@@ -42,6 +46,7 @@ def logic_suite(fit):
     cases.append(_case("first_band_fails_n32", fit, "first_band_fails", n=32))
     for fraction in (0.1, 0.5, 0.9):
         cases.append(_case(f"band_step_{round(fraction * 10)}", fit, "band_step", n=26, fraction=fraction))
+    cases += out_suite(fit)
     if label == "tt":
         cases += [
             _case("no_band_reaches", fit, "impossible", n=32),
@@ -67,6 +72,30 @@ def logic_suite(fit):
             _case("change_after_track_step", fit, "track_then_change", n=32, other=31),
             _case("thermal_cycles", fit, "thermal", hot=32, cool=20, cycles=20),
         ]
+    return cases
+
+
+def out_suite(fit):
+    """Gate on lock and safe relock around every way of leaving lock. The cold cases take the modes by the
+    parity of N, the other way round at ss, and the ratio code varies with the case. tt runs every other kind in
+    both modes, ss and ff in one each, and the channel chain runs at tt and ff with its modes swapped."""
+    label = fit_label(fit)
+    even, odd = ("safe", "gate") if label == "ss" else ("gate", "safe")
+    cases = [_case(f"out_{even if n % 2 == 0 else odd}_cold_n{n}", fit, "out_cold", n=n,
+                   mode=even if n % 2 == 0 else odd, div=n % 4) for n in CHANNELS]
+    kinds = [("track", "out_track", {"n": 28, "div": 2}), ("search_again", "out_research", {"n": 20, "div": 3}),
+             ("manual", "out_manual", {"n": 26, "div": 0}), ("loss", "out_loss", {"n": 32, "div": 1})]
+    single = {"ss": {"track": "gate", "search_again": "gate", "manual": "safe", "loss": "safe"},
+              "ff": {"track": "safe", "search_again": "safe", "manual": "gate", "loss": "gate"}}
+    for name, kind, params in kinds:
+        modes = ("gate", "safe") if label not in single else (single[label][name],)
+        cases += [_case(f"out_{mode}_{name}", fit, kind, mode=mode, **params) for mode in modes]
+    if label in ("tt", "ff"):
+        modes = ["gate", "safe"] if label == "tt" else ["safe", "gate"]
+        cases.append(_case(f"out_{modes[0]}_{modes[1]}_chain", fit, "out_chain", sweep=CHANNELS, hits=OUT_HITS,
+                           modes=modes, div=1))
+    if label == "tt":
+        cases.append(_case("out_droop", fit, "out_droop", n=32, length=20))
     return cases
 
 

@@ -7,13 +7,15 @@ from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
+from tb.out_speed import ratio_in_force
+
 PERIOD_PS = 4000
 FREF = 250e6
 
-CTRL, NDIV, BAND, ICP, STATUS = range(5)
+CTRL, NDIV, BAND, ICP, STATUS, OUTCTRL, OUTSTAT = range(7)
 LOCKED, CAL_FAIL, SEARCHING, TRACKED, N_ERR, LOST, TIMEOUT, BAND_END = (1 << bit for bit in range(8))
 
-OUTPUTS = ("bias_en", "preset", "band", "icp", "p", "s", "locked", "cal_fail")
+OUTPUTS = ("bias_en", "preset", "band", "icp", "p", "s", "locked", "cal_fail", "out_div", "out_sel", "out_en")
 
 
 @dataclass
@@ -33,6 +35,13 @@ class Record:
     vlow: bool
     vhigh: bool
     fb_edges: int
+    out_div: int         # the logic's outputs at the edge that starts the period
+    out_sel: int
+    out_en: int
+    ratio: int           # outdiv and clkmux in this period, from the edge before
+    running: int
+    bypass: int
+    droop: int           # the droop pin in this period
 
 
 class Loop:
@@ -56,12 +65,14 @@ class Loop:
         self.write_log = []
         self.hook = None
         self.window = None
+        self.droop = 0
+        self.stage = (1, 0, 0, 0)     # ratio, doubled, running, bypass of outdiv and clkmux
 
     async def start(self):
         """Inputs idle, rst_n asserted, the reference running"""
         dut = self.dut
         for name, value in (("rst_n", 0), ("fb", 0), ("vlow", 0), ("vhigh", 0), ("reg_we", 0),
-                            ("reg_addr", STATUS), ("reg_wdata", 0)):
+                            ("reg_addr", STATUS), ("reg_wdata", 0), ("droop", 0), ("out_ack", 0)):
             getattr(dut, name).value = value
         Clock(dut.ref_clk, PERIOD_PS, unit="ps").start(start_high=False)
         await RisingEdge(dut.ref_clk)
@@ -79,6 +90,8 @@ class Loop:
         self.unknown = None
         self.registers = {}
         self.status = 0
+        self.droop = 0
+        self.stage = (1, 0, 0, 0)
         self.dut.rst_n.value = 0
         await self.run(cycles)
         self.records = []
@@ -141,6 +154,14 @@ class Loop:
         dut.vlow.value = int(self.vlow)
         dut.vhigh.value = int(self.vhigh)
 
+        # Outdiv and clkmux take the logic's levels and the droop pin one period late: the ratio, the gate and
+        # the mux of this period come from the edge before, and ack is high while the doubled ratio is in force.
+        ratio, doubled, running, bypass = self.stage
+        dut.out_ack.value = doubled
+        dut.droop.value = self.droop
+        double = bool(out["out_div"] >> 2) or bool(self.droop)
+        self.stage = (ratio_in_force(out["out_div"] & 3, double), int(double), out["out_en"], out["out_sel"])
+
         # register bus: one access a period, STATUS on the bus otherwise
         if self.writes:
             addr, data = self.writes.popleft()
@@ -187,7 +208,9 @@ class Loop:
 
         self.records.append(Record(self.cycle, end * 1e-12, out["bias_en"], out["preset"], out["band"],
                                    out["icp"], n, out["locked"], out["cal_fail"], self.status,
-                                   float(cycle.f_osc), float(cycle.vctrl), self.vlow, self.vhigh, len(rises)))
+                                   float(cycle.f_osc), float(cycle.vctrl), self.vlow, self.vhigh, len(rises),
+                                   out["out_div"], out["out_sel"], out["out_en"], ratio, running, bypass,
+                                   self.droop))
         self.cycle += 1
         return self.records[-1]
 

@@ -13,9 +13,11 @@ sys.path.insert(0, str(ROOT))
 
 from tb.cases import SUITES, failed_checks, read_results, times  # noqa: E402
 from tb.lock_time import worst  # noqa: E402
+from tb.out_speed import worst_case  # noqa: E402
 
 COLD_KINDS = ("cold", "first_band_fails")
 RELOCK_KINDS = ("channels", "drift", "track_then_change", "thermal")
+OUT_KINDS = ("out_cold", "out_chain", "out_track", "out_research", "out_manual", "out_loss")
 
 
 def arguments():
@@ -68,6 +70,14 @@ def figure(results, name, kinds):
     return {"worst": seconds, "case": case}
 
 
+def excess(results, name, kinds):
+    pairs = times(results, name, kinds)
+    if not pairs:
+        return None
+    value, case = worst_case(pairs)
+    return {"worst": value, "case": case}
+
+
 def main():
     options = arguments()
     cases = []
@@ -103,6 +113,8 @@ def main():
         "failed_cases": [result["name"] for result in results if not result["passed"]],
         "cold_lock_us": figure(results, "cold_lock_us", COLD_KINDS),
         "relock_us": figure(results, "relock_us", RELOCK_KINDS),
+        "out_overspeed_pct": excess(results, "out_overspeed_pct", OUT_KINDS),
+        "loss_excursion_pct": excess(results, "loss_excursion_pct", ("out_loss",)),
         "cpu_s": round(cpu.ru_utime + cpu.ru_stime, 2),
         "cases": results,
     }
@@ -115,12 +127,15 @@ def main():
             reasons = "; ".join(f"{c['check']}: {c['detail']}" for c in result["checks"] if not c["passed"])
             print(f"FAIL {result['name']}: {reasons}")
     # A case that never locked leaves its figure as none, which no reader takes for a number.
-    for name in ("cold_lock_us", "relock_us"):
+    for name in ("cold_lock_us", "relock_us", "out_overspeed_pct", "loss_excursion_pct"):
         value = summary[name]
         if value is not None:
             shown = "none" if value["worst"] is None else f"{value['worst']:.3f}"
             print(f"{name} = {shown}")
-            print(f"{name.removesuffix('_us')}_case: {value['case']}")
+            print(f"{name.removesuffix('_us').removesuffix('_pct')}_case: {value['case']}")
+    fast = [r["figures"].get("loss_fast_periods") for r in results if r.get("kind") == "out_loss"]
+    if fast:
+        print(f"loss_fast_periods = {'none' if None in fast else max(fast)}")
     print(f"failed_checks = {len(failures)}")
     print(f"failed_cases = {' '.join(summary['failed_cases'])}")
     print(f"sim_cpu_s = {summary['cpu_s']}")

@@ -7,8 +7,10 @@ from cocotb.handle import Force, Release
 from model.fit import load_fit
 from model.plant import BandLaw, Plant
 from tb.cases import CHANNELS
-from tb.harness import BAND_END, CTRL, FREF, LOCKED, LOST, N_ERR, NDIV, SEARCHING, STATUS, TIMEOUT, TRACKED
+from tb.harness import (BAND, BAND_END, CTRL, FREF, ICP, LOCKED, LOST, N_ERR, NDIV, OUTCTRL, OUTSTAT, SEARCHING,
+                        STATUS, TIMEOUT, TRACKED)
 from tb.lock_time import band_steps, lock_time, trial_starts_after_search
+from tb.out_speed import periods_over, within_limit, worst_excess
 
 # bounds from the plan
 COLD_LOCK_S = 3.0e-6
@@ -703,6 +705,224 @@ async def case_thermal(loop, verdict, fit, hot, cool, cycles, ramp=THERMAL_RAMP,
     verdict.figures["tracking_steps"] = steps
     verdict.figures["neighbour_retries"] = retries
 
+# output stage: OUTCTRL's gate and safe bits, the logic's gate count and droop hold
+OUT_MODES = {"gate": 0x08, "safe": 0x10}
+GATE_CYCLES = 6
+DROOP_HOLD = 16
+OUT_TAIL = 32
+LOSS_STEP = 1.5                   # every band 50 % faster at once
+TRACK_SPAN = 0.30                 # the drift's reach in frequency, either way
+TRACK_RATE = 0.15 / 480           # and its pace, a cycle
+
+
+def out_periods(records):
+    return [(r.cycle, r.f_osc, r.n, r.out_div & 3, r.ratio, r.running, r.bypass) for r in records]
+
+
+def judge_speed(verdict, records, figure="out_overspeed_pct", held=True):
+    """Worst output excess over the records; held to 1 % unless it is a loss of lock's, which is stated"""
+    excess, cycle = worst_excess(out_periods(records))
+    previous = verdict.figures.get(figure)
+    if excess is not None and (previous is None or excess > previous):
+        verdict.figures[figure] = excess
+    if excess is None:
+        verdict.check(f"{figure} output ran", False, "the output never ran")
+    elif held:
+        verdict.check(f"{figure} within 1 %", within_limit(excess),
+                      f"{excess:+.3f} % at cycle {cycle}")
+    return excess
+
+
+def judge_protected(verdict, records, mode):
+    """Where N on p and s changes, the output is stopped (gate: for the gate count) or doubled in force"""
+    bad = []
+    for index in range(1, len(records)):
+        record, before = records[index], records[index - 1]
+        if record.n == before.n or not before.bias_en:
+            continue
+        doubled = record.ratio == 2 << (record.out_div & 3)
+        if mode == "gate":
+            quiet = all(not r.out_en for r in records[max(0, index - GATE_CYCLES):index]) and not record.running
+        else:
+            quiet = not record.running or doubled
+        if not quiet:
+            bad.append(f"{before.n}->{record.n} at {record.cycle}")
+    verdict.check("N changed only behind the output's protection", not bad, ", ".join(bad) or "every change")
+
+
+def judge_out_locked(verdict, records, label=""):
+    last = records[-1]
+    tag = f" {label}" if label else ""
+    verdict.check("locked" + tag, last.locked, f"locked = {last.locked}")
+    base = 1 << (last.out_div & 3)
+    verdict.check("output runs at its ratio in lock" + tag, last.running and last.ratio == base,
+                  f"running {last.running}, ratio {last.ratio} against {base}")
+
+
+async def out_power_up(loop, plant, n, mode, div=0):
+    release = await loop.reset(plant)
+    await loop.run(SYNC_CYCLES)
+    loop.write(OUTCTRL, OUT_MODES[mode] | div)
+    loop.write(NDIV, n)
+    loop.write(CTRL, 1)
+    return release
+
+
+async def out_cold(loop, fit, n, mode, div=0, band_scale=None):
+    plant = Plant(fit, n=n, band_scale=band_scale)
+    await out_power_up(loop, plant, n, mode, div)
+    await loop.run(COLD_CYCLES, until=locked_for(OUT_TAIL))
+
+
+async def case_out_cold(loop, verdict, fit, n, mode, div):
+    await out_cold(loop, fit, n, mode, div)
+    records = loop.records
+    judge_out_locked(verdict, records)
+    # OUTCTRL resets to bypass with the output running; the mode holds from the period after its write.
+    written = next(index for index, r in enumerate(records) if not r.out_sel)
+    first = next((index for index, r in enumerate(records) if r.locked), len(records))
+    early = sum(1 for r in records[written + 2:first + 1] if r.running)
+    verdict.check("stopped until the first lock", not early, f"ran {early} periods before lock was declared")
+    judge_speed(verdict, records)
+
+
+async def case_out_chain(loop, verdict, fit, sweep, hits, modes, div):
+    """Every channel searched on the way in one mode, then table hits in the other"""
+    await out_cold(loop, fit, sweep[0], modes[0], div)
+    judge_out_locked(verdict, loop.records, f"cold {sweep[0]}")
+    previous = sweep[0]
+    for mode, chain in zip(modes, (sweep[1:], hits)):
+        loop.write(OUTCTRL, OUT_MODES[mode] | div)
+        await loop.run(4)
+        first = len(loop.records)
+        for n in chain:
+            _, start = await change_channel(loop, n, tail=OUT_TAIL)
+            change = f"{mode} {previous}->{n}"
+            judge_settled(verdict, loop.records[start:], change)
+            judge_out_locked(verdict, loop.records, change)
+            previous = n
+        judge_protected(verdict, loop.records[first:], mode)
+    judge_speed(verdict, loop.records)
+
+
+async def case_out_track(loop, verdict, fit, n, mode, div):
+    """Every band slowed little by little until a tracking step up, then sped up until one down"""
+    await out_cold(loop, fit, n, mode, div)
+    scale = 1.0
+    for target, sign, label in ((1.0 - TRACK_SPAN, 1, "up"), (1.0 + TRACK_SPAN, -1, "down")):
+        loop.write(STATUS, TRACKED)
+        await loop.run(2)
+        band = loop.records[-1].band
+        first, origin = loop.cycle, scale
+        now = {"scale": scale}
+
+        def drift(cycle):
+            step = min(abs(target - origin), TRACK_RATE * (cycle - first))
+            now["scale"] = origin + step if target > origin else origin - step
+            rescale(loop.plant, {b: now["scale"] for b in range(32)})
+        loop.hook = drift
+        record = await loop.run(RAMP_CYCLES, until=lambda r: r.status & TRACKED)
+        loop.hook = None
+        scale = now["scale"]
+        if not verdict.check(f"step {label}", record.status & TRACKED and record.band == band + sign,
+                             f"band {band} to {record.band}, STATUS = {record.status:#04x}"):
+            break
+        await loop.run(RELOCK_CYCLES, until=locked_for(OUT_TAIL, after=loop.cycle + LOCK_RULE // 2))
+        judge_out_locked(verdict, loop.records, f"after the step {label}")
+    lost = loop.records[-1].status & LOST
+    verdict.check("no loss of lock", not lost, f"STATUS = {loop.records[-1].status:#04x}")
+    judge_speed(verdict, loop.records)
+
+
+async def case_out_research(loop, verdict, fit, n, mode, div):
+    await out_cold(loop, fit, n, mode, div)
+    first = len(loop.records)
+    loop.write(CTRL, 0x04)
+    await loop.run(2)
+    await loop.run(COLD_CYCLES, until=locked_for(OUT_TAIL, after=loop.cycle + SEARCH_CYCLES))
+    segment = loop.records[first:]
+    searched = sum(1 for r in segment if r.status & SEARCHING)
+    verdict.check("searched again", searched, f"{searched} search cycles")
+    if mode == "safe":
+        ran = sum(1 for r in segment if r.running and r.status & SEARCHING)
+        verdict.check("stopped through the search", not ran, f"ran in {ran} search cycles")
+    judge_out_locked(verdict, loop.records, "after the search")
+    judge_speed(verdict, loop.records)
+
+
+async def case_out_manual(loop, verdict, fit, n, mode, div):
+    """automatic to manual on the band and code found, then back"""
+    await out_cold(loop, fit, n, mode, div)
+    last = loop.records[-1]
+    loop.write(BAND, last.band)
+    loop.write(ICP, last.icp)
+    for value, label in ((0x03, "manual"), (0x01, "automatic")):
+        loop.write(CTRL, value)
+        await loop.run(4)
+        await loop.run(RELOCK_CYCLES + TRIAL_BOUND, until=locked_for(OUT_TAIL, after=loop.cycle + LOCK_RULE))
+        judge_out_locked(verdict, loop.records, f"in {label}")
+    judge_speed(verdict, loop.records)
+
+
+async def case_out_loss(loop, verdict, fit, n, mode, div):
+    """every band 10 % faster at once: loss of lock, whose excursion is stated, then relock"""
+    await out_cold(loop, fit, n, mode, div)
+    held = len(loop.records)
+    rescale(loop.plant, {band: LOSS_STEP for band in range(32)})
+    await loop.run(4 * OUTSIDE_CYCLES, until=lambda r: r.status & LOST)
+    verdict.check("loss of lock", loop.records[-1].status & LOST, f"STATUS = {loop.records[-1].status:#04x}")
+    await loop.run(COLD_CYCLES, until=lambda r: r.locked)
+    relocked = len(loop.records)
+    await loop.run(OUT_TAIL)
+    judge_out_locked(verdict, loop.records, "after the loss")
+    judge_speed(verdict, loop.records[:held])
+    judge_speed(verdict, loop.records[relocked - 1:])
+    loss = loop.records[held:relocked]
+    judge_speed(verdict, loss, "loss_excursion_pct", held=False)
+    verdict.figures["loss_fast_periods"] = periods_over(out_periods(loss))
+
+
+async def case_out_droop(loop, verdict, fit, n, length):
+    """droop pin in lock: the doubling held 16 cycles past the synchronised fall, OUTSTAT's bits"""
+    plant = Plant(fit, n=n)
+    await power_up(loop, plant, n)
+    loop.write(OUTCTRL, 0x01)
+    await loop.run(COLD_CYCLES, until=locked_for(OUT_TAIL))
+    first = len(loop.records)
+    loop.droop = 1
+    await loop.run(length // 2)
+    loop.read(OUTSTAT)
+    await loop.run(2)
+    during = loop.registers.get(OUTSTAT)
+    await loop.run(length - length // 2 - 2)
+    loop.droop = 0
+    await loop.run(DROOP_HOLD + 8)
+    segment = loop.records[first:]
+    rise = segment[0].cycle
+    fall = next(r.cycle for r in segment if not r.droop)
+    doubled = [r.cycle for r in segment if r.out_div & 4]
+    verdict.check("doubling asked for after the synchroniser", doubled[:1] == [rise + 3],
+                  f"out_div[2] from cycle {doubled[:1]}, droop from {rise}")
+    verdict.check("held 16 cycles after the synchronised fall", doubled[-1:] == [fall + 2 + DROOP_HOLD - 1]
+                  and len(doubled) == doubled[-1] - doubled[0] + 1,
+                  f"out_div[2] to cycle {doubled[-1:]}, droop fell at {fall}, synchronised at {fall + 2}")
+    slow = [r.cycle for r in segment if r.ratio == 4]
+    verdict.check("ratio doubled in force", slow[:1] == [rise + 1] and slow[-1:] == [fall + 2 + DROOP_HOLD],
+                  f"ratio 4 from {slow[:1]} to {slow[-1:]}")
+    verdict.check("OUTSTAT in the droop", during == 0x07, f"OUTSTAT = {during}")
+    reads = []
+    for write in (None, 0x06, 0x01):
+        if write is not None:
+            loop.write(OUTSTAT, write)
+        loop.read(OUTSTAT)
+        await loop.run(3)
+        reads.append(loop.registers.get(OUTSTAT))
+    verdict.check("sticky after the droop", reads[:2] == [0x01, 0x01], f"OUTSTAT reads {reads}")
+    verdict.check("cleared by writing 1", reads[2] == 0x00, f"OUTSTAT reads {reads}")
+    unlocked = sum(1 for r in loop.records[first:] if not r.locked)
+    verdict.check("lock kept", not unlocked, f"unlocked for {unlocked} cycles")
+
+
 KINDS = {
     "cold": case_cold,
     "band_step": case_band_step,
@@ -723,6 +943,13 @@ KINDS = {
     "research": case_research,
     "table_trial_fails": case_table_trial_fails,
     "thermal": case_thermal,
+    "out_cold": case_out_cold,
+    "out_chain": case_out_chain,
+    "out_track": case_out_track,
+    "out_research": case_out_research,
+    "out_manual": case_out_manual,
+    "out_loss": case_out_loss,
+    "out_droop": case_out_droop,
 }
 
 

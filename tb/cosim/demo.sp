@@ -70,6 +70,8 @@ Cg_s0 s0 0 {4*fin_load}
 .meas tran preset_start find v(preset) at={ctrl_release}
 .meas tran locked_end find v(ctrl_locked) at={tstop}
 .meas tran cal_fail_end find v(ctrl_cal_fail) at={tstop}
+.meas tran out_en_end find v(ctrl_oen) at={tstop}
+.meas tran out_sel_end find v(ctrl_sel) at={tstop}
 .meas tran en_edge param='floor((t_en-t_edge1)/tref+0.5)+1'
 .meas tran band_edge param='floor((t_band-t_edge1)/tref+0.5)+1'
 .meas tran release_edge param='floor((t_release-t_edge1)/tref+0.5)+1'

@@ -2,21 +2,24 @@
 `timescale 1ps / 1fs
 
 module pucrel_cosim (
-    // {ref_clk, rst_n, fb, vlow, vhigh, manual, band_manual[4:0], icp_manual[5:0]}
-    input  logic [16:0] ins,
-    // {bias_en, preset, band[4:0], icp[5:0], p[3:0], s[1:0], locked, cal_fail}
-    output logic [20:0] outs
+    // {ref_clk, rst_n, fb, vlow, vhigh, manual, band_manual[4:0], icp_manual[5:0], droop, out_ack}
+    input  logic [18:0] ins,
+    // {bias_en, preset, band[4:0], icp[5:0], p[3:0], s[1:0], locked, cal_fail, out_div[2:0], out_sel, out_en}
+    output logic [25:0] outs
 );
-    localparam logic [2:0] CTRL = 3'd0;
-    localparam logic [2:0] NDIV = 3'd1;
-    localparam logic [2:0] BAND = 3'd2;
-    localparam logic [2:0] ICP  = 3'd3;
+    localparam logic [2:0] CTRL    = 3'd0;
+    localparam logic [2:0] BAND    = 3'd2;
+    localparam logic [2:0] ICP     = 3'd3;
+    localparam logic [2:0] OUTCTRL = 3'd5;
 
-    logic [16:0] live, replayed, applied;
-    logic [20:0] driven, held;
+    // OUTCTRL at boot: gate on lock, /1 from the ring
+    localparam logic [7:0] OUT_BOOT = 8'h08;
+
+    logic [18:0] live, replayed, applied;
+    logic [25:0] driven, held;
     logic        replaying = 1'b0;
 
-    logic       ref_clk, rst_n, fb, vlow, vhigh, manual;
+    logic       ref_clk, rst_n, fb, vlow, vhigh, manual, droop, out_ack;
     logic [4:0] band_manual;
     logic [5:0] icp_manual;
 
@@ -30,12 +33,14 @@ module pucrel_cosim (
     logic [5:0] icp;
     logic [3:0] p;
     logic [1:0] s;
+    logic [2:0] out_div;
+    logic       out_sel, out_en;
 
     logic reset_n, power_on_n = 1'b1, powered = 1'b0;
 
     assign live = ins;
     assign applied = replaying ? replayed : live;
-    assign {ref_clk, reset_n, fb, vlow, vhigh, manual, band_manual, icp_manual} = applied;
+    assign {ref_clk, reset_n, fb, vlow, vhigh, manual, band_manual, icp_manual, droop, out_ack} = applied;
 
     // ngspice's shim sets the inputs to 0 before the logic waits on them, so no reset edge is seen at
     // time zero. A reset edge of our own at 1 fs gives known outputs from the start.
@@ -46,7 +51,8 @@ module pucrel_cosim (
         #0.001 powered = 1'b1;
     end
 
-    // Boot writes, one a reference cycle once the reset release has passed the synchroniser
+    // Boot writes, one a reference cycle once the reset release has passed the synchroniser. NDIV keeps its
+    // reset value, 32, so that the first write can set OUTCTRL without moving the later ones.
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n)
             boot_step <= 3'd0;
@@ -59,7 +65,7 @@ module pucrel_cosim (
         reg_addr  = CTRL;
         reg_wdata = 8'd0;
         case (boot_step)
-            3'd2: begin reg_addr = NDIV; reg_wdata = 8'd32; end
+            3'd2: begin reg_addr = OUTCTRL; reg_wdata = OUT_BOOT; end
             3'd3: begin reg_addr = BAND; reg_wdata = {3'd0, band_manual}; end
             3'd4: begin reg_addr = ICP;  reg_wdata = {2'd0, icp_manual}; end
             3'd5: begin reg_addr = CTRL; reg_wdata = {6'd0, manual, 1'b1}; end
@@ -84,10 +90,15 @@ module pucrel_cosim (
         .p        (p),
         .s        (s),
         .locked   (locked),
-        .cal_fail (cal_fail)
+        .cal_fail (cal_fail),
+        .droop    (droop),
+        .out_ack  (out_ack),
+        .out_div  (out_div),
+        .out_sel  (out_sel),
+        .out_en   (out_en)
     );
 
-    assign driven = {bias_en, preset, band, icp, p, s, locked, cal_fail};
+    assign driven = {bias_en, preset, band, icp, p, s, locked, cal_fail, out_div, out_sel, out_en};
     assign outs = replaying ? held : driven;
 
     // Segmented runs: +log:FILE records every change of the inputs that the logic takes and of the outputs,
@@ -120,7 +131,7 @@ module pucrel_cosim (
     initial begin : replay
         integer      replay_file, count, events;
         real         when;
-        logic [16:0] vector;
+        logic [18:0] vector;
         string       kind;
 
         if ($value$plusargs("replay:%s", path)) begin

@@ -6,12 +6,12 @@ module reset_tb;
     localparam int PERIOD = 4000;
     localparam int RESET_CYCLES = 8;
     localparam int RELEASED_CYCLES = 16;
-    localparam int OUTPUT_BITS = 29;
+    localparam int OUTPUT_BITS = 34;
 
     logic       ref_clk = 1'b0;
     logic       rst_n = 1'b1;
     logic       fb = 1'b0;
-    logic       vlow, vhigh, reg_we;
+    logic       vlow, vhigh, reg_we, droop, out_ack;
     logic [2:0] reg_addr;
     logic [7:0] reg_wdata, reg_rdata;
     logic       bias_en, preset, locked, cal_fail;
@@ -19,6 +19,8 @@ module reset_tb;
     logic [5:0] icp;
     logic [3:0] p;
     logic [1:0] s;
+    logic [2:0] out_div;
+    logic       out_sel, out_en;
 
     logic [OUTPUT_BITS-1:0] outputs, unknown;
     int                     seed = SEED;
@@ -26,7 +28,7 @@ module reset_tb;
 
     pucrel_ctrl dut (.*);
 
-    assign outputs = {reg_rdata, bias_en, preset, band, icp, p, s, locked, cal_fail};
+    assign outputs = {out_div, out_sel, out_en, reg_rdata, bias_en, preset, band, icp, p, s, locked, cal_fail};
 
     always #(PERIOD / 2) ref_clk = ~ref_clk;
 
@@ -46,6 +48,8 @@ module reset_tb;
         reg_we    = 1'($urandom);
         reg_addr  = 3'($urandom);
         reg_wdata = 8'($urandom);
+        droop     = 1'($urandom);
+        out_ack   = 1'($urandom);
     end
 
     // Note every output bit that is X or Z, with reg_rdata read at every address.
@@ -63,6 +67,9 @@ module reset_tb;
     endtask
 
     function automatic string bit_name(int i);
+        if (i >= 31) return $sformatf("out_div[%0d]", i - 31);
+        if (i == 30) return "out_sel";
+        if (i == 29) return "out_en";
         if (i >= 21) return $sformatf("reg_rdata[%0d]", i - 21);
         if (i == 20) return "bias_en";
         if (i == 19) return "preset";
@@ -82,6 +89,8 @@ module reset_tb;
         reg_we    = 1'b0;
         reg_addr  = 3'd0;
         reg_wdata = 8'd0;
+        droop     = 1'b0;
+        out_ack   = 1'b0;
 
         // assert at a random point of the first cycle
         #($urandom_range(PERIOD - 1, 1));

@@ -7,6 +7,13 @@ that the plant returns (each pulse lasts 2 ns, or half the gap to the next edge 
 presents the plant's window decision on `vlow` and `vhigh` for the next period. The register bus sits on STATUS
 unless a case writes or reads, so every cycle records the status bits as well.
 
+The output stage (outdiv and clkmux) is modelled by its behaviour. The ratio in force, the gate and the mux of a
+period are those the logic drove on `out_div`, `out_en` and `out_sel` at the edge before, and the `droop` pin
+doubles the ratio on the same terms as `out_div[2]`. `out_ack` is high in every period in which the doubled ratio
+is in force. The output's frequency in a period is the plant's ring frequency over the ratio in force while the
+output runs (250 MHz in bypass), and `tb/out_speed.py` compares it with N × 250 MHz over OUTCTRL's ratio, where N
+is the value on `p` and `s` in that period.
+
 Lock is judged on the plant, not on the `locked` flag. A case locks at the first reference period after which
 the oscillator's frequency stays within 100 ppm of N × 250 MHz to the end of the case. Cold lock counts from
 the release of `rst_n`, relock from the edge that takes the NDIV write.
@@ -22,7 +29,9 @@ python3 tb/run_cases.py --suite model --fit tt --out build/logic/model_tt.json
 
 A fit is `tt`, `ss` or `ff` (the copies in `tests/cases/`) or the path of a fit JSON. `--case NAME` runs single
 cases, and `--trace DIR` writes a CSV of every cycle of each case. The script prints a line per case, the worst
-cold lock and relock with the case behind each, and `failed_checks`; the JSON holds every check with its detail.
+cold lock and relock with the case behind each, the worst output excess (`out_overspeed_pct`, every case with
+gate or safe on) and loss excursion (`loss_excursion_pct`, with `loss_fast_periods`, the periods above 1 % in the
+worst loss), and `failed_checks`; the JSON holds every check with its detail.
 The logic bench (`benches/logic.tcl`) runs the logic suite after `make lint-rtl` and before `make reset-test`.
 
 ## Cases
@@ -52,6 +61,24 @@ the comparators set `Loop.window`, which replaces the plant's decision on `vlow`
 | search_again_in_lock | tt | CTRL = 0x04 in lock | bias stays on, one search, lock within 3 µs, CTRL still reads run (U4) |
 | table_trial_fails | tt | entries for 32 and 20, 32's band then reaching its target only at 0.82 vdd, then NDIV = 32 | the table trial is dropped within 112 cycles with no tracking, its entry invalid, the neighbour above is tried, 20's entry unchanged, 32 relocks and its entry is rewritten (U5) |
 | second_step_before_relock | tt | cold 32, then the comparators held at vhigh | one tracking step, then loss of lock before lock is declared again and within 1 µs, band_end clear, relock once released |
+
+### Output stage cases
+
+Each case runs with OUTCTRL's gate bit (`gate`) or safe bit (`safe`) set, and every one fails when the output
+runs more than 1 % above the programmed frequency in any period. A loss of lock is the exception: its excursion,
+from the fault to the relock, is reported and not held to 1 %. The cold cases take the mode by the parity of N
+(even N gate at tt and ff, safe at ss), so that every channel starts cold in both modes over the three fits. tt
+runs every other kind in both modes, and ss and ff run each in one mode.
+
+| case | fits | stimulus | passes when |
+|---|---|---|---|
+| out_MODE_cold_n20 to _n32 | all | power-up with OUTCTRL = mode and ratio N mod 4, NDIV = N, run | the output stays stopped from the OUTCTRL write until lock is declared, then runs at its ratio |
+| out_gate_safe_chain, out_safe_gate_chain | tt, ff | cold 20, every channel up to 32 (searches) in the first mode, then 20, 31, 21, 30, 22, 29, 23, 28, 24, 27, 25, 26 and 32 (table hits) in the second | every change settles in lock with the output at its ratio, and N on `p` and `s` changes only while the output is stopped (gate: for the 6-cycle gate count) or doubled in force |
+| out_MODE_track | all | N = 28, every band drifting slower at 15 % in 480 cycles (30 % at most) until a tracking step up, then faster at the same pace until one down | both steps, relock after each, no loss of lock |
+| out_MODE_search_again | all | N = 20, CTRL = 0x04 in lock | a search and relock; with safe the output is stopped in every search cycle |
+| out_MODE_manual | all | N = 26, BAND and ICP set to the values found, CTRL = 0x03, then 0x01 | relock in manual and back in automatic |
+| out_MODE_loss | all | N = 32, every band 50 % faster at once | loss of lock and relock; the excursion is reported |
+| out_droop | tt | N = 32 in lock, no gate or safe, droop pin high for 20 cycles | `out_div[2]` rises 3 cycles after the pin (two-flop synchroniser) and falls 16 cycles after the synchronised droop does, the ratio is doubled in force over that span, OUTSTAT reads 0x07 in the droop and 0x01 after it, a write of 0x06 leaves the sticky bit and a write of 0x01 clears it, lock kept |
 
 The model suite runs every channel cold, first_band_fails_n32, a channel sweep (all 13 channels searched, then
 13 table-hit changes with the longest jumps first) and drift_relock at one fit, and reports the worst cold lock

@@ -8,12 +8,14 @@ fragment `benches/ctrl_cosim.inc` holds the model line, the bridges and the pin 
 
 | vector | bits, first element of the SPICE list first |
 |---|---|
-| ins | ref_clk, rst_n, fb, vlow, vhigh, manual, band_manual[4:0], icp_manual[5:0] |
-| outs | bias_en, preset, band[4:0], icp[5:0], p[3:0], s[1:0], locked, cal_fail |
+| ins | ref_clk, rst_n, fb, vlow, vhigh, manual, band_manual[4:0], icp_manual[5:0], droop, out_ack |
+| outs | bias_en, preset, band[4:0], icp[5:0], p[3:0], s[1:0], locked, cal_fail, out_div[2:0], out_sel, out_en |
 
-The boot writes NDIV = 32, BAND, ICP and then CTRL (run, and manual when `ctrl_manual` is 1) on the 3rd to
-6th reference edges after rst_n rises, one write a cycle once the reset synchroniser has let go. BAND and ICP
-come from the deck's `ctrl_band` and `ctrl_code` and only matter in manual mode.
+The boot writes OUTCTRL = 0x08 (gate on lock, ÷1 from the ring), BAND, ICP and then CTRL (run, and manual when
+`ctrl_manual` is 1) on the 3rd to 6th reference edges after rst_n rises, one write a cycle once the reset
+synchroniser has let go. NDIV keeps its reset value, 32. BAND and ICP come from the deck's `ctrl_band` and
+`ctrl_code` and only matter in manual mode. With the gate on, `out_en` stays low until lock is declared, and a
+boot without a channel change or a search asked for waits on nothing, so the start-up below is unchanged.
 
 ## Using the fragment
 
@@ -22,7 +24,9 @@ A deck that includes `ctrl_cosim.inc` declares `ctrl_release` (the time rst_n ri
 `pucrel_cosim.vvp`. The fragment reads `xpll.ref_pfd`, `fb_out`, `vlow` and `vhigh`, and drives `en`,
 `preset`, `b4`..`b0`, `icp5`..`icp0`, `p3`..`p0`, `s1` and `s0`, each through two inverters on their own
 supply, so that the loop's supply current stays the loop's. `ctrl_locked` and `ctrl_cal_fail` show the
-flags as 0 or vdd.
+flags as 0 or vdd, and `ctrl_div2`..`ctrl_div0`, `ctrl_sel` and `ctrl_oen` the output stage's levels. The
+fragment holds `droop` and `out_ack` low from its own sources (`Vctrl_droop`, `Vctrl_ack`), because the loop
+decks have no output stage; a deck with outdiv drops `Vctrl_ack` and ties `ctrl_ack` to outdiv's ack.
 
 Two ngspice defaults need care. Every XSPICE bridge takes 1 ns unless told otherwise, so the bridges here
 take 1 ps (the dac_bridge ramps in 10 ps), and an adc_bridge sees a crossing at the next time point, up to
