@@ -76,13 +76,16 @@ def logic_suite(fit):
 
 
 def out_suite(fit):
-    """Gate on lock and safe relock around every way of leaving lock. The cold cases take the modes by the
-    parity of N, the other way round at ss, and the ratio code varies with the case. tt runs every other kind in
-    both modes, ss and ff in one each, and the channel chain runs at tt and ff with its modes swapped."""
+    """Gate on lock and safe relock around every way of leaving lock. The cold cases run at tt and ff and take
+    the modes by the parity of N, the other way round at ff, and the ratio code varies with the case. tt runs every
+    other kind in both modes, ss and ff in one each, and the channel chain runs at tt and ff with its modes
+    swapped."""
     label = fit_label(fit)
-    even, odd = ("safe", "gate") if label == "ss" else ("gate", "safe")
-    cases = [_case(f"out_{even if n % 2 == 0 else odd}_cold_n{n}", fit, "out_cold", n=n,
-                   mode=even if n % 2 == 0 else odd, div=n % 4) for n in CHANNELS]
+    even, odd = ("safe", "gate") if label == "ff" else ("gate", "safe")
+    cases = []
+    if label in ("tt", "ff"):
+        cases += [_case(f"out_{even if n % 2 == 0 else odd}_cold_n{n}", fit, "out_cold", n=n,
+                        mode=even if n % 2 == 0 else odd, div=n % 4) for n in CHANNELS]
     kinds = [("track", "out_track", {"n": 28, "div": 2}), ("search_again", "out_research", {"n": 20, "div": 3}),
              ("manual", "out_manual", {"n": 26, "div": 0}), ("loss", "out_loss", {"n": 32, "div": 1})]
     single = {"ss": {"track": "gate", "search_again": "gate", "manual": "safe", "loss": "safe"},

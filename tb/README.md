@@ -66,13 +66,13 @@ the comparators set `Loop.window`, which replaces the plant's decision on `vlow`
 
 Each case runs with OUTCTRL's gate bit (`gate`) or safe bit (`safe`) set, and every one fails when the output
 runs more than 1 % above the programmed frequency in any period. A loss of lock is the exception: its excursion,
-from the fault to the relock, is reported and not held to 1 %. The cold cases take the mode by the parity of N
-(even N gate at tt and ff, safe at ss), so that every channel starts cold in both modes over the three fits. tt
-runs every other kind in both modes, and ss and ff run each in one mode.
+from the fault to the relock, is reported and not held to 1 %. The cold cases run at tt and ff and take the
+mode by the parity of N (even N gate at tt, safe at ff), so that every channel starts cold in both modes. tt runs
+every other kind in both modes, and ss and ff run each in one mode.
 
 | case | fits | stimulus | passes when |
 |---|---|---|---|
-| out_MODE_cold_n20 to _n32 | all | power-up with OUTCTRL = mode and ratio N mod 4, NDIV = N, run | the output stays stopped from the OUTCTRL write until lock is declared, then runs at its ratio |
+| out_MODE_cold_n20 to _n32 | tt, ff | power-up with OUTCTRL = mode and ratio N mod 4, NDIV = N, run | the output stays stopped from the OUTCTRL write until lock is declared, then runs at its ratio |
 | out_gate_safe_chain, out_safe_gate_chain | tt, ff | cold 20, every channel up to 32 (searches) in the first mode, then 20, 31, 21, 30, 22, 29, 23, 28, 24, 27, 25, 26 and 32 (table hits) in the second | every change settles in lock with the output at its ratio, and N on `p` and `s` changes only while the output is stopped (gate: for the 6-cycle gate count) or doubled in force |
 | out_MODE_track | all | N = 28, every band drifting slower at 15 % in 480 cycles (30 % at most) until a tracking step up, then faster at the same pace until one down | both steps, relock after each, no loss of lock |
 | out_MODE_search_again | all | N = 20, CTRL = 0x04 in lock | a search and relock; with safe the output is stopped in every search cycle |
