@@ -18,13 +18,14 @@ set load_deck [file join [pwd] benches output_load.sp]
 
 # clocks and steps
 # 2.5 ps is 50 points a cycle at 8 GHz, the coarsest that resolves obuf's 10 to 15 ps edges; trap
-# shortens the step on every edge by itself. ngspice stops now and then on ASAP7 with a time step too
-# small at one step and runs through at another, so a run that breaks is repeated at 2 ps, then 1.25 ps.
+# shortens the step on every edge by itself. ngspice often stops with a time step too small on obuf's
+# first stage at 2.5 ps (its edges are fast into the stage's light load), and a run that breaks is
+# repeated at 1.25 ps, then at 1 ps.
 set fin 8e9
 set fref 250e6
 set t_in [expr {1.0 / $fin}]
 set t_ref [expr {1.0 / $fref}]
-set steps {2.5e-12 2.0e-12 1.25e-12}
+set steps {2.5e-12 1.25e-12 1.0e-12}
 set tedge 20e-12
 set slots 16
 
