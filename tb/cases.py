@@ -76,16 +76,14 @@ def logic_suite(fit):
 
 
 def out_suite(fit):
-    """Gate on lock and safe relock around every way of leaving lock. The cold cases run at tt and ff and take
+    """Gate on lock and safe relock around every way of leaving lock. The cold cases run at every fit and take
     the modes by the parity of N, the other way round at ff, and the ratio code varies with the case. tt runs every
-    other kind in both modes, ss and ff in one each, and the channel chain runs at tt and ff with its modes
-    swapped."""
+    other kind in both modes, ss and ff in one each, and the channel chain runs at every fit, its modes swapped at
+    ff."""
     label = fit_label(fit)
     even, odd = ("safe", "gate") if label == "ff" else ("gate", "safe")
-    cases = []
-    if label in ("tt", "ff"):
-        cases += [_case(f"out_{even if n % 2 == 0 else odd}_cold_n{n}", fit, "out_cold", n=n,
-                        mode=even if n % 2 == 0 else odd, div=n % 4) for n in CHANNELS]
+    cases = [_case(f"out_{even if n % 2 == 0 else odd}_cold_n{n}", fit, "out_cold", n=n,
+             mode=even if n % 2 == 0 else odd, div=n % 4) for n in CHANNELS]
     kinds = [("track", "out_track", {"n": 28, "div": 2}), ("search_again", "out_research", {"n": 20, "div": 3}),
              ("manual", "out_manual", {"n": 26, "div": 0}), ("loss", "out_loss", {"n": 32, "div": 1})]
     single = {"ss": {"track": "gate", "search_again": "gate", "manual": "safe", "loss": "safe"},
@@ -93,10 +91,9 @@ def out_suite(fit):
     for name, kind, params in kinds:
         modes = ("gate", "safe") if label not in single else (single[label][name],)
         cases += [_case(f"out_{mode}_{name}", fit, kind, mode=mode, **params) for mode in modes]
-    if label in ("tt", "ff"):
-        modes = ["gate", "safe"] if label == "tt" else ["safe", "gate"]
-        cases.append(_case(f"out_{modes[0]}_{modes[1]}_chain", fit, "out_chain", sweep=CHANNELS, hits=OUT_HITS,
-                           modes=modes, div=1))
+    modes = ["safe", "gate"] if label == "ff" else ["gate", "safe"]
+    cases.append(_case(f"out_{modes[0]}_{modes[1]}_chain", fit, "out_chain", sweep=CHANNELS, hits=OUT_HITS,
+                       modes=modes, div=1))
     if label == "tt":
         cases.append(_case("out_droop", fit, "out_droop", n=32, length=20))
     return cases
