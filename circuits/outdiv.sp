@@ -1,0 +1,392 @@
+* outdiv: output divider, divide by 1 to 16 of the ring clock, glitch-free ratio changes
+* The synchroniser samples div2, div1, div0 and droop on the rising edge of in.
+
+.subckt outdiv in div2 div1 div0 droop ack out vdd vss
+
+* clock buffer
+* Five fins on in keep obuf's extra load near half a fF. clk drives 18 TSPC flops (72 fins).
+Nc1p clkb in vdd vdd pmos_rvt l=20n nfin=5
+Nc1n clkb in vss vss nmos_rvt l=20n nfin=5
+* sized for a fanout near three on clk
+Nc2p clk clkb vdd vdd pmos_rvt l=20n nfin=16
+Nc2n clk clkb vss vss nmos_rvt l=20n nfin=14
+
+* doubling request, asynchronous OR of div2 and droop
+* one fin, these levels move at the reference rate
+Norn0 dblb div2 vss vss nmos_rvt l=20n nfin=1
+Norn1 dblb droop vss vss nmos_rvt l=20n nfin=1
+Norp0 dblb div2 or_0 vdd pmos_rvt l=20n nfin=1
+Norp1 or_0 droop vdd vdd pmos_rvt l=20n nfin=1
+Nor2p dbl dblb vdd vdd pmos_rvt l=20n nfin=1
+Nor2n dbl dblb vss vss nmos_rvt l=20n nfin=1
+
+* two-flop synchronisers and a third stage for the stability check
+xsr1a div1 clk r1a vdd vss outdiv_dff
+xsb1 r1a clk b1 vdd vss outdiv_dff
+xsc1 b1 clk c1 vdd vss outdiv_dff
+xsr0a div0 clk r0a vdd vss outdiv_dff
+xsb0 r0a clk b0 vdd vss outdiv_dff
+xsc0 b0 clk c0 vdd vss outdiv_dff
+xsrda dbl clk rda vdd vss outdiv_dff
+xsbd rda clk bd vdd vss outdiv_dff
+xscd bd clk cd vdd vss outdiv_dff
+
+* complements, one fin (static levels)
+Nib1p b1n b1 vdd vdd pmos_rvt l=20n nfin=1
+Nib1n b1n b1 vss vss nmos_rvt l=20n nfin=1
+Nib0p b0n b0 vdd vdd pmos_rvt l=20n nfin=1
+Nib0n b0n b0 vss vss nmos_rvt l=20n nfin=1
+Nibdp bdn bd vdd vdd pmos_rvt l=20n nfin=1
+Nibdn bdn bd vss vss nmos_rvt l=20n nfin=1
+Nic1p c1n c1 vdd vdd pmos_rvt l=20n nfin=1
+Nic1n c1n c1 vss vss nmos_rvt l=20n nfin=1
+Nic0p c0n c0 vdd vdd pmos_rvt l=20n nfin=1
+Nic0n c0n c0 vss vss nmos_rvt l=20n nfin=1
+Nicdp cdn cd vdd vdd pmos_rvt l=20n nfin=1
+Nicdn cdn cd vss vss nmos_rvt l=20n nfin=1
+
+* stable: the synchronised code equals the one a cycle before
+* The bits of a code can reach the synchroniser output one clk cycle apart. Turning a path on
+* waits until the code has held for a cycle, so a mixed code never starts a faster path.
+Nqb1an eq1 b1 c1 vss nmos_rvt l=20n nfin=1
+Nqb1ap eq1 b1n c1 vdd pmos_rvt l=20n nfin=1
+Nqb1bn eq1 b1n c1n vss nmos_rvt l=20n nfin=1
+Nqb1bp eq1 b1 c1n vdd pmos_rvt l=20n nfin=1
+Nqb0an eq0 b0 c0 vss nmos_rvt l=20n nfin=1
+Nqb0ap eq0 b0n c0 vdd pmos_rvt l=20n nfin=1
+Nqb0bn eq0 b0n c0n vss nmos_rvt l=20n nfin=1
+Nqb0bp eq0 b0 c0n vdd pmos_rvt l=20n nfin=1
+Nqbdan eqd bd cd vss nmos_rvt l=20n nfin=1
+Nqbdap eqd bdn cd vdd pmos_rvt l=20n nfin=1
+Nqbdbn eqd bdn cdn vss nmos_rvt l=20n nfin=1
+Nqbdbp eqd bd cdn vdd pmos_rvt l=20n nfin=1
+Nstp0 stn eq1 vdd vdd pmos_rvt l=20n nfin=1
+Nstp1 stn eq0 vdd vdd pmos_rvt l=20n nfin=1
+Nstp2 stn eqd vdd vdd pmos_rvt l=20n nfin=1
+Nstn0 stn eq1 st_0 vss nmos_rvt l=20n nfin=1
+Nstn1 st_0 eq0 st_1 vss nmos_rvt l=20n nfin=1
+Nstn2 st_1 eqd vss vss nmos_rvt l=20n nfin=1
+
+* base ratio one-hot, gated by stable
+Nh0n0 h0 b1 vss vss nmos_rvt l=20n nfin=1
+Nh0n1 h0 b0 vss vss nmos_rvt l=20n nfin=1
+Nh0n2 h0 stn vss vss nmos_rvt l=20n nfin=1
+Nh0p0 h0 b1 h0_0 vdd pmos_rvt l=20n nfin=1
+Nh0p1 h0_0 b0 h0_1 vdd pmos_rvt l=20n nfin=1
+Nh0p2 h0_1 stn vdd vdd pmos_rvt l=20n nfin=1
+Nh1n0 h1 b1 vss vss nmos_rvt l=20n nfin=1
+Nh1n1 h1 b0n vss vss nmos_rvt l=20n nfin=1
+Nh1n2 h1 stn vss vss nmos_rvt l=20n nfin=1
+Nh1p0 h1 b1 h1_0 vdd pmos_rvt l=20n nfin=1
+Nh1p1 h1_0 b0n h1_1 vdd pmos_rvt l=20n nfin=1
+Nh1p2 h1_1 stn vdd vdd pmos_rvt l=20n nfin=1
+Nh2n0 h2 b1n vss vss nmos_rvt l=20n nfin=1
+Nh2n1 h2 b0 vss vss nmos_rvt l=20n nfin=1
+Nh2n2 h2 stn vss vss nmos_rvt l=20n nfin=1
+Nh2p0 h2 b1n h2_0 vdd pmos_rvt l=20n nfin=1
+Nh2p1 h2_0 b0 h2_1 vdd pmos_rvt l=20n nfin=1
+Nh2p2 h2_1 stn vdd vdd pmos_rvt l=20n nfin=1
+Nh3n0 h3 b1n vss vss nmos_rvt l=20n nfin=1
+Nh3n1 h3 b0n vss vss nmos_rvt l=20n nfin=1
+Nh3n2 h3 stn vss vss nmos_rvt l=20n nfin=1
+Nh3p0 h3 b1n h3_0 vdd pmos_rvt l=20n nfin=1
+Nh3p1 h3_0 b0n h3_1 vdd pmos_rvt l=20n nfin=1
+Nh3p2 h3_1 stn vdd vdd pmos_rvt l=20n nfin=1
+
+* path enables, the base index moved up one while doubled
+Ne1n en1 bdn h0 vss nmos_rvt l=20n nfin=1
+Ne1p en1 bd h0 vdd pmos_rvt l=20n nfin=1
+Ne1z en1 bd vss vss nmos_rvt l=20n nfin=1
+Ne2an en2 bd h0 vss nmos_rvt l=20n nfin=1
+Ne2ap en2 bdn h0 vdd pmos_rvt l=20n nfin=1
+Ne2bn en2 bdn h1 vss nmos_rvt l=20n nfin=1
+Ne2bp en2 bd h1 vdd pmos_rvt l=20n nfin=1
+Ne4an en4 bd h1 vss nmos_rvt l=20n nfin=1
+Ne4ap en4 bdn h1 vdd pmos_rvt l=20n nfin=1
+Ne4bn en4 bdn h2 vss nmos_rvt l=20n nfin=1
+Ne4bp en4 bd h2 vdd pmos_rvt l=20n nfin=1
+Ne8an en8 bd h2 vss nmos_rvt l=20n nfin=1
+Ne8ap en8 bdn h2 vdd pmos_rvt l=20n nfin=1
+Ne8bn en8 bdn h3 vss nmos_rvt l=20n nfin=1
+Ne8bp en8 bd h3 vdd pmos_rvt l=20n nfin=1
+Ne16n en16 bd h3 vss nmos_rvt l=20n nfin=1
+Ne16p en16 bdn h3 vdd pmos_rvt l=20n nfin=1
+Ne16z en16 bdn vss vss nmos_rvt l=20n nfin=1
+
+* down counter, bit k toggles when the bits below are all low
+* so each rising edge of a slower bit comes with rising edges of every faster bit
+* complements and the toggle terms, one fin
+Niq0p q0n q0 vdd vdd pmos_rvt l=20n nfin=1
+Niq0n q0n q0 vss vss nmos_rvt l=20n nfin=1
+Niq1p q1n q1 vdd vdd pmos_rvt l=20n nfin=1
+Niq1n q1n q1 vss vss nmos_rvt l=20n nfin=1
+Niq2p q2n q2 vdd vdd pmos_rvt l=20n nfin=1
+Niq2n q2n q2 vss vss nmos_rvt l=20n nfin=1
+Niq3p q3n q3 vdd vdd pmos_rvt l=20n nfin=1
+Niq3n q3n q3 vss vss nmos_rvt l=20n nfin=1
+Nz2n0 z2 q0 vss vss nmos_rvt l=20n nfin=1
+Nz2n1 z2 q1 vss vss nmos_rvt l=20n nfin=1
+Nz2p0 z2 q0 z2_0 vdd pmos_rvt l=20n nfin=1
+Nz2p1 z2_0 q1 vdd vdd pmos_rvt l=20n nfin=1
+Niz2p z2n z2 vdd vdd pmos_rvt l=20n nfin=1
+Niz2n z2n z2 vss vss nmos_rvt l=20n nfin=1
+Nz3n0 z3 q0 vss vss nmos_rvt l=20n nfin=1
+Nz3n1 z3 q1 vss vss nmos_rvt l=20n nfin=1
+Nz3n2 z3 q2 vss vss nmos_rvt l=20n nfin=1
+Nz3p0 z3 q0 z3_0 vdd pmos_rvt l=20n nfin=1
+Nz3p1 z3_0 q1 z3_1 vdd pmos_rvt l=20n nfin=1
+Nz3p2 z3_1 q2 vdd vdd pmos_rvt l=20n nfin=1
+Niz3p z3n z3 vdd vdd pmos_rvt l=20n nfin=1
+Niz3n z3n z3 vss vss nmos_rvt l=20n nfin=1
+Nt1an d1 q0 q1 vss nmos_rvt l=20n nfin=1
+Nt1ap d1 q0n q1 vdd pmos_rvt l=20n nfin=1
+Nt1bn d1 q0n q1n vss nmos_rvt l=20n nfin=1
+Nt1bp d1 q0 q1n vdd pmos_rvt l=20n nfin=1
+Nt2an d2 z2 q2n vss nmos_rvt l=20n nfin=1
+Nt2ap d2 z2n q2n vdd pmos_rvt l=20n nfin=1
+Nt2bn d2 z2n q2 vss nmos_rvt l=20n nfin=1
+Nt2bp d2 z2 q2 vdd pmos_rvt l=20n nfin=1
+Nt3an d3 z3 q3n vss nmos_rvt l=20n nfin=1
+Nt3ap d3 z3n q3n vdd pmos_rvt l=20n nfin=1
+Nt3bn d3 z3n q3 vss nmos_rvt l=20n nfin=1
+Nt3bp d3 z3 q3 vdd pmos_rvt l=20n nfin=1
+xq0 q0n clk q0 vdd vss outdiv_dff
+xq1 d1 clk q1 vdd vss outdiv_dff
+xq2 d2 clk q2 vdd vss outdiv_dff
+xq3 d3 clk q3 vdd vss outdiv_dff
+
+* path gates
+* A gate follows its enable only in a cycle that its path's bit is low, so a path stops or
+* starts with a whole high phase.
+Nmg2an mg2 q0 g2 vss nmos_rvt l=20n nfin=1
+Nmg2ap mg2 q0n g2 vdd pmos_rvt l=20n nfin=1
+Nmg2bn mg2 q0n en2 vss nmos_rvt l=20n nfin=1
+Nmg2bp mg2 q0 en2 vdd pmos_rvt l=20n nfin=1
+xg2 mg2 clk g2 vdd vss outdiv_dff
+Nmg4an mg4 q1 g4 vss nmos_rvt l=20n nfin=1
+Nmg4ap mg4 q1n g4 vdd pmos_rvt l=20n nfin=1
+Nmg4bn mg4 q1n en4 vss nmos_rvt l=20n nfin=1
+Nmg4bp mg4 q1 en4 vdd pmos_rvt l=20n nfin=1
+xg4 mg4 clk g4 vdd vss outdiv_dff
+Nmg8an mg8 q2 g8 vss nmos_rvt l=20n nfin=1
+Nmg8ap mg8 q2n g8 vdd pmos_rvt l=20n nfin=1
+Nmg8bn mg8 q2n en8 vss nmos_rvt l=20n nfin=1
+Nmg8bp mg8 q2 en8 vdd pmos_rvt l=20n nfin=1
+xg8 mg8 clk g8 vdd vss outdiv_dff
+Nmg16an mg16 q3 g16 vss nmos_rvt l=20n nfin=1
+Nmg16ap mg16 q3n g16 vdd pmos_rvt l=20n nfin=1
+Nmg16bn mg16 q3n en16 vss nmos_rvt l=20n nfin=1
+Nmg16bp mg16 q3 en16 vdd pmos_rvt l=20n nfin=1
+xg16 mg16 clk g16 vdd vss outdiv_dff
+
+* selected divided clock, one cycle ahead of out
+Nng2p0 ng2 q0 vdd vdd pmos_rvt l=20n nfin=1
+Nng2p1 ng2 g2 vdd vdd pmos_rvt l=20n nfin=1
+Nng2n0 ng2 q0 ng2_0 vss nmos_rvt l=20n nfin=1
+Nng2n1 ng2_0 g2 vss vss nmos_rvt l=20n nfin=1
+Nng4p0 ng4 q1 vdd vdd pmos_rvt l=20n nfin=1
+Nng4p1 ng4 g4 vdd vdd pmos_rvt l=20n nfin=1
+Nng4n0 ng4 q1 ng4_0 vss nmos_rvt l=20n nfin=1
+Nng4n1 ng4_0 g4 vss vss nmos_rvt l=20n nfin=1
+Nng8p0 ng8 q2 vdd vdd pmos_rvt l=20n nfin=1
+Nng8p1 ng8 g8 vdd vdd pmos_rvt l=20n nfin=1
+Nng8n0 ng8 q2 ng8_0 vss nmos_rvt l=20n nfin=1
+Nng8n1 ng8_0 g8 vss vss nmos_rvt l=20n nfin=1
+Nng16p0 ng16 q3 vdd vdd pmos_rvt l=20n nfin=1
+Nng16p1 ng16 g16 vdd vdd pmos_rvt l=20n nfin=1
+Nng16n0 ng16 q3 ng16_0 vss nmos_rvt l=20n nfin=1
+Nng16n1 ng16_0 g16 vss vss nmos_rvt l=20n nfin=1
+* two-fin n stack, four in series
+Nsp0 s ng2 vdd vdd pmos_rvt l=20n nfin=1
+Nsp1 s ng4 vdd vdd pmos_rvt l=20n nfin=1
+Nsp2 s ng8 vdd vdd pmos_rvt l=20n nfin=1
+Nsp3 s ng16 vdd vdd pmos_rvt l=20n nfin=1
+Nsn0 s ng2 s_0 vss nmos_rvt l=20n nfin=2
+Nsn1 s_0 ng4 s_1 vss nmos_rvt l=20n nfin=2
+Nsn2 s_1 ng8 s_2 vss nmos_rvt l=20n nfin=2
+Nsn3 s_2 ng16 vss vss nmos_rvt l=20n nfin=2
+
+* retiming flop, static for the duty cycle
+xdiv s clk clkb div divn vdd vss outdiv_sff
+
+* divide-by-1 gate, taken on the falling edge of in, while in is low
+xg1 en1 clkb clk g1 g1n vdd vss outdiv_sff
+
+* output OR
+* clk gated by g1, then NAND with the retimed clock's complement
+* two fins for the clk leg, three in series for the stack
+Nap a clk vdd vdd pmos_rvt l=20n nfin=2
+Nap1 a g1 vdd vdd pmos_rvt l=20n nfin=2
+Nan a clk an vss nmos_rvt l=20n nfin=3
+Nan1 an g1 vss vss nmos_rvt l=20n nfin=3
+* four and six fins drive clkmux's input and its wire; the n stack is sized for equal edges
+Nop out a vdd vdd pmos_rvt l=20n nfin=4
+Nop1 out divn vdd vdd pmos_rvt l=20n nfin=6
+Non out divn on vss nmos_rvt l=20n nfin=6
+Non1 on a vss vss nmos_rvt l=20n nfin=6
+
+* ack, set once the base path is off and the doubled one on, cleared once the base path is on
+Nu1n0 u1 h0 u1_x vss nmos_rvt l=20n nfin=1
+Nu1n1 u1_x g1 vss vss nmos_rvt l=20n nfin=1
+Nu1n2 u1 h1 u1_y vss nmos_rvt l=20n nfin=1
+Nu1n3 u1_y g2 vss vss nmos_rvt l=20n nfin=1
+Nu1p0 u1 h0 u1_m vdd pmos_rvt l=20n nfin=1
+Nu1p1 u1 g1 u1_m vdd pmos_rvt l=20n nfin=1
+Nu1p2 u1_m h1 vdd vdd pmos_rvt l=20n nfin=1
+Nu1p3 u1_m g2 vdd vdd pmos_rvt l=20n nfin=1
+Nu2n0 u2 h2 u2_x vss nmos_rvt l=20n nfin=1
+Nu2n1 u2_x g4 vss vss nmos_rvt l=20n nfin=1
+Nu2n2 u2 h3 u2_y vss nmos_rvt l=20n nfin=1
+Nu2n3 u2_y g8 vss vss nmos_rvt l=20n nfin=1
+Nu2p0 u2 h2 u2_m vdd pmos_rvt l=20n nfin=1
+Nu2p1 u2 g4 u2_m vdd pmos_rvt l=20n nfin=1
+Nu2p2 u2_m h3 vdd vdd pmos_rvt l=20n nfin=1
+Nu2p3 u2_m g8 vdd vdd pmos_rvt l=20n nfin=1
+Ngbp0 gb u1 vdd vdd pmos_rvt l=20n nfin=1
+Ngbp1 gb u2 vdd vdd pmos_rvt l=20n nfin=1
+Ngbn0 gb u1 gb_0 vss nmos_rvt l=20n nfin=1
+Ngbn1 gb_0 u2 vss vss nmos_rvt l=20n nfin=1
+Nv1n0 v1 h0 v1_x vss nmos_rvt l=20n nfin=1
+Nv1n1 v1_x g2 vss vss nmos_rvt l=20n nfin=1
+Nv1n2 v1 h1 v1_y vss nmos_rvt l=20n nfin=1
+Nv1n3 v1_y g4 vss vss nmos_rvt l=20n nfin=1
+Nv1p0 v1 h0 v1_m vdd pmos_rvt l=20n nfin=1
+Nv1p1 v1 g2 v1_m vdd pmos_rvt l=20n nfin=1
+Nv1p2 v1_m h1 vdd vdd pmos_rvt l=20n nfin=1
+Nv1p3 v1_m g4 vdd vdd pmos_rvt l=20n nfin=1
+Nv2n0 v2 h2 v2_x vss nmos_rvt l=20n nfin=1
+Nv2n1 v2_x g8 vss vss nmos_rvt l=20n nfin=1
+Nv2n2 v2 h3 v2_y vss nmos_rvt l=20n nfin=1
+Nv2n3 v2_y g16 vss vss nmos_rvt l=20n nfin=1
+Nv2p0 v2 h2 v2_m vdd pmos_rvt l=20n nfin=1
+Nv2p1 v2 g8 v2_m vdd pmos_rvt l=20n nfin=1
+Nv2p2 v2_m h3 vdd vdd pmos_rvt l=20n nfin=1
+Nv2p3 v2_m g16 vdd vdd pmos_rvt l=20n nfin=1
+Ngnp0 gn v1 vdd vdd pmos_rvt l=20n nfin=1
+Ngnp1 gn v2 vdd vdd pmos_rvt l=20n nfin=1
+Ngnn0 gn v1 gn_0 vss nmos_rvt l=20n nfin=1
+Ngnn1 gn_0 v2 vss vss nmos_rvt l=20n nfin=1
+Nwn0 w gn vss vss nmos_rvt l=20n nfin=1
+Nwn1 w ack vss vss nmos_rvt l=20n nfin=1
+Nwp0 w gn w_0 vdd pmos_rvt l=20n nfin=1
+Nwp1 w_0 ack vdd vdd pmos_rvt l=20n nfin=1
+Nakn0 ackd gb vss vss nmos_rvt l=20n nfin=1
+Nakn1 ackd w vss vss nmos_rvt l=20n nfin=1
+Nakp0 ackd gb ak_0 vdd pmos_rvt l=20n nfin=1
+Nakp1 ak_0 w vdd vdd pmos_rvt l=20n nfin=1
+xack ackd clk ack vdd vss outdiv_dff
+
+Cw_clkb clkb vss {cwire}
+Cw_clk clk vss {cwire}
+Cw_or_0 or_0 vss {cwire}
+Cw_dblb dblb vss {cwire}
+Cw_dbl dbl vss {cwire}
+Cw_r1a r1a vss {cwire}
+Cw_b1 b1 vss {cwire}
+Cw_c1 c1 vss {cwire}
+Cw_r0a r0a vss {cwire}
+Cw_b0 b0 vss {cwire}
+Cw_c0 c0 vss {cwire}
+Cw_rda rda vss {cwire}
+Cw_bd bd vss {cwire}
+Cw_cd cd vss {cwire}
+Cw_b1n b1n vss {cwire}
+Cw_b0n b0n vss {cwire}
+Cw_bdn bdn vss {cwire}
+Cw_c1n c1n vss {cwire}
+Cw_c0n c0n vss {cwire}
+Cw_cdn cdn vss {cwire}
+Cw_eq1 eq1 vss {cwire}
+Cw_eq0 eq0 vss {cwire}
+Cw_eqd eqd vss {cwire}
+Cw_st_0 st_0 vss {cwire}
+Cw_st_1 st_1 vss {cwire}
+Cw_stn stn vss {cwire}
+Cw_h0_0 h0_0 vss {cwire}
+Cw_h0_1 h0_1 vss {cwire}
+Cw_h1_0 h1_0 vss {cwire}
+Cw_h1_1 h1_1 vss {cwire}
+Cw_h2_0 h2_0 vss {cwire}
+Cw_h2_1 h2_1 vss {cwire}
+Cw_h3_0 h3_0 vss {cwire}
+Cw_h3_1 h3_1 vss {cwire}
+Cw_h0 h0 vss {cwire}
+Cw_h1 h1 vss {cwire}
+Cw_h2 h2 vss {cwire}
+Cw_h3 h3 vss {cwire}
+Cw_en1 en1 vss {cwire}
+Cw_en2 en2 vss {cwire}
+Cw_en4 en4 vss {cwire}
+Cw_en8 en8 vss {cwire}
+Cw_en16 en16 vss {cwire}
+Cw_q0 q0 vss {cwire}
+Cw_q0n q0n vss {cwire}
+Cw_q1 q1 vss {cwire}
+Cw_q1n q1n vss {cwire}
+Cw_q2 q2 vss {cwire}
+Cw_q2n q2n vss {cwire}
+Cw_q3 q3 vss {cwire}
+Cw_q3n q3n vss {cwire}
+Cw_z2_0 z2_0 vss {cwire}
+Cw_z3_0 z3_0 vss {cwire}
+Cw_z3_1 z3_1 vss {cwire}
+Cw_z2 z2 vss {cwire}
+Cw_z2n z2n vss {cwire}
+Cw_z3 z3 vss {cwire}
+Cw_z3n z3n vss {cwire}
+Cw_d1 d1 vss {cwire}
+Cw_d2 d2 vss {cwire}
+Cw_d3 d3 vss {cwire}
+Cw_mg2 mg2 vss {cwire}
+Cw_g2 g2 vss {cwire}
+Cw_mg4 mg4 vss {cwire}
+Cw_g4 g4 vss {cwire}
+Cw_mg8 mg8 vss {cwire}
+Cw_g8 g8 vss {cwire}
+Cw_mg16 mg16 vss {cwire}
+Cw_g16 g16 vss {cwire}
+Cw_ng2_0 ng2_0 vss {cwire}
+Cw_ng2 ng2 vss {cwire}
+Cw_ng4_0 ng4_0 vss {cwire}
+Cw_ng4 ng4 vss {cwire}
+Cw_ng8_0 ng8_0 vss {cwire}
+Cw_ng8 ng8 vss {cwire}
+Cw_ng16_0 ng16_0 vss {cwire}
+Cw_ng16 ng16 vss {cwire}
+Cw_s_0 s_0 vss {cwire}
+Cw_s_1 s_1 vss {cwire}
+Cw_s_2 s_2 vss {cwire}
+Cw_s s vss {cwire}
+Cw_div div vss {cwire}
+Cw_divn divn vss {cwire}
+Cw_g1 g1 vss {cwire}
+Cw_g1n g1n vss {cwire}
+Cw_a a vss {cwire}
+Cw_an an vss {cwire}
+Cw_on on vss {cwire}
+Cw_u1_m u1_m vss {cwire}
+Cw_u1_x u1_x vss {cwire}
+Cw_u1_y u1_y vss {cwire}
+Cw_u2_m u2_m vss {cwire}
+Cw_u2_x u2_x vss {cwire}
+Cw_u2_y u2_y vss {cwire}
+Cw_gb_0 gb_0 vss {cwire}
+Cw_v1_m v1_m vss {cwire}
+Cw_v1_x v1_x vss {cwire}
+Cw_v1_y v1_y vss {cwire}
+Cw_v2_m v2_m vss {cwire}
+Cw_v2_x v2_x vss {cwire}
+Cw_v2_y v2_y vss {cwire}
+Cw_gn_0 gn_0 vss {cwire}
+Cw_w_0 w_0 vss {cwire}
+Cw_ak_0 ak_0 vss {cwire}
+Cw_u1 u1 vss {cwire}
+Cw_u2 u2 vss {cwire}
+Cw_gb gb vss {cwire}
+Cw_v1 v1 vss {cwire}
+Cw_v2 v2 vss {cwire}
+Cw_gn gn vss {cwire}
+Cw_w w vss {cwire}
+Cw_ackd ackd vss {cwire}
+
+.ends outdiv

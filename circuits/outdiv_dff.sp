@@ -1,0 +1,34 @@
+* outdiv_dff: TSPC D flop of the output divider, rising clk
+
+.subckt outdiv_dff d clk q vdd vss
+
+* One fin in the three stages keeps the clock load at four fins a flop. The counter's longest
+* path (flop, NOR3, inverter, pass gate) fits in one period at 11.5 GHz with it.
+
+* stage 1: p-latch
+N1a a clk xa vdd pmos_rvt l=20n nfin=1
+N1b xa d vdd vdd pmos_rvt l=20n nfin=1
+N1c a d vss vss nmos_rvt l=20n nfin=1
+
+* stage 2: precharge
+N2a b clk vdd vdd pmos_rvt l=20n nfin=1
+N2b b a yb vss nmos_rvt l=20n nfin=1
+N2c yb clk vss vss nmos_rvt l=20n nfin=1
+
+* stage 3
+N3a qn b vdd vdd pmos_rvt l=20n nfin=1
+N3b qn clk zc vss nmos_rvt l=20n nfin=1
+N3c zc b vss vss nmos_rvt l=20n nfin=1
+
+* output, two fins for a fanout of three or four gates
+N4a q qn vdd vdd pmos_rvt l=20n nfin=2
+N4b q qn vss vss nmos_rvt l=20n nfin=2
+
+Cw_a a vss {cwire}
+Cw_xa xa vss {cwire}
+Cw_b b vss {cwire}
+Cw_yb yb vss {cwire}
+Cw_qn qn vss {cwire}
+Cw_zc zc vss {cwire}
+
+.ends outdiv_dff
