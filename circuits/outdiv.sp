@@ -21,6 +21,7 @@ Nor2p dbl dblb vdd vdd pmos_rvt l=20n nfin=1
 Nor2n dbl dblb vss vss nmos_rvt l=20n nfin=1
 
 * two-flop synchronisers and a third stage for the stability check
+* Each path then changes on a rising edge of in, and the divide-by-1 gate on a falling one.
 xsr1a div1 clk r1a vdd vss outdiv_dff
 xsb1 r1a clk b1 vdd vss outdiv_dff
 xsc1 b1 clk c1 vdd vss outdiv_dff
@@ -179,7 +180,7 @@ Nmg16bn mg16 q3n en16 vss nmos_rvt l=20n nfin=1
 Nmg16bp mg16 q3 en16 vdd pmos_rvt l=20n nfin=1
 xg16 mg16 clk g16 vdd vss outdiv_dff
 
-* selected divided clock, one cycle ahead of out
+* selected divided clock, one cycle ahead of out, one fin
 Nng2p0 ng2 q0 vdd vdd pmos_rvt l=20n nfin=1
 Nng2p1 ng2 g2 vdd vdd pmos_rvt l=20n nfin=1
 Nng2n0 ng2 q0 ng2_0 vss nmos_rvt l=20n nfin=1
@@ -219,7 +220,8 @@ Nap a clk vdd vdd pmos_rvt l=20n nfin=2
 Nap1 a g1 vdd vdd pmos_rvt l=20n nfin=2
 Nan a clk an vss nmos_rvt l=20n nfin=3
 Nan1 an g1 vss vss nmos_rvt l=20n nfin=3
-* four and six fins drive clkmux's input and its wire; the n stack is sized for equal edges
+* Four fins drive clkmux's input and its wire. The divided clock's p leg has six, which evens its
+* rising and falling delays and keeps the duty cycle at divide by 2 near 50 %.
 Nop out a vdd vdd pmos_rvt l=20n nfin=4
 Nop1 out divn vdd vdd pmos_rvt l=20n nfin=6
 Non out divn on vss nmos_rvt l=20n nfin=6
