@@ -227,7 +227,7 @@ Nop1 out divn vdd vdd pmos_rvt l=20n nfin=6
 Non out divn on vss nmos_rvt l=20n nfin=6
 Non1 on a vss vss nmos_rvt l=20n nfin=6
 
-* ack, set once the base path is off and the doubled one on, cleared once the base path is on
+* ack
 Nu1n0 u1 h0 u1_x vss nmos_rvt l=20n nfin=1
 Nu1n1 u1_x g1 vss vss nmos_rvt l=20n nfin=1
 Nu1n2 u1 h1 u1_y vss nmos_rvt l=20n nfin=1
@@ -268,14 +268,28 @@ Ngnp0 gn v1 vdd vdd pmos_rvt l=20n nfin=1
 Ngnp1 gn v2 vdd vdd pmos_rvt l=20n nfin=1
 Ngnn0 gn v1 gn_0 vss nmos_rvt l=20n nfin=1
 Ngnn1 gn_0 v2 vss vss nmos_rvt l=20n nfin=1
-Nwn0 w gn vss vss nmos_rvt l=20n nfin=1
-Nwn1 w ack vss vss nmos_rvt l=20n nfin=1
-Nwp0 w gn w_0 vdd pmos_rvt l=20n nfin=1
-Nwp1 w_0 ack vdd vdd pmos_rvt l=20n nfin=1
-Nakn0 ackd gb vss vss nmos_rvt l=20n nfin=1
-Nakn1 ackd w vss vss nmos_rvt l=20n nfin=1
-Nakp0 ackd gb ak_0 vdd pmos_rvt l=20n nfin=1
-Nakp1 ak_0 w vdd vdd pmos_rvt l=20n nfin=1
+* Set when the doubling is requested, the base path is off and the doubled path on. Cleared once
+* the base path is on and the doubled one off. Without the request in the set term, a base change
+* from divide by 8 to 4 looked like a doubling of 4 for a few cycles.
+Nibgp gbn gb vdd vdd pmos_rvt l=20n nfin=1
+Nibgn gbn gb vss vss nmos_rvt l=20n nfin=1
+Nt1p0 t1n gbn vdd vdd pmos_rvt l=20n nfin=1
+Nt1p1 t1n gn vdd vdd pmos_rvt l=20n nfin=1
+Nt1p2 t1n bd vdd vdd pmos_rvt l=20n nfin=1
+Nt1n0 t1n gbn t1_0 vss nmos_rvt l=20n nfin=1
+Nt1n1 t1_0 gn t1_1 vss nmos_rvt l=20n nfin=1
+Nt1n2 t1_1 bd vss vss nmos_rvt l=20n nfin=1
+* hold term, ack and (base off or doubled on)
+Nt2n0 t2n ack t2_0 vss nmos_rvt l=20n nfin=1
+Nt2n1 t2_0 gbn vss vss nmos_rvt l=20n nfin=1
+Nt2n2 t2_0 gn vss vss nmos_rvt l=20n nfin=1
+Nt2p0 t2n ack vdd vdd pmos_rvt l=20n nfin=1
+Nt2p1 t2n gbn t2_1 vdd pmos_rvt l=20n nfin=1
+Nt2p2 t2_1 gn vdd vdd pmos_rvt l=20n nfin=1
+Nakp0 ackd t1n vdd vdd pmos_rvt l=20n nfin=1
+Nakp1 ackd t2n vdd vdd pmos_rvt l=20n nfin=1
+Nakn0 ackd t1n ak_0 vss nmos_rvt l=20n nfin=1
+Nakn1 ak_0 t2n vss vss nmos_rvt l=20n nfin=1
 xack ackd clk ack vdd vss outdiv_dff
 
 Cw_clkb clkb vss {cwire}
@@ -380,7 +394,13 @@ Cw_v2_m v2_m vss {cwire}
 Cw_v2_x v2_x vss {cwire}
 Cw_v2_y v2_y vss {cwire}
 Cw_gn_0 gn_0 vss {cwire}
-Cw_w_0 w_0 vss {cwire}
+Cw_gbn gbn vss {cwire}
+Cw_t1n t1n vss {cwire}
+Cw_t1_0 t1_0 vss {cwire}
+Cw_t1_1 t1_1 vss {cwire}
+Cw_t2n t2n vss {cwire}
+Cw_t2_0 t2_0 vss {cwire}
+Cw_t2_1 t2_1 vss {cwire}
 Cw_ak_0 ak_0 vss {cwire}
 Cw_u1 u1 vss {cwire}
 Cw_u2 u2 vss {cwire}
@@ -388,7 +408,6 @@ Cw_gb gb vss {cwire}
 Cw_v1 v1 vss {cwire}
 Cw_v2 v2 vss {cwire}
 Cw_gn gn vss {cwire}
-Cw_w w vss {cwire}
 Cw_ackd ackd vss {cwire}
 
 .ends outdiv
