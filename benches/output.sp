@@ -1,6 +1,7 @@
 * output: ring clock through obuf, outdiv and clkmux, the logic's levels and droop switching at set times
 .include header.sp
 .include cells.sp
+.include ../circuits/outdiv.sp
 
 * clocks and run
 .param fin=8g

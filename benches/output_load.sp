@@ -2,6 +2,7 @@
 .include header.sp
 .include cells.sp
 .include ../circuits/presc45.sp
+.include ../circuits/outdiv.sp
 
 .param fin=8g
 .param fref=250meg
