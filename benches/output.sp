@@ -22,7 +22,7 @@
 .param div0_bits=0
 .param droop_bits=0
 .param sel_bits=0
-.param en_bits=65535
+.param en_bits=8589934591
 .param t1=1001n
 .param t2=1002n
 .param t3=1003n
@@ -39,6 +39,22 @@
 .param t14=1014n
 .param t15=1015n
 .param t16=1016n
+.param t17=1017n
+.param t18=1018n
+.param t19=1019n
+.param t20=1020n
+.param t21=1021n
+.param t22=1022n
+.param t23=1023n
+.param t24=1024n
+.param t25=1025n
+.param t26=1026n
+.param t27=1027n
+.param t28=1028n
+.param t29=1029n
+.param t30=1030n
+.param t31=1031n
+.param t32=1032n
 
 * supplies
 * The stage has its own source, so Vstage carries outdiv's and clkmux's current alone.
@@ -54,8 +70,11 @@ Cprescaler clk 0 {cprescaler}
 Cw_clk clk 0 {cwire}
 
 * reference as in pll.sp
-* It falls first at 1.5 ns, inside the steady run's window, and rises 2 ns later.
-Vref ref_in 0 pulse({vdd} 0 1.5n {tedge} {tedge} {0.5/fref-tedge} {1/fref})
+* It falls first at 1.5 ns, inside the steady run's window, and rises 2 ns later. Before that, two
+* short low pulses clear clkmux's ref synchroniser, whose flops start in no known state under uic and
+* would otherwise hold the pll side off until the second regular falling edge.
+Vref ref_pulse 0 pulse({vdd} 0 1.5n {tedge} {tedge} {0.5/fref-tedge} {1/fref})
+Vclear ref_in ref_pulse pwl(0 0 0.1n 0 0.12n {-vdd} 0.3n {-vdd} 0.32n 0 0.5n 0 0.52n {-vdd} 0.7n {-vdd} 0.72n 0)
 Xrefbuf ref_in ref vbench 0 refbuf
 Cw_ref ref 0 {cwire}
 
@@ -70,7 +89,23 @@ Vdiv2 div2 0 pwl(0 {lv(div2_bits,0)} {t1} {lv(div2_bits,0)} {t1+tedge} {lv(div2_
 + {t13} {lv(div2_bits,12)} {t13+tedge} {lv(div2_bits,13)}
 + {t14} {lv(div2_bits,13)} {t14+tedge} {lv(div2_bits,14)}
 + {t15} {lv(div2_bits,14)} {t15+tedge} {lv(div2_bits,15)}
-+ {t16} {lv(div2_bits,15)} {t16+tedge} {lv(div2_bits,16)})
++ {t16} {lv(div2_bits,15)} {t16+tedge} {lv(div2_bits,16)}
++ {t17} {lv(div2_bits,16)} {t17+tedge} {lv(div2_bits,17)}
++ {t18} {lv(div2_bits,17)} {t18+tedge} {lv(div2_bits,18)}
++ {t19} {lv(div2_bits,18)} {t19+tedge} {lv(div2_bits,19)}
++ {t20} {lv(div2_bits,19)} {t20+tedge} {lv(div2_bits,20)}
++ {t21} {lv(div2_bits,20)} {t21+tedge} {lv(div2_bits,21)}
++ {t22} {lv(div2_bits,21)} {t22+tedge} {lv(div2_bits,22)}
++ {t23} {lv(div2_bits,22)} {t23+tedge} {lv(div2_bits,23)}
++ {t24} {lv(div2_bits,23)} {t24+tedge} {lv(div2_bits,24)}
++ {t25} {lv(div2_bits,24)} {t25+tedge} {lv(div2_bits,25)}
++ {t26} {lv(div2_bits,25)} {t26+tedge} {lv(div2_bits,26)}
++ {t27} {lv(div2_bits,26)} {t27+tedge} {lv(div2_bits,27)}
++ {t28} {lv(div2_bits,27)} {t28+tedge} {lv(div2_bits,28)}
++ {t29} {lv(div2_bits,28)} {t29+tedge} {lv(div2_bits,29)}
++ {t30} {lv(div2_bits,29)} {t30+tedge} {lv(div2_bits,30)}
++ {t31} {lv(div2_bits,30)} {t31+tedge} {lv(div2_bits,31)}
++ {t32} {lv(div2_bits,31)} {t32+tedge} {lv(div2_bits,32)})
 Vdiv1 div1 0 pwl(0 {lv(div1_bits,0)} {t1} {lv(div1_bits,0)} {t1+tedge} {lv(div1_bits,1)}
 + {t2} {lv(div1_bits,1)} {t2+tedge} {lv(div1_bits,2)} {t3} {lv(div1_bits,2)} {t3+tedge} {lv(div1_bits,3)}
 + {t4} {lv(div1_bits,3)} {t4+tedge} {lv(div1_bits,4)} {t5} {lv(div1_bits,4)} {t5+tedge} {lv(div1_bits,5)}
@@ -81,7 +116,23 @@ Vdiv1 div1 0 pwl(0 {lv(div1_bits,0)} {t1} {lv(div1_bits,0)} {t1+tedge} {lv(div1_
 + {t13} {lv(div1_bits,12)} {t13+tedge} {lv(div1_bits,13)}
 + {t14} {lv(div1_bits,13)} {t14+tedge} {lv(div1_bits,14)}
 + {t15} {lv(div1_bits,14)} {t15+tedge} {lv(div1_bits,15)}
-+ {t16} {lv(div1_bits,15)} {t16+tedge} {lv(div1_bits,16)})
++ {t16} {lv(div1_bits,15)} {t16+tedge} {lv(div1_bits,16)}
++ {t17} {lv(div1_bits,16)} {t17+tedge} {lv(div1_bits,17)}
++ {t18} {lv(div1_bits,17)} {t18+tedge} {lv(div1_bits,18)}
++ {t19} {lv(div1_bits,18)} {t19+tedge} {lv(div1_bits,19)}
++ {t20} {lv(div1_bits,19)} {t20+tedge} {lv(div1_bits,20)}
++ {t21} {lv(div1_bits,20)} {t21+tedge} {lv(div1_bits,21)}
++ {t22} {lv(div1_bits,21)} {t22+tedge} {lv(div1_bits,22)}
++ {t23} {lv(div1_bits,22)} {t23+tedge} {lv(div1_bits,23)}
++ {t24} {lv(div1_bits,23)} {t24+tedge} {lv(div1_bits,24)}
++ {t25} {lv(div1_bits,24)} {t25+tedge} {lv(div1_bits,25)}
++ {t26} {lv(div1_bits,25)} {t26+tedge} {lv(div1_bits,26)}
++ {t27} {lv(div1_bits,26)} {t27+tedge} {lv(div1_bits,27)}
++ {t28} {lv(div1_bits,27)} {t28+tedge} {lv(div1_bits,28)}
++ {t29} {lv(div1_bits,28)} {t29+tedge} {lv(div1_bits,29)}
++ {t30} {lv(div1_bits,29)} {t30+tedge} {lv(div1_bits,30)}
++ {t31} {lv(div1_bits,30)} {t31+tedge} {lv(div1_bits,31)}
++ {t32} {lv(div1_bits,31)} {t32+tedge} {lv(div1_bits,32)})
 Vdiv0 div0 0 pwl(0 {lv(div0_bits,0)} {t1} {lv(div0_bits,0)} {t1+tedge} {lv(div0_bits,1)}
 + {t2} {lv(div0_bits,1)} {t2+tedge} {lv(div0_bits,2)} {t3} {lv(div0_bits,2)} {t3+tedge} {lv(div0_bits,3)}
 + {t4} {lv(div0_bits,3)} {t4+tedge} {lv(div0_bits,4)} {t5} {lv(div0_bits,4)} {t5+tedge} {lv(div0_bits,5)}
@@ -92,7 +143,23 @@ Vdiv0 div0 0 pwl(0 {lv(div0_bits,0)} {t1} {lv(div0_bits,0)} {t1+tedge} {lv(div0_
 + {t13} {lv(div0_bits,12)} {t13+tedge} {lv(div0_bits,13)}
 + {t14} {lv(div0_bits,13)} {t14+tedge} {lv(div0_bits,14)}
 + {t15} {lv(div0_bits,14)} {t15+tedge} {lv(div0_bits,15)}
-+ {t16} {lv(div0_bits,15)} {t16+tedge} {lv(div0_bits,16)})
++ {t16} {lv(div0_bits,15)} {t16+tedge} {lv(div0_bits,16)}
++ {t17} {lv(div0_bits,16)} {t17+tedge} {lv(div0_bits,17)}
++ {t18} {lv(div0_bits,17)} {t18+tedge} {lv(div0_bits,18)}
++ {t19} {lv(div0_bits,18)} {t19+tedge} {lv(div0_bits,19)}
++ {t20} {lv(div0_bits,19)} {t20+tedge} {lv(div0_bits,20)}
++ {t21} {lv(div0_bits,20)} {t21+tedge} {lv(div0_bits,21)}
++ {t22} {lv(div0_bits,21)} {t22+tedge} {lv(div0_bits,22)}
++ {t23} {lv(div0_bits,22)} {t23+tedge} {lv(div0_bits,23)}
++ {t24} {lv(div0_bits,23)} {t24+tedge} {lv(div0_bits,24)}
++ {t25} {lv(div0_bits,24)} {t25+tedge} {lv(div0_bits,25)}
++ {t26} {lv(div0_bits,25)} {t26+tedge} {lv(div0_bits,26)}
++ {t27} {lv(div0_bits,26)} {t27+tedge} {lv(div0_bits,27)}
++ {t28} {lv(div0_bits,27)} {t28+tedge} {lv(div0_bits,28)}
++ {t29} {lv(div0_bits,28)} {t29+tedge} {lv(div0_bits,29)}
++ {t30} {lv(div0_bits,29)} {t30+tedge} {lv(div0_bits,30)}
++ {t31} {lv(div0_bits,30)} {t31+tedge} {lv(div0_bits,31)}
++ {t32} {lv(div0_bits,31)} {t32+tedge} {lv(div0_bits,32)})
 Vdroop droop 0 pwl(0 {lv(droop_bits,0)} {t1} {lv(droop_bits,0)} {t1+tedge} {lv(droop_bits,1)}
 + {t2} {lv(droop_bits,1)} {t2+tedge} {lv(droop_bits,2)} {t3} {lv(droop_bits,2)} {t3+tedge} {lv(droop_bits,3)}
 + {t4} {lv(droop_bits,3)} {t4+tedge} {lv(droop_bits,4)} {t5} {lv(droop_bits,4)} {t5+tedge} {lv(droop_bits,5)}
@@ -104,7 +171,23 @@ Vdroop droop 0 pwl(0 {lv(droop_bits,0)} {t1} {lv(droop_bits,0)} {t1+tedge} {lv(d
 + {t13} {lv(droop_bits,12)} {t13+tedge} {lv(droop_bits,13)}
 + {t14} {lv(droop_bits,13)} {t14+tedge} {lv(droop_bits,14)}
 + {t15} {lv(droop_bits,14)} {t15+tedge} {lv(droop_bits,15)}
-+ {t16} {lv(droop_bits,15)} {t16+tedge} {lv(droop_bits,16)})
++ {t16} {lv(droop_bits,15)} {t16+tedge} {lv(droop_bits,16)}
++ {t17} {lv(droop_bits,16)} {t17+tedge} {lv(droop_bits,17)}
++ {t18} {lv(droop_bits,17)} {t18+tedge} {lv(droop_bits,18)}
++ {t19} {lv(droop_bits,18)} {t19+tedge} {lv(droop_bits,19)}
++ {t20} {lv(droop_bits,19)} {t20+tedge} {lv(droop_bits,20)}
++ {t21} {lv(droop_bits,20)} {t21+tedge} {lv(droop_bits,21)}
++ {t22} {lv(droop_bits,21)} {t22+tedge} {lv(droop_bits,22)}
++ {t23} {lv(droop_bits,22)} {t23+tedge} {lv(droop_bits,23)}
++ {t24} {lv(droop_bits,23)} {t24+tedge} {lv(droop_bits,24)}
++ {t25} {lv(droop_bits,24)} {t25+tedge} {lv(droop_bits,25)}
++ {t26} {lv(droop_bits,25)} {t26+tedge} {lv(droop_bits,26)}
++ {t27} {lv(droop_bits,26)} {t27+tedge} {lv(droop_bits,27)}
++ {t28} {lv(droop_bits,27)} {t28+tedge} {lv(droop_bits,28)}
++ {t29} {lv(droop_bits,28)} {t29+tedge} {lv(droop_bits,29)}
++ {t30} {lv(droop_bits,29)} {t30+tedge} {lv(droop_bits,30)}
++ {t31} {lv(droop_bits,30)} {t31+tedge} {lv(droop_bits,31)}
++ {t32} {lv(droop_bits,31)} {t32+tedge} {lv(droop_bits,32)})
 Vsel sel 0 pwl(0 {lv(sel_bits,0)} {t1} {lv(sel_bits,0)} {t1+tedge} {lv(sel_bits,1)}
 + {t2} {lv(sel_bits,1)} {t2+tedge} {lv(sel_bits,2)} {t3} {lv(sel_bits,2)} {t3+tedge} {lv(sel_bits,3)}
 + {t4} {lv(sel_bits,3)} {t4+tedge} {lv(sel_bits,4)} {t5} {lv(sel_bits,4)} {t5+tedge} {lv(sel_bits,5)}
@@ -113,7 +196,15 @@ Vsel sel 0 pwl(0 {lv(sel_bits,0)} {t1} {lv(sel_bits,0)} {t1+tedge} {lv(sel_bits,
 + {t10} {lv(sel_bits,9)} {t10+tedge} {lv(sel_bits,10)} {t11} {lv(sel_bits,10)} {t11+tedge} {lv(sel_bits,11)}
 + {t12} {lv(sel_bits,11)} {t12+tedge} {lv(sel_bits,12)} {t13} {lv(sel_bits,12)} {t13+tedge} {lv(sel_bits,13)}
 + {t14} {lv(sel_bits,13)} {t14+tedge} {lv(sel_bits,14)} {t15} {lv(sel_bits,14)} {t15+tedge} {lv(sel_bits,15)}
-+ {t16} {lv(sel_bits,15)} {t16+tedge} {lv(sel_bits,16)})
++ {t16} {lv(sel_bits,15)} {t16+tedge} {lv(sel_bits,16)} {t17} {lv(sel_bits,16)} {t17+tedge} {lv(sel_bits,17)}
++ {t18} {lv(sel_bits,17)} {t18+tedge} {lv(sel_bits,18)} {t19} {lv(sel_bits,18)} {t19+tedge} {lv(sel_bits,19)}
++ {t20} {lv(sel_bits,19)} {t20+tedge} {lv(sel_bits,20)} {t21} {lv(sel_bits,20)} {t21+tedge} {lv(sel_bits,21)}
++ {t22} {lv(sel_bits,21)} {t22+tedge} {lv(sel_bits,22)} {t23} {lv(sel_bits,22)} {t23+tedge} {lv(sel_bits,23)}
++ {t24} {lv(sel_bits,23)} {t24+tedge} {lv(sel_bits,24)} {t25} {lv(sel_bits,24)} {t25+tedge} {lv(sel_bits,25)}
++ {t26} {lv(sel_bits,25)} {t26+tedge} {lv(sel_bits,26)} {t27} {lv(sel_bits,26)} {t27+tedge} {lv(sel_bits,27)}
++ {t28} {lv(sel_bits,27)} {t28+tedge} {lv(sel_bits,28)} {t29} {lv(sel_bits,28)} {t29+tedge} {lv(sel_bits,29)}
++ {t30} {lv(sel_bits,29)} {t30+tedge} {lv(sel_bits,30)} {t31} {lv(sel_bits,30)} {t31+tedge} {lv(sel_bits,31)}
++ {t32} {lv(sel_bits,31)} {t32+tedge} {lv(sel_bits,32)})
 Ven en 0 pwl(0 {lv(en_bits,0)} {t1} {lv(en_bits,0)} {t1+tedge} {lv(en_bits,1)}
 + {t2} {lv(en_bits,1)} {t2+tedge} {lv(en_bits,2)} {t3} {lv(en_bits,2)} {t3+tedge} {lv(en_bits,3)}
 + {t4} {lv(en_bits,3)} {t4+tedge} {lv(en_bits,4)} {t5} {lv(en_bits,4)} {t5+tedge} {lv(en_bits,5)}
@@ -122,7 +213,15 @@ Ven en 0 pwl(0 {lv(en_bits,0)} {t1} {lv(en_bits,0)} {t1+tedge} {lv(en_bits,1)}
 + {t10} {lv(en_bits,9)} {t10+tedge} {lv(en_bits,10)} {t11} {lv(en_bits,10)} {t11+tedge} {lv(en_bits,11)}
 + {t12} {lv(en_bits,11)} {t12+tedge} {lv(en_bits,12)} {t13} {lv(en_bits,12)} {t13+tedge} {lv(en_bits,13)}
 + {t14} {lv(en_bits,13)} {t14+tedge} {lv(en_bits,14)} {t15} {lv(en_bits,14)} {t15+tedge} {lv(en_bits,15)}
-+ {t16} {lv(en_bits,15)} {t16+tedge} {lv(en_bits,16)})
++ {t16} {lv(en_bits,15)} {t16+tedge} {lv(en_bits,16)} {t17} {lv(en_bits,16)} {t17+tedge} {lv(en_bits,17)}
++ {t18} {lv(en_bits,17)} {t18+tedge} {lv(en_bits,18)} {t19} {lv(en_bits,18)} {t19+tedge} {lv(en_bits,19)}
++ {t20} {lv(en_bits,19)} {t20+tedge} {lv(en_bits,20)} {t21} {lv(en_bits,20)} {t21+tedge} {lv(en_bits,21)}
++ {t22} {lv(en_bits,21)} {t22+tedge} {lv(en_bits,22)} {t23} {lv(en_bits,22)} {t23+tedge} {lv(en_bits,23)}
++ {t24} {lv(en_bits,23)} {t24+tedge} {lv(en_bits,24)} {t25} {lv(en_bits,24)} {t25+tedge} {lv(en_bits,25)}
++ {t26} {lv(en_bits,25)} {t26+tedge} {lv(en_bits,26)} {t27} {lv(en_bits,26)} {t27+tedge} {lv(en_bits,27)}
++ {t28} {lv(en_bits,27)} {t28+tedge} {lv(en_bits,28)} {t29} {lv(en_bits,28)} {t29+tedge} {lv(en_bits,29)}
++ {t30} {lv(en_bits,29)} {t30+tedge} {lv(en_bits,30)} {t31} {lv(en_bits,30)} {t31+tedge} {lv(en_bits,31)}
++ {t32} {lv(en_bits,31)} {t32+tedge} {lv(en_bits,32)})
 
 * stage
 Xoutdiv clk div2 div1 div0 droop ack pll vstage 0 outdiv

@@ -17,17 +17,18 @@ set switch_deck [file join [pwd] benches output.sp]
 set load_deck [file join [pwd] benches output_load.sp]
 
 # clocks and steps
-# 2.5 ps is 50 points a cycle at 8 GHz, the coarsest that resolves obuf's 10 to 15 ps edges; trap
-# shortens the step on every edge by itself. ngspice often stops with a time step too small on obuf's
-# first stage at 2.5 ps (its edges are fast into the stage's light load), and a run that breaks is
-# repeated at 1.25 ps, then at 1 ps.
+# Trap places its own points on every edge, so the largest step only bounds the flat parts. At 5 ps the
+# steady periods at divide by 1 scatter by 0.4 ps about 125 ps, at 2.5 ps by 0.3 ps (tt), both well
+# inside the 1 ps tolerance, and 5 ps takes 40 % fewer points. ngspice sometimes stops with a time step
+# too small on obuf's first stage, whose edges are fast into the stage's light load; a run that breaks
+# is repeated at 2.5 ps, then at 1.25 ps.
 set fin 8e9
 set fref 250e6
 set t_in [expr {1.0 / $fin}]
 set t_ref [expr {1.0 / $fref}]
-set steps {2.5e-12 1.25e-12 1.0e-12}
+set steps {5e-12 2.5e-12 1.25e-12}
 set tedge 20e-12
-set slots 16
+set slots 32
 
 # phases
 # By default each switch runs with its control crossing 3 ps before and 3 ps after the sampling edge.
@@ -42,21 +43,26 @@ if {[info exists ::env(PUCREL_OUTPUT_PHASES)] && $::env(PUCREL_OUTPUT_PHASES) ne
 }
 
 # timing allowances
-# Start-up from uic, and the time a synchroniser may take (see allowance below). The settled check
-# after a switch takes the last 2.05 new periods before the next one, which hold a whole period.
+# Start-up from uic, then the time a switch may take before the new clock runs, which covers the
+# synchroniser (outdiv's three flops, clkmux's two) and a wait for a low phase of the slower clock.
+# After it the run holds 1.1 new periods, so the last whole period before the next switch is new.
 set settle 1.2e-9
 set sync_allowance [expr {5 * $t_in}]
 set ref_lead 0.6e-9
-set settled_periods 2.05
+set settled_periods 1.1
 
-# programs
-# Each program starts from its own levels and runs its switches in order. An entry is the switch's name,
-# the synchroniser that takes it (in, pll or ref) and the levels it sets; a droop arriving during a ratio
-# change adds the delay in input periods and the levels of its second step. Droop is set and cleared at
-# each base ratio on the way, so the ratio changes lead into the droop cases.
-set running [dict create div2 0 div1 0 div0 0 droop 0 sel 0 en 1]
-set programs [dict create]
-dict set programs ratio [list $running {
+# switches
+# One run holds every switch. The gate and bypass switches are judged at clkmux's out, and the ratio
+# and droop switches at outdiv's out (pll) while clkmux is bypassed, so both run in the same stretch of
+# time without seeing each other. An entry is the switch's name, the synchroniser that takes it (in for
+# outdiv, pll or ref for clkmux) and the levels it sets; a droop arriving during a ratio change adds the
+# delay in input periods and the levels of its second step. Droop is set and cleared at each base ratio
+# on the way, so the ratio changes lead into the droop cases.
+set initial [dict create div2 0 div1 0 div0 0 droop 0 sel 0 en 1]
+set program {
+    {"gate off" pll {en 0}}
+    {"gate on" pll {en 1}}
+    {"bypass on" pll {sel 1}}
     {"div 1 to 2" in {div0 1}}
     {"droop set at div 2" in {droop 1}}
     {"droop clear at div 2" in {droop 0}}
@@ -68,43 +74,34 @@ dict set programs ratio [list $running {
     {"droop clear at div 8" in {droop 0}}
     {"div 8 to 16" in {div2 1}}
     {"div 16 to 8" in {div2 0}}
-    {"div 8 to 1" in {div1 0 div0 0}}
-}]
-dict set programs droop [list [dict merge $running {div1 1}] {
+    {"div 8 to 4" in {div0 0}}
     {"droop set at div 4" in {droop 1}}
     {"droop clear at div 4" in {droop 0}}
-    {"div 4 to 8" in {div0 1}}
-    {"div 8 to 4" in {div0 0}}
     {"div 4 to 2" in {div1 0 div0 1}}
     {"droop during div 2 to 4" in {div1 1 div0 0} 2 {droop 1}}
     {"droop clear after div 2 to 4" in {droop 0}}
     {"div 4 to 2" in {div1 0 div0 1}}
     {"div 2 to 4" in {div1 1 div0 0}}
-}]
-dict set programs mux [list $running {
-    {"gate off" pll {en 0}}
-    {"gate on" pll {en 1}}
-    {"bypass on" pll {sel 1}}
+    {"div 4 to 8" in {div0 1}}
+    {"div 8 to 1" in {div1 0 div0 0}}
     {"bypass off" ref {sel 0}}
-}]
+}
 
-# Programmed period of a set of levels; 0 while the output is gated off
-proc programmed {levels} {
+# Programmed period at clkmux's out (0 while gated off) or at outdiv's out
+proc programmed {levels {node out}} {
     global t_in t_ref
-    if {![dict get $levels en]} { return 0 }
-    if {[dict get $levels sel]} { return $t_ref }
-    set ratio [clocks::ratio {*}[lmap name {div2 div1 div0 droop} { dict get $levels $name }]]
-    expr {$ratio * $t_in}
+    if {$node eq "out" && ![dict get $levels en]} { return 0 }
+    if {$node eq "out" && [dict get $levels sel]} { return $t_ref }
+    expr {[ratio_of $levels] * $t_in}
 }
 
 proc ratio_of {levels} {
     clocks::ratio {*}[lmap name {div2 div1 div0 droop} { dict get $levels $name }]
 }
 
-# Time a switch may take before the new clock runs: outdiv's and clkmux's pll side take two flops
-# and a wait for a low phase; a hand-over to ref is placed so that a ref edge comes `ref_lead` after
-# the pll side has been told, and takes two more ref edges and a low half; one back from ref takes
-# two ref edges and then the pll side's flops.
+# Time a switch may take before the new clock runs. A hand-over to ref is placed so that a ref edge
+# comes `ref_lead` after the pll side has been told, and takes two more ref edges and a low half; one
+# back from ref takes two ref edges and then the pll side's flops.
 proc allowance {old new} {
     global sync_allowance ref_lead t_ref
     if {$new == $t_ref && $old != $t_ref} { return [expr {$ref_lead + 1.75 * $t_ref}] }
@@ -209,18 +206,24 @@ proc domain_period {domain} {
     expr {$domain eq "ref" ? $t_ref : $t_in}
 }
 
-# Event times of a program, each control crossing placed at its offset from its sampling edge
-# (offsets in seconds, one for each entry). Returns the events, each a dict of name, domain, times
-# (one or two steps) and the levels before, between and after, and the time the run may stop.
-proc schedule {initial program offsets} {
-    global settle tedge t_ref settled_periods t_in ref_lead
+# Event times of the program, each control crossing placed at its offset from its sampling edge
+# (offsets in seconds, one for each entry). A switch waits until its own node has settled from the one
+# before, and a ratio switch also waits until clkmux has let go of pll; a switch at out waits for both
+# nodes, so the pll clock is steady when clkmux hands over to it. Returns the events, each a dict of
+# name, domain, node, times (one or two steps) and the levels before, between and after, and the time
+# the run may stop.
+proc schedule {program offsets} {
+    global initial settle tedge t_ref settled_periods t_in ref_lead sync_allowance
     set levels $initial
-    set earliest [expr {$settle + 2 * $t_in}]
+    set ready [dict create out [expr {$settle + 2 * $t_in}] pll [expr {$settle + 2 * $t_in}]]
     set events {}
     foreach entry $program offset $offsets {
         lassign $entry name domain changes delay later
-        set new [programmed [dict merge $levels $changes]]
-        if {$new == $t_ref && [programmed $levels] != $t_ref} {
+        set node [expr {$domain eq "in" ? "pll" : "out"}]
+        set earliest [dict get $ready $node]
+        if {$node eq "out"} { set earliest [expr {max($earliest, [dict get $ready pll])}] }
+        set new [programmed [dict merge $levels $changes] $node]
+        if {$new == $t_ref && [programmed $levels $node] != $t_ref} {
             set earliest [expr {[next_edge ref [expr {$earliest + $ref_lead}]] - $ref_lead}]
         }
         set edge [next_edge $domain [expr {$earliest - $offset + $tedge / 2}]]
@@ -233,14 +236,23 @@ proc schedule {initial program offsets} {
             lappend times [expr {$time + $delay * $t_in}]
             set levels [dict merge $levels $later]
         }
-        set old [programmed $before]
-        set new [programmed $levels]
-        set event [dict create name $name domain $domain times $times before $before between $between after $levels]
-        lappend events $event
+        lappend events [dict create name $name domain $domain node $node times $times \
+            before $before between $between after $levels]
+
+        # Each node is ready again once this switch has settled; pll is free for ratio switches
+        # once clkmux has let go of it, a few pll periods after bypass on.
+        set old [programmed $before $node]
+        set new [programmed $levels $node]
         set hold [expr {$new > 0 ? $new : $old}]
-        set earliest [expr {[lindex $times end] + [allowance $old $hold] + $settled_periods * $hold}]
+        set settled [expr {[lindex $times end] + [allowance $old $hold] + $settled_periods * $hold}]
+        if {$new == 0} { set settled [expr {[lindex $times end] + [allowance $old $old] + 2 * $old}] }
+        dict set ready $node $settled
+        if {$node eq "out"} {
+            set free [expr {$new == $t_ref ? $time + $ref_lead + $sync_allowance : $settled}]
+            dict set ready pll [expr {max([dict get $ready pll], $free)}]
+        }
     }
-    list $events $earliest
+    list $events [expr {max([dict get $ready out], [dict get $ready pll])}]
 }
 
 # The deck's parameters for a list of events ending at stop
@@ -285,114 +297,125 @@ proc report {run event message} {
     puts stderr "output: $run, [dict get $event name] at [ns [lindex [dict get $event times] 0]] ns: $message"
 }
 
-# One run's waveform against its events: each case from its event to the next, the first from the
-# end of start-up
+# One run's waveform against its events, node by node: each case from its event to the next one at
+# the same node, the first from the end of start-up
 proc judge_run {run wave events stop} {
-    global vdd settle t_in settled_periods duty_div1_pct duty_divn_pct latency_periods table
-    lassign [clocks::edges $wave v(out) $vdd] rises falls
-    set items [clocks::items $rises $falls]
-    set times [dict get $wave time]
-    set last_time [lindex $times end]
-
-    set starts [lmap event $events { lindex [dict get $event times] 0 }]
-    set ends [concat [lrange $starts 1 end] [list $stop]]
-    set start [dict get [lindex $events 0] before]
-    set start_case [dict create name start domain in times [list $settle] before $start between $start after $start]
-    foreach event [concat [list $start_case] $events] from [concat [list $settle] $starts] \
-            to [concat [list [lindex $starts 0]] $ends] {
-        set old [programmed [dict get $event before]]
-        set new [programmed [dict get $event after]]
-        set periods [lmap period [list $old $new [programmed [dict get $event between]]] {
-            if {$period == 0} continue
-            set period
+    global vdd settle t_in duty_div1_pct duty_divn_pct latency_periods table
+    set last_time [lindex [dict get $wave time] end]
+    foreach node {out pll} {
+        lassign [clocks::edges $wave v($node) $vdd] rises falls
+        set items [clocks::items $rises $falls]
+        set cases [lmap event $events {
+            if {[dict get $event node] ne $node} continue
+            set event
         }]
-        set rule [tcl::mathfunc::min {*}$periods]
+        set starts [lmap event $cases { lindex [dict get $event times] 0 }]
+        set ends [concat [lrange $starts 1 end] [list $stop]]
+        set start [dict get [lindex $cases 0] before]
+        set start_case [dict create name "start at $node" domain in node $node times [list $settle] \
+            before $start between $start after $start start 1]
+        foreach event [concat [list $start_case] $cases] from [concat [list $settle] $starts] \
+                to [concat [list [lindex $starts 0]] $ends] {
+            judge_case $run $wave $node $rises $falls $items $event $from $to [expr {min($to, $last_time)}]
+        }
+    }
+}
 
-        # the controls as the waveform has them
-        set check_at [expr {[lindex [dict get $event times] end] + 30e-12}]
-        if {$check_at < $to} {
-            foreach name {div2 div1 div0 droop sel en} {
-                set level [clocks::level $wave v($name) $check_at $vdd]
-                if {$level != [dict get $event after $name]} {
-                    error "$run, [dict get $event name]: $name is $level in the waveform, not [dict get $event after $name]"
-                }
+proc judge_case {run wave node rises falls items event from to probe} {
+    global vdd t_in settled_periods duty_div1_pct duty_divn_pct latency_periods table
+    set old [programmed [dict get $event before] $node]
+    set new [programmed [dict get $event after] $node]
+    set periods [lmap period [list $old $new [programmed [dict get $event between] $node]] {
+        if {$period == 0} continue
+        set period
+    }]
+    set rule [tcl::mathfunc::min {*}$periods]
+
+    # the controls as the waveform has them
+    set check_at [expr {[lindex [dict get $event times] end] + 30e-12}]
+    if {![dict exists $event start] && $check_at < $to} {
+        foreach name {div2 div1 div0 droop sel en} {
+            set level [clocks::level $wave v($name) $check_at $vdd]
+            if {$level != [dict get $event after $name]} {
+                error "[dict get $event name]: $name is $level in the waveform, not [dict get $event after $name]"
             }
         }
+    }
 
-        set probe [expr {min($to, $last_time)}]
+    # periods and phases
+    set judged [clocks::judge $items [list [list $from $to $rule]]]
+    foreach item [clocks::broken $judged] {
+        lassign $item kind start end length period limit
+        report $run $event "$kind of [ps $length] ps at $node from [ns $start] ns, rule [ps $period] ps,\
+            short by [ps [expr {$limit - $length}]] ps"
+    }
 
-        # periods and phases
-        set judged [clocks::judge $items [list [list $from $to $rule]]]
-        foreach item [clocks::broken $judged] {
-            lassign $item kind start end length period limit
-            report $run $event "$kind of [ps $length] ps from [ns $start] ns, rule [ps $period] ps,\
-                short by [ps [expr {$limit - $length}]] ps"
-        }
-
-        # the new clock, settled
-        set window [expr {$new > 0 ? $new : $old}]
-        set settled_from [expr {$to - $settled_periods * $window}]
-        if {$new > 0} {
-            set steady [clocks::settled $rises $settled_from $to $new]
-            if {[dict get $steady count] == 0} {
-                report $run $event "no whole period in the [ps [expr {$to - $settled_from}]] ps before [ns $to] ns"
-            }
+    # The last whole period before the next switch must be the new one.
+    if {$new > 0} {
+        set last [lrange [measure::inside $rises $from $to] end-1 end]
+        if {[llength $last] < 2} {
+            report $run $event "no whole period at $node before [ns $to] ns"
+        } else {
+            lassign $last earlier later
+            set steady [clocks::settled $last $earlier $later $new]
             foreach off [dict get $steady off] {
                 lassign $off start length
-                report $run $event "settled period of [ps $length] ps from [ns $start] ns, programmed [ps $new] ps"
+                report $run $event "last period of [ps $length] ps at $node from [ns $start] ns,\
+                    programmed [ps $new] ps"
             }
-            # In bypass the duty cycle is the reference's own.
-            if {[dict get $steady count] && ![llength [dict get $steady off]] && ![dict get $event after sel]} {
-                set duty [expr {abs(100 * [clocks::duty $rises $falls $settled_from $to] - 50)}]
+            # At out the ratio cases run in bypass, whose duty cycle is the reference's own.
+            if {![llength [dict get $steady off]] && $new != $::t_ref} {
+                set duty [expr {abs(100 * [clocks::duty $rises $falls $earlier $later] - 50)}]
                 if {[ratio_of [dict get $event after]] == 1} {
                     set duty_div1_pct [expr {max($duty_div1_pct, $duty)}]
                 } else {
                     lappend duty_divn_pct $duty
                 }
             }
-        } else {
-            set late [measure::inside $rises $settled_from $to]
-            if {[llength $late]} {
-                report $run $event "gated off but rising at [ns [lindex $late 0]] ns"
-            }
-            if {[clocks::level $wave v(out) $probe $vdd] != 0} {
-                report $run $event "gated off but high at [ns $to] ns"
-            }
         }
+    } else {
+        set late [measure::inside $rises [expr {$to - 2 * $old}] $to]
+        if {[llength $late]} {
+            report $run $event "gated off but rising at [ns [lindex $late 0]] ns"
+        }
+        if {[clocks::level $wave v(out) $probe $vdd] != 0} {
+            report $run $event "gated off but high at [ns $to] ns"
+        }
+    }
 
-        # ack, high while the doubled ratio is in force
+    # ack, high while the doubled ratio is in force
+    if {$node eq "pll"} {
         set doubled [expr {[dict get $event after div2] || [dict get $event after droop]}]
         if {[clocks::level $wave v(ack) $probe $vdd] != $doubled} {
-            report $run $event "ack is [expr {!$doubled}] at [ns $to] ns with the ratio [expr {$doubled ? "doubled" : "at its base"}]"
+            report $run $event "ack is [expr {!$doubled}] at [ns $to] ns with the ratio\
+                [expr {$doubled ? "doubled" : "at its base"}]"
         }
-
-        # Droop's latency is taken where droop alone doubles the ratio.
-        if {![dict get $event before droop] && [dict get $event after droop] && ![dict get $event before div2]
-                && [llength [dict get $event times]] == 1} {
-            lassign [clocks::edges $wave v(droop) $vdd] droop_rises
-            set t_droop [lindex [measure::inside $droop_rises $from $to] 0]
-            set base [measure::inside $rises [expr {$from - 3 * $old}] $to]
-            if {[catch {clocks::droop_latency $base $t_droop $old} result]} {
-                report $run $event "no droop latency: $result"
-            } else {
-                set periods_late [expr {([lindex $result 0] - $t_droop) / $t_in}]
-                lappend latency_periods $periods_late
-                puts stderr "output: $run, [dict get $event name]: droop latency [format %.2f $periods_late] input periods"
-            }
-        }
-
-        # worst period and phase of the case, as shares of the rule
-        set worst_period [clocks::worst $judged period]
-        set worst_phase [clocks::worst $judged {high low}]
-        set shares [lmap worst [list $worst_period $worst_phase] {
-            expr {$worst eq {} ? "-" : [format %.3f [expr {[lindex $worst 3] / [lindex $worst 4]}]]}
-        }]
-        lappend table [list [dict get $event name] $run {*}$shares]
     }
+
+    # Droop's latency is taken where droop alone doubles the ratio.
+    if {![dict get $event before droop] && [dict get $event after droop] && ![dict get $event before div2]
+            && [llength [dict get $event times]] == 1} {
+        lassign [clocks::edges $wave v(droop) $vdd] droop_rises
+        set t_droop [lindex [measure::inside $droop_rises $from $to] 0]
+        set base [measure::inside $rises [expr {$from - 3 * $old}] $to]
+        if {[catch {clocks::droop_latency $base $t_droop $old} result]} {
+            report $run $event "no droop latency: $result"
+        } else {
+            set periods_late [expr {([lindex $result 0] - $t_droop) / $t_in}]
+            lappend latency_periods $periods_late
+            puts stderr "output: $run, [dict get $event name]: droop latency [format %.2f $periods_late] input periods"
+        }
+    }
+
+    # worst period and phase of the case, as shares of the rule
+    set shares [lmap worst [list [clocks::worst $judged period] [clocks::worst $judged {high low}]] {
+        expr {$worst eq {} ? "-" : [format %.3f [expr {[lindex $worst 3] / [lindex $worst 4]}]]}
+    }]
+    lappend table [list [dict get $event name] $run {*}$shares]
 }
 
 # switch runs
-# Every program once for each phase set: the bracketing pair, or the eight drawn phases.
+# One run for each phase set: the bracketing pair, or the eight drawn phases.
 if {$phase_count eq {}} {
     set phase_sets [list [list "before" [expr {-$bracket}]] [list "after" $bracket]]
 } else {
@@ -402,36 +425,27 @@ if {$phase_count eq {}} {
 }
 
 set events_file [open [file join $dir events.tsv] w]
-set kept {}
 foreach set $phase_sets {
     lassign $set label offset
-    dict for {program content} $programs {
-        lassign $content initial entries
-        set run "$program $label"
-        set offsets [lmap entry $entries {
-            set domain [lindex $entry 1]
-            expr {$offset eq "random" ? -rand() * [domain_period $domain] : $offset}
-        }]
-        if {[catch {
-            lassign [schedule $initial $entries $offsets] events stop
-            set name output_[string map {" " _} $run]
-            set wave [simulate $switch_deck $name output [dict merge [deck_parameters $initial $events $stop] \
-                [dict create cprescaler [format %.4e [expr {$presc_load_ff * 1e-15}]]]]]
-            foreach event $events {
-                puts $events_file [join [list $name [dict get $event name] {*}[dict get $event times]] \t]
-            }
-            judge_run $run $wave $events $stop
-        } message]} {
-            close $events_file
-            bench::fail "$run: $message"
+    set run "phases $label"
+    set offsets [lmap entry $program {
+        expr {$offset eq "random" ? -rand() * [domain_period [lindex $entry 1]] : $offset}
+    }]
+    if {[catch {
+        lassign [schedule $program $offsets] events stop
+        set name output_[string map {" " _} $label]
+        set wave [simulate $switch_deck $name output [dict merge [deck_parameters $initial $events $stop] \
+            [dict create cprescaler [format %.4e [expr {$presc_load_ff * 1e-15}]]]]]
+        foreach event $events {
+            puts $events_file [join [list $name [dict get $event name] {*}[dict get $event times]] \t]
         }
-        # One waveform of each program is kept for the plot, the rest go.
-        if {[lsearch $kept $program] < 0} {
-            lappend kept $program
-        } else {
-            file delete [file join $dir $name.dat]
-        }
+        judge_run $run $wave $events $stop
+    } message]} {
+        close $events_file
+        bench::fail "$run: $message"
     }
+    # The first run's waveform is kept for the plot, the rest go.
+    if {$set ne [lindex $phase_sets 0]} { file delete [file join $dir $name.dat] }
 }
 close $events_file
 
@@ -439,7 +453,7 @@ close $events_file
 set handle [open [file join $dir switches.tsv] w]
 puts $handle "switch\tworst_period\tworst_phase"
 foreach name [lsort -unique [lmap row $table { lindex $row 0 }]] {
-    if {$name eq "start"} continue
+    if {[string match "start at *" $name]} continue
     set period_shares {}
     set phase_shares {}
     foreach row $table {
