@@ -26,8 +26,11 @@ Xpresc clk_presc 0 pout vbench 0 presc45
 Cw_pout pout 0 {cwire}
 
 * reference as in pll.sp
-* It falls first at 1.5 ns, inside the steady run's window, and rises 2 ns later.
-Vref ref_in 0 pulse({vdd} 0 1.5n {tedge} {tedge} {0.5/fref-tedge} {1/fref})
+* It falls first at 1.5 ns, inside the steady run's window, and rises 2 ns later. Before that, two
+* short low pulses clear clkmux's ref synchroniser, whose flops start in no known state under uic and
+* would otherwise hold the pll side off until the second regular falling edge.
+Vref ref_pulse 0 pulse({vdd} 0 1.5n {tedge} {tedge} {0.5/fref-tedge} {1/fref})
+Vclear ref_in ref_pulse pwl(0 0 0.1n 0 0.12n {-vdd} 0.3n {-vdd} 0.32n 0 0.5n 0 0.52n {-vdd} 0.7n {-vdd} 0.72n 0)
 Xrefbuf ref_in ref vbench 0 refbuf
 Cw_ref ref 0 {cwire}
 
