@@ -20,6 +20,10 @@
 .param period={1/fin}
 .param step={period/points_per_cycle}
 .param stop={(lead+periods*n)*period}
+.param stage1=1
+.param stage2=2
+.param stage3=3
+.param stage4=4
 
 * supplies and channel code
 * The driver and the load sit on their own supply, so Vdut carries the divider's current alone.
@@ -34,7 +38,7 @@ Vs1 s1 0 {vdd*(floor(scount/2)-2*floor(scount/4))}
 Vs0 s0 0 {vdd*(scount-2*floor(scount/2))}
 
 * clock
-* A sine through two inverters sized like obuf, with the 10 fF of clk_out on the same node. The
+* A sine through two inverters sized like obuf, with the output stage's divider on the same node. The
 * inverters give clk its edges, and a sine sets no breakpoints, which would cut the step four times
 * a cycle.
 Vin in 0 sin({vdd/2} {vdd/2} {fin} 0 0 -90)
@@ -42,9 +46,19 @@ Nd1p mid in vbench vbench pmos_rvt l=20n nfin=4
 Nd1n mid in 0 0 nmos_rvt l=20n nfin=4
 Nd2p clk mid vbench vbench pmos_rvt l=20n nfin=14
 Nd2n clk mid 0 0 nmos_rvt l=20n nfin=12
-Cclkout clk 0 10f
 Cw_mid mid 0 {cwire}
 Cw_clk clk 0 {cwire}
+
+* output stage's divider, on the bench's supply
+* Its ratio steps from 1 to 2, 4, 8 and 16 at stage1 to stage4; the defaults hold 1 for the whole run.
+Vdiv0 div0 0 pwl(0 0 {stage1} 0 {stage1+20p} {vdd} {stage2} {vdd} {stage2+20p} 0 {stage3} 0 {stage3+20p} {vdd})
+Vdiv1 div1 0 pwl(0 0 {stage2} 0 {stage2+20p} {vdd})
+Vdiv2 div2 0 pwl(0 0 {stage4} 0 {stage4+20p} {vdd})
+Xstage clk div2 div1 div0 0 ack divided vbench 0 outdiv
+* clkmux's pll input and its wire
+Cdivided divided 0 1f
+Cw_divided divided 0 {cwire}
+Cw_ack ack 0 {cwire}
 
 xdut clk p3 p2 p1 p0 s1 s0 out vdd 0 divider
 
@@ -85,7 +99,7 @@ Rcharge charge 0 1e15
 set wr_singlescale
 set wr_vecnames
 run
-wrdata divider.dat v(clk) v(xdut.xp.o23) v(xdut.pclk) v(xdut.mod) v(out) v(charge)
+wrdata divider.dat v(clk) v(xdut.xp.o23) v(xdut.pclk) v(xdut.mod) v(out) v(charge) v(divided)
 quit
 .endc
 

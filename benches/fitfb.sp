@@ -1,6 +1,7 @@
 * fitfb: feedback path delay, divider clock edge to fb, at N = 4P + S
 .include header.sp
 .include cells.sp
+.include stage_load.inc
 .include ../circuits/presc45.sp
 .include ../circuits/pcounter.sp
 .include ../circuits/scounter.sp
@@ -33,7 +34,7 @@ Nd1p mid in vbench vbench pmos_rvt l=20n nfin=4
 Nd1n mid in 0 0 nmos_rvt l=20n nfin=4
 Nd2p clk mid vbench vbench pmos_rvt l=20n nfin=14
 Nd2n clk mid 0 0 nmos_rvt l=20n nfin=12
-Cclkout clk 0 10f
+Cstage clk 0 {stage_load}
 Xdiv clk p3 p2 p1 p0 s1 s0 fb vdd 0 divider
 
 * fb drives the PFD's feedback flop, two gates of one and two fins

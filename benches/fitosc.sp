@@ -1,6 +1,7 @@
 * fitosc: one band of the ring and its buffer, vctrl stepped through five plateaus
 .include header.sp
 .include cells.sp
+.include stage_load.inc
 .include ../circuits/ring.sp
 
 .param temperature=25
@@ -55,26 +56,26 @@ Rb0 db0 b0 2k
 * ring and buffer, loaded as in the loop
 Xring vctrl b4 b3 b2 b1 b0 ring_out vdd 0 ring
 Cw_ring_out ring_out 0 {cwire}
-Xobuf ring_out clk_out vdd 0 obuf
-Cprescaler clk_out 0 1f
-Cclk_out clk_out 0 {10f*cscale}
-Cw_clk_out clk_out 0 {cwire}
+Xobuf ring_out ring_clk vdd 0 obuf
+Cprescaler ring_clk 0 1f
+Cstage ring_clk 0 {stage_load}
+Cw_ring_clk ring_clk 0 {cwire}
 Ikick ring_out 0 pulse(0 100u 10p 5p 5p 20p 1)
 
 .options method=trap
 .tran {tmax} {tstop} 0 {tmax}
 
 * four periods from the first rising edge of each plateau
-.meas tran ta1 when v(clk_out)={vdd/2} rise=1 td={ts1}
-.meas tran tb1 when v(clk_out)={vdd/2} rise=5 td={ts1}
-.meas tran ta2 when v(clk_out)={vdd/2} rise=1 td={ts2}
-.meas tran tb2 when v(clk_out)={vdd/2} rise=5 td={ts2}
-.meas tran ta3 when v(clk_out)={vdd/2} rise=1 td={ts3}
-.meas tran tb3 when v(clk_out)={vdd/2} rise=5 td={ts3}
-.meas tran ta4 when v(clk_out)={vdd/2} rise=1 td={ts4}
-.meas tran tb4 when v(clk_out)={vdd/2} rise=5 td={ts4}
-.meas tran ta5 when v(clk_out)={vdd/2} rise=1 td={ts5}
-.meas tran tb5 when v(clk_out)={vdd/2} rise=5 td={ts5}
+.meas tran ta1 when v(ring_clk)={vdd/2} rise=1 td={ts1}
+.meas tran tb1 when v(ring_clk)={vdd/2} rise=5 td={ts1}
+.meas tran ta2 when v(ring_clk)={vdd/2} rise=1 td={ts2}
+.meas tran tb2 when v(ring_clk)={vdd/2} rise=5 td={ts2}
+.meas tran ta3 when v(ring_clk)={vdd/2} rise=1 td={ts3}
+.meas tran tb3 when v(ring_clk)={vdd/2} rise=5 td={ts3}
+.meas tran ta4 when v(ring_clk)={vdd/2} rise=1 td={ts4}
+.meas tran tb4 when v(ring_clk)={vdd/2} rise=5 td={ts4}
+.meas tran ta5 when v(ring_clk)={vdd/2} rise=1 td={ts5}
+.meas tran tb5 when v(ring_clk)={vdd/2} rise=5 td={ts5}
 
 * Charge drawn through the control input on the step from the third to the fourth plateau, for the ring's
 * load on vctrl. Both ends are corners of the control source, so time points. The sum is a trapezoid

@@ -1,6 +1,7 @@
 * fitoscpoint: one band of the ring and its buffer at one control voltage, for the loop bench's band search
 .include header.sp
 .include cells.sp
+.include stage_load.inc
 .include ../circuits/ring.sp
 
 .param temperature=25
@@ -38,16 +39,16 @@ Rb0 db0 b0 2k
 * ring and buffer, loaded as in the loop
 Xring vctrl b4 b3 b2 b1 b0 ring_out vdd 0 ring
 Cw_ring_out ring_out 0 {cwire}
-Xobuf ring_out clk_out vdd 0 obuf
-Cprescaler clk_out 0 1f
-Cclk_out clk_out 0 {10f*cscale}
-Cw_clk_out clk_out 0 {cwire}
+Xobuf ring_out ring_clk vdd 0 obuf
+Cprescaler ring_clk 0 1f
+Cstage ring_clk 0 {stage_load}
+Cw_ring_clk ring_clk 0 {cwire}
 Ikick ring_out 0 pulse(0 100u 10p 5p 5p 20p 1)
 
 .options method=trap
 .tran {tmax} {tstop} 0 {tmax}
 
 * four periods from the first rising edge of the plateau
-.meas tran ta when v(clk_out)={vdd/2} rise=1 td={tfirst}
-.meas tran tb when v(clk_out)={vdd/2} rise=5 td={tfirst}
+.meas tran ta when v(ring_clk)={vdd/2} rise=1 td={tfirst}
+.meas tran tb when v(ring_clk)={vdd/2} rise=5 td={tfirst}
 .end

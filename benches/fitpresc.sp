@@ -1,6 +1,7 @@
 * fitpresc: presc45 at one input frequency and modulus, loaded by the counters' clock inputs
 .include header.sp
 .include cells.sp
+.include stage_load.inc
 .include ../circuits/presc45.sp
 
 .param fin=10e9
@@ -18,14 +19,14 @@ Vsupply vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 Vmod mod 0 {(modulus-4)*vdd}
 
-* The clock comes from a pulse with 15 % edges through two inverters sized like obuf, with the 10 fF of
-* clk_out on the same node.
+* The clock comes from a pulse with 15 % edges through two inverters sized like obuf, with the output
+* stage's input on the same node.
 Vin in 0 pulse(0 {vdd} 1.3p {0.15*period} {0.15*period} {0.35*period} {period})
 Nd1p mid in vbench vbench pmos_rvt l=20n nfin=4
 Nd1n mid in 0 0 nmos_rvt l=20n nfin=4
 Nd2p clk mid vbench vbench pmos_rvt l=20n nfin=14
 Nd2n clk mid 0 0 nmos_rvt l=20n nfin=12
-Cclkout clk 0 10f
+Cstage clk 0 {stage_load}
 Xdut clk mod out vdd 0 presc45
 
 * three 2-fin inverters stand for the counters' clock inputs

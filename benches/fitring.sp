@@ -1,6 +1,7 @@
 * fitring: the ring of one band, its buffer and the prescaler at three control voltages near the lock point
 .include header.sp
 .include cells.sp
+.include stage_load.inc
 .include ../circuits/ring.sp
 .include ../circuits/presc45.sp
 
@@ -39,16 +40,16 @@ Rb2 db2 b2 2k
 Rb1 db1 b1 2k
 Rb0 db0 b0 2k
 
-* Ring and buffer loaded as in the loop. Of the divider only the prescaler hangs on clk_out, and the counters
-* behind it are left out. Its modulus input is held at the level the channel's divider gives it for longer
+* Ring and buffer loaded as in the loop, with the output stage's input as a capacitance. Of the divider only the
+* prescaler hangs on ring_clk, and the counters behind it are left out. Its modulus input is held at the level the channel's divider gives it for longer
 * (mod5 = 1 for divide-by-5, as at N = 23 and 27; low at S = 0).
 Xring vctrl b4 b3 b2 b1 b0 ring_out vdd 0 ring
 Cw_ring_out ring_out 0 {cwire}
-Xobuf ring_out clk_out vdd 0 obuf
-Cload clk_out 0 10f
-Cw_clk_out clk_out 0 {cwire}
+Xobuf ring_out ring_clk vdd 0 obuf
+Cstage ring_clk 0 {stage_load}
+Cw_ring_clk ring_clk 0 {cwire}
 Vmod mod 0 {mod5*vdd}
-Xpresc clk_out mod pclk vdd 0 presc45
+Xpresc ring_clk mod pclk vdd 0 presc45
 Cw_pclk pclk 0 {cwire}
 
 * The prescaler's flops give the operating point no unique solution, so the run starts from rest (uic), as
@@ -60,7 +61,7 @@ Cw_pclk pclk 0 {cwire}
 set wr_singlescale
 set wr_vecnames
 run
-wrdata fitring.dat v(clk_out) v(vctrl)
+wrdata fitring.dat v(ring_clk) v(vctrl)
 quit
 .endc
 .end

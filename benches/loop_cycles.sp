@@ -1,12 +1,13 @@
 * Pucrel loop on transistors: the whole pll at one channel from a set filter state, the reference set by the feedback
 .include header.sp
 .include cells.sp
+.include stage_load.inc
 .include ../circuits/ring.sp
 .include ../circuits/presc45.sp
 .include ../circuits/pcounter.sp
 .include ../circuits/scounter.sp
 .include ../circuits/divider.sp
-.include ../circuits/pll.sp
+.include ../circuits/pll_loop.sp
 
 * band, pump code and channel (N = 4P + S, 32 here)
 .param b4=1
@@ -99,11 +100,11 @@ Vfirst first 0 {nfirst}
 Vedge slope 0 {edge}
 
 * the loop and its loads
-Xpll ref_in clk_out fb_out vctrl b4 b3 b2 b1 b0 icp5 icp4 icp3 icp2 icp1 icp0 p3 p2 p1 p0 s1 s0
-+ preset en vlow vhigh vdd 0 pll
-Cload clk_out 0 10f
+Xpll ref_in ring_clk fb_out vctrl b4 b3 b2 b1 b0 icp5 icp4 icp3 icp2 icp1 icp0 p3 p2 p1 p0 s1 s0
++ preset en vlow vhigh vdd 0 pll_loop
+Cstage ring_clk 0 {stage_load}
 Cw_ref_in ref_in 0 {cwire}
-Cw_clk_out clk_out 0 {cwire}
+Cw_ring_clk ring_clk 0 {cwire}
 Cw_fb_out fb_out 0 {cwire}
 Cw_vctrl vctrl 0 {cwire}
 Cw_vlow vlow 0 {cwire}
@@ -155,7 +156,7 @@ alter @vref_c[pulse] = [ 0 $&vref $&step_time $&edge $&edge $&width $&period ]
 alter @vfollow[pulse] = [ 1 0 $&release_time $&edge $&edge 1 2 ]
 stop when time > $&end_time
 resume
-wrdata loop_cycles.dat v(xpll.ref_pfd) v(fb_out) v(clk_out) v(vctrl) v(xpll.cp) v(xpll.xlpf.n1) i(vsupply)
+wrdata loop_cycles.dat v(xpll.ref_pfd) v(fb_out) v(ring_clk) v(vctrl) v(xpll.cp) v(xpll.xlpf.n1) i(vsupply)
 quit
 .endc
 .end

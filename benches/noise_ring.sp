@@ -1,6 +1,7 @@
-* noise_ring: charge kicks into one ring node, for the clk_out phase shift over the cycle
+* noise_ring: charge kicks into one ring node, for the ring_clk phase shift over the cycle
 .include header.sp
 .include cells.sp
+.include stage_load.inc
 .include ../circuits/ring.sp
 
 * band, control voltage and the expected period
@@ -47,10 +48,10 @@ Rb0 drive_b0 b0 2k
 * ring and buffer, loaded as in the loop
 Xring vctrl b4 b3 b2 b1 b0 ring_out vdd 0 ring
 Cw_ring_out ring_out 0 {cwire}
-Xobuf ring_out clk_out vdd 0 obuf
-Cprescaler clk_out 0 1f
-Cclk_out clk_out 0 {10f*cscale}
-Cw_clk_out clk_out 0 {cwire}
+Xobuf ring_out ring_clk vdd 0 obuf
+Cprescaler ring_clk 0 1f
+Cstage ring_clk 0 {stage_load}
+Cw_ring_clk ring_clk 0 {cwire}
 
 * start-up kick
 Istart ring_out 0 pulse(0 100u 10p 5p 5p 20p 1)
@@ -74,7 +75,7 @@ Idouble 0 ring_out pulse(0 {2*peak} {first_double-width/2} {width/2} {width/2} {
 set wr_singlescale
 set wr_vecnames
 run
-wrdata noise_ring.dat v(clk_out) v(ring_out) v(xring.n3) v(vctrl)
+wrdata noise_ring.dat v(ring_clk) v(ring_out) v(xring.n3) v(vctrl)
 quit
 .endc
 .end

@@ -1,6 +1,7 @@
 * osc: one band of the ring, vctrl stepped through six plateaus (the window points, then the rail)
 .include header.sp
 .include cells.sp
+.include stage_load.inc
 .include ../circuits/ring.sp
 
 * band code and control voltages
@@ -67,10 +68,10 @@ Rb0 drive_b0 b0 2k
 * ring and buffer, loaded as in the loop
 Xring vctrl b4 b3 b2 b1 b0 ring_out vdd 0 ring
 Cw_ring_out ring_out 0 {cwire}
-Xobuf ring_out clk_out vdd 0 obuf
-Cprescaler clk_out 0 1f
-Cclk_out clk_out 0 {10f*cscale}
-Cw_clk_out clk_out 0 {cwire}
+Xobuf ring_out ring_clk vdd 0 obuf
+Cprescaler ring_clk 0 1f
+Cstage ring_clk 0 {stage_load}
+Cw_ring_clk ring_clk 0 {cwire}
 
 * start-up kick
 Ikick ring_out 0 pulse(0 100u 10p 5p 5p 20p 1)
@@ -83,36 +84,36 @@ Rcharge charge 0 1e15
 .options method=trap
 .tran {step} {e6} 0 {step}
 
-* each plateau: first and last counted rising edges of clk_out, the charge between them, its end
-.meas tran ta1 when v(clk_out)={level} rise=1 td={s1}
-.meas tran tb1 when v(clk_out)={level} rise={periods+1} td={s1}
-.meas tran qa1 find v(charge) when v(clk_out)={level} rise=1 td={s1}
-.meas tran qb1 find v(charge) when v(clk_out)={level} rise={periods+1} td={s1}
+* each plateau: first and last counted rising edges of ring_clk, the charge between them, its end
+.meas tran ta1 when v(ring_clk)={level} rise=1 td={s1}
+.meas tran tb1 when v(ring_clk)={level} rise={periods+1} td={s1}
+.meas tran qa1 find v(charge) when v(ring_clk)={level} rise=1 td={s1}
+.meas tran qb1 find v(charge) when v(ring_clk)={level} rise={periods+1} td={s1}
 .meas tran end1 param='e1'
-.meas tran ta2 when v(clk_out)={level} rise=1 td={s2}
-.meas tran tb2 when v(clk_out)={level} rise={periods+1} td={s2}
-.meas tran qa2 find v(charge) when v(clk_out)={level} rise=1 td={s2}
-.meas tran qb2 find v(charge) when v(clk_out)={level} rise={periods+1} td={s2}
+.meas tran ta2 when v(ring_clk)={level} rise=1 td={s2}
+.meas tran tb2 when v(ring_clk)={level} rise={periods+1} td={s2}
+.meas tran qa2 find v(charge) when v(ring_clk)={level} rise=1 td={s2}
+.meas tran qb2 find v(charge) when v(ring_clk)={level} rise={periods+1} td={s2}
 .meas tran end2 param='e2'
-.meas tran ta3 when v(clk_out)={level} rise=1 td={s3}
-.meas tran tb3 when v(clk_out)={level} rise={periods+1} td={s3}
-.meas tran qa3 find v(charge) when v(clk_out)={level} rise=1 td={s3}
-.meas tran qb3 find v(charge) when v(clk_out)={level} rise={periods+1} td={s3}
+.meas tran ta3 when v(ring_clk)={level} rise=1 td={s3}
+.meas tran tb3 when v(ring_clk)={level} rise={periods+1} td={s3}
+.meas tran qa3 find v(charge) when v(ring_clk)={level} rise=1 td={s3}
+.meas tran qb3 find v(charge) when v(ring_clk)={level} rise={periods+1} td={s3}
 .meas tran end3 param='e3'
-.meas tran ta4 when v(clk_out)={level} rise=1 td={s4}
-.meas tran tb4 when v(clk_out)={level} rise={periods+1} td={s4}
-.meas tran qa4 find v(charge) when v(clk_out)={level} rise=1 td={s4}
-.meas tran qb4 find v(charge) when v(clk_out)={level} rise={periods+1} td={s4}
+.meas tran ta4 when v(ring_clk)={level} rise=1 td={s4}
+.meas tran tb4 when v(ring_clk)={level} rise={periods+1} td={s4}
+.meas tran qa4 find v(charge) when v(ring_clk)={level} rise=1 td={s4}
+.meas tran qb4 find v(charge) when v(ring_clk)={level} rise={periods+1} td={s4}
 .meas tran end4 param='e4'
-.meas tran ta5 when v(clk_out)={level} rise=1 td={s5}
-.meas tran tb5 when v(clk_out)={level} rise={periods+1} td={s5}
-.meas tran qa5 find v(charge) when v(clk_out)={level} rise=1 td={s5}
-.meas tran qb5 find v(charge) when v(clk_out)={level} rise={periods+1} td={s5}
+.meas tran ta5 when v(ring_clk)={level} rise=1 td={s5}
+.meas tran tb5 when v(ring_clk)={level} rise={periods+1} td={s5}
+.meas tran qa5 find v(charge) when v(ring_clk)={level} rise=1 td={s5}
+.meas tran qb5 find v(charge) when v(ring_clk)={level} rise={periods+1} td={s5}
 .meas tran end5 param='e5'
-.meas tran ta6 when v(clk_out)={level} rise=1 td={s6}
-.meas tran tb6 when v(clk_out)={level} rise={periods+1} td={s6}
-.meas tran qa6 find v(charge) when v(clk_out)={level} rise=1 td={s6}
-.meas tran qb6 find v(charge) when v(clk_out)={level} rise={periods+1} td={s6}
+.meas tran ta6 when v(ring_clk)={level} rise=1 td={s6}
+.meas tran tb6 when v(ring_clk)={level} rise={periods+1} td={s6}
+.meas tran qa6 find v(charge) when v(ring_clk)={level} rise=1 td={s6}
+.meas tran qb6 find v(charge) when v(ring_clk)={level} rise={periods+1} td={s6}
 .meas tran end6 param='e6'
 
 .end

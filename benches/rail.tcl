@@ -1,4 +1,5 @@
-# rail: the whole divider at N = 32 driven at the highest frequency a band usable for 8 GHz reaches with vctrl at vdd
+# rail: the whole divider at N = 32 and the output stage's divider at every ratio, driven at the highest frequency a
+# band usable for 8 GHz reaches with vctrl at vdd
 
 source [file join [pwd] scripts oscsim.tcl]
 source [file join [pwd] scripts periods.tcl]
@@ -67,13 +68,26 @@ dict for {other frequencies} $table {
     }
 }
 
-# the whole divider at the rail frequency
-# Two whole output periods, and every prescaler period judged.
-set counted 2
+# the whole divider and the output stage's divider at the rail frequency
+# Five whole output periods, and every prescaler period judged. The stage's divider steps through its five
+# ratios on the way (starts in input periods); each segment is judged after four input periods of its
+# synchroniser and one period of the old ratio, and must hold two whole periods.
+set counted 5
 set ghz [format %.4f $rail]
+set period [expr {1e-9 / $rail}]
+set segments {}
+set stage_starts {}
+foreach start {0 20 32 50 82} settle {8 5 6 8 12} ratio {1 2 4 8 16} step {0 1 2 3 4} {
+    lappend segments [list [expr {$start * $period}] $settle $ratio]
+    if {$step} { dict set stage_starts stage$step [format %.5e [expr {$start * $period}]] }
+}
 if {[catch {
-    set wave [periods::simulate $dir divider_rail [dict create n 32 fin ${ghz}g periods $counted lead 12]]
-    set verdict [periods::judge [periods::trains $wave $vdd] 32 $counted $vdd]
+    set wave [periods::simulate $dir divider_rail [dict merge [dict create n 32 fin ${ghz}g periods $counted lead 12] $stage_starts]]
+    set trains [periods::trains $wave $vdd]
+    set verdict [periods::judge $trains 32 $counted $vdd]
+    if {![dict exists $wave v(divided)]} { error "the run wrote no v(divided)" }
+    set divided [measure::crossings [dict get $wave time] [dict get $wave v(divided)] [expr {$vdd / 2.0}] rise]
+    set stage [periods::stage [dict get $trains clk] $divided $segments 2]
 } message]} {
     bench::fail "N = 32 at $ghz GHz: $message"
 }
@@ -84,8 +98,16 @@ if {$errors} {
     puts stderr "rail: at $ghz GHz the output counts {[dict get $output counts]}, [dict get $output missing] missing,\
         and the prescaler {[dict get $prescaler periods]}"
 }
+set stage_errors [dict get $stage wrong]
+foreach segment [dict get $stage segments] {
+    if {[dict get $segment wrong]} {
+        puts stderr "rail: the output stage dividing by [dict get $segment ratio] at $ghz GHz counts {[dict get $segment counts]},\
+            [dict get $segment missing] missing"
+    }
+}
 
 bench::figure errors %d $errors
+bench::figure stage_errors %d $stage_errors
 bench::figure f_rail_ghz %.4f $rail
 bench::figure band %d $band
 bench::figure bench_cpu_s %.1f [bench::cpu]

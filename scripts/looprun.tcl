@@ -234,7 +234,7 @@ proc looprun::ring_points {vctrl name} {
     foreach key {v1 v2 v3} volt $volts { dict set parameters $key [format %.6f $volt] }
     lassign [simulate fitring.sp $name $parameters] log cpu
     set wave [measure::read_wrdata [file join [setting dir] $name.dat]]
-    set clks [edges $wave v(clk_out)]
+    set clks [edges $wave v(ring_clk)]
 
     # each plateau measured after its control source has settled
     set frequencies {}
@@ -386,7 +386,7 @@ proc looprun::judge {run count} {
     set fbs [edges $wave v(fb_out)]
     set offsets [measure::phase_offsets [dict get $run refs] $fbs [lindex $refs 0] [lindex $refs end]]
     set judged_fbs [measure::inside $fbs [expr {[lindex $refs 0] - $tref / 2}] [lindex $time end]]
-    set counts [lrange [measure::counts_between [edges $wave v(clk_out)] [lrange $judged_fbs 0 $count]] 0 $count-1]
+    set counts [lrange [measure::counts_between [edges $wave v(ring_clk)] [lrange $judged_fbs 0 $count]] 0 $count-1]
     if {[llength $counts] < $count} { error "only [llength $counts] feedback periods to count" }
     set charges [loopdeck::cycle_charges $time [dict get $wave v(xpll.xlpf.n1)] [dict get $wave v(xpll.cp)] \
         [dict get $wave v(vctrl)] [setting capacitors] $refs]

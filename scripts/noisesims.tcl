@@ -24,7 +24,7 @@ namespace eval noisesims {
     variable lead 4
     variable linearity_limit 10.0
 
-    # The kicked edge moves the next clk_out edge only in part, so the first edge after a kick and the one
+    # The kicked edge moves the next ring_clk edge only in part, so the first edge after a kick and the one
     # after it are left out of the fit.
     variable skip 2.0
 
@@ -383,9 +383,9 @@ proc noisesims::ring_period {band vctrl estimate} {
     simulate noise_ring.sp ring_period [dict create band $band vlock [format %.6f $vctrl] period [format %.6e $estimate] \
         charge 0 settle [format %.4e $settle] points_per_cycle $period_points tstop [format %.6e $stop]]
     set wave [measure::read_wrdata [file join [setting dir] ring_period.dat]]
-    set edges [measure::crossings [dict get $wave time] [dict get $wave v(clk_out)] [expr {[setting vdd] / 2.0}] rise]
+    set edges [measure::crossings [dict get $wave time] [dict get $wave v(ring_clk)] [expr {[setting vdd] / 2.0}] rise]
     set edges [measure::inside $edges [expr {$settle + $lead * $estimate}] $stop]
-    if {[llength $edges] < 4} { error "the ring gave [llength $edges] clk_out edges after settling" }
+    if {[llength $edges] < 4} { error "the ring gave [llength $edges] ring_clk edges after settling" }
     expr {1.0 / [measure::frequency $edges [lindex $edges 0] [lindex $edges end]]}
 }
 
@@ -410,7 +410,7 @@ proc noisesims::ring_kicks {band vctrl period} {
     set wave [measure::read_wrdata [file join [setting dir] ring_kicks.dat]]
     set times [dict get $wave time]
     set half [expr {[setting vdd] / 2.0}]
-    set clk [measure::crossings $times [dict get $wave v(clk_out)] $half rise]
+    set clk [measure::crossings $times [dict get $wave v(ring_clk)] $half rise]
     set node [measure::crossings $times [dict get $wave v(ring_out)] $half rise]
 
     # the period of the unkicked stretch before the first kick

@@ -213,3 +213,51 @@ proc periods::simulate {dir name parameters} {
     }
     error "the runs of $name broke three times"
 }
+
+# The output stage's divider stepped through its ratios in one run. Each segment is a list of its start
+# time, the clock edges let pass after the start before periods are judged (the synchroniser and the last
+# period of the old ratio) and its ratio; it ends where the next one starts, the last at the end of the
+# clock train. Every output period that starts after the settling edges and ends inside the segment must
+# hold exactly `ratio` clock edges, and each segment needs `wanted` such periods; a short one counts its
+# missing periods as wrong. Returns a dict: segments (a list of dicts: ratio, counts, missing, wrong) and
+# wrong, the sum.
+proc periods::stage {clk out segments wanted} {
+    measure::check_increasing stage clk $clk
+    measure::check_increasing stage out $out
+    if {![string is integer -strict $wanted] || $wanted < 1} { error "stage: '$wanted' periods wanted" }
+    if {![llength $segments]} { error "stage: no segments" }
+    set starts {}
+    foreach segment $segments {
+        if {[llength $segment] != 3} { error "stage: segment '$segment' is not {start settle ratio}" }
+        lassign $segment start settle ratio
+        measure::check_numbers stage start [list $start]
+        foreach {name value} [list settle $settle ratio $ratio] {
+            if {![string is integer -strict $value] || $value < ($name eq "ratio" ? 1 : 0)} {
+                error "stage: $name '$value' in segment '$segment'"
+            }
+        }
+        lappend starts $start
+    }
+    measure::check_increasing stage starts $starts
+    if {[llength $clk] < 2} { error "stage: [llength $clk] clock edge(s)" }
+
+    set result [dict create segments {} wrong 0]
+    foreach segment $segments next [lrange $starts 1 end] {
+        lassign $segment start settle ratio
+        if {$next eq {}} { set next [lindex $clk end] }
+        set edges [measure::inside $clk $start $next]
+        if {[llength $edges] <= $settle} {
+            set from $next
+        } else {
+            set from [lindex $edges $settle]
+        }
+        set marks [measure::inside $out $from $next]
+        set counts {}
+        if {[llength $marks] >= 2} { set counts [counts $clk $marks] }
+        set missing [expr {max(0, $wanted - [llength $counts])}]
+        set wrong [expr {$missing + [llength [lmap count $counts {if {$count == $ratio} continue; set count}]]}]
+        dict lappend result segments [dict create ratio $ratio counts $counts missing $missing wrong $wrong]
+        dict incr result wrong $wrong
+    }
+    return $result
+}

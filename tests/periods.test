@@ -247,4 +247,46 @@ test last_true-1.3 {an answer that is no truth value fails} -body {
     periods::last_true {apply {{band} {return maybe}}} 0 31
 } -returnCodes error -result {last_true: 'maybe' is not true or false}
 
+# stage
+
+proc series {from to step} {
+    set values {}
+    for {set value $from} {$value <= $to} {incr value $step} { lappend values $value }
+    return $values
+}
+
+# A clock every ns from 0 to 50 and an output at ÷1 to 20, ÷2 to 32, then ÷4
+set stage_clk [series 0 50 1]
+set stage_out [concat [series 0 20 1] [series 22 32 2] [series 36 48 4]]
+set stage_segments {{0 2 1} {20 5 2} {32 6 4}}
+
+test stage-1.1 {each segment's periods judged after its settling edges} -body {
+    set result [periods::stage $stage_clk $stage_out $stage_segments 2]
+    list [dict get $result wrong] [lmap segment [dict get $result segments] {lsort -unique [dict get $segment counts]}] \
+        [llength [dict get [lindex [dict get $result segments] 1] counts]] [dict get [lindex [dict get $result segments] 2] counts]
+} -result {0 {1 2 4} 3 {4 4}}
+
+test stage-1.2 {a segment dividing by twice its ratio is wrong in every period} -body {
+    set result [periods::stage $stage_clk $stage_out {{0 2 1} {20 5 2} {32 6 2}} 2]
+    list [dict get $result wrong] [dict get [lindex [dict get $result segments] 2] wrong]
+} -result {2 2}
+
+test stage-1.3 {an output that stops leaves its segment short} -body {
+    set result [periods::stage $stage_clk [concat [series 0 20 1] [series 22 32 2] 36] $stage_segments 2]
+    list [dict get $result wrong] [dict get [lindex [dict get $result segments] 2] missing]
+} -result {2 2}
+
+test stage-1.4 {a segment that settles past its end judges nothing} -body {
+    set result [periods::stage $stage_clk $stage_out {{0 2 1} {20 15 2} {32 6 4}} 1]
+    dict get [lindex [dict get $result segments] 1] missing
+} -result 1
+
+test stage-1.5 {garbled segments and clocks fail} -body {
+    list [catch {periods::stage $stage_clk $stage_out {{0 2}} 2} one] $one \
+        [catch {periods::stage $stage_clk $stage_out {{20 5 2} {0 2 1}} 2} two] $two \
+        [catch {periods::stage $stage_clk $stage_out {{0 2 0}} 2} three] $three \
+        [catch {periods::stage {} $stage_out {{0 2 1}} 2} four] $four \
+        [catch {periods::stage $stage_clk $stage_out {} 2} five] $five
+} -match glob -result {1 {stage: segment '0 2' is not {start settle ratio}} 1 {*starts*} 1 {stage: ratio '0' in segment '0 2 0'} 1 {stage: clk is empty} 1 {stage: no segments}}
+
 cleanupTests
