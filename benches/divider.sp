@@ -5,6 +5,8 @@
 .include ../circuits/pcounter.sp
 .include ../circuits/scounter.sp
 .include ../circuits/divider.sp
+.include ../circuits/outdiv.sp
+.include stage_load.inc
 
 * channel, input frequency and run length
 * fin defaults to the channel's own frequency. The first output edge comes within `lead` input periods
@@ -20,6 +22,7 @@
 .param period={1/fin}
 .param step={period/points_per_cycle}
 .param stop={(lead+periods*n)*period}
+.param stage=0
 .param stage1=1
 .param stage2=2
 .param stage3=3
@@ -38,7 +41,7 @@ Vs1 s1 0 {vdd*(floor(scount/2)-2*floor(scount/4))}
 Vs0 s0 0 {vdd*(scount-2*floor(scount/2))}
 
 * clock
-* A sine through two inverters sized like obuf, with the output stage's divider on the same node. The
+* A sine through two inverters sized like obuf, with the output stage on the same node. The
 * inverters give clk its edges, and a sine sets no breakpoints, which would cut the step four times
 * a cycle.
 Vin in 0 sin({vdd/2} {vdd/2} {fin} 0 0 -90)
@@ -49,8 +52,10 @@ Nd2n clk mid 0 0 nmos_rvt l=20n nfin=12
 Cw_mid mid 0 {cwire}
 Cw_clk clk 0 {cwire}
 
-* output stage's divider, on the bench's supply
-* Its ratio steps from 1 to 2, 4, 8 and 16 at stage1 to stage4; the defaults hold 1 for the whole run.
+* output stage
+* With stage = 1 its divider hangs on clk, on the bench's supply, and its ratio steps from 1 to 2, 4, 8 and 16 at
+* stage1 to stage4. Otherwise its input load stands in for it, as the output bench measures it.
+.if (stage == 1)
 Vdiv0 div0 0 pwl(0 0 {stage1} 0 {stage1+20p} {vdd} {stage2} {vdd} {stage2+20p} 0 {stage3} 0 {stage3+20p} {vdd})
 Vdiv1 div1 0 pwl(0 0 {stage2} 0 {stage2+20p} {vdd})
 Vdiv2 div2 0 pwl(0 0 {stage4} 0 {stage4+20p} {vdd})
@@ -59,6 +64,10 @@ Xstage clk div2 div1 div0 0 ack divided vbench 0 outdiv
 Cdivided divided 0 1f
 Cw_divided divided 0 {cwire}
 Cw_ack ack 0 {cwire}
+.else
+Cstage clk 0 {stage_load}
+Rdivided divided 0 1meg
+.endif
 
 xdut clk p3 p2 p1 p0 s1 s0 out vdd 0 divider
 

@@ -82,7 +82,7 @@ foreach start {0 20 32 50 82} settle {8 5 6 8 12} ratio {1 2 4 8 16} step {0 1 2
     if {$step} { dict set stage_starts stage$step [format %.5e [expr {$start * $period}]] }
 }
 if {[catch {
-    set wave [periods::simulate $dir divider_rail [dict merge [dict create n 32 fin ${ghz}g periods $counted lead 12] $stage_starts]]
+    set wave [periods::simulate $dir divider_rail [dict merge [dict create n 32 fin ${ghz}g periods $counted lead 12 stage 1] $stage_starts]]
     set trains [periods::trains $wave $vdd]
     set verdict [periods::judge $trains 32 $counted $vdd]
     if {![dict exists $wave v(divided)]} { error "the run wrote no v(divided)" }
