@@ -3,8 +3,8 @@
 * The including deck declares ctrl_release (rst_n rises, s), ctrl_manual (1: band and pump code from
 * ctrl_band and ctrl_code, 0: band search), ctrl_band and ctrl_code, removes its own sources on en,
 * preset, b4..b0, icp5..icp0, p3..p0 and s1, s0, and sets xtrtol=7 before its run (see below). The run
-* folder must hold pucrel_cosim.vvp from `make cosim`. droop and out_ack are held low here (no output stage
-* in the loop decks); the output stage's levels come out on ctrl_div2..ctrl_div0, ctrl_sel and ctrl_oen.
+* folder must hold pucrel_cosim.vvp from `make cosim`. The logic reads the pll's droop and ack pins and drives its
+* div2..div0, sel and out_en pins.
 
 * digital side
 .model ctrl_cosim d_cosim simulation="ivlng" sim_args=["pucrel_cosim.vvp"] delay=1p
@@ -20,8 +20,8 @@ actrl [ctrl_ref_d ctrl_rst_d ctrl_fb_d ctrl_vlow_d ctrl_vhigh_d ctrl_manual_d
 * first time point past its crossing, so it may be up to one time step late.
 .model ctrl_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model ctrl_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p
-actrl_in [xpll.ref_pfd ctrl_rst fb_out vlow vhigh ctrl_mode ctrl_mb4 ctrl_mb3 ctrl_mb2 ctrl_mb1 ctrl_mb0
-+ ctrl_mc5 ctrl_mc4 ctrl_mc3 ctrl_mc2 ctrl_mc1 ctrl_mc0 ctrl_droop ctrl_ack]
+actrl_in [xpll.xloop.ref_pfd ctrl_rst fb_out vlow vhigh ctrl_mode ctrl_mb4 ctrl_mb3 ctrl_mb2 ctrl_mb1 ctrl_mb0
++ ctrl_mc5 ctrl_mc4 ctrl_mc3 ctrl_mc2 ctrl_mc1 ctrl_mc0 droop ack]
 + [ctrl_ref_d ctrl_rst_d ctrl_fb_d ctrl_vlow_d ctrl_vhigh_d ctrl_manual_d
 + ctrl_mb4_d ctrl_mb3_d ctrl_mb2_d ctrl_mb1_d ctrl_mb0_d
 + ctrl_mc5_d ctrl_mc4_d ctrl_mc3_d ctrl_mc2_d ctrl_mc1_d ctrl_mc0_d ctrl_droop_d ctrl_ack_d] ctrl_adc
@@ -34,11 +34,9 @@ actrl_out [ctrl_en_d ctrl_preset_d ctrl_b4_d ctrl_b3_d ctrl_b2_d ctrl_b1_d ctrl_
 + ctrl_p3 ctrl_p2 ctrl_p1 ctrl_p0 ctrl_s1 ctrl_s0 ctrl_locked ctrl_cal_fail
 + ctrl_div2 ctrl_div1 ctrl_div0 ctrl_sel ctrl_oen] ctrl_dac
 
-* reset, the manual codes and the output stage's inputs, held low
+* reset and the manual codes
 Vctrl_rst ctrl_rst 0 PWL(0 0 {ctrl_release} 0 {ctrl_release+20p} {vdd})
 Vctrl_mode ctrl_mode 0 {ctrl_manual*vdd}
-Vctrl_droop ctrl_droop 0 0
-Vctrl_ack ctrl_ack 0 0
 Vctrl_mb4 ctrl_mb4 0 {(floor(ctrl_band/16)-2*floor(ctrl_band/32))*vdd}
 Vctrl_mb3 ctrl_mb3 0 {(floor(ctrl_band/8)-2*floor(ctrl_band/16))*vdd}
 Vctrl_mb2 ctrl_mb2 0 {(floor(ctrl_band/4)-2*floor(ctrl_band/8))*vdd}
@@ -83,6 +81,11 @@ Xctrl_p1 ctrl_p1 p1 ctrl_vdd 0 ctrl_driver
 Xctrl_p0 ctrl_p0 p0 ctrl_vdd 0 ctrl_driver
 Xctrl_s1 ctrl_s1 s1 ctrl_vdd 0 ctrl_driver
 Xctrl_s0 ctrl_s0 s0 ctrl_vdd 0 ctrl_driver
+Xctrl_div2 ctrl_div2 div2 ctrl_vdd 0 ctrl_driver
+Xctrl_div1 ctrl_div1 div1 ctrl_vdd 0 ctrl_driver
+Xctrl_div0 ctrl_div0 div0 ctrl_vdd 0 ctrl_driver
+Xctrl_sel ctrl_sel sel ctrl_vdd 0 ctrl_driver
+Xctrl_oen ctrl_oen out_en ctrl_vdd 0 ctrl_driver
 
 * routes from the logic to the pins
 Cw_ctrl_en en 0 {cwire}
@@ -106,8 +109,8 @@ Cw_ctrl_s1 s1 0 {cwire}
 Cw_ctrl_s0 s0 0 {cwire}
 Cw_ctrl_locked ctrl_locked 0 {cwire}
 Cw_ctrl_cal_fail ctrl_cal_fail 0 {cwire}
-Cw_ctrl_div2 ctrl_div2 0 {cwire}
-Cw_ctrl_div1 ctrl_div1 0 {cwire}
-Cw_ctrl_div0 ctrl_div0 0 {cwire}
-Cw_ctrl_sel ctrl_sel 0 {cwire}
-Cw_ctrl_oen ctrl_oen 0 {cwire}
+Cw_ctrl_div2 div2 0 {cwire}
+Cw_ctrl_div1 div1 0 {cwire}
+Cw_ctrl_div0 div0 0 {cwire}
+Cw_ctrl_sel sel 0 {cwire}
+Cw_ctrl_oen out_en 0 {cwire}

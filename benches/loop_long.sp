@@ -1,4 +1,5 @@
-* Pucrel long loop: the whole transistor pll at N = 32 with the control logic co-simulated, from reset
+* Pucrel long loop: the whole transistor pll and its output stage at N = 32 with the control logic co-simulated,
+* from reset
 .include header.sp
 .include cells.sp
 .include ../circuits/ring.sp
@@ -6,6 +7,8 @@
 .include ../circuits/pcounter.sp
 .include ../circuits/scounter.sp
 .include ../circuits/divider.sp
+.include ../circuits/pll_loop.sp
+.include ../circuits/outdiv.sp
 .include ../circuits/pll.sp
 
 * control logic: manual start on the loop bench's band and pump code
@@ -39,8 +42,9 @@ Cw_ref_b ref_b 0 {cwire}
 
 * the loop, its control logic and its loads
 Xpll ref_in clk_out fb_out vctrl b4 b3 b2 b1 b0 icp5 icp4 icp3 icp2 icp1 icp0 p3 p2 p1 p0 s1 s0
-+ preset en vlow vhigh vdd 0 pll
++ preset en vlow vhigh div2 div1 div0 droop ack sel out_en vdd 0 pll
 .include ctrl_cosim.inc
+Vdroop droop 0 0
 Cload clk_out 0 10f
 Cw_ref_in ref_in 0 {cwire}
 Cw_clk_out clk_out 0 {cwire}
@@ -51,13 +55,13 @@ Cw_vhigh vhigh 0 {cwire}
 
 * Start from reset (uic): the filter as set, the preset closed, the pump's replica and dump nodes at
 * vctrl, the PFD reset and the reference path idle. A later segment replaces this line with every net.
-.ic v(vctrl)={vinit} v(xpll.cp)={cpinit} v(xpll.xlpf.n1)={n1init} v(xpll.ring_out)=0
-+ v(xpll.xcpump.rep)={vinit} v(xpll.xcpump.dump)={vinit} v(xpll.xlpf.presetb)=0
-+ v(ref_a)=0 v(ref_b)={vdd} v(ref_in)=0 v(xpll.xrefbuf.mid)={vdd} v(xpll.ref_pfd)=0
-+ v(xpll.up)=0 v(xpll.upb)={vdd} v(xpll.dn)=0 v(xpll.dnb)={vdd}
-+ v(xpll.xpfd.rs)={vdd} v(xpll.xpfd.rq)={vdd} v(xpll.xpfd.fs)={vdd} v(xpll.xpfd.fq)={vdd}
-+ v(xpll.xpfd.ru1)=0 v(xpll.xpfd.ru2)={vdd} v(xpll.xpfd.fd1)=0 v(xpll.xpfd.fd2)={vdd}
-+ v(xpll.xpfd.rb)={vdd} v(xpll.xpfd.d1)=0 v(xpll.xpfd.d2)={vdd} v(xpll.xpfd.rst)=0
+.ic v(vctrl)={vinit} v(xpll.xloop.cp)={cpinit} v(xpll.xloop.xlpf.n1)={n1init} v(xpll.xloop.ring_out)=0
++ v(xpll.xloop.xcpump.rep)={vinit} v(xpll.xloop.xcpump.dump)={vinit} v(xpll.xloop.xlpf.presetb)=0
++ v(ref_a)=0 v(ref_b)={vdd} v(ref_in)=0 v(xpll.xloop.xrefbuf.mid)={vdd} v(xpll.xloop.ref_pfd)=0
++ v(xpll.xloop.up)=0 v(xpll.xloop.upb)={vdd} v(xpll.xloop.dn)=0 v(xpll.xloop.dnb)={vdd}
++ v(xpll.xloop.xpfd.rs)={vdd} v(xpll.xloop.xpfd.rq)={vdd} v(xpll.xloop.xpfd.fs)={vdd} v(xpll.xloop.xpfd.fq)={vdd}
++ v(xpll.xloop.xpfd.ru1)=0 v(xpll.xloop.xpfd.ru2)={vdd} v(xpll.xloop.xpfd.fd1)=0 v(xpll.xloop.xpfd.fd2)={vdd}
++ v(xpll.xloop.xpfd.rb)={vdd} v(xpll.xloop.xpfd.d1)=0 v(xpll.xloop.xpfd.d2)={vdd} v(xpll.xloop.xpfd.rst)=0
 
 .options method=trap
 .tran 0.5p {tstop} 0 2.5p uic
@@ -66,7 +70,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run
-wrdata loop_long.dat v(xpll.ref_pfd) v(fb_out) v(vctrl) v(xpll.cp) i(vsupply) v(ctrl_locked) v(preset)
+wrdata loop_long.dat v(xpll.xloop.ref_pfd) v(fb_out) v(vctrl) v(xpll.xloop.cp) i(vsupply) v(ctrl_locked) v(preset) v(clk_out) v(out_en)
 quit
 .endc
 .end
