@@ -17,16 +17,17 @@ set switch_deck [file join [pwd] benches output.sp]
 set load_deck [file join [pwd] benches output_load.sp]
 
 # clocks and steps
-# Trap places its own points on every edge, so the largest step only bounds the flat parts. At 5 ps the
-# steady periods at divide by 1 scatter by 0.4 ps about 125 ps, at 2.5 ps by 0.3 ps (tt), both well
-# inside the 1 ps tolerance, and 5 ps takes 40 % fewer points. ngspice sometimes stops with a time step
-# too small on obuf's first stage, whose edges are fast into the stage's light load; a run that breaks
-# is repeated at 2.5 ps, then at 1.25 ps.
+# Trap places its own points on every edge, so the largest step bounds the flat parts and the first
+# point after each control edge. At 2.5 ps the steady periods at divide by 1 scatter by 0.3 ps about
+# 125 ps (tt) and a period through bypass on lands within 0.2 ps of a 1.25 ps run. At 5 ps the same
+# period came out 1.5 ps short, past the 1 ps tolerance. ngspice sometimes stops with a time step too
+# small on obuf's first stage, whose edges are fast into the stage's light load; a run that breaks is
+# repeated at 1.25 ps, then at 1 ps.
 set fin 8e9
 set fref 250e6
 set t_in [expr {1.0 / $fin}]
 set t_ref [expr {1.0 / $fref}]
-set steps {5e-12 2.5e-12 1.25e-12}
+set steps {2.5e-12 1.25e-12 1e-12}
 set tedge 20e-12
 set slots 32
 
