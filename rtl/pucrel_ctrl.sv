@@ -58,7 +58,8 @@ module pucrel_ctrl #(
     logic [5:0] code_icp;
 
     logic [4:0] out_control;
-    logic       hold, go, quiet, asking, search_asked, settled, search_ahead, droop_now, ack_now;
+    logic       out_write, gate_next, safe_next, hold, go, quiet, asking, search_asked, settled, search_ahead;
+    logic       droop_now, ack_now;
 
     reset_sync reset_release (.clk(ref_clk), .rst_n(rst_n), .rst_sync_n(rst_sync_n));
 
@@ -105,6 +106,11 @@ module pucrel_ctrl #(
     );
 
     // output stage: OUTCTRL is {safe, gate, bypass, div[1:0]}
+    // out_ctrl takes gate and safe as they stand after this edge, so a write
+    // that turns either on stops the output at the edge where it takes effect.
+    assign out_write    = reg_we && reg_addr == 3'd5;
+    assign gate_next    = out_write ? reg_wdata[3] : out_control[3];
+    assign safe_next    = out_write ? reg_wdata[4] : out_control[4];
     assign hold         = out_control[3] || out_control[4];
     assign go           = !hold || quiet;
     assign out_sel      = out_control[2];
@@ -113,8 +119,8 @@ module pucrel_ctrl #(
     out_ctrl output_stage (
         .clk         (ref_clk),
         .rst_n       (rst_sync_n),
-        .gate        (out_control[3]),
-        .safe        (out_control[4]),
+        .gate        (gate_next),
+        .safe        (safe_next),
         .running     (bias_en),
         .settled     (settled && !asking),
         .search_ahead(search_ahead || search_asked),
