@@ -117,40 +117,42 @@ Ne16z en16 bdn vss vss nmos_rvt l=20n nfin=1
 * down counter, bit k toggles when the bits below are all low
 * so each rising edge of a slower bit comes with rising edges of every faster bit
 * complements and the toggle terms, one fin
-Niq0p q0n q0 vdd vdd pmos_rvt l=20n nfin=1
-Niq0n q0n q0 vss vss nmos_rvt l=20n nfin=1
-Niq1p q1n q1 vdd vdd pmos_rvt l=20n nfin=1
-Niq1n q1n q1 vss vss nmos_rvt l=20n nfin=1
-Niq2p q2n q2 vdd vdd pmos_rvt l=20n nfin=1
-Niq2n q2n q2 vss vss nmos_rvt l=20n nfin=1
-Niq3p q3n q3 vdd vdd pmos_rvt l=20n nfin=1
-Niq3n q3n q3 vss vss nmos_rvt l=20n nfin=1
-Nz2n0 z2 q0 vss vss nmos_rvt l=20n nfin=1
-Nz2n1 z2 q1 vss vss nmos_rvt l=20n nfin=1
-Nz2p0 z2 q0 z2_0 vdd pmos_rvt l=20n nfin=1
-Nz2p1 z2_0 q1 vdd vdd pmos_rvt l=20n nfin=1
-Niz2p z2n z2 vdd vdd pmos_rvt l=20n nfin=1
-Niz2n z2n z2 vss vss nmos_rvt l=20n nfin=1
-Nz3n0 z3 q0 vss vss nmos_rvt l=20n nfin=1
-Nz3n1 z3 q1 vss vss nmos_rvt l=20n nfin=1
-Nz3n2 z3 q2 vss vss nmos_rvt l=20n nfin=1
-Nz3p0 z3 q0 z3_0 vdd pmos_rvt l=20n nfin=1
-Nz3p1 z3_0 q1 z3_1 vdd pmos_rvt l=20n nfin=1
-Nz3p2 z3_1 q2 vdd vdd pmos_rvt l=20n nfin=1
-Niz3p z3n z3 vdd vdd pmos_rvt l=20n nfin=1
-Niz3n z3n z3 vss vss nmos_rvt l=20n nfin=1
-Nt1an d1 q0 q1 vss nmos_rvt l=20n nfin=1
-Nt1ap d1 q0n q1 vdd pmos_rvt l=20n nfin=1
-Nt1bn d1 q0n q1n vss nmos_rvt l=20n nfin=1
-Nt1bp d1 q0 q1n vdd pmos_rvt l=20n nfin=1
-Nt2an d2 z2 q2n vss nmos_rvt l=20n nfin=1
-Nt2ap d2 z2n q2n vdd pmos_rvt l=20n nfin=1
-Nt2bn d2 z2n q2 vss nmos_rvt l=20n nfin=1
-Nt2bp d2 z2 q2 vdd pmos_rvt l=20n nfin=1
-Nt3an d3 z3 q3n vss nmos_rvt l=20n nfin=1
-Nt3ap d3 z3n q3n vdd pmos_rvt l=20n nfin=1
-Nt3bn d3 z3n q3 vss nmos_rvt l=20n nfin=1
-Nt3bp d3 z3 q3 vdd pmos_rvt l=20n nfin=1
+* lvt here and in the selection gates: these paths start at a counter bit's slow falling edge.
+* With rvt and doubled wire load at ss, z2 rose only to 0.55 V before clk and bit 2 never toggled.
+Niq0p q0n q0 vdd vdd pmos_lvt l=20n nfin=1
+Niq0n q0n q0 vss vss nmos_lvt l=20n nfin=1
+Niq1p q1n q1 vdd vdd pmos_lvt l=20n nfin=1
+Niq1n q1n q1 vss vss nmos_lvt l=20n nfin=1
+Niq2p q2n q2 vdd vdd pmos_lvt l=20n nfin=1
+Niq2n q2n q2 vss vss nmos_lvt l=20n nfin=1
+Niq3p q3n q3 vdd vdd pmos_lvt l=20n nfin=1
+Niq3n q3n q3 vss vss nmos_lvt l=20n nfin=1
+Nz2n0 z2 q0 vss vss nmos_lvt l=20n nfin=1
+Nz2n1 z2 q1 vss vss nmos_lvt l=20n nfin=1
+Nz2p0 z2 q0 z2_0 vdd pmos_lvt l=20n nfin=1
+Nz2p1 z2_0 q1 vdd vdd pmos_lvt l=20n nfin=1
+Niz2p z2n z2 vdd vdd pmos_lvt l=20n nfin=1
+Niz2n z2n z2 vss vss nmos_lvt l=20n nfin=1
+Nz3n0 z3 q0 vss vss nmos_lvt l=20n nfin=1
+Nz3n1 z3 q1 vss vss nmos_lvt l=20n nfin=1
+Nz3n2 z3 q2 vss vss nmos_lvt l=20n nfin=1
+Nz3p0 z3 q0 z3_0 vdd pmos_lvt l=20n nfin=1
+Nz3p1 z3_0 q1 z3_1 vdd pmos_lvt l=20n nfin=1
+Nz3p2 z3_1 q2 vdd vdd pmos_lvt l=20n nfin=1
+Niz3p z3n z3 vdd vdd pmos_lvt l=20n nfin=1
+Niz3n z3n z3 vss vss nmos_lvt l=20n nfin=1
+Nt1an d1 q0 q1 vss nmos_lvt l=20n nfin=1
+Nt1ap d1 q0n q1 vdd pmos_lvt l=20n nfin=1
+Nt1bn d1 q0n q1n vss nmos_lvt l=20n nfin=1
+Nt1bp d1 q0 q1n vdd pmos_lvt l=20n nfin=1
+Nt2an d2 z2 q2n vss nmos_lvt l=20n nfin=1
+Nt2ap d2 z2n q2n vdd pmos_lvt l=20n nfin=1
+Nt2bn d2 z2n q2 vss nmos_lvt l=20n nfin=1
+Nt2bp d2 z2 q2 vdd pmos_lvt l=20n nfin=1
+Nt3an d3 z3 q3n vss nmos_lvt l=20n nfin=1
+Nt3ap d3 z3n q3n vdd pmos_lvt l=20n nfin=1
+Nt3bn d3 z3n q3 vss nmos_lvt l=20n nfin=1
+Nt3bp d3 z3 q3 vdd pmos_lvt l=20n nfin=1
 xq0 q0n clk q0 vdd vss outdiv_dff
 xq1 d1 clk q1 vdd vss outdiv_dff
 xq2 d2 clk q2 vdd vss outdiv_dff
@@ -180,35 +182,43 @@ Nmg16bn mg16 q3n en16 vss nmos_rvt l=20n nfin=1
 Nmg16bp mg16 q3 en16 vdd pmos_rvt l=20n nfin=1
 xg16 mg16 clk g16 vdd vss outdiv_dff
 
-* selected divided clock, one cycle ahead of out, one fin
-Nng2p0 ng2 q0 vdd vdd pmos_rvt l=20n nfin=1
-Nng2p1 ng2 g2 vdd vdd pmos_rvt l=20n nfin=1
-Nng2n0 ng2 q0 ng2_0 vss nmos_rvt l=20n nfin=1
-Nng2n1 ng2_0 g2 vss vss nmos_rvt l=20n nfin=1
-Nng4p0 ng4 q1 vdd vdd pmos_rvt l=20n nfin=1
-Nng4p1 ng4 g4 vdd vdd pmos_rvt l=20n nfin=1
-Nng4n0 ng4 q1 ng4_0 vss nmos_rvt l=20n nfin=1
-Nng4n1 ng4_0 g4 vss vss nmos_rvt l=20n nfin=1
-Nng8p0 ng8 q2 vdd vdd pmos_rvt l=20n nfin=1
-Nng8p1 ng8 g8 vdd vdd pmos_rvt l=20n nfin=1
-Nng8n0 ng8 q2 ng8_0 vss nmos_rvt l=20n nfin=1
-Nng8n1 ng8_0 g8 vss vss nmos_rvt l=20n nfin=1
-Nng16p0 ng16 q3 vdd vdd pmos_rvt l=20n nfin=1
-Nng16p1 ng16 g16 vdd vdd pmos_rvt l=20n nfin=1
-Nng16n0 ng16 q3 ng16_0 vss nmos_rvt l=20n nfin=1
-Nng16n1 ng16_0 g16 vss vss nmos_rvt l=20n nfin=1
+* selected divided clock, one cycle ahead of out, one fin, lvt like the counter
+Nng2p0 ng2 q0 vdd vdd pmos_lvt l=20n nfin=1
+Nng2p1 ng2 g2 vdd vdd pmos_lvt l=20n nfin=1
+Nng2n0 ng2 q0 ng2_0 vss nmos_lvt l=20n nfin=1
+Nng2n1 ng2_0 g2 vss vss nmos_lvt l=20n nfin=1
+Nng4p0 ng4 q1 vdd vdd pmos_lvt l=20n nfin=1
+Nng4p1 ng4 g4 vdd vdd pmos_lvt l=20n nfin=1
+Nng4n0 ng4 q1 ng4_0 vss nmos_lvt l=20n nfin=1
+Nng4n1 ng4_0 g4 vss vss nmos_lvt l=20n nfin=1
+Nng8p0 ng8 q2 vdd vdd pmos_lvt l=20n nfin=1
+Nng8p1 ng8 g8 vdd vdd pmos_lvt l=20n nfin=1
+Nng8n0 ng8 q2 ng8_0 vss nmos_lvt l=20n nfin=1
+Nng8n1 ng8_0 g8 vss vss nmos_lvt l=20n nfin=1
+Nng16p0 ng16 q3 vdd vdd pmos_lvt l=20n nfin=1
+Nng16p1 ng16 g16 vdd vdd pmos_lvt l=20n nfin=1
+Nng16n0 ng16 q3 ng16_0 vss nmos_lvt l=20n nfin=1
+Nng16n1 ng16_0 g16 vss vss nmos_lvt l=20n nfin=1
 * two-fin n stack, four in series
-Nsp0 s ng2 vdd vdd pmos_rvt l=20n nfin=1
-Nsp1 s ng4 vdd vdd pmos_rvt l=20n nfin=1
-Nsp2 s ng8 vdd vdd pmos_rvt l=20n nfin=1
-Nsp3 s ng16 vdd vdd pmos_rvt l=20n nfin=1
-Nsn0 s ng2 s_0 vss nmos_rvt l=20n nfin=2
-Nsn1 s_0 ng4 s_1 vss nmos_rvt l=20n nfin=2
-Nsn2 s_1 ng8 s_2 vss nmos_rvt l=20n nfin=2
-Nsn3 s_2 ng16 vss vss nmos_rvt l=20n nfin=2
+Nsp0 s ng2 vdd vdd pmos_lvt l=20n nfin=1
+Nsp1 s ng4 vdd vdd pmos_lvt l=20n nfin=1
+Nsp2 s ng8 vdd vdd pmos_lvt l=20n nfin=1
+Nsp3 s ng16 vdd vdd pmos_lvt l=20n nfin=1
+Nsn0 s ng2 s_0 vss nmos_lvt l=20n nfin=2
+Nsn1 s_0 ng4 s_1 vss nmos_lvt l=20n nfin=2
+Nsn2 s_1 ng8 s_2 vss nmos_lvt l=20n nfin=2
+Nsn3 s_2 ng16 vss vss nmos_lvt l=20n nfin=2
 
 * retiming flop, static for the duty cycle
-xdiv s clk clkb div divn vdd vss outdiv_sff
+* It is clocked two inverters after clk. s falls a flop, a NAND2 and a NAND4 after clk, and with
+* doubled wire load at ss it came after clkb had shut the master's n pass device (clkb leads clk),
+* so the flop kept s high. The late clock gives that path about 0.17 T more. s changes no sooner
+* than 0.6 T after clk, so hold is safe. Both edges of div still come from one edge of rclk.
+Nrc1p rclkb clk vdd vdd pmos_rvt l=20n nfin=2
+Nrc1n rclkb clk vss vss nmos_rvt l=20n nfin=2
+Nrc2p rclk rclkb vdd vdd pmos_rvt l=20n nfin=2
+Nrc2n rclk rclkb vss vss nmos_rvt l=20n nfin=2
+xdiv s rclk rclkb div divn vdd vss outdiv_sff
 
 * divide-by-1 gate, taken on the falling edge of in, while in is low
 xg1 en1 clkb clk g1 g1n vdd vss outdiv_sff
@@ -373,6 +383,8 @@ Cw_s_0 s_0 vss {cwire}
 Cw_s_1 s_1 vss {cwire}
 Cw_s_2 s_2 vss {cwire}
 Cw_s s vss {cwire}
+Cw_rclkb rclkb vss {cwire}
+Cw_rclk rclk vss {cwire}
 Cw_div div vss {cwire}
 Cw_divn divn vss {cwire}
 Cw_g1 g1 vss {cwire}

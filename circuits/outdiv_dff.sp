@@ -2,27 +2,31 @@
 
 .subckt outdiv_dff d clk q vdd vss
 
-* One fin in the three stages keeps the clock load at four fins a flop. The counter's longest
+* One fin on every clocked device keeps the clock load at four fins a flop. The counter's longest
 * path (flop, NOR3, inverter, pass gate) fits in one period at 11.5 GHz with it.
+* Every device is lvt. With rvt and doubled wire load at ss, a falling q took 0.5 T, so the
+* counter's bit 2 and the retiming flop missed their cycle at 8 and 9 GHz.
 
 * stage 1: p-latch
-N1a a clk xa vdd pmos_rvt l=20n nfin=1
-N1b xa d vdd vdd pmos_rvt l=20n nfin=1
-N1c a d vss vss nmos_rvt l=20n nfin=1
+N1a a clk xa vdd pmos_lvt l=20n nfin=1
+N1b xa d vdd vdd pmos_lvt l=20n nfin=1
+N1c a d vss vss nmos_lvt l=20n nfin=1
 
 * stage 2: precharge
-N2a b clk vdd vdd pmos_rvt l=20n nfin=1
-N2b b a yb vss nmos_rvt l=20n nfin=1
-N2c yb clk vss vss nmos_rvt l=20n nfin=1
+N2a b clk vdd vdd pmos_lvt l=20n nfin=1
+N2b b a yb vss nmos_lvt l=20n nfin=1
+N2c yb clk vss vss nmos_lvt l=20n nfin=1
 
 * stage 3
-N3a qn b vdd vdd pmos_rvt l=20n nfin=1
-N3b qn clk zc vss nmos_rvt l=20n nfin=1
-N3c zc b vss vss nmos_rvt l=20n nfin=1
+* Two fins on the pull-up of qn: a falling q takes three stages, and with doubled wire load it was
+* the late edge into the retiming flop at ss.
+N3a qn b vdd vdd pmos_lvt l=20n nfin=2
+N3b qn clk zc vss nmos_lvt l=20n nfin=1
+N3c zc b vss vss nmos_lvt l=20n nfin=1
 
-* output, two fins for a fanout of three or four gates
-N4a q qn vdd vdd pmos_rvt l=20n nfin=2
-N4b q qn vss vss nmos_rvt l=20n nfin=2
+* output, four fins: a counter bit drives six gates (twelve fins) and its wire
+N4a q qn vdd vdd pmos_lvt l=20n nfin=4
+N4b q qn vss vss nmos_lvt l=20n nfin=4
 
 Cw_a a vss {cwire}
 Cw_xa xa vss {cwire}
