@@ -230,10 +230,11 @@ Nap a clk vdd vdd pmos_rvt l=20n nfin=2
 Nap1 a g1 vdd vdd pmos_rvt l=20n nfin=2
 Nan a clk an vss nmos_rvt l=20n nfin=3
 Nan1 an g1 vss vss nmos_rvt l=20n nfin=3
-* Four fins drive clkmux's input and its wire. The divided clock's p leg has six, which evens its
-* rising and falling delays and keeps the duty cycle at divide by 2 near 50 %.
+* Four fins drive clkmux's input and its wire. The divided clock's p leg has five, which evens its
+* rising and falling delays and keeps the duty cycle at divide by 2 near 50 % with the retiming
+* flop on rclk (six gave 50.5 % at tt and 51.2 % at ss, 9 GHz, doubled wire load).
 Nop out a vdd vdd pmos_rvt l=20n nfin=4
-Nop1 out divn vdd vdd pmos_rvt l=20n nfin=6
+Nop1 out divn vdd vdd pmos_rvt l=20n nfin=5
 Non out divn on vss nmos_rvt l=20n nfin=6
 Non1 on a vss vss nmos_rvt l=20n nfin=6
 
