@@ -212,8 +212,9 @@ Nsn3 s_2 ng16 vss vss nmos_lvt l=20n nfin=2
 * retiming flop, static for the duty cycle
 * It is clocked two inverters after clk. s falls a flop, a NAND2 and a NAND4 after clk, and with
 * doubled wire load at ss it came after clkb had shut the master's n pass device (clkb leads clk),
-* so the flop kept s high. The late clock gives that path about 0.17 T more. s changes no sooner
-* than 0.6 T after clk, so hold is safe. Both edges of div still come from one edge of rclk.
+* so the flop kept s high. rclk rises 0.17 T after clk at ss and 9 GHz, and 0.1 T after it at ff
+* and 11.5 GHz, where s first moves 0.29 T after clk, so hold is safe. Both edges of div still
+* come from one edge of rclk.
 Nrc1p rclkb clk vdd vdd pmos_rvt l=20n nfin=2
 Nrc1n rclkb clk vss vss nmos_rvt l=20n nfin=2
 Nrc2p rclk rclkb vdd vdd pmos_rvt l=20n nfin=2
