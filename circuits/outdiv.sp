@@ -215,6 +215,7 @@ Nsn3 s_2 ng16 vss vss nmos_lvt l=20n nfin=2
 * so the flop kept s high. rclk rises 0.17 T after clk at ss and 9 GHz, and 0.1 T after it at ff
 * and 11.5 GHz, where s first moves 0.29 T after clk, so hold is safe. Both edges of div still
 * come from one edge of rclk.
+* two fins: each inverter drives five fins of the flop's clock, and four fins gave too little skew
 Nrc1p rclkb clk vdd vdd pmos_rvt l=20n nfin=2
 Nrc1n rclkb clk vss vss nmos_rvt l=20n nfin=2
 Nrc2p rclk rclkb vdd vdd pmos_rvt l=20n nfin=2
@@ -233,7 +234,7 @@ Nan a clk an vss nmos_rvt l=20n nfin=3
 Nan1 an g1 vss vss nmos_rvt l=20n nfin=3
 * Four fins drive clkmux's input and its wire. The divided clock's p leg has five, which evens its
 * rising and falling delays and keeps the duty cycle at divide by 2 near 50 % with the retiming
-* flop on rclk (six gave 50.5 % at tt and 51.2 % at ss, 9 GHz, doubled wire load).
+* flop on rclk (six gave 50.5 % at tt and 8 GHz, and 51.2 % at ss, 9 GHz, doubled wire load).
 Nop out a vdd vdd pmos_rvt l=20n nfin=4
 Nop1 out divn vdd vdd pmos_rvt l=20n nfin=5
 Non out divn on vss nmos_rvt l=20n nfin=6
