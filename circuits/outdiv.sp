@@ -215,7 +215,7 @@ Nsn3 s_2 ng16 vss vss nmos_lvt l=20n nfin=2
 * so the flop kept s high. rclk rises 0.17 T after clk at ss and 9 GHz, and 0.1 T after it at ff
 * and 11.5 GHz, where s first moves 0.29 T after clk, so hold is safe. Both edges of div still
 * come from one edge of rclk.
-* two fins: each inverter drives five fins of the flop's clock, and four fins gave too little skew
+* two fins: each clock pin of the flop takes five fins, and four-fin inverters gave too little skew
 Nrc1p rclkb clk vdd vdd pmos_rvt l=20n nfin=2
 Nrc1n rclkb clk vss vss nmos_rvt l=20n nfin=2
 Nrc2p rclk rclkb vdd vdd pmos_rvt l=20n nfin=2
