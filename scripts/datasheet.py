@@ -633,6 +633,7 @@ TABLES = {
         Row("fastest band usable for N = 32 at vctrl = vdd", "band", bench="rail"),
         Row("its frequency at vctrl = vdd (GHz)", "f_rail_ghz", bench="rail"),
         Row("wrong periods at N = 32 at that frequency", "errors", bench="rail"),
+        Row("output stage's divider, wrong or missing periods at ÷1 to ÷16 there", "stage_errors", bench="rail"),
         Row("rail bench CPU (s)", "bench_cpu_s", bench="rail"),
     ]),
     "pump": Table("pump", "Schematic figures", corners(), [
@@ -740,9 +741,21 @@ TABLES = {
         Row("Kvco there (GHz/V)", "noise_kvco_ghz_per_v"),
         Row("CPU of the noise runs (s)", "noise_cpu_s"),
     ]),
+    "output": Table("output", "Schematic figures, the output stage behind obuf from an ideal 8 GHz ring clock",
+                    corners(), [
+        Row("periods or phases breaking the rule over every switch", "short_phases"),
+        Row("duty cycle at ÷1, deviation from 50 % (%)", "duty_div1_pct"),
+        Row("duty cycle at ÷2 to ÷16, worst deviation from 50 % (%)", "duty_div2_pct"),
+        Row("droop to the first stretched period, worst (ring periods)", "droop_latency_periods"),
+        Row("stage power at 8 GHz, ÷1 into 10 fF (mW)", "power_mw"),
+        Row("load on obuf (fF)", "in_load_ff"),
+        Row("bench CPU (s)", "bench_cpu_s"),
+    ]),
     "logic": Table("logic", "RTL in Icarus around the fitted model", [Column("tt", "tt")], [
         Row("failed checks of the cocotb cases and the lint", "failures"),
         Row("outputs unknown after reset", "reset_unknowns"),
+        Row("output frequency above the channel in force, gate or safe relock, worst (%)", "out_overspeed_pct"),
+        Row("the same in a loss of lock, stated (%)", "loss_excursion_pct"),
         Row("bench CPU (s)", "bench_cpu_s"),
     ]),
     "flow": Table("flow", "Routed logic (layout)", [Column("tt", "tt")], [
@@ -766,6 +779,7 @@ TABLES = {
         Row("refbuf, PFD, pump at its smallest code, filter and bias, 250 MHz (µW)", "power_uw", bench="pump"),
         Row("window comparators at 250 MHz (µW)", "power_uw", bench="vwin", pending="vwin-bench-in-ci"),
         Row("whole loop in lock at 8 GHz, ten transistor cycles (mW)", "power_mw", bench="loop"),
+        Row("output stage at 8 GHz, ÷1 into 10 fF (mW)", "power_mw", bench="output"),
         Row("control logic, routed, the flow's slow corner (µW)", "power_uw_slow", bench="flow", corners=("tt",),
             pending="flow"),
         Row("control logic, routed, the flow's fast corner (µW)", "power_uw_fast", bench="flow", corners=("tt",),

@@ -34,12 +34,12 @@ temperature and passives that the corners do not pair are in `doc/crossings.md` 
 
 ## Pins
 
-Analog loop (`circuits/pll.sp`):
+Analog loop and output stage (`circuits/pll.sp`):
 
 | pin | direction | function |
 |---|---|---|
 | ref_in | in | 250 MHz reference |
-| clk_out | out | core clock, rail to rail, drives 10 fF |
+| clk_out | out | core clock from the output stage, rail to rail, drives 10 fF |
 | fb_out | out | divided feedback clock, 250 MHz in lock |
 | vctrl | analog | oscillator control voltage (filter output) |
 | b4..b0 | in | oscillator band, 0 slowest, 31 fastest |
@@ -48,6 +48,12 @@ Analog loop (`circuits/pll.sp`):
 | preset | in | high: vctrl and the R1–C1 node are held at vmid |
 | en | in | bias enable |
 | vlow, vhigh | out | window comparators: vctrl below 0.25 vdd or above 0.75 vdd, decided on the reference edge |
+| div1, div0 | in | output ratio ÷1, ÷2, ÷4, ÷8 |
+| div2 | in | doubles the output ratio (safe relock, droop hold) |
+| droop | in | asynchronous, high: the output ratio doubles within four ring periods |
+| ack | out | high while the doubled output ratio is in force |
+| sel | in | high: clk_out is the reference (bypass) |
+| out_en | in | low: clk_out held low, stopped and started after a whole high phase |
 | vdd, vss | supply | 0.70 V and ground |
 
 Control logic (`rtl/pucrel_ctrl.sv`, clock ref_clk):
@@ -62,6 +68,8 @@ Control logic (`rtl/pucrel_ctrl.sv`, clock ref_clk):
 | reg_rdata[7:0] | out | register read data, combinational from reg_addr |
 | bias_en, preset, band[4:0], icp[5:0], p[3:0], s[1:0] | out | to the pll pins en, preset, b, icp, p and s |
 | locked, cal_fail | out | status |
+| droop, out_ack | in | from the droop pin and outdiv's ack, each through a two-flop synchroniser |
+| out_div[2:0], out_sel, out_en | out | to the pll pins div2..div0, sel and out_en |
 
 ## Registers
 
@@ -71,11 +79,16 @@ reg_addr without a clock.
 | addr | name | bits | reset |
 |---|---|---|---|
 | 0 | CTRL | [0] run: 1 starts the sequence, 0 returns to idle with the bias off. [1] manual: band and pump code from BAND and ICP, no search; changing it while running restarts the sequence. [2] search again: a write with this bit set starts a search that ignores the table and leaves run and manual as they were; self-clearing, reads 0. | 0x00 |
-| 1 | NDIV | [5:0] N, 20 to 32. A write outside 20 to 32, or with bits [7:6] set, is refused (N kept) and sets STATUS.n_err. A write of another valid N while running is a channel change. | 0x20 |
+| 1 | NDIV | [5:0] N, 20 to 32. A write outside 20 to 32, or with bits [7:6] set, is refused (N kept) and sets STATUS.n_err. A write of another valid N while running is a channel change. With OUTCTRL.gate or .safe set, a written N waits until the output is protected; NDIV reads back the N in force. | 0x20 |
 | 2 | BAND | [4:0] write: manual band. Read: the active band. | 0x00 |
 | 3 | ICP | [5:0] write: manual pump code; read: the code on the icp output, which is 0 while preset is held and in automatic mode the pump table's code for the active band and N | 0x00 |
 | 4 | STATUS | [0] locked, [1] cal_fail, [2] searching (live); sticky, write 1 to clear, a set wins over a clear in the same cycle: [3] tracked, [4] n_err, [5] lost, [6] timeout (a state ended by its bound), [7] band_end (a tracking step asked for beyond band 0 or 31) | 0x00 |
-| 5 to 7 | | read 0, writes ignored | |
+| 5 | OUTCTRL | [1:0] div: the output ratio ÷1, ÷2, ÷4, ÷8. [2] bypass: clk_out is the reference. [3] gate: gate on lock. [4] safe: safe relock. [7:5] read 0. | 0x04 |
+| 6 | OUTSTAT | [0] droop: sticky, set by the synchronised droop pin, write 1 to clear (a set wins). [1] droop now, synchronised (live). [2] ack from outdiv, synchronised (live). | 0x00 |
+| 7 | | read 0, writes ignored | |
+
+STATUS has no free bit, so the output stage's status sits in OUTSTAT. The output comes up in bypass, carrying the
+reference, so a core has a clock from reset.
 
 A typical start writes NDIV with the channel, then CTRL = 0x01. The logic turns the bias on, takes the band from
 its table or searches for it, and raises STATUS.locked when the lock detector is satisfied. For 6.5 GHz, for
@@ -483,6 +496,41 @@ Routed logic (layout), CI run of commit 29d9b16 (`spec/flow/*/command.log`).
 
 ![Layout of the control logic](layout.png)
 <!-- datasheet:flow end -->
+
+## Output stage
+
+The output stage sits between obuf and clk_out, outside the loop. outdiv divides the ring clock by 1, 2, 4, 8 or
+16 with every divided clock rising on the same ring edge, and turns a path on or off only while its own clock is
+low, so no ratio change cuts a phase short. clkmux switches between the divided clock and the reference, each
+side through a two-flop synchroniser on its own clock's falling edges, a side starting only after the other has
+stopped. Its enable stops and starts clk_out after a whole high phase.
+
+| mode | register | clk_out |
+|---|---|---|
+| ratio | OUTCTRL.div | ring ÷1, ÷2, ÷4, ÷8: 5.0 to 8.0, 2.5 to 4.0, 1.25 to 2.0, 0.625 to 1.0 GHz |
+| bypass | OUTCTRL.bypass (set at reset) | the reference, 250 MHz; glitch-free either way |
+| gate on lock | OUTCTRL.gate | held low until lock is declared, and from every exit from lock until lock is declared again |
+| safe relock | OUTCTRL.safe | held low until the first lock and through every band search; otherwise twice its ratio whenever lock is left |
+| droop | pin droop, OUTSTAT.droop | twice the ratio in force within four ring periods (÷8 becomes ÷16; doubling never stacks); the logic holds the doubling until 16 reference cycles after droop falls |
+
+Lock is left by a channel change, a tracking step, a search asked for by CTRL, a change between manual and
+automatic, and a loss of lock. With gate or safe set, the logic stops the output or asks for the doubled ratio
+first, and changes N, the band or the pump code only once that is in force: six reference cycles after out_en
+falls, or when outdiv's ack is seen from the third cycle of the request on. A loss of lock is seen only after the
+fact: in the logic bench's loss case (every band 50 % fast at once, gate or safe set) the output ran up to the
+excursion in the logic table above for the cycles the lock detector needs.
+
+The output bench drives obuf from an ideal 8 GHz ring clock and runs every switch (each ratio change both ways,
+÷8 to ÷16 and back, bypass on and off, gate off and on, droop set and clear, droop during a ratio change) at the two
+phases that bracket its synchroniser's sampling edge. Each period must be at least the shorter programmed period
+and each high or low phase at least 45 % of it. The droop latency runs from droop to the start of the first
+stretched period, in ring periods. The rail bench runs outdiv at every ratio at the rail frequency. The stage's
+power is stated apart from the loop's, whose benches load obuf with the stage's input as a capacitance.
+
+<!-- datasheet:output begin: generated by scripts/datasheet.py; do not edit by hand -->
+<!-- datasheet:output end -->
+
+![clk_out through a ratio change, a bypass switch and a droop, output bench at tt](output.png)
 
 ## Power by block
 
