@@ -42,24 +42,24 @@ period), in ring periods.
 ## Results
 
 Schematic (transistors), `signoff sim signoff/pucrel.toml output --corner CORNER -j 1 --out build/sim/output_CORNER`.
-The tt column comes from commit f86ac5c, whose largest step is 2.5 ps. The ss and ff columns come from the same
-bench and circuits with a 5 ps largest step (commits 438586e and 78a4e9e), which put one period through bypass
-on 1.5 ps short in an eight-phase run at tt that 2.5 ps and 1.25 ps runs do not show; they have not been run again
-at 2.5 ps.
+The first tt column comes from commit 1cb7eb0 (outdiv with its lvt counter and late retiming clock), the second
+from f86ac5c (the outdiv before that rework), both with a 2.5 ps largest step. The ss and ff columns come from the
+earlier outdiv with a 5 ps largest step (commits 438586e and 78a4e9e), which put one period through bypass on
+1.5 ps short in an eight-phase run at tt that 2.5 ps and 1.25 ps runs do not show. They have not been run again.
 
-| figure | row limit | tt (2.5 ps) | ss (5 ps) | ff (5 ps) |
-|---|---|---|---|---|
-| short_phases | 0 | 0 | 0 | 0 |
-| duty_div1_pct | 5 % | 2.301 | 3.131 | 1.753 |
-| duty_div2_pct | 1 % | 0.446 | 0.212 | 0.564 |
-| droop_latency_periods | 4 | 17.29 | 9.39 | 17.24 |
-| power_mw | 1.5 mW | 0.1505 | 0.1290 | 0.1798 |
-| in_load_ff | | 0.541 | 0.472 | 0.633 |
-| bench_cpu_s | | 475.9 | 257.4 | 471.7 |
+| figure | row limit | tt, 1cb7eb0 | tt, f86ac5c | ss, 5 ps | ff, 5 ps |
+|---|---|---|---|---|---|
+| short_phases | 0 | 0 | 0 | 0 | 0 |
+| duty_div1_pct | 5 % | 2.266 | 2.301 | 3.131 | 1.753 |
+| duty_div2_pct | 1 % | 0.301 | 0.446 | 0.212 | 0.564 |
+| droop_latency_periods | 4 | 17.38 | 17.29 | 9.39 | 17.24 |
+| power_mw | 1.5 mW | 0.1641 | 0.1505 | 0.1290 | 0.1798 |
+| in_load_ff | | 0.542 | 0.541 | 0.472 | 0.633 |
+| bench_cpu_s | | 560.2 | 475.9 | 257.4 | 471.7 |
 
 The droop row is missed at divide by 4 and 8. outdiv takes droop through its three-flop synchroniser and then
 changes path at a period boundary, so the first stretched period comes one whole output period after droop. At tt
-the latency is 2.25 ring periods at divide by 1 and 3.29 at 2, but 9.29 at 4 and 17.29 at 8. At divide by 8 droop
+(f86ac5c) the latency is 2.25 ring periods at divide by 1 and 3.29 at 2, but 9.29 at 4 and 17.29 at 8. At divide by 8 droop
 rises at 17.045 ns, the output still rises on time at 17.209 and 18.208 ns, and the first late rise comes at
 20.208 ns (due at 19.208 ns).
 
@@ -68,5 +68,5 @@ which is why ff cost as much as the 2.5 ps run at tt.
 
 ![Output through a ratio change, bypass on and a droop](output.png)
 
-`doc/output.png` comes from the tt run above (`make output-plot OUTPUT_RUN=build/sim/output_tt/spec/output/tt`). The top and bottom panels show outdiv's output,
+`doc/output.png` comes from the tt run of f86ac5c (`make output-plot OUTPUT_RUN=build/sim/output_tt/spec/output/tt`). The top and bottom panels show outdiv's output,
 the middle one clkmux's `out`.
