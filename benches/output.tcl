@@ -402,7 +402,7 @@ proc judge_case {run wave node rises falls items event from to probe} {
         if {[catch {clocks::droop_latency $base $t_droop $old} result]} {
             report $run $event "no droop latency: $result"
         } else {
-            set periods_late [expr {([lindex $result 0] - $t_droop) / $t_in}]
+            set periods_late [expr {max(0.0, [lindex $result 0] - $t_droop) / $t_in}]
             lappend latency_periods $periods_late
             puts stderr "output: $run, [dict get $event name]: droop latency [format %.2f $periods_late] input periods"
         }

@@ -177,9 +177,10 @@ proc clocks::duty {rises falls t_from t_to} {
     expr {$high / ([lindex $inside end] - [lindex $inside 0])}
 }
 
-# Droop latency: from droop's rising crossing to the time at which the first late output rise was
-# due, the rise before it plus the programmed period. A rise is late when it comes more than the
-# tolerance after that. Returns {due late}.
+# Droop latency: from droop's rising crossing to the start of the first stretched period, the rise
+# before the first late one. A rise is late when it comes more than the tolerance after the rise
+# before it plus the programmed period. A stretched period may start before droop (droop came in
+# it), so the caller takes the latency as zero there. Returns {start late}.
 proc clocks::droop_latency {rises t_droop period} {
     variable tolerance
     measure::check_numbers droop_latency droop [list $t_droop $period]
@@ -192,7 +193,7 @@ proc clocks::droop_latency {rises t_droop period} {
             if {$due < $t_droop} {
                 error "droop_latency: the output was already late before droop (rise at $previous, next at $rise)"
             }
-            return [list $due $rise]
+            return [list $previous $rise]
         }
         set previous $rise
     }

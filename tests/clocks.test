@@ -216,12 +216,12 @@ test duty-2.2 {a period without a fall} -body {
 
 # droop latency
 
-test droop-1.1 {due 250 ps after the rise at 355 ps, 205 ps after droop} -body {
+test droop-1.1 {the stretched period starts at the rise at 355 ps, 45 ps before droop} -body {
     set wave [measure::read_wrdata [file join $cases clock_droop.txt]]
     lassign [clocks::edges $wave v(out) 0.7] rises
     lassign [clocks::edges $wave v(droop) 0.7] droops
-    lassign [clocks::droop_latency $rises [lindex $droops 0] 250e-12] due late
-    list [near $droops 400e-12 1e-15] [near [list [expr {$due - [lindex $droops 0]}] $late] {205e-12 855e-12} 1e-15]
+    lassign [clocks::droop_latency $rises [lindex $droops 0] 250e-12] start late
+    list [near $droops 400e-12 1e-15] [near [list [expr {$start - [lindex $droops 0]}] $late] {-45e-12 855e-12} 1e-15]
 } -result {ok ok}
 
 test droop-1.2 {a clock that is never late} -body {
@@ -231,7 +231,7 @@ test droop-1.2 {a clock that is never late} -body {
 
 test droop-1.3 {at half the period every rise is late, and the first one after droop counts} -body {
     lassign [case_edges clock_good.txt] rises
-    near [clocks::droop_latency $rises 400e-12 125e-12] {480e-12 605e-12} 1e-15
+    near [clocks::droop_latency $rises 400e-12 125e-12] {355e-12 605e-12} 1e-15
 } -result ok
 
 test droop-1.4 {a late rise whose due time is before droop} -body {
