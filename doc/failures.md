@@ -433,3 +433,47 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
   calls python3 from PATH. It needs the project's venv first on PATH, as CI sets it.
 - **The generator reformatted printed figures** (224.00 came out as 224.0) because they passed through `expr`.
   `scripts/wireloads.tcl` now keeps them as printed, and a test checks it.
+
+## Output stage
+
+- **clkmux's first period after a start was short at ss.** At 105 °C and 8.8 GHz the first `out` period after en
+  rose was 113.0 ps against pll's 113.6 ps. In steady running each edge starts while the last one is still settling
+  on the three nodes behind the output, so the steady edges run about 0.6 ps early against the first; a 0.2 ps step
+  gave the same, so it is not numerical. The merge gate went to 3/4 fins, the stage ahead of the output to 8/8 and
+  the output to 18/17, which leaves 0.09 ps, within the step.
+- **A deck with TSPC flops has no DC operating point** (ngspice returns NaN while the dynamic nodes float). The
+  stage's decks start with `uic` and `.ic` on the flop outputs.
+- **outdiv's ack pulsed during a change of the base ratio.** It was set from "base path off, doubled path on"
+  without the doubling request, so ÷8 to ÷4 (ss) and ÷2 to ÷1 (ff) looked like a doubling of the new ratio for a
+  moment. The set term now needs the synchronised request, and ack clears only once the base path is on and the
+  doubled path off.
+- **outdiv stopped dividing at ss with doubled wire loads.** At ÷2 and slower, 8 and 9 GHz, 0 and 105 °C, it gave
+  one edge and then stuck or ran at 75 % duty. Two one-cycle paths start at the slow edge of a TSPC counter flop,
+  whose falling q passes three 1-fin stages, and each stage slowed by 30 to 50 % with 0.30 fF: the retiming flop
+  missed its data falling 0.79 T after the clock (its master's n device shut early by a clock complement that leads
+  the clock), and counter bit 2's NOR reached only 0.55 V before the next edge. The flops and the counter and
+  selection logic are now lvt, the flop outputs stronger, the retiming flop is clocked from a copy of the clock two
+  inverters late, and the output gate's p leg went back to 5 fins for the duty cycle.
+- **The boot write let one reference period of the ring through clk_out.** In the first segment of the long loop
+  the write of OUTCTRL that turns gate on also turned bypass off at the same edge, while out_en, registered from
+  the old gate bit, stayed high for one more cycle, so clk_out carried the ring's start-up clock (2.5 GHz) for 4 ns.
+  out_ctrl now takes gate and safe as they stand after the edge.
+- **clkmux's reference synchroniser starts in no known state under `uic`** and held the output low through the
+  whole steady run. The bench gives it two short reference pulses at the start, as the chip's reference does.
+- **ngspice stopped with "time step too small" on obuf's first stage** in the output decks at ff, whose edges are
+  fast into the stage's sub-fF load. A broken run is repeated at 1.25 ps and then 1 ps.
+- **A 5 ps largest step put a period through bypass on 1.5 ps short** (123.5 ps against 124.8 ps at 2.5 ps and
+  124.9 ps at 1.25 ps). The output bench uses 2.5 ps.
+- **The droop row could not be met at ÷8 as first written.** Measured to the time the first missing output edge
+  was due, the latency at ÷8 is at least one ÷8 period whenever droop comes just after an edge, because no circuit
+  can hold an edge it has already made. The row is now measured to the start of the first stretched period, which
+  is what "doubles the ratio within four ring periods" asks. outdiv as first built still switched at a boundary of
+  the doubled ratio, so it issued one more base period after droop at ÷4 and ÷8 (9.3 and 17.3 ring periods at tt
+  by the first measure).
+- **The logic's first tracking case drifted the plant from share 0**, which jumps the tt law from 25 °C to 0 °C in
+  one step and read +3.85 % of overspeed. The stimulus was at fault; the case now drifts the band scale slowly. At
+  ss, N = 32 locks on band 31, so no step up is possible there, and the tracking case runs at N = 28.
+- **The control logic grew past its cell budget.** The output stage's control adds 32 flops, 21 with an
+  asynchronous reset, and the routed logic has 2,721 cells against the plan's 2,500 (it had 2,404). A wait from
+  preset to search in the sequencer cost 41 cells and was replaced by gating the output when the preset starts,
+  since a search always begins five cycles later. Setup, hold and routing still pass, and the flow took 536 CPU s.
