@@ -175,8 +175,7 @@ U1 to U15 come from a reading of the built design and of the plan changed for it
 module against the kit's SS library, taken twice through the stock flow and run in Icarus around a simple plant;
 the pump bench was run at ff with a trapezoid integral beside ngspice's; the loop bench was run at channels it had
 not been tuned on. The rows below are those that the lean control logic, the flow in CI, the matched pump, the charge
-measurement, the filter and the loop bench at any channel cover. U12 to U14 (the output stage) belong to a later
-part and stand in ``signoff/pending``.
+measurement, the filter, the loop bench at any channel and the output stage cover.
 
 .. list-table::
    :header-rows: 1
@@ -277,6 +276,36 @@ part and stand in ``signoff/pending``.
        early and its neighbour tried.
      - logic bench case ``thermal_cycles_ff``: 20 thermal cycles at the ff fit (480-cycle ramps, each of which
        must hold its tracking step), 40 relocks from the table, each within 1 µs to 100 ppm on the plant.
+   * - U12
+     - serious
+     - Safe relock raced the loop: a write of N = 20 at ÷1 made 5 GHz the channel in force while the output still
+       ran at 8 GHz for a reference period, a tracking step up made the ring about 10 % fast at once, and ÷8 could
+       not double.
+     - A written N, a CTRL search, a change between manual and automatic and a tracking step wait until the
+       output is protected: six reference cycles after out_en falls with gate on, outdiv's ack (trusted from the
+       third cycle of the request) with safe on. outdiv has ÷16.
+     - logic bench: the output-stage cases at the tt, ss and ff fits (cold lock at every channel, a chain of
+       channel changes through every channel in each mode, tracking steps up and down, a CTRL search, manual and
+       automatic both ways, a loss of lock, a droop), each checking the output's frequency against the channel
+       in force (row ``output_overspeed``, ``tb/out_speed.py`` with ``tests/test_out_speed.py``) and that N moves
+       only behind the protection; the rail bench's ``output_rail`` (÷1 to ÷16 exact at the rail frequency).
+   * - U13
+     - serious
+     - Gating missed searches: a CTRL search, a change from manual to automatic or a loss of lock started a search
+       with the output at its ratio, and band 24 at vmid is 38 % fast at ÷1 for N = 20 at tt.
+     - Every exit from lock asks for the gate or the doubled ratio first; safe relock stops the output through a
+       search, which a doubling does not bound; a loss of lock, seen after the fact, is printed and stated.
+     - logic bench cases ``out_*_search_again``, ``out_*_manual`` and ``out_*_loss`` with the same check; the
+       loss's excursion as ``loss_excursion_pct``; the output bench's ``output_switch`` for gate and bypass on
+       transistors, with the fault ``outdiv_g1_edge``.
+   * - U14
+     - serious
+     - Droop in three output periods is impossible at ÷1: the synchroniser takes one to two ring periods and the
+       switch waits up to two more for a common low phase.
+     - The row is four ring periods to the start of the first stretched period, with droop holding the divider
+       in its low phase at the next edge.
+     - output bench row ``output_droop`` at ÷1, ÷2, ÷4 and ÷8, two phases each, at every corner;
+       ``make output-phases`` at eight phases.
    * - U15
      - serious
      - The CI budget did not close: a lean flow and its layout fault took 2,000 to 2,300 CPU s against some
