@@ -8,6 +8,7 @@ source [file join $root scripts bench.tcl]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts loopdeck.tcl]
 source [file join $root scripts pumptable.tcl]
+source [file join $root scripts clocks.tcl]
 
 namespace eval longloop {
     variable root $::root
@@ -261,7 +262,57 @@ proc longloop::figures {state} {
             set initial [lindex $first 0]
         }
     }
-    dict create lock_ppm $lock_ppm spe $spe power $power vctrl [dict get $state nets vctrl] initial $initial
+    dict create lock_ppm $lock_ppm spe $spe power $power vctrl [dict get $state nets vctrl] initial $initial \
+        output [output_figures $state]
+}
+
+# clk_out under gate on lock, from its rising and falling edges: the rising edges before lock is
+# declared, and after it every period and phase against the programmed period (the first rise after
+# lock starts the judged train) and the mean frequency. Without lock only the first figure is known.
+proc longloop::output_judgement {rises falls locked period} {
+    measure::check_numbers output_judgement period [list $period]
+    if {!($period > 0)} { error "output_judgement: period $period is not positive" }
+    if {$locked eq {}} {
+        return [dict create before [llength $rises] judged {} short {} ghz {}]
+    }
+    measure::check_numbers output_judgement locked [list $locked]
+    set before [llength [lmap rise $rises {if {$rise >= $locked} continue; set rise}]]
+    set after [lmap rise $rises {if {$rise < $locked} continue; set rise}]
+    if {[llength $after] < 3} { error "output_judgement: [llength $after] rising edge(s) of clk_out after lock" }
+    set first [lindex $after 0]
+    set last [lindex $after end]
+    set items [clocks::items $after [lmap fall $falls {if {$fall <= $first || $fall > $last} continue; set fall}]]
+    set judged [clocks::judge $items [list [list $first [expr {$last + $period}] $period]]]
+    dict create before $before judged [llength [lsearch -all -index 0 $judged period]] \
+        short [llength [clocks::broken $judged]] ghz [expr {([llength $after] - 1) / ($last - $first) / 1e9}]
+}
+
+# clk_out over the whole run, from every segment
+proc longloop::output_figures {state} {
+    variable dir
+    variable tref
+    variable ndiv
+    set vdd [dict get $state settings vdd]
+    set starts [dict get $state starts]
+    set times {}
+    set values {}
+    set index 0
+    foreach start $starts {
+        set wave [measure::read_wrdata [file join $dir seg$index.dat]]
+        if {![dict exists $wave v(clk_out)]} { error "seg$index.dat has no v(clk_out)" }
+        # An earlier segment's 10 ps past its end are run again by the next one.
+        set last [expr {$index == [llength $starts] - 1}]
+        set length [expr {$last ? [dict get $state end] - $start : [lindex $starts $index+1] - $start}]
+        foreach time [dict get $wave time] value [dict get $wave v(clk_out)] {
+            if {!$last && $time >= $length} { break }
+            lappend times [expr {$time + $start}]
+            lappend values $value
+        }
+        incr index
+    }
+    set half [expr {$vdd / 2.0}]
+    output_judgement [measure::crossings $times $values $half rise] [measure::crossings $times $values $half fall] \
+        [dict get $state locked] [expr {$tref / $ndiv}]
 }
 
 proc longloop::report {state figures} {
@@ -292,6 +343,14 @@ proc longloop::report {state figures} {
     lappend lines [format "spe_ps = %.3f" [expr {abs([dict get $figures spe]) * 1e12}]]
     lappend lines [format "power_mw = %.4f" [expr {[dict get $figures power] * 1e3}]]
     lappend lines [format "vctrl_end = %.5f" [dict get $figures vctrl]]
+    lappend lines "# clk_out, gate on lock: rising edges before lock, then periods and phases against 125 ps"
+    set output [dict get $figures output]
+    lappend lines "clk_out_edges_before_lock = [dict get $output before]"
+    foreach {key name format} {judged clk_out_periods_after_lock %d short clk_out_short_after_lock %d
+            ghz clk_out_ghz %.5f} {
+        set value [dict get $output $key]
+        lappend lines "$name = [expr {$value eq {} ? "none" : [format $format $value]}]"
+    }
     lappend lines [format "run_ns = %.1f" [expr {[dict get $state end] * 1e9}]]
     lappend lines [format "cycles = %d" [dict get $state cycles]]
     lappend lines [format "segments = %d" [dict get $state segments]]

@@ -76,7 +76,7 @@ proc figure_state {fb_offset fb_period} {
         lappend fbs [expr {1e-9 + $fb_offset + $k * $fb_period}]
     }
     dict create settings [dict create vdd 0.7] refs $refs fbs $fbs end 80e-9 segments 2 starts {0 40e-9} \
-        nets [dict create vctrl 0.4012] released {}
+        nets [dict create vctrl 0.4012] released {} locked {}
 }
 
 proc run_figures {state} {
@@ -120,5 +120,49 @@ test figures-2.2 {a missing segment fails} -body {
     set longloop::dir [file join $cases longloop_none]
     longloop::figures [figure_state 0 4e-9]
 } -returnCodes error -match glob -result {read_wrdata: *no such file}
+
+# clk_out under gate on lock
+
+# rises every 125 ps from `from` for `count` edges, each high for 62 ps
+proc train {from count {high 62e-12}} {
+    set rises {}
+    set falls {}
+    for {set index 0} {$index < $count} {incr index} {
+        set rise [expr {$from + $index * 125e-12}]
+        lappend rises $rise
+        lappend falls [expr {$rise + $high}]
+    }
+    list $rises $falls
+}
+
+test output-1.1 {no edge before lock, every period after it judged and whole} -body {
+    lassign [train 10e-9 9] rises falls
+    set result [longloop::output_judgement $rises $falls 9.5e-9 125e-12]
+    list [dict get $result before] [dict get $result judged] [dict get $result short] [format %.3f [dict get $result ghz]]
+} -result {0 8 0 8.000}
+
+test output-1.2 {edges before lock are counted, a runt after it is short} -body {
+    lassign [train 10e-9 9] rises falls
+    set falls [lreplace $falls 4 4 [expr {[lindex $rises 4] + 20e-12}]]
+    set rises [concat 2e-9 3e-9 $rises]
+    set falls [concat 2.06e-9 3.06e-9 $falls]
+    set result [longloop::output_judgement $rises $falls 9.5e-9 125e-12]
+    list [dict get $result before] [expr {[dict get $result short] > 0}]
+} -result {2 1}
+
+test output-1.3 {a clock at twice the period is not taken for the programmed one} -body {
+    set result [longloop::output_judgement {10e-9 10.25e-9 10.5e-9 10.75e-9} {10.125e-9 10.375e-9 10.625e-9} 9e-9 125e-12]
+    format %.3f [dict get $result ghz]
+} -result 4.000
+
+test output-1.4 {without lock only the edges are counted} -body {
+    lassign [train 10e-9 4] rises falls
+    longloop::output_judgement $rises $falls {} 125e-12
+} -result {before 4 judged {} short {} ghz {}}
+
+test output-2.1 {too few edges after lock, or a garbled period, fail} -body {
+    list [catch {longloop::output_judgement {10e-9 10.125e-9} {10.06e-9} 9e-9 125e-12} one] $one \
+        [catch {longloop::output_judgement {10e-9} {} 9e-9 x} two] $two
+} -match glob -result {1 {output_judgement: 2 rising edge(s) of clk_out after lock} 1 {output_judgement: period*}}
 
 cleanupTests
