@@ -68,6 +68,42 @@ Nstn0 stn eq1 st_0 vss nmos_rvt l=20n nfin=1
 Nstn1 st_0 eq0 st_1 vss nmos_rvt l=20n nfin=1
 Nstn2 st_1 eqd vss vss nmos_rvt l=20n nfin=1
 
+* base code with the base bits stable, without the doubling bit, for the doubled terms
+* Droop leaves x0 to x3 in place, so a doubled path waits for no stable check: at divide by 1 the
+* divide-by-2 gate starts a cycle earlier, and at ss with doubled wire load h1 rose 1.2 T after cd,
+* too late for gate 4. d early gives the base ratio doubled, never a faster path.
+* one fin, static levels like the stable check
+Nsbp0 sbn eq1 vdd vdd pmos_rvt l=20n nfin=1
+Nsbp1 sbn eq0 vdd vdd pmos_rvt l=20n nfin=1
+Nsbn0 sbn eq1 sb_0 vss nmos_rvt l=20n nfin=1
+Nsbn1 sb_0 eq0 vss vss nmos_rvt l=20n nfin=1
+Nx0n0 x0 b1 vss vss nmos_rvt l=20n nfin=1
+Nx0n1 x0 b0 vss vss nmos_rvt l=20n nfin=1
+Nx0n2 x0 sbn vss vss nmos_rvt l=20n nfin=1
+Nx0p0 x0 b1 x0_0 vdd pmos_rvt l=20n nfin=1
+Nx0p1 x0_0 b0 x0_1 vdd pmos_rvt l=20n nfin=1
+Nx0p2 x0_1 sbn vdd vdd pmos_rvt l=20n nfin=1
+Nisbp sb sbn vdd vdd pmos_rvt l=20n nfin=1
+Nisbn sb sbn vss vss nmos_rvt l=20n nfin=1
+Nx1p0 x1n b1n vdd vdd pmos_rvt l=20n nfin=1
+Nx1p1 x1n b0 vdd vdd pmos_rvt l=20n nfin=1
+Nx1p2 x1n sb vdd vdd pmos_rvt l=20n nfin=1
+Nx1n0 x1n b1n x1_0 vss nmos_rvt l=20n nfin=1
+Nx1n1 x1_0 b0 x1_1 vss nmos_rvt l=20n nfin=1
+Nx1n2 x1_1 sb vss vss nmos_rvt l=20n nfin=1
+Nx2p0 x2n b1 vdd vdd pmos_rvt l=20n nfin=1
+Nx2p1 x2n b0n vdd vdd pmos_rvt l=20n nfin=1
+Nx2p2 x2n sb vdd vdd pmos_rvt l=20n nfin=1
+Nx2n0 x2n b1 x2_0 vss nmos_rvt l=20n nfin=1
+Nx2n1 x2_0 b0n x2_1 vss nmos_rvt l=20n nfin=1
+Nx2n2 x2_1 sb vss vss nmos_rvt l=20n nfin=1
+Nx3p0 x3n b1 vdd vdd pmos_rvt l=20n nfin=1
+Nx3p1 x3n b0 vdd vdd pmos_rvt l=20n nfin=1
+Nx3p2 x3n sb vdd vdd pmos_rvt l=20n nfin=1
+Nx3n0 x3n b1 x3_0 vss nmos_rvt l=20n nfin=1
+Nx3n1 x3_0 b0 x3_1 vss nmos_rvt l=20n nfin=1
+Nx3n2 x3_1 sb vss vss nmos_rvt l=20n nfin=1
+
 * base ratio one-hot, gated by stable
 Nh0n0 h0 b1 vss vss nmos_rvt l=20n nfin=1
 Nh0n1 h0 b0 vss vss nmos_rvt l=20n nfin=1
@@ -94,24 +130,57 @@ Nh3p0 h3 b1n h3_0 vdd pmos_rvt l=20n nfin=1
 Nh3p1 h3_0 b0n h3_1 vdd pmos_rvt l=20n nfin=1
 Nh3p2 h3_1 stn vdd vdd pmos_rvt l=20n nfin=1
 
+* hold: a doubled path is enabled only once the base path has dropped a rising edge
+* k is the doubled term of the next path's enable: the base code (x), the base gate off, and for
+* gates 4 and 8, which can close in the middle of their bit's low phase, the base bit high (the
+* dropped edge has passed) or the doubled gate already on (which holds k). Gate 2 closes only on
+* the edge where q0 rises, so k1 needs neither. The doubled path then starts at its next rising
+* edge, two or three base periods after the last base one.
+* One fin. m2, m3, k2 and k3 are lvt with m on the output side of k's stack, as in the counter:
+* at divide by 4 the doubled gate has two cycles after q1 rises to take k2.
+Nk1p0 k1 g2 k1_0 vdd pmos_rvt l=20n nfin=1
+Nk1p1 k1_0 x1n vdd vdd pmos_rvt l=20n nfin=1
+Nk1n0 k1 x1n vss vss nmos_rvt l=20n nfin=1
+Nk1n1 k1 g2 vss vss nmos_rvt l=20n nfin=1
+Nm2p0 m2 q1 m2_0 vdd pmos_lvt l=20n nfin=1
+Nm2p1 m2_0 g8 vdd vdd pmos_lvt l=20n nfin=1
+Nm2n0 m2 q1 vss vss nmos_lvt l=20n nfin=1
+Nm2n1 m2 g8 vss vss nmos_lvt l=20n nfin=1
+Nk2p0 k2 m2 k2_0 vdd pmos_lvt l=20n nfin=1
+Nk2p1 k2_0 g4 k2_1 vdd pmos_lvt l=20n nfin=1
+Nk2p2 k2_1 x2n vdd vdd pmos_lvt l=20n nfin=1
+Nk2n0 k2 x2n vss vss nmos_lvt l=20n nfin=1
+Nk2n1 k2 g4 vss vss nmos_lvt l=20n nfin=1
+Nk2n2 k2 m2 vss vss nmos_lvt l=20n nfin=1
+Nm3p0 m3 q2 m3_0 vdd pmos_lvt l=20n nfin=1
+Nm3p1 m3_0 g16 vdd vdd pmos_lvt l=20n nfin=1
+Nm3n0 m3 q2 vss vss nmos_lvt l=20n nfin=1
+Nm3n1 m3 g16 vss vss nmos_lvt l=20n nfin=1
+Nk3p0 k3 m3 k3_0 vdd pmos_lvt l=20n nfin=1
+Nk3p1 k3_0 g8 k3_1 vdd pmos_lvt l=20n nfin=1
+Nk3p2 k3_1 x3n vdd vdd pmos_lvt l=20n nfin=1
+Nk3n0 k3 x3n vss vss nmos_lvt l=20n nfin=1
+Nk3n1 k3 g8 vss vss nmos_lvt l=20n nfin=1
+Nk3n2 k3 m3 vss vss nmos_lvt l=20n nfin=1
+
 * path enables, the base index moved up one while doubled
 Ne1n en1 bdn h0 vss nmos_rvt l=20n nfin=1
 Ne1p en1 bd h0 vdd pmos_rvt l=20n nfin=1
 Ne1z en1 bd vss vss nmos_rvt l=20n nfin=1
-Ne2an en2 bd h0 vss nmos_rvt l=20n nfin=1
-Ne2ap en2 bdn h0 vdd pmos_rvt l=20n nfin=1
+Ne2an en2 bd x0 vss nmos_rvt l=20n nfin=1
+Ne2ap en2 bdn x0 vdd pmos_rvt l=20n nfin=1
 Ne2bn en2 bdn h1 vss nmos_rvt l=20n nfin=1
 Ne2bp en2 bd h1 vdd pmos_rvt l=20n nfin=1
-Ne4an en4 bd h1 vss nmos_rvt l=20n nfin=1
-Ne4ap en4 bdn h1 vdd pmos_rvt l=20n nfin=1
+Ne4an en4 bd k1 vss nmos_rvt l=20n nfin=1
+Ne4ap en4 bdn k1 vdd pmos_rvt l=20n nfin=1
 Ne4bn en4 bdn h2 vss nmos_rvt l=20n nfin=1
 Ne4bp en4 bd h2 vdd pmos_rvt l=20n nfin=1
-Ne8an en8 bd h2 vss nmos_rvt l=20n nfin=1
-Ne8ap en8 bdn h2 vdd pmos_rvt l=20n nfin=1
+Ne8an en8 bd k2 vss nmos_rvt l=20n nfin=1
+Ne8ap en8 bdn k2 vdd pmos_rvt l=20n nfin=1
 Ne8bn en8 bdn h3 vss nmos_rvt l=20n nfin=1
 Ne8bp en8 bd h3 vdd pmos_rvt l=20n nfin=1
-Ne16n en16 bd h3 vss nmos_rvt l=20n nfin=1
-Ne16p en16 bdn h3 vdd pmos_rvt l=20n nfin=1
+Ne16n en16 bd k3 vss nmos_rvt l=20n nfin=1
+Ne16p en16 bdn k3 vdd pmos_rvt l=20n nfin=1
 Ne16z en16 bdn vss vss nmos_rvt l=20n nfin=1
 
 * down counter, bit k toggles when the bits below are all low
@@ -331,6 +400,11 @@ Cw_eqd eqd vss {cwire}
 Cw_st_0 st_0 vss {cwire}
 Cw_st_1 st_1 vss {cwire}
 Cw_stn stn vss {cwire}
+Cw_sbn sbn vss {cwire}
+Cw_sb_0 sb_0 vss {cwire}
+Cw_x0 x0 vss {cwire}
+Cw_x0_0 x0_0 vss {cwire}
+Cw_x0_1 x0_1 vss {cwire}
 Cw_h0_0 h0_0 vss {cwire}
 Cw_h0_1 h0_1 vss {cwire}
 Cw_h1_0 h1_0 vss {cwire}
@@ -343,6 +417,28 @@ Cw_h0 h0 vss {cwire}
 Cw_h1 h1 vss {cwire}
 Cw_h2 h2 vss {cwire}
 Cw_h3 h3 vss {cwire}
+Cw_sb sb vss {cwire}
+Cw_x1n x1n vss {cwire}
+Cw_x1_0 x1_0 vss {cwire}
+Cw_x1_1 x1_1 vss {cwire}
+Cw_x2n x2n vss {cwire}
+Cw_x2_0 x2_0 vss {cwire}
+Cw_x2_1 x2_1 vss {cwire}
+Cw_x3n x3n vss {cwire}
+Cw_x3_0 x3_0 vss {cwire}
+Cw_x3_1 x3_1 vss {cwire}
+Cw_k1 k1 vss {cwire}
+Cw_k1_0 k1_0 vss {cwire}
+Cw_m2 m2 vss {cwire}
+Cw_m2_0 m2_0 vss {cwire}
+Cw_k2 k2 vss {cwire}
+Cw_k2_0 k2_0 vss {cwire}
+Cw_k2_1 k2_1 vss {cwire}
+Cw_m3 m3 vss {cwire}
+Cw_m3_0 m3_0 vss {cwire}
+Cw_k3 k3 vss {cwire}
+Cw_k3_0 k3_0 vss {cwire}
+Cw_k3_1 k3_1 vss {cwire}
 Cw_en1 en1 vss {cwire}
 Cw_en2 en2 vss {cwire}
 Cw_en4 en4 vss {cwire}
