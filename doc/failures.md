@@ -468,8 +468,13 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
   was due, the latency at ÷8 is at least one ÷8 period whenever droop comes just after an edge, because no circuit
   can hold an edge it has already made. The row is now measured to the start of the first stretched period, which
   is what "doubles the ratio within four ring periods" asks. outdiv as first built still switched at a boundary of
-  the doubled ratio, so it issued one more base period after droop at ÷4 and ÷8 (9.3 and 17.3 ring periods at tt
-  by the first measure).
+  the doubled ratio, so the base edge still went out when it was also an edge of the doubled ratio, and one more
+  base period followed droop at ÷4 and ÷8 (9.3 and 17.3 ring periods at tt by the first measure). A doubled path
+  is now enabled only after the base path has dropped its next rising edge, from terms that wait for the base bits
+  alone to hold a cycle, so the stretched period is two or three base periods long once (3.33 ring periods at
+  worst in the output bench at tt). A first try switched gates 4 and 8 only on their bit's rising edge; at ss with
+  doubled wire loads the ÷8 gate then never switched. A second took the doubled terms from the full stability
+  check, and at ss the ÷2 droop stretched to 8 ring periods because that check came 1.2 periods late.
 - **The logic's first tracking case drifted the plant from share 0**, which jumps the tt law from 25 °C to 0 °C in
   one step and read +3.85 % of overspeed. The stimulus was at fault; the case now drifts the band scale slowly. At
   ss, N = 32 locks on band 31, so no step up is possible there, and the tracking case runs at N = 28.
