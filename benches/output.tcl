@@ -13,21 +13,28 @@ set ref_edge fall
 set settings [bench::start output]
 set dir [file normalize [dict get $settings dir]]
 set vdd [dict get $settings vdd]
-set switch_deck [file join [pwd] benches output.sp]
+set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : ""}]
 set load_deck [file join [pwd] benches output_load.sp]
+set div_deck [file join [pwd] benches output_div.sp]
+set mux_deck [file join [pwd] benches output_mux.sp]
+set demo_deck [file join [pwd] benches output.sp]
 
 # clocks and steps
 # Trap places its own points on every edge, so the largest step bounds the flat parts and the first
-# point after each control edge. At 2.5 ps the steady periods at divide by 1 scatter by 0.3 ps about
-# 125 ps (tt) and a period through bypass on lands within 0.2 ps of a 1.25 ps run. At 5 ps the same
-# period came out 1.5 ps short, past the 1 ps tolerance. ngspice sometimes stops with a time step too
-# small on obuf's first stage, whose edges are fast into the stage's light load; a run that breaks is
-# repeated at 1.25 ps, then at 1 ps.
+# point after each control edge. clkmux needs 2.5 ps: at 5 ps a period through bypass on came out
+# 1.5 ps short, past the 1 ps tolerance, where 2.5 ps lands within 0.2 ps of a 1.25 ps run. outdiv's
+# decks run at 5 ps (doc/output.md compares them with 2.5 ps). ngspice sometimes stops with a time step
+# too small on obuf's first stage, whose edges are fast into the stage's light load; a run that breaks
+# is repeated at the next step of its list.
 set fin 8e9
 set fref 250e6
 set t_in [expr {1.0 / $fin}]
 set t_ref [expr {1.0 / $fref}]
 set steps {2.5e-12 1.25e-12 1e-12}
+set div_steps {5e-12 2.5e-12 1.25e-12}
+if {[info exists ::env(PUCREL_OUTPUT_DIV_STEP)] && $::env(PUCREL_OUTPUT_DIV_STEP) ne ""} {
+    set div_steps [list $::env(PUCREL_OUTPUT_DIV_STEP) 1.25e-12 1e-12]
+}
 set tedge 20e-12
 set slots 32
 
@@ -53,17 +60,23 @@ set ref_lead 0.6e-9
 set settled_periods 1.1
 
 # switches
-# One run holds every switch. The gate and bypass switches are judged at clkmux's out, and the ratio
-# and droop switches at outdiv's out (pll) while clkmux is bypassed, so both run in the same stretch of
-# time without seeing each other. An entry is the switch's name, the synchroniser that takes it (in for
-# outdiv, pll or ref for clkmux) and the levels it sets; a droop arriving during a ratio change adds the
-# delay in input periods and the levels of its second step. Droop is set and cleared at each base ratio
-# on the way, so the ratio changes lead into the droop cases.
+# outdiv and clkmux take their switches in decks of their own. The ratio and droop switches run in
+# outdiv's deck (obuf, outdiv and clkmux's input as a capacitance) and are judged at outdiv's out (pll).
+# The gate and bypass switches run in clkmux's deck, whose pll is an ideal clock with outdiv's measured
+# edges at divide by 1, and are judged at clkmux's out. clkmux is a fifth of the stage's devices, and
+# neither block's switches depend on the other's state, so the stage need not be simulated whole.
+# An entry is the switch's name, the synchroniser that takes it (in for outdiv, pll or ref for clkmux)
+# and the levels it sets; a droop arriving during a ratio change adds the delay in input periods and
+# the levels of its second step. Droop is set and cleared at each base ratio on the way, so the ratio
+# changes lead into the droop cases.
 set initial [dict create div2 0 div1 0 div0 0 droop 0 sel 0 en 1]
-set program {
+set mux_program {
     {"gate off" pll {en 0}}
     {"gate on" pll {en 1}}
     {"bypass on" pll {sel 1}}
+    {"bypass off" ref {sel 0}}
+}
+set div_program {
     {"div 1 to 2" in {div0 1}}
     {"droop set at div 2" in {droop 1}}
     {"droop clear at div 2" in {droop 0}}
@@ -85,8 +98,19 @@ set program {
     {"div 2 to 4" in {div1 1 div0 0}}
     {"div 4 to 8" in {div0 1}}
     {"div 8 to 1" in {div1 0 div0 0}}
-    {"bypass off" ref {sel 0}}
 }
+
+# The datasheet's picture at tt: clkmux's out through a ratio change, a droop and bypass on, the stage
+# whole. Droop stays set, so bypass on can take the reference's second fall, and the run stops once out
+# has followed one whole reference period. Its outdiv switches are judged at pll like the others. At
+# out the run has no rule of its own, because the ratio changes reach out too, and clkmux's deck judges
+# bypass on.
+set demo_program {
+    {"div 1 to 2" in {div0 1}}
+    {"droop set at div 2" in {droop 1}}
+    {"bypass on" pll {sel 1}}
+}
+set demo_tail [expr {$ref_lead + 2.25 * $t_ref}]
 
 # Programmed period at clkmux's out (0 while gated off) or at outdiv's out
 proc programmed {levels {node out}} {
@@ -110,12 +134,10 @@ proc allowance {old new} {
     expr {$sync_allowance + max($old, $new)}
 }
 
-proc ps {time} { format %.1f [expr {$time * 1e12}] }
-proc ns {time} { format %.3f [expr {$time * 1e9}] }
-
 # One deck in the run folder at each step until ngspice runs through, and its waveform
-proc simulate {deck name data parameters} {
-    global dir steps
+proc simulate {deck name data parameters {steps {}}} {
+    global dir
+    if {$steps eq {}} { set steps $::steps }
     set here [pwd]
     foreach step $steps suffix {{} _retry _fine} {
         set path [bench::deck $deck [file join $dir $name$suffix.sp] \
@@ -132,6 +154,9 @@ proc simulate {deck name data parameters} {
     }
     error "$name broke at every step"
 }
+
+proc ps {time} { format %.1f [expr {$time * 1e12}] }
+proc ns {time} { format %.3f [expr {$time * 1e9}] }
 
 # steady run
 # Divide by 1 into 10 fF with the prescaler's clock input and outdiv's in on sense sources: the
@@ -165,20 +190,25 @@ if {[catch {
     # crossing to a quarter after, over vdd.
     lassign [clocks::edges $wave v(clk) $vdd] clk_rises clk_falls
     set loads {}
-    foreach column {v(q_stage) v(q_presc)} {
+    lassign [clocks::edges $wave v(pll) $vdd] pll_rises pll_falls
+    foreach column {v(q_stage) v(q_presc) v(q_mux)} {
         set charges {}
-        foreach rise [measure::inside $clk_rises $first $last] {
+        set edges [expr {$column eq "v(q_mux)" ? $pll_rises : $clk_rises}]
+        foreach rise [measure::inside $edges $first $last] {
             lappend charges [expr {[measure::value_at $times [dict get $wave $column] [expr {$rise + $t_in / 4}]]
                 - [measure::value_at $times [dict get $wave $column] [expr {$rise - $t_in / 4}]]}]
         }
         lappend loads [expr {[measure::mean $charges] / $vdd}]
     }
-    lassign $loads in_load_ff presc_load_ff
+    lassign $loads in_load_ff presc_load_ff mux_load_ff
+
+    # outdiv's output at divide by 1 for clkmux's deck
+    lassign [clocks::slews $wave v(pll) $vdd $first $last] pll_slew_rise pll_slew_fall
+    set pll_duty [clocks::duty $pll_rises $pll_falls $first $last]
 
     # sampling edges, one of each near the window's end
     set clk_edges [expr {$in_edge eq "rise" ? $clk_rises : $clk_falls}]
     set edge_in [lindex [measure::inside $clk_edges $first $last] end]
-    lassign [clocks::edges $wave v(pll) $vdd] pll_rises pll_falls
     set edge_pll [lindex [measure::inside [expr {$pll_edge eq "rise" ? $pll_rises : $pll_falls}] $first $last] end]
     lassign [clocks::edges $wave v(ref) $vdd] ref_rises ref_falls
     set edge_ref [lindex [measure::inside [expr {$ref_edge eq "rise" ? $ref_rises : $ref_falls}] $settle $stop] 0]
@@ -189,7 +219,19 @@ if {[catch {
     bench::fail "steady run: $message"
 }
 puts stderr "output: steady run, in load [format %.3f $in_load_ff] fF, prescaler load [format %.3f $presc_load_ff] fF,\
-    duty [format %.2f [expr {100 * $duty_div1}]] % at divide by 1"
+    clkmux load [format %.3f $mux_load_ff] fF, duty [format %.2f [expr {100 * $duty_div1}]] % at divide by 1,\
+    outdiv's slews [ps $pll_slew_rise] and [ps $pll_slew_fall] ps, duty [format %.2f [expr {100 * $pll_duty}]] %"
+
+# The ideal divided clock: linear ramps over 1.25 times the 10 to 90 % times, the high time at mid-rail
+# as measured, and the falls' mid-rail crossings on the measured ones.
+set pll_ramp_rise [expr {$pll_slew_rise / 0.8}]
+set pll_ramp_fall [expr {$pll_slew_fall / 0.8}]
+set pll_width [expr {$pll_duty * $t_in - ($pll_ramp_rise + $pll_ramp_fall) / 2}]
+set pll_fall_at [expr {$pll_ramp_rise + $pll_width + $pll_ramp_fall / 2}]
+set pll_delay [expr {fmod($edge_pll - $pll_fall_at, $t_in)}]
+if {$pll_delay < 0} { set pll_delay [expr {$pll_delay + $t_in}] }
+set mux_clock [dict create pll_delay [format %.6e $pll_delay] pll_rise [format %.4e $pll_ramp_rise] \
+    pll_fall [format %.4e $pll_ramp_fall] pll_width [format %.4e $pll_width]]
 
 # Next sampling edge of a domain at or after a time
 proc next_edge {domain time} {
@@ -257,8 +299,7 @@ proc schedule {program offsets} {
 }
 
 # The deck's parameters for a list of events ending at stop
-proc deck_parameters {initial events stop} {
-    global slots
+proc deck_parameters {initial events stop controls slots} {
     set times {}
     set states [list $initial]
     foreach event $events {
@@ -274,7 +315,7 @@ proc deck_parameters {initial events stop} {
         set time [expr {$k <= [llength $times] ? [lindex $times $k-1] : $stop + $k * 1e-9}]
         dict set parameters t$k [format %.6e $time]
     }
-    foreach name [dict keys $initial] {
+    foreach name $controls {
         set bits 0
         for {set k 0} {$k <= $slots} {incr k} {
             set state [lindex $states [expr {min($k, [llength $states] - 1)}]]
@@ -300,10 +341,11 @@ proc report {run event message} {
 
 # One run's waveform against its events, node by node: each case from its event to the next one at
 # the same node, the first from the end of start-up
-proc judge_run {run wave events stop} {
+proc judge_run {run wave events stop controls nodes} {
     global vdd settle t_in duty_div1_pct duty_divn_pct latency_periods table
     set last_time [lindex [dict get $wave time] end]
-    foreach node {out pll} {
+    foreach node $nodes {
+        if {![llength [lmap event $events { if {[dict get $event node] ne $node} continue; set event }]]} continue
         lassign [clocks::edges $wave v($node) $vdd] rises falls
         set items [clocks::items $rises $falls]
         set cases [lmap event $events {
@@ -317,12 +359,13 @@ proc judge_run {run wave events stop} {
             before $start between $start after $start start 1]
         foreach event [concat [list $start_case] $cases] from [concat [list $settle] $starts] \
                 to [concat [list [lindex $starts 0]] $ends] {
-            judge_case $run $wave $node $rises $falls $items $event $from $to [expr {min($to, $last_time)}]
+            judge_case $run $wave $node $rises $falls $items $event $from $to [expr {min($to, $last_time)}] \
+                $controls
         }
     }
 }
 
-proc judge_case {run wave node rises falls items event from to probe} {
+proc judge_case {run wave node rises falls items event from to probe controls} {
     global vdd t_in settled_periods duty_div1_pct duty_divn_pct latency_periods table
     set old [programmed [dict get $event before] $node]
     set new [programmed [dict get $event after] $node]
@@ -335,7 +378,7 @@ proc judge_case {run wave node rises falls items event from to probe} {
     # the controls as the waveform has them
     set check_at [expr {[lindex [dict get $event times] end] + 30e-12}]
     if {![dict exists $event start] && $check_at < $to} {
-        foreach name {div2 div1 div0 droop sel en} {
+        foreach name $controls {
             set level [clocks::level $wave v($name) $check_at $vdd]
             if {$level != [dict get $event after $name]} {
                 error "[dict get $event name]: $name is $level in the waveform, not [dict get $event after $name]"
@@ -416,7 +459,7 @@ proc judge_case {run wave node rises falls items event from to probe} {
 }
 
 # switch runs
-# One run for each phase set: the bracketing pair, or the eight drawn phases.
+# Each phase set runs clkmux's deck and outdiv's deck: the bracketing pair, or the eight drawn phases.
 if {$phase_count eq {}} {
     set phase_sets [list [list "before" [expr {-$bracket}]] [list "after" $bracket]]
 } else {
@@ -425,28 +468,55 @@ if {$phase_count eq {}} {
     for {set k 1} {$k <= $phase_count} {incr k} { lappend phase_sets [list "phase $k" random] }
 }
 
-set events_file [open [file join $dir events.tsv] w]
+set div_parameters [dict create cprescaler [format %.4e [expr {$presc_load_ff * 1e-15}]] \
+    cmux [format %.4e [expr {$mux_load_ff * 1e-15}]]]
+set runs {}
 foreach set $phase_sets {
     lassign $set label offset
-    set run "phases $label"
-    set offsets [lmap entry $program {
-        expr {$offset eq "random" ? -rand() * [domain_period [lindex $entry 1]] : $offset}
-    }]
-    if {[catch {
-        lassign [schedule $program $offsets] events stop
-        set name output_[string map {" " _} $label]
-        set wave [simulate $switch_deck $name output [dict merge [deck_parameters $initial $events $stop] \
-            [dict create cprescaler [format %.4e [expr {$presc_load_ff * 1e-15}]]]]]
-        foreach event $events {
-            puts $events_file [join [list $name [dict get $event name] {*}[dict get $event times]] \t]
+    foreach block {mux div} {
+        set program [set ${block}_program]
+        set offsets [lmap entry $program {
+            expr {$offset eq "random" ? -rand() * [domain_period [lindex $entry 1]] : $offset}
+        }]
+        if {$block eq "mux"} {
+            lappend runs [dict create name output_mux_[string map {" " _} $label] run "clkmux, phases $label" \
+                deck $mux_deck data output_mux program $program offsets $offsets controls {sel en} slots 8 \
+                parameters $mux_clock steps $steps nodes {out}]
+        } else {
+            lappend runs [dict create name output_div_[string map {" " _} $label] run "outdiv, phases $label" \
+                deck $div_deck data output_div program $program offsets $offsets \
+                controls {div2 div1 div0 droop} slots 32 parameters $div_parameters steps $div_steps nodes {pll}]
         }
-        judge_run $run $wave $events $stop
-    } message]} {
-        close $events_file
-        bench::fail "$run: $message"
     }
-    # The first run's waveform is kept for the plot, the rest go.
-    if {$set ne [lindex $phase_sets 0]} { file delete [file join $dir $name.dat] }
+}
+
+# The demo runs at tt only, and not with the drawn phases; its controls cross 3 ps before their edges.
+if {$corner eq "tt" && $phase_count eq {}} {
+    lappend runs [dict create name output_demo run "stage, demo" deck $demo_deck data output \
+        program $demo_program offsets [lmap entry $demo_program { expr {-$bracket} }] \
+        controls {div2 div1 div0 droop sel en} slots 32 parameters [dict create \
+        cprescaler [format %.4e [expr {$presc_load_ff * 1e-15}]]] steps $div_steps nodes {pll}]
+}
+
+set events_file [open [file join $dir events.tsv] w]
+foreach item $runs {
+    dict with item {
+        if {[catch {
+            lassign [schedule $program $offsets] events stop
+            if {$name eq "output_demo"} { set stop [expr {[lindex [dict get [lindex $events end] times] 0] + $demo_tail}] }
+            set wave [simulate $deck $name $data [dict merge [deck_parameters $initial $events $stop $controls $slots] \
+                $parameters] $steps]
+            foreach event $events {
+                puts $events_file [join [list $name [dict get $event name] {*}[dict get $event times]] \t]
+            }
+            judge_run $run $wave $events $stop $controls $nodes
+        } message]} {
+            close $events_file
+            bench::fail "$run: $message"
+        }
+    }
+    # Only the demo's waveform is kept, for the plot.
+    if {$name ne "output_demo"} { file delete [file join $dir $name.dat] }
 }
 close $events_file
 

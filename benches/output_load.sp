@@ -1,4 +1,4 @@
-* output_load: the stage at 8 GHz over 1 into 10 fF, with the prescaler's clock input and outdiv's in on sense sources
+* output_load: the stage at 8 GHz over 1 into 10 fF, with the prescaler's clock input, outdiv's in and clkmux's pll on sense sources
 .include header.sp
 .include cells.sp
 .include ../circuits/presc45.sp
@@ -45,13 +45,14 @@ Ven en 0 {vdd}
 * stage
 Vsense_stage clk clk_stage 0
 Xoutdiv clk_stage div2 div1 div0 droop ack pll vstage 0 outdiv
-Xclkmux pll ref sel en out vstage 0 clkmux
+Vsense_mux pll pll_mux 0
+Xclkmux pll_mux ref sel en out vstage 0 clkmux
 Cw_ack ack 0 {cwire}
 Cw_pll pll 0 {cwire}
 Cload out 0 10f
 Cw_out out 0 {cwire}
 
-* charges in fC from the start of the transient: the stage's supply, outdiv's in and the prescaler's clock
+* charges in fC from the start of the transient: the stage's supply, outdiv's in, the prescaler's clock and clkmux's pll
 Bcharge 0 charge i={-1e15}*i(Vstage)*(time > 0 ? 1 : 0)
 Ccharge charge 0 1
 Rcharge charge 0 1e15
@@ -61,6 +62,9 @@ Rq_stage q_stage 0 1e15
 Bq_presc 0 q_presc i={1e15}*i(Vsense_presc)*(time > 0 ? 1 : 0)
 Cq_presc q_presc 0 1
 Rq_presc q_presc 0 1e15
+Bq_mux 0 q_mux i={1e15}*i(Vsense_mux)*(time > 0 ? 1 : 0)
+Cq_mux q_mux 0 1
+Rq_mux q_mux 0 1e15
 
 .options method=trap klu
 .tran {step} {stop} 0 {step} uic
@@ -69,7 +73,7 @@ Rq_presc q_presc 0 1e15
 set wr_singlescale
 set wr_vecnames
 run
-wrdata output_load.dat v(clk) v(pll) v(ref) v(out) v(ack) v(charge) v(q_stage) v(q_presc)
+wrdata output_load.dat v(clk) v(pll) v(ref) v(out) v(ack) v(charge) v(q_stage) v(q_presc) v(q_mux)
 quit
 .endc
 

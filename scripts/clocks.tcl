@@ -32,6 +32,31 @@ proc clocks::edges {wave name vdd} {
 }
 
 # Logic level of a control column at one time
+# Mean 10 to 90 % rise and fall times of one column over the edges whose vdd/2 crossing is in a window,
+# as {rise fall}
+proc clocks::slews {wave name vdd t_from t_to} {
+    measure::check_window slews $t_from $t_to
+    lassign [edges $wave $name $vdd] mid_rises mid_falls
+    set times [dict get $wave time]
+    set values [dict get $wave $name]
+    set result {}
+    foreach edge {rise fall} mids [list $mid_rises $mid_falls] first 0.1 last 0.9 {
+        if {$edge eq "fall"} { lassign {0.9 0.1} first last }
+        set starts [measure::crossings $times $values [expr {$first * $vdd}] $edge]
+        set ends [measure::crossings $times $values [expr {$last * $vdd}] $edge]
+        set spans {}
+        foreach mid [measure::inside $mids $t_from $t_to] {
+            set before [lindex [lmap start $starts { if {$start > $mid} continue; set start }] end]
+            set after [lindex [lmap end $ends { if {$end < $mid} continue; set end }] 0]
+            if {$before eq {} || $after eq {}} { error "slews: the $edge at $mid does not cross 10 and 90 %" }
+            lappend spans [expr {$after - $before}]
+        }
+        if {![llength $spans]} { error "slews: no $edge of $name in \[$t_from, $t_to\]" }
+        lappend result [measure::mean $spans]
+    }
+    return $result
+}
+
 proc clocks::level {wave name time vdd} {
     variable low_fraction
     variable high_fraction

@@ -13,9 +13,9 @@ import numpy as np  # noqa: E402
 
 # run file, event, window before and after the event in ns, traces (column, label)
 PANELS = (
-    ("output_before", "div 4 to 8", 0.8, 3.2, (("v(clk)", "in"), ("v(div0)", "div0"), ("v(pll)", "outdiv"))),
-    ("output_before", "bypass on", 1.0, 11.0, (("v(ref)", "ref"), ("v(sel)", "sel"), ("v(out)", "out"))),
-    ("output_before", "droop set at div 1", 0.4, 1.2, (("v(clk)", "in"), ("v(droop)", "droop"), ("v(pll)", "outdiv"))),
+    ("output_demo", "div 1 to 2", 0.4, 1.6, (("v(clk)", "in"), ("v(div0)", "div0"), ("v(out)", "out"))),
+    ("output_demo", "droop set at div 2", 0.4, 2.4, (("v(clk)", "in"), ("v(droop)", "droop"), ("v(out)", "out"))),
+    ("output_demo", "bypass on", 1.0, 11.0, (("v(ref)", "ref"), ("v(sel)", "sel"), ("v(out)", "out"))),
 )
 
 

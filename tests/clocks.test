@@ -242,4 +242,31 @@ test droop-2.1 {garbled droop time} -body {
     clocks::droop_latency {1e-10 2e-10} x 250e-12
 } -returnCodes error -match glob -result {droop_latency: droop: "x" is not a finite number}
 
+
+# slews
+# clock_slew.txt: 4 GHz, 10 ps rises and 20 ps falls from rail to rail
+
+test slews-1.1 {10 to 90 % times of 8 ps rising and 16 ps falling, not swapped} -body {
+    set wave [measure::read_wrdata [file join $cases clock_slew.txt]]
+    near [clocks::slews $wave v(out) 0.7 0 1.2e-9] {8e-12 16e-12} 1e-15
+} -result ok
+
+test slews-1.2 {only the edges in the window} -body {
+    set wave [measure::read_wrdata [file join $cases clock_slew.txt]]
+    near [clocks::slews $wave v(out) 0.7 0 0.25e-9] {8e-12 16e-12} 1e-15
+} -result ok
+
+test slews-2.1 {a window without a fall} -body {
+    set wave [measure::read_wrdata [file join $cases clock_slew.txt]]
+    clocks::slews $wave v(out) 0.7 0 0.15e-9
+} -returnCodes error -match glob -result {slews: no fall of v(out)*}
+
+test slews-2.2 {garbled file} -body {
+    clocks::slews [measure::read_wrdata [file join $cases clock_garbled.txt]] v(out) 0.7 0 1e-9
+} -returnCodes error -match glob -result *
+
+test slews-2.3 {missing column} -body {
+    clocks::slews [measure::read_wrdata [file join $cases clock_slew.txt]] v(pll) 0.7 0 1e-9
+} -returnCodes error -match glob -result {edges: the waveform has no column v(pll)}
+
 cleanupTests
