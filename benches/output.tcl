@@ -502,6 +502,7 @@ set events_file [open [file join $dir events.tsv] w]
 foreach item $runs {
     dict with item {
         if {[catch {
+            set cpu_before [bench::cpu]
             lassign [schedule $program $offsets] events stop
             if {$name eq "output_demo"} { set stop [expr {[lindex [dict get [lindex $events end] times] 0] + $demo_tail}] }
             set wave [simulate $deck $name $data [dict merge [deck_parameters $initial $events $stop $controls $slots] \
@@ -509,6 +510,7 @@ foreach item $runs {
             foreach event $events {
                 puts $events_file [join [list $name [dict get $event name] {*}[dict get $event times]] \t]
             }
+            puts stderr "output: $name, [ns $stop] ns, [format %.1f [expr {[bench::cpu] - $cpu_before}]] CPU s"
             judge_run $run $wave $events $stop $controls $nodes
         } message]} {
             close $events_file
