@@ -101,16 +101,17 @@ set div_program {
 }
 
 # The datasheet's picture at tt: clkmux's out through a ratio change, a droop and bypass on, the stage
-# whole. Droop stays set, so bypass on can take the reference's second fall, and the run stops once out
-# has followed one whole reference period. Its outdiv switches are judged at pll like the others. At
-# out the run has no rule of its own, because the ratio changes reach out too, and clkmux's deck judges
-# bypass on.
+# whole. Droop stays set, so bypass on can take the reference's second fall. At divide by 4 the pll side
+# lets go after two pll falls, later than the reference fall `ref_lead` after sel, so the ref side takes
+# the next two falls and out follows the reference about 10.6 ns after sel. The run stops once out has
+# followed one whole reference period. Its outdiv switches are judged at pll like the others. At out the
+# run has no rule of its own, because the ratio changes reach out too, and clkmux's deck judges bypass on.
 set demo_program {
     {"div 1 to 2" in {div0 1}}
     {"droop set at div 2" in {droop 1}}
     {"bypass on" pll {sel 1}}
 }
-set demo_tail [expr {$ref_lead + 2.25 * $t_ref}]
+set demo_tail [expr {$ref_lead + 3.25 * $t_ref}]
 
 # Programmed period at clkmux's out (0 while gated off) or at outdiv's out
 proc programmed {levels {node out}} {

@@ -15,7 +15,7 @@ import numpy as np  # noqa: E402
 PANELS = (
     ("output_demo", "div 1 to 2", 0.4, 1.6, (("v(clk)", "in"), ("v(div0)", "div0"), ("v(out)", "out"))),
     ("output_demo", "droop set at div 2", 0.4, 2.4, (("v(clk)", "in"), ("v(droop)", "droop"), ("v(out)", "out"))),
-    ("output_demo", "bypass on", 1.0, 11.0, (("v(ref)", "ref"), ("v(sel)", "sel"), ("v(out)", "out"))),
+    ("output_demo", "bypass on", 1.0, 15.0, (("v(ref)", "ref"), ("v(sel)", "sel"), ("v(out)", "out"))),
 )
 
 
