@@ -1,32 +1,79 @@
 # Output stage bench
 
-The output bench (`benches/output.tcl`) drives the stage as the chip does. An ideal 8 GHz sine goes through obuf,
-whose output also carries the prescaler's clock input and feeds outdiv's `in`. outdiv drives clkmux, and clkmux's
-`out` carries 10 fF plus a wire. The reference is an ideal 250 MHz pulse through refbuf. The logic's levels
-(div2, div1, div0, sel, en) and droop are PWL sources with 20 ps edges. outdiv and clkmux have their own supply
-source, so their power is measured apart from the buffers.
+The output bench (`benches/output.tcl`) judges outdiv and clkmux as the chip drives them. An ideal 8 GHz sine
+goes through obuf, whose output also carries the prescaler's clock input and feeds outdiv's `in`. outdiv drives
+clkmux, and clkmux's `out` carries 10 fF plus a wire. The reference is an ideal 250 MHz pulse through refbuf. The
+logic's levels (div2, div1, div0, sel, en) and droop are PWL sources with 20 ps edges. outdiv and clkmux have
+their own supply source, so their power is measured apart from the buffers.
 
 ## Runs
 
-A short steady run comes first (`benches/output_load.sp`). It holds a presc45 instance and outdiv's `in` behind
-sense sources and gives the stage's power at divide by 1, the duty cycle at divide by 1, outdiv's input load
-(`in_load_ff`) and the prescaler's load. It also measures the edges of `in`, of outdiv's output and of the
-reference, from which every switch is placed. The switch runs (`benches/output.sp`) load obuf with the prescaler's
-measured capacitance in place of the instance.
+The bench makes four kinds of run. Only the steady run and the demo hold the whole stage. The switches run in a
+deck for each block, because neither block's switches depend on the other's state and clkmux is a fifth of the
+stage's devices.
 
-Each switch run holds every switch once, in the order below. The gate and bypass switches are judged at clkmux's
-`out`. While clkmux is bypassed, the ratio and droop switches run and are judged at outdiv's output, so the two
-blocks share the same stretch of simulated time.
+| run | deck | contents | largest step | simulated ns | CPU s at tt |
+|---|---|---|---|---|---|
+| steady | `benches/output_load.sp` | whole stage at divide by 1, presc45 instance, sense sources | 2.5 ps | 2.45 | about 10 |
+| outdiv, one per phase | `benches/output_div.sp` | obuf and outdiv, clkmux's pll input as a capacitor | 5 ps | 51.3 | 92.9, 90.7 |
+| clkmux, one per phase | `benches/output_mux.sp` | clkmux, ideal divided clock, refbuf | 2.5 ps | 26.3 | 13.8, 16.1 |
+| demo, tt only | `benches/output.sp` | whole stage | 5 ps | 18.6 | 37.4 |
 
-| node | switches |
-|---|---|
-| out | gate off, gate on, bypass on, bypass off (at divide by 1) |
-| outdiv's out | each ratio change both ways (1 and 2, 2 and 4, 4 and 8, 1 and 8, 8 and 16 by div2), droop set and clear at 1, 2, 4 and 8, droop arriving two ring periods into a change from 2 to 4 |
+The steady run gives the stage's power at divide by 1, the duty cycle at divide by 1 and outdiv's input load
+(`in_load_ff`). It also measures the loads that the switch decks put in place of the missing blocks (the
+prescaler's clock input on obuf, clkmux's pll input on outdiv's output), outdiv's output edges (10 to 90 % times
+and duty cycle) for clkmux's ideal clock, and the edges of `in`, of outdiv's output and of the reference, from
+which every switch is placed. At tt outdiv's output rises in 9.2 ps and falls in 7.2 ps (10 to 90 %) with a
+51.7 % duty cycle, and clkmux's pll input is 0.485 fF.
 
-Each control crosses mid-rail 3 ps before the sampling edge of its synchroniser in one run and 3 ps after it in
-the other. outdiv samples on the rising edge of `in`, and clkmux on the falling edges of `pll` and of `ref`. With
-`PUCREL_OUTPUT_PHASES=8` the bench makes eight runs instead, each switch at a phase drawn from a fixed seed over one
-period of its synchroniser's clock (`make output-phases`, outside CI).
+outdiv's deck takes every ratio change both ways (1 and 2, 2 and 4, 4 and 8, 1 and 8, 8 and 16 by div2), droop set
+and clear at 1, 2, 4 and 8, and droop arriving two ring periods into a change from 2 to 4, judged at outdiv's
+output. clkmux's deck takes gate off, gate on, bypass on and bypass off at divide by 1, judged at `out`. Its pll
+is a pulse source with linear ramps over 1.25 times outdiv's measured 10 to 90 % times, the measured high time at
+mid-rail, and its falls on the measured falls of outdiv's output, so clkmux's pll synchroniser sees the same
+sampling edges as in the whole stage.
+
+Each control crosses mid-rail 3 ps before the sampling edge of its synchroniser in one run of each deck and 3 ps
+after it in the other. outdiv samples on the rising edge of `in`, and clkmux on the falling edges of `pll` and of
+`ref`. A switch is given its synchroniser's delay and a wait for the slower clock's period boundary, then 1.1 new
+periods, so each case holds the change and about two whole new periods. With `PUCREL_OUTPUT_PHASES=8` the bench
+makes eight runs of each deck instead, each switch at a phase drawn from a fixed seed over one period of its
+synchroniser's clock (`make output-phases`, outside CI, table in `doc/output_phases.md`).
+
+The demo runs at tt only (the bench reads `SIGNOFF_CORNER`), and not with the drawn phases. It changes the ratio
+from 1 to 2, sets droop and switches bypass on, and stops once `out` has followed one whole reference period. Its
+outdiv switches are judged at outdiv's output like the others. `out` has no rule of its own in the demo, because
+the ratio changes reach it as well, and bypass on is judged in clkmux's deck. With droop set, outdiv runs at
+divide by 4 when sel rises, and clkmux's pll side lets go only after two pll falls. That is later than the
+reference fall 0.6 ns after sel, so the ref side waits for the next two falls and `out` follows the reference
+10.5 ns after sel, one reference period later than from divide by 1.
+
+## Step
+
+Trap places its own points on every edge, so the largest step bounds the flat parts and the first point after
+each control edge. clkmux's deck keeps 2.5 ps, because at 5 ps a period through bypass on came out 1.5 ps short in
+the earlier whole-stage bench. outdiv's deck runs at 5 ps. The table compares the same tt run with outdiv's deck
+at 5 ps and at 2.5 ps (commit fd452ff, `PUCREL_OUTPUT_DIV_STEP=2.5e-12` for the second). Every switch's worst
+period share agrees within 0.002 and its worst phase share within 0.006, and the 5 ps run is the lower one
+wherever they differ. The duty cycle at divide by 2 and above reads 0.29 points worse at 5 ps.
+
+| figure | 5 ps | 2.5 ps |
+|---|---|---|
+| short_phases of outdiv's and clkmux's decks | 0 | 0 |
+| duty_div2_pct | 0.673 | 0.382 |
+| droop_latency_periods | 3.35 | 3.33 |
+| worst period share, div 1 to 2 | 0.997 | 0.999 |
+| worst phase share, droop during div 2 to 4 | 0.493 | 0.499 |
+| worst phase share, div 1 to 2 | 0.480 | 0.482 |
+| bench_cpu_s, same mux and demo runs | 315.8 | 440.9 |
+
+The 2.5 ps run's own `short_phases` read 15, all from an earlier form of the demo that judged `out` against the
+outdiv rules. Coarser steps were tried on outdiv's deck at tt and stopped within the first 0.1 ns with a time step too
+small: 10 ps on obuf's first stage, and 10 ps and 7.5 ps on outdiv's first stage with an ideal pulse on `in`. An
+ideal pulse on `in` also costs more than the sine through obuf at 5 ps (3,803 points and 33.6 CPU s against 2,519
+points and 27.6 CPU s for 12.3 ns), because the pulse's corners are breakpoints. At ff every outdiv run stops at
+5 ps with a time step too small on obuf's first stage and runs again at 2.5 ps, as the whole-stage bench did. At
+ff 4 ps stops there too, and 5 ps with an ideal pulse on `in` stops on outdiv's first stage.
 
 ## Judgement
 
@@ -35,38 +82,57 @@ The rule's period is the shorter of the two programmed periods. A period must be
 least 45 % of it, both less 1 ps of tolerance for the simulator's step. The last whole period before the next
 switch must equal the new programmed period, a gated output must stay low, and `ack` must be high exactly while
 the doubled ratio is in force. Every such break counts in `short_phases`, and the bench prints on stderr what broke,
-where and by how much. The duty cycle is taken over whole periods in steady state. The droop latency runs from
-droop's rising crossing to the time the first late output rise was due (the rise before it plus the programmed
-period), in ring periods.
+where and by how much. The duty cycle is taken over whole periods in steady state, at divide by 1 from the steady
+run and bypass off and at the other ratios from outdiv's deck. The droop latency runs from droop's rising crossing
+to the start of the first stretched output period, in ring periods, and is zero where droop arrived during that
+period.
 
 ## Results
 
 Schematic (transistors), `signoff sim signoff/pucrel.toml output --corner CORNER -j 1 --out build/sim/output_CORNER`.
-The first tt column comes from commit 1cb7eb0 (outdiv with its lvt counter and late retiming clock), the second
-from f86ac5c (the outdiv before that rework), both with a 2.5 ps largest step. The ss and ff columns come from the
-earlier outdiv with a 5 ps largest step (commits 438586e and 78a4e9e), which put one period through bypass on
-1.5 ps short in an eight-phase run at tt that 2.5 ps and 1.25 ps runs do not show. They have not been run again.
+tt comes from commit c32071c, ff from 20f4f63 (the same bench with the shorter demo, which runs at tt only) and
+ss from fd452ff (the same again without the per-run CPU lines).
 
-| figure | row limit | tt, 1cb7eb0 | tt, f86ac5c | ss, 5 ps | ff, 5 ps |
-|---|---|---|---|---|---|
-| short_phases | 0 | 0 | 0 | 0 | 0 |
-| duty_div1_pct | 5 % | 2.266 | 2.301 | 3.131 | 1.753 |
-| duty_div2_pct | 1 % | 0.301 | 0.446 | 0.212 | 0.564 |
-| droop_latency_periods | 4 | 17.38 | 17.29 | 9.39 | 17.24 |
-| power_mw | 1.5 mW | 0.1641 | 0.1505 | 0.1290 | 0.1798 |
-| in_load_ff | | 0.542 | 0.541 | 0.472 | 0.633 |
-| bench_cpu_s | | 560.2 | 475.9 | 257.4 | 471.7 |
+| figure | row limit | tt | ss | ff |
+|---|---|---|---|---|
+| short_phases | 0 | 0 | 0 | 0 |
+| duty_div1_pct | 5 % | 2.093 | 2.804 | 1.618 |
+| duty_div2_pct | 1 % | 0.673 | 0.139 | 0.277 |
+| droop_latency_periods | 4 | 3.35 | 1.51 | 3.26 |
+| power_mw | 1.5 mW | 0.1641 | 0.1421 | 0.1967 |
+| in_load_ff | | 0.542 | 0.475 | 0.633 |
+| bench_cpu_s | | 260.6 | 266.8 | 448.1 |
 
-The droop row is missed at divide by 4 and 8. outdiv takes droop through its three-flop synchroniser and then
-changes path at a period boundary, so the first stretched period comes one whole output period after droop. At tt
-(f86ac5c) the latency is 2.25 ring periods at divide by 1 and 3.29 at 2, but 9.29 at 4 and 17.29 at 8. At divide by 8 droop
-rises at 17.045 ns, the output still rises on time at 17.209 and 18.208 ns, and the first late rise comes at
-20.208 ns (due at 19.208 ns).
+The bench costs 260.6 CPU s at tt, 266.8 at ss and 448.1 at ff, against 480 to 560 a corner for the whole stage
+at 2.5 ps before, but above the plan's 150 to 200. Two outdiv runs of 51 ns are most of it. The 20 switches at
+two phases hold about 2.3 ns each, which is the change and two new periods, and outdiv costs about 2 CPU s a
+simulated ns at 5 ps, nearly all of it at the largest step. ff pays twice for its 2.5 ps reruns.
 
-At ff (5 ps) every run broke once with a time step too small on obuf's first stage and ran again at 2.5 ps,
-which is why ff cost as much as the 2.5 ps run at tt.
+In the eight-phase sweep the droop latency reaches 6.46 ring periods at tt, 6.57 at ss and 6.38 at ff, each at
+divide by 4 in phase 2, so the droop row is missed there although the bracketing phases meet it. Droop latency at
+tt is 1.25 and 2.21 ring periods at divide by 1, 1.40 and 3.35 at 2, 0 and 3.35 at 4, and 0 at 8
+(before and after the edge). A zero means the period in progress when droop arrived was the first one stretched.
 
-![Output through a ratio change, bypass on and a droop](output.png)
+## Eight phases
 
-`doc/output.png` comes from the tt run of f86ac5c (`make output-plot OUTPUT_RUN=build/sim/output_tt/spec/output/tt`). The top and bottom panels show outdiv's output,
-the middle one clkmux's `out`.
+`doc/output_phases.md` holds each switch's worst period and phase over eight fixed-seed phases at tt, ss and ff
+(`PUCREL_OUTPUT_PHASES=8 signoff sim` as `make output-phases` runs it, the three corners at once, ff on commit
+20f4f63 and tt and ss on c32071c, which differ only in the demo that the sweep does not run). It cost 912.5 CPU s at tt, 854.6 at ss
+and 1454.8 at ff.
+
+| corner | short_phases | what broke |
+|---|---|---|
+| tt | 3 | droop set at div 2 (phases 2 and 5) and droop during div 2 to 4 (phase 5): a period of 248.4 to 248.9 ps at divide by 2, 0.1 to 0.6 ps past the tolerance |
+| ss | 2 | droop set at div 2 (phase 8): a period of 248.9 ps; droop set at div 1 (phase 5): the last period before the next switch 648.2 ps, not 250 ps |
+| ff | 0 | nothing (every outdiv run stopped at 5 ps and ran at 2.5 ps) |
+
+The short periods at divide by 2 come from the 5 ps step. The tt phase 5 deck run again to 3.3 ns gives
+249.9 ps for that period at 2.5 ps and 248.4 ps at 5 ps. At the bracketing phases the two steps agree (see above),
+but the drawn phases find edges that 5 ps misreads by up to 1.6 ps, so the eight-phase sweep should run outdiv's
+deck at 2.5 ps (`PUCREL_OUTPUT_DIV_STEP=2.5e-12`). The ss case at divide by 1 is not a step effect. At that phase droop left
+a gap of 648 ps at outdiv's output (7.339 to 7.987 ns), so the case ended without a whole 250 ps period. It has
+not been looked into further, and outdiv's droop response is being reworked.
+
+![Output through a ratio change, a droop and bypass on](output.png)
+
+`doc/output.png` comes from the demo of the tt run above (`make output-plot`). Each panel shows clkmux's `out`.
