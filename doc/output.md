@@ -104,8 +104,8 @@ ss from fd452ff (the same again without the per-run CPU lines).
 | bench_cpu_s | | 260.6 | 266.8 | 448.1 |
 
 The bench costs 260.6 CPU s at tt, 266.8 at ss and 448.1 at ff, against 480 to 560 a corner for the whole stage
-at 2.5 ps before, but above the plan's 150 to 200. Two outdiv runs of 51 ns are most of it. The 20 switches at
-two phases hold about 2.3 ns each, which is the change and two new periods, and outdiv costs about 2 CPU s a
+at 2.5 ps before, but above the plan's 150 to 200. Two outdiv runs of 51 ns are most of it. The 21 switches of
+outdiv's program hold about 2.4 ns each, which is the change and two new periods, and outdiv costs about 2 CPU s a
 simulated ns at 5 ps, nearly all of it at the largest step. ff pays twice for its 2.5 ps reruns.
 
 In the eight-phase sweep the droop latency reaches 6.46 ring periods at tt, 6.57 at ss and 6.38 at ff, each at
@@ -126,8 +126,9 @@ and 1454.8 at ff.
 | ss | 2 | droop set at div 2 (phase 8): a period of 248.9 ps; droop set at div 1 (phase 5): the last period before the next switch 648.2 ps, not 250 ps |
 | ff | 0 | nothing (every outdiv run stopped at 5 ps and ran at 2.5 ps) |
 
-The short periods at divide by 2 come from the 5 ps step. The tt phase 5 deck run again to 3.3 ns gives
-249.9 ps for that period at 2.5 ps and 248.4 ps at 5 ps. At the bracketing phases the two steps agree (see above),
+The worst short period at divide by 2 comes from the 5 ps step. The tt phase 5 deck run again to 3.3 ns
+gives 249.9 ps for that period at 2.5 ps and 248.4 ps at 5 ps. The other three, 0.1 and 0.2 ps past the
+tolerance, were not run again. At the bracketing phases the two steps agree (see above),
 but the drawn phases find edges that 5 ps misreads by up to 1.6 ps, so the eight-phase sweep should run outdiv's
 deck at 2.5 ps (`PUCREL_OUTPUT_DIV_STEP=2.5e-12`). The ss case at divide by 1 is not a step effect. At that phase droop left
 a gap of 648 ps at outdiv's output (7.339 to 7.987 ns), so the case ended without a whole 250 ps period. It has
@@ -135,4 +136,4 @@ not been looked into further, and outdiv's droop response is being reworked.
 
 ![Output through a ratio change, a droop and bypass on](output.png)
 
-`doc/output.png` comes from the demo of the tt run above (`make output-plot`). Each panel shows clkmux's `out`.
+`doc/output.png` comes from the demo of the tt run above (`make output-plot OUTPUT_RUN=build/sim/output_tt_final/spec/output/tt`). Each panel shows clkmux's `out`.
