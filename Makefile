@@ -160,12 +160,14 @@ noise-edges: venv
 
 # Every switch of the output bench at eight fixed-seed phases, tt, ss and ff one after another (outside CI), then
 # the table of each switch's worst period and phase in doc/output_phases.md. The table is written even when a
-# corner misses a row, as long as every corner's bench ran through.
+# corner misses a row, as long as every corner's bench ran through. outdiv's deck runs at a 2.5 ps largest step
+# here, because at 5 ps a divide-by-2 period read up to 1.6 ps short at some of the drawn phases.
 .PHONY: output-phases
 output-phases: venv
 	status=0; \
 	for corner in tt ss ff; do \
-	    PUCREL_OUTPUT_PHASES=8 signoff sim $(CONFIG) output --corner $$corner -j 1 --out build/output-phases/$$corner \
+	    PUCREL_OUTPUT_PHASES=8 PUCREL_OUTPUT_DIV_STEP=2.5e-12 signoff sim $(CONFIG) output --corner $$corner -j 1 \
+	        --out build/output-phases/$$corner \
 	        || status=1; \
 	done; \
 	$(PYTHON) scripts/output_phases.py build/output-phases doc/output_phases.md || exit 1; \

@@ -127,11 +127,13 @@ proc ratio_of {levels} {
 
 # Time a switch may take before the new clock runs. A hand-over to ref is placed so that a ref edge
 # comes `ref_lead` after the pll side has been told, and takes two more ref edges and a low half; one
-# back from ref takes two ref edges and then the pll side's flops.
+# back from ref takes two ref edges and then the pll side's flops. A doubling holds the output low over
+# the next rising edge, so its stretched period may last three old periods.
 proc allowance {old new} {
     global sync_allowance ref_lead t_ref
     if {$new == $t_ref && $old != $t_ref} { return [expr {$ref_lead + 1.75 * $t_ref}] }
     if {$old == $t_ref && $new != $t_ref} { return [expr {2 * $t_ref + $sync_allowance}] }
+    if {abs($new - 2 * $old) < 1e-15} { return [expr {$sync_allowance + 3 * $old}] }
     expr {$sync_allowance + max($old, $new)}
 }
 
