@@ -235,6 +235,15 @@ reference spur is the vctrl ripple at 250 MHz over one period at lock, as narrow
 | logic | `make lint-rtl`, the cocotb cases at the tt, ss and ff fits (with the output stage's cases and its frequency check), and `make reset-test` | failures, reset_unknowns, out_overspeed_pct, loss_excursion_pct |
 | flow | the control logic through the stock ORFS asap7 flow (`flow/`) on one core, synthesised at the slow corner and timed at the slow and fast corners with a 5 % derate, read from the flow's own reports; a design whose setup slack is negative after clock-tree synthesis is not routed | route_violations, setup_slack_ns, hold_slack_ns |
 
+The output bench runs outdiv's switches and clkmux's in a deck each, because neither block's switches depend on
+the other's state and outdiv is four fifths of the stage's devices: outdiv behind obuf with clkmux's input as a
+capacitance, at a 5 ps largest step, and clkmux from an ideal divided clock built from outdiv's measured edges,
+at 2.5 ps. A steady run of the whole stage gives the power, the duty cycle at ÷1 and the loads, and at tt a short
+whole-stage run through a ratio change, a droop and bypass on gives `doc/output.png` (`make output-plot`). Bypass
+and gate are judged at ÷1, the fastest clock clkmux sees. `doc/output.md` describes the bench, and
+`make output-phases` runs every switch at eight fixed-seed phases at each corner, outside CI, into
+`doc/output_phases.md`.
+
 The benches that model obuf's node, the loop bench's transistor cycles among them, load it with the output
 stage's input as a capacitance (`benches/stage_load.inc`, the output bench's in_load_ff) in place of simulating the
 stage, so the loop's CPU does not grow; the rail bench runs the stage's divider itself. The stage's power is the
