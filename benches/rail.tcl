@@ -69,15 +69,16 @@ dict for {other frequencies} $table {
 }
 
 # the whole divider and the output stage's divider at the rail frequency
-# Five whole output periods, and every prescaler period judged. The stage's divider steps through its five
+# Seven whole output periods, and every prescaler period judged. The stage's divider steps through its five
 # ratios on the way (starts in input periods); each segment is judged after four input periods of its
-# synchroniser and one period of the old ratio, and must hold two whole periods.
-set counted 5
+# synchroniser and three periods of the old ratio (a doubling holds the output over one rising edge), and
+# must hold two whole periods.
+set counted 7
 set ghz [format %.4f $rail]
 set period [expr {1e-9 / $rail}]
 set segments {}
 set stage_starts {}
-foreach start {0 20 32 50 82} settle {8 5 6 8 12} ratio {1 2 4 8 16} step {0 1 2 3 4} {
+foreach start {0 20 36 62 110} settle {8 7 10 16 28} ratio {1 2 4 8 16} step {0 1 2 3 4} {
     lappend segments [list [expr {$start * $period}] $settle $ratio]
     if {$step} { dict set stage_starts stage$step [format %.5e [expr {$start * $period}]] }
 }

@@ -287,8 +287,8 @@ measurement, the filter, the loop bench at any channel and the output stage cove
      - logic bench: the output-stage cases at the tt, ss and ff fits (cold lock at every channel, a chain of
        channel changes through every channel in each mode, tracking steps up and down, a CTRL search, manual and
        automatic both ways, a loss of lock, a droop), each checking the output's frequency against the channel
-       in force (row ``output_overspeed``, ``tb/out_speed.py`` with ``tests/test_out_speed.py``) and that N moves
-       only behind the protection; the rail bench's ``output_rail`` (÷1 to ÷16 exact at the rail frequency).
+       in force (row ``output_overspeed``, ``tb/out_speed.py`` with ``tests/test_out_speed.py``; 0.167 % at worst
+       in the CI run of commit 5a63ea3) and that N moves only behind the protection; the rail bench's ``output_rail`` (÷1 to ÷16 exact at the rail frequency).
    * - U13
      - serious
      - Gating missed searches: a CTRL search, a change from manual to automatic or a loss of lock started a search
@@ -304,8 +304,9 @@ measurement, the filter, the loop bench at any channel and the output stage cove
        switch waits up to two more for a common low phase.
      - The row is four ring periods to the start of the first stretched period, with droop holding the divider
        in its low phase at the next edge.
-     - output bench row ``output_droop`` at ÷1, ÷2, ÷4 and ÷8, two phases each, at every corner;
-       ``make output-phases`` at eight phases.
+     - output bench row ``output_droop`` at ÷1, ÷2, ÷4 and ÷8, two phases each, at every corner (3.35, 3.46 and
+       3.26 ring periods at tt, ss and ff in the CI run of commit 5a63ea3); ``make output-phases`` at eight
+       phases on commit 1d48d3c (3.28, 3.40 and 3.22, ``doc/output_phases.md``).
    * - U15
      - serious
      - The CI budget did not close: a lean flow and its layout fault took 2,000 to 2,300 CPU s against some
@@ -317,4 +318,9 @@ measurement, the filter, the loop bench at any channel and the output stage cove
        took 2,273 s and 2,054 s (37.9 and 34.2 minutes; the second with benches 3,078 CPU s and faults 654 CPU s,
        the filter fault listed first). The run of commit d19831c had taken 81.8 minutes, and the same flow took
        1,084 CPU s there against 442 to 449 s in these runs, so the host's load roughly doubles the time; at that
-       rate these commits would come near 70 to 75 minutes.
+       rate these commits would come near 70 to 75 minutes. With the output stage, the CI run of commit 5a63ea3
+       took 4,273 s (71.2 minutes: spec 2,716 s, faults 1,497 s) while three eight-phase output runs and the long
+       loop ran on the machine's other cores; its benches took some 4,800 CPU s, the output bench 358, 283 and
+       463 s at tt, ss and ff, and its fault runs the bench at three corners one after another at the end of the
+       fault list. That run ended SIGNOFF FAIL on six rows that the lighter load on obuf's node upset
+       (``signoff/pending``).

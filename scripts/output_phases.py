@@ -45,7 +45,9 @@ def read_figures(path):
     return figures
 
 
-def commit():
+def commit(given=None):
+    if given:
+        return given
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
         dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
@@ -63,14 +65,18 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", type=Path, help="folder holding one signoff sim folder per corner")
     parser.add_argument("out", type=Path)
+    parser.add_argument("--commit", help="the commit the runs were made on, when it is not the checkout's HEAD")
     args = parser.parse_args()
 
     tables = {}
     cpu = {}
+    breaks = {}
     for corner in CORNERS:
         folder = args.runs / corner / "spec" / "output" / corner
         tables[corner] = read_switches(folder / "switches.tsv")
-        cpu[corner] = read_figures(folder / "command.log").get("bench_cpu_s", "?")
+        figures = read_figures(folder / "command.log")
+        cpu[corner] = figures.get("bench_cpu_s", "?")
+        breaks[corner] = figures.get("short_phases", "?")
     switches = sorted(set().union(*(table.keys() for table in tables.values())))
 
     lines = [
@@ -85,8 +91,10 @@ def main():
         "phase at least 0.45, both less 1 ps of step tolerance. A dash means the case held no whole item of",
         "that kind, as when the output is gated off.",
         "",
-        f"Schematic (transistors), `make output-phases` on commit {commit()}: "
-        + ", ".join(f"{corner} {cpu[corner]} CPU s" for corner in CORNERS) + ".",
+        f"Schematic (transistors), `make output-phases` on commit {commit(args.commit)}: "
+        + ", ".join(f"{corner} {cpu[corner]} CPU s" for corner in CORNERS) + ". The bench's short_phases, which "
+        "also counts a last period before the next switch that is not the new programmed one: "
+        + ", ".join(f"{corner} {breaks[corner]}" for corner in CORNERS) + ".",
         "",
         "| switch | " + " | ".join(f"{corner} period | {corner} phase" for corner in CORNERS) + " |",
         "|---|" + "---|---|" * len(CORNERS),

@@ -115,24 +115,29 @@ tt is 1.25 and 2.21 ring periods at divide by 1, 1.40 and 3.35 at 2, 0 and 3.35 
 
 ## Eight phases
 
-`doc/output_phases.md` holds each switch's worst period and phase over eight fixed-seed phases at tt, ss and ff
-(`PUCREL_OUTPUT_PHASES=8 signoff sim` as `make output-phases` runs it, the three corners at once, ff on commit
-20f4f63 and tt and ss on c32071c, which differ only in the demo that the sweep does not run). It cost 912.5 CPU s at tt, 854.6 at ss
-and 1454.8 at ff.
+`doc/output_phases.md` holds each switch's worst period and phase over eight fixed-seed phases at tt, ss and ff,
+from `make output-phases` on commit 1d48d3c (outdiv with its droop hold, outdiv's deck at a 2.5 ps largest step;
+the three corners were run at once with the target's own command). It cost 1,872.5 CPU s at tt, 1,864.8 at ss and
+1,843.9 at ff. No period and no phase is short at any phase of any switch, and the worst droop latency is 3.28,
+3.40 and 3.22 ring periods at tt, ss and ff.
 
-| corner | short_phases | what broke |
+| corner | short_phases | what it counted |
 |---|---|---|
-| tt | 3 | droop set at div 2 (phases 2 and 5) and droop during div 2 to 4 (phase 5): a period of 248.4 to 248.9 ps at divide by 2, 0.1 to 0.6 ps past the tolerance |
-| ss | 2 | droop set at div 2 (phase 8): a period of 248.9 ps; droop set at div 1 (phase 5): the last period before the next switch 648.2 ps, not 250 ps |
-| ff | 0 | nothing (every outdiv run stopped at 5 ps and ran at 2.5 ps) |
+| tt | 1 | droop during div 2 to 4, phase 6: the last period before the next switch was 1,499.9 ps where 1,000 ps was programmed |
+| ss | 0 | nothing |
+| ff | 1 | the same case and phase: 1,500.0 ps |
 
-The worst short period at divide by 2 comes from the 5 ps step. The tt phase 5 deck run again to 3.3 ns
-gives 249.9 ps for that period at 2.5 ps and 248.4 ps at 5 ps. The other three, 0.1 and 0.2 ps past the
-tolerance, were not run again. At the bracketing phases the two steps agree (see above),
-but the drawn phases find edges that 5 ps misreads by up to 1.6 ps, so the eight-phase sweep should run outdiv's
-deck at 2.5 ps (`PUCREL_OUTPUT_DIV_STEP=2.5e-12`). The ss case at divide by 1 is not a step effect. At that phase droop left
-a gap of 648 ps at outdiv's output (7.339 to 7.987 ns), so the case ended without a whole 250 ps period. It has
-not been looked into further, and outdiv's droop response is being reworked.
+The one count at tt and ff is the bench's, not the circuit's. Droop there comes two ring periods after a change
+from divide by 2 to 4, and the held edge makes one period of three base periods (1.5 ns at divide by 4). The
+bench's window for that two-step case runs from the second step for the synchroniser and the larger of the two
+periods only, so at that phase the next switch starts inside the stretched period. A doubling on its own is given
+three old periods; the two-step case needs the same from its intermediate ratio. That change to
+`benches/output.tcl` is still to be made (`signoff/pending`, `output-phases-window`).
+
+The earlier sweep, on outdiv before its droop hold and at 5 ps (commits 20f4f63 and c32071c), found droop
+latencies of 6.4 to 6.6 ring periods at divide by 4, and periods at divide by 2 read up to 1.6 ps short from the
+coarser step; a droop at divide by 1 on ss left a 648 ps gap at one phase. The hold and the finer step remove all
+three.
 
 ![Output through a ratio change, a droop and bypass on](output.png)
 

@@ -9,31 +9,31 @@ the rule's period (the shorter of the two programmed periods). A period must be 
 phase at least 0.45, both less 1 ps of step tolerance. A dash means the case held no whole item of
 that kind, as when the output is gated off.
 
-Schematic (transistors), `make output-phases` on commit cf5977a: tt 912.5 CPU s, ss 854.6 CPU s, ff 1454.8 CPU s.
+Schematic (transistors), `make output-phases` on commit 1d48d3c: tt 1872.5 CPU s, ss 1864.8 CPU s, ff 1843.9 CPU s. The bench's short_phases, which also counts a last period before the next switch that is not the new programmed one: tt 1, ss 0, ff 1.
 
 | switch | tt period | tt phase | ss period | ss phase | ff period | ff phase |
 |---|---|---|---|---|---|---|
 | bypass off | 1.000 | 0.481 | 1.000 | 0.474 | 1.000 | 0.484 |
 | bypass on | 0.999 | 0.481 | 1.000 | 0.475 | 1.000 | 0.485 |
-| div 1 to 2 | 0.993 | 0.476 | 0.996 | 0.470 | 0.999 | 0.486 |
-| div 1 to 8 | 0.995 | 0.476 | 0.997 | 0.470 | 0.998 | 0.486 |
-| div 16 to 8 | 1.000 | 0.499 | 1.000 | 0.500 | 1.000 | 0.499 |
-| div 2 to 1 | 0.999 | 0.480 | 0.999 | 0.471 | 0.999 | 0.486 |
-| div 2 to 4 | 0.996 | 0.494 | 0.997 | 0.497 | 0.999 | 0.497 |
-| div 4 to 2 | 1.000 | 0.493 | 0.999 | 0.498 | 1.000 | 0.497 |
-| div 4 to 8 | 0.999 | 0.495 | 0.999 | 0.498 | 0.999 | 0.498 |
-| div 8 to 1 | 0.998 | 0.480 | 0.998 | 0.471 | 0.999 | 0.486 |
-| div 8 to 16 | 1.000 | 0.499 | 1.000 | 0.499 | 1.000 | 0.499 |
-| div 8 to 4 | 1.000 | 0.497 | 1.000 | 0.499 | 1.000 | 0.499 |
-| droop clear after div 2 to 4 | 1.000 | 0.497 | 1.000 | 0.499 | 1.000 | 0.499 |
-| droop clear at div 1 | 0.999 | 0.480 | 0.999 | 0.472 | 0.999 | 0.486 |
-| droop clear at div 2 | 1.000 | 0.494 | 1.000 | 0.498 | 1.000 | 0.497 |
-| droop clear at div 4 | 1.000 | 0.498 | 1.000 | 0.499 | 1.000 | 0.499 |
-| droop clear at div 8 | 1.000 | 0.499 | 1.000 | 0.500 | 1.000 | 0.499 |
-| droop during div 2 to 4 | 0.995 | 0.494 | 0.997 | 0.496 | 0.999 | 0.496 |
-| droop set at div 1 | 0.997 | 0.479 | 0.997 | 0.470 | 0.997 | 0.486 |
-| droop set at div 2 | 0.994 | 0.493 | 0.996 | 0.496 | 0.998 | 0.496 |
-| droop set at div 4 | 0.999 | 0.496 | 0.999 | 0.499 | 1.000 | 0.499 |
-| droop set at div 8 | 0.999 | 0.499 | 0.999 | 0.499 | 1.000 | 0.499 |
+| div 1 to 2 | 0.999 | 0.482 | 0.999 | 0.473 | 0.999 | 0.486 |
+| div 1 to 8 | 0.998 | 0.482 | 0.996 | 0.472 | 0.998 | 0.486 |
+| div 16 to 8 | 1.000 | 0.500 | 1.000 | 0.499 | 1.000 | 0.499 |
+| div 2 to 1 | 0.999 | 0.482 | 0.999 | 0.473 | 0.999 | 0.486 |
+| div 2 to 4 | 1.000 | 0.498 | 1.000 | 0.497 | 0.999 | 0.497 |
+| div 4 to 2 | 1.000 | 0.498 | 1.000 | 0.497 | 1.000 | 0.497 |
+| div 4 to 8 | 1.000 | 0.499 | 0.999 | 0.498 | 0.999 | 0.498 |
+| div 8 to 1 | 0.998 | 0.482 | 0.998 | 0.473 | 0.999 | 0.486 |
+| div 8 to 16 | 1.000 | 0.500 | 1.000 | 0.499 | 1.000 | 0.499 |
+| div 8 to 4 | 1.000 | 0.499 | 1.000 | 0.498 | 1.000 | 0.499 |
+| droop clear after div 2 to 4 | 1.000 | 0.499 | 1.000 | 0.498 | 1.000 | 0.499 |
+| droop clear at div 1 | 0.999 | 0.482 | 1.000 | 0.473 | 1.000 | 0.487 |
+| droop clear at div 2 | 1.000 | 0.498 | 0.999 | 0.497 | 1.000 | 0.497 |
+| droop clear at div 4 | 1.000 | 0.499 | 1.000 | 0.499 | 1.000 | 0.499 |
+| droop clear at div 8 | 1.000 | 0.500 | 1.000 | 0.499 | 1.000 | 0.499 |
+| droop during div 2 to 4 | 0.999 | 0.498 | 1.000 | 0.497 | 0.999 | 0.496 |
+| droop set at div 1 | 0.999 | 0.482 | 0.998 | 0.472 | 0.998 | 0.486 |
+| droop set at div 2 | 0.999 | 0.498 | 0.999 | 0.497 | 0.999 | 0.497 |
+| droop set at div 4 | 1.000 | 0.499 | 1.000 | 0.498 | 1.000 | 0.499 |
+| droop set at div 8 | 2.000 | 0.500 | 2.000 | 0.501 | 2.000 | 0.499 |
 | gate off | 1.000 | 0.481 | 1.000 | 0.475 | 1.000 | 0.484 |
 | gate on | 1.000 | 0.482 | 1.000 | 0.476 | 1.000 | 0.484 |
