@@ -79,8 +79,9 @@ That run ended SIGNOFF FAIL. The output stage took clk_out's 10 fF off obuf's no
 prescaler and the stage's 0.63 fF input, and the faster edges upset three benches at one corner each: the osc
 bench's band 1 run at ss and 0 °C stopped with a time step too small, the divider at ff read its first prescaler
 period at N = 32 short and gave no figure, and one of the loop's transistor cycles at ss was judged wrong. The rail
-bench's segments at ss were too short for the edge a slower ratio now holds, and have been lengthened since. These
-rows stand in `signoff/pending` with their reasons; every fault was caught (5 of 5).
+bench's segments at ss were too short for the edge a slower ratio now holds; they have been lengthened since, and
+the rail bench at ss then met output_rail (0 wrong periods, 190.9 CPU s, `signoff sim` on commit b6e82dc; tt and
+ff were not rerun). The other rows stand in `signoff/pending` with their reasons; every fault was caught (5 of 5).
 
 ## Getting started
 

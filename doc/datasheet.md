@@ -128,7 +128,7 @@ Rows still open are listed under Pending at the end.
 | flow_hold | worst hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | 0.0195 | – | – | 0.0195 ns at tt | layout | met |
 | spe_mismatch_corners (own) | worst static phase error over ten fixed-seed threshold draws at the pump table's smallest code and both window edges, each moved in and out by the comparator offset allowance, transistors | ≤ 40 ps | 18.98 | 26.546 | 17.921 | 13.45 ps at ss | schematic | met |
 | prescaler_rail (own) | divider and prescaler periods miscounted at N = 32 at the highest frequency any band usable for N = 32 reaches with vctrl at vdd, transistors | ≤ 0 periods | 0 | 0 | 0 | 0 periods at tt | schematic | met |
-| output_rail (own) | output-stage divider periods miscounted at each ratio from 1 to 16 at the highest frequency any band usable for N = 32 reaches with vctrl at vdd, transistors | ≤ 0 periods | 0 | 2 | 0 | -2 periods at ss | schematic | not met, pending |
+| output_rail (own) | output-stage divider periods miscounted at each ratio from 1 to 16 at the highest frequency any band usable for N = 32 reaches with vctrl at vdd, transistors | ≤ 0 periods | 0 | 2 | 0 | -2 periods at ss | schematic | not met |
 | vwin_offset (own) | largest trip-point offset of either window comparator from the bias's threshold, nominal and ten fixed-seed threshold draws, transistors | ≤ 20 mV | 16.17 | 16.92 | 16.78 | 3.08 mV at ss | schematic | met |
 | phase_margin_mismatch (own) | least phase margin over every band, channel and R and C spread of 20 % with the pump current of the lowest or the highest of ten fixed-seed threshold draws on the pump and bias at the table's smallest code, whichever gives less, model | ≥ 50 deg | 59.1 | 59.84 | 57.47 | 7.47 deg at ff | model | met |
 | pump_current_spread (own) | largest deviation from nominal of the pump current (mean of up and down, the table's smallest code, mid-rail) over ten fixed-seed threshold draws, at ff the worse of 0 and 105 degC, transistors | ≤ 10 % | 6.89 | 5.46 | 7.52 | 2.48 % at ff | schematic | met |
@@ -721,7 +721,6 @@ What is not met or not built yet, from `signoff/pending`.
 | `pucrel:spec:band_overlap` | locked row, ≥ 20 % | not measured | the same stopped run at ss and 0 degC (see range_low) |
 | `pucrel:spec:divider_counts` | locked row, ≤ 0 channels | not measured | at ff the N = 32 run read its first prescaler period as 3 input periods (every later one right) and two channels broke at 50 points a cycle before a retry ran, after obuf's load fell from 10 fF to the stage's 0.63 fF (faster driver edges from the same start state); tt and ss count every period; to fix with the obuf resize above |
 | `pucrel:spec:transistor_check` | locked row, ≤ 0 errors | 1 errors at ss | at ss one of the nine judged transistor cycles had a wrong count or sign, after the same change of obuf's load (the ring tuned to 8 GHz within -87 ppm); tt and ff are clean; not yet looked into |
-| `pucrel:spec:output_rail` | locked row, ≤ 0 periods | 2 periods at ss | at ss at 9.74 GHz the rail bench judged only one whole period in the divide-by-4 and divide-by-8 segments of the stage's divider (each period that was judged was exact): the segments did not allow for the edge that a doubling now holds; the bench's segments were lengthened after that run (benches/rail.tcl) |
 
 Items of `signoff/pending`, the reasons as written there. A locked row's best figure is its worst value in the CI run of commit 5a63ea3.
 <!-- datasheet:pending end -->
