@@ -716,7 +716,7 @@ What is not met or not built yet, from `signoff/pending`.
 | `filter-zero-pole` | open item | – | the specification's filter has its zero at a quarter and its pole at four times crossover (a pole-to-zero ratio of 16); design review U8 and the plan raise the ratio to 25 for 67 deg of peak phase lead (R1 7.8k, C1 10.4p, C2 430f: zero 1.96 MHz and pole 49.4 MHz, 0.2 and 4.9 times the 10 MHz crossover), which lifts the least phase margin from 53.0 to 58.3 deg (ff, model bench) and slows relock at ss from 0.344 to 0.524 us; the departure from the specification's wording stays listed |
 | `pump-updn-code63` | open item | – | at code 63 and 0.8 vdd the up current falls 17.8 % behind the down current at the ss crossing with R and C 20 % low (4.9 % at nominal R); wider up switches bring it to 2.1 % but stretch the PFD's pulses and raise the tt worst static phase error from 18.9 to 27.8 ps; no row holds it, and at ss the table gives code 63 to no band in use |
 | `output-phases-window` | open item | – | make output-phases (commit 1d48d3c) counts one break at tt and one at ff, both in the case of droop two ring periods into a change from divide by 2 to 4 at drawn phase 6: the bench's window for that two-step case ends inside the held 1.5 ns period, so the last period before the next switch reads 1,500 ps where 1,000 ps is programmed; no period or phase is short; the window must allow three periods of the intermediate ratio, as a single doubling has |
-| `pucrel:spec:range_low` | locked row, ≤ 5 GHz | not measured | at ss and 0 degC the osc bench's band 1 run stopped with a time step too small on vctrl (7.98 ns), so the corner gave no figure; it came after obuf's load fell from 10 fF (clk_out, now behind clkmux) to the output stage's 0.63 fF, which makes obuf's edges faster than the bench's step handles there; the other five runs meet the row; to fix: obuf's last stage resized for the load it now drives, or a retry at a finer step as the divider bench has |
+| `pucrel:spec:range_low` | locked row, ≤ 5 GHz | not measured | at ss and 0 degC the osc bench's band 1 run stopped with a time step too small on vctrl (7.98 ns), so the corner gave no figure; it came after obuf's load fell from 10 fF (clk_out, now behind clkmux) to the output stage's 0.63 fF, which makes obuf's edges faster than the bench's step handles there; the other five runs meet the row; a trial with obuf's last stage at 5/4 fins in place of 14/12 (a scratch copy of commit b6e82dc, signoff sim osc at ss and 0 degC, not committed) ran through with f_min 1.471 GHz, f_max 10.672 GHz and 33.39 % overlap, so the fix is obuf resized for the load it now drives, with every bench rerun on it |
 | `pucrel:spec:range_high` | locked row, ≥ 8 GHz | not measured | the same stopped run at ss and 0 degC (see range_low) |
 | `pucrel:spec:band_overlap` | locked row, ≥ 20 % | not measured | the same stopped run at ss and 0 degC (see range_low) |
 | `pucrel:spec:divider_counts` | locked row, ≤ 0 channels | not measured | at ff the N = 32 run read its first prescaler period as 3 input periods (every later one right) and two channels broke at 50 points a cycle before a retry ran, after obuf's load fell from 10 fF to the stage's 0.63 fF (faster driver edges from the same start state); tt and ss count every period; to fix with the obuf resize above |
