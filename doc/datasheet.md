@@ -720,7 +720,7 @@ What is not met or not built yet, from `signoff/pending`.
 | `pucrel:spec:range_high` | locked row, ≥ 8 GHz | not measured | the same stopped run at ss and 0 degC (see range_low) |
 | `pucrel:spec:band_overlap` | locked row, ≥ 20 % | not measured | the same stopped run at ss and 0 degC (see range_low) |
 | `pucrel:spec:divider_counts` | locked row, ≤ 0 channels | not measured | at ff the N = 32 run read its first prescaler period as 3 input periods (every later one right) and two channels broke at 50 points a cycle before a retry ran, after obuf's load fell from 10 fF to the stage's 0.63 fF (faster driver edges from the same start state); tt and ss count every period; to fix with the obuf resize above |
-| `pucrel:spec:transistor_check` | locked row, ≤ 0 errors | 1 errors at ss | at ss one of the nine judged transistor cycles had a wrong count or sign, after the same change of obuf's load (the ring tuned to 8 GHz within -87 ppm); tt and ff are clean; not yet looked into |
+| `pucrel:spec:transistor_check` | locked row, ≤ 0 errors | 1 errors at ss | at ss one of the nine judged transistor cycles had a wrong count or sign, after the same change of obuf's load (the ring tuned to 8 GHz within -87 ppm); a rerun of the loop bench at ss on commit b6e82dc gave the same (431.5 CPU s); tt and ff are clean; which cycle and which check has not yet been looked into |
 
 Items of `signoff/pending`, the reasons as written there. A locked row's best figure is its worst value in the CI run of commit 5a63ea3.
 <!-- datasheet:pending end -->
