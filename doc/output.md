@@ -89,29 +89,23 @@ period.
 
 ## Results
 
-Schematic (transistors), `signoff sim signoff/pucrel.toml output --corner CORNER -j 1 --out build/sim/output_CORNER`.
-tt comes from commit c32071c, ff from 20f4f63 (the same bench with the shorter demo, which runs at tt only) and
-ss from fd452ff (the same again without the per-run CPU lines).
+Schematic (transistors), from the CI run of commit 5a63ea3 (`signoff run signoff/pucrel.toml` on two cores, outdiv
+with its droop hold).
 
 | figure | row limit | tt | ss | ff |
 |---|---|---|---|---|
 | short_phases | 0 | 0 | 0 | 0 |
-| duty_div1_pct | 5 % | 2.093 | 2.804 | 1.618 |
-| duty_div2_pct | 1 % | 0.673 | 0.139 | 0.277 |
-| droop_latency_periods | 4 | 3.35 | 1.51 | 3.26 |
-| power_mw | 1.5 mW | 0.1641 | 0.1421 | 0.1967 |
+| duty_div1_pct | 5 % | 2.093 | 2.763 | 1.617 |
+| duty_div2_pct | 1 % | 0.669 | 0.139 | 0.676 |
+| droop_latency_periods | 4 | 3.35 | 3.46 | 3.26 |
+| power_mw | 1.5 mW | 0.1647 | 0.1427 | 0.1975 |
 | in_load_ff | | 0.542 | 0.475 | 0.633 |
-| bench_cpu_s | | 260.6 | 266.8 | 448.1 |
+| bench_cpu_s | | 357.7 | 283.1 | 462.6 |
 
-The bench costs 260.6 CPU s at tt, 266.8 at ss and 448.1 at ff, against 480 to 560 a corner for the whole stage
-at 2.5 ps before, but above the plan's 150 to 200. Two outdiv runs of 51 ns are most of it. The 21 switches of
-outdiv's program hold about 2.4 ns each, which is the change and two new periods, and outdiv costs about 2 CPU s a
-simulated ns at 5 ps, nearly all of it at the largest step. ff pays twice for its 2.5 ps reruns.
-
-In the eight-phase sweep the droop latency reaches 6.46 ring periods at tt, 6.57 at ss and 6.38 at ff, each at
-divide by 4 in phase 2, so the droop row is missed there although the bracketing phases meet it. Droop latency at
-tt is 1.25 and 2.21 ring periods at divide by 1, 1.40 and 3.35 at 2, 0 and 3.35 at 4, and 0 at 8
-(before and after the edge). A zero means the period in progress when droop arrived was the first one stretched.
+The bench cost 357.7, 283.1 and 462.6 CPU s in that run, above the plan's 150 to 200 a corner. Two outdiv runs of
+about 51 ns are most of it: the 21 switches of outdiv's program hold about 2.4 ns each, the change and two new
+periods, and outdiv costs about 2 CPU s a simulated ns at 5 ps. ff pays twice for its 2.5 ps reruns. An earlier form
+of the bench, with the whole stage in every run at 2.5 ps, took 480 to 560 CPU s a corner.
 
 ## Eight phases
 
