@@ -217,7 +217,6 @@ proc longloop::next_cycles {state} {
 proc longloop::figures {state} {
     variable tref
     variable window
-    variable dir
     set settings [dict get $state settings]
     set vdd [dict get $settings vdd]
     set refs [dict get $state refs]
@@ -231,26 +230,7 @@ proc longloop::figures {state} {
     set spe [measure::mean [lrange $offsets end-[expr {$window - 1}] end]]
 
     # supply current over the same cycles, from the segments that hold them
-    set times {}
-    set currents {}
-    set index [dict get $state segments]
-    foreach start [lreverse [dict get $state starts]] {
-        incr index -1
-        set wave [measure::read_wrdata [file join $dir seg$index.dat]]
-        # An earlier segment's 10 ps past its end are run again by the next one.
-        set last [expr {$index == [dict get $state segments] - 1}]
-        set length [expr {$last ? $end - $start : [lindex [dict get $state starts] $index+1] - $start}]
-        set segment_times {}
-        set segment_currents {}
-        foreach time [dict get $wave time] current [dict get $wave i(vsupply)] {
-            if {!$last && $time >= $length} { break }
-            lappend segment_times [expr {$time + $start}]
-            lappend segment_currents $current
-        }
-        set times [concat $segment_times $times]
-        set currents [concat $segment_currents $currents]
-        if {$start <= $from} { break }
-    }
+    lassign [stitched $state i(vsupply) $from] times currents
     set power [expr {-$vdd * [measure::average $times $currents $from $end]}]
 
     # first compare after the preset opens
@@ -289,30 +269,37 @@ proc longloop::output_judgement {rises falls locked period} {
 
 # clk_out over the whole run, from every segment
 proc longloop::output_figures {state} {
-    variable dir
     variable tref
     variable ndiv
-    set vdd [dict get $state settings vdd]
+    set half [expr {[dict get $state settings vdd] / 2.0}]
+    lassign [stitched $state v(clk_out)] times values
+    output_judgement [measure::crossings $times $values $half rise] [measure::crossings $times $values $half fall] \
+        [dict get $state locked] [expr {$tref / $ndiv}]
+}
+
+# One column over the segments that end after `from`, in the run's time, as {times values}. An earlier
+# segment's 10 ps past its end are run again by the next one, so they are left out.
+proc longloop::stitched {state column {from -Inf}} {
+    variable dir
     set starts [dict get $state starts]
     set times {}
     set values {}
     set index 0
     foreach start $starts {
-        set wave [measure::read_wrdata [file join $dir seg$index.dat]]
-        if {![dict exists $wave v(clk_out)]} { error "seg$index.dat has no v(clk_out)" }
-        # An earlier segment's 10 ps past its end are run again by the next one.
         set last [expr {$index == [llength $starts] - 1}]
-        set length [expr {$last ? [dict get $state end] - $start : [lindex $starts $index+1] - $start}]
-        foreach time [dict get $wave time] value [dict get $wave v(clk_out)] {
-            if {!$last && $time >= $length} { break }
-            lappend times [expr {$time + $start}]
-            lappend values $value
+        set stop [expr {$last ? [dict get $state end] : [lindex $starts $index+1]}]
+        if {$stop > $from} {
+            set wave [measure::read_wrdata [file join $dir seg$index.dat]]
+            if {![dict exists $wave $column]} { error "seg$index.dat has no $column" }
+            foreach time [dict get $wave time] value [dict get $wave $column] {
+                if {!$last && $time >= $stop - $start} { break }
+                lappend times [expr {$time + $start}]
+                lappend values $value
+            }
         }
         incr index
     }
-    set half [expr {$vdd / 2.0}]
-    output_judgement [measure::crossings $times $values $half rise] [measure::crossings $times $values $half fall] \
-        [dict get $state locked] [expr {$tref / $ndiv}]
+    list $times $values
 }
 
 proc longloop::report {state figures} {
